@@ -1,0 +1,286 @@
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+MIN_ROWS = 500
+MIN_PERIODS = 5
+MIN_SWING_V = 1e-3
+BIAS_LIMIT_V = 5e-3
+RANGES = ("wide", "fine")
+VTUNE_POINTS = [round(0.2 + 0.1 * index, 2) for index in range(9)]
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waves(path, min_rows=MIN_ROWS, scale="time"):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    names = [name.lower() for name in lines[0]]
+    if scale and names[0] != scale:
+        raise MeasureError(f"{path}: first column is {names[0]!r}, expected {scale!r}")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names in {' '.join(names)}")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} values for {len(names)} columns")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {' '.join(fields)}") from None
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} rows, at least {min_rows} needed")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        row, column = np.argwhere(~np.isfinite(table))[0]
+        raise MeasureError(f"{path}:{row + 2}: {names[column]} is not finite")
+    waves = {name: table[:, index] for index, name in enumerate(names)}
+
+    # a uniform step is what linearize gives; anything else means the deck skipped it
+    if scale == "time" and len(rows) > 1:
+        step = np.diff(waves["time"])
+        if np.any(step <= 0) or np.ptp(step) > 0.01 * np.median(step):
+            raise MeasureError(f"{path}: time step is not uniform")
+    return waves
+
+
+def column(waves, name, path):
+    if name not in waves:
+        raise MeasureError(f"{path}: no column {name!r} (has {' '.join(waves)})")
+    return waves[name]
+
+
+def rising_crossings(time, values):
+    level = values.mean()
+    hysteresis = 0.1 * np.ptp(values)
+    crossings = []
+    armed = False
+    for index in range(1, len(values)):
+        if values[index] < level - hysteresis:
+            armed = True
+        elif armed and values[index - 1] < level <= values[index]:
+            fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+            crossings.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+            armed = False
+    return np.array(crossings)
+
+
+def core_frequency(time, vdiff):
+    if np.ptp(vdiff) < MIN_SWING_V:
+        raise MeasureError(f"vdiff swings {np.ptp(vdiff) * 1e3:.3g} mV peak to peak, no oscillation")
+    crossings = rising_crossings(time, vdiff)
+    periods = len(crossings) - 1
+    if periods < MIN_PERIODS:
+        raise MeasureError(f"vdiff has {max(periods, 0)} whole periods, at least {MIN_PERIODS} needed")
+    return periods / (crossings[-1] - crossings[0]), crossings[0]
+
+
+def harmonic_amplitude(time, values, f0, start, harmonic):
+    periods = math.floor((time[-1] - start) * f0 + 1e-9)
+    if periods < 1:
+        raise MeasureError("window holds no whole core period")
+    stop = start + periods / f0
+
+    # the window ends between samples, so its edges are interpolated
+    inside = time[(time > start) & (time < stop)]
+    points = np.concatenate(([start], inside, [stop]))
+    samples = np.interp(points, time, values)
+    samples = samples - np.trapezoid(samples, points) / (stop - start)
+    phasor = np.trapezoid(samples * np.exp(-2j * np.pi * harmonic * f0 * points), points)
+    return float(abs(phasor) * 2 / (stop - start))
+
+
+def dbm_50ohm(amplitude):
+    if amplitude <= 0:
+        raise MeasureError("no signal for a power in dBm")
+    return 10 * math.log10(amplitude**2 / (2 * 50) / 1e-3)
+
+
+def dbc(amplitude, carrier):
+    if amplitude <= 0 or carrier <= 0:
+        raise MeasureError("no signal for a ratio in dBc")
+    return 20 * math.log10(amplitude / carrier)
+
+
+def wave_figures(path, names):
+    waves = read_waves(path)
+    time = waves["time"]
+    f0, start = core_frequency(time, column(waves, "vdiff", path))
+
+    def amplitude(name, harmonic):
+        return harmonic_amplitude(time, column(waves, name, path), f0, start, harmonic)
+
+    figures = {"core_ghz": f0 / 1e9, "carrier_ghz": 2 * f0 / 1e9}
+    if "vout" in names:
+        carrier = amplitude("vout", 2)
+        figures["carrier_dbm"] = dbm_50ohm(carrier)
+        figures["fund_dbc"] = dbc(amplitude("vout", 1), carrier)
+    if "vcn" in names:
+        figures["cn_carrier_mv"] = 1e3 * amplitude("vcn", 2)
+        figures["cn_fund_mv"] = 1e3 * amplitude("vcn", 1)
+    if "vcm" in names:
+        figures["cm_carrier_mv"] = 1e3 * amplitude("vcm", 2)
+    if "vdiff" in names:
+        figures["swing_v"] = amplitude("vdiff", 1) / 2
+    if "vbufc" in names:
+        figures["bufc_swing_v"] = amplitude("vbufc", 2)
+    return figures, waves
+
+
+def vco_figures(directory):
+    figures, _ = wave_figures(os.path.join(directory, "wave_wide.txt"), ("vout", "vcn", "vcm", "vdiff"))
+    return figures
+
+
+def output_figures(directory):
+    figures = {}
+    vce_peaks, core_vce_lows, core_vbc_peaks = [], [], []
+    devices = None
+    for tag in RANGES:
+        path = os.path.join(directory, f"wave_{tag}.txt")
+        wave, waves = wave_figures(path, ("vout", "vcn", "vcm", "vdiff", "vbufc"))
+        figures[f"{tag}_dbm"] = wave["carrier_dbm"]
+        figures[f"{tag}_fund_dbc"] = wave["fund_dbc"]
+        for name in ("cn_carrier_mv", "cn_fund_mv", "cm_carrier_mv", "swing_v", "bufc_swing_v"):
+            figures[f"{tag}_{name}"] = wave[name]
+        figures[f"{tag}_ghz"] = wave["carrier_ghz"]
+
+        # both ranges must report the same HBTs, or one missing device would go unchecked
+        found = sorted(name for name in waves if name.startswith("vce_"))
+        if devices is not None and found != devices:
+            raise MeasureError(f"{path}: vce columns {' '.join(found)} differ from {' '.join(devices)}")
+        devices = found
+        vce_peaks += [waves[name].max() for name in found]
+        core_vce_lows += [column(waves, name, path).min() for name in ("vce_q1", "vce_q2")]
+        core_vbc_peaks += [column(waves, name, path).max() for name in ("vbc_q1", "vbc_q2")]
+
+    figures["vce_peak_v"] = float(max(vce_peaks))
+    figures["core_vce_min_v"] = float(min(core_vce_lows))
+    figures["core_vbc_max_v"] = float(max(core_vbc_peaks))
+    return figures
+
+
+def point_label(vtune):
+    return f"{vtune:.2f}".replace(".", "p")
+
+
+def tuning_range(vtune, carrier_ghz):
+    low, high = min(carrier_ghz), max(carrier_ghz)
+    gains = [1e3 * abs(carrier_ghz[index + 1] - carrier_ghz[index]) / (vtune[index + 1] - vtune[index])
+             for index in range(len(vtune) - 1)]
+    return low, high, max(gains)
+
+
+def tuning_figures(directory):
+    figures = {}
+    points = {}
+    gains = {}
+    for tag in RANGES:
+        carrier_ghz = []
+        for vtune in VTUNE_POINTS:
+            path = os.path.join(directory, f"wave_{tag}_{point_label(vtune)}.txt")
+            waves = read_waves(path)
+            f0, _ = core_frequency(waves["time"], column(waves, "vdiff", path))
+            carrier_ghz.append(2 * f0 / 1e9)
+            points[f"{tag}_ghz_{point_label(vtune)}"] = carrier_ghz[-1]
+
+        low, high, gains[tag] = tuning_range(VTUNE_POINTS, carrier_ghz)
+        figures[f"{tag}_low_ghz"] = low
+        figures[f"{tag}_high_ghz"] = high
+        if tag == "wide":
+            figures["wide_range_pct"] = 100 * (high - low) / ((high + low) / 2)
+        else:
+            figures["fine_range_mhz"] = 1e3 * (high - low)
+
+    figures["wide_gain_mhz_per_v"] = gains["wide"]
+    figures["fine_gain_mhz_per_v"] = gains["fine"]
+    if gains["wide"] <= 0:
+        raise MeasureError("wide range does not tune, so no gain ratio")
+    figures["gain_ratio"] = gains["fine"] / gains["wide"]
+    figures.update(points)
+    return figures
+
+
+def bias_error(waves, wave_path, dc_path):
+    dc = read_waves(dc_path, min_rows=1, scale=None)
+    wave_biases = sorted(name for name in waves if name.startswith("b_"))
+    dc_biases = sorted(name for name in dc if name.startswith("b_"))
+    if not wave_biases:
+        raise MeasureError(f"{wave_path}: no b_ columns")
+    if wave_biases != dc_biases:
+        raise MeasureError(f"{wave_path} has biases {' '.join(wave_biases)}, "
+                           f"{dc_path} has {' '.join(dc_biases) or 'none'}")
+    errors = {name: float(waves[name][0] - dc[name][-1]) for name in wave_biases}
+    worst = max(errors, key=lambda name: abs(errors[name]))
+    return worst, errors[worst]
+
+
+def startup_figures(directory):
+    figures = {}
+    unsettled = []
+    for tag in RANGES:
+        wave_path = os.path.join(directory, f"wave_{tag}.txt")
+        wave, waves = wave_figures(wave_path, ("vout",))
+        worst, error = bias_error(waves, wave_path, os.path.join(directory, f"dc_{tag}.txt"))
+        figures[f"{tag}_dbm"] = wave["carrier_dbm"]
+        figures[f"{tag}_ghz"] = wave["carrier_ghz"]
+        figures[f"{tag}_bias_error_mv"] = 1e3 * abs(error)
+        if abs(error) > BIAS_LIMIT_V:
+            unsettled.append(f"{tag} {worst} is {1e3 * error:+.2f} mV from its operating point "
+                             f"when the window opens (limit {1e3 * BIAS_LIMIT_V:g} mV)")
+    return figures, unsettled
+
+
+BENCHES = {
+    "vco": vco_figures,
+    "output": output_figures,
+    "tuning": tuning_figures,
+    "startup": startup_figures,
+}
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="measure the STORK VCO waveforms of one bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder holding the waveforms (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    if not arguments.dir:
+        print("measure.py: no run folder, set SIGNOFF_DIR or give --dir", file=sys.stderr)
+        return 2
+
+    try:
+        result = BENCHES[arguments.bench](arguments.dir)
+        figures, failures = result if isinstance(result, tuple) else (result, [])
+        print_figures(figures)
+    except MeasureError as error:
+        print(f"measure.py {arguments.bench}: {error}", file=sys.stderr)
+        return 2
+
+    for failure in failures:
+        print(f"measure.py {arguments.bench}: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

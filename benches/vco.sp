@@ -1,0 +1,35 @@
+STORK vco bench: wide range, carrier into 50 ohm
+.param vtune=0.6
+.param range_high=0
+.include spice/stork.spice
+
+* sources through the plan's impedances
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.1
+vtune_source tune_source 0 {vtune}
+rtune tune_source vtune 1k
+vrange_source range_source 0 {range_high*vdd}
+rrange range_source range 1k
+iref 0 iref 100u
+rref iref 0 1meg
+
+xdut vdd 0 vtune range iref rfout stork
+rload rfout 0 50
+
+* differential kick on top of the operating point
+.ic v(xdut.tp)=1.3 v(xdut.tn)=1.1
+
+.control
+set num_threads=1
+save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.cn)
+tran 1p 4n 3n 1p
+linearize
+let vdiff = v(xdut.tp) - v(xdut.tn)
+let vout = v(rfout)
+let vcn = v(xdut.xcore.cn)
+let vcm = (v(xdut.tp) + v(xdut.tn))/2
+set wr_singlescale
+set wr_vecnames
+wrdata wave_wide.txt vdiff vout vcn vcm
+.endc
+.end

@@ -1,0 +1,21 @@
+* lumped inductor models of the stork tank and buffer load
+
+* tank: centre-tapped loop, two coupled halves with series loss
+* ldiff is the differential inductance, q its quality factor at f0
+.subckt tank_inductor TP TN CT
+.param ldiff=300p k=0.15 q=15 f0=12.06g
+.param lhalf={ldiff/(2*(1+k))}
+.param rhalf={6.283185307*f0*ldiff/q/2}
+lp TP np {lhalf}
+rp np CT {rhalf}
+rn CT nn {rhalf}
+ln nn TN {lhalf}
+kpn lp ln {k}
+.ends tank_inductor
+
+* buffer load: series l and r for q at f0
+.subckt load_inductor A B
+.param l=600p q=10 f0=24.1g
+ll A nl {l}
+rl nl B {6.283185307*f0*l/q}
+.ends load_inductor

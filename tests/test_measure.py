@@ -1,0 +1,321 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+import measure  # noqa: E402
+
+F0 = 12.06e9
+STEP = 1e-12
+
+
+def sine(amplitude, frequency, phase=0.0, offset=0.0):
+    return lambda time: offset + amplitude * np.sin(2 * np.pi * frequency * time + phase)
+
+
+def write_waves(path, columns, rows=1001, start=1e-9):
+    time = start + STEP * np.arange(rows)
+    values = {"time": time}
+    for name, wave in columns.items():
+        values[name] = wave(time) if callable(wave) else np.full(rows, float(wave))
+
+    # same layout as ngspice wrdata with wr_singlescale and wr_vecnames
+    lines = [" " + "".join(f"{name:<16}" for name in values)]
+    for index in range(rows):
+        lines.append("".join(f"{values[name][index]: .8e} " for name in values))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run(bench, directory, capsys):
+    code = measure.main([bench, "--dir", str(directory)])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
+
+
+def core_waves(frequency=F0, carrier_volts=0.1, fundamental_volts=0.01):
+    return {
+        "vdiff": sine(0.7, frequency, 0.4),
+        "vout": lambda time: sine(carrier_volts, 2 * frequency, 1.3)(time) + sine(fundamental_volts, frequency, -0.2)(time),
+        "vcn": lambda time: sine(0.03, 2 * frequency, 0.9, 0.85)(time) + sine(0.002, frequency, 2.0)(time),
+        "vcm": sine(0.005, 2 * frequency, -1.0, 0.9),
+    }
+
+
+# known answers
+
+def test_power_and_ratio_formulas():
+    assert measure.dbm_50ohm(0.1) == pytest.approx(-10.0, abs=1e-9)
+    assert measure.dbm_50ohm(1.0) == pytest.approx(10.0, abs=1e-9)
+    assert measure.dbc(0.01, 0.1) == pytest.approx(-20.0, abs=1e-9)
+    assert measure.dbc(0.1, 0.01) == pytest.approx(20.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("frequency", [11.37e9, 12.06e9, 12.5e9, 13.13e9])
+@pytest.mark.parametrize("harmonic", [1, 2])
+def test_harmonic_amplitude_off_grid(frequency, harmonic):
+    time = 1e-9 + STEP * np.arange(1001)
+    wave = 0.8 + 0.05 * np.sin(2 * np.pi * harmonic * frequency * time + 0.7) \
+        + 0.02 * np.sin(2 * np.pi * (3 - harmonic) * frequency * time)
+    vdiff = 0.7 * np.sin(2 * np.pi * frequency * time - 0.5)
+    f0, start = measure.core_frequency(time, vdiff)
+    assert f0 == pytest.approx(frequency, rel=1e-4)
+    assert measure.harmonic_amplitude(time, wave, f0, start, harmonic) == pytest.approx(0.05, rel=0.01)
+
+
+def test_crossings_are_rising_edges():
+    time = 1e-9 + STEP * np.arange(1001)
+    first = 1.0137e-9
+    vdiff = 0.02 + 0.7 * np.sin(2 * np.pi * F0 * (time - first))
+    crossings = measure.rising_crossings(time, vdiff)
+    periods = np.round((crossings - first) * F0)
+    assert periods[0] == 0
+    assert np.allclose(crossings - first, periods / F0, atol=1e-12)
+    f0, start = measure.core_frequency(time, vdiff)
+    assert start == crossings[0]
+
+
+def test_vco_known_sinusoids(tmp_path, capsys):
+    write_waves(tmp_path / "wave_wide.txt", core_waves())
+    code, figures, _ = run("vco", tmp_path, capsys)
+    assert code == 0
+    assert figures["core_ghz"] == pytest.approx(12.06, rel=1e-4)
+    assert figures["carrier_ghz"] == pytest.approx(24.12, rel=1e-4)
+    assert figures["carrier_dbm"] == pytest.approx(10 * math.log10(0.1**2 / 100 / 1e-3), abs=0.1)
+    assert figures["fund_dbc"] == pytest.approx(-20.0, abs=0.1)
+    assert figures["cn_carrier_mv"] == pytest.approx(30.0, rel=0.01)
+    assert figures["cn_fund_mv"] == pytest.approx(2.0, rel=0.01)
+    assert figures["cm_carrier_mv"] == pytest.approx(5.0, rel=0.01)
+    assert figures["swing_v"] == pytest.approx(0.35, rel=0.01)
+
+
+def test_vco_fundamental_above_carrier_is_positive(tmp_path, capsys):
+    write_waves(tmp_path / "wave_wide.txt", core_waves(carrier_volts=0.01, fundamental_volts=0.1))
+    code, figures, _ = run("vco", tmp_path, capsys)
+    assert code == 0
+    assert figures["fund_dbc"] == pytest.approx(20.0, abs=0.1)
+    assert figures["carrier_dbm"] == pytest.approx(-30.0, abs=0.1)
+
+
+def test_vco_inverted_core_keeps_frequency(tmp_path, capsys):
+    waves = core_waves(frequency=11.71e9)
+    waves["vdiff"] = sine(-0.7, 11.71e9, 0.4, 0.02)
+    write_waves(tmp_path / "wave_wide.txt", waves)
+    code, figures, _ = run("vco", tmp_path, capsys)
+    assert code == 0
+    assert figures["core_ghz"] == pytest.approx(11.71, rel=1e-4)
+    assert figures["swing_v"] == pytest.approx(0.35, rel=0.01)
+
+
+# worst of unequal values
+
+def output_waves(vce_peaks, core_vce_low, core_vbc_high):
+    waves = core_waves()
+    waves["vbufc"] = sine(0.4, 2 * F0, 0.2, 0.8)
+    for name, peak in vce_peaks.items():
+        waves[name] = sine(0.1, F0, 0.1, peak - 0.1)
+    waves["vce_q1"] = sine(0.3, F0, 0.0, core_vce_low + 0.3)
+    waves["vbc_q1"] = sine(0.2, F0, 0.0, core_vbc_high - 0.2)
+    waves["vbc_q2"] = sine(0.2, F0, np.pi, -0.3)
+    return waves
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_output_worst_across_files(tmp_path, capsys, swap):
+    wide = output_waves({"vce_q2": 1.10, "vce_q3": 1.42, "vce_qbias": 0.70}, 0.52, 0.31)
+    fine = output_waves({"vce_q2": 1.05, "vce_q3": 1.20, "vce_qbias": 1.47}, 0.61, 0.18)
+    first, second = (fine, wide) if swap else (wide, fine)
+    write_waves(tmp_path / "wave_wide.txt", first)
+    write_waves(tmp_path / "wave_fine.txt", second)
+    code, figures, _ = run("output", tmp_path, capsys)
+    assert code == 0
+    assert figures["vce_peak_v"] == pytest.approx(1.47, abs=1e-4)
+    assert figures["core_vce_min_v"] == pytest.approx(0.52, abs=1e-4)
+    assert figures["core_vbc_max_v"] == pytest.approx(0.31, abs=1e-4)
+    for tag in ("wide", "fine"):
+        assert figures[f"{tag}_dbm"] == pytest.approx(-10.0, abs=0.1)
+        assert figures[f"{tag}_fund_dbc"] == pytest.approx(-20.0, abs=0.1)
+        assert figures[f"{tag}_bufc_swing_v"] == pytest.approx(0.4, rel=0.01)
+        assert figures[f"{tag}_swing_v"] == pytest.approx(0.35, rel=0.01)
+        assert figures[f"{tag}_cn_carrier_mv"] == pytest.approx(30.0, rel=0.01)
+        assert figures[f"{tag}_ghz"] == pytest.approx(24.12, rel=1e-4)
+
+
+def test_output_vce_columns_must_match(tmp_path, capsys):
+    write_waves(tmp_path / "wave_wide.txt", output_waves({"vce_q2": 1.1, "vce_q3": 1.4}, 0.5, 0.3))
+    write_waves(tmp_path / "wave_fine.txt", output_waves({"vce_q2": 1.1}, 0.5, 0.3))
+    code, figures, error = run("output", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert "vce_q3" in error
+
+
+WIDE_RISING = [23.50, 23.70, 23.85, 23.97, 24.07, 24.15, 24.22, 24.28, 24.33]
+FINE_RISING = [24.05, 24.07, 24.09, 24.11, 24.13, 24.15, 24.17, 24.19, 24.24]
+
+
+def write_tuning(directory, wide, fine):
+    for tag, carriers in (("wide", wide), ("fine", fine)):
+        for vtune, carrier in zip(measure.VTUNE_POINTS, carriers):
+            write_waves(directory / f"wave_{tag}_{measure.point_label(vtune)}.txt",
+                        {"vdiff": sine(0.6, carrier * 0.5e9, vtune)})
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_tuning_low_high_and_gain(tmp_path, capsys, falling):
+    wide = WIDE_RISING[::-1] if falling else WIDE_RISING
+    fine = FINE_RISING[::-1] if falling else FINE_RISING
+    write_tuning(tmp_path, wide, fine)
+    code, figures, _ = run("tuning", tmp_path, capsys)
+    assert code == 0
+    assert figures["wide_low_ghz"] == pytest.approx(23.50, rel=1e-4)
+    assert figures["wide_high_ghz"] == pytest.approx(24.33, rel=1e-4)
+    assert figures["wide_range_pct"] == pytest.approx(100 * 0.83 / 23.915, rel=0.01)
+    assert figures["fine_low_ghz"] == pytest.approx(24.05, rel=1e-4)
+    assert figures["fine_high_ghz"] == pytest.approx(24.24, rel=1e-4)
+    assert figures["fine_range_mhz"] == pytest.approx(190.0, rel=0.02)
+    assert figures["wide_gain_mhz_per_v"] == pytest.approx(2000.0, rel=0.02)
+    assert figures["fine_gain_mhz_per_v"] == pytest.approx(500.0, rel=0.02)
+    assert figures["gain_ratio"] == pytest.approx(0.25, rel=0.03)
+    assert figures["wide_ghz_0p20"] == pytest.approx(wide[0], rel=1e-4)
+    assert figures["fine_ghz_1p00"] == pytest.approx(fine[-1], rel=1e-4)
+    assert len([name for name in figures if "_ghz_" in name]) == 18
+
+
+def test_tuning_gain_ratio_peak_at_other_end(tmp_path, capsys):
+    fine = [24.00, 24.09, 24.11, 24.13, 24.15, 24.17, 24.19, 24.21, 24.23]
+    write_tuning(tmp_path, WIDE_RISING[::-1], fine)
+    code, figures, _ = run("tuning", tmp_path, capsys)
+    assert code == 0
+    assert figures["fine_gain_mhz_per_v"] == pytest.approx(900.0, rel=0.02)
+    assert figures["gain_ratio"] == pytest.approx(0.45, rel=0.03)
+
+
+def test_tuning_needs_every_point(tmp_path, capsys):
+    write_tuning(tmp_path, WIDE_RISING, FINE_RISING)
+    os.remove(tmp_path / "wave_fine_0p70.txt")
+    code, figures, error = run("tuning", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert "wave_fine_0p70.txt" in error
+
+
+# start-up bias check
+
+def write_startup(directory, offset):
+    biases = {"b_tail": 0.412, "b_buffer": 0.835, "b_base": 1.05}
+    for tag in ("wide", "fine"):
+        waves = core_waves()
+        waves.update({name: value for name, value in biases.items()})
+        waves["b_buffer"] = lambda time, level=biases["b_buffer"] + offset: level - 1e-6 * (time > 1.5e-9)
+        write_waves(directory / f"wave_{tag}.txt", waves)
+        dc = {"b_tail": [0.3, biases["b_tail"]], "b_buffer": [0.2, biases["b_buffer"]], "b_base": [0.9, biases["b_base"]]}
+        lines = [" " + "".join(f"{name:<16}" for name in ["vdd", *dc])]
+        for row in range(2):
+            lines.append("".join(f"{value: .8e} " for value in [1.14] + [dc[name][row] for name in dc]))
+        (directory / f"dc_{tag}.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("offset", [4e-3, -4e-3])
+def test_startup_settled_bias_passes(tmp_path, capsys, offset):
+    write_startup(tmp_path, offset)
+    code, figures, _ = run("startup", tmp_path, capsys)
+    assert code == 0
+    for tag in ("wide", "fine"):
+        assert figures[f"{tag}_bias_error_mv"] == pytest.approx(4.0, abs=1e-3)
+        assert figures[f"{tag}_dbm"] == pytest.approx(-10.0, abs=0.1)
+        assert figures[f"{tag}_ghz"] == pytest.approx(24.12, rel=1e-4)
+
+
+@pytest.mark.parametrize("offset", [6e-3, -6e-3])
+def test_startup_unsettled_bias_fails(tmp_path, capsys, offset):
+    write_startup(tmp_path, offset)
+    code, figures, error = run("startup", tmp_path, capsys)
+    assert code == 1
+    assert figures["wide_bias_error_mv"] == pytest.approx(6.0, abs=1e-3)
+    assert "b_buffer" in error
+
+
+def test_startup_bias_columns_must_match(tmp_path, capsys):
+    write_startup(tmp_path, 0.0)
+    dc = (tmp_path / "dc_fine.txt").read_text().splitlines()
+    (tmp_path / "dc_fine.txt").write_text("\n".join(" ".join(line.split()[:3]) for line in dc) + "\n")
+    code, figures, error = run("startup", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert "b_base" in error
+
+
+# inputs that must fail
+
+def test_clean_case_passes(capsys):
+    code, figures, _ = run("vco", CASES / "clean", capsys)
+    assert code == 0
+    assert figures["carrier_dbm"] == pytest.approx(-10.0, abs=0.1)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("garbled_number", "not a number"),
+    ("nan_value", "not finite"),
+    ("missing_column", "no column 'vcn'"),
+    ("too_few_rows", "40 rows"),
+    ("truncated_row", "3 values for 5 columns"),
+    ("no_header", "first column"),
+])
+def test_bad_case_fails(capsys, case, reason):
+    code, figures, error = run("vco", CASES / case, capsys)
+    assert code != 0 and not figures
+    assert reason in error
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    code, figures, error = run("vco", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert "no such file" in error
+
+
+def test_too_few_periods_fails(tmp_path, capsys):
+    write_waves(tmp_path / "wave_wide.txt", core_waves(frequency=3e9))
+    code, figures, error = run("vco", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert "whole periods" in error
+
+
+def test_dead_oscillator_fails(tmp_path, capsys):
+    waves = core_waves()
+    waves["vdiff"] = sine(1e-5, 47e9, 0.0, 0.013)
+    write_waves(tmp_path / "wave_wide.txt", waves)
+    code, figures, error = run("vco", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert "no oscillation" in error
+
+
+def test_silent_output_fails(tmp_path, capsys):
+    waves = core_waves()
+    waves["vout"] = 0.0
+    write_waves(tmp_path / "wave_wide.txt", waves)
+    code, figures, error = run("vco", tmp_path, capsys)
+    assert code != 0 and not figures
+
+
+def test_command_line_reads_signoff_dir(tmp_path):
+    write_waves(tmp_path / "wave_wide.txt", core_waves())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "benches/post/measure.py", "vco"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "carrier_dbm = -10" in result.stdout
+
+    environment.pop("SIGNOFF_DIR")
+    result = subprocess.run([sys.executable, "benches/post/measure.py", "vco"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0 and not result.stdout
+    assert "SIGNOFF_DIR" in result.stderr
