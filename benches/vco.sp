@@ -16,13 +16,13 @@ rref iref 0 1meg
 xdut vdd 0 vtune range iref rfout stork
 rload rfout 0 50
 
-* differential kick on top of the operating point
-.ic v(xdut.tp)=1.3 v(xdut.tn)=1.1
+* start near the limit cycle: 56 mV across the tank loss sets about the peak inductor current
+.ic v(xdut.tp)={vdd+0.028} v(xdut.tn)={vdd-0.028}
 
 .control
 set num_threads=1
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.cn)
-tran 1p 4n 3n 1p
+tran 1p 6n 5n 1p
 linearize
 let vdiff = v(xdut.tp) - v(xdut.tn)
 let vout = v(rfout)

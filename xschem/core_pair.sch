@@ -8,7 +8,7 @@ T {4 emitters: 4 mA tail switches through each, 0.9 mA per emitter on average} 4
 T {mirror of q1} 620 -240 0 0 0.2 0.2 {}
 T {c1 14 x 14 um, 294 fF: with c2 and cpi sets the base swing near 0.4 of the tank swing} 30 -560 0 0 0.2 0.2 {}
 T {c2 17 x 17 um, 434 fF: large against the buffer input, so cn keeps most of the base carrier} 30 -110 0 0 0.2 0.2 {}
-T {rb 4 kohm: 4 uA of base current drops about 15 mV, far above the divider impedance} 30 -360 0 0 0.2 0.2 {}
+T {rb 2 kohm: 100 times the divider impedance, and a 1.4 ns bias time constant against rectified base current} 30 -360 0 0 0.2 0.2 {}
 T {ct two 10 x 10 um halves, 150 fF each way: fixed tank capacitance that loads the differential mode only} 480 -640 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -760 0 0 {name=p1 lab=TP}
 C {devices/iopin.sym} 40 -740 0 0 {name=p2 lab=TN}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 950 -180 0 1 {name=l15 lab=B2}
 C {devices/lab_pin.sym} 950 -120 0 1 {name=l16 lab=CN}
 C {sg13g2_pr/rppd.sym} 150 -300 0 0 {name=RB1
 w=1e-6
-l=15e-6
+l=7.5e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 150 -330 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 150 -270 0 0 {name=l18 lab=B1}
 C {sg13g2_pr/rppd.sym} 1050 -300 0 0 {name=RB2
 w=1e-6
-l=15e-6
+l=7.5e-6
 model=rppd
 body=VSS
 spiceprefix=X

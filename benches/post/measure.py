@@ -243,11 +243,38 @@ def startup_figures(directory):
     return figures, unsettled
 
 
+def leeson_figures(directory, ldiff, quality, kelvin, offset=1e6):
+    wave, _ = wave_figures(os.path.join(directory, "wave_wide.txt"), ("vdiff",))
+    noise_path = os.path.join(directory, "noise.txt")
+    noise = read_waves(noise_path, min_rows=1, scale="frequency")
+    total = column(noise, "total_v", noise_path)[-1]
+    tank = column(noise, "tank_v", noise_path)[-1]
+    if tank <= 0 or total < tank:
+        raise MeasureError(f"{noise_path}: total noise {total:.3g} against tank noise {tank:.3g}")
+    if ldiff <= 0 or quality <= 0 or kelvin <= 0:
+        raise MeasureError("tank inductance, quality and temperature must be positive")
+
+    f0 = wave["core_ghz"] * 1e9
+    parallel_loss = quality * 2 * math.pi * f0 * ldiff
+    signal_power = (2 * wave["swing_v"]) ** 2 / (2 * parallel_loss)
+    factor = (total / tank) ** 2
+    boltzmann = 1.380649e-23
+    spread = 1 + (f0 / (2 * quality * offset)) ** 2
+    core = 10 * math.log10(2 * factor * boltzmann * kelvin / signal_power * spread)
+    return {
+        "noise_factor": factor,
+        "tank_power_dbm": 10 * math.log10(signal_power / 1e-3),
+        "core_pn_1mhz_dbc": core,
+        "pn_1mhz_dbc": core + 20 * math.log10(2),
+    }
+
+
 BENCHES = {
     "vco": vco_figures,
     "output": output_figures,
     "tuning": tuning_figures,
     "startup": startup_figures,
+    "noise": leeson_figures,
 }
 
 
@@ -264,13 +291,24 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder holding the waveforms (default: $SIGNOFF_DIR)")
+    parser.add_argument("--ldiff", type=float, help="noise: differential tank inductance in H")
+    parser.add_argument("--q", type=float, help="noise: tank quality factor")
+    parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"),
+                        help="noise: temperature in C (default: $SIGNOFF_TEMP)")
     arguments = parser.parse_args(argv)
     if not arguments.dir:
         print("measure.py: no run folder, set SIGNOFF_DIR or give --dir", file=sys.stderr)
         return 2
+    if arguments.bench == "noise" and None in (arguments.ldiff, arguments.q, arguments.temp):
+        print("measure.py noise: --ldiff, --q and a temperature are needed", file=sys.stderr)
+        return 2
 
     try:
-        result = BENCHES[arguments.bench](arguments.dir)
+        if arguments.bench == "noise":
+            result = leeson_figures(arguments.dir, arguments.ldiff, arguments.q,
+                                    float(arguments.temp) + 273.15)
+        else:
+            result = BENCHES[arguments.bench](arguments.dir)
         figures, failures = result if isinstance(result, tuple) else (result, [])
         print_figures(figures)
     except MeasureError as error:

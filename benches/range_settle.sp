@@ -1,0 +1,56 @@
+range switch and varactor bias settling after power-on
+.param vtune=0.6
+.options method=gear reltol=1e-4
+
+* supply ramps in 1 ns, dc value for the operating point
+vsupply supply 0 dc {vdd} pulse(0 {vdd} 0 1n 1n 1 2)
+rsupply supply vdd 0.1
+
+* range low: wide pair follows vtune
+vrange_low range_low_source 0 0
+rrange_low range_low_source range_low 1k
+vtune_low tune_low_source 0 {vtune}
+rtune_low tune_low_source vtune_low 1k
+xswitch_low range_low vtune_low vwide_low vdd 0 range_switch
+xwide_low vdd vdd vwide_low vdd 0 varactor_pair
+xfine_low vdd vdd vtune_low vdd 0 varactor_pair var_w=28u var_ng=14 cap_w=12u cap_l=12u gate_l=20u ctrl_l=40u
+
+* range high: wide pair parked
+vrange_high range_high_source 0 dc {vdd} pulse(0 {vdd} 0 1n 1n 1 2)
+rrange_high range_high_source range_high 1k
+vtune_high tune_high_source 0 {vtune}
+rtune_high tune_high_source vtune_high 1k
+xswitch_high range_high vtune_high vwide_high vdd 0 range_switch
+xwide_high vdd vdd vwide_high vdd 0 varactor_pair
+
+.control
+op
+let vpark_dc = v(xswitch_high.vpark)
+let park_vwide_dc = v(vwide_high)
+let park_gate_dc = v(xwide_high.gp)
+let park_ctrl_dc = v(xwide_high.ctrl)
+let wide_vwide_dc = v(vwide_low)
+let wide_gate_dc = v(xwide_low.gp)
+let wide_ctrl_dc = v(xwide_low.ctrl)
+let fine_gate_dc = v(xfine_low.gp)
+let fine_ctrl_dc = v(xfine_low.ctrl)
+let divider_ua = -i(vsupply)*1e6
+echo "vpark_v = $&vpark_dc"
+echo "park_vwide_v = $&park_vwide_dc"
+echo "wide_vwide_v = $&wide_vwide_dc"
+echo "gate_v = $&wide_gate_dc"
+set dc_values = ( $&vpark_dc $&park_vwide_dc $&park_gate_dc $&park_ctrl_dc $&wide_vwide_dc $&wide_gate_dc $&wide_ctrl_dc $&fine_gate_dc $&fine_ctrl_dc )
+
+tran 10p 30n
+set names = ( vpark park_vwide park_gate park_ctrl wide_vwide wide_gate wide_ctrl fine_gate fine_ctrl )
+let n = 1
+foreach node xswitch_high.vpark vwide_high xwide_high.gp xwide_high.ctrl vwide_low xwide_low.gp xwide_low.ctrl xfine_low.gp xfine_low.ctrl
+  meas tran settled find v($node) at=20n
+  set dc = $dc_values[$&n]
+  set name = $names[$&n]
+  let error_mv = 1000*(settled - $dc)
+  echo "$name"_error_mv = $&error_mv
+  let n = n + 1
+end
+.endc
+.end

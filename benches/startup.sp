@@ -1,0 +1,68 @@
+STORK startup bench: power-on in both ranges from seeded noise
+.param vtune=0.6
+.param range_high=0
+.include spice/stork.spice
+
+* supply, range pin and reference rise together in 1 ns; dc values serve the operating point
+vsupply supply 0 dc {vdd} pwl(0 0 1n {vdd})
+rsupply supply vdd 0.1
+vtune_source tune_source 0 {vtune}
+rtune tune_source vtune 1k
+vrange_source range_source 0 dc {range_high*vdd} pwl(0 0 1n {range_high*vdd})
+rrange range_source range 1k
+iref 0 iref dc 100u pwl(0 0 1n 100u)
+rref iref 0 1meg
+
+xdut vdd 0 vtune range iref rfout stork
+rload rfout 0 50
+
+* seeded tank noise: 4kT/340 ohm of differential tank loss over the 50 GHz of a 10 ps hold
+inoise xdut.tp xdut.tn dc 0 trrandom(2 10p 0 1.6u 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.xswitch.vpark) v(xdut.xcore.vwide)
+save v(xdut.xcore.xwide.gp) v(xdut.xcore.xwide.gn) v(xdut.xcore.xfine.gp) v(xdut.xcore.xfine.gn)
+save v(xdut.xcore.xwide.ctrl) v(xdut.xcore.xfine.ctrl) v(xdut.xtail.gate) v(xdut.vbuf)
+
+let pass = 0
+foreach tag wide fine
+  if pass = 1
+    alterparam range_high=1
+    reset
+  end
+
+  op
+  let b_vpark = v(xdut.xcore.xswitch.vpark)
+  let b_vwide = v(xdut.xcore.vwide)
+  let b_wide_gate_p = v(xdut.xcore.xwide.gp)
+  let b_wide_gate_n = v(xdut.xcore.xwide.gn)
+  let b_fine_gate_p = v(xdut.xcore.xfine.gp)
+  let b_fine_gate_n = v(xdut.xcore.xfine.gn)
+  let b_wide_control = v(xdut.xcore.xwide.ctrl)
+  let b_fine_control = v(xdut.xcore.xfine.ctrl)
+  let b_tail_gate = v(xdut.xtail.gate)
+  let b_vbuf = v(xdut.vbuf)
+  wrdata dc_{$tag}.txt b_vpark b_vwide b_wide_gate_p b_wide_gate_n b_fine_gate_p b_fine_gate_n b_wide_control b_fine_control b_tail_gate b_vbuf
+
+  tran 1p 30n 29n 1p
+  linearize
+  let vdiff = v(xdut.tp) - v(xdut.tn)
+  let vout = v(rfout)
+  let b_vpark = v(xdut.xcore.xswitch.vpark)
+  let b_vwide = v(xdut.xcore.vwide)
+  let b_wide_gate_p = v(xdut.xcore.xwide.gp)
+  let b_wide_gate_n = v(xdut.xcore.xwide.gn)
+  let b_fine_gate_p = v(xdut.xcore.xfine.gp)
+  let b_fine_gate_n = v(xdut.xcore.xfine.gn)
+  let b_wide_control = v(xdut.xcore.xwide.ctrl)
+  let b_fine_control = v(xdut.xcore.xfine.ctrl)
+  let b_tail_gate = v(xdut.xtail.gate)
+  let b_vbuf = v(xdut.vbuf)
+  wrdata wave_{$tag}.txt vdiff vout b_vpark b_vwide b_wide_gate_p b_wide_gate_n b_fine_gate_p b_fine_gate_n b_wide_control b_fine_control b_tail_gate b_vbuf
+  let pass = pass + 1
+end
+.endc
+.end

@@ -1,0 +1,44 @@
+STORK tuning bench: carrier frequency against VTUNE in both ranges
+.param vtune=0.6
+.param range_high=0
+.include spice/stork.spice
+
+* sources through the plan's impedances
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.1
+vtune_source tune_source 0 {vtune}
+rtune tune_source vtune 1k
+vrange_source range_source 0 {range_high*vdd}
+rrange range_source range 1k
+iref 0 iref 100u
+rref iref 0 1meg
+
+xdut vdd 0 vtune range iref rfout stork
+rload rfout 0 50
+
+* start near the limit cycle: 56 mV across the tank loss sets about the peak inductor current
+.ic v(xdut.tp)={vdd+0.028} v(xdut.tn)={vdd-0.028}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.tp) v(xdut.tn)
+let points = vector(9)*0.1 + 0.2
+
+let index = 0
+foreach tag wide_0p20 wide_0p30 wide_0p40 wide_0p50 wide_0p60 wide_0p70 wide_0p80 wide_0p90 wide_1p00 fine_0p20 fine_0p30 fine_0p40 fine_0p50 fine_0p60 fine_0p70 fine_0p80 fine_0p90 fine_1p00
+  if index = 9
+    alterparam range_high=1
+  end
+  let value = points[index % 9]
+  alterparam vtune = $&value
+  reset
+  tran 1p 6n 5n 1p
+  linearize
+  let vdiff = v(xdut.tp) - v(xdut.tn)
+  wrdata wave_{$tag}.txt vdiff
+  let index = index + 1
+end
+.endc
+.end
