@@ -23,3 +23,14 @@ build/netlist/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+test:
+	python3 -m pytest -q tests
+
+vco: netlists
+	signoff sim signoff/stork.toml vco --corner tt
+
+signoff: netlists
+	signoff run signoff/stork.toml
+
+build/netlist/varactor_pair.spice: xschem/varactor_pair.sym

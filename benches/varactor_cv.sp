@@ -5,26 +5,31 @@ varactor pair c-v, common-mode capacitance and q at the tank
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.1
 vvtune tune_source 0 {vtune}
-rvtune tune_source vtune 1k
+
+* each pair gets its own 1 kohm feed, so the common-mode drive stays off the others
+rtune_wide tune_source vc_wide 1k
+rtune_wide_cm tune_source vc_wide_cm 1k
+rtune_fine tune_source vc_fine 1k
+rtune_fine_cm tune_source vc_fine_cm 1k
 
 * wide pair, differential drive
 vwide_p tp_wide vdd dc 0 ac 0.5
 vwide_n tn_wide vdd dc 0 ac 0.5 180
-xwide tp_wide tn_wide vtune vdd 0 varactor_pair
+xwide tp_wide tn_wide vc_wide vdd 0 varactor_pair
 
 * wide pair, common-mode drive
 vwide_cm_p tp_wide_cm vdd dc 0 ac 1
 vwide_cm_n tn_wide_cm vdd dc 0 ac 1
-xwide_cm tp_wide_cm tn_wide_cm vtune vdd 0 varactor_pair
+xwide_cm tp_wide_cm tn_wide_cm vc_wide_cm vdd 0 varactor_pair
 
 * fine pair
 vfine_p tp_fine vdd dc 0 ac 0.5
 vfine_n tn_fine vdd dc 0 ac 0.5 180
-xfine tp_fine tn_fine vtune vdd 0 varactor_pair var_w=26u var_ng=13 cap_w=12u cap_l=12u gate_l=20u ctrl_l=40u
+xfine tp_fine tn_fine vc_fine vdd 0 varactor_pair var_w=28u var_ng=14 cap_w=12u cap_l=12u gate_l=16u ctrl_l=15u
 
 vfine_cm_p tp_fine_cm vdd dc 0 ac 1
 vfine_cm_n tn_fine_cm vdd dc 0 ac 1
-xfine_cm tp_fine_cm tn_fine_cm vtune vdd 0 varactor_pair var_w=26u var_ng=13 cap_w=12u cap_l=12u gate_l=20u ctrl_l=40u
+xfine_cm tp_fine_cm tn_fine_cm vc_fine_cm vdd 0 varactor_pair var_w=28u var_ng=14 cap_w=12u cap_l=12u gate_l=16u ctrl_l=15u
 
 .control
 let omega_diff = 2*pi*12.06e9

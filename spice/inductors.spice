@@ -15,7 +15,7 @@ kpn lp ln {k}
 
 * buffer load: series l and r for q at f0
 .subckt load_inductor A B
-.param l=600p q=10 f0=24.1g
+.param l=500p q=10 f0=24.1g
 ll A nl {l}
 rl nl B {6.283185307*f0*l/q}
 .ends load_inductor

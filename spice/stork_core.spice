@@ -2,8 +2,8 @@
 
 .subckt stork_core TP TN EN VTUNE RANGE VBUF BUFC VDD VSS
 xpair TP TN B1 B2 CN EN VDD VSS core_pair
-xwide TP TN VWIDE VDD VSS varactor_pair var_w=160u var_ng=80 cap_w=26u cap_l=26u gate_l=4u ctrl_l=8u
-xfine TP TN VTUNE VDD VSS varactor_pair var_w=30u var_ng=15 cap_w=12u cap_l=12u gate_l=4u ctrl_l=8u
+xwide TP TN VWIDE VDD VSS varactor_pair var_w=162u var_ng=81 cap_w=26u cap_l=26u gate_l=3u ctrl_l=1.3u
+xfine TP TN VTUNE VDD VSS varactor_pair var_w=28u var_ng=14 cap_w=12u cap_l=12u gate_l=16u ctrl_l=15u
 xswitch RANGE VTUNE VWIDE VDD VSS range_switch
 xbuf CN VBUF BUFC VSS buffer_stage
 

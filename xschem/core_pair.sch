@@ -9,7 +9,8 @@ T {mirror of q1} 620 -240 0 0 0.2 0.2 {}
 T {c1 14 x 14 um, 294 fF: with c2 and cpi sets the base swing near 0.4 of the tank swing} 30 -560 0 0 0.2 0.2 {}
 T {c2 17 x 17 um, 434 fF: large against the buffer input, so cn keeps most of the base carrier} 30 -110 0 0 0.2 0.2 {}
 T {rb 2 kohm: 100 times the divider impedance, and a 1.4 ns bias time constant against rectified base current} 30 -360 0 0 0.2 0.2 {}
-T {ct two 10 x 10 um halves, 150 fF each way: fixed tank capacitance that loads the differential mode only} 480 -640 0 0 0.2 0.2 {}
+T {ct two 9.4 x 9.4 um halves, 133 fF each way: fixed tank capacitance that loads the differential mode only}
+T {cg 6.8 x 6.8 um, 69 fF to ground: trims the common-mode resonance down to the carrier} 480 -640 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -760 0 0 {name=p1 lab=TP}
 C {devices/iopin.sym} 40 -740 0 0 {name=p2 lab=TN}
 C {devices/iopin.sym} 40 -720 0 0 {name=p3 lab=B1}
@@ -96,8 +97,8 @@ C {devices/lab_pin.sym} 1050 -330 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 1050 -270 0 1 {name=l20 lab=B2}
 C {sg13g2_pr/cap_cmim.sym} 560 -560 0 0 {name=CTA
 model=cap_cmim
-w=10e-6
-l=10e-6
+w=9.4e-6
+l=9.4e-6
 m=1
 spiceprefix=X
 }
@@ -105,10 +106,28 @@ C {devices/lab_pin.sym} 560 -590 0 0 {name=l21 lab=TP}
 C {devices/lab_pin.sym} 560 -530 0 0 {name=l22 lab=TN}
 C {sg13g2_pr/cap_cmim.sym} 640 -560 0 0 {name=CTB
 model=cap_cmim
-w=10e-6
-l=10e-6
+w=9.4e-6
+l=9.4e-6
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 -590 0 1 {name=l23 lab=TN}
 C {devices/lab_pin.sym} 640 -530 0 1 {name=l24 lab=TP}
+C {sg13g2_pr/cap_cmim.sym} 440 -560 0 0 {name=CGP
+model=cap_cmim
+w=6.8e-6
+l=6.8e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 -590 0 0 {name=l25 lab=TP}
+C {devices/lab_pin.sym} 440 -530 0 0 {name=l26 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 760 -560 0 0 {name=CGN
+model=cap_cmim
+w=6.8e-6
+l=6.8e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 760 -590 0 1 {name=l27 lab=TN}
+C {devices/lab_pin.sym} 760 -530 0 1 {name=l28 lab=VSS}
