@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test vco review signoff clean
+.PHONY: all netlists test vco signoff check clean
 
 all: netlists
 
@@ -30,7 +30,12 @@ test:
 vco: netlists
 	signoff sim signoff/stork.toml vco --corner tt
 
+# every configuration in signoff/, whole, then the open items
 signoff: netlists
-	signoff run signoff/stork.toml
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+check: netlists test signoff
 
 build/netlist/varactor_pair.spice: xschem/varactor_pair.sym

@@ -96,6 +96,7 @@ def test_vco_known_sinusoids(tmp_path, capsys):
     assert figures["fund_dbc"] == pytest.approx(-20.0, abs=0.1)
     assert figures["cn_carrier_mv"] == pytest.approx(30.0, rel=0.01)
     assert figures["cn_fund_mv"] == pytest.approx(2.0, rel=0.01)
+    assert figures["cn_fund_dbc"] == pytest.approx(20 * math.log10(2.0 / 30.0), abs=0.1)
     assert figures["cm_carrier_mv"] == pytest.approx(5.0, rel=0.01)
     assert figures["swing_v"] == pytest.approx(0.35, rel=0.01)
 
@@ -319,3 +320,17 @@ def test_command_line_reads_signoff_dir(tmp_path):
                             env=environment, capture_output=True, text=True)
     assert result.returncode != 0 and not result.stdout
     assert "SIGNOFF_DIR" in result.stderr
+
+
+@pytest.mark.parametrize("offset, code", [(4e-3, 0), (-4e-3, 0), (6e-3, 1), (-6e-3, 1)])
+def test_startup_bias_with_core_swing_on_it(tmp_path, capsys, offset, code):
+    # a varactor gate carries 0.3 V of the core swing around its bias; only the mean counts
+    write_startup(tmp_path, 0.0)
+    for tag in ("wide", "fine"):
+        waves = core_waves()
+        waves.update({"b_tail": 0.412, "b_base": 1.05,
+                      "b_buffer": sine(0.3, F0, 0.7, 0.835 + offset)})
+        write_waves(tmp_path / f"wave_{tag}.txt", waves)
+    result, figures, _ = run("startup", tmp_path, capsys)
+    assert result == code
+    assert figures["fine_bias_error_mv"] == pytest.approx(abs(offset) * 1e3, abs=0.05)

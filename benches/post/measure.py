@@ -130,6 +130,7 @@ def wave_figures(path, names):
     if "vcn" in names:
         figures["cn_carrier_mv"] = 1e3 * amplitude("vcn", 2)
         figures["cn_fund_mv"] = 1e3 * amplitude("vcn", 1)
+        figures["cn_fund_dbc"] = dbc(figures["cn_fund_mv"], figures["cn_carrier_mv"])
     if "vcm" in names:
         figures["cm_carrier_mv"] = 1e3 * amplitude("vcm", 2)
     if "vdiff" in names:
@@ -153,7 +154,7 @@ def output_figures(directory):
         wave, waves = wave_figures(path, ("vout", "vcn", "vcm", "vdiff", "vbufc"))
         figures[f"{tag}_dbm"] = wave["carrier_dbm"]
         figures[f"{tag}_fund_dbc"] = wave["fund_dbc"]
-        for name in ("cn_carrier_mv", "cn_fund_mv", "cm_carrier_mv", "swing_v", "bufc_swing_v"):
+        for name in ("cn_carrier_mv", "cn_fund_mv", "cn_fund_dbc", "cm_carrier_mv", "swing_v", "bufc_swing_v"):
             figures[f"{tag}_{name}"] = wave[name]
         figures[f"{tag}_ghz"] = wave["carrier_ghz"]
 
@@ -213,6 +214,12 @@ def tuning_figures(directory):
     return figures
 
 
+def period_mean(time, values, start, period):
+    inside = time[(time > start) & (time < start + period)]
+    points = np.concatenate(([start], inside, [start + period]))
+    return float(np.trapezoid(np.interp(points, time, values), points) / period)
+
+
 def bias_error(waves, wave_path, dc_path):
     dc = read_waves(dc_path, min_rows=1, scale=None)
     wave_biases = sorted(name for name in waves if name.startswith("b_"))
@@ -222,7 +229,10 @@ def bias_error(waves, wave_path, dc_path):
     if wave_biases != dc_biases:
         raise MeasureError(f"{wave_path} has biases {' '.join(wave_biases)}, "
                            f"{dc_path} has {' '.join(dc_biases) or 'none'}")
-    errors = {name: float(waves[name][0] - dc[name][-1]) for name in wave_biases}
+    # bias nodes carry some of the core swing, so each is read as its mean over the first core period
+    time = waves["time"]
+    f0, start = core_frequency(time, column(waves, "vdiff", wave_path))
+    errors = {name: period_mean(time, waves[name], start, 1 / f0) - float(dc[name][-1]) for name in wave_biases}
     worst = max(errors, key=lambda name: abs(errors[name]))
     return worst, errors[worst]
 
