@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 20 -200 0 0 {name=l3 sig_type=std_logic lab=CN}
 C {devices/lab_pin.sym} 60 -230 0 0 {name=l4 sig_type=std_logic lab=BUFC}
 C {devices/lab_pin.sym} 60 -170 0 0 {name=l5 sig_type=std_logic lab=EMITTER}
 C {devices/lab_pin.sym} 60 -200 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {8 emitters: 3 to 8 ma, far below icmax} -20 -130 0 0 0.2 0.2 {}
+T {8 emitters: 4 to 7 ma, far below icmax} -20 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 200 -200 0 0 {name=RE
 w=1e-6
 l=16e-6
@@ -37,8 +37,8 @@ model=rsil
 body=VSS
 spiceprefix=X
 b=0
-m=8
+m=9
 }
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l7 sig_type=std_logic lab=EMITTER}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {8 x 120 ohm = 15 ohm: gain rl/re, unit matches the bias} 160 -130 0 0 0.2 0.2 {}
+T {9 x 120 ohm = 13 ohm: gain rl/re, unit matches the bias} 160 -130 0 0 0.2 0.2 {}

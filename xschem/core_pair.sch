@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {4 emitters: 4 mA tail switches through each, 0.9 mA per emitter on average} 440 -240 0 0 0.2 0.2 {}
+T {4 emitters: the 3 mA tail switches through each, under 1 mA per emitter} 440 -240 0 0 0.2 0.2 {}
 T {mirror of q1} 620 -240 0 0 0.2 0.2 {}
-T {c1 14 x 14 um, 294 fF: with c2 and cpi sets the base swing near 0.4 of the tank swing} 30 -560 0 0 0.2 0.2 {}
+T {c1 15 x 15 um, 338 fF: with c2 and cpi sets the base swing near 0.42 of the tank swing} 30 -560 0 0 0.2 0.2 {}
 T {c2 17 x 17 um, 434 fF: large against the buffer input, so cn keeps most of the base carrier} 30 -110 0 0 0.2 0.2 {}
 T {rb 2 kohm: 100 times the divider impedance, and a 1.4 ns bias time constant against rectified base current} 30 -360 0 0 0.2 0.2 {}
-T {ct two 9.4 x 9.4 um halves, 133 fF each way: fixed tank capacitance that loads the differential mode only}
+T {ct two 9.2 x 9.2 um halves, 127 fF each way: fixed tank capacitance that loads the differential mode only} 480 -680 0 0 0.2 0.2 {}
 T {cg 6.8 x 6.8 um, 69 fF to ground: trims the common-mode resonance down to the carrier} 480 -640 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -760 0 0 {name=p1 lab=TP}
 C {devices/iopin.sym} 40 -740 0 0 {name=p2 lab=TN}
@@ -39,8 +39,8 @@ C {devices/lab_pin.sym} 780 -270 0 0 {name=l7 lab=EN}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l8 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 250 -450 0 0 {name=C1A
 model=cap_cmim
-w=14e-6
-l=14e-6
+w=15e-6
+l=15e-6
 m=1
 spiceprefix=X
 }
@@ -48,8 +48,8 @@ C {devices/lab_pin.sym} 250 -480 0 0 {name=l9 lab=TN}
 C {devices/lab_pin.sym} 250 -420 0 0 {name=l10 lab=B1}
 C {sg13g2_pr/cap_cmim.sym} 950 -450 0 0 {name=C1B
 model=cap_cmim
-w=14e-6
-l=14e-6
+w=15e-6
+l=15e-6
 m=1
 spiceprefix=X
 }
@@ -97,8 +97,8 @@ C {devices/lab_pin.sym} 1050 -330 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 1050 -270 0 1 {name=l20 lab=B2}
 C {sg13g2_pr/cap_cmim.sym} 560 -560 0 0 {name=CTA
 model=cap_cmim
-w=9.4e-6
-l=9.4e-6
+w=9.2e-6
+l=9.2e-6
 m=1
 spiceprefix=X
 }
@@ -106,8 +106,8 @@ C {devices/lab_pin.sym} 560 -590 0 0 {name=l21 lab=TP}
 C {devices/lab_pin.sym} 560 -530 0 0 {name=l22 lab=TN}
 C {sg13g2_pr/cap_cmim.sym} 640 -560 0 0 {name=CTB
 model=cap_cmim
-w=9.4e-6
-l=9.4e-6
+w=9.2e-6
+l=9.2e-6
 m=1
 spiceprefix=X
 }

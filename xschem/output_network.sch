@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {9 x 9 um, 122 fF: with the 600 pH load it lifts 50 ohm to about 110 ohm at the collector} 240 -260 0 0 0.2 0.2 {}
+T {10 x 10 um, 150 fF: with the 500 pH load it lifts 50 ohm to about 90 ohm at the collector} 240 -260 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -300 0 0 {name=p1 lab=BUFC}
 C {devices/iopin.sym} 40 -280 0 0 {name=p2 lab=RFOUT}
 C {devices/iopin.sym} 40 -260 0 0 {name=p3 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=CO
 model=cap_cmim
-w=9e-6
-l=9e-6
+w=10e-6
+l=10e-6
 m=1
 spiceprefix=X
 }
