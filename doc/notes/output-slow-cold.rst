@@ -1,0 +1,40 @@
+Wide-range output low at slow, cold
+===================================
+
+With the common mode trimmed, the wide range still gave -11.0 dBm at
+slow_cold and VTUNE 0.2 V, while fast_hot reached a peak VCE of 1.456 V at
+VTUNE 1.0 V. The output spans about 7 dB over corners and VTUNE, against a
+window of about 5.5 dB between the -10 dBm row and the 1.5 V VCE row.
+
+Cause
+-----
+The carrier grows faster than the tank swing, and the swing is smallest at
+slow_cold at the bottom of the wide range, where the series-loss tank has its
+lowest parallel resistance and the wide varactor sits flat in inversion. The
+output rises by 1.6 dB between VTUNE 0.4 and 0.5 V at slow_cold for a 1.4 %
+change of frequency, as the varactor enters its C-V step. The buffer gain was
+also 2.4 dB higher at fast_hot than at slow_cold, because the rppd resistor
+mirror spanned 2.06 to 1.
+
+Attempts
+--------
+Each was run with ``signoff sim signoff/stork.toml output`` at slow_cold and
+fast_hot.
+
+1. Load inductor of 420, 500, 700 and 800 pH: the response moved by the same
+   amount at every VTUNE point, so the L-match cannot tilt it. 500 pH was kept.
+2. Tank coupling k of 0.1 down to -0.1, then grounded MIMs on TP and TN: the
+   low end gained about 2 dB. The grounded MIMs were kept, k stayed 0.05.
+3. Q3 with four emitters: -1.6 dB at slow_cold. Discarded.
+4. Collector load lowered to about 90 ohm with RE lowered: -10.5 dBm at
+   slow_cold but VCE 1.477 V at fast_hot. The lower load was kept.
+5. C1 raised from 14 to 15 um, RE set to 13 ohm and the bias resistor made of
+   rsil, whose temperature rise cancels its corner spread (buffer current
+   spread 1.81 to 1): -9.5 dBm at slow_cold and 1.461 V at fast_hot.
+
+Result
+------
+Both rows are met with little margin: 0.5 dB on the wide-range output at
+slow_cold and 39 mV on the peak VCE at fast_hot. The core pair now saturates
+more at fast_hot (lowest VCE 0.20 V, forward base-collector voltage 0.64 V),
+which the review rows for saturation report.
