@@ -1,20 +1,6 @@
 STORK noise bench: core noise at the operating point for a Leeson estimate
 .param vtune=0.6
-.param range_high=0
-.include spice/stork.spice
-
-* sources through the plan's impedances
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.1
-vtune_source tune_source 0 dc {vtune} ac 1
-rtune tune_source vtune 1k
-vrange_source range_source 0 {range_high*vdd}
-rrange range_source range 1k
-iref 0 iref 100u
-rref iref 0 1meg
-
-xdut vdd 0 vtune range iref rfout stork
-rload rfout 0 50
+.include benches/fixture.spice
 
 * start near the limit cycle: 56 mV across the tank loss sets about the peak inductor current
 .ic v(xdut.tp)={vdd+0.028} v(xdut.tn)={vdd-0.028}
@@ -24,6 +10,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * noise densities across the tank at the nominal core frequency
+alter vtune_source ac = 1
 noise v(xdut.tp, xdut.tn) vtune_source lin 1 12.06g 12.06g 1
 setplot noise1
 let total_v = onoise_spectrum

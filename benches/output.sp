@@ -1,20 +1,6 @@
 STORK output bench: carrier, fundamental and HBT stress in both ranges
 .param vtune=0.6
-.param range_high=0
-.include spice/stork.spice
-
-* sources through the plan's impedances
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.1
-vtune_source tune_source 0 {vtune}
-rtune tune_source vtune 1k
-vrange_source range_source 0 {range_high*vdd}
-rrange range_source range 1k
-iref 0 iref 100u
-rref iref 0 1meg
-
-xdut vdd 0 vtune range iref rfout stork
-rload rfout 0 50
+.include benches/fixture.spice
 
 * start near the limit cycle: 56 mV across the tank loss sets about the peak inductor current
 .ic v(xdut.tp)={vdd+0.028} v(xdut.tn)={vdd-0.028}
