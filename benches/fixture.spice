@@ -1,4 +1,4 @@
-* stork with its sources through the plan's impedances and a 50 ohm load
+* stork with its sources behind their source impedances and a 50 ohm load
 .param range_high=0
 .include spice/stork.spice
 

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of STORK was reviewed against the specification before any design
-work. The reviewers worked concrete cases through the plan by hand, and the
-plan was fixed for each finding below. Every figure in the last column comes
+The STORK architecture was reviewed against the specification before any
+design work. The reviewers worked concrete cases through it by hand, and the
+architecture was fixed for each finding below. Every figure in the last column comes
 from the named run on the schematic netlists with estimated wire loads, at the
 corners named. Rows called ``review_*`` are stretch rows of
 ``signoff/stork.toml``: they are printed on every ``signoff run`` and gate
@@ -27,7 +27,7 @@ nothing.
      - The varactor control nodes float at RF, the fixed tank capacitor sits
        between TP and TN, and small grounded MIMs (CGP, CGN) trim the common
        mode. With so little common-mode capacitance the tank coupling is
-       k = 0.05 instead of the plan's 0.6 (see the note on common-mode
+       k = 0.05 instead of the 0.6 of the architecture (see the note on common-mode
        coupling).
      - ``tank_cm`` bench (rows ``review_cm_impedance``,
        ``review_cm_resonance``); output bench figures ``wide_cn_carrier_mv``

@@ -1,13 +1,14 @@
 Tank common mode resonated far above the carrier
 =================================================
 
-A hand-written prototype of the core with the plan's tank coupling of k = 0.6
+A hand-written prototype of the core with a tank coupling of k = 0.6, the value
+of the STORK architecture (its opening section),
 gave 9 mV of carrier at CN and -22 dBm at RFOUT. In the full circuit at typical,
 k = 0.3 still gave only 25 mV at CN and -13.8 dBm.
 
 Cause
 -----
-The plan chose k = 0.6 so that the common-mode inductance is a quarter of the
+The architecture chose k = 0.6 so that the common-mode inductance is a quarter of the
 differential one, which puts the common mode at twice the core frequency only
 when both modes see the same capacitance. In STORK most of the tank capacitance
 loads the differential mode alone: the varactor control nodes float at RF, and
