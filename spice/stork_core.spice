@@ -17,4 +17,5 @@ cw_b2 B2 VSS 8f
 cw_cn CN VSS 12f
 cw_en EN VSS 15f
 cw_bufc BUFC VSS 10f
+* the coupling caps' bottom plates, about 5 fF on each varactor gate, lie inside the pairs and are left to extraction
 .ends stork_core

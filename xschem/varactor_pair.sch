@@ -88,4 +88,4 @@ m=1
 }
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l17 sig_type=std_logic lab=VC}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l18 sig_type=std_logic lab=CTRL}
-T {ctrl_l: a few kohm with the feed, common mode still floats at 24 ghz} 340 60 0 0 0.2 0.2 {}
+T {ctrl_l: sets the control settling with the 1 kohm feed; the common mode still floats at 24 ghz} 340 60 0 0 0.2 0.2 {}

@@ -51,6 +51,7 @@ Every figure below comes from one run of `signoff run signoff/stork.toml` on the
 | total power | at most 30 mW | 11.6 mW | | tt |
 | phase noise at 1 MHz (stretch, Leeson estimate from .noise) | at most -92 dBc/Hz | -100.7 dBc/Hz | -100.1 dBc/Hz | slow_cold |
 | model against transistors | within 1 % | not built | | |
+| RANGE left open (stretch) | VWIDE follows VTUNE | 0.300 V at VTUNE 0.3 V | 0.300 V | every corner |
 
 The frequency model, the drawn core and the datasheet are not built yet. `signoff/pending` lists them and every other open item, and CI prints it. The design review findings and the runs that cover them are in `doc/design_review.rst`, and each design failure met on the way has a short note in `doc/notes/`.
 
