@@ -24,8 +24,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.xswitch.vpark) v(xdut.xcore.vwide)
-save v(xdut.xcore.xwide.gp) v(xdut.xcore.xwide.gn) v(xdut.xcore.xfine.gp) v(xdut.xcore.xfine.gn)
-save v(xdut.xcore.xwide.ctrl) v(xdut.xcore.xfine.ctrl) v(xdut.xtail.gate) v(xdut.vbuf)
+save v(xdut.xcore.xwide.gp) v(xdut.xcore.xwide.gn) v(xdut.xcore.xfine.xpair.gp) v(xdut.xcore.xfine.xpair.gn)
+save v(xdut.xcore.xwide.ctrl) v(xdut.xcore.xfine.xpair.ctrl) v(xdut.xtail.gate) v(xdut.vbuf)
 
 let pass = 0
 foreach tag wide fine
@@ -39,10 +39,10 @@ foreach tag wide fine
   let b_vwide = v(xdut.xcore.vwide)
   let b_wide_gate_p = v(xdut.xcore.xwide.gp)
   let b_wide_gate_n = v(xdut.xcore.xwide.gn)
-  let b_fine_gate_p = v(xdut.xcore.xfine.gp)
-  let b_fine_gate_n = v(xdut.xcore.xfine.gn)
+  let b_fine_gate_p = v(xdut.xcore.xfine.xpair.gp)
+  let b_fine_gate_n = v(xdut.xcore.xfine.xpair.gn)
   let b_wide_control = v(xdut.xcore.xwide.ctrl)
-  let b_fine_control = v(xdut.xcore.xfine.ctrl)
+  let b_fine_control = v(xdut.xcore.xfine.xpair.ctrl)
   let b_tail_gate = v(xdut.xtail.gate)
   let b_vbuf = v(xdut.vbuf)
   wrdata dc_{$tag}.txt b_vpark b_vwide b_wide_gate_p b_wide_gate_n b_fine_gate_p b_fine_gate_n b_wide_control b_fine_control b_tail_gate b_vbuf
@@ -55,10 +55,10 @@ foreach tag wide fine
   let b_vwide = v(xdut.xcore.vwide)
   let b_wide_gate_p = v(xdut.xcore.xwide.gp)
   let b_wide_gate_n = v(xdut.xcore.xwide.gn)
-  let b_fine_gate_p = v(xdut.xcore.xfine.gp)
-  let b_fine_gate_n = v(xdut.xcore.xfine.gn)
+  let b_fine_gate_p = v(xdut.xcore.xfine.xpair.gp)
+  let b_fine_gate_n = v(xdut.xcore.xfine.xpair.gn)
   let b_wide_control = v(xdut.xcore.xwide.ctrl)
-  let b_fine_control = v(xdut.xcore.xfine.ctrl)
+  let b_fine_control = v(xdut.xcore.xfine.xpair.ctrl)
   let b_tail_gate = v(xdut.xtail.gate)
   let b_vbuf = v(xdut.vbuf)
   wrdata wave_{$tag}.txt vdiff vout b_vpark b_vwide b_wide_gate_p b_wide_gate_n b_fine_gate_p b_fine_gate_n b_wide_control b_fine_control b_tail_gate b_vbuf

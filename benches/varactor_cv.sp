@@ -1,5 +1,6 @@
 varactor pair c-v, common-mode capacitance and q at the tank
 .param vtune=0.6
+.include spice/varactor_fine.spice
 
 * supply and tuning feed
 vsupply supply 0 {vdd}
@@ -25,11 +26,11 @@ xwide_cm tp_wide_cm tn_wide_cm vc_wide_cm vdd 0 varactor_pair
 * fine pair
 vfine_p tp_fine vdd dc 0 ac 0.5
 vfine_n tn_fine vdd dc 0 ac 0.5 180
-xfine tp_fine tn_fine vc_fine vdd 0 varactor_pair var_w=28u var_ng=14 cap_w=12u cap_l=12u gate_l=16u ctrl_l=15u
+xfine tp_fine tn_fine vc_fine vdd 0 varactor_fine
 
 vfine_cm_p tp_fine_cm vdd dc 0 ac 1
 vfine_cm_n tn_fine_cm vdd dc 0 ac 1
-xfine_cm tp_fine_cm tn_fine_cm vc_fine_cm vdd 0 varactor_pair var_w=28u var_ng=14 cap_w=12u cap_l=12u gate_l=16u ctrl_l=15u
+xfine_cm tp_fine_cm tn_fine_cm vc_fine_cm vdd 0 varactor_fine
 
 .control
 let omega_diff = 2*pi*12.06e9

@@ -1,9 +1,11 @@
 * stork_core: oscillator core, tuning, range switch and buffer
 
+.include spice/varactor_fine.spice
+
 .subckt stork_core TP TN EN VTUNE RANGE VBUF BUFC VDD VSS
 xpair TP TN B1 B2 CN EN VDD VSS core_pair
 xwide TP TN VWIDE VDD VSS varactor_pair var_w=162u var_ng=81 cap_w=26u cap_l=26u gate_l=3u ctrl_l=1.3u
-xfine TP TN VTUNE VDD VSS varactor_pair var_w=28u var_ng=14 cap_w=12u cap_l=12u gate_l=16u ctrl_l=15u
+xfine TP TN VTUNE VDD VSS varactor_fine
 xswitch RANGE VTUNE VWIDE VDD VSS range_switch
 xbuf CN VBUF BUFC VSS buffer_stage
 

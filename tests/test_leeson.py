@@ -23,32 +23,21 @@ def leeson(directory, capsys, ldiff="300e-12", quality="15", temp="26.85"):
     return code, figures, captured.err
 
 
-# known answer: 0.4 V per side, F = 9, 300 K, 300 pH at Q 15 gives -108.91 dBc/Hz at 12.06 GHz
-def test_leeson_known_answer(tmp_path, capsys):
-    write_waves(tmp_path / "wave_wide.txt", {"vdiff": sine(0.8, F0)})
-    write_noise(tmp_path, 3e-9, 1e-9)
+# known answer: 0.4 V per side, F = 9, 300 K, 300 pH at Q 15 gives -108.91 dBc/Hz at 12.06 GHz;
+# twice the swing is 6.02 dB quieter, twice the noise voltage 6.02 dB louder
+@pytest.mark.parametrize("swing, total, factor, core", [
+    (0.8, 3e-9, 9.0, -108.91),
+    (1.6, 3e-9, 9.0, -108.91 - 6.02),
+    (0.8, 6e-9, 36.0, -108.91 + 6.02),
+])
+def test_leeson_known_answer(tmp_path, capsys, swing, total, factor, core):
+    write_waves(tmp_path / "wave_wide.txt", {"vdiff": sine(swing, F0)})
+    write_noise(tmp_path, total, 1e-9)
     code, figures, _ = leeson(tmp_path, capsys)
     assert code == 0
-    assert figures["noise_factor"] == pytest.approx(9.0, rel=1e-6)
-    assert figures["core_pn_1mhz_dbc"] == pytest.approx(-108.91, abs=0.05)
-    assert figures["pn_1mhz_dbc"] == pytest.approx(-102.89, abs=0.05)
-
-
-def test_leeson_larger_swing_is_quieter(tmp_path, capsys):
-    write_waves(tmp_path / "wave_wide.txt", {"vdiff": sine(1.6, F0)})
-    write_noise(tmp_path, 3e-9, 1e-9)
-    code, figures, _ = leeson(tmp_path, capsys)
-    assert code == 0
-    assert figures["core_pn_1mhz_dbc"] == pytest.approx(-108.91 - 6.02, abs=0.05)
-
-
-def test_leeson_noisier_core_is_louder(tmp_path, capsys):
-    write_waves(tmp_path / "wave_wide.txt", {"vdiff": sine(0.8, F0)})
-    write_noise(tmp_path, 6e-9, 1e-9)
-    code, figures, _ = leeson(tmp_path, capsys)
-    assert code == 0
-    assert figures["noise_factor"] == pytest.approx(36.0, rel=1e-6)
-    assert figures["core_pn_1mhz_dbc"] == pytest.approx(-108.91 + 6.02, abs=0.05)
+    assert figures["noise_factor"] == pytest.approx(factor, rel=1e-6)
+    assert figures["core_pn_1mhz_dbc"] == pytest.approx(core, abs=0.05)
+    assert figures["pn_1mhz_dbc"] == pytest.approx(core + 6.02, abs=0.05)
 
 
 def test_leeson_needs_noise_file(tmp_path, capsys):

@@ -73,7 +73,7 @@ One bench at one corner is run with `signoff sim signoff/stork.toml BENCH --corn
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: core_pair, varactor_pair, range_switch, buffer_stage, tail_mirror, buffer_bias, output_network |
-| `spice/` | stork_core and stork, hand-written above the leaf cells, and the lumped tank and load inductors |
+| `spice/` | stork_core and stork, hand-written above the leaf cells, the fine varactor pair (varactor_pair at its fine sizes, kept in one place), and the lumped tank and load inductors |
 | `benches/` | ngspice decks, one per bench; `benches/post/measure.py` measures their waveforms |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their input cases and the planted circuit fault |
