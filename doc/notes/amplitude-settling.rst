@@ -1,7 +1,7 @@
 Amplitude still settling in the first window
 ============================================
 
-A 20 ns run showed the tank swing 3.6 % above its final value in a window at
+A 20 ns hand run of the vco deck at typical (schematic) showed the tank swing 3.6 % above its final value in a window at
 3 to 4 ns, which is about 0.3 dB of carrier power.
 
 Cause

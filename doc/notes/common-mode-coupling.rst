@@ -22,6 +22,7 @@ Fix
 The coupling was lowered to k = 0.05, the figure of a single-turn centre-tapped
 loop, whose two halves are only weakly coupled. Two 69 fF MIMs from TP and TN to
 ground (CGP, CGN in ``core_pair``) trim the common-mode resonance down towards
-the carrier, with CT made smaller to keep the differential capacitance. The
-``tank_cm`` bench now reads about 55 ohm per side at 24.1 GHz with the
-resonance near 24.7 GHz at typical, and the CN carrier is 50 mV.
+the carrier, with CT made smaller to keep the differential capacitance. In the
+last ``signoff run signoff/stork.toml`` (schematic) the ``tank_cm`` bench reads
+69.8 ohm per side at 24.1 GHz with the resonance at 23.0 GHz at typical, and
+the vco bench gives 64.5 mV of carrier at CN.

@@ -9,6 +9,8 @@ the 0.3 V and 0.5 V of the budget.
 Fix
 ---
 Two of the eight output units of ``tail_mirror`` were removed, which gives a
-1:30 mirror and a 3 mA tail. The swing is now 0.38 to 0.45 V per side. The
-forward base-collector voltage at fast_hot still reaches 0.62 to 0.68 V at
-VTUNE 1.0 V, where the swing is largest, so the review row stays open.
+1:30 mirror and a 3 mA tail. In the last ``signoff run signoff/stork.toml`` (schematic) the swing is
+0.38 V per side at typical. At fast_hot and VTUNE 1.0 V, where the swing is
+largest, the lowest VCE is still 0.20 V and the forward base-collector voltage
+0.64 V, because the base drive was later raised for the output at slow_cold
+(see the note on the wide-range output), so the review rows stay open.
