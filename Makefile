@@ -5,12 +5,13 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CORE_CELLS := core_pair varactor_pair range_switch buffer_stage
 
 .PHONY: all netlists test vco signoff check clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/stork_core.spice
 
 # one xschem at a time: parallel starts can truncate a netlist
 .NOTPARALLEL: netlists
@@ -20,6 +21,11 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# the drawn core's schematic: the hand-written level above its leaf cells, as one file
+build/netlist/stork_core.spice: spice/stork_core.spice spice/varactor_fine.spice $(CORE_CELLS:%=build/netlist/%.spice)
+	{ grep -hv '^\.include' spice/stork_core.spice spice/varactor_fine.spice; \
+	  cat $(CORE_CELLS:%=build/netlist/%.spice); } > $@
 
 clean:
 	rm -rf build
