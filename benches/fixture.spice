@@ -1,15 +1,6 @@
-* stork with its sources behind their source impedances and a 50 ohm load
-.param range_high=0
-.include spice/stork.spice
-
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.1
-vtune_source tune_source 0 {vtune}
-rtune tune_source vtune 1k
-vrange_source range_source 0 {range_high*vdd}
-rrange range_source range 1k
-iref 0 iref 100u
-rref iref 0 1meg
-
-xdut vdd 0 vtune range iref rfout stork
-rload rfout 0 50
+* supply of every bench: the source through 0.1 ohm and the wiring to the pin
+* supply_ramp=1 ramps it from 0 in 1 ns; the dc value serves the operating point
+.param lsupply=0.5n supply_ramp=0
+vsupply supply 0 dc {vdd} pwl(0 {vdd*(1-supply_ramp)} 1n {vdd})
+rsupply supply supply_wire 0.1
+lsupply supply_wire vdd {lsupply}

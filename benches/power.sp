@@ -1,6 +1,6 @@
 STORK power bench: supply and reference input over a settled window
 .param vtune=0.6
-.include benches/fixture.spice
+.include benches/ports.spice
 
 * start near the limit cycle: 56 mV across the tank loss sets about the peak inductor current
 .ic v(xdut.tp)={vdd+0.028} v(xdut.tn)={vdd-0.028}

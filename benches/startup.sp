@@ -1,20 +1,7 @@
 STORK startup bench: power-on in both ranges from seeded noise
 .param vtune=0.6
-.param range_high=0
-.include spice/stork.spice
-
-* supply, range pin and reference rise together in 1 ns; dc values serve the operating point
-vsupply supply 0 dc {vdd} pwl(0 0 1n {vdd})
-rsupply supply vdd 0.1
-vtune_source tune_source 0 {vtune}
-rtune tune_source vtune 1k
-vrange_source range_source 0 dc {range_high*vdd} pwl(0 0 1n {range_high*vdd})
-rrange range_source range 1k
-iref 0 iref dc 100u pwl(0 0 1n 100u)
-rref iref 0 1meg
-
-xdut vdd 0 vtune range iref rfout stork
-rload rfout 0 50
+.include benches/ports.spice
+.param supply_ramp=1
 
 * seeded tank noise: 4kT/340 ohm of differential tank loss over the 50 GHz of a 10 ps hold
 inoise xdut.tp xdut.tn dc 0 trrandom(2 10p 0 1.6u 0)

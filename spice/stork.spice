@@ -3,13 +3,55 @@
 .include spice/inductors.spice
 .include spice/stork_core.spice
 
+* loop inductance from EN through the tail drains and VSS back to the tank decoupling
+* the tail's output devices sit under EN with their VSS strapped to the decoupling: 60 um of
+* 20 um metal1 strap 8 um under the collector feeds at 0.5 pH/um, plus 10 pH in the tail's fingers
+.param lloop=40p
+
+* one decoupling unit: cap_cmim with its wiring
+* 15 um of 20 um topmetal1 strap at 0.4 pH/um and the via stack to the metal1 plane (4 pH)
+.subckt decap_unit VDD VSS
+lwire VDD plate 10p
+xcap plate VSS cap_cmim w=41u l=41u
+.ends decap_unit
+
+* centre-tap decoupling: 8 x 2.5 pF where the centre-tap line meets the core
+.subckt decoupling_tank VDD VSS
+x1 VDD VSS decap_unit
+x2 VDD VSS decap_unit
+x3 VDD VSS decap_unit
+x4 VDD VSS decap_unit
+x5 VDD VSS decap_unit
+x6 VDD VSS decap_unit
+x7 VDD VSS decap_unit
+x8 VDD VSS decap_unit
+.ends decoupling_tank
+
+* load decoupling: 4 x 2.5 pF beside the load inductor
+.subckt decoupling_load VDD VSS
+x1 VDD VSS decap_unit
+x2 VDD VSS decap_unit
+x3 VDD VSS decap_unit
+x4 VDD VSS decap_unit
+.ends decoupling_load
+
 .subckt stork VDD VSS VTUNE RANGE IREF RFOUT
 xcore TP TN EN VTUNE RANGE VBUF BUFC VDD VSS stork_core
-xtank TP TN VDD tank_inductor
+xtank TANK_P TANK_N CTAP tank_inductor
 xload VDD BUFC load_inductor
-xtail IREF EN VSS tail_mirror
+xtail IREF EN VSS_TAIL tail_mirror
 xbias VBUF VDD VSS buffer_bias
 xout BUFC RFOUT VSS output_network
+xdecap_tank VDD VSS decoupling_tank
+xdecap_load VDD VSS decoupling_load
+
+* inductance that extraction does not see
+* feed from the core to the tank inductor: 30 um of 10 um topmetal2 at 0.45 pH/um per side
+lfeed_p TP TANK_P 14p
+lfeed_n TN TANK_N 14p
+* centre-tap line between the feeds, from the inductor to the decoupling: 30 um of 6 um topmetal2 at 0.45 pH/um
+lcentre CTAP VDD 14p
+lloop VSS_TAIL VSS {lloop}
 
 * estimated wire loads: tank feed on topmetal2, output line to the pad
 cw_tank_p TP VSS 15f

@@ -9,7 +9,7 @@ C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=VSS}
 C {sg13g2_pr/rsil.sym} -160 -200 0 0 {name=RT
 w=1e-6
-l=61e-6
+l=54.5e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 200 -200 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {1 emitter against 8 in q3, with 9 units of re there: q3 carries about 8.5 times this branch} 140 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 340 -200 0 0 {name=RE
 w=1e-6
-l=16e-6
+l=29e-6
 model=rsil
 body=VSS
 spiceprefix=X
