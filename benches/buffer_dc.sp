@@ -1,9 +1,7 @@
 buffer bias and stage operating point
 .param vtune=0.6
 
-* supply
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.1
+.include benches/fixture.spice
 
 * ammeters: bias branch, and the load inductor shorted at dc
 vbias vdd vdd_bias 0

@@ -1,9 +1,10 @@
 STORK output network: carrier against fundamental from the common node to 50 ohm
 .param vtune=0.6
-.include spice/inductors.spice
+.include benches/fixture.spice
+.include spice/stork.spice
 
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.1
+* the load's own decoupling, as in stork
+xdecap vdd 0 decoupling_load
 
 * the common node is driven through the 2 x c2 of the base dividers
 vdrive drive 0 dc 0 ac 1

@@ -1,8 +1,7 @@
 STORK range switch with the RANGE pin left open
 .param vtune=0.3
 
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.1
+.include benches/fixture.spice
 vtune_source tune_source 0 {vtune}
 rtune tune_source vtune 1k
 

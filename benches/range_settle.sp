@@ -1,11 +1,12 @@
 range switch and varactor bias settling after power-on
 .param vtune=0.6
-.include spice/varactor_fine.spice
+.include benches/fixture.spice
+.include spice/stork.spice
+.param supply_ramp=1
 .options method=gear reltol=1e-4
 
-* supply ramps in 1 ns, dc value for the operating point
-vsupply supply 0 dc {vdd} pulse(0 {vdd} 0 1n 1n 1 2)
-rsupply supply vdd 0.1
+* the supply ramps in 1 ns behind the centre-tap decoupling
+xdecap vdd 0 decoupling_tank
 
 * range low: wide pair follows vtune
 vrange_low range_low_source 0 0

@@ -12,7 +12,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.xswitch.vpark) v(xdut.xcore.vwide)
 save v(xdut.xcore.xwide.gp) v(xdut.xcore.xwide.gn) v(xdut.xcore.xfine.xpair.gp) v(xdut.xcore.xfine.xpair.gn)
-save v(xdut.xcore.xwide.ctrl) v(xdut.xcore.xfine.xpair.ctrl) v(xdut.xtail.gate) v(xdut.vbuf)
+save v(xdut.xcore.xwide.ctrl) v(xdut.xcore.xfine.xpair.ctrl) v(xdut.xtail.gate) v(xdut.vbuf) v(vdd)
 
 let pass = 0
 foreach tag wide fine
@@ -32,7 +32,8 @@ foreach tag wide fine
   let b_fine_control = v(xdut.xcore.xfine.xpair.ctrl)
   let b_tail_gate = v(xdut.xtail.gate)
   let b_vbuf = v(xdut.vbuf)
-  wrdata dc_{$tag}.txt b_vpark b_vwide b_wide_gate_p b_wide_gate_n b_fine_gate_p b_fine_gate_n b_wide_control b_fine_control b_tail_gate b_vbuf
+  let b_supply = v(vdd)
+  wrdata dc_{$tag}.txt b_vpark b_vwide b_wide_gate_p b_wide_gate_n b_fine_gate_p b_fine_gate_n b_wide_control b_fine_control b_tail_gate b_vbuf b_supply
 
   tran 1p 30n 29n 1p
   linearize
@@ -48,7 +49,8 @@ foreach tag wide fine
   let b_fine_control = v(xdut.xcore.xfine.xpair.ctrl)
   let b_tail_gate = v(xdut.xtail.gate)
   let b_vbuf = v(xdut.vbuf)
-  wrdata wave_{$tag}.txt vdiff vout b_vpark b_vwide b_wide_gate_p b_wide_gate_n b_fine_gate_p b_fine_gate_n b_wide_control b_fine_control b_tail_gate b_vbuf
+  let b_supply = v(vdd)
+  wrdata wave_{$tag}.txt vdiff vout b_vpark b_vwide b_wide_gate_p b_wide_gate_n b_fine_gate_p b_fine_gate_n b_wide_control b_fine_control b_tail_gate b_vbuf b_supply
   let pass = pass + 1
 end
 .endc

@@ -3,9 +3,9 @@ tail mirror start-up from a 1 ns supply ramp
 .options method=gear reltol=1e-4
 
 * supply ramp, reference follows it
-vsupply supply_source 0 pwl(0 0 1n {vdd})
-rsupply supply_source supply 0.1
-gref 0 iref supply 0 {100u/vdd}
+.include benches/fixture.spice
+.param supply_ramp=1
+gref 0 iref vdd 0 {100u/vdd}
 rref iref 0 1meg
 
 ven en 0 0.2

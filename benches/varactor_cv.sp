@@ -1,10 +1,10 @@
 varactor pair c-v, common-mode capacitance and q at the tank
 .param vtune=0.6
-.include spice/varactor_fine.spice
+.include benches/fixture.spice
+.include spice/stork.spice
 
-* supply and tuning feed
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.1
+* supply behind the centre-tap decoupling, as in stork; tuning feed
+xdecap vdd 0 decoupling_tank
 vvtune tune_source 0 {vtune}
 
 * each pair gets its own 1 kohm feed, so the common-mode drive stays off the others

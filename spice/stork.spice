@@ -15,8 +15,19 @@ lwire VDD plate 10p
 xcap plate VSS cap_cmim w=41u l=41u
 .ends decap_unit
 
-* centre-tap decoupling: 8 x 2.5 pF where the centre-tap line meets the core
+* damping unit: 2.5 pF behind about 18 ohm of rsil
+* four in parallel damp the ring of the supply wiring with the decoupling near 1.3 GHz
+.subckt damping_unit VDD VSS
+xres VDD plate VSS rsil w=2u l=4.5u b=0
+xcap plate VSS cap_cmim w=41u l=41u
+.ends damping_unit
+
+* centre-tap decoupling: 8 x 2.5 pF where the centre-tap line meets the core, and the damping
 .subckt decoupling_tank VDD VSS
+xdamp1 VDD VSS damping_unit
+xdamp2 VDD VSS damping_unit
+xdamp3 VDD VSS damping_unit
+xdamp4 VDD VSS damping_unit
 x1 VDD VSS decap_unit
 x2 VDD VSS decap_unit
 x3 VDD VSS decap_unit
