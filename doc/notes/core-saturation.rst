@@ -14,3 +14,27 @@ Two of the eight output units of ``tail_mirror`` were removed, which gives a
 largest, the lowest VCE is still 0.20 V and the forward base-collector voltage
 0.64 V, because the base drive was later raised for the output at slow_cold
 (see the note on the wide-range output), so the review rows stay open.
+
+Attempts with the supply feed in place
+--------------------------------------
+With the decoupling, the supply wiring and the loop and feed estimates in
+place, the tank swing at fast_hot and VTUNE 1.0 V rose to 0.50 V per side,
+because the feed adds inductance without loss. The output bench gave a lowest
+VCE of 0.145 V and a forward base-collector voltage of 0.70 V there. Each
+attempt was run with ``signoff sim signoff/stork.toml output --samples 0`` at
+fast_hot, VTUNE 1.0 V and at slow_cold, VTUNE 0.2 V (schematic).
+
+1. C2 raised from 17 to 22.9 um, which lowers the divider ratio from about 0.40
+   to 0.28, with CT at 8.95 um and the tail units cut from 100 to 83 um (2.5 mA).
+   At fast_hot the budget was met (VCE 0.329 V, 0.488 V forward), but the
+   wide-range output at slow_cold fell to -16.2 dBm with 18.6 mV at CN, because
+   the second harmonic at the collectors comes from the base drive.
+   Discarded.
+2. Tail units of 83 um alone: 0.247 V and 0.580 V at fast_hot, and -10.8 dBm at
+   slow_cold, which misses the output row. Discarded.
+
+Both review rows stay missed. A swing that meets them at fast_hot leaves too
+little carrier at slow_cold, because the swing grows by 1.37 times from
+slow_cold at VTUNE 0.2 V to fast_hot at VTUNE 1.0 V while the tail current is
+fixed by IREF. A tail current that falls with temperature, or a tank loss that
+rises with it, would be the next step.

@@ -32,6 +32,20 @@ fast_hot.
    rsil, whose temperature rise cancels its corner spread (buffer current
    spread 1.81 to 1): -9.5 dBm at slow_cold and 1.461 V at fast_hot.
 
+With the supply wiring, the decoupling and the estimated loop and feed
+inductance in place (see the note on the supply feed), the wide range gave
+-8.72 dBm at slow_cold and VTUNE 0.2 V, and the peak VCE reached 1.466 V at
+fast_hot and VTUNE 1.0 V. Each attempt below was run with
+``signoff sim signoff/stork.toml output --samples 0`` at slow_cold, VTUNE 0.2 V
+and at fast_hot, VTUNE 1.0 V (schematic).
+
+6. Emitter resistor of Q3 split into 10 ohm of RF degeneration (RE, 9 x 1 x 12 um
+   rsil) and 13 ohm for DC only (RD, 9 x 1 x 16 um) bypassed by a 2.4 pF
+   cap_cmim (CE). The DC emitter voltage rises and the emitter no longer swings
+   down, so the peak VCE falls while the gain rises. The bias branch follows
+   with RE of 29 um and RT of 54.5 um. Result: -8.03 dBm at slow_cold and
+   1.435 V at fast_hot. Kept.
+
 Result
 ------
 Both rows are met with little margin: 0.5 dB on the wide-range output at
