@@ -48,7 +48,10 @@ and at fast_hot, VTUNE 1.0 V (schematic).
 
 Result
 ------
-Both rows are met with little margin: 0.5 dB on the wide-range output at
-slow_cold and 39 mV on the peak VCE at fast_hot. The core pair now saturates
-more at fast_hot (lowest VCE 0.20 V, forward base-collector voltage 0.64 V),
-which the review rows for saturation report.
+In the last runs of ``signoff sim signoff/stork.toml output`` at every corner
+(schematic) the lowest output is -8.02 dBm (wide range, slow_cold, VTUNE
+0.2 V), 2 dB above the row and 0.5 dB above the -8.5 dBm margin. The peak VCE
+is 1.434 V at fast_hot and VTUNE 1.0 V, 66 mV inside the row and 6 mV inside
+the 1.44 V margin. The core pair still saturates at fast_hot (lowest VCE
+0.145 V, forward base-collector voltage 0.70 V), which the note on core
+saturation covers.
