@@ -18,7 +18,7 @@ m=1
 }
 C {devices/lab_pin.sym} -160 -230 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -160 -170 0 0 {name=l2 sig_type=std_logic lab=VBUF}
-T {430 ohm of rsil: 0.6 ma; its temperature rise cancels the resistor corners, so q3 spans 1.8 to 1} -240 -130 0 0 0.2 0.2 {}
+T {390 ohm of rsil: 0.57 ma; its temperature rise cancels the resistor corners, so q3 spans 1.8 to 1} -240 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RC
 w=0.5e-6
 l=30.8e-6
@@ -52,4 +52,4 @@ m=1
 }
 C {devices/lab_pin.sym} 340 -230 0 0 {name=l9 sig_type=std_logic lab=EMITTER}
 C {devices/lab_pin.sym} 340 -170 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {120 ohm: same i*re as q3} 300 -130 0 0 0.2 0.2 {}
+T {210 ohm: same i*re as re and rd of q3} 300 -130 0 0 0.2 0.2 {}
