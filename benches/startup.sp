@@ -1,20 +1,7 @@
 STORK startup bench: power-on in both ranges from seeded noise
 .param vtune=0.6
-.param range_high=0
-.include spice/stork.spice
-
-* supply, range pin and reference rise together in 1 ns; dc values serve the operating point
-vsupply supply 0 dc {vdd} pwl(0 0 1n {vdd})
-rsupply supply vdd 0.1
-vtune_source tune_source 0 {vtune}
-rtune tune_source vtune 1k
-vrange_source range_source 0 dc {range_high*vdd} pwl(0 0 1n {range_high*vdd})
-rrange range_source range 1k
-iref 0 iref dc 100u pwl(0 0 1n 100u)
-rref iref 0 1meg
-
-xdut vdd 0 vtune range iref rfout stork
-rload rfout 0 50
+.include benches/ports.spice
+.param supply_ramp=1
 
 * seeded tank noise: 4kT/340 ohm of differential tank loss over the 50 GHz of a 10 ps hold
 inoise xdut.tp xdut.tn dc 0 trrandom(2 10p 0 1.6u 0)
@@ -25,7 +12,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.xswitch.vpark) v(xdut.xcore.vwide)
 save v(xdut.xcore.xwide.gp) v(xdut.xcore.xwide.gn) v(xdut.xcore.xfine.xpair.gp) v(xdut.xcore.xfine.xpair.gn)
-save v(xdut.xcore.xwide.ctrl) v(xdut.xcore.xfine.xpair.ctrl) v(xdut.xtail.gate) v(xdut.vbuf)
+save v(xdut.xcore.xwide.ctrl) v(xdut.xcore.xfine.xpair.ctrl) v(xdut.xtail.gate) v(xdut.vbuf) v(vdd)
 
 let pass = 0
 foreach tag wide fine
@@ -45,7 +32,8 @@ foreach tag wide fine
   let b_fine_control = v(xdut.xcore.xfine.xpair.ctrl)
   let b_tail_gate = v(xdut.xtail.gate)
   let b_vbuf = v(xdut.vbuf)
-  wrdata dc_{$tag}.txt b_vpark b_vwide b_wide_gate_p b_wide_gate_n b_fine_gate_p b_fine_gate_n b_wide_control b_fine_control b_tail_gate b_vbuf
+  let b_supply = v(vdd)
+  wrdata dc_{$tag}.txt b_vpark b_vwide b_wide_gate_p b_wide_gate_n b_fine_gate_p b_fine_gate_n b_wide_control b_fine_control b_tail_gate b_vbuf b_supply
 
   tran 1p 30n 29n 1p
   linearize
@@ -61,7 +49,8 @@ foreach tag wide fine
   let b_fine_control = v(xdut.xcore.xfine.xpair.ctrl)
   let b_tail_gate = v(xdut.xtail.gate)
   let b_vbuf = v(xdut.vbuf)
-  wrdata wave_{$tag}.txt vdiff vout b_vpark b_vwide b_wide_gate_p b_wide_gate_n b_fine_gate_p b_fine_gate_n b_wide_control b_fine_control b_tail_gate b_vbuf
+  let b_supply = v(vdd)
+  wrdata wave_{$tag}.txt vdiff vout b_vpark b_vwide b_wide_gate_p b_wide_gate_n b_fine_gate_p b_fine_gate_n b_wide_control b_fine_control b_tail_gate b_vbuf b_supply
   let pass = pass + 1
 end
 .endc

@@ -32,9 +32,26 @@ fast_hot.
    rsil, whose temperature rise cancels its corner spread (buffer current
    spread 1.81 to 1): -9.5 dBm at slow_cold and 1.461 V at fast_hot.
 
+With the supply wiring, the decoupling and the estimated loop and feed
+inductance in place (see the note on the supply feed), the wide range gave
+-8.72 dBm at slow_cold and VTUNE 0.2 V, and the peak VCE reached 1.466 V at
+fast_hot and VTUNE 1.0 V. Each attempt below was run with
+``signoff sim signoff/stork.toml output --samples 0`` at slow_cold, VTUNE 0.2 V
+and at fast_hot, VTUNE 1.0 V (schematic).
+
+6. Emitter resistor of Q3 split into 10 ohm of RF degeneration (RE, 9 x 1 x 12 um
+   rsil) and 13 ohm for DC only (RD, 9 x 1 x 16 um) bypassed by a 2.4 pF
+   cap_cmim (CE). The DC emitter voltage rises and the emitter no longer swings
+   down, so the peak VCE falls while the gain rises. The bias branch follows
+   with RE of 29 um and RT of 54.5 um. Result: -8.03 dBm at slow_cold and
+   1.435 V at fast_hot. Kept.
+
 Result
 ------
-Both rows are met with little margin: 0.5 dB on the wide-range output at
-slow_cold and 39 mV on the peak VCE at fast_hot. The core pair now saturates
-more at fast_hot (lowest VCE 0.20 V, forward base-collector voltage 0.64 V),
-which the review rows for saturation report.
+In the last runs of ``signoff sim signoff/stork.toml output`` at every corner
+(schematic) the lowest output is -8.02 dBm (wide range, slow_cold, VTUNE
+0.2 V), 2 dB above the row and 0.5 dB above the -8.5 dBm margin. The peak VCE
+is 1.434 V at fast_hot and VTUNE 1.0 V, 66 mV inside the row and 6 mV inside
+the 1.44 V margin. The core pair still saturates at fast_hot (lowest VCE
+0.145 V, forward base-collector voltage 0.70 V), which the note on core
+saturation covers.
