@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORE_CELLS := core_pair varactor_pair range_switch buffer_stage
 
-.PHONY: all netlists test vco signoff check clean
+.PHONY: all netlists test vco signoff check clean layout layout-picture
 
 all: netlists
 
@@ -26,6 +26,23 @@ build/netlist/%.spice: xschem/%.sch
 build/netlist/stork_core.spice: spice/stork_core.spice spice/varactor_fine.spice $(CORE_CELLS:%=build/netlist/%.spice)
 	{ grep -hv '^\.include' spice/stork_core.spice spice/varactor_fine.spice; \
 	  cat $(CORE_CELLS:%=build/netlist/%.spice); } > $@
+
+# the drawn core: magic draws it, with the kit's hbt and rppd pcells from klayout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_TCL := $(wildcard layout/*.tcl)
+
+layout: build/layout/stork_core.gds
+
+build/layout/stork_core.gds: $(LAYOUT_TCL) layout/pcell.py
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/stork_core.tcl < /dev/null > stork_core.log 2>&1
+	@grep -q '^stork_core bbox' build/layout/stork_core.log || { tail -20 build/layout/stork_core.log; rm -f $@; exit 1; }
+
+layout-picture: doc/stork_core_layout.png
+
+doc/stork_core_layout.png: build/layout/stork_core.gds layout/picture.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/picture.tcl < /dev/null > picture.log 2>&1
+	@test -s $@ || { tail -20 build/layout/picture.log; exit 1; }
 
 clean:
 	rm -rf build

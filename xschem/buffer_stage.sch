@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 60 -200 0 0 {name=l6 sig_type=std_logic lab=VSS}
 T {8 emitters: 4 to 7 ma, far below icmax} -20 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 200 -200 0 0 {name=RE
 w=1e-6
-l=16e-6
+l=12e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -40,5 +40,27 @@ b=0
 m=9
 }
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l7 sig_type=std_logic lab=EMITTER}
-C {devices/lab_pin.sym} 200 -170 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {9 x 120 ohm = 13 ohm: gain rl/re, unit matches the bias} 160 -130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 200 -170 0 0 {name=l8 sig_type=std_logic lab=ESOURCE}
+T {9 x 93 ohm = 10 ohm: rf degeneration, gain rl/re} 160 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 360 -200 0 0 {name=RD
+w=1e-6
+l=16e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=9
+}
+C {devices/lab_pin.sym} 360 -230 0 0 {name=l9 sig_type=std_logic lab=ESOURCE}
+C {devices/lab_pin.sym} 360 -170 0 0 {name=l10 sig_type=std_logic lab=VSS}
+T {13 ohm at dc only: lifts the emitter, so the peak vce of q3 drops} 320 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=CE
+model=cap_cmim
+w=40e-6
+l=40e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 -230 0 0 {name=l11 sig_type=std_logic lab=ESOURCE}
+C {devices/lab_pin.sym} 500 -170 0 0 {name=l12 sig_type=std_logic lab=VSS}
+T {2.4 pf: 2.8 ohm at 24 ghz across rd} 460 -70 0 0 0.2 0.2 {}

@@ -97,8 +97,8 @@ C {devices/lab_pin.sym} 1050 -330 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 1050 -270 0 1 {name=l20 lab=B2}
 C {sg13g2_pr/cap_cmim.sym} 560 -560 0 0 {name=CTA
 model=cap_cmim
-w=9.2e-6
-l=9.2e-6
+w=9.65e-6
+l=9.65e-6
 m=1
 spiceprefix=X
 }
@@ -106,8 +106,8 @@ C {devices/lab_pin.sym} 560 -590 0 0 {name=l21 lab=TP}
 C {devices/lab_pin.sym} 560 -530 0 0 {name=l22 lab=TN}
 C {sg13g2_pr/cap_cmim.sym} 640 -560 0 0 {name=CTB
 model=cap_cmim
-w=9.2e-6
-l=9.2e-6
+w=9.65e-6
+l=9.65e-6
 m=1
 spiceprefix=X
 }
@@ -115,8 +115,8 @@ C {devices/lab_pin.sym} 640 -590 0 1 {name=l23 lab=TN}
 C {devices/lab_pin.sym} 640 -530 0 1 {name=l24 lab=TP}
 C {sg13g2_pr/cap_cmim.sym} 440 -560 0 0 {name=CGP
 model=cap_cmim
-w=6.8e-6
-l=6.8e-6
+w=3e-6
+l=3e-6
 m=1
 spiceprefix=X
 }
@@ -124,8 +124,8 @@ C {devices/lab_pin.sym} 440 -590 0 0 {name=l25 lab=TP}
 C {devices/lab_pin.sym} 440 -530 0 0 {name=l26 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 760 -560 0 0 {name=CGN
 model=cap_cmim
-w=6.8e-6
-l=6.8e-6
+w=3e-6
+l=3e-6
 m=1
 spiceprefix=X
 }
