@@ -23,9 +23,6 @@ set axis_gap 2.0       ;# mim to mim across the axis
 set row_gap 5.0        ;# metal5 plate to plate between cap rows
 set spine_w 10.0       ;# topmetal2 tank lines
 set cross_w 4.0        ;# topmetal2 cross-coupling strips
-set switch_w 60.0      ;# reserved until the range switch arrives
-set switch_h 60.0
-
 # varactor pairs, by instance of stork_core: var_w var_ng cap_w cap_l gate_l ctrl_l
 set wide_sizes {162 81 26 26 3 1.3}
 set fine_sizes {28 14 12 12 16 15}
@@ -125,11 +122,14 @@ kit_pcell npn13G2 npn13g2_nx${q3_nx} "Nx=${q3_nx} le=0.9u we=0.07u"
 source $script_dir/varactor_pair.tcl
 draw_varactor_pair varactor_wide {*}$wide_sizes
 draw_varactor_pair varactor_fine {*}$fine_sizes
-foreach cell {varactor_wide varactor_fine} {
+source $script_dir/range_switch.tcl
+draw_range_switch range_switch
+foreach {cell ports} {varactor_wide {TP TN VC VDD VSS} varactor_fine {TP TN VC VDD VSS}
+        range_switch {RANGE VTUNE VWIDE VDD VSS}} {
     load $cell
     select top cell
     set ${cell}_box [box values]
-    foreach port {TP TN VC VDD VSS} {
+    foreach port $ports {
         findlabel $port
         dict set ${cell}_ports $port [box values]
     }
@@ -418,11 +418,45 @@ pad_drop varactor_wide VDD $wide_y0 3 [expr {$vdd_bus + 0.5}]
 pad_drop varactor_wide VSS $wide_y0 1 $vss_bus2
 pad_drop varactor_wide VC $wide_y0 4 $vwide_y
 
-# switch area, off the axis beside the fine pair
-set switch_x [expr {$ce_left + 2.0}]
-set switch_y [expr {$ce_y + $ce_w / 2.0 + 4.0}]
-rect metal4 -0.5 $vtune_y [expr {$switch_x + 2.0}] [expr {$vtune_y + 1.0}]
-rect metal4 -0.5 $vwide_y [expr {$switch_x + 2.0}] [expr {$vwide_y + 1.0}]
+# range switch off the axis beside the fine pair, pads on its left edge
+set switch_x [expr {$vss_u + 6.0}]
+set switch_y $fine_y0
+getcell range_switch child 0 0 parent [snap $switch_x]um [snap $switch_y]um
+identify xswitch
+select clear
+proc switch_pad {port} {
+    global switch_x switch_y
+    lassign [port_box range_switch $port $switch_y] x1 y1 x2 y2
+    return [list [expr {$x1 + $switch_x}] $y1 [expr {$x2 + $switch_x}] $y2]
+}
+set tune_riser [expr {$vss_u + 2.0}]
+set wide_riser [expr {$vss_u + 3.2}]
+set range_riser [expr {$vss_u + 4.4}]
+
+lassign [switch_pad VSS] x1 y1 x2 y2
+rect metal2 [expr {$vss_u + 0.2}] $y1 $x2 $y2
+rect via1 [expr {$vss_u + 0.2}] $y1 [expr {$vss_u + 0.8}] $y2
+
+lassign [switch_pad VDD] x1 y1 x2 y2
+rect metal2 [expr {$vdd_u + 0.2}] $y1 $x2 $y2
+rect via2 [expr {$vdd_u + 0.2}] $y1 [expr {$vdd_u + 0.8}] $y2
+
+lassign [switch_pad VTUNE] x1 y1 x2 y2
+rect metal4 -0.5 $vtune_y [expr {$tune_riser + 0.8}] [expr {$vtune_y + 1.0}]
+rect metal4 $tune_riser $vtune_y [expr {$tune_riser + 0.8}] $y2
+rect metal2 $tune_riser $y1 $x2 $y2
+stack $tune_riser $y1 [expr {$tune_riser + 0.8}] $y2 2 4
+
+lassign [switch_pad VWIDE] x1 y1 x2 y2
+rect metal4 -0.5 $vwide_y [expr {$wide_riser + 0.8}] [expr {$vwide_y + 1.0}]
+rect metal4 $wide_riser $y1 [expr {$wide_riser + 0.8}] [expr {$vwide_y + 1.0}]
+rect metal2 $wide_riser $y1 $x2 $y2
+stack $wide_riser $y1 [expr {$wide_riser + 0.8}] $y2 2 4
+
+lassign [switch_pad RANGE] x1 y1 x2 y2
+rect metal2 $range_riser $y1 $x2 $y2
+rect via2 $range_riser $y1 [expr {$range_riser + 0.6}] $y2
+set range_port [list $range_riser [expr {$y2 - 4.0}] [expr {$range_riser + 0.6}] $y2]
 
 # spine taps: trims and ct top plates
 mstack [expr {$cg_u - 1.1}] [expr {$cg_top + 0.9}] [expr {$cg_u + 1.1}] [expr {$cg_top + 3.1}] 6 7
@@ -440,7 +474,8 @@ stack [expr {$junction_u + 0.4}] [expr {$tp_strip + 0.3}] [expr {$junction_u + 2
 # ports
 port_label TP metal7 [expr {-$wx2 + 0.3}] [expr {$top_y - 2.0}] [expr {-$riser_u}] $top_y 1
 port_label TN metal7 $riser_u [expr {$top_y - 2.0}] [expr {$wx2 - 0.3}] $top_y 2
-port_label VTUNE metal4 [expr {$switch_x}] $vtune_y [expr {$switch_x + 2.0}] [expr {$vtune_y + 1.0}] 4
+port_label VTUNE metal4 $tune_riser $vtune_y [expr {$tune_riser + 0.8}] [expr {$vtune_y + 1.0}] 4
+port_label RANGE metal3 {*}$range_port 5
 port_label EN metal3 [expr {-$q_u}] $en_y1 [expr {-$q_u + 4.0}] $en_y2 3
 port_label VSS metal1 [expr {-$vss_u - 1.0}] $en_y1 [expr {-$vss_u}] [expr {$en_y1 + 4.0}] 9
 port_label VDD metal7 -1.5 [expr {$top_y - 8.0}] 1.5 $top_y 8
