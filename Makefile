@@ -40,9 +40,10 @@ build/layout/stork_core.gds: $(LAYOUT_TCL) layout/pcell.py
 
 layout-picture: doc/stork_core_layout.png
 
-doc/stork_core_layout.png: build/layout/stork_core.gds layout/picture.tcl
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/picture.tcl < /dev/null > picture.log 2>&1
-	@test -s $@ || { tail -20 build/layout/picture.log; exit 1; }
+PYTHON_EXE ?= python3
+
+doc/stork_core_layout.png: build/layout/stork_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 clean:
 	rm -rf build

@@ -49,9 +49,16 @@ proc mrect {type u1 y1 u2 y2} {
     rect $type $u1 $y1 $u2 $y2
 }
 
-# via stack between metal levels, topmetal1 is 6 and topmetal2 is 7
+# via stack between metal levels, topmetal1 is 6 and topmetal2 is 7; the metals
+# overhang each via area by 50 nm so that the cut arrays keep their end enclosure
 proc stack {x1 y1 x2 y2 from to} {
     for {set level $from} {$level < $to} {incr level} {
+        if {$level < 5} {
+            foreach metal [list metal$level metal[expr {$level + 1}]] {
+                rect $metal [expr {min($x1, $x2) - 0.05}] [expr {min($y1, $y2) - 0.05}] \
+                    [expr {max($x1, $x2) + 0.05}] [expr {max($y1, $y2) + 0.05}]
+            }
+        }
         rect via$level $x1 $y1 $x2 $y2
     }
 }
@@ -155,7 +162,7 @@ set en_y2 4.5
 
 # core pair row
 set q_y 8.8
-set q_u [expr {11.0 + $ring}]
+set q_u [expr {max(11.0, $q3_half + 4.65) + $ring}]
 
 # buffer column on the axis
 set re_pitch 1.18
@@ -237,12 +244,13 @@ rect metal1 [expr {-$q_u - $tap_u}] $en_y1 [expr {$q_u + $tap_u}] $en_y2
 # q3 turned over: collector down to bufc, base up to cn
 hbt npn13g2_nx${q3_nx} xq3 $q3_half $q3_y 180
 set q3_e [expr {$q3_half + 0.925}]
-rect metal3 -3.0 [expr {$re_top - 0.15}] 3.0 [expr {$q3_y + 0.6}]
-stack -2.8 [expr {$q3_y - 0.55}] 2.8 [expr {$q3_y + 0.6}] 2 3
-stack -2.8 [expr {$re_top - 0.15}] 2.8 [expr {$re_top + 0.15}] 2 3
+set e_half [snap [expr {0.4 * $q3_e}]]
+rect metal3 [expr {-$e_half}] [expr {$re_top - 0.15}] $e_half [expr {$q3_y + 0.6}]
+stack [expr {0.2 - $e_half}] [expr {$q3_y - 0.55}] [expr {$e_half - 0.2}] [expr {$q3_y + 0.6}] 2 3
+stack [expr {0.2 - $e_half}] [expr {$re_top - 0.15}] [expr {$e_half - 0.2}] [expr {$re_top + 0.15}] 2 3
 
 rect metal1 [expr {-$q3_e}] [expr {$q3_y - 2.4}] $q3_e [expr {$q3_y - 1.02}]
-mstack 4.0 [expr {$q3_y - 2.4}] [expr {$q3_e - 0.2}] [expr {$q3_y - 1.3}] 1 4
+mstack [expr {$e_half + 1.0}] [expr {$q3_y - 2.4}] [expr {$q3_e - 0.2}] [expr {$q3_y - 1.3}] 1 4
 rect metal4 [expr {-$q3_e + 0.2}] [expr {$q3_y - 2.4}] [expr {$q3_e - 0.2}] [expr {$q3_y - 1.3}]
 rect metal4 -1.5 $en_y1 1.5 [expr {$q3_y - 2.4}]
 port_label BUFC metal4 -1.5 $en_y1 1.5 [expr {$en_y1 + 1.0}] 7
@@ -250,12 +258,12 @@ port_label BUFC metal4 -1.5 $en_y1 1.5 [expr {$en_y1 + 1.0}] 7
 mrect psc [expr {$q3_half + 2.7}] [expr {$q3_y - 3.0}] [expr {$q3_half + 3.1}] [expr {$q3_y + 2.6}]
 mrect metal1 [expr {$q3_half + 2.65}] $en_y1 [expr {$q3_half + 3.15}] [expr {$q3_y + 2.65}]
 
+set base_u1 [expr {$e_half + 0.5}]
+set base_u2 [expr {$q3_e - 0.3}]
 rect metal1 [expr {-$q3_e}] [expr {$q3_y + 1.02}] $q3_e [expr {$q3_y + 2.3}]
-mstack 3.5 [expr {$q3_y + 1.3}] 6.5 [expr {$q3_y + 2.3}] 1 2
-mrect metal2 3.5 [expr {$q3_y + 1.3}] 6.5 [expr {$q3_y + 2.3}]
-mstack 3.5 [expr {$q3_y + 1.3}] 6.5 [expr {$q3_y + 2.3}] 2 4
-mrect metal3 3.5 [expr {$q3_y + 1.3}] 6.5 [expr {$c2_m5 + 0.1}]
-mrect metal4 3.5 [expr {$q3_y + 1.3}] 6.5 [expr {$c2_m5 + 0.1}]
+mstack $base_u1 [expr {$q3_y + 1.3}] $base_u2 [expr {$q3_y + 2.3}] 1 4
+mrect metal3 $base_u1 [expr {$q3_y + 1.3}] $base_u2 [expr {$c2_m5 + 0.1}]
+mrect metal4 $base_u1 [expr {$q3_y + 1.3}] $base_u2 [expr {$c2_m5 + 0.1}]
 
 # base feed on the axis, vbuf leaves at the bottom on metal5
 set cn_tab [expr {$rbuf_y + $rbuf_head - 1.0}]
@@ -264,12 +272,14 @@ set rbuf_top [expr {$rbuf_y + $rbuf_l / 2.0 + 0.28}]
 set rbuf_bot [expr {$rbuf_y - $rbuf_l / 2.0 - 0.28}]
 stack -0.3 [expr {$rbuf_top - 0.12}] 0.3 [expr {$rbuf_top + 0.12}] 1 5
 rect via1 -0.3 [expr {$rbuf_bot - 0.12}] 0.3 [expr {$rbuf_bot + 0.12}]
-rect metal5 -7.0 [expr {$rbuf_top - 0.8}] 7.0 [expr {$c2_m5 + 0.1}]
-mstack 3.7 [expr {$rbuf_top - 0.8}] 6.3 [expr {$c2_m5 - 0.3}] 4 5
-rect metal2 -0.4 [expr {$rbuf_bot - 0.15}] 9.4 [expr {$rbuf_bot + 0.15}]
-stack 8.2 [expr {$rbuf_bot - 0.15}] 9.4 [expr {$rbuf_bot + 0.25}] 2 5
-rect metal5 8.2 $en_y1 9.4 [expr {$rbuf_bot + 0.25}]
-port_label VBUF metal5 8.2 $en_y1 9.4 [expr {$en_y1 + 1.0}] 6
+set vbuf_u1 [expr {$q3_e + 0.8}]
+set vbuf_u2 [expr {$q3_e + 2.0}]
+rect metal5 [expr {-$q3_e}] [expr {$rbuf_top - 0.8}] $q3_e [expr {$c2_m5 + 0.1}]
+mstack [expr {$base_u1 + 0.2}] [expr {$rbuf_top - 0.8}] [expr {$base_u2 - 0.2}] [expr {$c2_m5 - 0.3}] 4 5
+rect metal2 -0.4 [expr {$rbuf_bot - 0.15}] $vbuf_u2 [expr {$rbuf_bot + 0.15}]
+stack $vbuf_u1 [expr {$rbuf_bot - 0.15}] $vbuf_u2 [expr {$rbuf_bot + 0.25}] 2 5
+rect metal5 $vbuf_u1 $en_y1 $vbuf_u2 [expr {$rbuf_bot + 0.25}]
+port_label VBUF metal5 $vbuf_u1 $en_y1 $vbuf_u2 [expr {$en_y1 + 1.0}] 6
 
 # dividers and tank caps, mirrored: c2 at the bottom, cta and ctb at the top
 device cap_cmim xc2a [expr {-[cap_u $c2_w]}] $c2_y w $c2_w l $c2_w
@@ -343,7 +353,7 @@ rect metal4 2.5 [expr {$es_y - 1.5}] [expr {$ce_left - 0.8}] [expr {$es_y + 1.5}
 stack [expr {$ce_left - 2.4}] [expr {$es_y - 1.3}] [expr {$ce_left - 0.8}] [expr {$es_y + 1.3}] 4 6
 rect metal6 [expr {$ce_left - 2.8}] [expr {$es_y - 1.7}] $ce_x [expr {$es_y + 1.7}]
 rect metal5 [expr {$ce_left - 2.0}] $en_y1 [expr {$ce_left + 0.2}] [expr {$en_y1 + 8.0}]
-stack [expr {$ce_left - 1.8}] [expr {$en_y1 + 0.2}] [expr {$ce_left - 0.6}] [expr {$en_y1 + 7.8}] 1 5
+stack [expr {$ce_left - 1.5}] [expr {$en_y1 + 0.2}] [expr {$ce_left - 0.6}] [expr {$en_y1 + 7.8}] 1 5
 rect metal1 $vss_u $en_y1 [expr {$ce_left - 0.4}] $en_y2
 
 # tuning cells above the core, with wiring channels under each

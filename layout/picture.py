@@ -1,0 +1,17 @@
+# generates doc/stork_core_layout.png from build/layout/stork_core.gds; python, because
+# magic's plot pnm draws almost none of the kit's layers in a session without a display
+# $PYTHON_EXE layout/picture.py build/layout/stork_core.gds doc/stork_core_layout.png
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+view.save_image(png, 560, 800)
