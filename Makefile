@@ -55,11 +55,11 @@ vco: netlists
 	signoff sim signoff/stork.toml vco --corner tt
 
 # every configuration in signoff/, whole, then the open items
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: netlists test signoff
+check: netlists layout test signoff
 
 build/netlist/varactor_pair.spice: xschem/varactor_pair.sym
