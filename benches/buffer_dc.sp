@@ -8,7 +8,7 @@ vbias vdd vdd_bias 0
 vload vdd bufc 0
 
 xbias vbuf vdd_bias 0 buffer_bias
-xbuffer cn vbuf bufc 0 buffer_stage
+xbuffer cn vbuf bufc 0 emitter buffer_stage
 
 .control
 op

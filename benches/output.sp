@@ -10,7 +10,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.cn) v(xdut.bufc) v(xdut.en) v(xdut.xcore.b1) v(xdut.xcore.b2)
-save v(xdut.xcore.xbuf.emitter) v(xdut.vbuf) v(xdut.xbias.emitter)
+save v(xdut.xcore.buffer_emitter) v(xdut.vbuf) v(xdut.xbias.emitter)
 
 let pass = 0
 foreach tag wide fine
@@ -27,7 +27,7 @@ foreach tag wide fine
   let vbufc = v(xdut.bufc)
   let vce_q1 = v(xdut.tp) - v(xdut.en)
   let vce_q2 = v(xdut.tn) - v(xdut.en)
-  let vce_q3 = v(xdut.bufc) - v(xdut.xcore.xbuf.emitter)
+  let vce_q3 = v(xdut.bufc) - v(xdut.xcore.buffer_emitter)
   let vce_qbias = v(xdut.vbuf) - v(xdut.xbias.emitter)
   let vbc_q1 = v(xdut.xcore.b1) - v(xdut.tp)
   let vbc_q2 = v(xdut.xcore.b2) - v(xdut.tn)

@@ -10,7 +10,7 @@ xdecap vdd 0 decoupling_load
 vdrive drive 0 dc 0 ac 1
 xdivider drive cn cap_cmim w=24e-6 l=24e-6
 xbias vbuf vdd 0 buffer_bias
-xbuf cn vbuf bufc 0 buffer_stage
+xbuf cn vbuf bufc 0 emitter buffer_stage
 xload vdd bufc load_inductor
 xout bufc rfout 0 output_network
 rload rfout 0 50

@@ -10,9 +10,10 @@ inoise xdut.tp xdut.tn dc 0 trrandom(2 10p 0 1.6u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.xswitch.vpark) v(xdut.xcore.vwide)
-save v(xdut.xcore.xwide.gp) v(xdut.xcore.xwide.gn) v(xdut.xcore.xfine.xpair.gp) v(xdut.xcore.xfine.xpair.gn)
-save v(xdut.xcore.xwide.ctrl) v(xdut.xcore.xfine.xpair.ctrl) v(xdut.xtail.gate) v(xdut.vbuf) v(vdd)
+* inner nets of the core by their names in its extracted netlist
+save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.xswitch_vpark) v(xdut.xcore.vwide)
+save v(xdut.xcore.xwide_gp) v(xdut.xcore.xwide_gn) v(xdut.xcore.xfine_xpair_gp) v(xdut.xcore.xfine_xpair_gn)
+save v(xdut.xcore.xwide_ctrl) v(xdut.xcore.xfine_xpair_ctrl) v(xdut.xtail.gate) v(xdut.vbuf) v(vdd)
 
 let pass = 0
 foreach tag wide fine
@@ -22,14 +23,14 @@ foreach tag wide fine
   end
 
   op
-  let b_vpark = v(xdut.xcore.xswitch.vpark)
+  let b_vpark = v(xdut.xcore.xswitch_vpark)
   let b_vwide = v(xdut.xcore.vwide)
-  let b_wide_gate_p = v(xdut.xcore.xwide.gp)
-  let b_wide_gate_n = v(xdut.xcore.xwide.gn)
-  let b_fine_gate_p = v(xdut.xcore.xfine.xpair.gp)
-  let b_fine_gate_n = v(xdut.xcore.xfine.xpair.gn)
-  let b_wide_control = v(xdut.xcore.xwide.ctrl)
-  let b_fine_control = v(xdut.xcore.xfine.xpair.ctrl)
+  let b_wide_gate_p = v(xdut.xcore.xwide_gp)
+  let b_wide_gate_n = v(xdut.xcore.xwide_gn)
+  let b_fine_gate_p = v(xdut.xcore.xfine_xpair_gp)
+  let b_fine_gate_n = v(xdut.xcore.xfine_xpair_gn)
+  let b_wide_control = v(xdut.xcore.xwide_ctrl)
+  let b_fine_control = v(xdut.xcore.xfine_xpair_ctrl)
   let b_tail_gate = v(xdut.xtail.gate)
   let b_vbuf = v(xdut.vbuf)
   let b_supply = v(vdd)
@@ -39,14 +40,14 @@ foreach tag wide fine
   linearize
   let vdiff = v(xdut.tp) - v(xdut.tn)
   let vout = v(rfout)
-  let b_vpark = v(xdut.xcore.xswitch.vpark)
+  let b_vpark = v(xdut.xcore.xswitch_vpark)
   let b_vwide = v(xdut.xcore.vwide)
-  let b_wide_gate_p = v(xdut.xcore.xwide.gp)
-  let b_wide_gate_n = v(xdut.xcore.xwide.gn)
-  let b_fine_gate_p = v(xdut.xcore.xfine.xpair.gp)
-  let b_fine_gate_n = v(xdut.xcore.xfine.xpair.gn)
-  let b_wide_control = v(xdut.xcore.xwide.ctrl)
-  let b_fine_control = v(xdut.xcore.xfine.xpair.ctrl)
+  let b_wide_gate_p = v(xdut.xcore.xwide_gp)
+  let b_wide_gate_n = v(xdut.xcore.xwide_gn)
+  let b_fine_gate_p = v(xdut.xcore.xfine_xpair_gp)
+  let b_fine_gate_n = v(xdut.xcore.xfine_xpair_gn)
+  let b_wide_control = v(xdut.xcore.xwide_ctrl)
+  let b_fine_control = v(xdut.xcore.xfine_xpair_ctrl)
   let b_tail_gate = v(xdut.xtail.gate)
   let b_vbuf = v(xdut.vbuf)
   let b_supply = v(vdd)

@@ -8,6 +8,7 @@ C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=CN}
 C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=VBUF}
 C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=BUFC}
 C {devices/iopin.sym} -400 -240 0 0 {name=p4 lab=VSS}
+C {devices/iopin.sym} -400 -220 0 0 {name=p5 lab=EMITTER}
 C {sg13g2_pr/rppd.sym} -160 -200 0 0 {name=RB
 w=1e-6
 l=7.4e-6
