@@ -225,22 +225,21 @@ proc draw_varactor_pair {name var_w var_ng cap_w cap_l gate_l ctrl_l} {
     tuning::pair metal2 $ctrl_strap_x [expr {min($first_bar, $r1_y - 0.185)}] \
         [expr {$ctrl_strap_x + $strap}] [expr {max($last_bar + $strap, $r1_y + 0.185)}]
 
-    # coupling capacitors above everything else
+    # coupling capacitors over the varactor rows
     set lower_top [expr {max($mos_top, $gate_top, $ctrl_top)}]
     lassign [dict get $cap_info bbox] px1 py1 px2 py2
-    set stack_y [expr {$lower_top + 0.6}]
     set cap_origin_x [expr {$mos_x - $px1}]
-    set cap_origin_y [expr {$stack_y + 1.0 + 0.6 - $py1}]
+    set cap_origin_y [expr {$device_base - $py1}]
     tuning::place $cap $cap_origin_x $cap_origin_y
     tuning::place $cap [expr {-$cap_origin_x}] $cap_origin_y h
-    set plate_bottom [expr {$cap_origin_y + $py1}]
     set plate_top [expr {$cap_origin_y + $py2}]
     set plate_right [expr {$cap_origin_x + $px2}]
     set outer_x [expr {max($outer_x, $plate_right)}]
 
-    # gate strap up to the bottom plate
+    # gate strap up past the plate, because a via4 under the mim counts as a contact to its bottom plate
     set gate_low [expr {$device_base + 0.4}]
-    tuning::pair metal2 $gate_strap_x $gate_low [expr {$gate_strap_x + $strap}] [expr {$stack_y + 1.0}]
+    set stack_y [expr {$plate_top + 0.6}]
+    tuning::pair metal2 $gate_strap_x $gate_low [expr {$gate_strap_x + $strap}] [expr {max($stack_y + 1.0, $lower_top)}]
     foreach layer {metal2 metal3 metal4} {
         tuning::pair $layer [expr {$gate_strap_x - 0.25}] $stack_y [expr {$gate_strap_x + 0.75}] [expr {$stack_y + 1.0}]
     }
@@ -248,7 +247,7 @@ proc draw_varactor_pair {name var_w var_ng cap_w cap_l gate_l ctrl_l} {
         tuning::pair $layer [expr {$gate_strap_x - 0.2}] [expr {$stack_y + 0.05}] \
             [expr {$gate_strap_x + 0.7}] [expr {$stack_y + 0.95}]
     }
-    tuning::pair metal5 [expr {$gate_strap_x - 0.25}] $stack_y [expr {$gate_strap_x + 0.75}] [expr {$plate_bottom + 0.6}]
+    tuning::pair metal5 [expr {$gate_strap_x - 0.25}] [expr {$plate_top - 0.3}] [expr {$gate_strap_x + 0.75}] [expr {$stack_y + 1.0}]
 
     # top plates
     set plate_x1 [expr {$cap_origin_x - $cap_width / 2.0}]
