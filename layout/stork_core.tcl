@@ -306,13 +306,13 @@ rect metal1 [expr {$q3_half + 2.65}] [expr {$q3_y + 2.0}] [expr {$q3_half + 3.15
 rect metal2 -0.5 [expr {$re_top - 0.15}] 0.5 [expr {$rd_top + 0.15}]
 set es_y1 [expr {$re_top + 0.1}]
 set es_y2 [expr {$rd_top + 0.1}]
-stack -0.4 [expr {$es_y1 + 0.2}] 0.4 [expr {$es_y2 - 0.3}] 2 4
-rect metal4 [expr {-$es_in - 1.8}] $es_y1 [expr {$es_in + 1.8}] $es_y2
+rect metal2 [expr {-$es_in - 1.8}] $es_y1 [expr {$es_in + 1.8}] $es_y2
 
-# emitter bypass: two halves of xce beside the divider row, esource on their top plates
+# emitter bypass: two halves of xce beside the divider row, esource on their top plates;
+# esource crosses under the row on metal2, because metal4 coupled 14 fF into cn
 device cap_cmim xcel [expr {-$ce_u}] $ce_y w $ce_half_w l $ce_half_w wmax $ce_half_w lmax $ce_half_w
 device cap_cmim xcer $ce_u $ce_y w $ce_half_w l $ce_half_w wmax $ce_half_w lmax $ce_half_w
-mstack [expr {$es_in + 0.3}] [expr {$es_y1 + 0.4}] [expr {$es_in + 1.5}] [expr {$es_y2 - 0.4}] 4 6
+mstack [expr {$es_in + 0.3}] [expr {$es_y1 + 0.4}] [expr {$es_in + 1.5}] [expr {$es_y2 - 0.4}] 2 6
 mrect metal6 [expr {$es_in - 0.2}] $es_y1 [expr {$ce_u}] $es_y2
 mrect metal5 $ce_out $en_y1 $edge_u [expr {$en_y1 + 6.0}]
 mstack [expr {$edge_u - 1.5}] [expr {$en_y1 + 0.2}] [expr {$edge_u - 0.3}] [expr {$en_y1 + 5.8}] 1 5
