@@ -14,4 +14,6 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image(png, 560, 800)
+box = view.cellview(0).layout().top_cell().dbbox()
+width = 900
+view.save_image(png, width, int(round(width * box.height() / box.width())) + 20)
