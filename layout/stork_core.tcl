@@ -183,11 +183,9 @@ set rbuf_head [expr {$rbuf_l / 2.0 + 0.28}]
 set rbuf_u [expr {$res_u + $re_half + 2.3}]
 set rbuf_y [expr {$res_base + 1.2 + $rbuf_head}]
 
-# divider row over the buffer: c2 at the axis, c1 outside it; cross strips on topmetal1
-# run below the row (tp) and above it (tn)
-set tp_strip1 [expr {$c_top + 3.5}]
-set tp_strip2 [expr {$tp_strip1 + $strip_w}]
-set row_bottom [expr {$tp_strip2 + 1.5}]
+# divider row over the buffer: c2 at the axis, c1 outside it; the cross strips on topmetal1
+# run above the row, tn under tp
+set row_bottom [expr {$c_top + 3.3}]
 set c2_u [expr {$axis_gap / 2.0 + $c2_w / 2.0}]
 set c1_in [expr {$axis_gap / 2.0 + $c2_w + $junction_gap}]
 set c1_u [expr {$c1_in + $c1_w / 2.0}]
@@ -197,10 +195,12 @@ set c1_y [expr {$row_bottom + $c1_w / 2.0}]
 set row_top [expr {$row_bottom + max($c1_w, $c2_w)}]
 set tn_strip1 [expr {$row_top + 1.5}]
 set tn_strip2 [expr {$tn_strip1 + $strip_w}]
+set tp_strip1 [expr {$tn_strip2 + 1.7}]
+set tp_strip2 [expr {$tp_strip1 + $strip_w}]
 
 # tuning cells on top: the wide pair over the divider row, the fine pair at the top edge;
-# their topmetal1 plates begin 5.2 above the cell origin and keep 1.64 from the tn strip
-set wide_y0 [snap [expr {max($tn_strip2 + 1.7 - 5.2, $rd_top + 2.0)}]]
+# their topmetal1 plates begin 5.2 above the cell origin and keep 1.64 from the tp strip
+set wide_y0 [snap [expr {max($tp_strip2 + 1.7 - 5.2, $rd_top + 2.0)}]]
 set wide_half [lindex $wide_box 2]
 set fine_y0 [snap [expr {$wide_y0 + [lindex $wide_box 3]}]]
 set top_y [expr {$fine_y0 + [lindex $fine_box 3]}]
@@ -244,7 +244,7 @@ set b_riser2 [expr {$b_outer + 1.0}]
 mrect metal1 [expr {$q_u - $q_e - 0.05}] [expr {$q_y - 2.3}] [expr {$q_u + $q_e + 0.05}] [expr {$q_y - 1.02}]
 mrect via1 [expr {$q_u - $q_e}] [expr {$q_y - 2.3}] [expr {$q_u + $q_e}] [expr {$q_y - 1.3}]
 mrect metal2 [expr {$q_u - $q_e}] [expr {$q_y - 2.3}] $b_riser2 [expr {$q_y - 1.3}]
-set b_land [expr {$tp_strip1 - 0.6}]
+set b_land [expr {$row_bottom - 3.3}]
 mrect metal2 $b_riser1 [expr {$q_y - 3.2}] $b_riser2 [expr {$b_land + 1.6}]
 mstack $b_riser1 $b_land $b_riser2 [expr {$b_land + 1.6}] 2 5
 mrect metal5 [expr {$b_riser1 - 0.5}] [expr {$b_land - 0.2}] [expr {$c1_in + 3.5}] [expr {$row_bottom + 0.2}]
@@ -282,10 +282,10 @@ mrect metal1 [expr {$q3_half + 2.65}] $en_y1 [expr {$q3_half + 3.15}] [expr {$q3
 
 set base_u1 [expr {$e_half + 0.5}]
 set base_u2 [expr {$q3_e - 0.3}]
-set cn_land [expr {$tp_strip1 - 0.2}]
+set cn_land [expr {$row_bottom - 2.9}]
 rect metal1 [expr {-$q3_e}] [expr {$q3_y + 1.02}] $q3_e [expr {$q3_y + 2.3}]
 mstack $base_u1 [expr {$q3_y + 1.3}] $base_u2 [expr {$q3_y + 2.3}] 1 4
-mrect metal4 $base_u1 [expr {$q3_y + 1.3}] $base_u2 [expr {$cn_land + 1.3}]
+mrect metal4 $base_u1 [expr {$q3_y + 1.3}] $base_u2 [expr {max($cn_land + 1.3, $rbuf_y - $rbuf_head + 0.25)}]
 mstack $base_u1 $cn_land $base_u2 [expr {$cn_land + 1.3}] 4 5
 mrect metal5 $base_u1 [expr {$cn_land - 0.1}] $base_u2 [expr {$row_bottom + 0.2}]
 
@@ -351,19 +351,16 @@ device cap_cmim xcgn $ct_u $cg_y w $cg_w l $cg_w
 mrect metal5 [expr {$ct_u + $cg_w / 2.0}] [expr {$cg_y - 1.0}] [expr {$vss_u + 1.0}] [expr {$cg_y + 1.0}]
 mstack $vss_u [expr {$cg_y - 0.8}] [expr {$vss_u + 1.0}] [expr {$cg_y + 0.8}] 1 5
 
-# the c1 top plates and ct bottom plates meet in the gap above the row: tn on the left
-# through the strip from the tn line, tp on the right, where the tp strip from q1 arrives below
+# the c1 top plates and ct bottom plates meet in the gap above the row, tn on the left and
+# tp on the right, each fed by a strip from its own line
 set ct_tab [expr {$ct_in + 4.0}]
-mrect metal6 [expr {$c1_u - 4.0}] $c1_y [expr {$c1_out - 1.0}] $tn_strip2
-mrect metal5 $ct_in [expr {$tn_strip1 - 0.2}] $ct_tab [expr {$ct_y}]
-mrect via5 [expr {$ct_in + 0.6}] [expr {$tn_strip1 + 0.4}] [expr {$ct_tab - 0.6}] [expr {$tn_strip2 - 0.4}]
-mrect metal6 [expr {$c1_u - 4.0}] $tn_strip1 [expr {$ct_tab + 0.4}] $tn_strip2
-rect metal6 [expr {-$ct_tab - 0.4}] $tn_strip1 9.4 $tn_strip2
-rect via6 5.4 [expr {$tn_strip1 + 0.4}] 9.0 [expr {$tn_strip2 - 0.4}]
-
-rect metal6 [expr {-$collector_u2 - 0.4}] $tp_strip1 [expr {$c1_u + 4.0}] $tp_strip2
-rect metal6 [expr {-$collector_u2 - 0.4}] [expr {$c_top - 1.4}] [expr {-$collector_u1}] $tp_strip2
-rect metal6 [expr {$c1_u - 4.0}] $tp_strip1 [expr {$c1_u + 4.0}] $c1_y
+foreach {side strip1 strip2} [list -1 $tn_strip1 $tn_strip2 1 $tp_strip1 $tp_strip2] {
+    rect metal6 [expr {$side * ($c1_u - 4.0)}] $c1_y [expr {$side * ($c1_out - 1.0)}] $strip2
+    rect metal5 [expr {$side * $ct_in}] [expr {$strip1 - 0.2}] [expr {$side * $ct_tab}] $ct_y
+    rect via5 [expr {$side * ($ct_in + 0.6)}] [expr {$strip1 + 0.4}] [expr {$side * ($ct_tab - 0.6)}] [expr {$strip2 - 0.4}]
+    rect metal6 [expr {$side * ($ct_tab + 0.4)}] $strip1 [expr {-$side * 9.4}] $strip2
+    rect via6 [expr {-$side * 5.4}] [expr {$strip1 + 0.4}] [expr {-$side * 9.0}] [expr {$strip2 - 0.4}]
+}
 
 # tuning cells
 getcell varactor_wide child 0 0 parent 0um [snap $wide_y0]um
@@ -378,14 +375,14 @@ proc port_box {cell port y0} {
     return [list $x1 [expr {$y1 + $y0}] $x2 [expr {$y2 + $y0}]]
 }
 
-# tank lines on topmetal2: tn the mirror image of tp
+# tank lines on topmetal2, tn the mirror image of tp; no piece may be wider than 30 um both ways
+# (Slt.c), so the line narrows to the wide pair above the trims
 lassign [port_box varactor_wide TN $wide_y0] wx1 wy1 wx2 wy2
 lassign [port_box varactor_fine TN $fine_y0] fx1 fy1 fx2 fy2
 set line_in $wx1
 mrect metal7 $collector_u1 [expr {$c_top - 1.4}] [expr {$c1_out + 0.6}] $tn_strip1
-mrect metal7 $line_in $tn_strip1 $line_out [expr {$tn_strip2 + 0.5}]
+mrect metal7 $line_in $tn_strip1 $line_out [expr {$cg_y + $cg_w / 2.0 + 1.5}]
 mrect metal7 $line_in $tn_strip1 [expr {$wx2 + 0.3}] $fine_y0
-mrect metal7 [expr {$ct_in + 0.2}] $tn_strip1 $line_out [expr {$cg_y + $cg_w / 2.0 + 1.5}]
 mrect metal7 $line_in $fine_y0 $vdd_u $top_y
 mstack [expr {$wx1 + 0.2}] [expr {$wy1 + 0.5}] [expr {$wx2 - 0.5}] [expr {$wy2 - 0.5}] 6 7
 mstack [expr {$fx1 + 0.2}] [expr {$fy1 + 0.5}] [expr {$fx2 - 0.5}] [expr {$fy2 - 0.5}] 6 7
@@ -457,8 +454,8 @@ rect via2 $range_riser $y1 [expr {$range_riser + 0.6}] $y2
 set range_port [list $range_riser [expr {$y2 - 4.0}] [expr {$range_riser + 0.6}] $y2]
 
 # ports
-port_label TP metal7 [expr {-$fx2}] [expr {$top_y - 2.0}] [expr {-$line_in}] $top_y 1
-port_label TN metal7 $line_in [expr {$top_y - 2.0}] $fx2 $top_y 2
+port_label TP metal7 [expr {-$vdd_u}] [expr {$top_y - 2.0}] [expr {-$line_in}] $top_y 1
+port_label TN metal7 $line_in [expr {$top_y - 2.0}] $vdd_u $top_y 2
 port_label EN metal3 [expr {-$q_u}] $en_y1 [expr {-$q_u + 4.0}] $en_y2 3
 port_label VTUNE metal4 {*}$vtune_port 4
 port_label RANGE metal3 {*}$range_port 5
