@@ -354,11 +354,14 @@ mstack $vss_u [expr {$cg_y - 0.8}] [expr {$vss_u + 1.0}] [expr {$cg_y + 0.8}] 1 
 # the c1 top plates and ct bottom plates meet in the gap above the row, tn on the left and
 # tp on the right, each fed by a strip from its own line
 set ct_tab [expr {$ct_in + 4.0}]
+set junction_u1 [expr {$c1_in + 0.2}]
+set junction_u2 [expr {$c1_in + 5.0}]
 foreach {side strip1 strip2} [list -1 $tn_strip1 $tn_strip2 1 $tp_strip1 $tp_strip2] {
-    rect metal6 [expr {$side * ($c1_u - 4.0)}] $c1_y [expr {$side * ($c1_out - 1.0)}] $strip2
+    rect metal6 [expr {$side * $junction_u1}] $c1_y [expr {$side * $junction_u2}] $strip2
     rect metal5 [expr {$side * $ct_in}] [expr {$strip1 - 0.2}] [expr {$side * $ct_tab}] $ct_y
-    rect via5 [expr {$side * ($ct_in + 0.6)}] [expr {$strip1 + 0.4}] [expr {$side * ($ct_tab - 0.6)}] [expr {$strip2 - 0.4}]
-    rect metal6 [expr {$side * ($ct_tab + 0.4)}] $strip1 [expr {-$side * 9.4}] $strip2
+    rect metal5 [expr {$side * ($junction_u1 + 0.3)}] [expr {$strip1 - 0.2}] [expr {$side * $ct_tab}] $strip2
+    rect via5 [expr {$side * ($junction_u1 + 0.8)}] [expr {$strip1 + 0.4}] [expr {$side * ($junction_u2 - 0.6)}] [expr {$strip2 - 0.4}]
+    rect metal6 [expr {$side * $junction_u2}] $strip1 [expr {-$side * 9.4}] $strip2
     rect via6 [expr {-$side * 5.4}] [expr {$strip1 + 0.4}] [expr {-$side * 9.0}] [expr {$strip2 - 0.4}]
 }
 
