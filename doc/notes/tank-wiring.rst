@@ -53,16 +53,16 @@ C1B top plate, through the cross strip       190          94
 
 The bounding box went from 148.6 x 218.3 um to 183.2 x 95.6 um.
 
-=====================  ===========  ==========
-Extracted wiring        Before (fF)  After (fF)
-=====================  ===========  ==========
-TP, TN to VSS           38.9, 38.1   19.5, 19.3
-TP to TN                12.5         18.8
-B1, B2 to VSS           14.3, 14.3   6.2, 6.3
-CN to VSS               12.2         6.8
-EN to VSS               8.0          7.6
-BUFC to VSS             4.0          2.7
-=====================  ===========  ==========
+================  ===========  ==========
+Extracted wiring  Before (fF)  After (fF)
+================  ===========  ==========
+TP, TN to VSS     38.9, 38.1   19.5, 19.3
+TP to TN          12.5         18.8
+B1, B2 to VSS     14.3, 14.3   6.2, 6.3
+CN to VSS         12.2         6.8
+EN to VSS         8.0          7.6
+BUFC to VSS       4.0          2.7
+================  ===========  ==========
 
 ESOURCE first crossed under the divider row on Metal4, which put 13.8 fF from
 CN and 6.9 fF from each base onto it. On Metal2 these fall to 3.2 and 1.6 fF.
