@@ -51,7 +51,7 @@ clean:
 test:
 	python3 -m pytest -q tests
 
-vco: netlists
+vco: netlists layout
 	signoff sim signoff/stork.toml vco --corner tt
 
 # every configuration in signoff/, whole, then the open items
