@@ -4,16 +4,16 @@
 # device sizes (um), by schematic name
 set c1_w 15.0          ;# xpair XC1A XC1B
 set c2_w 17.0          ;# xpair XC2A XC2B
-set ct_w 9.65          ;# xpair XCTA XCTB
+set ct_w 9.2           ;# xpair XCTA XCTB
 set cg_w 3.0           ;# xpair XCGP XCGN, the common-mode trims
 set rb_w 1.0           ;# xpair XRB1 XRB2
 set rb_l 7.5
 set rbuf_w 1.0         ;# xbuf XRB
 set rbuf_l 7.4
 set re_w 1.0           ;# xbuf XRE, and XRD at the same width
-set re_l 12.0
+set re_l 12.6
 set re_m 9
-set rd_l 16.0          ;# xbuf XRD
+set rd_l 22.5          ;# xbuf XRD
 set ce_w 40.0          ;# xbuf XCE
 set q_nx 4             ;# xpair XQ1 XQ2
 set q3_nx 8            ;# xbuf XQ3
@@ -23,8 +23,8 @@ set axis_gap 2.0       ;# mim to mim across the axis
 set junction_gap 5.0   ;# c2 to c1 mim, room for the b junction
 set strip_w 3.2        ;# topmetal1 cross strips, tall enough for a topvia2
 # varactor pairs, by instance of stork_core: var_w var_ng cap_w cap_l gate_l ctrl_l
-set wide_sizes {162 81 26 26 3 1.3}
-set fine_sizes {28 14 12 12 16 15}
+set wide_sizes {186 93 27.9 27.9 3 1.3}
+set fine_sizes {36 18 13.6 13.6 16 15}
 
 set script_dir [file dirname [file normalize [info script]]]
 

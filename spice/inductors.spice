@@ -4,7 +4,7 @@
 * ldiff is the differential inductance, q its quality factor at f0
 * 272 pH: with the 2 x 14 pH feed of stork the tank holds 300 pH
 .subckt tank_inductor TP TN CT
-.param ldiff=272p k=0.1 q=15 f0=12.06g
+.param ldiff=224p k=0.3 q=15 f0=12.06g
 .param lhalf={ldiff/(2*(1+k))}
 .param rhalf={6.283185307*f0*ldiff/q/2}
 lp TP np {lhalf}

@@ -57,15 +57,22 @@ xdecap_tank VDD VSS decoupling_tank
 xdecap_load VDD VSS decoupling_load
 
 * inductance that extraction does not see
+* tank lines inside the drawn core, from the top edge down to the collectors of q1 and q2:
+* 84 um of topmetal2 (3 um thick), 19.7 to 38.6 um wide, 8.2 um apart over the upper 61 um
+* and 38 um apart below. Grover's straight-strip formulas give 33 pH self and 9 pH mutual
+* for the whole line. The tank capacitance taps off all along it, so two thirds are counted.
+lline_p TP LINE_P 22p
+lline_n TN LINE_N 22p
+kline lline_p lline_n 0.27
 * feed from the core to the tank inductor: 30 um of 10 um topmetal2 at 0.45 pH/um per side
-lfeed_p TP TANK_P 14p
-lfeed_n TN TANK_N 14p
+lfeed_p LINE_P TANK_P 14p
+lfeed_n LINE_N TANK_N 14p
 * centre-tap line between the feeds, from the inductor to the decoupling: 30 um of 6 um topmetal2 at 0.45 pH/um
 lcentre CTAP VDD 14p
 lloop VSS_TAIL VSS {lloop}
 
 * estimated wire loads: tank feed on topmetal2, output line to the pad
-cw_tank_p TP VSS 15f
-cw_tank_n TN VSS 15f
+cw_tank_p LINE_P VSS 15f
+cw_tank_n LINE_N VSS 15f
 cw_rfout RFOUT VSS 20f
 .ends stork

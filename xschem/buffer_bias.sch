@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 200 -200 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {1 emitter against 8 in q3, with 9 units of re there: q3 carries about 8.5 times this branch} 140 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 340 -200 0 0 {name=RE
 w=1e-6
-l=29e-6
+l=36.3e-6
 model=rsil
 body=VSS
 spiceprefix=X

@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 60 -200 0 0 {name=l6 sig_type=std_logic lab=VSS}
 T {8 emitters: 4 to 7 ma, far below icmax} -20 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 200 -200 0 0 {name=RE
 w=1e-6
-l=12e-6
+l=12.6e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 200 -170 0 0 {name=l8 sig_type=std_logic lab=ESOURCE}
 T {9 x 93 ohm = 10 ohm: rf degeneration, gain rl/re} 160 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 360 -200 0 0 {name=RD
 w=1e-6
-l=16e-6
+l=22.5e-6
 model=rsil
 body=VSS
 spiceprefix=X

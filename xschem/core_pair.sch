@@ -97,8 +97,8 @@ C {devices/lab_pin.sym} 1050 -330 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 1050 -270 0 1 {name=l20 lab=B2}
 C {sg13g2_pr/cap_cmim.sym} 560 -560 0 0 {name=CTA
 model=cap_cmim
-w=9.65e-6
-l=9.65e-6
+w=9.2e-6
+l=9.2e-6
 m=1
 spiceprefix=X
 }
@@ -106,8 +106,8 @@ C {devices/lab_pin.sym} 560 -590 0 0 {name=l21 lab=TP}
 C {devices/lab_pin.sym} 560 -530 0 0 {name=l22 lab=TN}
 C {sg13g2_pr/cap_cmim.sym} 640 -560 0 0 {name=CTB
 model=cap_cmim
-w=9.65e-6
-l=9.65e-6
+w=9.2e-6
+l=9.2e-6
 m=1
 spiceprefix=X
 }
