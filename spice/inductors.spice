@@ -2,7 +2,8 @@
 
 * tank: centre-tapped loop, two coupled halves with series loss
 * ldiff is the differential inductance, q its quality factor at f0
-* 272 pH: with the 2 x 14 pH feed of stork the tank holds 300 pH
+* 224 pH: with the feed and the tank lines of stork (60 pH differential) the tank holds 284 pH
+* k 0.3 puts the common-mode resonance near 22 GHz on the extracted core
 .subckt tank_inductor TP TN CT
 .param ldiff=224p k=0.3 q=15 f0=12.06g
 .param lhalf={ldiff/(2*(1+k))}

@@ -52,4 +52,4 @@ m=1
 }
 C {devices/lab_pin.sym} 340 -230 0 0 {name=l9 sig_type=std_logic lab=EMITTER}
 C {devices/lab_pin.sym} 340 -170 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {210 ohm: same i*re as re and rd of q3} 300 -130 0 0 0.2 0.2 {}
+T {263 ohm: same i*re as re and rd of q3} 300 -130 0 0 0.2 0.2 {}

@@ -42,7 +42,7 @@ m=9
 }
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l7 sig_type=std_logic lab=EMITTER}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=l8 sig_type=std_logic lab=ESOURCE}
-T {9 x 93 ohm = 10 ohm: rf degeneration, gain rl/re} 160 -130 0 0 0.2 0.2 {}
+T {9 x 97 ohm = 10.8 ohm: rf degeneration, gain rl/re} 160 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 360 -200 0 0 {name=RD
 w=1e-6
 l=22.5e-6
@@ -54,7 +54,7 @@ m=9
 }
 C {devices/lab_pin.sym} 360 -230 0 0 {name=l9 sig_type=std_logic lab=ESOURCE}
 C {devices/lab_pin.sym} 360 -170 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {13 ohm at dc only: lifts the emitter, so the peak vce of q3 drops} 320 -100 0 0 0.2 0.2 {}
+T {18 ohm at dc only: lifts the emitter, so the peak vce of q3 drops} 320 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=CE
 model=cap_cmim
 w=40e-6
