@@ -26,3 +26,34 @@ the carrier, with CT made smaller to keep the differential capacitance. In the
 last ``signoff run signoff/stork.toml`` (schematic) the ``tank_cm`` bench reads
 69.8 ohm per side at 24.1 GHz with the resonance at 23.0 GHz at typical, and
 the vco bench gives 64.5 mV of carrier at CN.
+
+On the extracted core
+---------------------
+The extracted core holds more common-mode capacitance than the estimate,
+about 0.37 pF per side judged from the resonance, mostly the junctions of the
+varactor control nodes and the wiring of their gates. With the tank line
+inductance in place and the tank inductor at 224 pH, k = 0.1 put the
+common-mode resonance at 19.7 GHz. The coupling is now the trim, because
+CGP and CGN (3 x 3 um) hold only 14 fF each. The ``tank_cm`` bench at tt gave
+(extracted, final varactor pairs):
+
+=====  ======================  =========================
+k      Resonance (GHz)         Lowest, 22.5 to 25.9 GHz
+=====  ======================  =========================
+0.1    19.65                   33.6 ohm
+0.2    20.8                    37.9 ohm
+0.3    21.9                    43.0 ohm
+0.4    23.05                   48.1 ohm
+=====  ======================  =========================
+
+A larger k also raises the tank swing and compresses the tuning. With the
+first varactor pairs at tt, k = 0.4 against k = 0.1 raised the swing from 0.39
+to 0.47 V per side and the output by 1.7 dB, but cut the wide range from 7.0
+to 6.6 % and the fine range from 272 to 247 MHz. k = 0.3 was kept. The
+impedance target of 60 ohm per side over the whole band is missed at every
+k, because the smaller common-mode inductance that resonates against the
+larger capacitance sees the same series loss, so the peak falls from about 84
+to 62 ohm as the resonance rises. In the last runs of
+``signoff sim signoff/stork.toml tank_cm --corner CORNER`` (extracted) the
+lowest impedance over the band is 42.9 ohm at tt, 41.2 ohm at slow_cold and
+46.3 ohm at fast_hot, with the resonance at 21.9, 21.75 and 22.2 GHz.

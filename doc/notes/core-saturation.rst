@@ -38,3 +38,26 @@ little carrier at slow_cold, because the swing grows by 1.37 times from
 slow_cold at VTUNE 0.2 V to fast_hot at VTUNE 1.0 V while the tail current is
 fixed by IREF. A tail current that falls with temperature, or a tank loss that
 rises with it, would be the next step.
+
+Attempt on the extracted core
+-----------------------------
+With the core drawn and extracted, the tank line inductance estimated, the
+tank coupling at k = 0.3 and the tank re-tuned (see the note on the fine range
+on the extracted core), ``signoff sim signoff/stork.toml output --samples 0``
+gave a lowest VCE of 0.137 V and a forward base-collector voltage of 0.698 V at
+fast_hot and VTUNE 1.0 V, with a tank swing of 0.49 V per side. The wide range
+gave -7.69 dBm at slow_cold and VTUNE 0.2 V (extracted).
+
+3. Tail units of 80 um (2.4 mA), extracted. At fast_hot and VTUNE 1.0 V the
+   swing fell to 0.39 V, the lowest VCE rose to 0.254 V and the forward
+   base-collector voltage fell to 0.559 V, both still outside the budget. The
+   wide range at slow_cold and VTUNE 0.2 V fell to -9.76 dBm, which leaves
+   0.24 dB on the output row and misses its -8.5 dBm margin. The mirror would
+   also leave the 1:30 ratio that the tail error row checks. Discarded.
+
+Three attempts now show the review rows out of reach with a fixed tail current
+and this tank. The tank loss is a fixed series resistance, so the parallel
+resistance grows with the square of the frequency, by about 1.28 times from
+the bottom of the band at slow_cold to its top at fast_hot, and the swing
+follows it. The rows stay printed as missed, with the figures of the last
+output runs.

@@ -55,3 +55,26 @@ is 1.434 V at fast_hot and VTUNE 1.0 V, 66 mV inside the row and 6 mV inside
 the 1.44 V margin. The core pair still saturates at fast_hot (lowest VCE
 0.145 V, forward base-collector voltage 0.70 V), which the note on core
 saturation covers.
+
+On the extracted core
+---------------------
+With the core drawn and extracted, the tank line inductance estimated, the
+varactor pairs grown and the tank coupling raised to k = 0.3 (see the note on
+the fine range on the extracted core), the carrier at the common node rose and
+the output spread grew. Each step below was run with
+``signoff sim signoff/stork.toml output --samples 0`` at slow_cold, VTUNE
+0.2 V and at fast_hot, VTUNE 1.0 V (extracted). The peak VCE is that of Q3.
+
+=============================================  =================  ================
+Step                                           Wide, slow_cold    Peak VCE, fast_hot
+=============================================  =================  ================
+k = 0.3, RD 16 um, RE 12 um                    -7.39 dBm          1.473 V
+RD 20 um, bias RE 33 um                        -7.49 dBm          1.455 V
+RD 22.5 um, RE 12.6 um, bias RE 36.3 um        -7.69 dBm          1.438 V
+=============================================  =================  ================
+
+The longer RD lifts the emitter of Q3 by about 20 mV at no cost in gain, and
+the longer RE takes 0.2 dB of gain. RD stops at 22.5 um because a longer
+column would push the wide varactor pair up and lengthen the tank lines. The
+bias branch keeps the same I*R as RE and RD of Q3.
+
