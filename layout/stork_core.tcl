@@ -11,7 +11,7 @@ set rb_l 7.5
 set rbuf_w 1.0         ;# xbuf XRB
 set rbuf_l 7.4
 set re_w 1.0           ;# xbuf XRE, and XRD at the same width
-set re_l 12.6
+set re_l 14.0
 set re_m 9
 set rd_l 22.5          ;# xbuf XRD
 set ce_w 40.0          ;# xbuf XCE

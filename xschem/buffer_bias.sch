@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 200 -200 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {1 emitter against 8 in q3, with 9 units of re there: q3 carries about 8.5 times this branch} 140 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 340 -200 0 0 {name=RE
 w=1e-6
-l=36.3e-6
+l=37.8e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -52,4 +52,4 @@ m=1
 }
 C {devices/lab_pin.sym} 340 -230 0 0 {name=l9 sig_type=std_logic lab=EMITTER}
 C {devices/lab_pin.sym} 340 -170 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {263 ohm: same i*re as re and rd of q3} 300 -130 0 0 0.2 0.2 {}
+T {274 ohm: same i*re as re and rd of q3} 300 -130 0 0 0.2 0.2 {}

@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 60 -200 0 0 {name=l6 sig_type=std_logic lab=VSS}
 T {8 emitters: 4 to 7 ma, far below icmax} -20 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 200 -200 0 0 {name=RE
 w=1e-6
-l=12.6e-6
+l=14e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -42,7 +42,7 @@ m=9
 }
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l7 sig_type=std_logic lab=EMITTER}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=l8 sig_type=std_logic lab=ESOURCE}
-T {9 x 97 ohm = 10.8 ohm: rf degeneration, gain rl/re} 160 -130 0 0 0.2 0.2 {}
+T {9 x 105 ohm = 11.7 ohm: rf degeneration, gain rl/re} 160 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 360 -200 0 0 {name=RD
 w=1e-6
 l=22.5e-6

@@ -63,8 +63,27 @@ the coupling capacitor. CGP and CGN stay at 3 x 3 um. Their 14 fF is small
 against the common-mode capacitance of about 370 fF per side that the
 extracted core holds, so k is the effective trim.
 
+The grown varactor pairs raise the top edge of the core from 96.1 to 98.0 um.
+The lines are then about 2 um longer, which adds under 1 pH to the estimate,
+so it was kept. The drawn core stays clean in DRC and matches in LVS
+(``signoff run signoff/stork_core.toml --only drc,lvs``).
+
 Result
 ------
 From ``signoff sim signoff/stork.toml tuning --corner CORNER`` (extracted):
 
-RESULT_TABLE
+=====================  =================  =================  =================
+Figure                 tt                 slow_cold          fast_hot
+=====================  =================  =================  =================
+wide range (GHz)       23.16 to 25.13     22.50 to 24.53     23.94 to 25.53
+wide range             8.13 %             8.63 %             6.45 %
+fine range (GHz)       23.959 to 24.304   23.505 to 23.857   24.502 to 24.784
+fine range             345 MHz            352 MHz            282 MHz
+fine over wide gain    0.168              0.178              0.166
+=====================  =================  =================  =================
+
+At tt the fine range holds 166 MHz below and 179 MHz above 24.125 GHz, and
+the wide range covers 24.00 to 24.25 GHz with 0.84 GHz below and 0.88 GHz
+above. The parked wide pair sits near 2.9 GHz/V at the new VPARK, so 10 mV of
+divider error moves the fine range by about 30 MHz. The narrowest ranges are
+at fast_hot, where the swing is largest.
