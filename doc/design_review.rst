@@ -2,10 +2,11 @@ Design review
 =============
 
 The STORK architecture was reviewed against the specification before any
-design work. The reviewers worked concrete cases through it by hand, and the
-architecture was fixed for each finding below. Every figure in the last column comes
-from the named run on the schematic netlists with estimated wire loads, at the
-corners named. Rows called ``review_*`` are stretch rows of
+design work, and again before the core was drawn. The reviewers worked
+concrete cases through it by hand, and the architecture was fixed for each
+finding below. Unless a row says otherwise, every figure in the last column
+comes from @RUN@, with the drawn core extracted, the supply fed through
+0.5 nH, at the corners named. Rows called ``review_*`` are stretch rows of
 ``signoff/stork.toml``: they are printed on every ``signoff run`` and gate
 nothing.
 
@@ -119,3 +120,118 @@ nothing.
        ``fundamental_fine``).
      - ``signoff run signoff/stork.toml``: 8 samples at each corner at
        VTUNE 0.6 V, worst -42.3 dBc.
+   * - R10
+     - high
+     - slow_cold, wide range, VTUNE 0.2 V. A decoupling capacitor that only
+       just meets a 3 ohm budget (2.2 pF) detunes the common mode that R1
+       trimmed, and the output falls by about 5 dB.
+     - About 20 pF of cap_cmim at the centre tap (eight 2.5 pF units, each
+       behind 10 pH of strap), four damping units of 2.5 pF behind 18 ohm of
+       rsil, and 10 pF beside the load inductor, all in ``stork``. The
+       decoupling and the 0.5 nH bench feed were in the netlist before the
+       trims were set again (see the note on the supply feed).
+     - ``tank_cm`` bench at every corner over 22.5 to 25.9 GHz (rows
+       ``review_cm_impedance``, ``review_cm_resonance``,
+       ``review_decoupling``); output rows.
+     - @R10@
+   * - R11
+     - high
+     - slow_cold, wide range, VTUNE 0.2 V. The 24 GHz loop from EN through
+       the tail's drains and VSS back to the decoupling is in no netlist, and
+       50 to 100 pH of it would cost 3 to 5 dB.
+     - ``stork.spice`` holds the loop (``lloop``, 40 pH for a 60 um strap
+       under the collector feeds), the centre-tap line and the tank feed.
+       The drawn core brings EN out at its lower edge straight below the
+       emitters.
+     - Output rows at half and at twice the loop estimate (rows
+       ``loop_output_wide``, ``loop_output_fine``, at slow_cold).
+     - @R11@
+   * - R12
+     - medium
+     - tt, fine range. Drawing moves the tank by 15 to 45 fF per side, which
+       can take the fine range off 24.125 GHz.
+     - The tank lines inside the drawn core were shortened from 207 to 84 um
+       and their inductance is estimated in ``stork.spice``. The fixed tank
+       capacitors and VPARK were set again on the extracted core (see the
+       notes on the tank wiring and on the extracted fine range).
+     - Tuning bench on the extracted core (rows ``fine_low``,
+       ``fine_high``, and the 150 MHz margin rows ``margin_fine_low``,
+       ``margin_fine_high``).
+     - @R12@
+   * - R13
+     - medium
+     - Wide range, VTUNE 0.6 V. A model that leaves out the loads of
+       ``stork.spice``, holds core_pair's common mode at VDD or counts the
+       varactor pair's coupling capacitor twice misses the 1 % row.
+     - The rule is kept in the model's pending row: every capacitor on TP
+       and TN is counted, core_pair is driven by one floating source with
+       its common mode free, and the varactor C-V is used as measured.
+     - The model bench, with every term printed.
+     - Not run: the model is not built yet (``signoff/pending``).
+   * - R14
+     - medium
+     - Once the core is drawn, a planted fault that patches only a leaf
+       schematic inside it reaches no row.
+     - The planted circuit fault now patches ``stork.spice``, which stays
+       schematic (the load inductor returned to VSS). The planted layout
+       fault patches ``layout/stork_core.tcl`` and redraws with
+       ``make layout``. The leaf cells that the review benches drive alone
+       are served to them as schematics by the ``[spice]`` list of
+       ``signoff/stork.toml``.
+     - ``signoff run`` of both configurations with their faults.
+     - @R14@
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan found four more cases. Each was checked with a
+short run where one served.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 18 22 18 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Latest figure
+   * - S1
+     - high
+     - Every row but one ran on the schematic, so a drawn core that shifts
+       the tank or breaks its symmetry would pass. 40 fF more per side moves
+       the carrier by about 415 MHz and the fine range off 24.125 GHz.
+     - In ``signoff/stork.toml`` the drawn stork_core replaces its four
+       leaf cells, with its layout and ``parasitics = "c"``, so that every
+       row runs on the extracted core. ``signoff/stork_core.toml`` judges the
+       drawn block alone (DRC, LVS and its one row).
+     - ``signoff run`` of both configurations.
+     - @S1@
+   * - S2
+     - high
+     - The 24 GHz common mode returned through an ideal supply. Through
+       0.5 nH of supply wiring the first cut gave -12.8 dBm at tt and
+       -16.7 dBm at slow_cold, VTUNE 0.2 V, while every row passed.
+     - Decoupling inside ``stork`` and the 0.5 nH feed in every bench, as
+       for R10.
+     - Every bench through ``benches/fixture.spice``; row ``supply_1nh``.
+     - @S2@
+   * - S3
+     - medium
+     - A model fitted to the oscillator that it is checked against can
+       hardly fail: with the reference VTUNE at the centre of the fine range
+       a model with no fine varactor still lands within 0.75 %.
+     - The model takes no parameter from the oscillating VCO. The rule is
+       kept in its pending row.
+     - The model bench.
+     - Not run: the model is not built yet (``signoff/pending``).
+   * - S4
+     - medium
+     - The fundamental rows ran at VTUNE 0.6 V only, where the carrier can
+       be strongest.
+     - Both fundamental rows run at VTUNE 0.2, 0.6 and 1.0 V with 8 mismatch
+       samples each, and the worst value is judged.
+     - Output bench, rows ``fundamental_wide``, ``fundamental_fine``,
+       ``review_cn_fundamental``.
+     - @S4@
