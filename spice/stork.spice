@@ -57,10 +57,10 @@ xdecap_tank VDD VSS decoupling_tank
 xdecap_load VDD VSS decoupling_load
 
 * inductance that extraction does not see
-* tank lines inside the drawn core, from the top edge down to the collectors of q1 and q2:
-* 84 um of topmetal2 (3 um thick), 19.7 to 38.6 um wide, 8.2 um apart over the upper 61 um
-* and 38 um apart below. Grover's straight-strip formulas give 33 pH self and 9 pH mutual
-* for the whole line. The tank capacitance taps off all along it, so two thirds are counted.
+* tank lines inside the drawn core, top edge to the collectors: 84 um of 3 um topmetal2,
+* 19.7 to 38.6 um wide, 8.2 um apart over the upper 61 um and 38 um apart below
+* grover's strip formulas give 33 pH self and 9 pH mutual per side for the whole line;
+* two thirds are counted because the tank capacitance taps off all along it
 lline_p TP LINE_P 22p
 lline_n TN LINE_N 22p
 kline lline_p lline_n 0.27

@@ -59,5 +59,7 @@ Three attempts now show the review rows out of reach with a fixed tail current
 and this tank. The tank loss is a fixed series resistance, so the parallel
 resistance grows with the square of the frequency, by about 1.28 times from
 the bottom of the band at slow_cold to its top at fast_hot, and the swing
-follows it. The rows stay printed as missed, with the figures of the last
-output runs.
+follows it. The rows stay printed as missed. In the last runs of
+``signoff sim signoff/stork.toml output --corner fast_hot`` (extracted) the
+lowest VCE of Q1 and Q2 is 0.137 V and the forward base-collector voltage
+0.698 V, both at VTUNE 1.0 V.

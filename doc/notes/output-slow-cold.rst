@@ -71,10 +71,20 @@ Step                                           Wide, slow_cold    Peak VCE, fast
 k = 0.3, RD 16 um, RE 12 um                    -7.39 dBm          1.473 V
 RD 20 um, bias RE 33 um                        -7.49 dBm          1.455 V
 RD 22.5 um, RE 12.6 um, bias RE 36.3 um        -7.69 dBm          1.438 V
+RE 14 um, bias RE 37.8 um                      -8.00 dBm          1.432 V
 =============================================  =================  ================
 
 The longer RD lifts the emitter of Q3 by about 20 mV at no cost in gain, and
-the longer RE takes 0.2 dB of gain. RD stops at 22.5 um because a longer
+the longer RE takes 0.2 dB of gain. The third step ran before VPARK was
+raised. With the fine range moved up by 190 MHz, the whole output run at
+fast_hot gave 1.447 V in the fine range at VTUNE 1.0 V, so RE was lengthened
+once more. RD stops at 22.5 um because a longer
 column would push the wide varactor pair up and lengthen the tank lines. The
 bias branch keeps the same I*R as RE and RD of Q3.
 
+
+In the last runs of ``signoff sim signoff/stork.toml output --corner CORNER``
+(extracted, every corner, the mismatch samples included) the lowest output is
+-8.00 dBm (wide range, slow_cold, VTUNE 0.2 V), 0.5 dB inside the -8.5 dBm
+margin. The peak VCE is 1.432 V at fast_hot and VTUNE 1.0 V, 8 mV inside the
+1.44 V margin.
