@@ -4,6 +4,7 @@
 
 .subckt stork_core TP TN EN VTUNE RANGE VBUF BUFC VDD VSS
 xpair TP TN B1 B2 CN EN VDD VSS core_pair
+* wide pair: 217 fF of swing per side, 8 % of tuning at tt on the extracted core
 xwide TP TN VWIDE VDD VSS varactor_pair var_w=186u var_ng=93 cap_w=27.9u cap_l=27.9u gate_l=3u ctrl_l=1.3u
 xfine TP TN VTUNE VDD VSS varactor_fine
 xswitch RANGE VTUNE VWIDE VDD VSS range_switch

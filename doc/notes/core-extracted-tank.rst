@@ -39,5 +39,5 @@ The tank inductor, the common-mode coupling, both varactor pairs, CT and VPARK
 were set again on the extracted core, with the line inductance in place. The
 note on the fine range on the extracted core gives the sizes and the tuning
 figures. With them ``signoff sim signoff/stork.toml vco --corner CORNER``
-gives 23.62 GHz and -3.5 dBm at tt, -4.3 dBm at slow_cold and -3.8 dBm at
+gives 23.62 GHz and -3.8 dBm at tt, -4.6 dBm at slow_cold and -4.1 dBm at
 fast_hot (extracted).

@@ -86,4 +86,7 @@ At tt the fine range holds 166 MHz below and 179 MHz above 24.125 GHz, and
 the wide range covers 24.00 to 24.25 GHz with 0.84 GHz below and 0.88 GHz
 above. The parked wide pair sits near 2.9 GHz/V at the new VPARK, so 10 mV of
 divider error moves the fine range by about 30 MHz. The narrowest ranges are
-at fast_hot, where the swing is largest.
+at fast_hot, where the swing is largest. These runs came before the last trim
+of the buffer degeneration (see the note on the wide-range output), which
+does not load the tank: the vco bench gave 23.621 GHz at tt after it against
+23.620 GHz before.
