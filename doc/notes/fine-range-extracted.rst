@@ -1,19 +1,20 @@
 Fine range below 24.125 GHz on the extracted core
 ==================================================
 
-On the schematic with estimated wire loads the vco bench gave 23.72 GHz at
-typical (wide range, VTUNE 0.6 V), and the fine range spanned 23.99 to
-24.35 GHz. Once every row ran on the extracted core, the same bench gave
-23.03 GHz, and ``signoff sim signoff/stork.toml tuning --corner tt`` gave the
-figures below (extracted, trims of the schematic).
+In the last whole ``signoff run signoff/stork.toml`` on the schematic with
+estimated wire loads, the carrier was 23.71 GHz at typical (wide range, VTUNE
+0.6 V), and the fine range spanned 23.99 to 24.35 GHz. Once every row ran on
+the extracted core, ``signoff sim signoff/stork.toml tuning --corner tt`` gave
+the figures below (extracted, trims of the schematic).
 
-=====================  ===================
+=====================  ==========================
 Figure                 Extracted, old trims
-=====================  ===================
+=====================  ==========================
+wide, VTUNE 0.6 V      23.03 GHz
 wide range             22.70 to 24.41 GHz, 7.26 %
 fine range             23.18 to 23.45 GHz, 269 MHz
 fine over wide gain    0.151
-=====================  ===================
+=====================  ==========================
 
 The fine range missed 24.125 GHz by 670 MHz, and its width had fallen from
 355 to 269 MHz.
