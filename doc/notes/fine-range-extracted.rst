@@ -1,19 +1,20 @@
 Fine range below 24.125 GHz on the extracted core
 ==================================================
 
-On the schematic with estimated wire loads the vco bench gave 23.72 GHz at
-typical (wide range, VTUNE 0.6 V), and the fine range spanned 23.99 to
-24.35 GHz. Once every row ran on the extracted core, the same bench gave
-23.03 GHz, and ``signoff sim signoff/stork.toml tuning --corner tt`` gave the
-figures below (extracted, trims of the schematic).
+In the last whole ``signoff run signoff/stork.toml`` on the schematic with
+estimated wire loads, the carrier was 23.71 GHz at typical (wide range, VTUNE
+0.6 V), and the fine range spanned 23.99 to 24.35 GHz. Once every row ran on
+the extracted core, ``signoff sim signoff/stork.toml tuning --corner tt`` gave
+the figures below (extracted, trims of the schematic).
 
-=====================  ===================
+=====================  ==========================
 Figure                 Extracted, old trims
-=====================  ===================
+=====================  ==========================
+wide, VTUNE 0.6 V      23.03 GHz
 wide range             22.70 to 24.41 GHz, 7.26 %
 fine range             23.18 to 23.45 GHz, 269 MHz
 fine over wide gain    0.151
-=====================  ===================
+=====================  ==========================
 
 The fine range missed 24.125 GHz by 670 MHz, and its width had fallen from
 355 to 269 MHz.
@@ -86,4 +87,7 @@ At tt the fine range holds 166 MHz below and 179 MHz above 24.125 GHz, and
 the wide range covers 24.00 to 24.25 GHz with 0.84 GHz below and 0.88 GHz
 above. The parked wide pair sits near 2.9 GHz/V at the new VPARK, so 10 mV of
 divider error moves the fine range by about 30 MHz. The narrowest ranges are
-at fast_hot, where the swing is largest.
+at fast_hot, where the swing is largest. These runs came before the last trim
+of the buffer degeneration (see the note on the wide-range output), which
+does not load the tank: the vco bench gave 23.621 GHz at tt after it against
+23.620 GHz before.
