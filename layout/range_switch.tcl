@@ -1,4 +1,4 @@
-# bounding box 0 0 60.57 39.7 (um), lower left corner at the origin
+# drawn extent 0 0 60.57 40.9 (um) at the present divider lengths, lower left corner at the origin
 # ports on Metal2 pads at the left edge, x 1..2: VSS y 6.0..6.5, RANGE 6.9..7.4, VTUNE 8.7..9.2,
 # VWIDE 9.6..10.1, VDD 11.4..11.9
 

@@ -1,5 +1,5 @@
-# wide pair (162 81 26 26 3 1.3): bbox -30.5 0 30.5 33.2, fine pair (28 14 12 12 16 15): bbox -18.46 0 18.46 23.3 (um)
-# TP, TN on TopMetal1 plates over the varactor rows: wide x -29.7..-4.1 and 4.1..29.7, y 5.2..30.8; fine x -15.7..-4.1 and 4.1..15.7, y 5.2..16.8
+# drawn extent at the sizes of stork_core.tcl: wide pair -33.4 0 33.4 36.1, fine pair -21.98 0 21.98 24.3 (um)
+# TP and TN on TopMetal1 over the coupling capacitor plates, left and right of the axis
 # VC, VDD, VSS on Metal2 pads at y 1..2 in both pairs: VC x -0.25..0.25, VDD x -5.8..-4.8, VSS x 2.8..3.8
 
 namespace eval tuning {}

@@ -75,3 +75,8 @@ without lengthening the tank lines again.
 A size change needs no other edit: CTA/CTB at 11 um and CGP/CGN at 4.5 um, on a
 scratch copy with a schematic changed to match, redrew clean in the kit's DRC
 deck and matched in LVS, and so did C1 at 16.5 um with C2 at 18.5 um.
+
+The tables above describe the drawing before the varactor pairs were grown on
+the extracted core (see the note on the extracted fine range). The larger
+pairs raised the top edge from 96.1 to 98.0 um, which lengthens each line by
+about 2 um.
