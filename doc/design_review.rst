@@ -5,7 +5,7 @@ The STORK architecture was reviewed against the specification before any
 design work, and again before the core was drawn. The reviewers worked
 concrete cases through it by hand, and the architecture was fixed for each
 finding below. Unless a row says otherwise, every figure in the last column
-comes from @RUN@, with the drawn core extracted, the supply fed through
+comes from ``bash .ci/run`` on a clean clone of commit a93242a (``signoff run`` of both configurations), with the drawn core extracted, the supply fed through
 0.5 nH, at the corners named. Rows called ``review_*`` are stretch rows of
 ``signoff/stork.toml``: they are printed on every ``signoff run`` and gate
 nothing.
@@ -33,9 +33,10 @@ nothing.
      - ``tank_cm`` bench (rows ``review_cm_impedance``,
        ``review_cm_resonance``); output bench figures ``wide_cn_carrier_mv``
        and ``wide_cm_carrier_mv`` (row ``review_cn_carrier``).
-     - ``signoff run signoff/stork.toml``: 64.8 to 75.2 ohm per side at
-       24.1 GHz, resonance 22.7 to 23.4 GHz. CN carrier 43.7 to 63.5 mV at
-       slow_cold, so the 65 mV budget is not met, while every output row is.
+     - Extracted core: lowest common-mode impedance 41.3 ohm per side over
+       22.5 to 25.9 GHz, resonance 21.8 to 22.25 GHz. CN carrier 52.2 to
+       80.9 mV at slow_cold, so the 65 mV budget is not met, while every
+       output row is.
    * - R2
      - high
      - Output at slow_cold against the VCE of Q3 at fast_hot.
@@ -46,9 +47,10 @@ nothing.
        (rows ``output_wide``, ``output_fine``, ``vce_peak``; figures
        ``*_cn_carrier_mv``, ``*_bufc_swing_v``, ``vce_peak_v`` from the same
        runs); ``buffer_dc`` (row ``review_buffer_current``).
-     - ``signoff run signoff/stork.toml``: lowest output -9.5 dBm (wide,
-       slow_cold, VTUNE 0.2 V), highest VCE 1.461 V (fast_hot, VTUNE 1.0 V),
-       Q3 at 3.8 to 6.9 mA.
+     - Extracted core: lowest output -8.0 dBm (wide, slow_cold, VTUNE
+       0.2 V), highest VCE 1.432 V (fast_hot, VTUNE 1.0 V), Q3 at 3.4 to
+       5.9 mA. Q3's emitter resistor is now split, with its DC part
+       bypassed by cap_cmim (see the note on the slow, cold output).
    * - R3
      - medium
      - Fundamental rows at typical, worst of 8 samples. The loaded L-match
@@ -58,9 +60,9 @@ nothing.
      - ``output_ac`` bench (row ``review_output_rejection``); output bench
        figure ``wide_cn_fund_dbc`` of 8 samples (row
        ``review_cn_fundamental``).
-     - ``signoff run signoff/stork.toml``: rejection 5.7 to 7.7 dB, below
-       the 8 dB credit since the load was lowered to 90 ohm. CN fundamental
-       at worst -34.4 dBc, output fundamental at worst -42.3 dBc.
+     - Extracted core: rejection 6.5 to 8.8 dB, below the 8 dB credit at
+       tt and slow_cold. CN fundamental at worst -26.4 dBc, output
+       fundamental at worst -35.4 dBc, over 8 samples at three VTUNE points.
    * - R4
      - medium
      - slow_cold at 1.14 V. A short tail device loses 20 to 45 % to DIBL at
@@ -70,8 +72,7 @@ nothing.
        mirror).
      - ``tail_dc`` bench, VDS 0.1 to 0.5 V, IREF 90 to 110 uA, at every
        corner (row ``review_tail_error``).
-     - ``signoff run signoff/stork.toml``: at most 1.6 % from 30 IREF
-       (fast_hot).
+     - At most 1.57 % from 30 IREF (fast_hot).
    * - R5
      - medium
      - startup_fine at slow_cold after a 1 ns ramp. Unsettled biases move
@@ -82,8 +83,9 @@ nothing.
      - Startup bench (rows ``startup_wide``, ``startup_fine``, figures
        ``*_bias_error_mv``); ``range_settle`` (row ``review_vpark_settle``);
        ``tail_settle`` (row ``review_tail_settle``).
-     - ``signoff run signoff/stork.toml``: bias errors at most 3.2 mV, VPARK
-       error 0.35 mV at 20 ns, tail current settled in 14.3 ns.
+     - Every start-up sample met on the extracted core, with every bias
+       within 5 mV when the window opened. VPARK error at most 0.45 mV at
+       20 ns, tail current settled in 14.3 ns.
    * - R6
      - medium
      - A sign-off run of about 241 transients at 60 s each outgrows CI.
@@ -91,15 +93,18 @@ nothing.
        differential initial condition and measures 1 ns at a 1 ps step.
      - ``signoff sim signoff/stork.toml tuning --corner tt``; the time of
        ``.ci/run``.
-     - The tuning bench takes 92 s at tt. The whole ``signoff run`` took
-       3 min 56 s on 8 cores (24 CPU minutes).
+     - On the extracted core the tuning bench takes about 8 minutes at tt,
+       and the whole ``.ci/run`` took 2205 s on 8 cores, above the 30-minute
+       aim.
    * - R7
      - medium
      - Either range, typical. An AC bench reads the fixed capacitance about
        18 fF per side high, so the model reads about 0.8 % low.
-     - The model takes the fixed capacitance from the oscillating core at one
-       reference VTUNE per range.
-     - The model bench, which prints both estimates.
+     - The model takes core_pair's fixed capacitance from a describing
+       function (one floating sine across TP and TN at the tank frequency and
+       amplitude), never from the oscillating VCO (case S3). The rule is kept
+       in the model's pending row.
+     - The model bench, which prints every term.
      - Not run: the model is not built yet (``signoff/pending``).
    * - R8
      - low
@@ -108,18 +113,19 @@ nothing.
        saturation).
      - Output bench at fast_hot, figures ``core_vce_min_v`` and
        ``core_vbc_max_v`` (rows ``review_core_vce``, ``review_core_vbc``).
-     - ``signoff run signoff/stork.toml``: lowest VCE 0.20 V and highest
-       forward base-collector voltage 0.64 V at VTUNE 1.0 V, so the budget of
-       0.3 V and 0.5 V is not met. The base drive was raised to hold the
-       output at slow_cold, which this trades against.
+     - Extracted core: lowest VCE 0.137 V and highest forward
+       base-collector voltage 0.698 V at fast_hot, VTUNE 1.0 V, so the budget
+       of 0.3 V and 0.5 V is not met after three recorded attempts (see the
+       note on core saturation). Each attempt that came near it cost the
+       output at slow_cold.
    * - R9
      - low
      - The mismatch rows have samples and no ``at``, so nothing set VTUNE.
      - Every deck holds ``.param vtune=0.6``.
      - Output bench with 8 samples and no ``at`` (rows ``fundamental_wide``,
        ``fundamental_fine``).
-     - ``signoff run signoff/stork.toml``: 8 samples at each corner at
-       VTUNE 0.6 V, worst -42.3 dBc.
+     - 8 samples at tt at each of VTUNE 0.2, 0.6 and 1.0 V, worst
+       -35.4 dBc.
    * - R10
      - high
      - slow_cold, wide range, VTUNE 0.2 V. A decoupling capacitor that only
@@ -133,7 +139,11 @@ nothing.
      - ``tank_cm`` bench at every corner over 22.5 to 25.9 GHz (rows
        ``review_cm_impedance``, ``review_cm_resonance``,
        ``review_decoupling``); output rows.
-     - @R10@
+     - Decoupling at most 0.21 ohm over the band (fast_hot). Common-mode
+       resonance 21.8 to 22.25 GHz, impedance per side at least 41.3 ohm
+       (slow_cold), so the 60 ohm budget is not met (see the note on
+       common-mode coupling). Lowest output -8.0 dBm (wide, slow_cold,
+       VTUNE 0.2 V).
    * - R11
      - high
      - slow_cold, wide range, VTUNE 0.2 V. The 24 GHz loop from EN through
@@ -145,7 +155,9 @@ nothing.
        emitters.
      - Output rows at half and at twice the loop estimate (rows
        ``loop_output_wide``, ``loop_output_fine``, at slow_cold).
-     - @R11@
+     - At slow_cold with 80 pH of loop the lowest output is -8.9 dBm (wide,
+       VTUNE 0.2 V) and -6.4 dBm (fine); the estimate of 40 pH gives -8.0
+       and -5.0 dBm.
    * - R12
      - medium
      - tt, fine range. Drawing moves the tank by 15 to 45 fF per side, which
@@ -157,7 +169,10 @@ nothing.
      - Tuning bench on the extracted core (rows ``fine_low``,
        ``fine_high``, and the 150 MHz margin rows ``margin_fine_low``,
        ``margin_fine_high``).
-     - @R12@
+     - Fine range 23.958 to 24.302 GHz at tt on the extracted core, 167 MHz
+       below and 177 MHz above 24.125 GHz. Before the re-trim the extracted
+       core spanned 23.18 to 23.45 GHz (see the note on the extracted fine
+       range).
    * - R13
      - medium
      - Wide range, VTUNE 0.6 V. A model that leaves out the loads of
@@ -179,7 +194,9 @@ nothing.
        are served to them as schematics by the ``[spice]`` list of
        ``signoff/stork.toml``.
      - ``signoff run`` of both configurations with their faults.
-     - @R14@
+     - Both faults caught: the load fault takes function_typical from -3.8
+       dBm to -26.1 dBm at tt, and the layout fault fails LVS of the drawn core
+       (CN splits where the smaller C2 plate falls short of its strap).
 
 Cases from the second review
 ----------------------------
@@ -207,7 +224,8 @@ short run where one served.
        row runs on the extracted core. ``signoff/stork_core.toml`` judges the
        drawn block alone (DRC, LVS and its one row).
      - ``signoff run`` of both configurations.
-     - @S1@
+     - All 17 binding rows that are built met on the extracted core;
+       ``signoff/stork_core.toml`` ends in SIGNOFF PASS.
    * - S2
      - high
      - The 24 GHz common mode returned through an ideal supply. Through
@@ -216,7 +234,8 @@ short run where one served.
      - Decoupling inside ``stork`` and the 0.5 nH feed in every bench, as
        for R10.
      - Every bench through ``benches/fixture.spice``; row ``supply_1nh``.
-     - @S2@
+     - Carrier at VTUNE 0.6 V -3.8 dBm at tt and -4.6 dBm at slow_cold
+       through 0.5 nH, the same within 0.01 dB through 1 nH.
    * - S3
      - medium
      - A model fitted to the oscillator that it is checked against can
@@ -234,4 +253,5 @@ short run where one served.
        samples each, and the worst value is judged.
      - Output bench, rows ``fundamental_wide``, ``fundamental_fine``,
        ``review_cn_fundamental``.
-     - @S4@
+     - Worst of 24 samples -35.4 dBc (wide) and -37.6 dBc (fine), both at
+       tt and VTUNE 1.0 V. At CN the worst is -26.4 dBc.

@@ -32,9 +32,32 @@ STORK is a 24 GHz push-push LC VCO for a body-worn contactless vital-sign radar 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/stork.toml` (@RUN@), with the drawn stork_core extracted by Magic (capacitance only) and every other block as a schematic. Every bench feeds VDD through 0.1 ohm in series with 0.5 nH. The tank line, feed and EN loop inductance that extraction cannot see are estimates in `spice/stork.spice`. "Worst" is the worst value over the corners tt, slow_cold (ss, 1.14 V, -20 C) and fast_hot (ff, 1.26 V, 85 C), over VTUNE points and mismatch samples where the row has them.
+Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash .ci/run` on a clean clone, commit a93242a), with the drawn stork_core extracted by Magic (capacitance only) and every other block as a schematic. Every bench feeds VDD through 0.1 ohm in series with 0.5 nH. The tank line, feed and EN loop inductance that extraction cannot see are estimates in `spice/stork.spice`. "Worst" is the worst value over the corners tt, slow_cold (ss, 1.14 V, -20 C) and fast_hot (ff, 1.26 V, 85 C), over VTUNE points and mismatch samples where the row has them.
 
-@TABLE@
+| Row | Limit | Typical | Worst | Where |
+|---|---|---|---|---|
+| carrier, wide range, VTUNE 0.6 V | at least -10 dBm | -3.8 dBm at 23.62 GHz | -4.6 dBm | slow_cold |
+| wide tuning range | at least 6 % | 8.1 % | 6.4 % | fast_hot |
+| wide range at typical | 24.00 to 24.25 GHz covered | 23.16 to 25.12 GHz | | tt |
+| fine tuning range | at least 250 MHz | 344 MHz | 281 MHz | fast_hot |
+| fine over wide peak tuning gain | at most 0.25 | 0.168 | 0.179 | slow_cold |
+| fine range at typical | contains 24.125 GHz | 23.958 to 24.302 GHz | | tt |
+| output, wide range, VTUNE 0.2, 0.6, 1.0 V | at least -10 dBm | -6.2 dBm | -8.0 dBm | slow_cold, VTUNE 0.2 V |
+| output, fine range, VTUNE 0.2, 0.6, 1.0 V | at least -10 dBm | -3.3 dBm | -5.0 dBm | slow_cold, VTUNE 0.2 V |
+| peak VCE of every HBT | below 1.5 V at fast_hot | | 1.432 V | fast_hot, VTUNE 1.0 V |
+| fundamental at the output, wide range, 8 samples at VTUNE 0.2, 0.6, 1.0 V | at most -15 dBc | | -35.4 dBc | tt, VTUNE 1.0 V |
+| fundamental at the output, fine range, 8 samples at VTUNE 0.2, 0.6, 1.0 V | at most -15 dBc | | -37.6 dBc | tt, VTUNE 1.0 V |
+| start-up, wide range, 8 samples, VTUNE 0.2 and 1.0 V | at least -13 dBm | | -8.4 dBm | slow_cold, VTUNE 0.2 V |
+| start-up, fine range, 8 samples, VTUNE 0.2 and 1.0 V | at least -13 dBm | | -5.3 dBm | slow_cold, VTUNE 0.2 V |
+| total power | at most 30 mW | 10.8 mW | | tt |
+| phase noise at 1 MHz (stretch, Leeson estimate from .noise) | at most -92 dBc/Hz | -101.3 dBc/Hz | -100.7 dBc/Hz | slow_cold |
+| model against transistors | within 1 % | not built | | |
+
+The phase-noise figures come from `signoff sim signoff/stork.toml noise` at each corner after the estimate was given the tank's present 284 pH. The run above still used 300 pH and gave -101.0 and -100.5 dBc/Hz.
+
+The drawn core alone (`signoff run signoff/stork_core.toml`) gives -3.8 dBm at 23.62 GHz at tt, -4.6 dBm at 23.32 GHz at slow_cold and -4.1 dBm at 24.15 GHz at fast_hot for the same carrier row, with zero DRC errors and an LVS match.
+
+Stretch rows that are printed as missed, each with its worst figure from the same run: the common-mode impedance of the tank over 22.5 to 25.9 GHz (41.3 ohm against a 60 ohm budget, slow_cold), the carrier at CN (52.2 mV against 65 mV, slow_cold, VTUNE 0.2 V), the output network's rejection of 12 GHz (6.5 dB against an 8 dB credit, slow_cold), and the saturation of the core pair at fast_hot (lowest VCE 0.137 V against 0.3 V, highest forward base-collector voltage 0.698 V against 0.5 V, VTUNE 1.0 V). The saturation budget is still missed after three recorded attempts (see the note on core saturation). The margin targets (output at least -8.5 dBm, every VCE at most 1.44 V, 150 MHz of fine range on each side of 24.125 GHz) are met.
 
 The frequency model and the datasheet are not built yet. `signoff/pending` lists them and every other open item, and CI prints it. The design review findings and the runs that cover them are in `doc/design_review.rst`, and each design failure met on the way has a short note in `doc/notes/`.
 
@@ -44,7 +67,7 @@ The frequency model and the datasheet are not built yet. `signoff/pending` lists
 
 ![stork_core layout](doc/stork_core_layout.png)
 
-@AREA@
+The drawn core is 185.7 x 98.5 um, and signoff gives its area as 18,287 um2.
 
 ## Use
 
@@ -53,7 +76,7 @@ Two commands do the whole set-up on a fresh machine of this kind, from the proje
     make vco          # netlists and the drawn core, then the VCO at typical: carrier frequency and power
     bash .ci/run      # installs make, patch, numpy and pytest, then `make check`, as CI does
 
-`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. @CITIME@
+`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole run took 37 minutes on 8 cores (2205 s of `.ci/run`), above the 30-minute aim; the tuning bench on the extracted core is the longest single run at 8 to 16 minutes a corner.
 
 `signoff` is a tool that this project needs and does not contain. It is installed on the machines of this kind, together with xschem, ngspice, Magic, KLayout, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
