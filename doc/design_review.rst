@@ -94,8 +94,8 @@ nothing.
      - ``signoff sim signoff/stork.toml tuning --corner tt``; the time of
        ``.ci/run``.
      - On the extracted core the tuning bench takes about 8 minutes at tt,
-       and the whole ``.ci/run`` took 2205 s on 8 cores, above the 30-minute
-       aim.
+       and the whole ``.ci/run`` took 1571 s on 8 cores on a clean clone of
+       the last commit.
    * - R7
      - medium
      - Either range, typical. An AC bench reads the fixed capacitance about
