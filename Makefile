@@ -31,12 +31,21 @@ build/netlist/stork_core.spice: spice/stork_core.spice spice/varactor_fine.spice
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_TCL := $(wildcard layout/*.tcl)
 
-layout: build/layout/stork_core.gds
+layout: build/layout/stork_core.gds build/merged/stork_core.spice
 
 build/layout/stork_core.gds: $(LAYOUT_TCL) layout/pcell.py
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/stork_core.tcl < /dev/null > stork_core.log 2>&1
 	@grep -q '^stork_core bbox' build/layout/stork_core.log || { tail -20 build/layout/stork_core.log; rm -f $@; exit 1; }
+
+# the drawn core as signoff extracts it, and the same netlist with its identical
+# fingers merged, which simulates about four times faster
+build/extracted/stork_core.spice: build/layout/stork_core.gds $(NETLISTS) build/netlist/stork_core.spice
+	signoff extract signoff/stork_core.toml stork_core
+
+build/merged/stork_core.spice: build/extracted/stork_core.spice layout/merge_devices.tcl
+	@mkdir -p build/merged
+	tclsh layout/merge_devices.tcl $< $@
 
 layout-picture: doc/stork_core_layout.png
 

@@ -1,0 +1,190 @@
+import math
+import os
+import sys
+import threading
+from pathlib import Path
+
+from . import decks, fixtures, netlist, oscillator, tank
+
+AMPLITUDES = [0.75, 1.25]
+FIRST_FREQUENCY = 12.1e9
+# second pass: the first answer and an amplitude either side, at its frequency
+SECOND_SPAN = 0.1
+FOLLOW_SPAN = 0.05
+FOLLOW_BATCH = 10
+VTUNE_POINTS = [0.2, 0.4, 0.6, 0.8, 1.0]
+RANGES = ("wide", "fine")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise fixtures.FixtureError(f"${name} is not set: run the model bench through signoff")
+    return value
+
+
+class Model:
+    """Every term of the model at one corner, from block simulations only."""
+
+    def __init__(self, workspace):
+        self.workspace = workspace
+        root = fixtures.ROOT
+        self.tank = tank.read((root / "spice" / "inductors.spice").read_text(), (root / "spice" / "stork.spice").read_text())
+        _, body = netlist.subckt(workspace.configured, "stork_core")
+        self.parasitics = fixtures.sort_parasitics(workspace.design, netlist.capacitors(body))
+        self.direct = fixtures.direct_capacitance(self.parasitics.direct)
+        self.tables, self.solutions = {}, {}
+
+    def predict(self, points, prefix=""):
+        """Two passes: a coarse one at a common frequency, then one at the frequency and amplitude that it gave."""
+        first = self._pass(f"{prefix}first", {point: (FIRST_FREQUENCY, AMPLITUDES) for point in points})
+        guesses = {point: self._solve(tables) for point, tables in first.items()}
+        second = {point: (solution.frequency, around(solution.amplitude, SECOND_SPAN)) for point, solution in guesses.items()}
+        self._keep(self._pass(f"{prefix}second", second))
+
+    def follow(self, range_name, vtunes, batch):
+        """A tuning curve: each batch of points is driven where the last two answers point, in one pass."""
+        self.predict([(range_name, vtune) for vtune in vtunes[:2]], f"{range_name}_")
+        for start in range(2, len(vtunes), batch):
+            known = [self.solutions[(range_name, vtune)] for vtune in vtunes[start - 2:start]]
+            step = vtunes[start - 1] - vtunes[start - 2]
+            grid = {}
+            for vtune in vtunes[start:start + batch]:
+                ahead = (vtune - vtunes[start - 1]) / step
+                frequency = known[1].frequency + ahead * (known[1].frequency - known[0].frequency)
+                amplitude = known[1].amplitude + ahead * (known[1].amplitude - known[0].amplitude)
+                grid[(range_name, vtune)] = (frequency, around(amplitude, FOLLOW_SPAN))
+            self._keep(self._pass(f"{range_name}_{start:03d}", grid))
+
+    def _keep(self, tables):
+        self.tables.update(tables)
+        self.solutions.update({point: self._solve(values) for point, values in tables.items()})
+
+    def small_signal(self, point):
+        """The core pair's admittance at the operating point by .ac, the estimate that an AC bench gives."""
+        values = self.workspace.small_signal_deck("fixture", self.parasitics.fixture, self.solutions[point].frequency,
+                                                  settings(*point))
+        return values["xpair"]
+
+    def _pass(self, name, grid):
+        runs = []
+        for point, (frequency, amplitudes) in grid.items():
+            for index, amplitude in enumerate(amplitudes):
+                runs.append((f"{point[0]}_{decks.label(point[1])}_a{index}",
+                             {**settings(*point), "amplitude": amplitude, "frequency": frequency}))
+        probes = self.workspace.drive_deck(name, self.parasitics.fixture, runs)
+        tables = {}
+        for point, (frequency, amplitudes) in grid.items():
+            rows = {probe: [] for probe in probes}
+            for index in range(len(amplitudes)):
+                tag = f"{point[0]}_{decks.label(point[1])}_a{index}"
+                for probe, value in self.workspace.read_drive(name, tag, probes, frequency).items():
+                    rows[probe].append(value)
+            tables[point] = {probe: oscillator.Table(amplitudes, [frequency], values) for probe, values in rows.items()}
+        return tables
+
+    def _solve(self, tables):
+        return oscillator.solve(self.tank, list(tables.values()), self.direct)
+
+    def terms(self, point):
+        solution = self.solutions[point]
+        return {probe: table.capacitance_conductance(solution.amplitude, solution.frequency)
+                for probe, table in self.tables[point].items()}
+
+
+def around(amplitude, span):
+    return [amplitude - span, amplitude, amplitude + span]
+
+
+def settings(range_name, vtune):
+    return {"range_high": int(range_name == "fine"), "vtune": vtune}
+
+
+TERM_NAMES = {"xpair": "core", "xwide": "wide", "xfine": "fine", "parasitic": "parasitic"}
+
+
+def figure(name, value, digits=6):
+    return f"{name} = {value:.{digits}g}"
+
+
+def curves(model, folder, step):
+    """The model alone at every step of VTUNE in both ranges, one range a thread, into curve.csv."""
+    count = round((VTUNE_POINTS[-1] - VTUNE_POINTS[0]) / step)
+    if count < 2 or count > 1000:
+        raise fixtures.FixtureError(f"a curve step of {step} V gives {count} points")
+    vtunes = [round(VTUNE_POINTS[0] + index * step, 4) for index in range(count + 1)]
+    errors = []
+
+    def run(range_name):
+        try:
+            model.follow(range_name, vtunes, FOLLOW_BATCH)
+        except Exception as error:  # noqa: BLE001 - reported and raised below, once both threads are done
+            errors.append(error)
+
+    threads = [threading.Thread(target=run, args=(range_name,)) for range_name in RANGES]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        raise errors[0]
+    with open(folder / "curve.csv", "w") as handle:
+        handle.write("range,vtune_v,carrier_ghz,amplitude_v\n")
+        for range_name in RANGES:
+            for vtune in vtunes:
+                solution = model.solutions[(range_name, vtune)]
+                handle.write(f"{range_name},{vtune:.4f},{solution.carrier / 1e9:.6f},{solution.amplitude:.5f}\n")
+    print(figure("curve_points", len(vtunes) * len(RANGES)))
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    workspace = decks.Workspace(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+    if os.environ.get("SIGNOFF_CURVE_STEP"):
+        curves(Model(workspace), folder, float(os.environ["SIGNOFF_CURVE_STEP"]))
+        return
+    points = [(range_name, vtune) for range_name in RANGES for vtune in VTUNE_POINTS]
+    transistors_done = workspace.oscillator_deck(points)
+    model = Model(workspace)
+    model.predict(points)
+    reference = ("wide", 0.6)
+    core_ac = model.small_signal(reference)
+    transistors = transistors_done()
+
+    lines = [figure("tank_ldiff_ph", model.tank.ldiff * 1e12),
+             figure("tank_inductance_ph", model.tank.total_inductance * 1e12),
+             figure("tank_q", model.tank.q), figure("tank_line_ff", model.tank.line_capacitance * 1e15),
+             figure("parasitic_direct_ff", model.direct * 1e15),
+             figure("parasitic_fixture_ff", model.parasitics.total(model.parasitics.fixture) * 1e15),
+             figure("parasitic_left_out_ff", model.parasitics.total(model.parasitics.left_out) * 1e15)]
+    omega = 2 * math.pi * model.solutions[reference].frequency
+    lines.append(figure("core_ac_ff", core_ac.imag / omega * 1e15, 5))
+    lines.append(figure("core_df_ff", model.terms(reference)["xpair"][0] * 1e15, 5))
+
+    worst = {range_name: [] for range_name in RANGES}
+    for point in points:
+        range_name, vtune = point
+        solution, measured = model.solutions[point], transistors[point]
+        tag = f"{range_name}_{decks.label(vtune)}"
+        lines.append(figure(f"{range_name}_model_ghz_{decks.label(vtune)}", solution.carrier / 1e9))
+        lines.append(figure(f"{range_name}_transistor_ghz_{decks.label(vtune)}", measured / 1e9))
+        lines.append(figure(f"{tag}_error_pct", oscillator.error_pct(solution.carrier, measured), 4))
+        lines.append(figure(f"{tag}_amplitude_v", solution.amplitude, 4))
+        for probe, (capacitance, conductance) in model.terms(point).items():
+            lines.append(figure(f"{tag}_{TERM_NAMES.get(probe, probe)}_ff", capacitance * 1e15, 5))
+            lines.append(figure(f"{tag}_{TERM_NAMES.get(probe, probe)}_g_ms", conductance * 1e3, 4))
+        lines.append(figure(f"{tag}_tank_g_ms", model.tank.admittance(solution.frequency).real * 1e3, 4))
+        worst[range_name].append((tag, solution.carrier, measured))
+
+    for range_name in RANGES:
+        error, _ = oscillator.worst_error(worst[range_name])
+        lines.append(figure(f"{range_name}_error_pct", error, 4))
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (fixtures.FixtureError, netlist.NetlistError, oscillator.SolveError, decks.describing.MeasureError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

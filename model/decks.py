@@ -1,0 +1,122 @@
+from pathlib import Path
+
+from . import describing, fixtures
+
+STEP = "1p"
+DRIVE_STOP = 4e-9
+DRIVE_WINDOW = 3e-9
+OSCILLATOR_STOP = 6e-9
+OSCILLATOR_WINDOW = 5e-9
+
+
+def label(value):
+    return f"{value:.2f}".replace(".", "p")
+
+
+class Workspace:
+    """The run folder of one corner: support files shared by every deck, and the decks themselves."""
+
+    def __init__(self, folder, header_path, netlist_path):
+        self.folder = Path(folder)
+        self.header_path = Path(header_path)
+        self.netlist_path = Path(netlist_path)
+        self.header = self.header_path.read_text()
+        self.configured = self.netlist_path.read_text()
+        self.design = fixtures.Design(self.header)
+        (self.folder / "blocks.spice").write_text(fixtures.netlist.without_subckt(self.configured, "stork_core"))
+        (self.folder / "stork_level.spice").write_text(fixtures.stork_level())
+        (self.folder / "ports.spice").write_text(fixtures.ports_fixture(self.folder / "stork_level.spice"))
+
+    def _preamble(self, title, with_drawn_core):
+        lines = [title, f".include {self.header_path}"]
+        lines.append(f".include {self.netlist_path}" if with_drawn_core else ".include blocks.spice")
+        lines.append(".param vtune=0.6 range_high=0 amplitude=0 frequency=12g ac_drive=0")
+        lines.append(".include ports.spice")
+        return lines
+
+    def drive_deck(self, name, caps, points):
+        """Describing-function deck of one fixture: (tag, {param: value}) points, each a fresh operating point."""
+        subckt, probes = fixtures.fixture_subckt(self.design, caps)
+        lines = self._preamble("STORK model: the core's blocks driven across TP and TN", False)
+        lines += [f".include {path}" for path in self.design.core_includes]
+        lines.append(subckt)
+        currents = [f"v.xdut.xcore.vprobe_{probe}_{side}#branch" for probe in probes for side in "pn"]
+        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  "save v(xdut.tp) v(xdut.tn) " + " ".join(currents)]
+        for tag, values in points:
+            lines += [f"alterparam {key} = {value:.6g}" for key, value in values.items()]
+            lines += ["reset", f"tran {STEP} {DRIVE_STOP:.4g} {DRIVE_WINDOW - 0.5e-9:.4g} {STEP}", "linearize",
+                      "let vdiff = v(xdut.tp) - v(xdut.tn)"]
+            columns = ["vdiff"]
+            for probe in probes:
+                for side in "pn":
+                    lines.append(f"let {probe}_{side} = v.xdut.xcore.vprobe_{probe}_{side}#branch")
+                    columns.append(f"{probe}_{side}")
+            lines.append(f"wrdata {name}_{tag}.txt {' '.join(columns)}")
+        lines += [".endc", ".end"]
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        fixtures.run_ngspice(deck, self.folder / f"{name}.log")
+        return probes
+
+    def read_drive(self, name, tag, probes, frequency):
+        """Admittance of each probed block at one point."""
+        path = self.folder / f"{name}_{tag}.txt"
+        columns = ["vdiff", *[f"{probe}_{side}" for probe in probes for side in "pn"]]
+        waves = describing.read_waves(str(path), min_rows=100)
+        for column in columns:
+            describing.column(waves, column, str(path))
+        time = waves["time"]
+        return {probe: describing.admittance(time, waves["vdiff"], waves[f"{probe}_p"], waves[f"{probe}_n"],
+                                             frequency, DRIVE_WINDOW) for probe in probes}
+
+    def small_signal_deck(self, name, caps, frequency, values):
+        """The same fixture at its operating point, by .ac, for the estimate that an AC bench gives."""
+        subckt, probes = fixtures.fixture_subckt(self.design, caps)
+        lines = self._preamble("STORK model: the core's blocks at their operating point", False)
+        lines += [f".include {path}" for path in self.design.core_includes]
+        lines.append(subckt)
+        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  *[f"alterparam {key} = {value:.6g}" for key, value in values.items()],
+                  "alterparam ac_drive = 1", "reset", f"ac lin 1 {frequency:.6g} {frequency:.6g}",
+                  "let vdiff = v(xdut.tp) - v(xdut.tn)"]
+        columns = []
+        for probe in probes:
+            lines.append(f"let {probe} = (v.xdut.xcore.vprobe_{probe}_p#branch - v.xdut.xcore.vprobe_{probe}_n#branch)"
+                         " / 2 / vdiff")
+            lines += [f"let {probe}_re = real({probe})", f"let {probe}_im = imag({probe})"]
+            columns += [f"{probe}_re", f"{probe}_im"]
+        lines += [f"wrdata {name}_ac.txt {' '.join(columns)}", ".endc", ".end"]
+        deck = self.folder / f"{name}_ac.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        fixtures.run_ngspice(deck, self.folder / f"{name}_ac.log")
+        waves = describing.read_waves(str(self.folder / f"{name}_ac.txt"), min_rows=1, scale="frequency")
+        return {probe: complex(waves[f"{probe}_re"][0], waves[f"{probe}_im"][0]) for probe in probes}
+
+    def oscillator_deck(self, points):
+        """The whole VCO on the drawn core, as the tuning bench runs it, at (range, vtune) points.
+
+        It runs beside the fixture decks; the function it returns waits for it and gives the carriers.
+        """
+        lines = self._preamble("STORK model: the transistors at the model's points", True)
+        lines += [".ic v(xdut.tp)={vdd+0.028} v(xdut.tn)={vdd-0.028}", ".control", "set num_threads=1",
+                  "set wr_singlescale", "set wr_vecnames", "save v(xdut.tp) v(xdut.tn)"]
+        for range_name, vtune in points:
+            lines += [f"alterparam range_high = {int(range_name == 'fine')}", f"alterparam vtune = {vtune:.6g}",
+                      "reset", f"tran {STEP} {OSCILLATOR_STOP:.4g} {OSCILLATOR_WINDOW:.4g} {STEP}", "linearize",
+                      "let vdiff = v(xdut.tp) - v(xdut.tn)", f"wrdata oscillator_{range_name}_{label(vtune)}.txt vdiff"]
+        lines += [".endc", ".end"]
+        deck = self.folder / "oscillator.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        finish = fixtures.start_ngspice(deck, self.folder / "oscillator.log")
+        return lambda: self._carriers(finish, points)
+
+    def _carriers(self, finish, points):
+        finish()
+        carriers = {}
+        for range_name, vtune in points:
+            path = str(self.folder / f"oscillator_{range_name}_{label(vtune)}.txt")
+            waves = describing.read_waves(path)
+            core, _ = describing.core_frequency(waves["time"], describing.column(waves, "vdiff", path))
+            carriers[(range_name, vtune)] = 2 * core
+        return carriers

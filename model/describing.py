@@ -1,0 +1,33 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "post"))
+
+from measure import MeasureError, column, core_frequency, read_waves  # noqa: E402,F401
+
+
+def phasor(time, values, frequency, start):
+    """Complex amplitude at one frequency, over the whole periods that fit after start."""
+    periods = math.floor((time[-1] - start) * frequency + 1e-6)
+    if periods < 1:
+        raise MeasureError("the window holds no whole period")
+    stop = start + periods / frequency
+    inside = time[(time > start) & (time < stop)]
+    points = np.concatenate(([start], inside, [stop]))
+    samples = np.interp(points, time, values)
+    return complex(np.trapezoid(samples * np.exp(-2j * np.pi * frequency * points), points) * 2 / (stop - start))
+
+
+def admittance(time, vdiff, current_p, current_n, frequency, start):
+    """Fundamental admittance across TP and TN; the pin currents flow into the block."""
+    voltage = phasor(time, vdiff, frequency, start)
+    if abs(voltage) < 1e-6:
+        raise MeasureError("no drive across TP and TN")
+    return phasor(time, (current_p - current_n) / 2, frequency, start) / voltage
+
+
+def capacitance(admittance_value, frequency):
+    return admittance_value.imag / (2 * math.pi * frequency)

@@ -1,0 +1,225 @@
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+TANK_NODES = ("TP", "TN")
+SUPPLIES = ("VDD", "VSS")
+
+class FixtureError(Exception):
+    pass
+
+
+@dataclass
+class Capacitor:
+    first: str
+    second: str
+    farads: float
+
+
+@dataclass
+class Parasitics:
+    """The extracted capacitors of stork_core, sorted by where the model counts them."""
+
+    direct: list = field(default_factory=list)
+    fixture: list = field(default_factory=list)
+    left_out: list = field(default_factory=list)
+
+    @staticmethod
+    def total(group):
+        return sum(cap.farads for cap in group)
+
+
+def include_paths(text):
+    return [match for match in re.findall(r'(?im)^\.include\s+"?([^"\s]+)"?', text)]
+
+
+class Design:
+    """The schematic of stork_core and its leaf cells, as spice/ and the configured header give them."""
+
+    def __init__(self, header_text):
+        self.core_text = (ROOT / "spice" / "stork_core.spice").read_text()
+        self.ports, self.body = netlist.subckt(self.core_text, "stork_core")
+        self.core_includes = [str(ROOT / path) for path in include_paths(self.core_text)]
+        self.library = {}
+        for path in [*include_paths(header_text), *self.core_includes]:
+            if path.lower().endswith((".lib",)) or "/models/" in path:
+                continue
+            self._read_library(Path(path).read_text())
+        self.instances = {}
+        for line in self.body:
+            words = line.split()
+            if words[0][0].lower() == "x":
+                nodes, cell = instance_nodes(words)
+                self.instances[words[0].lower()] = (nodes, cell, line)
+
+    def _read_library(self, text):
+        for line in netlist.logical_lines(text):
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                name = words[1].lower()
+                self.library[name] = netlist.subckt(text, name)
+
+    def resolve(self, extracted):
+        """The fixture node path of an extracted net name (xfine_xpair_gp is xfine.xpair.gp), or None."""
+        name = extracted.lower()
+        ports = {port.lower(): port for port in self.ports}
+        if name in ports:
+            return ports[name]
+        top_nets = {node.lower(): node for nodes, _, _ in self.instances.values() for node in nodes}
+        if name in top_nets:
+            return top_nets[name]
+        for instance, (_, cell, _) in self.instances.items():
+            if name.startswith(instance + "_"):
+                inner = self._inner(cell, name[len(instance) + 1:])
+                if inner:
+                    return f"{instance}.{inner}"
+        return None
+
+    def _inner(self, cell, name):
+        if cell not in self.library:
+            return None
+        ports, body = self.library[cell]
+        if name in (port.lower() for port in ports):
+            return None
+        nets = set()
+        for line in body:
+            words = line.split()
+            if words[0][0].lower() == "x":
+                nodes, sub = instance_nodes(words)
+                if name.startswith(words[0].lower() + "_"):
+                    inner = self._inner(sub, name[len(words[0]) + 1:])
+                    if inner:
+                        return f"{words[0].lower()}.{inner}"
+                nets.update(node.lower() for node in nodes)
+            else:
+                nets.update(word.lower() for word in words[1:3])
+        return name if name in nets else None
+
+    def holds(self, member, node):
+        """Whether an instance holds a net, inside it or on one of its pins."""
+        nodes, _, _ = self.instances[member]
+        return node.lower().startswith(member + ".") or node.lower() in (item.lower() for item in nodes)
+
+
+def instance_nodes(words):
+    """Nodes and cell of an X line, its parameters dropped."""
+    plain = [word for word in words[1:] if "=" not in word]
+    return plain[:-1], plain[-1].lower()
+
+
+def sort_parasitics(design, capacitors):
+    """Caps between TP or TN and a port are counted directly, caps that reach a net inside the core join the fixture."""
+    sorted_caps = Parasitics()
+    for first, second, farads in capacitors:
+        nodes = [design.resolve(first), design.resolve(second)]
+        if None in nodes:
+            sorted_caps.left_out.append(Capacitor(first, second, farads))
+        elif all(node in design.ports for node in nodes) and any(node in TANK_NODES for node in nodes):
+            sorted_caps.direct.append(Capacitor(*nodes, farads))
+        else:
+            sorted_caps.fixture.append(Capacitor(*nodes, farads))
+    return sorted_caps
+
+
+def direct_capacitance(caps):
+    """Differential capacitance of caps between TP, TN and quiet ports: TP to TN counts whole, each to ground a quarter."""
+    total = 0.0
+    for cap in caps:
+        pair = {cap.first, cap.second}
+        if pair == {"TP", "TN"}:
+            total += cap.farads
+        elif pair & {"TP", "TN"}:
+            total += cap.farads / 4
+    return total
+
+
+def fixture_subckt(design, caps):
+    """A stork_core that holds only the blocks of one fixture, driven across TP and TN, each block behind its probes.
+
+    An extracted capacitor from TP or TN to a net of a probed block joins that block's side of the probe, so the
+    block's admittance holds it; others join a probe of their own.
+    """
+    lines = [f".subckt stork_core {' '.join(design.ports)}",
+             "vdrive TP TN dc 0 ac {ac_drive} sin(0 {amplitude} {frequency})"]
+    probes = []
+    for member, (nodes, _, line) in design.instances.items():
+        words = line.split()
+        if any(node in TANK_NODES for node in nodes):
+            probes.append(member)
+            lines += [f"vprobe_{member}_p TP TP_{member.upper()} 0", f"vprobe_{member}_n TN TN_{member.upper()} 0"]
+            count = len(nodes)
+            words = [words[0], *[f"{node}_{member.upper()}" if node in TANK_NODES else node
+                                 for node in words[1:count + 1]], *words[count + 1:]]
+        lines.append(" ".join(words))
+
+    placed = []
+    for cap in caps:
+        nodes = [cap.first, cap.second]
+        tank = [node for node in nodes if node in TANK_NODES]
+        if tank:
+            other = nodes[1] if nodes[0] in TANK_NODES else nodes[0]
+            holder = next((member for member in probes if member != "parasitic" and design.holds(member, other)), "parasitic")
+            nodes = [f"{node}_{holder.upper()}" if node in TANK_NODES else node for node in nodes]
+            if holder == "parasitic" and "parasitic" not in probes:
+                probes.append("parasitic")
+                lines += ["vprobe_parasitic_p TP TP_PARASITIC 0", "vprobe_parasitic_n TN TN_PARASITIC 0"]
+        placed.append(f"cextracted{len(placed)} {nodes[0]} {nodes[1]} {cap.farads:.6g}")
+    lines += placed
+    lines.append(".ends stork_core")
+    return "\n".join(lines) + "\n", probes
+
+
+def stork_level():
+    """spice/stork.spice without the schematic of stork_core, so that another stork_core can take its place."""
+    text = (ROOT / "spice" / "stork.spice").read_text()
+    kept = []
+    for raw in text.splitlines():
+        paths = include_paths(raw)
+        if paths and paths[0].endswith("stork_core.spice"):
+            continue
+        if paths:
+            raw = f".include {ROOT / paths[0]}"
+        kept.append(raw)
+    return "\n".join(kept) + "\n"
+
+
+def ports_fixture(stork_path):
+    text = (ROOT / "benches" / "ports.spice").read_text()
+    kept = []
+    for raw in text.splitlines():
+        paths = include_paths(raw)
+        if paths and paths[0].endswith("stork.spice"):
+            raw = f".include {stork_path}"
+        elif paths:
+            raw = f".include {ROOT / paths[0]}"
+        kept.append(raw)
+    return "\n".join(kept) + "\n"
+
+
+BAD_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to find definition|"
+                      r"no such vector", re.I)
+
+
+def start_ngspice(deck_path, log_path):
+    """ngspice on one deck in the background; finish() waits for it and checks its log."""
+    log = open(log_path, "w")
+    process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log,
+                               stderr=subprocess.STDOUT, text=True)
+
+    def finish():
+        process.wait()
+        log.close()
+        text = log_path.read_text()
+        bad = [line for line in text.splitlines() if BAD_LINE.search(line)]
+        if process.returncode != 0 or bad:
+            raise FixtureError(f"ngspice failed on {deck_path.name}: {(bad or ['exit ' + str(process.returncode)])[0].strip()}")
+
+    return finish
+
+
+def run_ngspice(deck_path, log_path):
+    start_ngspice(deck_path, log_path)()

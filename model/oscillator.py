@@ -1,0 +1,125 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+ITERATIONS = 60
+BISECTIONS = 80
+
+
+class SolveError(Exception):
+    pass
+
+
+@dataclass
+class Table:
+    """Fundamental admittances of one block on a grid of drive amplitude (rows) and frequency (columns)."""
+
+    amplitudes: np.ndarray
+    frequencies: np.ndarray
+    admittances: np.ndarray
+
+    def __post_init__(self):
+        self.amplitudes = np.asarray(self.amplitudes, dtype=float)
+        self.frequencies = np.asarray(self.frequencies, dtype=float)
+        self.admittances = np.asarray(self.admittances, dtype=complex).reshape(len(self.amplitudes), len(self.frequencies))
+        if np.any(np.diff(self.amplitudes) <= 0) or np.any(np.diff(self.frequencies) <= 0):
+            raise SolveError("table amplitudes and frequencies must rise")
+
+    def capacitance_conductance(self, amplitude, frequency):
+        """C and G, each interpolated linearly in amplitude and in frequency; one frequency means no dependence on it."""
+        omega = 2 * math.pi * self.frequencies
+        capacitance = self.admittances.imag / omega
+        conductance = self.admittances.real
+        return (bilinear(self.amplitudes, self.frequencies, capacitance, amplitude, frequency),
+                bilinear(self.amplitudes, self.frequencies, conductance, amplitude, frequency))
+
+    def admittance(self, amplitude, frequency):
+        capacitance, conductance = self.capacitance_conductance(amplitude, frequency)
+        return conductance + 2j * math.pi * frequency * capacitance
+
+
+def bilinear(rows, columns, values, row, column):
+    if not rows[0] <= row <= rows[-1]:
+        raise SolveError(f"amplitude {row:.3g} V lies outside the table, {rows[0]:.3g} to {rows[-1]:.3g} V")
+    along_rows = np.array([np.interp(row, rows, values[:, index]) for index in range(len(columns))])
+    if len(columns) == 1:
+        return float(along_rows[0])
+    if not columns[0] <= column <= columns[-1]:
+        raise SolveError(f"frequency {column / 1e9:.4g} GHz lies outside the table")
+    return float(np.interp(column, columns, along_rows))
+
+
+@dataclass
+class Solution:
+    frequency: float
+    amplitude: float
+
+    @property
+    def carrier(self):
+        return 2 * self.frequency
+
+
+def solve(tank, blocks, fixed_capacitance, low=9e9, high=15e9):
+    """Core frequency and amplitude where the tank, the block tables and the fixed capacitance sum to zero admittance."""
+
+    def total(amplitude, frequency):
+        value = tank.admittance(frequency) + 2j * math.pi * frequency * fixed_capacitance
+        return value + sum(block.admittance(amplitude, frequency) for block in blocks)
+
+    amplitudes = blocks[0].amplitudes
+    for block in blocks[1:]:
+        amplitudes = amplitudes[(amplitudes >= block.amplitudes[0]) & (amplitudes <= block.amplitudes[-1])]
+    frequency = math.sqrt(low * high)
+    amplitude = float(np.median(amplitudes))
+    for _ in range(ITERATIONS):
+        frequency_before, amplitude_before = frequency, amplitude
+        frequency = _susceptance_root(lambda value: total(amplitude, value).imag, low, high, blocks)
+        amplitude = _conductance_root(lambda value: total(value, frequency).real, amplitudes)
+        if abs(frequency - frequency_before) < 1e-9 * frequency and abs(amplitude - amplitude_before) < 1e-7:
+            return Solution(frequency, amplitude)
+    raise SolveError(f"no fixed point after {ITERATIONS} iterations")
+
+
+def _susceptance_root(susceptance, low, high, blocks):
+    for block in blocks:
+        if len(block.frequencies) > 1:
+            low, high = max(low, block.frequencies[0]), min(high, block.frequencies[-1])
+    if susceptance(low) > 0 or susceptance(high) < 0:
+        raise SolveError(f"the susceptance has no zero between {low / 1e9:.4g} and {high / 1e9:.4g} GHz")
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        if susceptance(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def _conductance_root(conductance, amplitudes):
+    """The amplitude where the net conductance crosses from negative to positive, between table points."""
+    values = [conductance(amplitude) for amplitude in amplitudes]
+    for index in range(len(values) - 1):
+        if values[index] <= 0 < values[index + 1]:
+            low, high = amplitudes[index], amplitudes[index + 1]
+            for _ in range(BISECTIONS):
+                middle = (low + high) / 2
+                if conductance(middle) <= 0:
+                    low = middle
+                else:
+                    high = middle
+            return (low + high) / 2
+    raise SolveError("the net conductance does not cross zero inside the amplitude table, "
+                     f"from {values[0] * 1e3:.3g} to {values[-1] * 1e3:.3g} mS")
+
+
+def error_pct(model, transistors):
+    return 100 * abs(model - transistors) / transistors
+
+
+def worst_error(pairs):
+    """Largest error of the model against the transistors, and where, from (label, model, transistors) triples."""
+    if not pairs:
+        raise SolveError("no points to compare")
+    errors = [(error_pct(model, transistors), label) for label, model, transistors in pairs]
+    return max(errors)
