@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORE_CELLS := core_pair varactor_pair range_switch buffer_stage
 
-.PHONY: all netlists test vco signoff check clean layout layout-picture
+.PHONY: all netlists test vco signoff check clean layout layout-picture model-curves
 
 all: netlists
 
@@ -62,6 +62,16 @@ test:
 
 vco: netlists layout
 	signoff sim signoff/stork.toml vco --corner tt
+
+# the model alone at every corner, VTUNE in 10 mV steps in both ranges: too long for ci
+# signoff sim reports the model rows as not measured here, so the curves themselves decide
+CURVE_STEP ?= 0.01
+
+model-curves: netlists layout
+	@mkdir -p build/model
+	-signoff sim signoff/stork.toml model --corner tt,slow_cold,fast_hot -j 3 \
+	  --at curve_step=$(CURVE_STEP) --out build/model/runs > build/model/runs.log 2>&1
+	python3 -m model.curves build/model/runs/spec/model build/model/curves.csv
 
 # every configuration in signoff/, whole, then the open items
 signoff: netlists layout

@@ -10,8 +10,9 @@ AMPLITUDES = [0.75, 1.25]
 FIRST_FREQUENCY = 12.1e9
 # second pass: the first answer and an amplitude either side, at its frequency
 SECOND_SPAN = 0.1
-FOLLOW_SPAN = 0.05
-FOLLOW_BATCH = 10
+FOLLOW_SPAN = 0.08
+# a pass of the curve looks at most this far ahead of its last two answers
+FOLLOW_REACH = 0.1
 VTUNE_POINTS = [0.2, 0.4, 0.6, 0.8, 1.0]
 RANGES = ("wide", "fine")
 
@@ -117,7 +118,7 @@ def curves(model, folder, step):
 
     def run(range_name):
         try:
-            model.follow(range_name, vtunes, FOLLOW_BATCH)
+            model.follow(range_name, vtunes, max(1, round(FOLLOW_REACH / step)))
         except Exception as error:  # noqa: BLE001 - reported and raised below, once both threads are done
             errors.append(error)
 

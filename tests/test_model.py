@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import describing, fixtures, netlist, oscillator, tank
+from model import curves, describing, fixtures, netlist, oscillator, tank
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "model"
@@ -123,3 +123,23 @@ def test_missing_file_fails():
 def test_missing_subcircuit_fails():
     with pytest.raises(netlist.NetlistError):
         netlist.subckt((ROOT / "spice" / "stork.spice").read_text(), "stork_core_extracted")
+
+
+def test_gain_of_a_straight_curve():
+    points = [(0.2, 23.0), (0.3, 23.25), (0.4, 23.5)]
+    assert curves.gains(points) == [pytest.approx(2500.0)] * 3
+
+
+def test_gain_keeps_its_sign():
+    points = [(0.2, 24.0), (0.3, 23.9), (0.4, 23.7)]
+    assert curves.gains(points) == [pytest.approx(-1000.0), pytest.approx(-1500.0), pytest.approx(-2000.0)]
+
+
+def test_garbled_curve_fails():
+    with pytest.raises(curves.CurveError):
+        curves.read_curve(CASES / "curve_garbled.csv")
+
+
+def test_missing_curve_fails(tmp_path):
+    with pytest.raises(curves.CurveError):
+        curves.collect(tmp_path, corners=("tt",))
