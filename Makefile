@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORE_CELLS := core_pair varactor_pair range_switch buffer_stage
 
-.PHONY: all netlists test vco signoff check clean layout layout-picture model-curves
+.PHONY: all netlists test vco signoff check clean layout extracted layout-picture model-curves
 
 all: netlists
 
@@ -31,7 +31,9 @@ build/netlist/stork_core.spice: spice/stork_core.spice spice/varactor_fine.spice
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_TCL := $(wildcard layout/*.tcl)
 
-layout: build/layout/stork_core.gds build/merged/stork_core.spice
+layout: build/layout/stork_core.gds
+
+extracted: build/merged/stork_core.spice
 
 build/layout/stork_core.gds: $(LAYOUT_TCL) layout/pcell.py
 	@mkdir -p build/layout
@@ -60,25 +62,25 @@ clean:
 test:
 	python3 -m pytest -q tests
 
-vco: netlists layout
+vco: netlists layout extracted
 	signoff sim signoff/stork.toml vco --corner tt
 
 # the model alone at every corner, VTUNE in 10 mV steps in both ranges: too long for ci
 # signoff sim reports the model rows as not measured here, so the curves themselves decide
 CURVE_STEP ?= 0.01
 
-model-curves: netlists layout
+model-curves: netlists layout extracted
 	@mkdir -p build/model
 	-signoff sim signoff/stork.toml model --corner tt,slow_cold,fast_hot -j 3 \
 	  --at curve_step=$(CURVE_STEP) --out build/model/runs > build/model/runs.log 2>&1
 	python3 -m model.curves build/model/runs/spec/model build/model/curves.csv
 
 # every configuration in signoff/, whole, then the open items
-signoff: netlists layout
+signoff: netlists layout extracted
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: netlists layout test signoff
+check: netlists layout extracted test signoff
 
 build/netlist/varactor_pair.spice: xschem/varactor_pair.sym

@@ -25,8 +25,6 @@ def environment(name):
 
 
 class Model:
-    """Every term of the model at one corner, from block simulations only."""
-
     def __init__(self, workspace):
         self.workspace = workspace
         root = fixtures.ROOT
@@ -37,14 +35,14 @@ class Model:
         self.tables, self.solutions = {}, {}
 
     def predict(self, points, prefix=""):
-        """Two passes: a coarse one at a common frequency, then one at the frequency and amplitude that it gave."""
+        # a coarse pass at one frequency, then one at the frequency and amplitude it gave
         first = self._pass(f"{prefix}first", {point: (FIRST_FREQUENCY, AMPLITUDES) for point in points})
         guesses = {point: self._solve(tables) for point, tables in first.items()}
         second = {point: (solution.frequency, around(solution.amplitude, SECOND_SPAN)) for point, solution in guesses.items()}
         self._keep(self._pass(f"{prefix}second", second))
 
     def follow(self, range_name, vtunes, batch):
-        """A tuning curve: each batch of points is driven where the last two answers point, in one pass."""
+        # each pass drives the next points where the last two answers point
         self.predict([(range_name, vtune) for vtune in vtunes[:2]], f"{range_name}_")
         for start in range(2, len(vtunes), batch):
             known = [self.solutions[(range_name, vtune)] for vtune in vtunes[start - 2:start]]
@@ -62,7 +60,6 @@ class Model:
         self.solutions.update({point: self._solve(values) for point, values in tables.items()})
 
     def small_signal(self, point):
-        """The core pair's admittance at the operating point by .ac, the estimate that an AC bench gives."""
         values = self.workspace.small_signal_deck("fixture", self.parasitics.fixture, self.solutions[point].frequency,
                                                   settings(*point))
         return values["xpair"]
@@ -109,7 +106,6 @@ def figure(name, value, digits=6):
 
 
 def curves(model, folder, step):
-    """The model alone at every step of VTUNE in both ranges, one range a thread, into curve.csv."""
     count = round((VTUNE_POINTS[-1] - VTUNE_POINTS[0]) / step)
     if count < 2 or count > 1000:
         raise fixtures.FixtureError(f"a curve step of {step} V gives {count} points")

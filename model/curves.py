@@ -26,7 +26,7 @@ def read_curve(path):
 
 
 def gains(points):
-    """Tuning gain in MHz/V by central differences, one-sided at the ends."""
+    # central differences, one-sided at the ends
     result = []
     for index in range(len(points)):
         before, after = points[max(index - 1, 0)], points[min(index + 1, len(points) - 1)]

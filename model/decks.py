@@ -14,8 +14,6 @@ def label(value):
 
 
 class Workspace:
-    """The run folder of one corner: support files shared by every deck, and the decks themselves."""
-
     def __init__(self, folder, header_path, netlist_path):
         self.folder = Path(folder)
         self.header_path = Path(header_path)
@@ -35,7 +33,6 @@ class Workspace:
         return lines
 
     def drive_deck(self, name, caps, points):
-        """Describing-function deck of one fixture: (tag, {param: value}) points, each a fresh operating point."""
         subckt, probes = fixtures.fixture_subckt(self.design, caps)
         lines = self._preamble("STORK model: the core's blocks driven across TP and TN", False)
         lines += [f".include {path}" for path in self.design.core_includes]
@@ -60,7 +57,6 @@ class Workspace:
         return probes
 
     def read_drive(self, name, tag, probes, frequency):
-        """Admittance of each probed block at one point."""
         path = self.folder / f"{name}_{tag}.txt"
         columns = ["vdiff", *[f"{probe}_{side}" for probe in probes for side in "pn"]]
         waves = describing.read_waves(str(path), min_rows=100)
@@ -71,7 +67,6 @@ class Workspace:
                                              frequency, DRIVE_WINDOW) for probe in probes}
 
     def small_signal_deck(self, name, caps, frequency, values):
-        """The same fixture at its operating point, by .ac, for the estimate that an AC bench gives."""
         subckt, probes = fixtures.fixture_subckt(self.design, caps)
         lines = self._preamble("STORK model: the core's blocks at their operating point", False)
         lines += [f".include {path}" for path in self.design.core_includes]
@@ -94,10 +89,7 @@ class Workspace:
         return {probe: complex(waves[f"{probe}_re"][0], waves[f"{probe}_im"][0]) for probe in probes}
 
     def oscillator_deck(self, points):
-        """The whole VCO on the drawn core, as the tuning bench runs it, at (range, vtune) points.
-
-        It runs beside the fixture decks; the function it returns waits for it and gives the carriers.
-        """
+        # runs beside the fixture decks; the function it returns waits for it
         lines = self._preamble("STORK model: the transistors at the model's points", True)
         lines += [".ic v(xdut.tp)={vdd+0.028} v(xdut.tn)={vdd-0.028}", ".control", "set num_threads=1",
                   "set wr_singlescale", "set wr_vecnames", "save v(xdut.tp) v(xdut.tn)"]

@@ -10,7 +10,6 @@ from measure import MeasureError, column, core_frequency, read_waves  # noqa: E4
 
 
 def phasor(time, values, frequency, start):
-    """Complex amplitude at one frequency, over the whole periods that fit after start."""
     periods = math.floor((time[-1] - start) * frequency + 1e-6)
     if periods < 1:
         raise MeasureError("the window holds no whole period")
@@ -22,7 +21,7 @@ def phasor(time, values, frequency, start):
 
 
 def admittance(time, vdiff, current_p, current_n, frequency, start):
-    """Fundamental admittance across TP and TN; the pin currents flow into the block."""
+    # the pin currents flow into the block
     voltage = phasor(time, vdiff, frequency, start)
     if abs(voltage) < 1e-6:
         raise MeasureError("no drive across TP and TN")

@@ -7,7 +7,7 @@ from . import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 TANK_NODES = ("TP", "TN")
-SUPPLIES = ("VDD", "VSS")
+
 
 class FixtureError(Exception):
     pass
@@ -22,8 +22,6 @@ class Capacitor:
 
 @dataclass
 class Parasitics:
-    """The extracted capacitors of stork_core, sorted by where the model counts them."""
-
     direct: list = field(default_factory=list)
     fixture: list = field(default_factory=list)
     left_out: list = field(default_factory=list)
@@ -38,8 +36,6 @@ def include_paths(text):
 
 
 class Design:
-    """The schematic of stork_core and its leaf cells, as spice/ and the configured header give them."""
-
     def __init__(self, header_text):
         self.core_text = (ROOT / "spice" / "stork_core.spice").read_text()
         self.ports, self.body = netlist.subckt(self.core_text, "stork_core")
@@ -64,7 +60,7 @@ class Design:
                 self.library[name] = netlist.subckt(text, name)
 
     def resolve(self, extracted):
-        """The fixture node path of an extracted net name (xfine_xpair_gp is xfine.xpair.gp), or None."""
+        # an extracted net joins its instance path with underscores: xfine_xpair_gp is xfine.xpair.gp
         name = extracted.lower()
         ports = {port.lower(): port for port in self.ports}
         if name in ports:
@@ -100,19 +96,16 @@ class Design:
         return name if name in nets else None
 
     def holds(self, member, node):
-        """Whether an instance holds a net, inside it or on one of its pins."""
         nodes, _, _ = self.instances[member]
         return node.lower().startswith(member + ".") or node.lower() in (item.lower() for item in nodes)
 
 
 def instance_nodes(words):
-    """Nodes and cell of an X line, its parameters dropped."""
     plain = [word for word in words[1:] if "=" not in word]
     return plain[:-1], plain[-1].lower()
 
 
 def sort_parasitics(design, capacitors):
-    """Caps between TP or TN and a port are counted directly, caps that reach a net inside the core join the fixture."""
     sorted_caps = Parasitics()
     for first, second, farads in capacitors:
         nodes = [design.resolve(first), design.resolve(second)]
@@ -126,7 +119,7 @@ def sort_parasitics(design, capacitors):
 
 
 def direct_capacitance(caps):
-    """Differential capacitance of caps between TP, TN and quiet ports: TP to TN counts whole, each to ground a quarter."""
+    # TP to TN counts whole, TP or TN to a quiet port a quarter
     total = 0.0
     for cap in caps:
         pair = {cap.first, cap.second}
@@ -138,11 +131,7 @@ def direct_capacitance(caps):
 
 
 def fixture_subckt(design, caps):
-    """A stork_core that holds only the blocks of one fixture, driven across TP and TN, each block behind its probes.
-
-    An extracted capacitor from TP or TN to a net of a probed block joins that block's side of the probe, so the
-    block's admittance holds it; others join a probe of their own.
-    """
+    # a cap from TP or TN joins the probed side of the block that holds its other net
     lines = [f".subckt stork_core {' '.join(design.ports)}",
              "vdrive TP TN dc 0 ac {ac_drive} sin(0 {amplitude} {frequency})"]
     probes = []
@@ -174,7 +163,6 @@ def fixture_subckt(design, caps):
 
 
 def stork_level():
-    """spice/stork.spice without the schematic of stork_core, so that another stork_core can take its place."""
     text = (ROOT / "spice" / "stork.spice").read_text()
     kept = []
     for raw in text.splitlines():
@@ -205,7 +193,6 @@ BAD_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too
 
 
 def start_ngspice(deck_path, log_path):
-    """ngspice on one deck in the background; finish() waits for it and checks its log."""
     log = open(log_path, "w")
     process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log,
                                stderr=subprocess.STDOUT, text=True)

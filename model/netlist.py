@@ -9,7 +9,6 @@ class NetlistError(Exception):
 
 
 def value(word):
-    """A SPICE number with its scale suffix (15f, 1.5e-15, 224p, 12.06g)."""
     match = NUMBER.match(word.strip())
     if not match:
         raise NetlistError(f"{word!r} is not a number")
@@ -18,7 +17,6 @@ def value(word):
 
 
 def logical_lines(text):
-    """Lines with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -32,7 +30,6 @@ def logical_lines(text):
 
 
 def subckt(text, name):
-    """Ports and body lines of one subcircuit."""
     ports, body, inside = None, [], False
     for line in logical_lines(text):
         words = line.split()
@@ -52,7 +49,6 @@ def subckt(text, name):
 
 
 def without_subckt(text, name):
-    """The text with one subcircuit's definition taken out."""
     kept, inside, found = [], False, False
     for raw in text.splitlines():
         words = raw.split()
@@ -68,7 +64,6 @@ def without_subckt(text, name):
 
 
 def capacitors(body):
-    """Plain C elements of a subcircuit body as (node, node, farads)."""
     found = []
     for line in body:
         words = line.split()
@@ -81,7 +76,6 @@ def capacitors(body):
 
 
 def element(body, name):
-    """Nodes and value of one two-terminal element (L, C, R) or the value of a K line."""
     for line in body:
         words = line.split()
         if words[0].lower() == name.lower():
@@ -92,7 +86,7 @@ def element(body, name):
 
 
 def params(body_or_text, names):
-    """Values of .param definitions, taking the first that defines each name."""
+    # the first definition of a name wins
     lines = body_or_text if isinstance(body_or_text, list) else logical_lines(body_or_text)
     found = {}
     for line in lines:

@@ -13,8 +13,6 @@ class SolveError(Exception):
 
 @dataclass
 class Table:
-    """Fundamental admittances of one block on a grid of drive amplitude (rows) and frequency (columns)."""
-
     amplitudes: np.ndarray
     frequencies: np.ndarray
     admittances: np.ndarray
@@ -27,7 +25,7 @@ class Table:
             raise SolveError("table amplitudes and frequencies must rise")
 
     def capacitance_conductance(self, amplitude, frequency):
-        """C and G, each interpolated linearly in amplitude and in frequency; one frequency means no dependence on it."""
+        # one frequency in the table means no dependence on it
         omega = 2 * math.pi * self.frequencies
         capacitance = self.admittances.imag / omega
         conductance = self.admittances.real
@@ -61,8 +59,6 @@ class Solution:
 
 
 def solve(tank, blocks, fixed_capacitance, low=9e9, high=15e9):
-    """Core frequency and amplitude where the tank, the block tables and the fixed capacitance sum to zero admittance."""
-
     def total(amplitude, frequency):
         value = tank.admittance(frequency) + 2j * math.pi * frequency * fixed_capacitance
         return value + sum(block.admittance(amplitude, frequency) for block in blocks)
@@ -97,7 +93,6 @@ def _susceptance_root(susceptance, low, high, blocks):
 
 
 def _conductance_root(conductance, amplitudes):
-    """The amplitude where the net conductance crosses from negative to positive, between table points."""
     values = [conductance(amplitude) for amplitude in amplitudes]
     for index in range(len(values) - 1):
         if values[index] <= 0 < values[index + 1]:
@@ -118,7 +113,6 @@ def error_pct(model, transistors):
 
 
 def worst_error(pairs):
-    """Largest error of the model against the transistors, and where, from (label, model, transistors) triples."""
     if not pairs:
         raise SolveError("no points to compare")
     errors = [(error_pct(model, transistors), label) for label, model, transistors in pairs]

@@ -6,8 +6,6 @@ from . import netlist
 
 @dataclass
 class Tank:
-    """Differential half of the tank: line, feed and inductor arm to the centre tap, line capacitance at the feed."""
-
     ldiff: float
     coupling: float
     q: float
@@ -33,12 +31,11 @@ class Tank:
         return line + 1 / (1j * omega * self.line_capacitance + 1 / arm)
 
     def admittance(self, frequency):
-        """Admittance across TP and TN, current taken as half the difference of the two pin currents."""
+        # current taken as half the difference of the pin currents, as for every block
         return 1 / (2 * self.half_impedance(frequency))
 
 
 def read(inductors_text, stork_text):
-    """The tank of spice/inductors.spice with the lines, feed and wire load that spice/stork.spice adds."""
     _, inductor = netlist.subckt(inductors_text, "tank_inductor")
     values = netlist.params(inductor, ["ldiff", "k", "q", "f0"])
     _, stork = netlist.subckt(stork_text, "stork")

@@ -1,0 +1,162 @@
+Frequency model
+===============
+
+The model predicts the STORK carrier against VTUNE in both ranges from block
+simulations at the corner in hand. It never reads the oscillating VCO. The
+code is in ``model/``, and the ``model`` bench of ``signoff/stork.toml`` runs
+it at every corner and compares it with the extracted transistors.
+
+Equations
+---------
+
+The carrier is twice the core frequency *f* at which the admittance across TP
+and TN sums to zero, at the differential amplitude *A* where the conductances
+cancel:
+
+.. math::
+
+   Y_\mathrm{tank}(f) + \sum_b Y_b(A, f) + j 2\pi f\, C_\mathrm{direct} = 0
+
+Every admittance uses one convention. With a differential voltage *V* across TP
+and TN, a block's admittance is half the difference of the currents into its TP
+and TN pins, divided by *V*, both taken at the fundamental.
+
+The tank is the lumped inductor of ``spice/inductors.spice`` with the line, feed
+and line load of ``spice/stork.spice``. In the differential mode the centre tap
+is a virtual ground, so one half of the tank is
+
+.. math::
+
+   Z_\mathrm{half} = j\omega L_\mathrm{line}(1 - k_\mathrm{line})
+     + \left[j\omega C_\mathrm{line}
+     + \frac{1}{j\omega (L_\mathrm{feed} + L_\mathrm{diff}/2) + R_\mathrm{arm}}\right]^{-1},
+   \qquad R_\mathrm{arm} = \frac{2\pi f_Q L_\mathrm{diff}}{2Q},
+   \qquad Y_\mathrm{tank} = \frac{1}{2 Z_\mathrm{half}}
+
+with ``ldiff``, ``k``, ``q`` and ``f0`` read from the ``tank_inductor``
+subcircuit and ``lline_p``, ``kline``, ``lfeed_p`` and ``cw_tank_p`` from
+``stork``. The centre-tap line, the decoupling and the supply feed carry no
+differential current and stay out of this term.
+
+The blocks are the leaf cells of stork_core as schematics: core_pair,
+buffer_stage, both varactor pairs and range_switch. They are placed in a
+fixture that replaces stork_core inside the whole VCO of ``benches/ports.spice``,
+so the tank, its centre tap, the decoupling, the supply feed, the tail mirror
+on EN, the buffer bias and the output network are all attached. One floating
+sine source drives TP against TN at the amplitude and frequency of the point,
+and the common mode of TP and TN is left to the circuit. Every block that
+touches TP or TN sits behind its own pair of zero-volt probes, and each
+probe pair gives one term: core pair, wide pair, fine pair. Each run starts
+from its own operating point and is read over the whole periods from 3 to
+4 ns.
+
+The parasitic capacitance comes from the extracted stork_core in
+``$SIGNOFF_NETLIST``. Each capacitor's nets are resolved to schematic nets by
+their names (``xfine_xpair_gp`` is ``xfine.xpair.gp``), and the capacitor is
+counted once:
+
+- between TP or TN and a port of stork_core, directly in
+  :math:`C_\mathrm{direct}`, a capacitor from TP to TN whole and one from TP
+  or TN to a port a quarter, because each port is quiet at the fundamental;
+- reaching a net inside the core, in the fixture on that net, where a
+  capacitor from TP or TN joins the probed side of the block that holds its
+  other net;
+- on a net that no schematic net matches (floating metal), left out.
+
+Solving
+-------
+
+Each point of (range, VTUNE) takes two passes. The first drives the fixture at
+12.1 GHz and 0.75 and 1.25 V and solves with each block's capacitance and
+conductance interpolated linearly in amplitude. The second drives it at the
+frequency that the first found and at its amplitude and 0.1 V either side, and
+solves again. The amplitude is where the summed conductance crosses zero, and
+the frequency is where the summed susceptance does, found by bisection with a
+fixed count of steps. A point whose conductance has no zero inside its
+amplitudes fails the bench.
+
+The AC estimate of the core pair's capacitance at its operating point (an
+``.ac`` run of the same fixture) is printed beside the describing-function
+value at the wide range, VTUNE 0.6 V, as ``core_ac_ff`` and ``core_df_ff``.
+
+Why every block is in one fixture
+---------------------------------
+
+The tank's common-mode resonance lies near the carrier (see the note on
+common-mode coupling), so the second harmonic at TP and TN, and with it the
+core pair's fundamental admittance, depends on everything that loads the
+common mode, the varactor pairs included. Driven without the varactor pairs
+the core pair reads 373.5 fF at typical, wide range, VTUNE 0.6 V, and 381.6 fF
+with them. A model that added separately measured blocks read up to 1.3 %
+high (see the note on the model's superposition).
+
+Figures of the bench
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30
+
+   * - Figure
+     - Meaning
+   * - ``wide_error_pct``, ``fine_error_pct``
+     - largest error of the model against the transistors over the five
+       VTUNE points of a range, the figures of the rows model_wide and
+       model_fine
+   * - ``R_model_ghz_V``, ``R_transistor_ghz_V``
+     - carrier of the model and of the extracted transistors, range R (wide,
+       fine), VTUNE label V (0p20 to 1p00)
+   * - ``R_V_error_pct``, ``R_V_amplitude_v``
+     - error at the point, and the differential amplitude that the model found
+   * - ``R_V_core_ff``, ``R_V_wide_ff``, ``R_V_fine_ff``, ``R_V_parasitic_ff``
+     - each block's differential capacitance at the solution (``_g_ms`` its
+       conductance); the parasitic term holds the extracted capacitors from TP
+       and TN to nets of blocks that have no probe of their own
+   * - ``R_V_tank_g_ms``
+     - the tank's conductance at the solution
+   * - ``tank_ldiff_ph``, ``tank_inductance_ph``, ``tank_q``, ``tank_line_ff``
+     - the tank as read, its whole differential inductance with line and feed
+   * - ``parasitic_direct_ff``, ``parasitic_fixture_ff``, ``parasitic_left_out_ff``
+     - the extracted capacitance counted directly (differential), placed in
+       the fixture, and left out
+   * - ``core_ac_ff``, ``core_df_ff``
+     - the core pair's capacitance by ``.ac`` at its operating point and by
+       the describing function
+
+The transistors run the tuning bench's transient (a 28 mV kick, 6 ns, the
+core frequency from the zero crossings of the last nanosecond) on the
+extracted core at the same ten points. That deck runs beside the fixture
+passes.
+
+What the model leaves out
+-------------------------
+
+The sizes below come from hand runs of the model's fixture and of the
+extracted core driven the same way, at typical, wide range, VTUNE 0.6 V,
+1.0 V across TP and TN, 11.81 GHz.
+
+- The drawn MOS devices. The schematic varactor pair is one device of 93
+  fingers, which the kit models with its layout estimates (``pre_layout`` 1);
+  the drawn pair is 93 devices with ``pre_layout`` 0 and their own junction
+  areas. Without any extracted capacitance, the drawn wide pair has 0.369 mS
+  of loss where the schematic has 0.297 mS, and the drawn core pair reads
+  377.2 fF where the schematic reads 372.7 fF, through the common mode. The
+  whole drawn core has 0.31 mS more loss than the model's fixture, so the VCO
+  settles at 0.86 V where the model finds 1.0 V, and the varactors' capacitance
+  at the lower amplitude is what the model misses most. This is the largest
+  term left out, and it makes the model read high where the varactors are
+  steepest.
+- Harmonics of the drive. The fixture is driven by a pure sine, while the
+  VCO's tank voltage carries 17 mV of third harmonic at 0.86 V of fundamental.
+- Floating metal. 93 fF of extracted capacitance sits on nets that no
+  schematic net matches, 0.24 fF of it on TP and TN.
+
+Tuning curves
+-------------
+
+``make model-curves`` runs the model alone at every corner in 10 mV steps of
+VTUNE in both ranges and writes ``build/model/curves.csv`` (corner, range,
+VTUNE, carrier, tuning gain). Along a curve each pass drives the next ten
+points where the last two answers point, at three amplitudes 0.08 V apart.
+The gain is the central difference of the carrier. The curves take about
+25 minutes on six cores, too long for CI.

@@ -1,0 +1,27 @@
+The extracted core simulated four times slower than its schematic
+=================================================================
+
+With the model bench and two faults that rerun the tuning bench at every
+corner, the CI run was heading for 35 minutes against its 30-minute aim. The
+tuning bench alone took about 8 minutes a corner on the extracted core.
+
+Cause
+-----
+Magic extracts every finger of a MOS device as a device of its own. The
+extracted stork_core holds 273 PSP instances (93 fingers a side in the wide
+pair, 18 a side in the fine pair, 51 in the range switch), where its
+schematic has 11.
+One point of the tuning transient took 78 s on the extracted core under the
+load of the day, against about 10 s on the schematic.
+
+Fix
+---
+``make layout`` now also writes the netlist that signoff extracts
+(``signoff extract``) and a copy of it in which fingers that agree in every
+node and every parameter, junction areas included, are one instance with
+``m`` (``layout/merge_devices.tcl``, 29 instances). ``signoff/stork.toml``
+simulates that copy through the cell's ``extracted`` key. Fingers with other
+junction areas stay apart, because the kit's junction model does not scale
+linearly with a mean area: merging by mean area moved the carrier by 0.1 %.
+The same point gives 23.62055369 GHz on both netlists, and it runs in 20.8 s.
+``signoff/stork_core.toml`` still simulates signoff's own extraction.
