@@ -10,7 +10,7 @@ AMPLITUDES = [0.75, 1.25]
 FIRST_FREQUENCY = 12.1e9
 # second pass: the first answer and an amplitude either side, at its frequency
 SECOND_SPAN = 0.1
-FOLLOW_SPAN = 0.08
+FOLLOW_SPAN = 0.06
 # a pass of the curve looks at most this far ahead of its last two answers
 FOLLOW_REACH = 0.1
 VTUNE_POINTS = [0.2, 0.4, 0.6, 0.8, 1.0]
@@ -52,7 +52,7 @@ class Model:
                 ahead = (vtune - vtunes[start - 1]) / step
                 frequency = known[1].frequency + ahead * (known[1].frequency - known[0].frequency)
                 amplitude = known[1].amplitude + ahead * (known[1].amplitude - known[0].amplitude)
-                grid[(range_name, vtune)] = (frequency, around(amplitude, FOLLOW_SPAN))
+                grid[(range_name, vtune)] = (frequency, around(amplitude, FOLLOW_SPAN, 2))
             self._keep(self._pass(f"{range_name}_{start:03d}", grid))
 
     def _keep(self, tables):
@@ -90,8 +90,8 @@ class Model:
                 for probe, table in self.tables[point].items()}
 
 
-def around(amplitude, span):
-    return [amplitude - span, amplitude, amplitude + span]
+def around(amplitude, span, count=3):
+    return [amplitude - span, amplitude, amplitude + span] if count == 3 else [amplitude - span, amplitude + span]
 
 
 def settings(range_name, vtune):
