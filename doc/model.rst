@@ -156,7 +156,10 @@ Tuning curves
 
 ``make model-curves`` runs the model alone at every corner in 10 mV steps of
 VTUNE in both ranges and writes ``build/model/curves.csv`` (corner, range,
-VTUNE, carrier, tuning gain). Along a curve each pass drives the next ten
-points where the last two answers point, at three amplitudes 0.08 V apart.
-The gain is the central difference of the carrier. The curves take about
-25 minutes on six cores, too long for CI.
+VTUNE, carrier, tuning gain). The first two points of a curve take the two
+passes above. After them each pass drives the next ten points where the last
+two answers point, at two amplitudes 0.06 V either side. The gain is the
+central difference of the carrier. Where the fine pair is flat, near 0.2 V,
+the curve carries about 1 MHz of noise, so the gain there reads up to
+13 MHz/V either way. The curves take about 20 minutes on six cores, too long
+for CI.
