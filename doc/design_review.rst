@@ -5,7 +5,7 @@ The STORK architecture was reviewed against the specification before any
 design work, and again before the core was drawn. The reviewers worked
 concrete cases through it by hand, and the architecture was fixed for each
 finding below. Unless a row says otherwise, every figure in the last column
-comes from ``bash .ci/run`` on a clean clone of commit a93242a (``signoff run`` of both configurations), with the drawn core extracted, the supply fed through
+comes from ``bash .ci/run`` on a clean clone of commit b33ed2b (``signoff run`` of both configurations), with the drawn core extracted, the supply fed through
 0.5 nH, at the corners named. Rows called ``review_*`` are stretch rows of
 ``signoff/stork.toml``: they are printed on every ``signoff run`` and gate
 nothing.
@@ -61,8 +61,8 @@ nothing.
        figure ``wide_cn_fund_dbc`` of 8 samples (row
        ``review_cn_fundamental``).
      - Extracted core: rejection 6.5 to 8.8 dB, below the 8 dB credit at
-       tt and slow_cold. CN fundamental at worst -26.4 dBc, output
-       fundamental at worst -35.4 dBc, over 8 samples at three VTUNE points.
+       tt and slow_cold. CN fundamental at worst -28.8 dBc, output
+       fundamental at worst -38.1 dBc, over 8 samples at three VTUNE points.
    * - R4
      - medium
      - slow_cold at 1.14 V. A short tail device loses 20 to 45 % to DIBL at
@@ -93,19 +93,26 @@ nothing.
        differential initial condition and measures 1 ns at a 1 ps step.
      - ``signoff sim signoff/stork.toml tuning --corner tt``; the time of
        ``.ci/run``.
-     - On the extracted core the tuning bench takes about 8 minutes at tt,
-       and the whole ``.ci/run`` took 1571 s on 8 cores on a clean clone of
-       the last commit.
+     - The extracted core is simulated with its identical fingers merged
+       (see the note on extracted fingers), which cut one tuning point from
+       78 s to 21 s. The whole ``.ci/run`` of commit b33ed2b took 1934 s on
+       8 cores (spec 1108 s and faults 705 s of ``signoff/stork.toml``) while
+       other simulations shared the machine, 2 minutes over the 30-minute
+       aim.
    * - R7
      - medium
      - Either range, typical. An AC bench reads the fixed capacitance about
        18 fF per side high, so the model reads about 0.8 % low.
-     - The model takes core_pair's fixed capacitance from a describing
-       function (one floating sine across TP and TN at the tank frequency and
-       amplitude), never from the oscillating VCO (case S3). The rule is kept
-       in the model's pending row.
-     - The model bench, which prints every term.
-     - Not run: the model is not built yet (``signoff/pending``).
+     - The model takes core_pair's capacitance and conductance from a
+       describing function (one floating sine across TP and TN at the
+       amplitude and frequency of the point), never from the oscillating VCO
+       (case S3), and prints the AC estimate beside it.
+     - The model bench (figures ``core_ac_ff`` and ``core_df_ff``, wide range,
+       VTUNE 0.6 V).
+     - AC estimate against describing function: 381.1 against 381.8 fF at
+       tt, 418.4 against 418.9 fF at slow_cold, 343.5 against 344.9 fF at
+       fast_hot. On this core the two differ by less than 1.5 fF, so the AC
+       bench would have cost about 0.1 %, not 0.8 %.
    * - R8
      - low
      - fast_hot. The core pair saturates at its current peak.
@@ -125,7 +132,7 @@ nothing.
      - Output bench with 8 samples and no ``at`` (rows ``fundamental_wide``,
        ``fundamental_fine``).
      - 8 samples at tt at each of VTUNE 0.2, 0.6 and 1.0 V, worst
-       -35.4 dBc.
+       -38.1 dBc.
    * - R10
      - high
      - slow_cold, wide range, VTUNE 0.2 V. A decoupling capacitor that only
@@ -178,25 +185,43 @@ nothing.
      - Wide range, VTUNE 0.6 V. A model that leaves out the loads of
        ``stork.spice``, holds core_pair's common mode at VDD or counts the
        varactor pair's coupling capacitor twice misses the 1 % row.
-     - The rule is kept in the model's pending row: every capacitor on TP
-       and TN is counted, core_pair is driven by one floating source with
-       its common mode free, and the varactor C-V is used as measured.
-     - The model bench, with every term printed.
-     - Not run: the model is not built yet (``signoff/pending``).
+     - The tank term holds the line, feed and line load of ``stork.spice``.
+       Every block of stork_core is driven by one floating source across TP
+       and TN inside the whole VCO, with the common mode free and every block
+       behind its own probes, and each varactor pair's current is used as
+       measured, its coupling capacitor included. Every extracted capacitor is
+       counted directly or placed on its net in the fixture (see the frequency
+       model's documentation).
+     - The model bench: every term and the error at five VTUNE points per
+       range, at every corner.
+     - Worst error, wide and fine range: 0.66 and 0.72 % at tt, 0.97 and
+       0.82 % at slow_cold (both at VTUNE 0.6 V), 0.56 and 0.38 % at fast_hot.
+       Extracted capacitance: 30.6 fF counted directly, 485 fF placed in the
+       fixture, 93 fF on floating metal left out. Measured separately, the
+       blocks read up to 1.3 % high (see the note on the model's
+       superposition).
    * - R14
      - medium
      - Once the core is drawn, a planted fault that patches only a leaf
        schematic inside it reaches no row.
-     - The planted circuit fault now patches ``stork.spice``, which stays
-       schematic (the load inductor returned to VSS). The planted layout
-       fault patches ``layout/stork_core.tcl`` and redraws with
-       ``make layout``. The leaf cells that the review benches drive alone
-       are served to them as schematics by the ``[spice]`` list of
-       ``signoff/stork.toml``.
+     - The first circuit fault patches ``stork.spice``, which stays schematic
+       (the load inductor returned to VSS). The range-select fault is one
+       slip in both ``xschem/range_switch.sch`` and ``layout/range_switch.tcl``
+       (the transmission gates on the wrong phase), rebuilt by
+       ``make netlists layout extracted``. The model fault patches
+       ``spice/varactor_fine.spice``, which only the model reads once the core
+       is drawn. The layout fault patches ``layout/stork_core.tcl`` and
+       redraws with ``make layout``. The model bench lists the four library
+       cells and reads the leaf schematics from the ``[spice]`` list;
+       ``signoff validate`` and ``signoff sim`` of the bench were run on it
+       before it was relied on.
      - ``signoff run`` of both configurations with their faults.
-     - Both faults caught: the load fault takes function_typical from -3.8
-       dBm to -26.1 dBm at tt, and the layout fault fails LVS of the drawn core
-       (CN splits where the smaller C2 plate falls short of its strap).
+     - All four caught by the faults checks of both configurations. Hand
+       runs of the benches on patched copies showed what they move: the load
+       fault takes function_typical from -3.8 to -26.1 dBm at tt, the range
+       fault takes wide_range from 8.1 to 1.4 % at tt, the model fault takes
+       model_fine from 0.72 to 3.15 % at tt, and the layout fault splits CN,
+       which LVS of the drawn core reports.
 
 Cases from the second review
 ----------------------------
@@ -253,5 +278,5 @@ short run where one served.
        samples each, and the worst value is judged.
      - Output bench, rows ``fundamental_wide``, ``fundamental_fine``,
        ``review_cn_fundamental``.
-     - Worst of 24 samples -35.4 dBc (wide) and -37.6 dBc (fine), both at
-       tt and VTUNE 1.0 V. At CN the worst is -26.4 dBc.
+     - Worst of 24 samples -38.1 dBc (wide) and -40.4 dBc (fine), both at
+       tt and VTUNE 1.0 V. At CN the worst is -28.8 dBc (VTUNE 0.2 V).

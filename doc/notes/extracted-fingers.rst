@@ -25,3 +25,14 @@ junction areas stay apart, because the kit's junction model does not scale
 linearly with a mean area: merging by mean area moved the carrier by 0.1 %.
 The same point gives 23.62055369 GHz on both netlists, and it runs in 20.8 s.
 ``signoff/stork_core.toml`` still simulates signoff's own extraction.
+
+Mismatch samples draw one variation for each merged instance. The kit scales
+the threshold and mobility draws of a MOS device with 1/sqrt(m), so those
+match 93 independent fingers, but its length and width draws (2 and 4 nm) are
+not scaled, so a merged group varies as one finger would. The samples of the
+fundamental and start-up rows therefore overstate the length and width
+mismatch of the varactor pairs and the range switch. With the same seeds
+they gave -38.1 and -40.4 dBc for the fundamental (-35.4 and -37.6 dBc with
+one draw per finger) and -8.52 and -5.46 dBm at start-up (-8.41 and
+-5.33 dBm), all well inside their rows.
+
