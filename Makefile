@@ -84,3 +84,12 @@ signoff: netlists layout extracted
 check: netlists layout extracted test signoff
 
 build/netlist/varactor_pair.spice: xschem/varactor_pair.sym
+
+# datasheet plots from one signoff run folder and the commit that it ran on
+PLOT_RUN ?= build/signoff/stork
+PLOT_COMMIT ?= HEAD
+PLOTS ?= tuning output model
+
+.PHONY: datasheet-plots
+datasheet-plots:
+	tclsh doc/plots.tcl $(PLOT_RUN) $(PLOT_COMMIT) $(PLOTS)

@@ -1,0 +1,692 @@
+STORK 24 GHz push-push VCO
+==========================
+
+STORK is a 24 GHz LC voltage-controlled oscillator in IHP SG13G2 for a
+body-worn contactless vital-sign radar. It delivers at least -10 dBm into
+50 ohm from a single 1.2 V supply. The static pin RANGE selects a wide tuning
+range for FMCW ranging or a fine range, centred on 24.125 GHz at typical, for
+CW Doppler sensing.
+
+A cross-coupled npn13G2 pair oscillates near 12 GHz in a centre-tapped LC
+tank. Each base is driven from the opposite collector through a cap_cmim
+divider, and the common node CN of the two dividers cancels the fundamental
+and carries the second harmonic. A degenerated common-emitter npn13G2 buffer
+takes CN to a load inductor tuned near 24 GHz, and a series cap_cmim couples
+the carrier to RFOUT. Two sg13_lv MOS varactor pairs, AC-coupled to the tank,
+tune it. The fine pair always follows VTUNE. The wide pair follows VTUNE when
+RANGE is low and is parked at an internal voltage VPARK when RANGE is high.
+
+Block diagram
+-------------
+
+::
+
+               VDD ─────┬───────────────────┬──────────────────┐
+                 tank inductor         buffer_bias       load inductor
+               (Q 15, centre tap)           │ VBUF             │ (Q 10)
+                   TP │   │ TN              │                  │ BUFC
+          ┌───────────┴───┴─────────────────┴──────────────────┴─────┐
+          │ stork_core (drawn)                                       │
+          │   core_pair      Q1 Q2, C1 C2 dividers, RB ─── CN        │
+          │   varactor_pair  wide, control VWIDE                     │
+          │   varactor_pair  fine, control VTUNE                     │
+          │   range_switch   RANGE selects VTUNE or VPARK for VWIDE  │
+          │   buffer_stage   Q3, base at CN, RE ─── BUFC             │
+          └─────────────────────────┬────────────────────────────────┘
+                                    │ EN
+                               tail_mirror ── IREF   output_network ── RFOUT
+
+The tail mirror sets the tail current of the core pair to 30 times IREF
+(3 mA at 100 uA). The buffer is biased by a resistor mirror from VDD. About
+20 pF of cap_cmim decoupling sits where the centre-tap line meets the core,
+and 10 pF beside the load inductor.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 18 40
+
+   * - Port
+     - Direction
+     - Range
+     - Function
+   * - VDD
+     - supply
+     - 1.14 to 1.26 V
+     - the only supply
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - VTUNE
+     - analog input
+     - 0.2 to 1.0 V
+     - tuning voltage, gate load only
+   * - RANGE
+     - static input
+     - VSS or VDD
+     - low selects the wide range, high the fine range, and an open pin
+       reads low
+   * - IREF
+     - current input
+     - 85 to 125 uA into the pin, 100 uA nominal
+     - reference of the tail mirror
+   * - RFOUT
+     - RF output
+     - 24.00 to 24.25 GHz
+     - carrier into 50 ohm, AC-coupled
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Condition
+     - Minimum
+     - Nominal
+     - Maximum
+     - Note
+   * - supply VDD
+     - 1.14 V
+     - 1.2 V
+     - 1.26 V
+     - at the source, which reaches the pin through 0.1 ohm and 0.5 nH
+   * - temperature
+     - -20 C
+     - 27 C
+     - 85 C
+     -
+   * - VTUNE
+     - 0.2 V
+     -
+     - 1.0 V
+     - driven through 1 kohm
+   * - IREF into the pin
+     - 85 uA
+     - 100 uA
+     - 125 uA
+     - measured, see below
+   * - RFOUT load
+     -
+     - 50 ohm
+     -
+     -
+
+The three corners are tt (typical process, 1.2 V, 27 C), slow_cold (ss,
+1.14 V, -20 C, resistors, MIM and HBTs at their worst-case corners) and
+fast_hot (ff, 1.26 V, 85 C, best-case corners). Every row of the specification
+is judged at 100 uA.
+
+The IREF range was measured at the corner and VTUNE point where each row is
+tightest, with one bench run at each point on the extracted core. The lower
+end is set by the wide-range output at slow_cold and VTUNE 0.2 V, and the
+upper end by the wide tuning range at fast_hot, which shrinks as the tank
+swing grows. Each run is ``signoff sim signoff/stork.toml BENCH --corner
+CORNER --at iref_dc=VALUE`` on the tree of commit 8d59b5e, and the output
+runs also take ``--samples 0 --at lloop=40p --at vtune=VALUE``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 10 12 46 10
+
+   * - Bench
+     - Corner
+     - IREF
+     - VTUNE
+     - Figures (extracted)
+     - Row
+   * - output
+     - slow_cold
+     - 80 uA
+     - 0.2 V
+     - wide -10.24 dBm, fine -7.07 dBm
+     - missed
+   * - output
+     - slow_cold
+     - 85 uA
+     - 0.2, 0.6, 1.0 V
+     - wide -9.61, -5.98, -8.37 dBm, fine -6.49, -5.97, -6.32 dBm
+     - met
+   * - vco
+     - slow_cold
+     - 85 uA
+     - 0.6 V
+     - -5.98 dBm at 23.32 GHz
+     - met
+   * - startup
+     - slow_cold
+     - 85 uA
+     - 0.2 V
+     - 2 mismatch samples, wide -10.05 dBm, fine -6.79 dBm at worst
+     - met
+   * - tuning
+     - slow_cold
+     - 85 uA
+     - 0.2 to 1.0 V
+     - wide range 8.65 %, fine range 354 MHz, gain ratio 0.177
+     - met
+   * - tuning
+     - tt
+     - 85 uA
+     - 0.2 to 1.0 V
+     - wide 23.17 to 25.21 GHz, fine 23.968 to 24.325 GHz
+     - met
+   * - power
+     - tt
+     - 85 uA
+     - 0.6 V
+     - 10.22 mW
+     - met
+   * - output
+     - fast_hot
+     - 125 uA
+     - 0.2, 0.6, 1.0 V
+     - peak VCE 1.422, 1.430, 1.438 V
+     - met
+   * - tuning
+     - fast_hot
+     - 125 uA
+     - 0.2 to 1.0 V
+     - wide range 6.04 %, fine range 263 MHz, gain ratio 0.168
+     - met
+   * - tuning
+     - tt
+     - 125 uA
+     - 0.2 to 1.0 V
+     - wide 23.16 to 24.99 GHz, fine 23.944 to 24.265 GHz
+     - met
+   * - power
+     - tt
+     - 125 uA
+     - 0.6 V
+     - 11.84 mW
+     - met
+   * - tuning
+     - fast_hot
+     - 130 uA
+     - 0.2 to 1.0 V
+     - wide range 5.97 %
+     - missed
+
+The peak VCE does not limit IREF. At fast_hot and VTUNE 1.0 V it reaches
+1.442 V at 115 uA and falls to 1.417 V at 150 uA, because the core pair
+saturates harder and the carrier at CN drops. The fundamental rows and the
+other mismatch samples of start-up were not run away from 100 uA. The note on
+the IREF range holds the rest of the runs.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one run of ``signoff run signoff/stork.toml``
+of commit b33ed2b (``bash .ci/run`` on a clean clone), with the drawn
+stork_core extracted by Magic (capacitance only, its identical fingers merged)
+and every other block as a schematic. The benches feed VDD through
+0.1 ohm in series with 0.5 nH, drive VTUNE and RANGE through 1 kohm and IREF
+from a 100 uA source with 1 Mohm in parallel, and load RFOUT with 50 ohm.
+Minimum and maximum are taken over the corners tt, slow_cold and fast_hot and
+over the VTUNE points that a row names. Typical is tt, at VTUNE 0.6 V where
+a row has that point. Where a row was run at one corner only, only that
+figure is given. The limit is the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 8 8 8 7 14 13
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Bench, source
+   * - Carrier frequency
+     - wide range, VTUNE 0.6 V
+     - 23.32
+     - 23.62
+     - 24.15
+     - GHz
+     -
+     - vco, extracted
+   * - Wide range, lowest carrier
+     - VTUNE 0.2 V
+     - 22.50
+     - 23.16
+     - 23.94
+     - GHz
+     - at most 24.00 at tt
+     - tuning, extracted
+   * - Wide range, highest carrier
+     - VTUNE 1.0 V
+     - 24.52
+     - 25.12
+     - 25.53
+     - GHz
+     - at least 24.25 at tt
+     - tuning, extracted
+   * - Wide tuning range
+     - VTUNE 0.2 to 1.0 V, share of its centre
+     - 6.45
+     - 8.12
+     - 8.63
+     - %
+     - at least 6
+     - tuning, extracted
+   * - Wide range, peak tuning gain
+     - 0.1 V steps
+     - 3969
+     - 4034
+     - 4038
+     - MHz/V
+     -
+     - tuning, extracted
+   * - Fine range, lowest carrier
+     - VTUNE 0.2 V
+     - 23.505
+     - 23.958
+     - 24.501
+     - GHz
+     - at most 24.125 at tt
+     - tuning, extracted
+   * - Fine range, highest carrier
+     - VTUNE 1.0 V
+     - 23.856
+     - 24.303
+     - 24.783
+     - GHz
+     - at least 24.125 at tt
+     - tuning, extracted
+   * - Fine tuning range
+     - VTUNE 0.2 to 1.0 V
+     - 281
+     - 344
+     - 352
+     - MHz
+     - at least 250
+     - tuning, extracted
+   * - Fine range, peak tuning gain
+     - 0.1 V steps
+     - 669
+     - 677
+     - 709
+     - MHz/V
+     -
+     - tuning, extracted
+   * - Fine over wide peak tuning gain
+     - same corner
+     - 0.166
+     - 0.168
+     - 0.179
+     -
+     - at most 0.25
+     - tuning, extracted
+   * - Output power, wide range
+     - into 50 ohm, VTUNE 0.2, 0.6 and 1.0 V
+     - -8.00
+     - -3.79
+     - -2.59
+     - dBm
+     - at least -10
+     - output, extracted
+   * - Output power, fine range
+     - into 50 ohm, VTUNE 0.2, 0.6 and 1.0 V
+     - -5.04
+     - -2.97
+     - -2.57
+     - dBm
+     - at least -10
+     - output, extracted
+   * - Peak VCE of every HBT
+     - both ranges, VTUNE 0.2, 0.6 and 1.0 V
+     - 1.286
+     - 1.388
+     - 1.432
+     - V
+     - below 1.5 at fast_hot
+     - output, extracted
+   * - Fundamental at RFOUT, wide range
+     - tt, worst of 8 mismatch samples at each of VTUNE 0.2, 0.6 and 1.0 V
+     -
+     -
+     - -38.1
+     - dBc
+     - at most -15
+     - output, extracted
+   * - Fundamental at RFOUT, fine range
+     - tt, as above
+     -
+     -
+     - -40.4
+     - dBc
+     - at most -15
+     - output, extracted
+   * - Start-up carrier, wide range
+     - slow_cold, power-on in 1 ns, 8 mismatch samples at each of VTUNE 0.2 and 1.0 V
+     - -8.52
+     -
+     -
+     - dBm
+     - at least -13
+     - startup, extracted
+   * - Start-up carrier, fine range
+     - slow_cold, as above
+     - -5.46
+     -
+     -
+     - dBm
+     - at least -13
+     - startup, extracted
+   * - Total power
+     - tt, wide range, VTUNE 0.6 V, supply and IREF
+     -
+     - 10.85
+     -
+     - mW
+     - at most 30
+     - power, extracted
+   * - Phase noise at 1 MHz offset
+     - wide range, VTUNE 0.6 V, Leeson estimate from .noise
+     - -101.50
+     - -101.26
+     - -100.74
+     - dBc/Hz
+     - at most -92 (stretch)
+     - noise, extracted
+   * - Carrier through 1 nH of supply wiring
+     - wide range, VTUNE 0.6 V
+     - -4.56
+     - -3.80
+     - -3.80
+     - dBm
+     - at least -10 (stretch)
+     - vco, extracted
+   * - Model against the transistors, wide range
+     - largest error over VTUNE 0.2, 0.4, 0.6, 0.8 and 1.0 V
+     - 0.56
+     - 0.66
+     - 0.97
+     - %
+     - within 1
+     - model, against extracted
+   * - Model against the transistors, fine range
+     - as above
+     - 0.38
+     - 0.72
+     - 0.82
+     - %
+     - within 1
+     - model, against extracted
+
+Tuning
+------
+
+Both varactor pairs tune against gates biased at VDD, so the carrier rises
+with VTUNE. With RANGE low both pairs follow VTUNE and the wide range spans
+at least 6 % of its centre at every corner. With RANGE high the wide pair is
+parked at VPARK, a divider of matched rppd segments from VDD, and VTUNE moves
+the fine pair alone. VPARK is set so that the fine range contains
+24.125 GHz at tt. Because VPARK and the tank move with process, supply and
+temperature, the fine range lies at 23.505 to 23.856 GHz at slow_cold and at
+24.501 to 24.783 GHz at fast_hot, and only the wide range covers the band at every
+corner. Below VTUNE 0.4 V the varactors are in inversion and the gain of
+the wide range falls to 5 to 12 % of its peak, which the loop filter of a
+synthesiser must allow for.
+
+.. figure:: datasheet_tuning.png
+   :alt: carrier frequency against VTUNE in both ranges at three corners
+
+   Carrier frequency against VTUNE in 0.1 V steps, tuning bench of the signoff run of commit b33ed2b,
+   extracted core.
+
+Output power
+------------
+
+The output is lowest at the bottom of the wide range at slow_cold, where the
+series-loss tank has its lowest parallel resistance and the swing is
+smallest. In the fine range the wide pair is parked, the tank stays near the
+middle of the band, and the output varies less with VTUNE.
+
+.. figure:: datasheet_output.png
+   :alt: output power against VTUNE in both ranges at three corners
+
+   Carrier power into 50 ohm at VTUNE 0.2, 0.6 and 1.0 V, output bench of
+   the signoff run of commit b33ed2b, extracted core, without mismatch. The limit of the output rows is
+   -10 dBm.
+
+Phase noise
+-----------
+
+ngspice has no periodic noise analysis, so the phase noise is a Leeson
+estimate from ``.noise`` at the operating point, and says so wherever it is
+given. The noise bench runs ``.noise`` across TP and TN at 12.06 GHz in the
+wide range at VTUNE 0.6 V, and a transient of the same circuit gives the core
+frequency f0 and the tank swing A per side. The estimate is then:
+
+- the noise factor F is the square of the total noise density across the
+  tank over the part that comes from the tank's own loss,
+- the tank holds the power Ps = (2A)^2 / (2 Rp), with Rp = Q 2 pi f0 L,
+  L = 284 pH and Q = 15,
+- the core's phase noise at an offset df of 1 MHz is
+  10 log(2 F k T / Ps (1 + (f0 / (2 Q df))^2)) dBc/Hz, and the carrier at
+  2 f0 has 6 dB more.
+
+The estimate holds no flicker noise, because ``.noise`` at the operating
+point cannot fold it into the carrier, and it reads the noise factor at the
+DC operating point rather than over the cycle. It is a stretch row, printed
+and gating nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Phase noise at 1 MHz (dBc/Hz)
+     - -101.26
+     - -100.74
+     - -101.50
+
+The figures come from the noise bench of the signoff run of commit b33ed2b,
+on the extracted core.
+
+Frequency model
+---------------
+
+The frequency model (``model/``, described in the model's own documentation)
+predicts the carrier from block simulations at each corner: the tank of
+``spice/inductors.spice`` and ``spice/stork.spice``, the leaf cells of
+stork_core as schematics, driven together by a floating sine across TP and TN
+with each block behind its own probes, and the capacitance of the extracted
+core. It takes nothing from the oscillating VCO. The ``model`` bench compares
+it with the extracted transistors at five VTUNE points in each range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 14 14 14 14 14
+
+   * - Corner
+     - Range
+     - VTUNE 0.2 V
+     - 0.4 V
+     - 0.6 V
+     - 0.8 V
+     - 1.0 V
+   * - tt
+     - wide
+     - 23.091 / 23.162
+     - 23.209 / 23.244
+     - 23.748 / 23.621
+     - 24.548 / 24.386
+     - 25.200 / 25.122
+   * - tt
+     - fine
+     - 24.091 / 23.958
+     - 24.117 / 23.976
+     - 24.220 / 24.049
+     - 24.355 / 24.180
+     - 24.461 / 24.303
+   * - slow_cold
+     - wide
+     - 22.468 / 22.496
+     - 22.713 / 22.650
+     - 23.549 / 23.322
+     - 24.233 / 24.104
+     - 24.683 / 24.524
+   * - slow_cold
+     - fine
+     - 23.657 / 23.505
+     - 23.715 / 23.539
+     - 23.851 / 23.656
+     - 23.974 / 23.793
+     - 24.045 / 23.856
+   * - fast_hot
+     - wide
+     - 23.801 / 23.935
+     - 23.882 / 23.988
+     - 24.104 / 24.146
+     - 24.830 / 24.726
+     - 25.630 / 25.530
+   * - fast_hot
+     - fine
+     - 24.553 / 24.501
+     - 24.570 / 24.513
+     - 24.617 / 24.546
+     - 24.743 / 24.649
+     - 24.874 / 24.783
+
+Each cell gives the model's carrier and the extracted transistors' carrier in
+GHz, from the model bench of the signoff run of commit b33ed2b. The largest
+error is 0.97 % (slow_cold, wide range, VTUNE 0.6 V). The model reads high
+where the varactors are steepest, because the drawn MOS varactors carry more
+loss than their schematic, so the VCO settles at a smaller swing (0.86 V
+against the model's 1.0 V at tt, VTUNE 0.6 V) where the varactors hold more
+capacitance. The model's documentation gives this and the smaller terms that
+it leaves out.
+
+.. figure:: datasheet_model.png
+   :alt: model tuning curves against the extracted transistors
+
+   Model tuning curves in 10 mV steps (``make model-curves`` on commit
+   15b1dbc, whose model and circuit are those of b33ed2b) against the
+   transistors of the model bench of the signoff run of commit b33ed2b. The
+   curves are the model alone.
+
+The model's tuning gain in the wide range peaks at 4.18 GHz/V at tt (VTUNE
+0.69 V), 4.84 GHz/V at slow_cold (0.54 V) and 4.28 GHz/V at fast_hot
+(0.83 V), and at VTUNE 0.3 V it is 0.55, 0.96 and 0.40 GHz/V. In the fine
+range it peaks at 0.71, 0.73 and 0.70 GHz/V. These are central differences
+over 10 mV of ``build/model/curves.csv`` from the same ``make model-curves``
+run, so they read somewhat above the 0.1 V steps of the tuning bench.
+
+Layout
+------
+
+stork_core is drawn in Magic, mirrored about a vertical axis, with CN and Q3
+on the axis. TP and TN enter at the top on TopMetal2 with the centre-tap VDD
+line between them, and EN and BUFC leave at the bottom. The range switch and
+the VPARK divider sit off the axis on the right, because they carry DC only.
+The tank inductor, the load inductor, the tail mirror, the buffer bias, the
+output capacitor and the decoupling lie outside the drawn core.
+
+.. figure:: stork_core_layout.png
+   :alt: layout of stork_core
+
+   stork_core from ``make layout`` and ``make layout-picture``. The drawn core
+   has not changed since commit d8c9c0a.
+
+The drawn core measures 185.65 by 98.5 um, or 18,287 um2, as the bounding
+box of the GDS that ``make layout`` writes, and as signoff gives its area in
+the run of commit b33ed2b. The blocks
+outside the core are not drawn yet and are not in that area. The sixteen
+41 by 41 um cap_cmim units of the decoupling and damping alone take about
+27,000 um2, and the tank and load inductors come on top.
+
+Application notes
+-----------------
+
+Supply decoupling
+~~~~~~~~~~~~~~~~~
+
+The carrier's common-mode current returns through the centre tap of the tank
+inductor, so the centre tap must be an RF ground inside the IP. STORK carries
+its own decoupling for this:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Element
+     - Value
+     - Placement
+   * - centre-tap decoupling
+     - 8 x 2.5 pF cap_cmim (20 pF), each behind about 10 pH of strap
+     - where the centre-tap line meets the core
+   * - damping
+     - 4 x 2.5 pF cap_cmim, each behind about 18 ohm of rsil
+     - beside the centre-tap decoupling
+   * - load decoupling
+     - 4 x 2.5 pF cap_cmim (10 pF)
+     - beside the load inductor
+
+The decoupling is part of the common-mode tank, and the trims of the core
+were set with it in place. The damping units damp the ring of the supply
+wiring with the decoupling near 1.3 GHz. Every bench feeds VDD from an ideal
+source through 0.1 ohm in series with 0.5 nH, which stands for the chip's
+supply wiring. Through 1 nH the carrier at VTUNE 0.6 V is -3.80 dBm at tt, -4.56 dBm at slow_cold and -4.14 dBm at fast_hot (stretch
+row ``supply_1nh``). The supply wiring of the chip should stay within
+1 nH, the largest that was run. A supply network with a resonance of its own
+near 1 GHz or 24 GHz has not been simulated.
+
+The IP also depends on a short VSS return from the tail mirror to the
+decoupling. That loop is estimated at 40 pH in the netlist, because Magic
+extracts no inductance, and the output rows hold with 20 and 80 pH
+(at worst -8.87 dBm in the wide range and -6.42 dBm in the fine range, both at slow_cold, VTUNE 0.2 V and 80 pH, stretch rows ``loop_output_wide`` and ``loop_output_fine``).
+
+VTUNE source
+~~~~~~~~~~~~
+
+VTUNE drives gates only. It reaches the control node of the fine varactor
+pair through an rppd resistor and, with RANGE low, the control node of the
+wide pair through the transmission gates of the range switch, so it draws
+no DC current beyond leakage. The wide pair's control node holds about 1 pF
+(see the note on the VPARK divider). Every bench drives VTUNE from an ideal
+source through 1 kohm. Note that the carrier follows VTUNE at up to 4 GHz/V
+in the wide range, so noise on VTUNE at the offset frequency modulates the
+carrier directly, which the phase-noise estimate does not hold.
+
+RANGE pin
+~~~~~~~~~
+
+RANGE is a static CMOS input to VSS or VDD. A weak pull-down (an sg13_lv
+NMOS of 0.15 by 10 um with its gate at VDD) holds an open pin low, which
+selects the wide range. The stretch row ``range_open`` reads 0.300 V
+on VWIDE with VTUNE at 0.3 V and RANGE open, where VPARK would give about
+0.7 V. The benches drive RANGE through 1 kohm and never switch it while the
+oscillator runs. After power-on VPARK is within 0.45 mV of its final
+value at 20 ns (stretch row ``review_vpark_settle``).
+
+IREF
+~~~~
+
+IREF is a current into the pin from the chip's bias generator, 100 uA
+nominal. The tail mirror multiplies it by 30 into the core pair, and its
+error against 30 IREF is at most 1.57 % for 90 to 110 uA at a VDS of 0.18 V
+(stretch row ``review_tail_error``). Every row holds from 85 to 125 uA, as
+measured under the operating conditions. The tail current settles within
+14.3 ns after a 1 ns power-on ramp (stretch row
+``review_tail_settle``). At tt the pin sits near 0.47 V at 100 uA, 0.45 V at
+85 uA and 0.51 V at 125 uA (power bench, other corners not read), and the
+generator must hold its current down to that voltage. The benches feed IREF
+from an ideal current source with 1 Mohm in parallel.
+
+IREF also moves the carrier, because the tank swing averages the varactor
+C-V. At tt and VTUNE 0.6 V the wide range gives 23.579, 23.621 and
+23.669 GHz at 85, 100 and 125 uA, about 2.2 MHz per uA, while the fine range
+moves by under 0.3 MHz per uA. Noise on IREF therefore adds phase noise in
+the wide range that the estimate does not hold.
