@@ -49,13 +49,13 @@ Result
 The rows hold from 85 to 125 uA. At 100 uA the same figures are -8.00 dBm
 (wide, slow_cold, VTUNE 0.2 V), a wide range of 6.45 % at fast_hot and a peak
 VCE of 1.432 V (fast_hot, VTUNE 1.0 V), all from ``signoff run
-signoff/stork.toml`` on commit d8c9c0a.
+signoff/stork.toml`` of commit b33ed2b, which gives the same figures as the
+tree that these runs used.
 
 The lower end is set by the wide-range output at slow_cold and VTUNE 0.2 V,
 which falls by about 0.12 dB per uA there and misses -10 dBm at 80 uA. The
-first two start-up samples give -8.11 and -8.41 dBm (wide range) at 100 uA
-in the same run, so they lose about 1.6 dB at 85 uA and stay 3 dB above
-their row.
+first two start-up samples at 85 uA give -10.05 dBm at worst (wide range),
+3 dB above their row.
 
 The upper end is set by the wide tuning range at fast_hot. The larger tank
 swing averages the varactor C-V over more of its curve and compresses the
