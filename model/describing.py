@@ -6,16 +6,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "post"))
 
-from measure import MeasureError, column, core_frequency, read_waves  # noqa: E402,F401
+from measure import MeasureError, column, core_frequency, period_window, read_waves  # noqa: E402,F401
 
 
 def phasor(time, values, frequency, start):
-    periods = math.floor((time[-1] - start) * frequency + 1e-6)
-    if periods < 1:
-        raise MeasureError("the window holds no whole period")
-    stop = start + periods / frequency
-    inside = time[(time > start) & (time < stop)]
-    points = np.concatenate(([start], inside, [stop]))
+    points, stop = period_window(time, frequency, start)
     samples = np.interp(points, time, values)
     return complex(np.trapezoid(samples * np.exp(-2j * np.pi * frequency * points), points) * 2 / (stop - start))
 

@@ -87,7 +87,7 @@ def core_frequency(time, vdiff):
     return periods / (crossings[-1] - crossings[0]), crossings[0]
 
 
-def harmonic_amplitude(time, values, f0, start, harmonic):
+def period_window(time, f0, start):
     periods = math.floor((time[-1] - start) * f0 + 1e-9)
     if periods < 1:
         raise MeasureError("window holds no whole core period")
@@ -95,7 +95,11 @@ def harmonic_amplitude(time, values, f0, start, harmonic):
 
     # the window ends between samples, so its edges are interpolated
     inside = time[(time > start) & (time < stop)]
-    points = np.concatenate(([start], inside, [stop]))
+    return np.concatenate(([start], inside, [stop])), stop
+
+
+def harmonic_amplitude(time, values, f0, start, harmonic):
+    points, stop = period_window(time, f0, start)
     samples = np.interp(points, time, values)
     samples = samples - np.trapezoid(samples, points) / (stop - start)
     phasor = np.trapezoid(samples * np.exp(-2j * np.pi * harmonic * f0 * points), points)
