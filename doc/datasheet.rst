@@ -602,8 +602,8 @@ output capacitor and the decoupling lie outside the drawn core.
 
 The drawn core measures 185.65 by 98.5 um, or 18,287 um2, as the bounding
 box of the GDS that ``make layout`` writes, and as signoff gives its area in
-the run of commit b33ed2b. The blocks
-outside the core are not drawn yet and are not in that area. The sixteen
+the run of commit b33ed2b. The blocks outside the core are not drawn yet and
+are not in that area. The sixteen
 41 by 41 um cap_cmim units of the decoupling and damping alone take about
 27,000 um2, and the tank and load inductors come on top.
 

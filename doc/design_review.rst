@@ -96,9 +96,9 @@ nothing.
      - The extracted core is simulated with its identical fingers merged
        (see the note on extracted fingers), which cut one tuning point from
        78 s to 21 s. The whole ``.ci/run`` of commit b33ed2b took 1934 s on
-       8 cores (spec 1108 s and faults 705 s of ``signoff/stork.toml``) while
-       other simulations shared the machine, 2 minutes over the 30-minute
-       aim.
+       8 cores (spec 1108 s and faults 705 s of ``signoff/stork.toml``), and
+       that of commit 490d15b 2347 s, both while other simulations shared the
+       machine, so the 30-minute aim is not shown met.
    * - R7
      - medium
      - Either range, typical. An AC bench reads the fixed capacitance about

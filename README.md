@@ -79,7 +79,7 @@ Two commands do the whole set-up on a fresh machine of this kind, from the proje
     make vco          # netlists and the drawn core, then the VCO at typical: carrier frequency and power
     bash .ci/run      # installs make, patch, numpy and pytest, then `make check`, as CI does
 
-`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` took 1934 s (32 minutes) on 8 cores on a clean clone of commit b33ed2b, while other simulations shared the machine: 1108 s for the rows of `signoff/stork.toml`, 705 s for its three faults and about 2 minutes for `signoff/stork_core.toml`.
+`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` took 1934 s (32 minutes) on 8 cores on a clean clone of commit b33ed2b, while two or three other ngspice runs shared the machine: 1108 s for the rows of `signoff/stork.toml`, 705 s for its three faults and about 2 minutes for `signoff/stork_core.toml`. On commit 490d15b, under the same kind of load, it took 2347 s (1474 s, 734 s and about 2 minutes). Neither run shows the 30-minute aim met, and `signoff/pending` says so.
 
 `signoff` is a tool that this project needs and does not contain. It is installed on the machines of this kind, together with xschem, ngspice, Magic, KLayout, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
