@@ -27,7 +27,7 @@ STORK is a 24 GHz push-push LC VCO for a body-worn contactless vital-sign radar 
 | VSS | ground | 0 V | ground and substrate |
 | VTUNE | analog input | 0.2 to 1.0 V | tuning voltage, gate load only |
 | RANGE | static input | VSS or VDD | low selects the wide range, high the fine range; an open pin reads low |
-| IREF | current input | 100 uA into the pin | reference of the tail mirror |
+| IREF | current input | 85 to 125 uA into the pin, 100 uA nominal (measured range, see the datasheet) | reference of the tail mirror |
 | RFOUT | RF output | 24.0 to 24.25 GHz | carrier into 50 ohm, AC-coupled |
 
 ## Results
