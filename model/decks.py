@@ -9,8 +9,7 @@ OSCILLATOR_STOP = 6e-9
 OSCILLATOR_WINDOW = 5e-9
 
 
-def label(value):
-    return f"{value:.2f}".replace(".", "p")
+label = describing.point_label
 
 
 class Workspace:

@@ -32,7 +32,7 @@ class Parasitics:
 
 
 def include_paths(text):
-    return [match for match in re.findall(r'(?im)^\.include\s+"?([^"\s]+)"?', text)]
+    return re.findall(r'(?im)^\.include\s+"?([^"\s]+)"?', text)
 
 
 class Design:
@@ -162,30 +162,27 @@ def fixture_subckt(design, caps):
     return "\n".join(lines) + "\n", probes
 
 
-def stork_level():
-    text = (ROOT / "spice" / "stork.spice").read_text()
+def with_includes(path, replaced):
+    # includes made absolute; one that ends in a key of replaced is redirected there, or dropped for None
     kept = []
-    for raw in text.splitlines():
+    for raw in (ROOT / path).read_text().splitlines():
         paths = include_paths(raw)
-        if paths and paths[0].endswith("stork_core.spice"):
-            continue
         if paths:
-            raw = f".include {ROOT / paths[0]}"
+            target = next((value for key, value in replaced.items() if paths[0].endswith(key)), ROOT / paths[0])
+            if target is None:
+                continue
+            raw = f".include {target}"
         kept.append(raw)
     return "\n".join(kept) + "\n"
+
+
+def stork_level():
+    # spice/stork.spice without the schematic of stork_core, so that another stork_core can take its place
+    return with_includes("spice/stork.spice", {"stork_core.spice": None})
 
 
 def ports_fixture(stork_path):
-    text = (ROOT / "benches" / "ports.spice").read_text()
-    kept = []
-    for raw in text.splitlines():
-        paths = include_paths(raw)
-        if paths and paths[0].endswith("stork.spice"):
-            raw = f".include {stork_path}"
-        elif paths:
-            raw = f".include {ROOT / paths[0]}"
-        kept.append(raw)
-    return "\n".join(kept) + "\n"
+    return with_includes("benches/ports.spice", {"stork.spice": stork_path})
 
 
 BAD_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to find definition|"

@@ -79,17 +79,14 @@ def element(body, name):
     for line in body:
         words = line.split()
         if words[0].lower() == name.lower():
-            if words[0][0].lower() == "k":
-                return words[1:3], value(words[3])
             return words[1:3], value(words[3])
     raise NetlistError(f"no element {name}")
 
 
-def params(body_or_text, names):
+def params(body, names):
     # the first definition of a name wins
-    lines = body_or_text if isinstance(body_or_text, list) else logical_lines(body_or_text)
     found = {}
-    for line in lines:
+    for line in body:
         if line.lower().startswith(".param"):
             for name, word in re.findall(r"(\w+)\s*=\s*([^\s{}]+)", line):
                 found.setdefault(name.lower(), word)
