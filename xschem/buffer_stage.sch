@@ -30,38 +30,16 @@ C {devices/lab_pin.sym} 20 -200 0 0 {name=l3 sig_type=std_logic lab=CN}
 C {devices/lab_pin.sym} 60 -230 0 0 {name=l4 sig_type=std_logic lab=BUFC}
 C {devices/lab_pin.sym} 60 -170 0 0 {name=l5 sig_type=std_logic lab=EMITTER}
 C {devices/lab_pin.sym} 60 -200 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {8 emitters: 4 to 7 ma, far below icmax} -20 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 200 -200 0 0 {name=RE
-w=1e-6
-l=14e-6
-model=rsil
+T {8 emitters: 9 to 18 ma over the corners, near the peak of ft, below icmax} -20 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RE
+w=8e-6
+l=0.5e-6
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=9
 }
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l7 sig_type=std_logic lab=EMITTER}
-C {devices/lab_pin.sym} 200 -170 0 0 {name=l8 sig_type=std_logic lab=ESOURCE}
-T {9 x 105 ohm = 11.7 ohm: rf degeneration, gain rl/re} 160 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 360 -200 0 0 {name=RD
-w=1e-6
-l=22.5e-6
-model=rsil
-body=VSS
-spiceprefix=X
-b=0
-m=9
-}
-C {devices/lab_pin.sym} 360 -230 0 0 {name=l9 sig_type=std_logic lab=ESOURCE}
-C {devices/lab_pin.sym} 360 -170 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {18 ohm at dc only: lifts the emitter, so the peak vce of q3 drops} 320 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=CE
-model=cap_cmim
-w=40e-6
-l=40e-6
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 500 -230 0 0 {name=l11 sig_type=std_logic lab=ESOURCE}
-C {devices/lab_pin.sym} 500 -170 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {2.4 pf: 2.8 ohm at 24 ghz across rd} 460 -70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 200 -170 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {9 x 25 ohm = 2.8 ohm of rppd: little dc drop, so the mirror keeps its headroom; rppd holds it flat over temperature} 160 -130 0 0 0.2 0.2 {}
