@@ -3,9 +3,11 @@
 * tank: centre-tapped loop, two coupled halves with series loss
 * ldiff is the differential inductance, q its quality factor at f0
 * 224 pH: with the feed and the tank lines of stork (60 pH differential) the tank holds 284 pH
-* k 0.3 puts the common-mode resonance near 22 GHz on the extracted core
+* k 0.3 puts the common-mode resonance near 22 GHz on the extracted core; it is a global
+* parameter so that the tolerance rows can move it
+.param tank_k=0.3
 .subckt tank_inductor TP TN CT
-.param ldiff=224p k=0.3 q=15 f0=12.06g
+.param ldiff=224p k={tank_k} q=15 f0=12.06g
 .param lhalf={ldiff/(2*(1+k))}
 .param rhalf={6.283185307*f0*ldiff/q/2}
 lp TP np {lhalf}

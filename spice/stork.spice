@@ -8,6 +8,9 @@
 * 20 um metal1 strap 8 um under the collector feeds at 0.5 pH/um, plus 10 pH in the tail's fingers
 .param lloop=40p
 
+* scale of the tank line, feed and centre-tap loss below; the tolerance rows take it to 2
+.param line_loss=1
+
 * one decoupling unit: cap_cmim with its wiring
 * 15 um of 20 um topmetal1 strap at 0.4 pH/um and the via stack to the metal1 plane (4 pH)
 .subckt decap_unit VDD VSS
@@ -49,26 +52,40 @@ x4 VDD VSS decap_unit
 .subckt stork VDD VSS VTUNE RANGE IREF RFOUT
 xcore TP TN EN VTUNE RANGE VBUF BUFC VDD VSS stork_core
 xtank TANK_P TANK_N CTAP tank_inductor
-xload VDD BUFC load_inductor
+xload LOAD_FEED BUFC load_inductor
+* load feed: 30 ohm of rppd, six heads wide for 20 mA; the collector drops with the buffer
+* current, so the fast corners, where that current is highest, keep their vce low
+xfeed VDD LOAD_FEED VSS rppd w=4u l=2.5u m=6 b=0
 xtail IREF EN VSS_TAIL tail_mirror
 xbias VBUF VDD VSS buffer_bias
 xout BUFC RFOUT VSS output_network
 xdecap_tank VDD VSS decoupling_tank
-xdecap_load VDD VSS decoupling_load
+xdecap_load LOAD_FEED VSS decoupling_load
 
-* inductance that extraction does not see
+* inductance and series loss that extraction does not see
+* topmetal2 is 3 um thick at 11 mohm/sq, so rho = 33 nohm m; its skin depth is 0.83 um at
+* 12.06 ghz and 0.59 um at 24.1 ghz, and a strip of width w carries the current in a skin
+* of that depth around its perimeter: r = rho l / (2 delta (w + t))
 * tank lines inside the drawn core, top edge to the collectors: 84 um of 3 um topmetal2,
 * 19.7 to 38.6 um wide, 8.2 um apart over the upper 61 um and 38 um apart below
 * grover's strip formulas give 33 pH self and 9 pH mutual per side for the whole line;
 * two thirds are counted because the tank capacitance taps off all along it
-lline_p TP LINE_P 22p
-lline_n TN LINE_N 22p
+* loss at 12.06 ghz over the whole line at its narrowest width: 33n 84u / (2 0.83u 22.7u) = 73 mohm
+lline_p TP LINE_RP 22p
+lline_n TN LINE_RN 22p
 kline lline_p lline_n 0.27
+rline_p LINE_RP LINE_P {0.0733*line_loss}
+rline_n LINE_RN LINE_N {0.0733*line_loss}
 * feed from the core to the tank inductor: 30 um of 10 um topmetal2 at 0.45 pH/um per side
-lfeed_p LINE_P TANK_P 14p
-lfeed_n LINE_N TANK_N 14p
+* loss at 12.06 ghz: 33n 30u / (2 0.83u 13u) = 46 mohm
+lfeed_p LINE_P FEED_P 14p
+lfeed_n LINE_N FEED_N 14p
+rfeed_p FEED_P TANK_P {0.0457*line_loss}
+rfeed_n FEED_N TANK_N {0.0457*line_loss}
 * centre-tap line between the feeds, from the inductor to the decoupling: 30 um of 6 um topmetal2 at 0.45 pH/um
-lcentre CTAP VDD 14p
+* it carries the common mode, so its loss is taken at 24.1 ghz: 33n 30u / (2 0.59u 9u) = 93 mohm
+lcentre CTAP CENTRE 14p
+rcentre CENTRE VDD {0.0934*line_loss}
 lloop VSS_TAIL VSS {lloop}
 
 * estimated wire loads: tank feed on topmetal2, output line to the pad
