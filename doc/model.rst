@@ -27,16 +27,24 @@ is a virtual ground, so one half of the tank is
 
 .. math::
 
-   Z_\mathrm{half} = j\omega L_\mathrm{line}(1 - k_\mathrm{line})
+   Z_\mathrm{half} = j\omega L_\mathrm{line}(1 - k_\mathrm{line}) + R_\mathrm{line}
      + \left[j\omega C_\mathrm{line}
-     + \frac{1}{j\omega (L_\mathrm{feed} + L_\mathrm{diff}/2) + R_\mathrm{arm}}\right]^{-1},
+     + \frac{1}{j\omega (L_\mathrm{feed} + L_\mathrm{diff}/2) + R_\mathrm{feed} + R_\mathrm{arm}}\right]^{-1},
    \qquad R_\mathrm{arm} = \frac{2\pi f_Q L_\mathrm{diff}}{2Q},
    \qquad Y_\mathrm{tank} = \frac{1}{2 Z_\mathrm{half}}
 
 with ``ldiff``, ``k``, ``q`` and ``f0`` read from the ``tank_inductor``
-subcircuit and ``lline_p``, ``kline``, ``lfeed_p`` and ``cw_tank_p`` from
-``stork``. The centre-tap line, the decoupling and the supply feed carry no
-differential current and stay out of this term.
+subcircuit and ``lline_p``, ``rline_p``, ``kline``, ``lfeed_p``, ``rfeed_p``
+and ``cw_tank_p`` from ``stork``. The reader follows the chain from TP through
+the line, its resistor, the feed and the feed resistor to the tank inductor,
+with the line load where the line resistor ends, checks the same chain from
+TN, and fails on a missing element, a broken chain or two unequal halves. The
+values are expressions of the global parameters ``tank_k`` and ``line_loss``,
+which the model takes from the two files and then from the ``.param`` lines
+of the corner's header, where signoff puts the values that a row sets. The
+model's decks repeat those header lines after the circuit, because the last
+definition wins. The centre-tap line and its resistor, the decoupling and the
+supply feed carry no differential current and stay out of this term.
 
 The blocks are the leaf cells of stork_core as schematics: core_pair,
 buffer_stage, both varactor pairs and range_switch. They are placed in a
@@ -114,8 +122,10 @@ Figures of the bench
        and TN to nets of blocks that have no probe of their own
    * - ``R_V_tank_g_ms``
      - the tank's conductance at the solution
-   * - ``tank_ldiff_ph``, ``tank_inductance_ph``, ``tank_q``, ``tank_line_ff``
-     - the tank as read, its whole differential inductance with line and feed
+   * - ``tank_ldiff_ph``, ``tank_inductance_ph``, ``tank_q``, ``tank_line_ff``,
+       ``tank_line_mohm``, ``tank_feed_mohm``
+     - the tank as read, its whole differential inductance with line and feed,
+       and the resistance of one line and one feed with ``line_loss`` applied
    * - ``parasitic_direct_ff``, ``parasitic_fixture_ff``, ``parasitic_left_out_ff``
      - the extracted capacitance counted directly (differential), placed in
        the fixture, and left out

@@ -28,7 +28,8 @@ class Model:
     def __init__(self, workspace):
         self.workspace = workspace
         root = fixtures.ROOT
-        self.tank = tank.read((root / "spice" / "inductors.spice").read_text(), (root / "spice" / "stork.spice").read_text())
+        self.tank = tank.read((root / "spice" / "inductors.spice").read_text(), (root / "spice" / "stork.spice").read_text(),
+                              workspace.given)
         _, body = netlist.subckt(workspace.configured, "stork_core")
         self.parasitics = fixtures.sort_parasitics(workspace.design, netlist.capacitors(body))
         self.direct = fixtures.direct_capacitance(self.parasitics.direct)
@@ -151,6 +152,8 @@ def main():
     lines = [figure("tank_ldiff_ph", model.tank.ldiff * 1e12),
              figure("tank_inductance_ph", model.tank.total_inductance * 1e12),
              figure("tank_q", model.tank.q), figure("tank_line_ff", model.tank.line_capacitance * 1e15),
+             figure("tank_line_mohm", model.tank.line_resistance * 1e3),
+             figure("tank_feed_mohm", model.tank.feed_resistance * 1e3),
              figure("parasitic_direct_ff", model.direct * 1e15),
              figure("parasitic_fixture_ff", model.parasitics.total(model.parasitics.fixture) * 1e15),
              figure("parasitic_left_out_ff", model.parasitics.total(model.parasitics.left_out) * 1e15)]

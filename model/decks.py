@@ -20,6 +20,7 @@ class Workspace:
         self.header = self.header_path.read_text()
         self.configured = self.netlist_path.read_text()
         self.design = fixtures.Design(self.header)
+        self.given = fixtures.netlist.top_params(self.header)
         (self.folder / "blocks.spice").write_text(fixtures.netlist.without_subckt(self.configured, "stork_core"))
         (self.folder / "stork_level.spice").write_text(fixtures.stork_level())
         (self.folder / "ports.spice").write_text(fixtures.ports_fixture(self.folder / "stork_level.spice"))
@@ -29,6 +30,8 @@ class Workspace:
         lines.append(f".include {self.netlist_path}" if with_drawn_core else ".include blocks.spice")
         lines.append(".param vtune=0.6 range_high=0 amplitude=0 frequency=12g ac_drive=0")
         lines.append(".include ports.spice")
+        # the header's parameters once more, since the last definition wins over the defaults in stork.spice
+        lines += [f".param {name}={value}" for name, value in self.given.items()]
         return lines
 
     def drive_deck(self, name, caps, points):

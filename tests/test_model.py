@@ -10,9 +10,15 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 
 
-def lossless_tank(inductance):
-    return tank.Tank(ldiff=inductance, coupling=0.3, q=1e9, q_frequency=12e9, line=0.0, line_coupling=0.0,
-                     feed=0.0, line_capacitance=0.0)
+def lossless_tank(inductance, **changes):
+    values = dict(ldiff=inductance, coupling=0.3, q=1e30, q_frequency=12e9, line=0.0, line_coupling=0.0,
+                  line_resistance=0.0, feed=0.0, feed_resistance=0.0, line_capacitance=0.0)
+    return tank.Tank(**{**values, **changes})
+
+
+def project_tank(given=None, inductors=None, stork=None):
+    return tank.read(inductors or (ROOT / "spice" / "inductors.spice").read_text(),
+                     stork or (ROOT / "spice" / "stork.spice").read_text(), given)
 
 
 def block(capacitance, conductance_at_zero, slope, amplitudes=(0.2, 0.4, 0.6, 0.8, 1.0), frequencies=(12e9,)):
@@ -56,13 +62,96 @@ def test_tank_admittance_is_the_inductor_alone():
     assert abs(admittance.real) < 1e-9
 
 
+def test_series_resistance_in_the_arm():
+    # 1/(j w L + 2 R): the real part is 2 R / ((w L)^2 + (2 R)^2), and Q is w L / (2 R)
+    inductance, resistance, frequency = 284e-12, 0.5, 12e9
+    reactance = 2 * math.pi * frequency * inductance
+    for changes in ({"feed_resistance": resistance}, {"line_resistance": resistance}):
+        admittance = lossless_tank(inductance, **changes).admittance(frequency)
+        assert admittance.real == pytest.approx(2 * resistance / (reactance**2 + 4 * resistance**2), rel=1e-9, abs=0)
+        assert -admittance.imag / admittance.real == pytest.approx(reactance / (2 * resistance), rel=1e-9, abs=0)
+
+
+def test_line_resistance_sits_outside_the_line_load():
+    inductance, capacitance, resistance, frequency = 224e-12, 15e-15, 0.2, 12e9
+    omega = 2 * math.pi * frequency
+    outside = lossless_tank(inductance, line_capacitance=capacitance, line_resistance=resistance)
+    assert outside.half_impedance(frequency).real == pytest.approx(resistance, rel=1e-9, abs=0)
+    # behind the load a series R reads R / ((1 - w^2 L C)^2 + (w R C)^2)
+    inside = lossless_tank(inductance, line_capacitance=capacitance, feed_resistance=resistance)
+    detuning = 1 - omega**2 * inductance / 2 * capacitance
+    expected = resistance / (detuning**2 + (omega * resistance * capacitance)**2)
+    assert inside.half_impedance(frequency).real == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_arm_resistance_from_q():
+    # 224 pH at Q 15 and 12.06 GHz: 2 pi f L / Q over two halves
+    reading = lossless_tank(224e-12, q=15, q_frequency=12.06e9)
+    assert reading.arm_resistance == pytest.approx(2 * math.pi * 12.06e9 * 224e-12 / 15 / 2, rel=1e-9, abs=0)
+
+
 def test_tank_of_the_project():
-    reading = tank.read((ROOT / "spice" / "inductors.spice").read_text(), (ROOT / "spice" / "stork.spice").read_text())
-    assert reading.ldiff == pytest.approx(224e-12)
+    reading = project_tank()
+    assert reading.ldiff == pytest.approx(224e-12, rel=1e-9, abs=0)
+    assert reading.coupling == pytest.approx(0.3, rel=1e-9, abs=0)
     # 224 pH, twice the 14 pH feed, and twice the 22 pH line less its mutual part
-    assert reading.total_inductance == pytest.approx(224e-12 + 28e-12 + 44e-12 * 0.73)
-    loss = reading.admittance(12.06e9).real
-    assert 1.5e-3 < loss < 4e-3
+    assert reading.total_inductance == pytest.approx(224e-12 + 28e-12 + 44e-12 * 0.73, rel=1e-9, abs=0)
+    assert reading.line_resistance == pytest.approx(0.0733, rel=1e-9, abs=0)
+    assert reading.feed_resistance == pytest.approx(0.0457, rel=1e-9, abs=0)
+    assert reading.line_capacitance == pytest.approx(15e-15, rel=1e-9, abs=0)
+    # about 0.566 + 0.119 ohm a half in 284 pH at 12.06 GHz: 2 R / (w L)^2 near 2.9 mS
+    assert reading.admittance(12.06e9).real == pytest.approx(2.94e-3, rel=0.02, abs=0)
+
+
+def test_line_loss_scales_the_line_and_feed():
+    single, double, none = project_tank(), project_tank({"line_loss": "2"}), project_tank({"line_loss": "0"})
+    assert double.line_resistance == pytest.approx(2 * single.line_resistance, rel=1e-9, abs=0)
+    assert double.feed_resistance == pytest.approx(2 * single.feed_resistance, rel=1e-9, abs=0)
+    assert none.line_resistance == 0 and none.feed_resistance == 0
+    # the conductance is nearly linear in a small series R, so the term it adds doubles
+    frequency = 12.06e9
+    added = single.admittance(frequency).real - none.admittance(frequency).real
+    assert double.admittance(frequency).real - none.admittance(frequency).real == pytest.approx(2 * added, rel=0.02, abs=0)
+
+
+def test_tank_coupling_follows_its_global_parameter():
+    assert project_tank({"tank_k": "0.25"}).coupling == pytest.approx(0.25, rel=1e-9, abs=0)
+
+
+def test_unresolved_coupling_fails():
+    with pytest.raises(netlist.NetlistError, match="tank_k"):
+        project_tank(inductors=(CASES / "inductors_no_tank_k.spice").read_text())
+
+
+def test_unresolved_line_loss_fails():
+    with pytest.raises(netlist.NetlistError, match="line_loss"):
+        project_tank(stork=(CASES / "stork_no_line_loss.spice").read_text())
+
+
+def test_missing_line_resistor_fails():
+    with pytest.raises(netlist.NetlistError, match="rline_p"):
+        project_tank(stork=(CASES / "stork_no_line_resistor.spice").read_text())
+
+
+def test_missing_feed_resistor_fails():
+    with pytest.raises(netlist.NetlistError, match="rfeed_n"):
+        project_tank(stork=(CASES / "stork_no_feed_resistor.spice").read_text())
+
+
+def test_unequal_sides_fail():
+    with pytest.raises(netlist.NetlistError, match="rline_n"):
+        project_tank(stork=(CASES / "stork_unequal_lines.spice").read_text())
+
+
+def test_expressions_of_parameters():
+    scope = netlist.Scope({"line_loss": "2", "twice": "{2*line_loss}"})
+    assert scope.evaluate("{0.0733*line_loss}") == pytest.approx(0.1466, rel=1e-12, abs=0)
+    assert scope.evaluate("{6.283185307*12.06g*224p/15/2}") == pytest.approx(0.5657883, rel=1e-6, abs=0)
+    assert scope.evaluate("-(1+twice)/5") == pytest.approx(-1.0, rel=1e-12, abs=0)
+    with pytest.raises(netlist.NetlistError, match="lloop"):
+        scope.evaluate("{lloop*2}")
+    with pytest.raises(netlist.NetlistError):
+        scope.evaluate("{2**line_loss}")
 
 
 def test_worst_error_in_both_orders():
@@ -101,13 +190,13 @@ def test_values_with_suffixes():
 
 
 def test_missing_quality_factor_fails():
-    with pytest.raises(netlist.NetlistError):
-        tank.read((CASES / "inductors_no_q.spice").read_text(), (ROOT / "spice" / "stork.spice").read_text())
+    with pytest.raises(netlist.NetlistError, match=r"\bq\b"):
+        project_tank(inductors=(CASES / "inductors_no_q.spice").read_text())
 
 
 def test_missing_feed_fails():
-    with pytest.raises(netlist.NetlistError):
-        tank.read((ROOT / "spice" / "inductors.spice").read_text(), (CASES / "stork_no_feed.spice").read_text())
+    with pytest.raises(netlist.NetlistError, match="lfeed_p"):
+        project_tank(stork=(CASES / "stork_no_feed.spice").read_text())
 
 
 def test_cut_row_fails():

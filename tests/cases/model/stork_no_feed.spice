@@ -1,8 +1,14 @@
-* stork level whose tank feed inductors are missing
+* the tank wiring of spice/stork.spice at commit 2e89bbc, with lfeed_p and lfeed_n taken out
+.param line_loss=1
 .subckt stork VDD VSS VTUNE RANGE IREF RFOUT
-lline_p TP LINE_P 22p
-lline_n TN LINE_N 22p
+xtank TANK_P TANK_N CTAP tank_inductor
+lline_p TP LINE_RP 22p
+lline_n TN LINE_RN 22p
 kline lline_p lline_n 0.27
+rline_p LINE_RP LINE_P {0.0733*line_loss}
+rline_n LINE_RN LINE_N {0.0733*line_loss}
+rfeed_p FEED_P TANK_P {0.0457*line_loss}
+rfeed_n FEED_N TANK_N {0.0457*line_loss}
 cw_tank_p LINE_P VSS 15f
 cw_tank_n LINE_N VSS 15f
 .ends stork
