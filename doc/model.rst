@@ -75,13 +75,24 @@ Solving
 -------
 
 Each point of (range, VTUNE) takes two passes. The first drives the fixture at
-12.1 GHz and 0.75 and 1.25 V and solves with each block's capacitance and
-conductance interpolated linearly in amplitude. The second drives it at the
-frequency that the first found and at its amplitude and 0.1 V either side, and
-solves again. The amplitude is where the summed conductance crosses zero, and
-the frequency is where the summed susceptance does, found by bisection with a
-fixed count of steps. A point whose conductance has no zero inside its
-amplitudes fails the bench.
+12.1 GHz and at the two ends of an amplitude window, and solves with each
+block's capacitance and conductance interpolated linearly in amplitude. The
+second drives it at the frequency that the first found and at its amplitude
+and 0.1 V either side, and solves again. The amplitude is where the summed
+conductance crosses zero, and the frequency is where the summed susceptance
+does, found by bisection with a fixed count of steps.
+
+The window comes from the circuit at the corner. An operating point of the
+fixture gives the tail current *I* (the current of the EN loop, which carries
+the mirror's reference beside it), and the tank gives its conductance *G* at
+12.1 GHz. A pair that steers the whole tail current drives a fundamental of
+:math:`2I/\pi`, and current pulses drawn from the tail node's capacitance
+reach *I* at most, so the window is :math:`2I/(\pi G)` to :math:`I/G`. The
+blocks add loss of their own, so the amplitude can lie below the window. Where
+a point's conductance has no zero inside its amplitudes, in either pass, the
+fixture is driven once more at an amplitude 1.4 times further out on the side
+where the zero lies, up to three times. A point that still has no zero fails
+the bench with the window that was tried.
 
 The AC estimate of the core pair's capacitance at its operating point (an
 ``.ac`` run of the same fixture) is printed beside the describing-function
@@ -126,6 +137,9 @@ Figures of the bench
        ``tank_line_mohm``, ``tank_feed_mohm``
      - the tank as read, its whole differential inductance with line and feed,
        and the resistance of one line and one feed with ``line_loss`` applied
+   * - ``tail_ma``, ``window_low_v``, ``window_high_v``
+     - the current of the EN loop at the operating point, and the amplitude
+       window of the first pass that it gives
    * - ``parasitic_direct_ff``, ``parasitic_fixture_ff``, ``parasitic_left_out_ff``
      - the extracted capacitance counted directly (differential), placed in
        the fixture, and left out

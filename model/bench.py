@@ -6,8 +6,10 @@ from pathlib import Path
 
 from . import decks, fixtures, netlist, oscillator, tank
 
-AMPLITUDES = [0.75, 1.25]
 FIRST_FREQUENCY = 12.1e9
+# a point whose conductance has no zero among its amplitudes gains one further out, this many times
+WIDENINGS = 3
+WIDENING = 1.4
 # second pass: the first answer and an amplitude either side, at its frequency
 SECOND_SPAN = 0.1
 FOLLOW_SPAN = 0.06
@@ -15,6 +17,7 @@ FOLLOW_SPAN = 0.06
 FOLLOW_REACH = 0.1
 VTUNE_POINTS = [0.2, 0.4, 0.6, 0.8, 1.0]
 RANGES = ("wide", "fine")
+REFERENCE = ("wide", 0.6)
 
 
 def environment(name):
@@ -34,13 +37,15 @@ class Model:
         self.parasitics = fixtures.sort_parasitics(workspace.design, netlist.capacitors(body))
         self.direct = fixtures.direct_capacitance(self.parasitics.direct)
         self.tables, self.solutions = {}, {}
+        self.tail = workspace.tail_current(settings(*REFERENCE))
+        self.window = oscillator.amplitude_window(self.tail, self.tank.admittance(FIRST_FREQUENCY).real)
 
     def predict(self, points, prefix=""):
         # a coarse pass at one frequency, then one at the frequency and amplitude it gave
-        first = self._pass(f"{prefix}first", {point: (FIRST_FREQUENCY, AMPLITUDES) for point in points})
+        first = self._bracketed(f"{prefix}first", {point: (FIRST_FREQUENCY, self.window) for point in points})
         guesses = {point: self._solve(tables) for point, tables in first.items()}
         second = {point: (solution.frequency, around(solution.amplitude, SECOND_SPAN)) for point, solution in guesses.items()}
-        self._keep(self._pass(f"{prefix}second", second))
+        self._keep(self._bracketed(f"{prefix}second", second))
 
     def follow(self, range_name, vtunes, batch):
         # each pass drives the next points where the last two answers point
@@ -54,7 +59,7 @@ class Model:
                 frequency = known[1].frequency + ahead * (known[1].frequency - known[0].frequency)
                 amplitude = known[1].amplitude + ahead * (known[1].amplitude - known[0].amplitude)
                 grid[(range_name, vtune)] = (frequency, around(amplitude, FOLLOW_SPAN, 2))
-            self._keep(self._pass(f"{range_name}_{start:03d}", grid))
+            self._keep(self._bracketed(f"{range_name}_{start:03d}", grid))
 
     def _keep(self, tables):
         self.tables.update(tables)
@@ -82,6 +87,9 @@ class Model:
             tables[point] = {probe: oscillator.Table(amplitudes, [frequency], values) for probe, values in rows.items()}
         return tables
 
+    def _bracketed(self, name, grid):
+        return bracketed(lambda tag, wider: self._pass(f"{name}{tag}", wider), self._solve, grid)
+
     def _solve(self, tables):
         return oscillator.solve(self.tank, list(tables.values()), self.direct)
 
@@ -89,6 +97,23 @@ class Model:
         solution = self.solutions[point]
         return {probe: table.capacitance_conductance(solution.amplitude, solution.frequency)
                 for probe, table in self.tables[point].items()}
+
+
+def bracketed(measure, solve, grid, widenings=WIDENINGS):
+    tables = measure("", grid)
+    for count in range(1, widenings + 1):
+        wider = {}
+        for point, values in tables.items():
+            try:
+                solve(values)
+            except oscillator.AmplitudeOutside as outside:
+                amplitudes = next(iter(values.values())).amplitudes
+                wider[point] = (grid[point][0], [amplitudes[0] / WIDENING if outside.below else amplitudes[-1] * WIDENING])
+        if not wider:
+            break
+        for point, values in measure(f"_wider{count}", wider).items():
+            tables[point] = {probe: oscillator.joined(tables[point][probe], table) for probe, table in values.items()}
+    return tables
 
 
 def around(amplitude, span, count=3):
@@ -145,8 +170,7 @@ def main():
     transistors_done = workspace.oscillator_deck(points)
     model = Model(workspace)
     model.predict(points)
-    reference = ("wide", 0.6)
-    core_ac = model.small_signal(reference)
+    core_ac = model.small_signal(REFERENCE)
     transistors = transistors_done()
 
     lines = [figure("tank_ldiff_ph", model.tank.ldiff * 1e12),
@@ -154,12 +178,14 @@ def main():
              figure("tank_q", model.tank.q), figure("tank_line_ff", model.tank.line_capacitance * 1e15),
              figure("tank_line_mohm", model.tank.line_resistance * 1e3),
              figure("tank_feed_mohm", model.tank.feed_resistance * 1e3),
+             figure("tail_ma", model.tail * 1e3, 5),
+             figure("window_low_v", model.window[0], 4), figure("window_high_v", model.window[1], 4),
              figure("parasitic_direct_ff", model.direct * 1e15),
              figure("parasitic_fixture_ff", model.parasitics.total(model.parasitics.fixture) * 1e15),
              figure("parasitic_left_out_ff", model.parasitics.total(model.parasitics.left_out) * 1e15)]
-    omega = 2 * math.pi * model.solutions[reference].frequency
+    omega = 2 * math.pi * model.solutions[REFERENCE].frequency
     lines.append(figure("core_ac_ff", core_ac.imag / omega * 1e15, 5))
-    lines.append(figure("core_df_ff", model.terms(reference)["xpair"][0] * 1e15, 5))
+    lines.append(figure("core_df_ff", model.terms(REFERENCE)["xpair"][0] * 1e15, 5))
 
     worst = {range_name: [] for range_name in RANGES}
     for point in points:

@@ -90,6 +90,20 @@ class Workspace:
         waves = describing.read_waves(str(self.folder / f"{name}_ac.txt"), min_rows=1, scale="frequency")
         return {probe: complex(waves[f"{probe}_re"][0], waves[f"{probe}_im"][0]) for probe in probes}
 
+    def tail_current(self, values):
+        # the loop from EN to VSS carries the reference current of the mirror beside the tail
+        subckt, _ = fixtures.fixture_subckt(self.design, [])
+        lines = self._preamble("STORK model: the tail current at the operating point", False)
+        lines += [f".include {path}" for path in self.design.core_includes]
+        lines += [subckt, ".control", "set num_threads=1", "set wr_vecnames",
+                  *[f"alterparam {key} = {value:.6g}" for key, value in values.items()],
+                  "reset", "op", "let tail = l.xdut.lloop#branch", "wrdata tail.txt tail", ".endc", ".end"]
+        deck = self.folder / "tail.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        fixtures.run_ngspice(deck, self.folder / "tail.log")
+        waves = describing.read_waves(str(self.folder / "tail.txt"), min_rows=1, scale=None)
+        return float(describing.column(waves, "tail", str(self.folder / "tail.txt"))[0])
+
     def oscillator_deck(self, points):
         # runs beside the fixture decks; the function it returns waits for it
         lines = self._preamble("STORK model: the transistors at the model's points", True)

@@ -11,6 +11,12 @@ class SolveError(Exception):
     pass
 
 
+class AmplitudeOutside(SolveError):
+    def __init__(self, message, below):
+        super().__init__(message)
+        self.below = below
+
+
 @dataclass
 class Table:
     amplitudes: np.ndarray
@@ -35,6 +41,24 @@ class Table:
     def admittance(self, amplitude, frequency):
         capacitance, conductance = self.capacitance_conductance(amplitude, frequency)
         return conductance + 2j * math.pi * frequency * capacitance
+
+
+def joined(first, second):
+    if not np.array_equal(first.frequencies, second.frequencies):
+        raise SolveError("tables at different frequencies cannot be joined")
+    amplitudes = np.concatenate((first.amplitudes, second.amplitudes))
+    order = np.argsort(amplitudes)
+    return Table(amplitudes[order], first.frequencies, np.concatenate((first.admittances, second.admittances))[order])
+
+
+def amplitude_window(tail_current, conductance):
+    # a pair that steers the whole tail current gives a fundamental of 2/pi of it; pulses drawn
+    # from the tail node's capacitance reach the whole tail current at most
+    if tail_current <= 0 or conductance <= 0:
+        raise SolveError(f"no amplitude window from a tail current of {tail_current * 1e3:.3g} mA "
+                         f"and a tank conductance of {conductance * 1e3:.3g} mS")
+    high = tail_current / conductance
+    return [2 / math.pi * high, high]
 
 
 def bilinear(rows, columns, values, row, column):
@@ -104,8 +128,10 @@ def _conductance_root(conductance, amplitudes):
                 else:
                     high = middle
             return (low + high) / 2
-    raise SolveError("the net conductance does not cross zero inside the amplitude table, "
-                     f"from {values[0] * 1e3:.3g} to {values[-1] * 1e3:.3g} mS")
+    window = f"between {amplitudes[0]:.3g} and {amplitudes[-1]:.3g} V, from {values[0] * 1e3:.3g} to {values[-1] * 1e3:.3g} mS"
+    if values[0] > 0 and values[-1] <= 0:
+        raise SolveError(f"the net conductance falls with amplitude and does not cross zero {window}")
+    raise AmplitudeOutside(f"the net conductance does not cross zero {window}", below=values[0] > 0)
 
 
 def error_pct(model, transistors):

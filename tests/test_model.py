@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import curves, describing, fixtures, netlist, oscillator, tank
+from model import bench, curves, describing, fixtures, netlist, oscillator, tank
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "model"
@@ -152,6 +152,63 @@ def test_expressions_of_parameters():
         scope.evaluate("{lloop*2}")
     with pytest.raises(netlist.NetlistError):
         scope.evaluate("{2**line_loss}")
+
+
+def test_amplitude_window_from_tail_and_tank():
+    assert oscillator.amplitude_window(3e-3, 3e-3) == [pytest.approx(2 / math.pi, rel=1e-9, abs=0),
+                                                       pytest.approx(1.0, rel=1e-9, abs=0)]
+    assert oscillator.amplitude_window(3.5e-3, 2.94e-3)[1] == pytest.approx(1.19, rel=1e-3, abs=0)
+
+
+def test_amplitude_window_needs_a_current_and_a_loss():
+    with pytest.raises(oscillator.SolveError, match="tail current"):
+        oscillator.amplitude_window(0.0, 3e-3)
+    with pytest.raises(oscillator.SolveError, match="conductance"):
+        oscillator.amplitude_window(3e-3, -1e-3)
+
+
+def widened(crossing, conductance_at_zero=-1e-3):
+    # a core whose net conductance crosses zero at the given amplitude, from the window of 3 mA in 3 mS
+    asked = []
+    slope = -conductance_at_zero / crossing
+
+    def measure(tag, grid):
+        asked.append([list(amplitudes) for _, amplitudes in grid.values()][0])
+        return {point: {"xpair": block(600e-15, conductance_at_zero, slope, amplitudes, (frequency,))}
+                for point, (frequency, amplitudes) in grid.items()}
+
+    def solve(tables):
+        return oscillator.solve(lossless_tank(300e-12), list(tables.values()), 0.0)
+
+    tables = bench.bracketed(measure, solve, {("wide", 0.6): (12e9, oscillator.amplitude_window(3e-3, 3e-3))})
+    return tables[("wide", 0.6)], solve, asked
+
+
+def test_window_widens_down_to_a_low_amplitude():
+    tables, solve, asked = widened(0.3)
+    assert solve(tables).amplitude == pytest.approx(0.3, rel=1e-6, abs=0)
+    low = 2 / math.pi
+    assert [amplitudes[0] for amplitudes in asked] == [pytest.approx(low / bench.WIDENING**count, rel=1e-9, abs=0)
+                                                       for count in range(4)]
+
+
+def test_window_widens_up_to_a_high_amplitude():
+    tables, solve, asked = widened(1.5)
+    assert solve(tables).amplitude == pytest.approx(1.5, rel=1e-6, abs=0)
+    assert asked[1:] == [[pytest.approx(bench.WIDENING, rel=1e-9, abs=0)], [pytest.approx(bench.WIDENING**2, rel=1e-9, abs=0)]]
+
+
+def test_window_left_without_a_zero_names_it():
+    tables, solve, asked = widened(0.1)
+    assert len(asked) == 1 + bench.WIDENINGS
+    low = 2 / math.pi / bench.WIDENING**bench.WIDENINGS
+    with pytest.raises(oscillator.SolveError, match=f"between {low:.3g} and 1 V"):
+        solve(tables)
+
+
+def test_conductance_falling_with_amplitude_fails():
+    with pytest.raises(oscillator.SolveError, match="falls"):
+        oscillator.solve(lossless_tank(300e-12), [block(600e-15, 1e-3, -2e-3)], 0.0)
 
 
 def test_worst_error_in_both_orders():
