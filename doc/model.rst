@@ -55,8 +55,9 @@ sine source drives TP against TN at the amplitude and frequency of the point,
 and the common mode of TP and TN is left to the circuit. Every block that
 touches TP or TN sits behind its own pair of zero-volt probes, and each
 probe pair gives one term: core pair, wide pair, fine pair. Each run starts
-from its own operating point and is read over the whole periods from 3 to
-4 ns.
+from its own operating point and is read over the whole periods of the
+transistors' window, one nanosecond from 6 ns in the wide range and from
+20 ns in the fine range.
 
 The parasitic capacitance comes from the extracted stork_core in
 ``$SIGNOFF_NETLIST``. Each capacitor's nets are resolved to schematic nets by
@@ -147,10 +148,30 @@ Figures of the bench
      - the core pair's capacitance by ``.ac`` at its operating point and by
        the describing function
 
-The transistors run the tuning bench's transient (a 28 mV kick, 6 ns, the
-core frequency from the zero crossings of the last nanosecond) on the
-extracted core at the same ten points. That deck runs beside the fixture
-passes.
+The transistors run the tuning bench's transient (a 28 mV kick, the core
+frequency from the zero crossings of the nanosecond from 6 ns in the wide
+range and from 20 ns in the fine range) on the extracted core at the same ten
+points. That deck runs beside the fixture passes. Both decks use ngspice's
+KLU solver.
+
+Windows
+-------
+
+The fixture is read over the transistors' windows, because it settles as
+the VCO does. Driven from its operating point, the varactor gates settle
+behind their coupling capacitors, and in the fine range the parked wide
+pair's control node settles through the VPARK filter as well. In hand runs of
+the fixture deck of commit 69d463b, extended to 21 ns, on the schematic core
+at typical with 0.92 V at 12.0 GHz, the parked wide pair read 130.2 fF in a
+window from 3 ns, 132.5 fF from 6 ns and 134.1 fF from 20 ns (fine range,
+VTUNE 0.6 V). In the wide range the wide pair read 159.1, 160.3 and 161.2 fF,
+and the core pair's conductance went from -3.15 to -3.11 and -3.10 mS.
+
+KLU gave the same carrier and the same admittances to ten digits as ngspice's
+default solver on one point of each of the model's decks, run by hand with
+and without it (schematic core, typical, fine range, VTUNE 0.6 V), in 12.0 s
+of CPU against 15.6 s for the transistors and 11.9 s against 13.9 s for the
+fixture.
 
 What the model leaves out
 -------------------------
@@ -185,5 +206,7 @@ passes above. After them each pass drives the next ten points where the last
 two answers point, at two amplitudes 0.06 V either side. The gain is the
 central difference of the carrier. Where the fine pair is flat, near 0.2 V,
 the curve carries about 1 MHz of noise, so the gain there reads up to
-13 MHz/V either way. The curves take about 20 minutes on six cores, too long
-for CI.
+13 MHz/V either way. The curves took about 20 minutes on six cores while the
+fixture was read from 3 ns, too long for CI. The later windows make each
+fine-range run about five times longer, and the curves have not been timed
+since.

@@ -75,14 +75,14 @@ class Model:
         for point, (frequency, amplitudes) in grid.items():
             for index, amplitude in enumerate(amplitudes):
                 runs.append((f"{point[0]}_{decks.label(point[1])}_a{index}",
-                             {**settings(*point), "amplitude": amplitude, "frequency": frequency}))
+                             {**settings(*point), "amplitude": amplitude, "frequency": frequency}, decks.WINDOWS[point[0]]))
         probes = self.workspace.drive_deck(name, self.parasitics.fixture, runs)
         tables = {}
         for point, (frequency, amplitudes) in grid.items():
             rows = {probe: [] for probe in probes}
             for index in range(len(amplitudes)):
                 tag = f"{point[0]}_{decks.label(point[1])}_a{index}"
-                for probe, value in self.workspace.read_drive(name, tag, probes, frequency).items():
+                for probe, value in self.workspace.read_drive(name, tag, probes, frequency, decks.WINDOWS[point[0]]).items():
                     rows[probe].append(value)
             tables[point] = {probe: oscillator.Table(amplitudes, [frequency], values) for probe, values in rows.items()}
         return tables

@@ -3,10 +3,12 @@ from pathlib import Path
 from . import describing, fixtures
 
 STEP = "1p"
-DRIVE_STOP = 4e-9
-DRIVE_WINDOW = 3e-9
-OSCILLATOR_STOP = 6e-9
-OSCILLATOR_WINDOW = 5e-9
+# one window for the fixture and the transistors in each range, opened after the varactor gates have
+# settled behind their coupling capacitors; the parked wide pair's control node adds a tail of about 5 ns
+WINDOWS = {"wide": 6e-9, "fine": 20e-9}
+SPAN = 1e-9
+# the drive saves a little before its window, so that the window's first edge is interpolated
+LEAD = 0.5e-9
 
 
 label = describing.point_label
@@ -38,13 +40,13 @@ class Workspace:
         subckt, probes = fixtures.fixture_subckt(self.design, caps)
         lines = self._preamble("STORK model: the core's blocks driven across TP and TN", False)
         lines += [f".include {path}" for path in self.design.core_includes]
-        lines.append(subckt)
+        lines += [subckt, ".options klu"]
         currents = [f"v.xdut.xcore.vprobe_{probe}_{side}#branch" for probe in probes for side in "pn"]
         lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   "save v(xdut.tp) v(xdut.tn) " + " ".join(currents)]
-        for tag, values in points:
+        for tag, values, start in points:
             lines += [f"alterparam {key} = {value:.6g}" for key, value in values.items()]
-            lines += ["reset", f"tran {STEP} {DRIVE_STOP:.4g} {DRIVE_WINDOW - 0.5e-9:.4g} {STEP}", "linearize",
+            lines += ["reset", f"tran {STEP} {start + SPAN:.4g} {start - LEAD:.4g} {STEP}", "linearize",
                       "let vdiff = v(xdut.tp) - v(xdut.tn)"]
             columns = ["vdiff"]
             for probe in probes:
@@ -58,7 +60,7 @@ class Workspace:
         fixtures.run_ngspice(deck, self.folder / f"{name}.log")
         return probes
 
-    def read_drive(self, name, tag, probes, frequency):
+    def read_drive(self, name, tag, probes, frequency, start):
         path = self.folder / f"{name}_{tag}.txt"
         columns = ["vdiff", *[f"{probe}_{side}" for probe in probes for side in "pn"]]
         waves = describing.read_waves(str(path), min_rows=100)
@@ -66,7 +68,7 @@ class Workspace:
             describing.column(waves, column, str(path))
         time = waves["time"]
         return {probe: describing.admittance(time, waves["vdiff"], waves[f"{probe}_p"], waves[f"{probe}_n"],
-                                             frequency, DRIVE_WINDOW) for probe in probes}
+                                             frequency, start) for probe in probes}
 
     def small_signal_deck(self, name, caps, frequency, values):
         subckt, probes = fixtures.fixture_subckt(self.design, caps)
@@ -107,11 +109,12 @@ class Workspace:
     def oscillator_deck(self, points):
         # runs beside the fixture decks; the function it returns waits for it
         lines = self._preamble("STORK model: the transistors at the model's points", True)
-        lines += [".ic v(xdut.tp)={vdd+0.028} v(xdut.tn)={vdd-0.028}", ".control", "set num_threads=1",
+        lines += [".options klu", ".ic v(xdut.tp)={vdd+0.028} v(xdut.tn)={vdd-0.028}", ".control", "set num_threads=1",
                   "set wr_singlescale", "set wr_vecnames", "save v(xdut.tp) v(xdut.tn)"]
         for range_name, vtune in points:
+            start = WINDOWS[range_name]
             lines += [f"alterparam range_high = {int(range_name == 'fine')}", f"alterparam vtune = {vtune:.6g}",
-                      "reset", f"tran {STEP} {OSCILLATOR_STOP:.4g} {OSCILLATOR_WINDOW:.4g} {STEP}", "linearize",
+                      "reset", f"tran {STEP} {start + SPAN:.4g} {start:.4g} {STEP}", "linearize",
                       "let vdiff = v(xdut.tp) - v(xdut.tn)", f"wrdata oscillator_{range_name}_{label(vtune)}.txt vdiff"]
         lines += [".endc", ".end"]
         deck = self.folder / "oscillator.sp"
