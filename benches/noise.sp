@@ -18,7 +18,7 @@ let tank_v = sqrt(onoise_r.xdut.xtank.rp^2 + onoise_r.xdut.xtank.rn^2)
 wrdata noise.txt total_v tank_v
 
 save v(xdut.tp) v(xdut.tn)
-tran 1p 6n 5n 1p
+tran 1p 7n 6n 1p
 linearize
 let vdiff = v(xdut.tp) - v(xdut.tn)
 wrdata wave_wide.txt vdiff

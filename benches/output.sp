@@ -1,6 +1,7 @@
-STORK output bench: carrier, fundamental and HBT stress in both ranges
+STORK output bench: carrier, fundamental, buffer and device stress in both ranges
 .param vtune=0.6
 .include benches/ports.spice
+.options klu
 
 * start near the limit cycle: 56 mV across the tank loss sets about the peak inductor current
 .ic v(xdut.tp)={vdd+0.028} v(xdut.tn)={vdd-0.028}
@@ -10,28 +11,43 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.cn) v(xdut.bufc) v(xdut.en) v(xdut.xcore.b1) v(xdut.xcore.b2)
-save v(xdut.xcore.buffer_emitter) v(xdut.vbuf) v(xdut.xbias.emitter)
+save v(xdut.xcore.buffer_emitter) v(xdut.vbuf) v(xdut.xbias.emitter) l.xdut.xload.ll#branch
+* varactor gates and channels by their names in the extracted core
+save v(xdut.xcore.xwide_gp) v(xdut.xcore.xwide_gn) v(xdut.xcore.xwide_ctrl)
+save v(xdut.xcore.xfine_xpair_gp) v(xdut.xcore.xfine_xpair_gn) v(xdut.xcore.xfine_xpair_ctrl)
 
+* the parked wide pair settles through the vpark filter, so the fine window opens later
 let pass = 0
 foreach tag wide fine
-  if pass = 1
+  if pass = 0
+    tran 1p 7n 6n 1p
+  else
     alterparam range_high=1
     reset
+    tran 1p 21n 20n 1p
   end
-  tran 1p 6n 5n 1p
   linearize
   let vdiff = v(xdut.tp) - v(xdut.tn)
   let vout = v(rfout)
   let vcn = v(xdut.xcore.cn)
   let vcm = (v(xdut.tp) + v(xdut.tn))/2
   let vbufc = v(xdut.bufc)
+  let ibuf = l.xdut.xload.ll#branch
   let vce_q1 = v(xdut.tp) - v(xdut.en)
   let vce_q2 = v(xdut.tn) - v(xdut.en)
   let vce_q3 = v(xdut.bufc) - v(xdut.xcore.buffer_emitter)
   let vce_qbias = v(xdut.vbuf) - v(xdut.xbias.emitter)
   let vbc_q1 = v(xdut.xcore.b1) - v(xdut.tp)
   let vbc_q2 = v(xdut.xcore.b2) - v(xdut.tn)
-  wrdata wave_{$tag}.txt vdiff vout vcn vcm vbufc vce_q1 vce_q2 vce_q3 vce_qbias vbc_q1 vbc_q2
+  let gc_wide_p = v(xdut.xcore.xwide_gp) - v(xdut.xcore.xwide_ctrl)
+  let gc_wide_n = v(xdut.xcore.xwide_gn) - v(xdut.xcore.xwide_ctrl)
+  let gc_fine_p = v(xdut.xcore.xfine_xpair_gp) - v(xdut.xcore.xfine_xpair_ctrl)
+  let gc_fine_n = v(xdut.xcore.xfine_xpair_gn) - v(xdut.xcore.xfine_xpair_ctrl)
+  let gb_wide_p = v(xdut.xcore.xwide_gp)
+  let gb_wide_n = v(xdut.xcore.xwide_gn)
+  let gb_fine_p = v(xdut.xcore.xfine_xpair_gp)
+  let gb_fine_n = v(xdut.xcore.xfine_xpair_gn)
+  wrdata wave_{$tag}.txt vdiff vout vcn vcm vbufc ibuf vce_q1 vce_q2 vce_q3 vce_qbias vbc_q1 vbc_q2 gc_wide_p gc_wide_n gc_fine_p gc_fine_n gb_wide_p gb_wide_n gb_fine_p gb_fine_n
   let pass = pass + 1
 end
 .endc

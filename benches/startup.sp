@@ -1,6 +1,7 @@
 STORK startup bench: power-on in both ranges from seeded noise
 .param vtune=0.6
 .include benches/ports.spice
+.options klu
 .param supply_ramp=1
 
 * seeded tank noise: 4kT/340 ohm of differential tank loss over the 50 GHz of a 10 ps hold

@@ -1,6 +1,7 @@
 STORK tuning bench: carrier frequency against VTUNE in both ranges
 .param vtune=0.6
 .include benches/ports.spice
+.options klu
 
 * start near the limit cycle: 56 mV across the tank loss sets about the peak inductor current
 .ic v(xdut.tp)={vdd+0.028} v(xdut.tn)={vdd-0.028}
@@ -20,7 +21,12 @@ foreach tag wide_0p20 wide_0p30 wide_0p40 wide_0p50 wide_0p60 wide_0p70 wide_0p8
   let value = points[index % 9]
   alterparam vtune = $&value
   reset
-  tran 1p 6n 5n 1p
+  * the parked wide pair settles through the vpark filter, so the fine window opens later
+  if index < 9
+    tran 1p 7n 6n 1p
+  else
+    tran 1p 21n 20n 1p
+  end
   linearize
   let vdiff = v(xdut.tp) - v(xdut.tn)
   wrdata wave_{$tag}.txt vdiff

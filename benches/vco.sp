@@ -1,6 +1,7 @@
 STORK vco bench: wide range, carrier into 50 ohm
 .param vtune=0.6
 .include benches/ports.spice
+.options klu
 
 * start near the limit cycle: 56 mV across the tank loss sets about the peak inductor current
 .ic v(xdut.tp)={vdd+0.028} v(xdut.tn)={vdd-0.028}
@@ -8,7 +9,7 @@ STORK vco bench: wide range, carrier into 50 ohm
 .control
 set num_threads=1
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.cn)
-tran 1p 6n 5n 1p
+tran 1p 7n 6n 1p
 linearize
 let vdiff = v(xdut.tp) - v(xdut.tn)
 let vout = v(rfout)

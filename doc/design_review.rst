@@ -223,6 +223,44 @@ nothing.
        model_fine from 0.72 to 3.15 % at tt, and the layout fault splits CN,
        which LVS of the drawn core reports.
 
+Output over the five corners
+----------------------------
+
+On the extracted core the buffer was a common-emitter stage with 13 ohm of
+rsil in its emitter and a bias that follows (VDD - VBE)/R. Its gain from CN
+to the collector fell from 5.7 at fast_cold to 2.6 at slow_hot, because the
+rsil resistor rises by 18 % at 85 C and the emitter resistance VT/IC of a
+3 mA transistor is as large as the degeneration. With the tank line, feed and
+centre-tap loss in ``spice/stork.spice`` the output spanned -14.2 dBm
+(slow_hot, wide, VTUNE 0.2 V) to -1.3 dBm (fast_cold, fine, VTUNE 1.0 V), and
+the tank swing fell to 0.28 V per side at the slow corners.
+
+The buffer is changed as follows, with plain blocks and the buffer still
+biased from a resistor mirror.
+
+- Q3 runs near the peak of its transit frequency, 8 to 20 mA over the
+  corners, with 2.8 ohm of rppd in its emitter (nine 8 x 0.5 um segments).
+  Near that peak its gain at 24 GHz changes little with current, and its
+  input capacitance, which grows with current, loads CN most where the core
+  carrier is strongest. The stage therefore compresses the corner spread
+  instead of adding to it.
+- The mirror resistor RT and the bias emitter resistor are rppd (388 and
+  225 ohm), whose temperature coefficient is near zero. The bias emitter
+  drop, less the small drop under Q3, sets the current of Q3.
+- The load inductor is fed from VDD through 30 ohm of rppd in
+  ``spice/stork.spice``, with the load decoupling on the inductor side. The
+  collector then sits lower by the buffer current times 30 ohm, most at the
+  fast corners where that current is highest, so the peak VCE stays low
+  without the emitter lift. RD and its bypass CE are removed, and the
+  headroom that they took goes to the mirror.
+
+A run of the output bench on the extracted core of commit 28b87d3, with the
+new buffer values substituted into its netlist and the lossy tank in place,
+gave -8.1 to -0.7 dBm over the five corners and VTUNE 0.2 and 1.0 V
+(7.5 dB), a highest VCE of 1.17 V, a lowest Q3 VCE of 0.28 V (fast_cold),
+19.6 mW from the supply at tt and 16.3 mA at tt. The rows of the change's
+review follow the table of the second review.
+
 Cases from the second review
 ----------------------------
 

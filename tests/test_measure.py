@@ -121,21 +121,29 @@ def test_vco_inverted_core_keeps_frequency(tmp_path, capsys):
 
 # worst of unequal values
 
-def output_waves(vce_peaks, core_vce_low, core_vbc_high):
+def output_waves(vce_peaks, core_vce_low, core_vbc_high, oxide=(0.9, 1.1), buffer_ma=12.0, buffer_vce_low=0.45):
     waves = core_waves()
     waves["vbufc"] = sine(0.4, 2 * F0, 0.2, 0.8)
+    waves["ibuf"] = sine(0.004, 2 * F0, 0.3, 1e-3 * buffer_ma)
     for name, peak in vce_peaks.items():
         waves[name] = sine(0.1, F0, 0.1, peak - 0.1)
+    waves["vce_q3"] = sine(0.2, 2 * F0, 0.5, buffer_vce_low + 0.2)
     waves["vce_q1"] = sine(0.3, F0, 0.0, core_vce_low + 0.3)
     waves["vbc_q1"] = sine(0.2, F0, 0.0, core_vbc_high - 0.2)
     waves["vbc_q2"] = sine(0.2, F0, np.pi, -0.3)
+    # gate to channel swings about zero, gate to bulk sits near the supply
+    channel, bulk = oxide
+    waves["gc_wide_p"] = sine(channel, F0, 0.7)
+    waves["gc_fine_p"] = sine(0.5 * channel, F0, 0.7)
+    waves["gb_wide_p"] = sine(0.2, F0, 0.1, bulk - 0.2)
+    waves["gb_fine_p"] = sine(0.1, F0, 0.1, bulk - 0.5)
     return waves
 
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_output_worst_across_files(tmp_path, capsys, swap):
-    wide = output_waves({"vce_q2": 1.10, "vce_q3": 1.42, "vce_qbias": 0.70}, 0.52, 0.31)
-    fine = output_waves({"vce_q2": 1.05, "vce_q3": 1.20, "vce_qbias": 1.47}, 0.61, 0.18)
+    wide = output_waves({"vce_q2": 1.10, "vce_qbias": 0.70}, 0.52, 0.31, (0.95, 1.30), 9.0, 0.41)
+    fine = output_waves({"vce_q2": 1.05, "vce_qbias": 1.47}, 0.61, 0.18, (1.12, 1.21), 14.0, 0.36)
     first, second = (fine, wide) if swap else (wide, fine)
     write_waves(tmp_path / "wave_wide.txt", first)
     write_waves(tmp_path / "wave_fine.txt", second)
@@ -144,6 +152,11 @@ def test_output_worst_across_files(tmp_path, capsys, swap):
     assert figures["vce_peak_v"] == pytest.approx(1.47, abs=1e-4)
     assert figures["core_vce_min_v"] == pytest.approx(0.52, abs=1e-4)
     assert figures["core_vbc_max_v"] == pytest.approx(0.31, abs=1e-4)
+    assert figures["buffer_vce_min_v"] == pytest.approx(0.36, abs=1e-4)
+    assert figures["oxide_channel_peak_v"] == pytest.approx(1.12, abs=1e-3)
+    assert figures["oxide_bulk_peak_v"] == pytest.approx(1.30, abs=1e-3)
+    assert figures["oxide_peak_v"] == pytest.approx(1.30, abs=1e-3)
+    currents = {"wide": 14.0 if swap else 9.0, "fine": 9.0 if swap else 14.0}
     for tag in ("wide", "fine"):
         assert figures[f"{tag}_dbm"] == pytest.approx(-10.0, abs=0.1)
         assert figures[f"{tag}_fund_dbc"] == pytest.approx(-20.0, abs=0.1)
@@ -151,14 +164,47 @@ def test_output_worst_across_files(tmp_path, capsys, swap):
         assert figures[f"{tag}_swing_v"] == pytest.approx(0.35, rel=0.01)
         assert figures[f"{tag}_cn_carrier_mv"] == pytest.approx(30.0, rel=0.01)
         assert figures[f"{tag}_ghz"] == pytest.approx(24.12, rel=1e-4)
+        # 0.4 V at the collector over 30 mV at cn
+        assert figures[f"{tag}_buffer_gain"] == pytest.approx(13.33, rel=0.01)
+        assert figures[f"{tag}_buffer_ma"] == pytest.approx(currents[tag], rel=1e-3)
+
+
+def test_output_negative_gate_swing_counts(tmp_path, capsys):
+    wide = output_waves({"vce_q2": 1.2}, 0.5, 0.3, (0.8, 1.0))
+    wide["gb_wide_n"] = sine(0.1, F0, 0.0, -1.45)
+    write_waves(tmp_path / "wave_wide.txt", wide)
+    fine = output_waves({"vce_q2": 1.2}, 0.5, 0.3, (0.8, 1.0))
+    fine["gb_wide_n"] = sine(0.1, F0, 0.0, 0.2)
+    write_waves(tmp_path / "wave_fine.txt", fine)
+    code, figures, _ = run("output", tmp_path, capsys)
+    assert code == 0
+    assert figures["oxide_bulk_peak_v"] == pytest.approx(1.55, abs=1e-3)
 
 
 def test_output_vce_columns_must_match(tmp_path, capsys):
-    write_waves(tmp_path / "wave_wide.txt", output_waves({"vce_q2": 1.1, "vce_q3": 1.4}, 0.5, 0.3))
+    write_waves(tmp_path / "wave_wide.txt", output_waves({"vce_q2": 1.1, "vce_qbias": 1.4}, 0.5, 0.3))
     write_waves(tmp_path / "wave_fine.txt", output_waves({"vce_q2": 1.1}, 0.5, 0.3))
     code, figures, error = run("output", tmp_path, capsys)
     assert code != 0 and not figures
-    assert "vce_q3" in error
+    assert "vce_qbias" in error and "differ" in error
+
+
+def test_output_oxide_columns_must_match(tmp_path, capsys):
+    fine = output_waves({"vce_q2": 1.2}, 0.5, 0.3)
+    del fine["gc_fine_p"]
+    write_waves(tmp_path / "wave_wide.txt", output_waves({"vce_q2": 1.2}, 0.5, 0.3))
+    write_waves(tmp_path / "wave_fine.txt", fine)
+    code, figures, error = run("output", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert "gc_" in error and "differ" in error
+
+
+def test_output_reversed_buffer_current_fails(tmp_path, capsys):
+    write_waves(tmp_path / "wave_wide.txt", output_waves({"vce_q2": 1.2}, 0.5, 0.3, buffer_ma=-12.0))
+    write_waves(tmp_path / "wave_fine.txt", output_waves({"vce_q2": 1.2}, 0.5, 0.3))
+    code, figures, error = run("output", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert "buffer current" in error
 
 
 WIDE_RISING = [23.50, 23.70, 23.85, 23.97, 24.07, 24.15, 24.22, 24.28, 24.33]

@@ -7,10 +7,10 @@ E {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VBUF}
 C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=VSS}
-C {sg13g2_pr/rsil.sym} -160 -200 0 0 {name=RT
-w=1e-6
-l=54.5e-6
-model=rsil
+C {sg13g2_pr/rppd.sym} -160 -200 0 0 {name=RT
+w=2e-6
+l=2.72e-6
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
@@ -18,7 +18,7 @@ m=1
 }
 C {devices/lab_pin.sym} -160 -230 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -160 -170 0 0 {name=l2 sig_type=std_logic lab=VBUF}
-T {390 ohm of rsil: 0.57 ma; its temperature rise cancels the resistor corners, so q3 spans 1.8 to 1} -240 -130 0 0 0.2 0.2 {}
+T {390 ohm of rppd: about 0.55 ma, rising with temperature as vbe falls} -240 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RC
 w=0.5e-6
 l=30.8e-6
@@ -40,11 +40,11 @@ C {devices/lab_pin.sym} 160 -200 0 0 {name=l5 sig_type=std_logic lab=BASE}
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l6 sig_type=std_logic lab=VBUF}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=l7 sig_type=std_logic lab=EMITTER}
 C {devices/lab_pin.sym} 200 -200 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {1 emitter against 8 in q3, with 9 units of re there: q3 carries about 8.5 times this branch} 140 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 340 -200 0 0 {name=RE
+T {1 emitter against 8 in q3: q3 carries 15 to 35 times this branch} 140 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 -200 0 0 {name=RE
 w=1e-6
-l=37.8e-6
-model=rsil
+l=0.6e-6
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
@@ -52,4 +52,4 @@ m=1
 }
 C {devices/lab_pin.sym} 340 -230 0 0 {name=l9 sig_type=std_logic lab=EMITTER}
 C {devices/lab_pin.sym} 340 -170 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {274 ohm: same i*re as re and rd of q3} 300 -130 0 0 0.2 0.2 {}
+T {225 ohm of rppd against 2.8 ohm under q3: the drop it leaves over re sets q3 near the peak of its ft} 300 -130 0 0 0.2 0.2 {}

@@ -149,10 +149,29 @@ def vco_figures(directory):
     return figures
 
 
+def window_mean(waves, values):
+    # over the whole core periods that the phasors use
+    time = waves["time"]
+    f0, start = core_frequency(time, waves["vdiff"])
+    points, stop = period_window(time, f0, start)
+    return float(np.trapezoid(np.interp(points, time, values), points) / (stop - start))
+
+
+def matching_columns(waves, prefix, path, known):
+    # both ranges must report the same devices, or one missing device would go unchecked
+    found = sorted(name for name in waves if name.startswith(prefix))
+    if not found:
+        raise MeasureError(f"{path}: no {prefix} columns")
+    if known is not None and found != known:
+        raise MeasureError(f"{path}: {prefix} columns {' '.join(found)} differ from {' '.join(known)}")
+    return found
+
+
 def output_figures(directory):
     figures = {}
-    vce_peaks, core_vce_lows, core_vbc_peaks = [], [], []
-    devices = None
+    vce_peaks, core_vce_lows, core_vbc_peaks, buffer_vce_lows = [], [], [], []
+    channel_peaks, bulk_peaks = [], []
+    devices = gate_channel = gate_bulk = None
     for tag in RANGES:
         path = os.path.join(directory, f"wave_{tag}.txt")
         wave, waves = wave_figures(path, ("vout", "vcn", "vcm", "vdiff", "vbufc"))
@@ -162,18 +181,30 @@ def output_figures(directory):
             figures[f"{tag}_{name}"] = wave[name]
         figures[f"{tag}_ghz"] = wave["carrier_ghz"]
 
-        # both ranges must report the same HBTs, or one missing device would go unchecked
-        found = sorted(name for name in waves if name.startswith("vce_"))
-        if devices is not None and found != devices:
-            raise MeasureError(f"{path}: vce columns {' '.join(found)} differ from {' '.join(devices)}")
-        devices = found
-        vce_peaks += [waves[name].max() for name in found]
+        # buffer current from the load inductor, and its gain from cn to the collector
+        current = window_mean(waves, column(waves, "ibuf", path))
+        if current <= 0:
+            raise MeasureError(f"{path}: buffer current {1e3 * current:.3g} mA does not flow into the collector")
+        figures[f"{tag}_buffer_ma"] = 1e3 * current
+        figures[f"{tag}_buffer_gain"] = wave["bufc_swing_v"] / (1e-3 * wave["cn_carrier_mv"])
+
+        devices = matching_columns(waves, "vce_", path, devices)
+        gate_channel = matching_columns(waves, "gc_", path, gate_channel)
+        gate_bulk = matching_columns(waves, "gb_", path, gate_bulk)
+        vce_peaks += [waves[name].max() for name in devices]
         core_vce_lows += [column(waves, name, path).min() for name in ("vce_q1", "vce_q2")]
         core_vbc_peaks += [column(waves, name, path).max() for name in ("vbc_q1", "vbc_q2")]
+        buffer_vce_lows.append(column(waves, "vce_q3", path).min())
+        channel_peaks += [np.abs(waves[name]).max() for name in gate_channel]
+        bulk_peaks += [np.abs(waves[name]).max() for name in gate_bulk]
 
     figures["vce_peak_v"] = float(max(vce_peaks))
     figures["core_vce_min_v"] = float(min(core_vce_lows))
     figures["core_vbc_max_v"] = float(max(core_vbc_peaks))
+    figures["buffer_vce_min_v"] = float(min(buffer_vce_lows))
+    figures["oxide_channel_peak_v"] = float(max(channel_peaks))
+    figures["oxide_bulk_peak_v"] = float(max(bulk_peaks))
+    figures["oxide_peak_v"] = max(figures["oxide_channel_peak_v"], figures["oxide_bulk_peak_v"])
     return figures
 
 
