@@ -648,6 +648,44 @@ decoupling. That loop is estimated at 40 pH in the netlist, because Magic
 extracts no inductance, and the output rows hold with 20 and 80 pH
 (at worst -8.87 dBm in the wide range and -6.42 dBm in the fine range, both at slow_cold, VTUNE 0.2 V and 80 pH, stretch rows ``loop_output_wide`` and ``loop_output_fine``).
 
+Tank inductor
+~~~~~~~~~~~~~
+
+The tank inductor lies outside the drawn core and is modelled in
+``spice/inductors.spice`` as two coupled halves with series loss. The
+inductor that is placed must meet the following values, which every row was
+judged with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Parameter
+     - Value
+     - Note
+   * - differential inductance
+     - 224 pH
+     - between the feed ends, at 12.06 GHz
+   * - quality factor
+     - at least 15
+     - differential, at 12.06 GHz
+   * - coupling of the two halves
+     - 0.3 +/- 0.05
+     - sets the common-mode resonance near 22 GHz
+   * - centre tap
+     - to VDD through the centre-tap line
+     - the line is part of the common-mode tank
+
+The drawn lines from the core to the inductor add 60 pH differentially, and
+their series loss at the carrier is estimated from their width, length and
+the skin depth of TopMetal2 (73 mohm per line, 46 mohm per feed and 93 mohm
+on the centre-tap line, in ``spice/stork.spice``). The output at k = 0.25 and
+k = 0.35 and with twice the line loss is printed by the stretch rows
+``tank_k_output_wide``, ``tank_k_output_fine``, ``line_loss_output_wide``
+and ``line_loss_output_fine`` at slow_hot and slow_cold. The inductance sets
+the carrier directly (1 % of inductance moves it by about 0.5 %), so its
+tolerance is taken up by the tuning range and is not a separate row.
+
 VTUNE source
 ~~~~~~~~~~~~
 
