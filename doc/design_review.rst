@@ -247,7 +247,7 @@ biased from a resistor mirror.
 - The mirror resistor RT and the bias emitter resistor are rppd (388 and
   225 ohm), whose temperature coefficient is near zero. The bias emitter
   drop, less the small drop under Q3, sets the current of Q3.
-- The load inductor is fed from VDD through 30 ohm of rppd in
+- The load inductor is fed from VDD through 25 ohm of rppd in
   ``spice/stork.spice``, with the load decoupling on the inductor side. The
   collector then sits lower by the buffer current times 30 ohm, most at the
   fast corners where that current is highest, so the peak VCE stays low
@@ -256,10 +256,10 @@ biased from a resistor mirror.
 
 A run of the output bench on the extracted core of commit 28b87d3, with the
 new buffer values substituted into its netlist and the lossy tank in place,
-gave -8.1 to -0.7 dBm over the five corners and VTUNE 0.2 and 1.0 V
-(7.5 dB), a highest VCE of 1.17 V, a lowest Q3 VCE of 0.28 V (fast_cold),
-19.6 mW from the supply at tt and 16.3 mA at tt. The rows of the change's
-review follow the table of the second review.
+gave -8.1 to -0.4 dBm over the five corners and VTUNE 0.2 and 1.0 V
+(7.7 dB), a highest VCE of 1.23 V, a lowest Q3 VCE of 0.30 V (fast_cold) and
+16.3 mA from the supply at tt (19.6 mW). The rows of the change's review
+follow the table of the second review.
 
 Cases from the second review
 ----------------------------

@@ -53,9 +53,9 @@ x4 VDD VSS decap_unit
 xcore TP TN EN VTUNE RANGE VBUF BUFC VDD VSS stork_core
 xtank TANK_P TANK_N CTAP tank_inductor
 xload LOAD_FEED BUFC load_inductor
-* load feed: 30 ohm of rppd, six heads wide for 20 mA; the collector drops with the buffer
+* load feed: 25 ohm of rppd, six heads wide for 20 mA; the collector drops with the buffer
 * current, so the fast corners, where that current is highest, keep their vce low
-xfeed VDD LOAD_FEED VSS rppd w=4u l=2.5u m=6 b=0
+xfeed VDD LOAD_FEED VSS rppd w=4u l=2.05u m=6 b=0
 xtail IREF EN VSS_TAIL tail_mirror
 xbias VBUF VDD VSS buffer_bias
 xout BUFC RFOUT VSS output_network

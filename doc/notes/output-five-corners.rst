@@ -20,7 +20,8 @@ Attempts
 --------
 Each was run on the extracted core of commit 28b87d3 with the buffer values
 substituted into its netlist, the lossy tank in place, and the output deck of
-that commit, at the corners named. The scripts are not part of the project.
+that commit (the third attempt also with the settled windows of the present
+output deck), at the corners named. The scripts are not part of the project.
 
 1. RT of rppd, RE of 2.8 ohm rppd with the 18 ohm emitter lift kept, and an
    ideal 20 ohm load feed: -9.5 dBm at slow_hot and +1.6 dBm at fast_cold
@@ -28,17 +29,21 @@ that commit, at the corners named. The scripts are not part of the project.
 2. The emitter lift removed and a 40 ohm load feed: Q3 ran 10 to 22 mA and
    the fast_hot output fell to -10.3 dBm at VTUNE 0.2 V, because the
    transit frequency falls past its peak at high current and hot.
-3. The bias emitter resistor of rppd at 225 ohm with a 30 ohm feed: -8.1 to
-   -0.7 dBm over the five corners and both VTUNE ends (7.5 dB), peak VCE
-   1.17 V, lowest Q3 VCE 0.28 V at fast_cold. A 36 ohm feed gave 7.1 dB with
-   Q3 down to 0.26 V. Bias emitter resistors of 190 to 250 ohm of rsil moved
-   the slow corners by under 0.2 dB.
+3. The bias emitter resistor of rppd at 225 ohm with feeds of 25 to 36 ohm:
+   with 30 ohm the output ran -8.1 to -0.7 dBm over the five corners and both
+   VTUNE ends (7.5 dB) with Q3 down to 0.28 V at fast_cold, with 36 ohm 7.1 dB
+   and 0.26 V, and with 25 ohm 7.7 dB and 0.30 V. Bias emitter resistors of
+   190 to 250 ohm of rsil, RT of rhigh, a tank coupling of 0.25 or 0.35 and
+   10 % more tail current each left the slow_hot output within 0.5 dB of
+   -8.1 dBm, except the tail current (+1.2 dB), which took the core pair's
+   lowest VCE from 0.26 to 0.20 V at fast_cold.
 
 Fix
 ---
-The third attempt was built: RE of nine 8 x 0.5 um rppd segments, RD and CE
-removed, the mirror's RT and emitter resistor of rppd, and the load fed
-through 30 ohm of rppd. Q3 runs near the peak of its transit frequency, where
+The third attempt was built with the 25 ohm feed, which keeps Q3 out of
+saturation: RE of nine 8 x 0.5 um rppd segments, RD and CE removed, the
+mirror's RT and emitter resistor of rppd, and the load fed through 25 ohm of
+rppd. Q3 runs near the peak of its transit frequency, where
 its 24 GHz gain changes little with current, and its input capacitance loads
 CN most at the corners where the core carrier is strongest. The spread stays
 above the 6 dB that the architecture aims at, because the CN carrier alone
