@@ -238,7 +238,7 @@ the tank swing fell to 0.28 V per side at the slow corners.
 The buffer is changed as follows, with plain blocks and the buffer still
 biased from a resistor mirror.
 
-- Q3 runs near the peak of its transit frequency, 8 to 20 mA over the
+- Q3 runs near the peak of its transit frequency, 7.7 to 19 mA over the
   corners, with 2.8 ohm of rppd in its emitter (nine 8 x 0.5 um segments).
   Near that peak its gain at 24 GHz changes little with current, and its
   input capacitance, which grows with current, loads CN most where the core

@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 20 -200 0 0 {name=l3 sig_type=std_logic lab=CN}
 C {devices/lab_pin.sym} 60 -230 0 0 {name=l4 sig_type=std_logic lab=BUFC}
 C {devices/lab_pin.sym} 60 -170 0 0 {name=l5 sig_type=std_logic lab=EMITTER}
 C {devices/lab_pin.sym} 60 -200 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {8 emitters: 9 to 18 ma over the corners, near the peak of ft, below icmax} -20 -130 0 0 0.2 0.2 {}
+T {8 emitters: 7.7 to 19 ma over the corners, near the peak of ft, below icmax} -20 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RE
 w=8e-6
 l=0.5e-6
