@@ -318,3 +318,86 @@ short run where one served.
        ``review_cn_fundamental``.
      - Worst of 24 samples -38.1 dBc (wide) and -40.4 dBc (fine), both at
        tt and VTUNE 1.0 V. At CN the worst is -28.8 dBc (VTUNE 0.2 V).
+
+Review of the output change
+---------------------------
+
+The change above was read and simulated before it was built into the drawn
+core, on the extracted core of commit 28b87d3 with the new buffer values, the
+rppd load feed and the lossy tank substituted into its netlist, and with small
+DC decks of the bias at each corner. The review ran the output deck of that
+commit (a 5 to 6 ns window), the start-up deck at slow_cold with two
+mismatch seeds, and the fundamental at tt with four. It did not run the VTUNE
+points between 0.2 and 1.0 V at the fast corners, the full eight-sample
+mismatch runs, supply steps or ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 18 22 18 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Latest figure
+   * - O1
+     - high
+     - Twice the tank line, feed and centre-tap loss at slow_hot, wide,
+       VTUNE 0.2 V gives -11.47 dBm, with 18.1 mV at CN and 0.227 V of tank
+       swing.
+     - None in the buffer. A larger bias emitter resistor gave -11.44 dBm,
+       and 10 % more tail current -10.02 dBm at the cost of the core pair's
+       saturation at fast_cold. The row stays a printed miss with its
+       figure.
+     - Stretch rows ``line_loss_output_wide`` and ``line_loss_output_fine``
+       at slow_hot and slow_cold.
+     - See the README's list of missed stretch rows.
+   * - O2
+     - medium
+     - The loop-inductance rows ran at slow_cold only, while slow_hot is now
+       the lowest corner (-8.58 dBm at 80 pH against -6.43 dBm at
+       slow_cold).
+     - The loop rows run at slow_hot and slow_cold.
+     - Stretch rows ``loop_output_wide`` and ``loop_output_fine``.
+     - See the README's list of stretch rows.
+   * - O3
+     - low
+     - Q3 carries 7.7 mA at slow_hot and slow_cold, below the 8 mA that the
+       note and the current row stated.
+     - The stated range is 7.7 to 19 mA, and ``review_buffer_current``
+       spans 7 to 22 mA. At 9.2 mA and slow_hot the transit frequency is
+       218 GHz against its 222 GHz peak.
+     - ``buffer_dc`` bench, row ``review_buffer_current``.
+     - See the README's list of stretch rows.
+   * - O4
+     - low
+     - ``review_cn_carrier`` (65 mV at slow_cold) reads 31.6 mV. The budget
+       assumed a buffer gain of 2.6, and the gain is now about 7.
+     - None. The row is kept as the plan's budget and printed as missed, and
+       the output margin row at -8.5 dBm carries its purpose.
+     - Rows ``review_cn_carrier``, ``margin_output_wide``.
+     - See the README's list of missed stretch rows.
+   * - O5
+     - low
+     - At the fast corners the core pair reaches 0.209 V of VCE and 0.649 V
+       of forward base-collector voltage, and Q3 0.294 V, below the 0.4 V
+       from which the model card is fitted. The old design gave 0.137 V and
+       0.727 V for the core pair.
+     - None needed for a row: the highest VCE is 1.17 V and the fast-corner
+       output at least -4.0 dBm. Recorded as a limit of the model card.
+     - Rows ``review_core_vce``, ``review_core_vbc`` and
+       ``review_buffer_saturation`` at both fast corners.
+     - See the README's list of missed stretch rows.
+
+Cases that were worked and did not fail: the mirror's headroom at slow_cold
+and slow_hot (VBUF 0.979 and 0.936 V, 0.16 and 0.20 V across RT, Q3 at least
+0.467 V under swing); the output over the five corners at VTUNE 0.2 and 1.0 V
+(-8.16 to -0.78 dBm); start-up at slow_cold in both ranges at VTUNE 0.2 and
+1.0 V (started by 8 to 10 ns, settled output at worst -6.3 dBm); the
+fundamental at tt (worst -32.8 dBc); 19.6 mW at tt; Q3 at most 21.6 mA even at
+1.32 V against 28 mA for eight emitters; current density in every rppd at
+most 0.80 mA/um against 1.2 mA/um; the buffer current from 1.14 to 1.26 V
+(32 mA/V at tt); the 1 nH supply feed (-8.15 dBm at slow_hot); the tank
+coupling at 0.25 and 0.35 (-8.67 and -7.80 dBm at slow_hot); and Q3's
+self-heating, about 18 K at fast_cold, which the kit model includes.
