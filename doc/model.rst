@@ -15,7 +15,7 @@ cancel:
 
 .. math::
 
-   Y_\mathrm{tank}(f) + \sum_b Y_b(A, f) + j 2\pi f\, C_\mathrm{direct} = 0
+   Y_\mathrm{tank}(f) + \sum_b Y_b(A, f) = 0
 
 Every admittance uses one convention. With a differential voltage *V* across TP
 and TN, a block's admittance is half the difference of the currents into its TP
@@ -62,15 +62,22 @@ transistors' window, one nanosecond from 6 ns in the wide range and from
 The parasitic capacitance comes from the extracted stork_core in
 ``$SIGNOFF_NETLIST``. Each capacitor's nets are resolved to schematic nets by
 their names (``xfine_xpair_gp`` is ``xfine.xpair.gp``), and the capacitor is
-counted once:
+placed in the fixture on those nets. A capacitor from TP or TN joins the
+probed side of the block that holds its other net, or the probe pair of its
+own (the parasitic term) where that net is a port of stork_core or the other
+tank pin. A capacitor on a net that no schematic net matches (floating metal)
+is left out.
 
-- between TP or TN and a port of stork_core, directly in
-  :math:`C_\mathrm{direct}`, a capacitor from TP to TN whole and one from TP
-  or TN to a port a quarter, because each port is quiet at the fundamental;
-- reaching a net inside the core, in the fixture on that net, where a
-  capacitor from TP or TN joins the probed side of the block that holds its
-  other net;
-- on a net that no schematic net matches (floating metal), left out.
+The capacitors between TP or TN and a port were once added to the sum as a
+fixed capacitance, a quarter of each and the whole of the one from TP to TN.
+That is their differential part, but it leaves the common mode of the fixture
+without their 20 fF on each side. At slow_cold, wide range, VTUNE 1.0 V, with
+0.724 V at 12.28 GHz across TP and TN, placing them in the fixture made the
+core pair's conductance 0.11 mS less negative and changed the capacitance by
+0.5 fF, and the model's amplitude came within 2.5 % of the transistors' where
+it had been 7 % high (hand runs of the model's decks on the extraction of the
+drawn core that was under review, and ``signoff sim signoff/stork.toml model
+--corner slow_cold`` on it).
 
 Solving
 -------
@@ -131,7 +138,8 @@ Figures of the bench
    * - ``R_V_core_ff``, ``R_V_wide_ff``, ``R_V_fine_ff``, ``R_V_parasitic_ff``
      - each block's differential capacitance at the solution (``_g_ms`` its
        conductance); the parasitic term holds the extracted capacitors from TP
-       and TN to nets of blocks that have no probe of their own
+       and TN to the ports and to nets of blocks that have no probe of their
+       own
    * - ``R_V_tank_g_ms``
      - the tank's conductance at the solution
    * - ``tank_ldiff_ph``, ``tank_inductance_ph``, ``tank_q``, ``tank_line_ff``,
@@ -141,9 +149,9 @@ Figures of the bench
    * - ``tail_ma``, ``window_low_v``, ``window_high_v``
      - the current of the EN loop at the operating point, and the amplitude
        window of the first pass that it gives
-   * - ``parasitic_direct_ff``, ``parasitic_fixture_ff``, ``parasitic_left_out_ff``
-     - the extracted capacitance counted directly (differential), placed in
-       the fixture, and left out
+   * - ``parasitic_ports_ff``, ``parasitic_fixture_ff``, ``parasitic_left_out_ff``
+     - the extracted capacitance between TP or TN and a port (its
+       differential part), the rest placed in the fixture, and that left out
    * - ``core_ac_ff``, ``core_df_ff``
      - the core pair's capacitance by ``.ac`` at its operating point and by
        the describing function

@@ -35,7 +35,7 @@ class Model:
                               workspace.given)
         _, body = netlist.subckt(workspace.configured, "stork_core")
         self.parasitics = fixtures.sort_parasitics(workspace.design, netlist.capacitors(body))
-        self.direct = fixtures.direct_capacitance(self.parasitics.direct)
+        self.placed = self.parasitics.fixture + self.parasitics.ports
         self.tables, self.solutions = {}, {}
         self.tail = workspace.tail_current(settings(*REFERENCE))
         self.window = oscillator.amplitude_window(self.tail, self.tank.admittance(FIRST_FREQUENCY).real)
@@ -66,7 +66,7 @@ class Model:
         self.solutions.update({point: self._solve(values) for point, values in tables.items()})
 
     def small_signal(self, point):
-        values = self.workspace.small_signal_deck("fixture", self.parasitics.fixture, self.solutions[point].frequency,
+        values = self.workspace.small_signal_deck("fixture", self.placed, self.solutions[point].frequency,
                                                   settings(*point))
         return values["xpair"]
 
@@ -76,7 +76,7 @@ class Model:
             for index, amplitude in enumerate(amplitudes):
                 runs.append((f"{point[0]}_{decks.label(point[1])}_a{index}",
                              {**settings(*point), "amplitude": amplitude, "frequency": frequency}, decks.WINDOWS[point[0]]))
-        probes = self.workspace.drive_deck(name, self.parasitics.fixture, runs)
+        probes = self.workspace.drive_deck(name, self.placed, runs)
         tables = {}
         for point, (frequency, amplitudes) in grid.items():
             rows = {probe: [] for probe in probes}
@@ -91,7 +91,7 @@ class Model:
         return bracketed(lambda tag, wider: self._pass(f"{name}{tag}", wider), self._solve, grid)
 
     def _solve(self, tables):
-        return oscillator.solve(self.tank, list(tables.values()), self.direct)
+        return oscillator.solve(self.tank, list(tables.values()))
 
     def terms(self, point):
         solution = self.solutions[point]
@@ -180,7 +180,7 @@ def main():
              figure("tank_feed_mohm", model.tank.feed_resistance * 1e3),
              figure("tail_ma", model.tail * 1e3, 5),
              figure("window_low_v", model.window[0], 4), figure("window_high_v", model.window[1], 4),
-             figure("parasitic_direct_ff", model.direct * 1e15),
+             figure("parasitic_ports_ff", fixtures.differential_capacitance(model.parasitics.ports) * 1e15),
              figure("parasitic_fixture_ff", model.parasitics.total(model.parasitics.fixture) * 1e15),
              figure("parasitic_left_out_ff", model.parasitics.total(model.parasitics.left_out) * 1e15)]
     omega = 2 * math.pi * model.solutions[REFERENCE].frequency

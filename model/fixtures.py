@@ -22,7 +22,7 @@ class Capacitor:
 
 @dataclass
 class Parasitics:
-    direct: list = field(default_factory=list)
+    ports: list = field(default_factory=list)
     fixture: list = field(default_factory=list)
     left_out: list = field(default_factory=list)
 
@@ -112,13 +112,13 @@ def sort_parasitics(design, capacitors):
         if None in nodes:
             sorted_caps.left_out.append(Capacitor(first, second, farads))
         elif all(node in design.ports for node in nodes) and any(node in TANK_NODES for node in nodes):
-            sorted_caps.direct.append(Capacitor(*nodes, farads))
+            sorted_caps.ports.append(Capacitor(*nodes, farads))
         else:
             sorted_caps.fixture.append(Capacitor(*nodes, farads))
     return sorted_caps
 
 
-def direct_capacitance(caps):
+def differential_capacitance(caps):
     # TP to TN counts whole, TP or TN to a quiet port a quarter
     total = 0.0
     for cap in caps:
@@ -131,7 +131,8 @@ def direct_capacitance(caps):
 
 
 def fixture_subckt(design, caps):
-    # a cap from TP or TN joins the probed side of the block that holds its other net
+    # a cap from TP or TN joins the probed side of the block that holds its other net, or the
+    # parasitic probe where that net is a port, so that it loads the common mode as in the vco
     lines = [f".subckt stork_core {' '.join(design.ports)}",
              "vdrive TP TN dc 0 ac {ac_drive} sin(0 {amplitude} {frequency})"]
     probes = []
@@ -151,7 +152,8 @@ def fixture_subckt(design, caps):
         tank = [node for node in nodes if node in TANK_NODES]
         if tank:
             other = nodes[1] if nodes[0] in TANK_NODES else nodes[0]
-            holder = next((member for member in probes if member != "parasitic" and design.holds(member, other)), "parasitic")
+            holder = "parasitic" if other in design.ports else \
+                next((member for member in probes if member != "parasitic" and design.holds(member, other)), "parasitic")
             nodes = [f"{node}_{holder.upper()}" if node in TANK_NODES else node for node in nodes]
             if holder == "parasitic" and "parasitic" not in probes:
                 probes.append("parasitic")

@@ -82,10 +82,9 @@ class Solution:
         return 2 * self.frequency
 
 
-def solve(tank, blocks, fixed_capacitance, low=9e9, high=15e9):
+def solve(tank, blocks, low=9e9, high=15e9):
     def total(amplitude, frequency):
-        value = tank.admittance(frequency) + 2j * math.pi * frequency * fixed_capacitance
-        return value + sum(block.admittance(amplitude, frequency) for block in blocks)
+        return tank.admittance(frequency) + sum(block.admittance(amplitude, frequency) for block in blocks)
 
     amplitudes = blocks[0].amplitudes
     for block in blocks[1:]:

@@ -31,28 +31,28 @@ def block(capacitance, conductance_at_zero, slope, amplitudes=(0.2, 0.4, 0.6, 0.
 def test_lc_answer():
     inductance, capacitance = 300e-12, 600e-15
     core = block(capacitance, -1e-3, 2e-3)
-    solution = oscillator.solve(lossless_tank(inductance), [core], 0.0)
+    solution = oscillator.solve(lossless_tank(inductance), [core])
     expected = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
     assert solution.frequency == pytest.approx(expected, rel=1e-6)
     assert solution.carrier == pytest.approx(2 * expected, rel=1e-6)
     assert solution.amplitude == pytest.approx(0.5, rel=1e-4)
 
 
-def test_fixed_capacitance_adds_to_the_blocks():
+def test_blocks_add():
     inductance = 300e-12
-    solution = oscillator.solve(lossless_tank(inductance), [block(300e-15, -1e-3, 2e-3)], 300e-15)
+    solution = oscillator.solve(lossless_tank(inductance), [block(300e-15, -1e-3, 2e-3), block(300e-15, 0.0, 0.0)])
     assert solution.frequency == pytest.approx(1 / (2 * math.pi * math.sqrt(inductance * 600e-15)), rel=1e-6)
 
 
 def test_negative_capacitance_has_no_answer():
     # a swapped sign in the susceptance leaves no zero in the band
     with pytest.raises(oscillator.SolveError):
-        oscillator.solve(lossless_tank(300e-12), [block(-600e-15, -1e-3, 2e-3)], 0.0)
+        oscillator.solve(lossless_tank(300e-12), [block(-600e-15, -1e-3, 2e-3)])
 
 
 def test_no_amplitude_where_the_core_is_too_weak():
     with pytest.raises(oscillator.SolveError):
-        oscillator.solve(lossless_tank(300e-12), [block(600e-15, 1e-3, 2e-3)], 0.0)
+        oscillator.solve(lossless_tank(300e-12), [block(600e-15, 1e-3, 2e-3)])
 
 
 def test_tank_admittance_is_the_inductor_alone():
@@ -178,7 +178,7 @@ def widened(crossing, conductance_at_zero=-1e-3):
                 for point, (frequency, amplitudes) in grid.items()}
 
     def solve(tables):
-        return oscillator.solve(lossless_tank(300e-12), list(tables.values()), 0.0)
+        return oscillator.solve(lossless_tank(300e-12), list(tables.values()))
 
     tables = bench.bracketed(measure, solve, {("wide", 0.6): (12e9, oscillator.amplitude_window(3e-3, 3e-3))})
     return tables[("wide", 0.6)], solve, asked
@@ -208,7 +208,7 @@ def test_window_left_without_a_zero_names_it():
 
 def test_conductance_falling_with_amplitude_fails():
     with pytest.raises(oscillator.SolveError, match="falls"):
-        oscillator.solve(lossless_tank(300e-12), [block(600e-15, 1e-3, -2e-3)], 0.0)
+        oscillator.solve(lossless_tank(300e-12), [block(600e-15, 1e-3, -2e-3)])
 
 
 def test_worst_error_in_both_orders():
@@ -222,10 +222,21 @@ def test_worst_error_needs_points():
         oscillator.worst_error([])
 
 
-def test_direct_capacitance():
+def test_differential_capacitance():
     caps = [fixtures.Capacitor("TN", "TP", 10e-15), fixtures.Capacitor("TP", "VSS", 8e-15),
             fixtures.Capacitor("TN", "VSS", 8e-15)]
-    assert fixtures.direct_capacitance(caps) == pytest.approx(14e-15)
+    assert fixtures.differential_capacitance(caps) == pytest.approx(14e-15, rel=1e-9, abs=0)
+
+
+def test_caps_to_ports_join_the_parasitic_probe():
+    # every block has VSS as a pin, so a cap from TP to VSS must not join the first block's probe
+    design = fixtures.Design("")
+    caps = [fixtures.Capacitor("TP", "VSS", 20e-15), fixtures.Capacitor("TN", "TP", 10e-15),
+            fixtures.Capacitor("TP", "B2", 3e-15), fixtures.Capacitor("TN", "xwide.gn", 2e-15)]
+    subckt, probes = fixtures.fixture_subckt(design, caps)
+    placed = [line.split()[1:3] for line in subckt.splitlines() if line.startswith("cextracted")]
+    assert placed == [["TP_PARASITIC", "VSS"], ["TN_PARASITIC", "TP_PARASITIC"], ["TP_XPAIR", "B2"], ["TN_XWIDE", "xwide.gn"]]
+    assert probes == ["xpair", "xwide", "xfine", "parasitic"]
 
 
 def test_admittance_of_a_known_capacitor():
