@@ -10,11 +10,8 @@ set rb_w 1.0           ;# xpair XRB1 XRB2
 set rb_l 7.5
 set rbuf_w 1.0         ;# xbuf XRB
 set rbuf_l 7.4
-set re_w 1.0           ;# xbuf XRE, and XRD at the same width
-set re_l 14.0
-set re_m 9
-set rd_l 22.5          ;# xbuf XRD
-set ce_w 40.0          ;# xbuf XCE
+set re_w 8.0           ;# xbuf XRE, nine in three rows of three
+set re_l 0.5
 set q_nx 4             ;# xpair XQ1 XQ2
 set q3_nx 8            ;# xbuf XQ3
 
@@ -161,6 +158,7 @@ set en_y2 4.5
 
 # transistor row: q1, q3 and q2 side by side on the rails
 set q_y 8.8
+set q3_y $q_y
 set q_u [expr {max(11.0, $q3_half + 4.65) + $ring}]
 set q_e [expr {$q_half + 0.925}]
 set q3_e [expr {$q3_half + 0.925}]
@@ -170,21 +168,18 @@ set c_top [expr {$q_y + 4.4}]
 set collector_u1 [expr {$q_u + $q_e - 2.0}]
 set collector_u2 [expr {$q_u + $q_e + 1.55}]
 
-# buffer resistors above q3, re left and rd right of the axis
-set re_pitch 1.18
-set re_half [expr {(($re_m - 1) * $re_pitch + $re_w) / 2.0}]
-set re_head [expr {$re_l / 2.0 + 0.2}]
-set rd_head [expr {$rd_l / 2.0 + 0.2}]
-set res_u [expr {$re_half + 1.08}]
-set res_base 14.5
-set re_top [expr {$res_base + 2.0 * $re_head}]
-set rd_top [expr {$res_base + 2.0 * $rd_head}]
+# re above q3: rows of bodies 2.05 apart, the first clear of q3's psd; the kit's rppd
+# heads reach 0.43 past the body, its psd and extblock 0.61
+set re_pitch_u [expr {$re_w + 0.75}]
+set re_pitch_y 2.05
+set re_body [expr {$q3_y + 3.33 + 0.31 + 0.61}]
+set re_half [expr {$re_pitch_u + $re_w / 2.0 - 0.05}]
 set rbuf_head [expr {$rbuf_l / 2.0 + 0.28}]
-set rbuf_u [expr {$res_u + $re_half + 2.3}]
-set rbuf_y [expr {$res_base + 1.2 + $rbuf_head}]
+set rbuf_u 14.6
+set rbuf_y [expr {$q3_y + 6.9 + $rbuf_head}]
 
 # divider row over the buffer: c2 at the axis, c1 outside it; the cross strips on topmetal1
-# run above the row, tn under tp
+# run above the row
 set row_bottom [expr {$c_top + 3.3}]
 set c2_u [expr {$axis_gap / 2.0 + $c2_w / 2.0}]
 set c1_in [expr {$axis_gap / 2.0 + $c2_w + $junction_gap}]
@@ -193,14 +188,13 @@ set c1_out [expr {$c1_in + $c1_w}]
 set c2_y [expr {$row_bottom + $c2_w / 2.0}]
 set c1_y [expr {$row_bottom + $c1_w / 2.0}]
 set row_top [expr {$row_bottom + max($c1_w, $c2_w)}]
-set tn_strip1 [expr {$row_top + 1.5}]
-set tn_strip2 [expr {$tn_strip1 + $strip_w}]
-set tp_strip1 [expr {$tn_strip2 + 1.7}]
-set tp_strip2 [expr {$tp_strip1 + $strip_w}]
+set strip1 [expr {$row_top + 1.5}]
+set strip2 [expr {$strip1 + $strip_w}]
+set strip_top [expr {$strip2 + 1.7 + $strip_w}]
 
 # tuning cells on top: the wide pair over the divider row, the fine pair at the top edge;
 # their topmetal1 plates begin 5.2 above the cell origin and keep 1.64 from the tp strip
-set wide_y0 [snap [expr {max($tp_strip2 + 1.7 - 5.2, $rd_top + 2.0)}]]
+set wide_y0 [snap [expr {$strip_top + 1.7 - 5.2}]]
 set wide_half [lindex $wide_box 2]
 set fine_y0 [snap [expr {$wide_y0 + [lindex $wide_box 3]}]]
 set top_y [expr {$fine_y0 + [lindex $fine_box 3]}]
@@ -212,26 +206,23 @@ set ct_y [expr {$wide_y0 + 5.0 + $ct_w / 2.0}]
 set cg_y [expr {$ct_y + $ct_w / 2.0 + 2.0 + $cg_w / 2.0}]
 set line_out [expr {$ct_in + $ct_w + 1.0}]
 
-# supply lines and the emitter bypass outside the divider row
+# supply lines outside the divider row
 set vdd_u [expr {$wide_half + 0.5}]
 set vss_u [expr {$line_out + 1.6}]
 set rb_u [expr {$b_outer + 3.5}]
-set es_in [expr {$c1_out + 1.7}]
-set ce_half_w [expr {round(sqrt($ce_w * $ce_w / 2.0) * 100.0) / 100.0}]
-set ce_in [expr {$es_in + 3.2}]
-set ce_u [expr {$ce_in + $ce_half_w / 2.0}]
-set ce_y [expr {$en_y1 + 0.6 + $ce_half_w / 2.0}]
-set ce_out [expr {$ce_in + $ce_half_w + 0.6}]
-set edge_u [expr {$ce_out + 2.6}]
+set edge_u [expr {$vss_u + 1.0}]
 
 # core pair: q1 left on tp, q2 right on tn
 hbt npn13g2_nx${q_nx} xq1 [expr {-$q_u - $q_half}] $q_y 0
 hbt npn13g2_nx${q_nx} xq2 [expr {$q_u - $q_half}] $q_y 0
 
-# emitters straight down into en
+# emitters straight down into en; under bufc the rail narrows to a 1.2 um link, which
+# carries at most one emitter's current and keeps bufc off en
+set bufc_half [expr {$q3_half + 0.775}]
 mrect metal3 [expr {$q_u - $q_e}] $en_y1 [expr {$q_u + $q_e}] [expr {$q_y + 0.6}]
 mstack [expr {$q_u - $q_e + 0.2}] [expr {$q_y - 0.6}] [expr {$q_u + $q_e - 0.2}] [expr {$q_y + 0.55}] 2 3
-rect metal3 [expr {-$q_u - $q_e}] $en_y1 [expr {$q_u + $q_e}] $en_y2
+mrect metal3 [expr {$bufc_half + 1.0}] $en_y1 [expr {$q_u + $q_e}] $en_y2
+rect metal3 [expr {-$q_u}] $en_y1 $q_u [expr {$en_y1 + 1.2}]
 
 # substrate ring taps and the vss rail
 mrect psc [expr {$q_u - $tap_u}] [expr {$q_y - 3.08}] [expr {$q_u + $tap_u}] [expr {$q_y - 2.68}]
@@ -267,64 +258,105 @@ mrect metal2 $b_riser1 [expr {$rb_y - $rb_head - 0.15}] [expr {$rb_u + 0.43}] [e
 mrect metal2 [expr {$rb_u - 0.43}] [expr {$rb_y + $rb_head - 0.15}] [expr {$vdd_u + 1.0}] [expr {$rb_y + $rb_head + 0.15}]
 mstack $vdd_u [expr {$rb_y + $rb_head - 0.15}] [expr {$vdd_u + 1.0}] [expr {$rb_y + $rb_head + 0.25}] 2 3
 
-# q3 turned over between q1 and q2: collector down to bufc, base up to cn
-set q3_y $q_y
+# q3 turned over between q1 and q2: collector down to bufc, base up to cn, emitter up to re
 hbt npn13g2_nx${q3_nx} xq3 $q3_half $q3_y 180
-set e_half [snap [expr {0.4 * $q3_e}]]
+
+# collector: via arrays over the whole strap, metal4 down to the bufc pin
 rect metal1 [expr {-$q3_e}] [expr {$q3_y - 2.4}] $q3_e [expr {$q3_y - 1.02}]
-mstack [expr {$e_half + 1.0}] [expr {$q3_y - 2.4}] [expr {$q3_e - 0.2}] [expr {$q3_y - 1.3}] 1 4
-rect metal4 [expr {-$q3_e + 0.2}] [expr {$q3_y - 2.4}] [expr {$q3_e - 0.2}] [expr {$q3_y - 1.3}]
-rect metal4 -1.5 $en_y1 1.5 [expr {$q3_y - 2.4}]
-port_label BUFC metal4 -1.5 $en_y1 1.5 [expr {$en_y1 + 1.0}] 7
+stack [expr {-$bufc_half + 0.05}] [expr {$q3_y - 2.35}] [expr {$bufc_half - 0.05}] [expr {$q3_y - 1.07}] 1 4
+rect metal4 [expr {-$bufc_half}] $en_y1 $bufc_half [expr {$q3_y - 1.02}]
+port_label BUFC metal4 [expr {-$bufc_half}] $en_y1 $bufc_half [expr {$en_y1 + 1.0}] 7
 
+# substrate ring: its taps join the vss rail, and the rail joins the vss plate of re
+# through metal1 to metal4 stacks in the gaps beside q3
+set gap_u1 [expr {$q3_half + 2.65}]
+set gap_u2 [expr {$q_u - $ring - 0.2}]
 mrect psc [expr {$q3_half + 2.7}] [expr {$q3_y - 3.0}] [expr {$q3_half + 3.1}] [expr {$q3_y + 2.6}]
-mrect metal1 [expr {$q3_half + 2.65}] $en_y1 [expr {$q3_half + 3.15}] [expr {$q3_y + 2.65}]
+mrect metal1 $gap_u1 $en_y1 $gap_u2 [expr {$q3_y + 2.2}]
+mstack [expr {$gap_u1 + 0.1}] [expr {$q3_y - 3.3}] [expr {$gap_u2 - 0.1}] [expr {$q3_y + 2.1}] 1 4
 
-set base_u1 [expr {$e_half + 0.5}]
-set base_u2 [expr {$q3_e - 0.3}]
-set cn_land [expr {$row_bottom - 2.9}]
-rect metal1 [expr {-$q3_e}] [expr {$q3_y + 1.02}] $q3_e [expr {$q3_y + 2.3}]
-mstack $base_u1 [expr {$q3_y + 1.3}] $base_u2 [expr {$q3_y + 2.3}] 1 4
-mrect metal4 $base_u1 [expr {$q3_y + 1.3}] $base_u2 [expr {max($cn_land + 1.3, $rbuf_y - $rbuf_head + 0.25)}]
-mstack $base_u1 $cn_land $base_u2 [expr {$cn_land + 1.3}] 4 5
-mrect metal5 $base_u1 [expr {$cn_land - 0.1}] $base_u2 [expr {$row_bottom + 0.2}]
+# base: stacks at the ends of its strap, metal5 risers into the c2 bottom plates (cn)
+set base_u1 [expr {$q3_e + 0.3}]
+set base_u2 [expr {$base_u1 + 1.1}]
+rect metal1 [expr {-$base_u2 - 0.05}] [expr {$q3_y + 1.02}] [expr {$base_u2 + 0.05}] [expr {$q3_y + 2.3}]
+mstack $base_u1 [expr {$q3_y + 1.2}] $base_u2 [expr {$q3_y + 2.25}] 1 5
+mrect metal5 $base_u1 [expr {$q3_y + 1.15}] $base_u2 [expr {$row_bottom - 0.4}]
 
-# buffer emitter: re from the emitter of q3, rd to vss, esource where their tops meet
-set re_y [expr {$res_base + $re_head}]
-set rd_y [expr {$res_base + $rd_head}]
-device rsil xre [expr {-$res_u}] $re_y w $re_w l $re_l nx $re_m bar 0 guard 0
-device rsil xrd $res_u $rd_y w $re_w l $rd_l nx $re_m bar 0 guard 0
-rect metal3 [expr {-$e_half}] [expr {$q3_y - 0.6}] $e_half [expr {$res_base + 0.15}]
-stack [expr {0.2 - $e_half}] [expr {$q3_y - 0.55}] [expr {$e_half - 0.2}] [expr {$q3_y + 0.6}] 2 3
-foreach layer {metal1 metal2} {
-    mrect $layer [expr {$res_u - $re_half}] [expr {$res_base - 0.15}] [expr {$res_u + $re_half}] [expr {$res_base + 0.15}]
-    rect $layer [expr {-$res_u - $re_half}] [expr {$re_top - 0.15}] 0.5 [expr {$re_top + 0.15}]
-    rect $layer -0.5 [expr {$rd_top - 0.15}] [expr {$res_u + $re_half}] [expr {$rd_top + 0.15}]
+# re: nine rppd in three rows of three; the rows share their heads, so the bars from the
+# bottom are emitter, vss, emitter, vss
+set re_count 0
+for {set row 0} {$row < 3} {incr row} {
+    foreach column {-1 0 1} {
+        incr re_count
+        rppd xre$re_count $re_w $re_l [expr {$column * $re_pitch_u}] [expr {$re_body + $row * $re_pitch_y + $re_l / 2.0}]
+    }
 }
-stack [expr {0.2 - $e_half}] [expr {$res_base - 0.15}] [expr {-$res_u + $re_half - 0.2}] [expr {$res_base + 0.15}] 2 3
-rect metal1 [expr {$q3_half + 2.65}] [expr {$q3_y + 2.0}] [expr {$q3_half + 3.15}] [expr {$res_base + 0.15}]
-rect metal2 -0.5 [expr {$re_top - 0.15}] 0.5 [expr {$rd_top + 0.15}]
-set es_y1 [expr {$re_top + 0.1}]
-set es_y2 [expr {$rd_top + 0.1}]
-rect metal2 [expr {-$es_in - 1.8}] $es_y1 [expr {$es_in + 1.8}] $es_y2
+set head_low -0.43
+set head_high [expr {$re_l + 0.13}]
+set re_bars {}
+for {set row 0} {$row < 3} {incr row} {
+    set body [expr {$re_body + $row * $re_pitch_y}]
+    foreach head [list $head_low $head_high] {
+        set y [expr {$body + $head}]
+        foreach column {-1 0 1} {
+            set u [expr {$column * $re_pitch_u}]
+            rect via1 [expr {$u - $re_w / 2.0 + 0.12}] [expr {$y + 0.05}] [expr {$u + $re_w / 2.0 - 0.12}] [expr {$y + 0.25}]
+        }
+    }
+}
+set e0_y1 [expr {$re_body + $head_low - 0.05}]
+set e0_y2 [expr {$re_body + $head_low + 0.35}]
+set v1_y1 [expr {$re_body + $head_high - 0.05}]
+set v1_y2 [expr {$re_body + $re_pitch_y + $head_low + 0.35}]
+set e2_y1 [expr {$re_body + $re_pitch_y + $head_high - 0.05}]
+set e2_y2 [expr {$re_body + 2.0 * $re_pitch_y + $head_low + 0.35}]
+set v3_y1 [expr {$re_body + 2.0 * $re_pitch_y + $head_high - 0.05}]
+set v3_y2 [expr {$v3_y1 + 1.7}]
+foreach {y1 y2} [list $e0_y1 $e0_y2 $v1_y1 $v1_y2 $e2_y1 $e2_y2 $v3_y1 $v3_y2] {
+    rect metal2 [expr {-$re_half}] $y1 $re_half $y2
+}
 
-# emitter bypass: two halves of xce beside the divider row, esource on their top plates;
-# esource crosses under the row on metal2, because metal4 coupled 14 fF into cn
-device cap_cmim xcel [expr {-$ce_u}] $ce_y w $ce_half_w l $ce_half_w wmax $ce_half_w lmax $ce_half_w
-device cap_cmim xcer $ce_u $ce_y w $ce_half_w l $ce_half_w wmax $ce_half_w lmax $ce_half_w
-mstack [expr {$es_in + 0.3}] [expr {$es_y1 + 0.4}] [expr {$es_in + 1.5}] [expr {$es_y2 - 0.4}] 2 6
-mrect metal6 [expr {$es_in - 0.2}] $es_y1 [expr {$ce_u}] $es_y2
-mrect metal5 $ce_out $en_y1 $edge_u [expr {$en_y1 + 6.0}]
-mstack [expr {$edge_u - 1.5}] [expr {$en_y1 + 0.2}] [expr {$edge_u - 0.3}] [expr {$en_y1 + 5.8}] 1 5
+# emitter plate on metal3, from the emitter bar of q3 over both emitter bars of re
+set plate_half [expr {$bufc_half - 0.05}]
+stack [expr {-$plate_half}] [expr {$q3_y - 0.72}] $plate_half [expr {$q3_y + 0.73}] 2 3
+rect metal3 [expr {-$plate_half}] [expr {$q3_y - 0.77}] $plate_half [expr {$q3_y + 2.6}]
+rect metal3 [expr {-$re_half}] [expr {$q3_y + 2.6}] $re_half [expr {$e2_y2 + 0.05}]
+foreach {y1 y2} [list $e0_y1 $e0_y2 $e2_y1 $e2_y2] {
+    rect via2 [expr {-$re_half + 0.05}] [expr {$y1 + 0.05}] [expr {$re_half - 0.05}] [expr {$y2 - 0.05}]
+}
 
-# base feed beside rd: cn at its foot, vbuf out to the right edge on metal2
+# vss: islands through the emitter plate on the lower vss bar, a strip on the upper one,
+# a metal4 plate over both and a spine to the upper strip
+foreach column {-1 0 1} {
+    set u [expr {$column * $re_pitch_u}]
+    box values [snap [expr {$u - 1.25}]]um [snap [expr {$v1_y1 - 0.21}]]um [snap [expr {$u + 1.25}]]um [snap [expr {$v1_y2 + 0.21}]]um
+    erase metal3
+    stack [expr {$u - 0.95}] [expr {$v1_y1 + 0.05}] [expr {$u + 0.95}] [expr {$v1_y2 - 0.05}] 2 4
+}
+stack [expr {-$re_half + 0.05}] [expr {$v3_y1 + 0.05}] [expr {$re_half - 0.05}] [expr {$v3_y2 - 0.05}] 2 3
+rect metal4 [expr {-$re_half}] [expr {$v1_y1 - 0.1}] $re_half [expr {$row_bottom - 0.7}]
+stack -1.95 [expr {$v3_y1 + 0.05}] 1.95 [expr {$v3_y2 - 0.05}] 3 4
+rect metal4 -2.0 [expr {$row_bottom - 0.7}] 2.0 $v3_y2
+mrect metal4 [expr {$gap_u1 + 0.05}] [expr {$q3_y - 3.35}] [expr {$gap_u2 - 0.05}] [expr {$v1_y1}]
+
+# vss pin: the metal4 plate up to topmetal1, and a topmetal1 strap down the axis
+set pad_half [expr {$base_u1 - 0.45}]
+stack [expr {-$pad_half}] [expr {$v1_y1 - 0.05}] $pad_half [expr {$row_bottom - 1.3}] 4 5
+rect metal5 [expr {-$pad_half - 0.05}] [expr {$v1_y1 - 1.05}] [expr {$pad_half + 0.05}] [expr {$row_bottom - 1.25}]
+rect via5 [expr {-$pad_half + 0.2}] [expr {$v1_y1 - 0.95}] [expr {$pad_half - 0.2}] [expr {$row_bottom - 2.1}]
+rect metal6 [expr {-$pad_half - 0.25}] [expr {$v1_y1 - 1.27}] [expr {$pad_half + 0.25}] [expr {$row_bottom - 1.7}]
+rect metal6 -1.5 $en_y1 1.5 [expr {$v1_y1 - 1.0}]
+port_label VSS metal6 -1.5 $en_y1 1.5 [expr {$en_y1 + 2.0}] 9
+
+# base feed beside re: cn at its foot through a stack into the c2 bottom plate, vbuf out
+# to the right edge on metal2
 rppd xrbuf $rbuf_w $rbuf_l $rbuf_u $rbuf_y
 set rbuf_top [expr {$rbuf_y + $rbuf_head}]
 set rbuf_bot [expr {$rbuf_y - $rbuf_head}]
 rect via1 [expr {$rbuf_u - 0.3}] [expr {$rbuf_bot - 0.12}] [expr {$rbuf_u + 0.3}] [expr {$rbuf_bot + 0.12}]
 rect via1 [expr {$rbuf_u - 0.3}] [expr {$rbuf_top - 0.12}] [expr {$rbuf_u + 0.3}] [expr {$rbuf_top + 0.12}]
-stack [expr {$rbuf_u - 0.4}] [expr {$rbuf_bot - 0.2}] [expr {$rbuf_u + 0.4}] [expr {$rbuf_bot + 0.2}] 2 4
-rect metal4 $base_u1 [expr {$rbuf_bot - 0.25}] [expr {$rbuf_u + 0.45}] [expr {$rbuf_bot + 0.25}]
+stack [expr {$rbuf_u - 0.4}] [expr {$rbuf_bot - 0.2}] [expr {$rbuf_u + 0.4}] [expr {$rbuf_bot + 0.2}] 2 5
+rect metal5 [expr {$rbuf_u - 0.45}] [expr {$rbuf_bot - 0.25}] [expr {$rbuf_u + 0.45}] [expr {$row_bottom - 0.4}]
 rect metal2 [expr {$rbuf_u - 0.43}] [expr {$rbuf_top - 0.25}] $edge_u [expr {$rbuf_top + 0.25}]
 port_label VBUF metal2 [expr {$edge_u - 1.0}] [expr {$rbuf_top - 0.25}] $edge_u [expr {$rbuf_top + 0.25}] 6
 
@@ -356,13 +388,13 @@ mstack $vss_u [expr {$cg_y - 0.8}] [expr {$vss_u + 1.0}] [expr {$cg_y + 0.8}] 1 
 set ct_tab [expr {$ct_in + 4.0}]
 set junction_u1 [expr {$c1_in + 0.2}]
 set junction_u2 [expr {$c1_in + 5.0}]
-foreach {side strip1 strip2} [list -1 $tn_strip1 $tn_strip2 1 $tp_strip1 $tp_strip2] {
-    rect metal6 [expr {$side * $junction_u1}] $c1_y [expr {$side * $junction_u2}] $strip2
-    rect metal5 [expr {$side * $ct_in}] [expr {$strip1 - 0.2}] [expr {$side * $ct_tab}] $ct_y
-    rect metal5 [expr {$side * ($junction_u1 + 0.3)}] [expr {$strip1 - 0.2}] [expr {$side * $ct_tab}] $strip2
-    rect via5 [expr {$side * ($junction_u1 + 0.8)}] [expr {$strip1 + 0.4}] [expr {$side * ($junction_u2 - 0.6)}] [expr {$strip2 - 0.4}]
-    rect metal6 [expr {$side * $junction_u2}] $strip1 [expr {-$side * 9.4}] $strip2
-    rect via6 [expr {-$side * 5.4}] [expr {$strip1 + 0.4}] [expr {-$side * 9.0}] [expr {$strip2 - 0.4}]
+foreach {side low high} [list -1 $strip1 $strip2 1 [expr {$strip2 + 1.7}] $strip_top] {
+    rect metal6 [expr {$side * $junction_u1}] $c1_y [expr {$side * $junction_u2}] $high
+    rect metal5 [expr {$side * $ct_in}] [expr {$low - 0.2}] [expr {$side * $ct_tab}] $ct_y
+    rect metal5 [expr {$side * ($junction_u1 + 0.3)}] [expr {$low - 0.2}] [expr {$side * $ct_tab}] $high
+    rect via5 [expr {$side * ($junction_u1 + 0.8)}] [expr {$low + 0.4}] [expr {$side * ($junction_u2 - 0.6)}] [expr {$high - 0.4}]
+    rect metal6 [expr {$side * $junction_u2}] $low [expr {-$side * 9.4}] $high
+    rect via6 [expr {-$side * 5.4}] [expr {$low + 0.4}] [expr {-$side * 9.0}] [expr {$high - 0.4}]
 }
 
 # tuning cells
@@ -383,9 +415,9 @@ proc port_box {cell port y0} {
 lassign [port_box varactor_wide TN $wide_y0] wx1 wy1 wx2 wy2
 lassign [port_box varactor_fine TN $fine_y0] fx1 fy1 fx2 fy2
 set line_in $wx1
-mrect metal7 $collector_u1 [expr {$c_top - 1.4}] [expr {$c1_out + 0.6}] $tn_strip1
-mrect metal7 $line_in $tn_strip1 $line_out [expr {$cg_y + $cg_w / 2.0 + 1.5}]
-mrect metal7 $line_in $tn_strip1 [expr {$wx2 + 0.3}] $fine_y0
+mrect metal7 $collector_u1 [expr {$c_top - 1.4}] [expr {$c1_out + 0.6}] $strip1
+mrect metal7 $line_in $strip1 $line_out [expr {$cg_y + $cg_w / 2.0 + 1.5}]
+mrect metal7 $line_in $strip1 [expr {$wx2 + 0.3}] $fine_y0
 mrect metal7 $line_in $fine_y0 $vdd_u $top_y
 mstack [expr {$wx1 + 0.2}] [expr {$wy1 + 0.5}] [expr {$wx2 - 0.5}] [expr {$wy2 - 0.5}] 6 7
 mstack [expr {$fx1 + 0.2}] [expr {$fy1 + 0.5}] [expr {$fx2 - 0.5}] [expr {$fy2 - 0.5}] 6 7
@@ -426,12 +458,12 @@ set tune_riser [expr {$vss_u + 2.4}]
 set wide_riser [expr {$vss_u + 3.6}]
 
 lassign [switch_pad VSS] x1 y1 x2 y2
-rect metal2 [expr {$vss_u + 0.2}] $y1 $x2 $y2
-rect via1 [expr {$vss_u + 0.2}] $y1 [expr {$vss_u + 0.8}] $y2
+rect metal2 [expr {$vss_u + 0.05}] $y1 $x2 $y2
+rect via1 [expr {$vss_u + 0.05}] $y1 [expr {$vss_u + 0.95}] $y2
 
 lassign [switch_pad VDD] x1 y1 x2 y2
-rect metal2 [expr {$vdd_u + 0.2}] $y1 $x2 $y2
-rect via2 [expr {$vdd_u + 0.2}] $y1 [expr {$vdd_u + 0.8}] $y2
+rect metal2 [expr {$vdd_u + 0.05}] $y1 $x2 $y2
+rect via2 [expr {$vdd_u + 0.05}] $y1 [expr {$vdd_u + 0.95}] $y2
 
 # vtune and vwide on metal4 from the control pads of the pairs
 lassign [port_box varactor_fine VC $fine_y0] px1 py1 px2 py2
@@ -459,11 +491,11 @@ set range_port [list $range_riser [expr {$y2 - 4.0}] [expr {$range_riser + 0.6}]
 # ports
 port_label TP metal7 [expr {-$vdd_u}] [expr {$top_y - 2.0}] [expr {-$line_in}] $top_y 1
 port_label TN metal7 $line_in [expr {$top_y - 2.0}] $vdd_u $top_y 2
-port_label EN metal3 [expr {-$q_u}] $en_y1 [expr {-$q_u + 4.0}] $en_y2 3
+port_label EN metal3 [expr {-$q_u - 2.0}] $en_y1 [expr {-$q_u + 2.0}] $en_y2 3
+port_label EN metal3 [expr {$q_u - 2.0}] $en_y1 [expr {$q_u + 2.0}] $en_y2 3
 port_label VTUNE metal4 {*}$vtune_port 4
 port_label RANGE metal3 {*}$range_port 5
 port_label VDD metal7 -1.75 [expr {$top_y - 8.0}] 1.75 $top_y 8
-port_label VSS metal1 [expr {-$edge_u}] $en_y1 [expr {-$edge_u + 1.0}] [expr {$en_y1 + 4.0}] 9
 
 select top cell
 puts "stork_core bbox [box values]"
