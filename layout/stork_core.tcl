@@ -179,7 +179,7 @@ set rbuf_u 14.6
 set rbuf_y [expr {$q3_y + 6.9 + $rbuf_head}]
 
 # divider row over the buffer: c2 at the axis, c1 outside it; the cross strips on topmetal1
-# run above the row
+# run above the row, and their jogs at the axis reach up to strip_top
 set row_bottom [expr {$c_top + 3.3}]
 set c2_u [expr {$axis_gap / 2.0 + $c2_w / 2.0}]
 set c1_in [expr {$axis_gap / 2.0 + $c2_w + $junction_gap}]
@@ -193,7 +193,7 @@ set strip2 [expr {$strip1 + $strip_w}]
 set strip_top [expr {$strip2 + 1.7 + $strip_w}]
 
 # tuning cells on top: the wide pair over the divider row, the fine pair at the top edge;
-# their topmetal1 plates begin 5.2 above the cell origin and keep 1.64 from the tp strip
+# their topmetal1 plates begin 5.2 above the cell origin and keep 1.64 from the jogs
 set wide_y0 [snap [expr {$strip_top + 1.7 - 5.2}]]
 set wide_half [lindex $wide_box 2]
 set fine_y0 [snap [expr {$wide_y0 + [lindex $wide_box 3]}]]
@@ -384,18 +384,25 @@ mrect metal5 [expr {$ct_u + $cg_w / 2.0}] [expr {$cg_y - 1.0}] [expr {$vss_u + 1
 mstack $vss_u [expr {$cg_y - 0.8}] [expr {$vss_u + 1.0}] [expr {$cg_y + 0.8}] 1 5
 
 # the c1 top plates and ct bottom plates meet in the gap above the row, tn on the left and
-# tp on the right, each fed by a strip from its own line
+# tp on the right; each junction's strip runs along the row to a jog beside the axis, and
+# a topmetal2 bridge crosses to the line of the other side, tp's low and tn's high
 set ct_tab [expr {$ct_in + 4.0}]
 set junction_u1 [expr {$c1_in + 0.2}]
 set junction_u2 [expr {$c1_in + 5.0}]
-foreach {side low high} [list -1 $strip1 $strip2 1 [expr {$strip2 + 1.7}] $strip_top] {
-    rect metal6 [expr {$side * $junction_u1}] $c1_y [expr {$side * $junction_u2}] $high
-    rect metal5 [expr {$side * $ct_in}] [expr {$low - 0.2}] [expr {$side * $ct_tab}] $ct_y
-    rect metal5 [expr {$side * ($junction_u1 + 0.3)}] [expr {$low - 0.2}] [expr {$side * $ct_tab}] $high
-    rect via5 [expr {$side * ($junction_u1 + 0.8)}] [expr {$low + 0.4}] [expr {$side * ($junction_u2 - 0.6)}] [expr {$high - 0.4}]
-    rect metal6 [expr {$side * $junction_u2}] $low [expr {-$side * 9.4}] $high
-    rect via6 [expr {-$side * 5.4}] [expr {$low + 0.4}] [expr {-$side * 9.0}] [expr {$high - 0.4}]
-}
+set jog_in 0.85
+set jog_out [expr {$jog_in + 4.0}]
+set line_notch [expr {$jog_out + 2.2}]
+set notch_top [expr {$strip_top + 2.1}]
+mrect metal6 $junction_u1 $c1_y $junction_u2 $strip2
+mrect metal5 $ct_in [expr {$strip1 - 0.2}] $ct_tab $ct_y
+mrect metal5 [expr {$junction_u1 + 0.3}] [expr {$strip1 - 0.2}] $ct_tab $strip2
+mrect via5 [expr {$junction_u1 + 0.8}] [expr {$strip1 + 0.4}] [expr {$junction_u2 - 0.6}] [expr {$strip2 - 0.4}]
+mrect metal6 $jog_in $strip1 $junction_u2 $strip2
+mrect metal6 $jog_in $strip1 $jog_out $strip_top
+rect via6 [expr {$jog_in + 0.1}] $strip1 [expr {$jog_out - 0.04}] [expr {$strip1 + 2.0}]
+rect metal7 [expr {-$line_notch}] $strip1 [expr {$jog_out - 0.04}] [expr {$strip1 + 2.0}]
+rect via6 [expr {0.04 - $jog_out}] [expr {$strip_top - 2.0}] [expr {-$jog_in - 0.1}] $strip_top
+rect metal7 [expr {0.04 - $jog_out}] [expr {$strip_top - 2.0}] $line_notch $strip_top
 
 # tuning cells
 getcell varactor_wide child 0 0 parent 0um [snap $wide_y0]um
@@ -411,13 +418,15 @@ proc port_box {cell port y0} {
 }
 
 # tank lines on topmetal2, tn the mirror image of tp; no piece may be wider than 30 um both ways
-# (Slt.c), so the line narrows to the wide pair above the trims
+# (Slt.c), so the line narrows to the wide pair above the trims; beside the bridges it steps
+# back to keep 2 um from the bridge of the other side
 lassign [port_box varactor_wide TN $wide_y0] wx1 wy1 wx2 wy2
 lassign [port_box varactor_fine TN $fine_y0] fx1 fy1 fx2 fy2
 set line_in $wx1
 mrect metal7 $collector_u1 [expr {$c_top - 1.4}] [expr {$c1_out + 0.6}] $strip1
-mrect metal7 $line_in $strip1 $line_out [expr {$cg_y + $cg_w / 2.0 + 1.5}]
-mrect metal7 $line_in $strip1 [expr {$wx2 + 0.3}] $fine_y0
+mrect metal7 $line_notch $strip1 $line_out [expr {$cg_y + $cg_w / 2.0 + 1.5}]
+mrect metal7 $line_notch $strip1 [expr {$wx2 + 0.3}] $fine_y0
+mrect metal7 $line_in $notch_top $line_notch $fine_y0
 mrect metal7 $line_in $fine_y0 $vdd_u $top_y
 mstack [expr {$wx1 + 0.2}] [expr {$wy1 + 0.5}] [expr {$wx2 - 0.5}] [expr {$wy2 - 0.5}] 6 7
 mstack [expr {$fx1 + 0.2}] [expr {$fy1 + 0.5}] [expr {$fx2 - 0.5}] [expr {$fy2 - 0.5}] 6 7
@@ -465,10 +474,12 @@ lassign [switch_pad VDD] x1 y1 x2 y2
 rect metal2 [expr {$vdd_u + 0.05}] $y1 $x2 $y2
 rect via2 [expr {$vdd_u + 0.05}] $y1 [expr {$vdd_u + 0.95}] $y2
 
-# vtune and vwide on metal4 from the control pads of the pairs
+# vtune and vwide on metal4 from the control straps of the pairs; each run has a mirror
+# image on the tp side, so that tp and tn see the same control line, and vwide leaves its
+# strap above the cross strips
 lassign [port_box varactor_fine VC $fine_y0] px1 py1 px2 py2
 stack $px1 [expr {$py1 + 0.2}] $px2 [expr {$py2 - 0.2}] 2 4
-rect metal4 $px1 $py1 [expr {$tune_riser + 0.8}] $py2
+mrect metal4 0 $py1 [expr {$tune_riser + 0.8}] $py2
 lassign [switch_pad VTUNE] x1 y1 x2 y2
 rect metal4 $tune_riser $y1 [expr {$tune_riser + 0.8}] $py2
 rect metal2 $tune_riser $y1 $x2 $y2
@@ -476,10 +487,12 @@ stack $tune_riser $y1 [expr {$tune_riser + 0.8}] $y2 2 4
 set vtune_port [list $tune_riser [expr {$py1 - 3.0}] [expr {$tune_riser + 0.8}] [expr {$py1 - 2.0}]]
 
 lassign [port_box varactor_wide VC $wide_y0] px1 py1 px2 py2
-stack $px1 [expr {$py1 + 0.2}] $px2 [expr {$py2 - 0.2}] 2 4
-rect metal4 $px1 $py1 [expr {$wide_riser + 0.8}] $py2
+set vwide_y1 [expr {$strip_top + 0.3}]
+set vwide_y2 [expr {$vwide_y1 + 0.6}]
+stack $px1 [expr {$vwide_y1 + 0.05}] $px2 [expr {$vwide_y2 - 0.05}] 2 4
+mrect metal4 0 $vwide_y1 [expr {$wide_riser + 0.8}] $vwide_y2
 lassign [switch_pad VWIDE] x1 y1 x2 y2
-rect metal4 $wide_riser $py1 [expr {$wide_riser + 0.8}] $y2
+rect metal4 $wide_riser $vwide_y1 [expr {$wide_riser + 0.8}] $y2
 rect metal2 $wide_riser $y1 $x2 $y2
 stack $wide_riser $y1 [expr {$wide_riser + 0.8}] $y2 2 4
 
