@@ -282,8 +282,7 @@ rect metal1 [expr {-$base_u2 - 0.05}] [expr {$q3_y + 1.02}] [expr {$base_u2 + 0.
 mstack $base_u1 [expr {$q3_y + 1.2}] $base_u2 [expr {$q3_y + 2.25}] 1 5
 mrect metal5 $base_u1 [expr {$q3_y + 1.15}] $base_u2 [expr {$row_bottom - 0.4}]
 
-# re: nine rppd in three rows of three; the rows share their heads, so the bars from the
-# bottom are emitter, vss, emitter, vss
+# re: nine rppd in three rows of three, each row sharing its heads with the next
 set re_count 0
 for {set row 0} {$row < 3} {incr row} {
     foreach column {-1 0 1} {
@@ -291,62 +290,60 @@ for {set row 0} {$row < 3} {incr row} {
         rppd xre$re_count $re_w $re_l [expr {$column * $re_pitch_u}] [expr {$re_body + $row * $re_pitch_y + $re_l / 2.0}]
     }
 }
+# bars from the bottom: emitter, vss, emitter, vss; metal1 over the heads, and between the
+# shared heads of two rows, takes two or three rows of via1, since each cut is 9 ohm
 set head_low -0.43
 set head_high [expr {$re_l + 0.13}]
-set re_bars {}
-for {set row 0} {$row < 3} {incr row} {
-    set body [expr {$re_body + $row * $re_pitch_y}]
-    foreach head [list $head_low $head_high] {
-        set y [expr {$body + $head}]
-        foreach column {-1 0 1} {
-            set u [expr {$column * $re_pitch_u}]
-            rect via1 [expr {$u - $re_w / 2.0 + 0.12}] [expr {$y + 0.05}] [expr {$u + $re_w / 2.0 - 0.12}] [expr {$y + 0.25}]
-        }
-    }
-}
-set e0_y1 [expr {$re_body + $head_low - 0.05}]
-set e0_y2 [expr {$re_body + $head_low + 0.35}]
-set v1_y1 [expr {$re_body + $head_high - 0.05}]
-set v1_y2 [expr {$re_body + $re_pitch_y + $head_low + 0.35}]
-set e2_y1 [expr {$re_body + $re_pitch_y + $head_high - 0.05}]
-set e2_y2 [expr {$re_body + 2.0 * $re_pitch_y + $head_low + 0.35}]
-set v3_y1 [expr {$re_body + 2.0 * $re_pitch_y + $head_high - 0.05}]
-set v3_y2 [expr {$v3_y1 + 1.7}]
+set e0_y1 [expr {$q3_y + 3.0}]
+set e0_y2 [expr {$re_body + $head_low + 0.3}]
+set v1_y1 [expr {$re_body + $head_high}]
+set v1_y2 [expr {$re_body + $re_pitch_y + $head_low + 0.3}]
+set e2_y1 [expr {$re_body + $re_pitch_y + $head_high}]
+set e2_y2 [expr {$re_body + 2.0 * $re_pitch_y + $head_low + 0.3}]
+set v3_y1 [expr {$re_body + 2.0 * $re_pitch_y + $head_high}]
+set v3_y2 [expr {$v3_y1 + 1.6}]
 foreach {y1 y2} [list $e0_y1 $e0_y2 $v1_y1 $v1_y2 $e2_y1 $e2_y2 $v3_y1 $v3_y2] {
-    rect metal2 [expr {-$re_half}] $y1 $re_half $y2
+    foreach column {-1 0 1} {
+        set u [expr {$column * $re_pitch_u}]
+        rect metal1 [expr {$u - $re_w / 2.0 + 0.02}] $y1 [expr {$u + $re_w / 2.0 - 0.02}] $y2
+        rect via1 [expr {$u - $re_w / 2.0 + 0.12}] [expr {$y1 + 0.05}] [expr {$u + $re_w / 2.0 - 0.12}] [expr {$y2 - 0.05}]
+    }
+    rect metal2 [expr {-$re_half}] [expr {$y1 - 0.05}] $re_half [expr {$y2 + 0.05}]
 }
 
-# emitter plate on metal3, from the emitter bar of q3 over both emitter bars of re
+# emitter: metal2 from the emitter bar of q3 straight into the lower emitter bar, and a
+# metal3 plate over both emitter bars
 set plate_half [expr {$bufc_half - 0.05}]
-stack [expr {-$plate_half}] [expr {$q3_y - 0.72}] $plate_half [expr {$q3_y + 0.73}] 2 3
+rect metal2 [expr {-$plate_half - 0.05}] [expr {$q3_y - 0.77}] [expr {$plate_half + 0.05}] $e0_y1
+stack [expr {-$plate_half}] [expr {$q3_y - 0.72}] $plate_half [expr {$e0_y1 - 0.35}] 2 3
 rect metal3 [expr {-$plate_half}] [expr {$q3_y - 0.77}] $plate_half [expr {$q3_y + 2.6}]
-rect metal3 [expr {-$re_half}] [expr {$q3_y + 2.6}] $re_half [expr {$e2_y2 + 0.05}]
+rect metal3 [expr {-$re_half}] [expr {$q3_y + 2.6}] $re_half [expr {$e2_y2 + 0.1}]
 foreach {y1 y2} [list $e0_y1 $e0_y2 $e2_y1 $e2_y2] {
-    rect via2 [expr {-$re_half + 0.05}] [expr {$y1 + 0.05}] [expr {$re_half - 0.05}] [expr {$y2 - 0.05}]
+    rect via2 [expr {-$re_half + 0.05}] $y1 [expr {$re_half - 0.05}] $y2
 }
 
 # vss: islands through the emitter plate on the lower vss bar, a strip on the upper one,
 # a metal4 plate over both and a spine to the upper strip
 foreach column {-1 0 1} {
     set u [expr {$column * $re_pitch_u}]
-    box values [snap [expr {$u - 1.25}]]um [snap [expr {$v1_y1 - 0.21}]]um [snap [expr {$u + 1.25}]]um [snap [expr {$v1_y2 + 0.21}]]um
+    box values [snap [expr {$u - 2.25}]]um [snap [expr {$v1_y1 - 0.26}]]um [snap [expr {$u + 2.25}]]um [snap [expr {$v1_y2 + 0.26}]]um
     erase metal3
-    stack [expr {$u - 0.95}] [expr {$v1_y1 + 0.05}] [expr {$u + 0.95}] [expr {$v1_y2 - 0.05}] 2 4
+    stack [expr {$u - 1.95}] $v1_y1 [expr {$u + 1.95}] $v1_y2 2 4
 }
-stack [expr {-$re_half + 0.05}] [expr {$v3_y1 + 0.05}] [expr {$re_half - 0.05}] [expr {$v3_y2 - 0.05}] 2 3
-rect metal4 [expr {-$re_half}] [expr {$v1_y1 - 0.1}] $re_half [expr {$row_bottom - 0.7}]
-stack -1.95 [expr {$v3_y1 + 0.05}] 1.95 [expr {$v3_y2 - 0.05}] 3 4
-rect metal4 -2.0 [expr {$row_bottom - 0.7}] 2.0 $v3_y2
-mrect metal4 [expr {$gap_u1 + 0.05}] [expr {$q3_y - 3.35}] [expr {$gap_u2 - 0.05}] [expr {$v1_y1}]
+stack [expr {-$re_half + 0.05}] $v3_y1 [expr {$re_half - 0.05}] $v3_y2 2 3
+rect metal4 [expr {-$re_half}] [expr {$q3_y + 2.8}] $re_half [expr {$row_bottom - 0.7}]
+stack -2.95 $v3_y1 2.95 $v3_y2 3 4
+rect metal4 -3.0 [expr {$row_bottom - 0.7}] 3.0 [expr {$v3_y2 + 0.05}]
+mrect metal4 [expr {$gap_u1 + 0.05}] [expr {$q3_y - 3.35}] [expr {$gap_u2 - 0.05}] [expr {$q3_y + 2.8}]
 
 # vss pin: the metal4 plate up to topmetal1, and a topmetal1 strap down the axis
 set pad_half [expr {$base_u1 - 0.45}]
-stack [expr {-$pad_half}] [expr {$v1_y1 - 0.05}] $pad_half [expr {$row_bottom - 1.3}] 4 5
-rect metal5 [expr {-$pad_half - 0.05}] [expr {$v1_y1 - 1.05}] [expr {$pad_half + 0.05}] [expr {$row_bottom - 1.25}]
-rect via5 [expr {-$pad_half + 0.2}] [expr {$v1_y1 - 0.95}] [expr {$pad_half - 0.2}] [expr {$row_bottom - 2.1}]
-rect metal6 [expr {-$pad_half - 0.25}] [expr {$v1_y1 - 1.27}] [expr {$pad_half + 0.25}] [expr {$row_bottom - 1.7}]
-rect metal6 -1.5 $en_y1 1.5 [expr {$v1_y1 - 1.0}]
-port_label VSS metal6 -1.5 $en_y1 1.5 [expr {$en_y1 + 2.0}] 9
+stack [expr {-$pad_half}] [expr {$q3_y + 2.9}] $pad_half [expr {$row_bottom - 1.3}] 4 5
+rect metal5 [expr {-$pad_half - 0.05}] [expr {$q3_y + 2.75}] [expr {$pad_half + 0.05}] [expr {$row_bottom - 1.25}]
+rect via5 [expr {-$pad_half + 0.2}] [expr {$q3_y + 2.95}] [expr {$pad_half - 0.2}] [expr {$row_bottom - 2.1}]
+rect metal6 [expr {-$pad_half - 0.35}] [expr {$q3_y + 2.45}] [expr {$pad_half + 0.35}] [expr {$row_bottom - 1.7}]
+rect metal6 -2.5 $en_y1 2.5 [expr {$q3_y + 2.45}]
+port_label VSS metal6 -2.5 $en_y1 2.5 [expr {$en_y1 + 2.0}] 9
 
 # base feed beside re: cn at its foot through a stack into the c2 bottom plate, vbuf out
 # to the right edge on metal2
