@@ -36,3 +36,22 @@ they gave -38.1 and -40.4 dBc for the fundamental (-35.4 and -37.6 dBc with
 one draw per finger) and -8.52 and -5.46 dBm at start-up (-8.41 and
 -5.33 dBm), all well inside their rows.
 
+Shared junction areas
+---------------------
+Magic writes as=0 on every finger but one of a shared diffusion and puts the
+whole area on that one, and the kit's ``sg13_lv_nmos`` and ``sg13_lv_pmos``
+compute their own ``as`` and ``ad`` wherever ``as`` is 0 and drop the given
+``ad``. The merge now shares each device's extracted totals of ``as``,
+``ad``, ``ps`` and ``pd`` equally over its fingers, pooling the two areas
+where drain and source are one net, as in the varactors, and it joins
+fingers drawn either way round. This replaces the rule above that kept
+fingers with other junction areas apart, and the merged core holds one
+instance for each of its 11 MOS devices. The script stops with a message on
+a second subcircuit, a given ``m``, a continuation line, fingers of one device
+that differ in another parameter or a merged total that differs from the
+input (``tests/test_merge_devices.py``).
+
+On the layout of commit dd63bfd the vco bench at tt gives 23.734 GHz and
+1.80 dBm on the merged copy (``signoff sim signoff/stork.toml vco --corner
+tt``) and 23.727 GHz and 1.36 dBm on signoff's own extraction, whose fingers
+keep the kit's areas (``signoff run signoff/stork_core.toml``).
