@@ -597,12 +597,12 @@ output capacitor and the decoupling lie outside the drawn core.
 .. figure:: stork_core_layout.png
    :alt: layout of stork_core
 
-   stork_core from ``make layout`` and ``make layout-picture``. The drawn core
-   has not changed since commit d8c9c0a.
+   stork_core from ``make layout`` and ``make layout-picture`` at commit
+   dd63bfd, with the buffer of nine rppd and the mirrored cross strips.
 
-The drawn core measures 185.65 by 98.5 um, or 18,287 um2, as the bounding
-box of the GDS that ``make layout`` writes, and as signoff gives its area in
-the run of commit b33ed2b. The blocks outside the core are not drawn yet and
+The drawn core measures 161.37 by 98.5 um, or 15,895 um2, as signoff gives
+its area in the run of ``signoff run signoff/stork_core.toml`` on commit
+dd63bfd. The blocks outside the core are not drawn yet and
 are not in that area. The sixteen
 41 by 41 um cap_cmim units of the decoupling and damping alone take about
 27,000 um2, and the tank and load inductors come on top.

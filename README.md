@@ -56,7 +56,7 @@ Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash
 
 The mismatch samples draw one variation for each merged group of fingers, which overstates the length and width mismatch of the varactors and the range switch (see the note on extracted fingers).
 
-The drawn core alone (`signoff run signoff/stork_core.toml`) gives -3.8 dBm at 23.62 GHz at tt, -4.6 dBm at 23.32 GHz at slow_cold and -4.1 dBm at 24.15 GHz at fast_hot for the same carrier row, with zero DRC errors and an LVS match.
+The drawn core alone (`signoff run signoff/stork_core.toml` on commit dd63bfd, with the buffer of nine rppd) gives 1.4 dBm at 23.73 GHz at tt, 0.3 dBm at 23.41 GHz at slow_cold, 1.2 dBm at 24.28 GHz at fast_hot, -1.8 dBm at 23.25 GHz at slow_hot and 2.9 dBm at 24.31 GHz at fast_cold for the same carrier row, with zero DRC errors and an LVS match. The rows above come from the earlier buffer and were not run again.
 
 Stretch rows that are printed as missed, each with its worst figure from the same run: the common-mode impedance of the tank over 22.5 to 25.9 GHz (41.3 ohm against a 60 ohm budget, slow_cold), the carrier at CN (52.2 mV against 65 mV, slow_cold, VTUNE 0.2 V), the output network's rejection of 12 GHz (6.5 dB against an 8 dB credit, slow_cold), and the saturation of the core pair at fast_hot (lowest VCE 0.137 V against 0.3 V, highest forward base-collector voltage 0.698 V against 0.5 V, VTUNE 1.0 V). The saturation budget is still missed after three recorded attempts (see the note on core saturation). The margin targets (output at least -8.5 dBm, every VCE at most 1.44 V, 150 MHz of fine range on each side of 24.125 GHz) are met.
 
@@ -66,11 +66,11 @@ The datasheet (`doc/datasheet.rst`) describes STORK for a chip designer, with it
 
 ## Layout
 
-`layout/stork_core.tcl` draws stork_core in Magic, mirrored about a vertical axis, with CN and Q3 on the axis. TP and TN enter at the top on TopMetal2 with the centre-tap VDD line between them, and EN and BUFC leave at the bottom. The HBTs and the rppd resistors are the kit's KLayout PCells (`layout/pcell.py`), read into Magic as fixed GDS. `layout/varactor_pair.tcl` and `layout/range_switch.tcl` draw the tuning cells that the core places. `make layout` writes `build/layout/stork_core.gds`, and `make layout-picture` renders the picture below from it. `make extracted` writes the netlist that signoff extracts from it (`signoff extract`) and a copy in which the identical fingers of each MOS device are one instance with `m` (`layout/merge_devices.tcl`). `signoff/stork.toml` simulates that copy through the cell's `extracted` key, because it gives the same carrier to ten digits and runs about four times faster (see the note on extracted fingers). `signoff/stork_core.toml` simulates signoff's own extraction.
+`layout/stork_core.tcl` draws stork_core in Magic, mirrored about a vertical axis, with CN and Q3 on the axis. TP and TN enter at the top on TopMetal2 with the centre-tap VDD line between them. BUFC and VSS, a TopMetal1 strap, leave at the bottom on the axis, and EN leaves through two mirrored pins beside them. Every DC path is drawn for its current (see the note on current densities). The HBTs and the rppd resistors are the kit's KLayout PCells (`layout/pcell.py`), read into Magic as fixed GDS. `layout/varactor_pair.tcl` and `layout/range_switch.tcl` draw the tuning cells that the core places. `make layout` writes `build/layout/stork_core.gds`, and `make layout-picture` renders the picture below from it. `make extracted` writes the netlist that signoff extracts from it (`signoff extract`) and a copy in which the fingers of each MOS device are one instance with `m` (`layout/merge_devices.tcl`). Magic puts the area of a shared diffusion on one finger and writes zero on the others, and the kit's MOS subcircuits replace a zero with larger areas of their own, so the copy shares each device's extracted areas and perimeters equally over its fingers. `signoff/stork.toml` simulates that copy through the cell's `extracted` key, because it runs about four times faster (see the note on extracted fingers). `signoff/stork_core.toml` simulates signoff's own extraction, which keeps the overstated junction areas, while `signoff/stork.toml` simulates the merged copy.
 
 ![stork_core layout](doc/stork_core_layout.png)
 
-The drawn core is 185.7 x 98.5 um, and signoff gives its area as 18,287 um2.
+The drawn core is 161.4 x 98.5 um, and signoff gives its area as 15,895 um2 (commit dd63bfd).
 
 ## Use
 
