@@ -282,7 +282,7 @@ rect metal1 [expr {-$base_u2 - 0.05}] [expr {$q3_y + 1.02}] [expr {$base_u2 + 0.
 mstack $base_u1 [expr {$q3_y + 1.2}] $base_u2 [expr {$q3_y + 2.25}] 1 5
 mrect metal5 $base_u1 [expr {$q3_y + 1.15}] $base_u2 [expr {$row_bottom - 0.4}]
 
-# re: nine rppd in three rows of three, each row sharing its heads with the next
+# re: nine rppd in three rows of three; facing heads of two rows are one net
 set re_count 0
 for {set row 0} {$row < 3} {incr row} {
     foreach column {-1 0 1} {
@@ -290,6 +290,7 @@ for {set row 0} {$row < 3} {incr row} {
         rppd xre$re_count $re_w $re_l [expr {$column * $re_pitch_u}] [expr {$re_body + $row * $re_pitch_y + $re_l / 2.0}]
     }
 }
+
 # bars from the bottom: emitter, vss, emitter, vss; metal1 over the heads, and between the
 # shared heads of two rows, takes two or three rows of via1, since each cut is 9 ohm
 set head_low -0.43
