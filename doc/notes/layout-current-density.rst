@@ -104,3 +104,8 @@ via and sheet resistances of the process specification (section Contact & Via
 Resistances, 9 ohm a cut for Via1 to Via4), the path from the emitter bar of
 Q3 to the VSS pin adds about 0.38 ohm to the 2.8 ohm of RE, and the 64 Via1
 inside Q3 about 0.14 ohm more, against about 2.5 ohm before.
+
+RE and its VSS return now lie under the C2 plates. In ``make extracted``,
+CN to VSS rose from 5.9 fF (layout of commit a606921) to 18.0 fF (commit
+dd63bfd) and EMITTER to VSS from 3.2 to 37 fF. The carrier row of
+``signoff run signoff/stork_core.toml`` still passes at all five corners.
