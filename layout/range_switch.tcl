@@ -30,8 +30,8 @@ proc draw_range_switch {name} {
     set pass_ng 12      ;# XMTUNEN, XMTUNEP, XMPARKN, XMPARKP
     set pass_l 0.13     ;# XMTUNEN, XMTUNEP, XMPARKN, XMPARKP
     set divider_w 2.0   ;# XRTOP, XRBOT, XRFILT
-    set top_l 14.0      ;# XRTOP
-    set bottom_l 22.6   ;# XRBOT
+    set top_l 14.7      ;# XRTOP
+    set bottom_l 21.9   ;# XRBOT
     set filter_l 2.1    ;# XRFILT
     set filter_w 18     ;# XCFILT
     set filter_cap_l 18 ;# XCFILT

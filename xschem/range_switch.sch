@@ -106,7 +106,7 @@ T {same as the vtune gate} 960 -340 0 0 0.2 0.2 {}
 T {park voltage} -20 -220 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RTOP
 w=2e-6
-l=14e-6
+l=14.7e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 0 -70 0 0 {name=l30 sig_type=std_logic lab=VDIV}
 T {1.8 kohm: the parked control node needs a stiff source} -40 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=RBOT
 w=2e-6
-l=22.6e-6
+l=21.9e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -127,7 +127,7 @@ m=1
 }
 C {devices/lab_pin.sym} 200 -130 0 0 {name=l31 sig_type=std_logic lab=VDIV}
 C {devices/lab_pin.sym} 200 -70 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {2.9 kohm sets vpark near 0.74 v: fine range centred on 24.125 ghz at typical, extracted} 160 -30 0 0 0.2 0.2 {}
+T {2.9 kohm sets vpark near 0.72 v: fine range centred on 24.125 ghz at typical, extracted} 160 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=RFILT
 w=2e-6
 l=2.1e-6
