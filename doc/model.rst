@@ -71,13 +71,14 @@ is left out.
 The capacitors between TP or TN and a port were once added to the sum as a
 fixed capacitance, a quarter of each and the whole of the one from TP to TN.
 That is their differential part, but it leaves the common mode of the fixture
-without their 20 fF on each side. At slow_cold, wide range, VTUNE 1.0 V, with
-0.724 V at 12.28 GHz across TP and TN, placing them in the fixture made the
-core pair's conductance 0.11 mS less negative and changed the capacitance by
-0.5 fF, and the model's amplitude came within 2.5 % of the transistors' where
-it had been 7 % high (hand runs of the model's decks on the extraction of the
-drawn core that was under review, and ``signoff sim signoff/stork.toml model
---corner slow_cold`` on it).
+without their 20 fF on each side. At typical, wide range, VTUNE 1.0 V, with
+0.812 V at 12.64 GHz across TP and TN, placing them in the fixture made the
+core pair's conductance 0.12 mS less negative, and the summed conductance of
+the fixture went from -2.813 to -2.699 mS against -2.679 mS for the drawn core
+driven the same way (hand runs of the model's fixture and of the extracted core
+of commit faeef0b). The model's amplitude now comes within 2.5 % of the
+transistors' at every corner. With the fixed capacitance it had read 4 to 7 %
+high at slow_cold (the same bench on the core as drawn at commit dea9872).
 
 Solving
 -------
@@ -175,34 +176,71 @@ window from 3 ns, 132.5 fF from 6 ns and 134.1 fF from 20 ns (fine range,
 VTUNE 0.6 V). In the wide range the wide pair read 159.1, 160.3 and 161.2 fF,
 and the core pair's conductance went from -3.15 to -3.11 and -3.10 mS.
 
-KLU gave the same carrier and the same admittances to ten digits as ngspice's
-default solver on one point of each of the model's decks, run by hand with
-and without it (schematic core, typical, fine range, VTUNE 0.6 V), in 12.0 s
-of CPU against 15.6 s for the transistors and 11.9 s against 13.9 s for the
-fixture.
+KLU gave the same carrier to twelve digits and the same admittances to eight
+as ngspice's default solver on one point of each of the model's decks, run by
+hand with and without it (extracted core of commit faeef0b, typical, fine
+range, VTUNE 0.6 V), in 14.1 s of CPU against 16.7 s for the transistors and
+10.1 s against 10.9 s for the fixture.
+
+Accuracy
+--------
+
+``signoff sim signoff/stork.toml model --corner C -j 3``, one corner at a
+time on commit faeef0b, gave these worst errors over the five VTUNE points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model_wide
+     - model_fine
+   * - tt
+     - 0.674 % at 1.0 V
+     - 0.196 % at 1.0 V
+   * - slow_cold
+     - 0.858 % at 1.0 V
+     - 0.437 % at 1.0 V
+   * - fast_hot
+     - 0.507 % at 0.2 V
+     - 0.244 % at 0.2 V
+   * - slow_hot
+     - 0.856 % at 1.0 V
+     - 0.372 % at 1.0 V
+   * - fast_cold
+     - 0.531 % at 0.2 V
+     - 0.199 % at 0.2 V
+
+In the wide range the model reads 0.3 to 0.5 % low at VTUNE 0.2 V and high at
+1.0 V at every corner, which is the varactor term below. Each corner's run
+took 6 to 7.5 minutes. The first pass widened its window once for two to nine
+of the ten points, those of lowest amplitude, and never twice. With
+``--at line_loss=2`` at slow_hot the transistors settle at 0.48 to 0.59 V,
+the window opens at 0.63 V and is widened once, and the model reads 0.883 %
+(wide, 1.0 V) and 0.372 % (fine, 1.0 V).
 
 What the model leaves out
 -------------------------
 
-The sizes below come from hand runs of the model's fixture and of the
-extracted core driven the same way, at typical, wide range, VTUNE 0.6 V,
-1.0 V across TP and TN, 11.81 GHz.
-
-- The drawn MOS devices. The schematic varactor pair is one device of 93
-  fingers, which the kit models with its layout estimates (``pre_layout`` 1);
-  the drawn pair is 93 devices with ``pre_layout`` 0 and their own junction
-  areas. Without any extracted capacitance, the drawn wide pair has 0.369 mS
-  of loss where the schematic has 0.297 mS, and the drawn core pair reads
-  377.2 fF where the schematic reads 372.7 fF, through the common mode. The
-  whole drawn core has 0.31 mS more loss than the model's fixture, so the VCO
-  settles at 0.86 V where the model finds 1.0 V, and the varactors' capacitance
-  at the lower amplitude is what the model misses most. This is the largest
-  term left out, and it makes the model read high where the varactors are
-  steepest.
+- The drawn varactor devices. The schematic varactor pair is one device of 93
+  fingers, and the drawn pair is 93 devices of one finger, which the merged
+  extraction holds as one instance with m = 93. The kit's model gives the two
+  forms different capacitance, whatever their junction areas. Driven alone
+  about VDD with the slow_cold models, 0.724 V at 12.28 GHz, the schematic
+  wide pair read 82.0 fF at VTUNE 1.0 V and 192.2 fF at 0.2 V, and the drawn
+  devices 90.7 fF and 187.5 fF, with the extraction's junction areas or with
+  the schematic's (hand runs of the varactor_pair netlist beside the devices
+  of the extraction of commit faeef0b). In the whole drawn core at typical,
+  wide range, VTUNE 1.0 V, driven as the fixture is, the wide pair read
+  115.5 fF against the fixture's 108.9 fF and the fine pair 24.2 fF against
+  23.0 fF, while the core pair and the parasitic term agreed within 0.6 fF.
+  The drawn pair tunes over less capacitance, so the model reads low at
+  VTUNE 0.2 V and high at 1.0 V in the wide range. This is the largest term
+  left out.
 - Harmonics of the drive. The fixture is driven by a pure sine, while the
-  VCO's tank voltage carries 17 mV of third harmonic at 0.86 V of fundamental.
-- Floating metal. 93 fF of extracted capacitance sits on nets that no
-  schematic net matches, 0.24 fF of it on TP and TN.
+  VCO's tank voltage carries 2 to 6 mV of third harmonic at 0.70 to 0.81 V of
+  fundamental (typical, wide range).
+- Floating metal. 35.1 fF of extracted capacitance sits on nets that no
+  schematic net matches, 0.26 fF of it on TP and TN.
 
 Tuning curves
 -------------
@@ -215,6 +253,6 @@ two answers point, at two amplitudes 0.06 V either side. The gain is the
 central difference of the carrier. Where the fine pair is flat, near 0.2 V,
 the curve carries about 1 MHz of noise, so the gain there reads up to
 13 MHz/V either way. The curves took about 20 minutes on six cores while the
-fixture was read from 3 ns, too long for CI. The later windows make each
-fine-range run about five times longer, and the curves have not been timed
-since.
+fixture was read from 3 ns, too long for CI. In the typical run of the
+accuracy table one fixture run took about 10 s in the fine range and 3.3 s in
+the wide range, and the curves have not been run since the windows moved.
