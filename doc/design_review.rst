@@ -6,7 +6,9 @@ design work, and again before the core was drawn. The reviewers worked
 concrete cases through it by hand, and the architecture was fixed for each
 finding below. Unless a row says otherwise, every figure in the last column
 comes from ``bash .ci/run`` on a clean clone of commit b33ed2b (``signoff run`` of both configurations), with the drawn core extracted, the supply fed through
-0.5 nH, at the corners named. Rows called ``review_*`` are stretch rows of
+0.5 nH, at the corners named. Rows R15 to R18 give figures from
+``signoff run signoff/stork.toml --only spec`` of commit e6650b7 at the five
+corners, with the tank loss in place. Rows called ``review_*`` are stretch rows of
 ``signoff/stork.toml``: they are printed on every ``signoff run`` and gate
 nothing.
 
@@ -260,6 +262,64 @@ gave -8.1 to -0.4 dBm over the five corners and VTUNE 0.2 and 1.0 V
 (7.7 dB), a highest VCE of 1.23 V, a lowest Q3 VCE of 0.30 V (fast_cold) and
 16.3 mA from the supply at tt (19.6 mW). The rows of the change's review
 follow the table of the second review.
+   * - R15
+     - high
+     - slow_hot and fast_cold, which the three first corners paired away.
+       On the extracted core the wide range gave -11.07 dBm at slow_hot,
+       VTUNE 0.2 V, and Q3 reached 1.60 to 1.62 V at fast_cold; the buffer
+       gain from CN ran from 2.6 to 5.7.
+     - Five corners in the lock. The buffer runs near the peak of its
+       transit frequency with 2.8 ohm of rppd in its emitter and its load fed
+       through 25 ohm of rppd (section Output over the five corners below),
+       reviewed before it was built (cases O1 to O5).
+     - Every row at the five corners; output bench figures
+       ``*_buffer_ma``, ``*_buffer_gain``, ``buffer_vce_min_v``; rows
+       ``vce_peak_fast_cold``, ``varactor_oxide``,
+       ``review_buffer_saturation``.
+     - Over the five corners: lowest output -7.58 dBm (slow_hot, wide, VTUNE
+       0.2 V), highest +0.23 dBm (fine), 7.8 dB; highest VCE 1.198 V at
+       fast_hot and 1.277 V at fast_cold; Q3 at least 0.312 V; buffer 7.8 to
+       19.8 mA; varactor oxide at most 1.560 V (fast_cold), above the 1.5 V
+       budget and within the 1.65 V rating.
+   * - R16
+     - high
+     - slow_cold, wide, VTUNE 0.2 V. 0.127 ohm in series with each feed took
+       the output from -8.00 to -10.62 dBm, and k from 0.3 to 0.05 to
+       -11.08 dBm, while the netlist held lossless lines and one k.
+     - ``spice/stork.spice`` holds the series loss of the tank lines, feeds
+       and centre-tap line from their widths, lengths and the skin depth of
+       TopMetal2, scaled by ``line_loss``; the tank coupling is the global
+       parameter ``tank_k``. The datasheet states the inductor that must be
+       placed.
+     - Every output row with the loss in place; stretch rows
+       ``tank_k_output_wide``, ``tank_k_output_fine``,
+       ``line_loss_output_wide``, ``line_loss_output_fine`` at slow_hot and
+       slow_cold.
+     - Lowest output with the loss -7.58 dBm (slow_hot). With k at 0.25 and
+       0.35 at least -7.81 dBm (wide) and -5.13 dBm (fine); with twice the
+       loss -10.80 dBm (wide, slow_hot, VTUNE 0.2 V), a missed stretch row,
+       and -7.76 dBm (fine).
+   * - R17
+     - medium
+     - fast_hot, wide. Q3 reached 1.445 V at VTUNE 0.9 V while the row,
+       judged at 0.2, 0.6 and 1.0 V, read 1.432 V.
+     - The locked row ``vce_peak`` runs at VTUNE 0.2 to 1.0 V in 0.1 V
+       steps at fast_hot, and the project's row ``vce_peak_fast_cold`` does
+       the same at fast_cold; ``margin_vce_peak`` holds 1.44 V at both.
+     - Output bench at the nine points at both fast corners.
+     - Highest VCE over the nine points 1.198 V at fast_hot (VTUNE 0.9 V)
+       and 1.277 V at fast_cold (VTUNE 0.8 V).
+   * - R18
+     - medium
+     - tt, fine range. With the tank line estimate 20 % higher the fine range
+       moved to 23.705 to 24.046 GHz and fine_high failed by 79 MHz.
+     - None in this design: the band trim gives each chip its code, and is
+       not built yet (``signoff/pending``). VPARK was re-centred on the
+       redrawn core so that both sides keep 150 MHz at the nominal estimate.
+     - The trim search, once built; rows ``margin_fine_low`` and
+       ``margin_fine_high`` now.
+     - Fine range 23.952 to 24.317 GHz at tt, 173 and 192 MHz from
+       24.125 GHz.
 
 Cases from the second review
 ----------------------------
