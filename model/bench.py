@@ -43,7 +43,7 @@ class Model:
     def predict(self, points, prefix=""):
         # a coarse pass at one frequency, then one at the frequency and amplitude it gave
         first = self._bracketed(f"{prefix}first", {point: (FIRST_FREQUENCY, self.window) for point in points})
-        guesses = {point: self._solve(tables) for point, tables in first.items()}
+        guesses = {point: self._solved(point, tables) for point, tables in first.items()}
         second = {point: (solution.frequency, around(solution.amplitude, SECOND_SPAN)) for point, solution in guesses.items()}
         self._keep(self._bracketed(f"{prefix}second", second))
 
@@ -63,7 +63,7 @@ class Model:
 
     def _keep(self, tables):
         self.tables.update(tables)
-        self.solutions.update({point: self._solve(values) for point, values in tables.items()})
+        self.solutions.update({point: self._solved(point, values) for point, values in tables.items()})
 
     def small_signal(self, point):
         values = self.workspace.small_signal_deck("fixture", self.placed, self.solutions[point].frequency,
@@ -92,6 +92,12 @@ class Model:
 
     def _solve(self, tables):
         return oscillator.solve(self.tank, list(tables.values()))
+
+    def _solved(self, point, tables):
+        try:
+            return self._solve(tables)
+        except oscillator.SolveError as error:
+            raise oscillator.SolveError(f"{point[0]} range, VTUNE {point[1]:g} V: {error}") from None
 
     def terms(self, point):
         solution = self.solutions[point]
