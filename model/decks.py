@@ -11,7 +11,33 @@ SPAN = 1e-9
 LEAD = 0.5e-9
 
 
+# fixture decks that run at once in each pass
+DRIVE_DECKS = 4
+
 label = describing.point_label
+
+
+def balanced(runs, count):
+    # longest first onto the lightest deck; a run's cost follows the end of its window
+    groups = [[] for _ in range(min(count, len(runs)))]
+    loads = [0.0] * len(groups)
+    for run in sorted(runs, key=lambda run: -run[2]):
+        index = loads.index(min(loads))
+        groups[index].append(run)
+        loads[index] += run[2] + SPAN
+    return groups
+
+
+def wait_all(finishes):
+    # every process is waited for before the first failure is raised
+    errors = []
+    for finish in finishes:
+        try:
+            finish()
+        except fixtures.FixtureError as error:
+            errors.append(error)
+    if errors:
+        raise errors[0]
 
 
 class Workspace:
@@ -44,20 +70,25 @@ class Workspace:
         currents = [f"v.xdut.xcore.vprobe_{probe}_{side}#branch" for probe in probes for side in "pn"]
         lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   "save v(xdut.tp) v(xdut.tn) " + " ".join(currents)]
-        for tag, values, start in points:
-            lines += [f"alterparam {key} = {value:.6g}" for key, value in values.items()]
-            lines += ["reset", f"tran {STEP} {start + SPAN:.4g} {start - LEAD:.4g} {STEP}", "linearize",
-                      "let vdiff = v(xdut.tp) - v(xdut.tn)"]
-            columns = ["vdiff"]
-            for probe in probes:
-                for side in "pn":
-                    lines.append(f"let {probe}_{side} = v.xdut.xcore.vprobe_{probe}_{side}#branch")
-                    columns.append(f"{probe}_{side}")
-            lines.append(f"wrdata {name}_{tag}.txt {' '.join(columns)}")
-        lines += [".endc", ".end"]
-        deck = self.folder / f"{name}.sp"
-        deck.write_text("\n".join(lines) + "\n")
-        fixtures.run_ngspice(deck, self.folder / f"{name}.log")
+
+        # the runs of a pass are independent, so they are split over a few decks that run at once
+        finishes = []
+        for index, group in enumerate(balanced(points, DRIVE_DECKS)):
+            body = []
+            for tag, values, start in group:
+                body += [f"alterparam {key} = {value:.6g}" for key, value in values.items()]
+                body += ["reset", f"tran {STEP} {start + SPAN:.4g} {start - LEAD:.4g} {STEP}", "linearize",
+                         "let vdiff = v(xdut.tp) - v(xdut.tn)"]
+                columns = ["vdiff"]
+                for probe in probes:
+                    for side in "pn":
+                        body.append(f"let {probe}_{side} = v.xdut.xcore.vprobe_{probe}_{side}#branch")
+                        columns.append(f"{probe}_{side}")
+                body.append(f"wrdata {name}_{tag}.txt {' '.join(columns)}")
+            deck = self.folder / f"{name}_{index}.sp"
+            deck.write_text("\n".join(lines + body + [".endc", ".end"]) + "\n")
+            finishes.append(fixtures.start_ngspice(deck, self.folder / f"{name}_{index}.log"))
+        wait_all(finishes)
         return probes
 
     def read_drive(self, name, tag, probes, frequency, start):
@@ -107,20 +138,23 @@ class Workspace:
         return float(describing.column(waves, "tail", str(self.folder / "tail.txt"))[0])
 
     def oscillator_deck(self, points):
-        # runs beside the fixture decks; the function it returns waits for it
-        lines = self._preamble("STORK model: the transistors at the model's points", True)
-        lines += [".options klu", ".ic v(xdut.tp)={vdd+0.028} v(xdut.tn)={vdd-0.028}", ".control", "set num_threads=1",
-                  "set wr_singlescale", "set wr_vecnames", "save v(xdut.tp) v(xdut.tn)"]
-        for range_name, vtune in points:
+        # runs beside the fixture decks, one deck a range; the function it returns waits for them
+        finishes = []
+        for range_name in sorted({range_name for range_name, _ in points}):
+            lines = self._preamble("STORK model: the transistors at the model's points", True)
+            lines += [".options klu", ".ic v(xdut.tp)={vdd+0.028} v(xdut.tn)={vdd-0.028}", ".control",
+                      "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(xdut.tp) v(xdut.tn)"]
             start = WINDOWS[range_name]
-            lines += [f"alterparam range_high = {int(range_name == 'fine')}", f"alterparam vtune = {vtune:.6g}",
-                      "reset", f"tran {STEP} {start + SPAN:.4g} {start:.4g} {STEP}", "linearize",
-                      "let vdiff = v(xdut.tp) - v(xdut.tn)", f"wrdata oscillator_{range_name}_{label(vtune)}.txt vdiff"]
-        lines += [".endc", ".end"]
-        deck = self.folder / "oscillator.sp"
-        deck.write_text("\n".join(lines) + "\n")
-        finish = fixtures.start_ngspice(deck, self.folder / "oscillator.log")
-        return lambda: self._carriers(finish, points)
+            for vtune in [vtune for name, vtune in points if name == range_name]:
+                lines += [f"alterparam range_high = {int(range_name == 'fine')}", f"alterparam vtune = {vtune:.6g}",
+                          "reset", f"tran {STEP} {start + SPAN:.4g} {start:.4g} {STEP}", "linearize",
+                          "let vdiff = v(xdut.tp) - v(xdut.tn)",
+                          f"wrdata oscillator_{range_name}_{label(vtune)}.txt vdiff"]
+            lines += [".endc", ".end"]
+            deck = self.folder / f"oscillator_{range_name}.sp"
+            deck.write_text("\n".join(lines) + "\n")
+            finishes.append(fixtures.start_ngspice(deck, self.folder / f"oscillator_{range_name}.log"))
+        return lambda: self._carriers(lambda: wait_all(finishes), points)
 
     def _carriers(self, finish, points):
         finish()

@@ -300,3 +300,27 @@ def test_garbled_curve_fails():
 def test_missing_curve_fails(tmp_path):
     with pytest.raises(curves.CurveError):
         curves.collect(tmp_path, corners=("tt",))
+
+
+def test_drive_runs_balanced_over_decks():
+    from model import decks
+    runs = [(f"fine{index}", {}, 20e-9) for index in range(3)] + [(f"wide{index}", {}, 6e-9) for index in range(5)]
+    groups = decks.balanced(runs, 2)
+    assert sorted(tag for group in groups for tag, _, _ in group) == sorted(tag for tag, _, _ in runs)
+    loads = [sum(start + decks.SPAN for _, _, start in group) for group in groups]
+    # 3 x 21 + 5 x 7 ns = 98 ns of windows, at best 49 ns a deck
+    assert max(loads) == pytest.approx(49e-9, rel=1e-9, abs=0)
+    assert len(decks.balanced(runs[:1], 4)) == 1
+
+
+def test_every_deck_is_waited_for_before_a_failure():
+    from model import decks, fixtures
+    waited = []
+
+    def failing():
+        waited.append("failing")
+        raise fixtures.FixtureError("ngspice failed on first.sp")
+
+    with pytest.raises(fixtures.FixtureError, match="first.sp"):
+        decks.wait_all([failing, lambda: waited.append("second")])
+    assert waited == ["failing", "second"]
