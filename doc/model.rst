@@ -212,7 +212,10 @@ time on commit faeef0b, gave these worst errors over the five VTUNE points:
 
 In the wide range the model reads 0.3 to 0.5 % low at VTUNE 0.2 V and high at
 1.0 V at every corner, which is the varactor term below. Each corner's run
-took 6 to 7.5 minutes. The first pass widened its window once for two to nine
+took 6 to 7.5 minutes with the fixture runs of a pass in one deck. The bench
+now splits each pass over four decks that run at once, and runs its
+transistor points in one deck a range beside them, which gave the same
+figures at slow_hot in 98 s (commit 2511518). The first pass widened its window once for two to nine
 of the ten points, those of lowest amplitude, and never twice. With
 ``--at line_loss=2`` at slow_hot the transistors settle at 0.48 to 0.59 V,
 the window opens at 0.63 V and is widened once, and the model reads 0.883 %
