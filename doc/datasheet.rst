@@ -116,10 +116,11 @@ Operating conditions
      -
      -
 
-The three corners are tt (typical process, 1.2 V, 27 C), slow_cold (ss,
-1.14 V, -20 C, resistors, MIM and HBTs at their worst-case corners) and
-fast_hot (ff, 1.26 V, 85 C, best-case corners). Every row of the specification
-is judged at 100 uA.
+The five corners are tt (typical process, 1.2 V, 27 C), slow_cold (ss,
+1.14 V, -20 C, resistors, MIM and HBTs at their worst-case corners), fast_hot
+(ff, 1.26 V, 85 C, best-case corners), slow_hot (ss, 1.14 V, 85 C,
+worst-case corners) and fast_cold (ff, 1.26 V, -20 C, best-case corners).
+Every row of the specification is judged at 100 uA.
 
 The IREF range was measured at the corner and VTUNE point where each row is
 tightest, with one bench run at each point on the extracted core. The lower
@@ -127,7 +128,10 @@ end is set by the wide-range output at slow_cold and VTUNE 0.2 V, and the
 upper end by the wide tuning range at fast_hot, which shrinks as the tank
 swing grows. Each run is ``signoff sim signoff/stork.toml BENCH --corner
 CORNER --at iref_dc=VALUE`` on the tree of commit 8d59b5e, and the output
-runs also take ``--samples 0 --at lloop=40p --at vtune=VALUE``.
+runs also take ``--samples 0 --at lloop=40p --at vtune=VALUE``. That tree
+holds the earlier buffer and lossless tank lines at three corners, and the
+range has not been measured again on the present design, so it stands as
+that run's figure and not as a limit of the present design.
 
 .. list-table::
    :header-rows: 1
@@ -222,13 +226,13 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of ``signoff run signoff/stork.toml``
-of commit b33ed2b (``bash .ci/run`` on a clean clone), with the drawn
+of commit e311587 (``bash .ci/run`` on a clean clone), with the drawn
 stork_core extracted by Magic (capacitance only, its identical fingers merged)
 and every other block as a schematic. The benches feed VDD through
 0.1 ohm in series with 0.5 nH, drive VTUNE and RANGE through 1 kohm and IREF
 from a 100 uA source with 1 Mohm in parallel, and load RFOUT with 50 ohm.
-Minimum and maximum are taken over the corners tt, slow_cold and fast_hot and
-over the VTUNE points that a row names. Typical is tt, at VTUNE 0.6 V where
+Minimum and maximum are taken over the five corners tt, slow_cold, fast_hot,
+slow_hot and fast_cold and over the VTUNE points that a row names. Typical is tt, at VTUNE 0.6 V where
 a row has that point. Where a row was run at one corner only, only that
 figure is given. The limit is the specification's.
 
@@ -246,177 +250,193 @@ figure is given. The limit is the specification's.
      - Bench, source
    * - Carrier frequency
      - wide range, VTUNE 0.6 V
-     - 23.32
-     - 23.62
-     - 24.15
+     - 23.24
+     - 23.65
+     - 24.20
      - GHz
-     -
+     - 
      - vco, extracted
    * - Wide range, lowest carrier
      - VTUNE 0.2 V
-     - 22.50
-     - 23.16
-     - 23.94
+     - 22.53
+     - 23.20
+     - 23.98
      - GHz
      - at most 24.00 at tt
      - tuning, extracted
    * - Wide range, highest carrier
      - VTUNE 1.0 V
-     - 24.52
-     - 25.12
-     - 25.53
+     - 24.54
+     - 25.27
+     - 25.92
      - GHz
      - at least 24.25 at tt
      - tuning, extracted
    * - Wide tuning range
      - VTUNE 0.2 to 1.0 V, share of its centre
-     - 6.45
-     - 8.12
+     - 7.04
+     - 8.56
      - 8.63
      - %
      - at least 6
      - tuning, extracted
    * - Wide range, peak tuning gain
      - 0.1 V steps
-     - 3969
-     - 4034
-     - 4038
+     - 4409
+     - 4563
+     - 4728
      - MHz/V
-     -
+     - 
      - tuning, extracted
    * - Fine range, lowest carrier
      - VTUNE 0.2 V
-     - 23.505
-     - 23.958
-     - 24.501
+     - 23.390
+     - 23.952
+     - 24.609
      - GHz
      - at most 24.125 at tt
      - tuning, extracted
    * - Fine range, highest carrier
      - VTUNE 1.0 V
-     - 23.856
-     - 24.303
-     - 24.783
+     - 23.730
+     - 24.317
+     - 24.956
      - GHz
      - at least 24.125 at tt
      - tuning, extracted
    * - Fine tuning range
      - VTUNE 0.2 to 1.0 V
-     - 281
-     - 344
-     - 352
+     - 306
+     - 365
+     - 365
      - MHz
      - at least 250
      - tuning, extracted
    * - Fine range, peak tuning gain
      - 0.1 V steps
-     - 669
-     - 677
-     - 709
+     - 743
+     - 768
+     - 797
      - MHz/V
-     -
+     - 
      - tuning, extracted
    * - Fine over wide peak tuning gain
      - same corner
      - 0.166
      - 0.168
-     - 0.179
-     -
+     - 0.173
+     - 
      - at most 0.25
      - tuning, extracted
    * - Output power, wide range
      - into 50 ohm, VTUNE 0.2, 0.6 and 1.0 V
-     - -8.00
-     - -3.79
-     - -2.59
+     - -7.58
+     - -1.13
+     - -0.01
      - dBm
      - at least -10
      - output, extracted
    * - Output power, fine range
      - into 50 ohm, VTUNE 0.2, 0.6 and 1.0 V
-     - -5.04
-     - -2.97
-     - -2.57
+     - -5.01
+     - -0.45
+     - 0.23
      - dBm
      - at least -10
      - output, extracted
    * - Peak VCE of every HBT
-     - both ranges, VTUNE 0.2, 0.6 and 1.0 V
-     - 1.286
-     - 1.388
-     - 1.432
+     - both ranges, VTUNE 0.2, 0.6 and 1.0 V, and 0.2 to 1.0 V in 0.1 V steps at the fast corners
+     - 1.104
+     - 1.231
+     - 1.277
      - V
-     - below 1.5 at fast_hot
+     - below 1.5 at fast_hot (and fast_cold, own row)
+     - output, extracted
+   * - Peak varactor oxide voltage
+     - gate to channel and gate to bulk, both ranges, VTUNE 0.2, 0.6 and 1.0 V, fast corners
+     - 1.501
+     - 
+     - 1.560
+     - V
+     - at most 1.65 (own row)
+     - output, extracted
+   * - Buffer current
+     - Q3, VTUNE 0.2, 0.6 and 1.0 V
+     - 7.7
+     - 12.1
+     - 17.9
+     - mA
+     - 
      - output, extracted
    * - Fundamental at RFOUT, wide range
      - tt, worst of 8 mismatch samples at each of VTUNE 0.2, 0.6 and 1.0 V
-     -
-     -
-     - -38.1
+     - 
+     - 
+     - -39.9
      - dBc
      - at most -15
      - output, extracted
    * - Fundamental at RFOUT, fine range
      - tt, as above
-     -
-     -
-     - -40.4
+     - 
+     - 
+     - -41.7
      - dBc
      - at most -15
      - output, extracted
    * - Start-up carrier, wide range
      - slow_cold, power-on in 1 ns, 8 mismatch samples at each of VTUNE 0.2 and 1.0 V
-     - -8.52
-     -
-     -
+     - -5.76
+     - 
+     - 
      - dBm
      - at least -13
      - startup, extracted
    * - Start-up carrier, fine range
      - slow_cold, as above
-     - -5.46
-     -
-     -
+     - -3.19
+     - 
+     - 
      - dBm
      - at least -13
      - startup, extracted
    * - Total power
      - tt, wide range, VTUNE 0.6 V, supply and IREF
-     -
-     - 10.85
-     -
+     - 
+     - 19.77
+     - 
      - mW
      - at most 30
      - power, extracted
    * - Phase noise at 1 MHz offset
      - wide range, VTUNE 0.6 V, Leeson estimate from .noise
-     - -101.50
-     - -101.26
-     - -100.74
+     - -100.41
+     - -99.88
+     - -99.13
      - dBc/Hz
      - at most -92 (stretch)
      - noise, extracted
    * - Carrier through 1 nH of supply wiring
      - wide range, VTUNE 0.6 V
-     - -4.56
-     - -3.80
-     - -3.80
+     - -5.05
+     - -1.12
+     - -0.43
      - dBm
      - at least -10 (stretch)
      - vco, extracted
    * - Model against the transistors, wide range
      - largest error over VTUNE 0.2, 0.4, 0.6, 0.8 and 1.0 V
-     - 0.56
-     - 0.66
-     - 0.97
+     - 0.51
+     - 0.67
+     - 0.86
      - %
      - within 1
      - model, against extracted
    * - Model against the transistors, fine range
      - as above
-     - 0.38
-     - 0.72
-     - 0.82
+     - 0.20
+     - 0.20
+     - 0.44
      - %
      - within 1
      - model, against extracted
@@ -430,31 +450,35 @@ at least 6 % of its centre at every corner. With RANGE high the wide pair is
 parked at VPARK, a divider of matched rppd segments from VDD, and VTUNE moves
 the fine pair alone. VPARK is set so that the fine range contains
 24.125 GHz at tt. Because VPARK and the tank move with process, supply and
-temperature, the fine range lies at 23.505 to 23.856 GHz at slow_cold and at
-24.501 to 24.783 GHz at fast_hot, and only the wide range covers the band at every
-corner. Below VTUNE 0.4 V the varactors are in inversion and the gain of
+temperature, the fine range lies at 23.535 to 23.888 GHz at slow_cold,
+23.390 to 23.730 GHz at slow_hot, 24.486 to 24.792 GHz at fast_hot and
+24.609 to 24.956 GHz at fast_cold, and only the wide range covers the band at
+every corner. Below VTUNE 0.4 V the varactors are in inversion and the gain of
 the wide range falls to 5 to 12 % of its peak, which the loop filter of a
 synthesiser must allow for.
 
 .. figure:: datasheet_tuning.png
-   :alt: carrier frequency against VTUNE in both ranges at three corners
+   :alt: carrier frequency against VTUNE in both ranges at five corners
 
-   Carrier frequency against VTUNE in 0.1 V steps, tuning bench of the signoff run of commit b33ed2b,
+   Carrier frequency against VTUNE in 0.1 V steps, tuning bench of the signoff run of commit e311587,
    extracted core.
 
 Output power
 ------------
 
-The output is lowest at the bottom of the wide range at slow_cold, where the
+The output is lowest at the bottom of the wide range at slow_hot, where the
 series-loss tank has its lowest parallel resistance and the swing is
-smallest. In the fine range the wide pair is parked, the tank stays near the
+smallest. The buffer runs near the peak of its transit frequency, so its gain
+changes little from corner to corner (6.0 to 10.5 from CN to the collector),
+and the load is fed through 25 ohm so that the collector sits lowest where
+the buffer current is highest. In the fine range the wide pair is parked, the tank stays near the
 middle of the band, and the output varies less with VTUNE.
 
 .. figure:: datasheet_output.png
-   :alt: output power against VTUNE in both ranges at three corners
+   :alt: output power against VTUNE in both ranges at five corners
 
    Carrier power into 50 ohm at VTUNE 0.2, 0.6 and 1.0 V, output bench of
-   the signoff run of commit b33ed2b, extracted core, without mismatch. The limit of the output rows is
+   the signoff run of commit e311587, extracted core, without mismatch. The limit of the output rows is
    -10 dBm.
 
 Phase noise
@@ -481,18 +505,22 @@ and gating nothing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20
+   :widths: 20 16 16 16 16 16
 
    * - Corner
      - tt
      - slow_cold
      - fast_hot
+     - slow_hot
+     - fast_cold
    * - Phase noise at 1 MHz (dBc/Hz)
-     - -101.26
-     - -100.74
-     - -101.50
+     - -99.88
+     - -99.47
+     - -100.17
+     - -99.13
+     - -100.41
 
-The figures come from the noise bench of the signoff run of commit b33ed2b,
+The figures come from the noise bench of the signoff run of commit e311587,
 on the extracted core.
 
 Frequency model
@@ -519,55 +547,82 @@ it with the extracted transistors at five VTUNE points in each range.
      - 1.0 V
    * - tt
      - wide
-     - 23.091 / 23.162
-     - 23.209 / 23.244
-     - 23.748 / 23.621
-     - 24.548 / 24.386
-     - 25.200 / 25.122
+     - 23.099 / 23.198
+     - 23.197 / 23.285
+     - 23.614 / 23.653
+     - 24.620 / 24.537
+     - 25.442 / 25.272
    * - tt
      - fine
-     - 24.091 / 23.958
-     - 24.117 / 23.976
-     - 24.220 / 24.049
-     - 24.355 / 24.180
-     - 24.461 / 24.303
+     - 23.956 / 23.952
+     - 23.979 / 23.976
+     - 24.061 / 24.048
+     - 24.230 / 24.197
+     - 24.365 / 24.317
    * - slow_cold
      - wide
-     - 22.468 / 22.496
-     - 22.713 / 22.650
-     - 23.549 / 23.322
-     - 24.233 / 24.104
-     - 24.683 / 24.524
+     - 22.455 / 22.534
+     - 22.614 / 22.675
+     - 23.470 / 23.417
+     - 24.410 / 24.262
+     - 24.778 / 24.567
    * - slow_cold
      - fine
-     - 23.657 / 23.505
-     - 23.715 / 23.539
-     - 23.851 / 23.656
-     - 23.974 / 23.793
-     - 24.045 / 23.856
+     - 23.589 / 23.535
+     - 23.623 / 23.564
+     - 23.770 / 23.693
+     - 23.936 / 23.840
+     - 23.993 / 23.888
    * - fast_hot
      - wide
-     - 23.801 / 23.935
-     - 23.882 / 23.988
-     - 24.104 / 24.146
-     - 24.830 / 24.726
-     - 25.630 / 25.530
+     - 23.856 / 23.977
+     - 23.926 / 24.039
+     - 24.099 / 24.195
+     - 24.824 / 24.832
+     - 25.837 / 25.727
    * - fast_hot
      - fine
-     - 24.553 / 24.501
-     - 24.570 / 24.513
-     - 24.617 / 24.546
-     - 24.743 / 24.649
-     - 24.874 / 24.783
+     - 24.426 / 24.486
+     - 24.441 / 24.499
+     - 24.476 / 24.530
+     - 24.604 / 24.643
+     - 24.772 / 24.792
+   * - slow_hot
+     - wide
+     - 22.490 / 22.565
+     - 22.633 / 22.691
+     - 23.261 / 23.236
+     - 24.223 / 24.087
+     - 24.752 / 24.542
+   * - slow_hot
+     - fine
+     - 23.430 / 23.390
+     - 23.459 / 23.415
+     - 23.572 / 23.513
+     - 23.736 / 23.657
+     - 23.818 / 23.730
+   * - fast_cold
+     - wide
+     - 23.822 / 23.949
+     - 23.886 / 24.006
+     - 24.098 / 24.199
+     - 25.029 / 25.016
+     - 26.040 / 25.918
+   * - fast_cold
+     - fine
+     - 24.560 / 24.608
+     - 24.573 / 24.620
+     - 24.620 / 24.663
+     - 24.779 / 24.804
+     - 24.950 / 24.956
 
 Each cell gives the model's carrier and the extracted transistors' carrier in
-GHz, from the model bench of the signoff run of commit b33ed2b. The largest
-error is 0.97 % (slow_cold, wide range, VTUNE 0.6 V). The model reads high
-where the varactors are steepest, because the drawn MOS varactors carry more
-loss than their schematic, so the VCO settles at a smaller swing (0.86 V
-against the model's 1.0 V at tt, VTUNE 0.6 V) where the varactors hold more
-capacitance. The model's documentation gives this and the smaller terms that
-it leaves out.
+GHz, from the model bench of the signoff run of commit e311587. The largest
+error is 0.86 % (slow_cold, wide range, VTUNE 1.0 V). In the wide range the
+model reads low at VTUNE 0.2 V and high at 1.0 V at every corner, because the
+drawn varactors, 93 devices of one finger, tune over less capacitance than
+the schematic's one device of 93 fingers. The model's documentation gives
+this and the smaller terms that it leaves out.
 
 .. figure:: datasheet_model.png
    :alt: model tuning curves against the extracted transistors
@@ -575,14 +630,17 @@ it leaves out.
    Model tuning curves in 10 mV steps (``make model-curves`` on commit
    15b1dbc, whose model and circuit are those of b33ed2b) against the
    transistors of the model bench of the signoff run of commit b33ed2b. The
-   curves are the model alone.
+   curves are the model alone. They describe the earlier buffer and the
+   lossless tank lines at three corners, because ``make model-curves`` has
+   not been run on the present design.
 
 The model's tuning gain in the wide range peaks at 4.18 GHz/V at tt (VTUNE
 0.69 V), 4.84 GHz/V at slow_cold (0.54 V) and 4.28 GHz/V at fast_hot
 (0.83 V), and at VTUNE 0.3 V it is 0.55, 0.96 and 0.40 GHz/V. In the fine
 range it peaks at 0.71, 0.73 and 0.70 GHz/V. These are central differences
 over 10 mV of ``build/model/curves.csv`` from the same ``make model-curves``
-run, so they read somewhat above the 0.1 V steps of the tuning bench.
+run, so they read somewhat above the 0.1 V steps of the tuning bench. They too
+describe the design of commit b33ed2b.
 
 Layout
 ------
@@ -638,7 +696,7 @@ The decoupling is part of the common-mode tank, and the trims of the core
 were set with it in place. The damping units damp the ring of the supply
 wiring with the decoupling near 1.3 GHz. Every bench feeds VDD from an ideal
 source through 0.1 ohm in series with 0.5 nH, which stands for the chip's
-supply wiring. Through 1 nH the carrier at VTUNE 0.6 V is -3.80 dBm at tt, -4.56 dBm at slow_cold and -4.14 dBm at fast_hot (stretch
+supply wiring. Through 1 nH the carrier at VTUNE 0.6 V is -1.12 dBm at tt, -2.58 dBm at slow_cold, -1.61 dBm at fast_hot, -5.05 dBm at slow_hot and -0.43 dBm at fast_cold (signoff run of commit e311587, stretch
 row ``supply_1nh``). The supply wiring of the chip should stay within
 1 nH, the largest that was run. A supply network with a resonance of its own
 near 1 GHz or 24 GHz has not been simulated.
@@ -646,7 +704,7 @@ near 1 GHz or 24 GHz has not been simulated.
 The IP also depends on a short VSS return from the tail mirror to the
 decoupling. That loop is estimated at 40 pH in the netlist, because Magic
 extracts no inductance, and the output rows hold with 20 and 80 pH
-(at worst -8.87 dBm in the wide range and -6.42 dBm in the fine range, both at slow_cold, VTUNE 0.2 V and 80 pH, stretch rows ``loop_output_wide`` and ``loop_output_fine``).
+(at worst -8.27 dBm in the wide range and -6.17 dBm in the fine range, both at slow_hot, VTUNE 0.2 V and 80 pH, stretch rows ``loop_output_wide`` and ``loop_output_fine`` of the same run).
 
 Tank inductor
 ~~~~~~~~~~~~~
@@ -664,7 +722,7 @@ judged with.
      - Value
      - Note
    * - differential inductance
-     - 224 pH
+     - 224 pH, +2.0 % and -1.8 %
      - between the feed ends, at 12.06 GHz
    * - quality factor
      - at least 15
@@ -682,9 +740,15 @@ the skin depth of TopMetal2 (73 mohm per line, 46 mohm per feed and 93 mohm
 on the centre-tap line, in ``spice/stork.spice``). The output at k = 0.25 and
 k = 0.35 and with twice the line loss is printed by the stretch rows
 ``tank_k_output_wide``, ``tank_k_output_fine``, ``line_loss_output_wide``
-and ``line_loss_output_fine`` at slow_hot and slow_cold. The inductance sets
-the carrier directly (1 % of inductance moves it by about 0.5 %), so its
-tolerance is taken up by the tuning range and is not a separate row.
+and ``line_loss_output_fine`` at slow_hot and slow_cold.
+
+The inductance sets the carrier as the square root of the 284 pH that the
+tank holds with its lines. At tt the fine range spans 23.952 to 24.317 GHz
+(``signoff run signoff/stork.toml --only spec`` of commit e6650b7, extracted
+core), so it contains 24.125 GHz for an inductor within +2.0 % and -1.8 % of
+224 pH, and the wide range covers 24.00 to 24.25 GHz within +10 % and -8.7 %.
+Until the band trim is built, the fine-range tolerance is the one that an
+inductor must meet.
 
 VTUNE source
 ~~~~~~~~~~~~
@@ -706,7 +770,7 @@ NMOS of 0.15 by 10 um with its gate at VDD) holds an open pin low, which
 selects the wide range. The stretch row ``range_open`` reads 0.300 V
 on VWIDE with VTUNE at 0.3 V and RANGE open, where VPARK would give about
 0.7 V. The benches drive RANGE through 1 kohm and never switch it while the
-oscillator runs. After power-on VPARK is within 0.45 mV of its final
+oscillator runs. After power-on VPARK is within 0.59 mV of its final
 value at 20 ns (stretch row ``review_vpark_settle``).
 
 IREF
@@ -714,17 +778,19 @@ IREF
 
 IREF is a current into the pin from the chip's bias generator, 100 uA
 nominal. The tail mirror multiplies it by 30 into the core pair, and its
-error against 30 IREF is at most 1.57 % for 90 to 110 uA at a VDS of 0.18 V
-(stretch row ``review_tail_error``). Every row holds from 85 to 125 uA, as
-measured under the operating conditions. The tail current settles within
-14.3 ns after a 1 ns power-on ramp (stretch row
-``review_tail_settle``). At tt the pin sits near 0.47 V at 100 uA, 0.45 V at
-85 uA and 0.51 V at 125 uA (power bench, other corners not read), and the
+error against 30 IREF is at most 3.48 % for 90 to 110 uA at a VDS of 0.18 V
+(stretch row ``review_tail_error``, worst at slow_hot, signoff run of commit
+e311587). On the design of commit 8d59b5e every row held from 85 to 125 uA,
+as measured under the operating conditions, and the present design has not
+been measured over IREF. The tail current settles within
+14.9 ns after a 1 ns power-on ramp (stretch row
+``review_tail_settle``). At tt the pin sat near 0.47 V at 100 uA, 0.45 V at
+85 uA and 0.51 V at 125 uA on that design (power bench, other corners not read), and the
 generator must hold its current down to that voltage. The benches feed IREF
 from an ideal current source with 1 Mohm in parallel.
 
 IREF also moves the carrier, because the tank swing averages the varactor
-C-V. At tt and VTUNE 0.6 V the wide range gives 23.579, 23.621 and
+C-V. At tt and VTUNE 0.6 V on the design of commit 8d59b5e the wide range gave 23.579, 23.621 and
 23.669 GHz at 85, 100 and 125 uA, about 2.2 MHz per uA, while the fine range
-moves by under 0.3 MHz per uA. Noise on IREF therefore adds phase noise in
+moved by under 0.3 MHz per uA. Noise on IREF therefore adds phase noise in
 the wide range that the estimate does not hold.

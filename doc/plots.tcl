@@ -6,12 +6,12 @@ package require json
 package require csv
 package require sha256
 
-set corners {tt slow_cold fast_hot}
+set corners {tt slow_cold fast_hot slow_hot fast_cold}
 set ranges {wide fine}
 set tuning_points {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
 set output_points {0.2 0.6 1.0}
 set model_points {0.2 0.4 0.6 0.8 1.0}
-set colours {tt "#1f5fa8" slow_cold "#2a8a3a" fast_hot "#c0392b"}
+set colours {tt "#1f5fa8" slow_cold "#2a8a3a" fast_hot "#c0392b" slow_hot "#8e44ad" fast_cold "#d68910"}
 set range_titles {wide "wide range, RANGE low" fine "fine range, RANGE high"}
 set root [file dirname [file dirname [file normalize [info script]]]]
 
