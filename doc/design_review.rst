@@ -7,8 +7,8 @@ concrete cases through it by hand, and the architecture was fixed for each
 finding below. Unless a row says otherwise, every figure in the last column
 comes from ``bash .ci/run`` on a clean clone of commit b33ed2b (``signoff run`` of both configurations), with the drawn core extracted, the supply fed through
 0.5 nH, at the corners named. Rows R15 to R18 give figures from
-``signoff run signoff/stork.toml --only spec`` of commit e6650b7 at the five
-corners, with the tank loss in place. Rows called ``review_*`` are stretch rows of
+``bash .ci/run`` on a clean clone of commit e311587 at the five corners, with
+the tank loss in place. Rows called ``review_*`` are stretch rows of
 ``signoff/stork.toml``: they are printed on every ``signoff run`` and gate
 nothing.
 
@@ -277,7 +277,7 @@ follow the table of the second review.
        ``vce_peak_fast_cold``, ``varactor_oxide``,
        ``review_buffer_saturation``.
      - Over the five corners: lowest output -7.58 dBm (slow_hot, wide, VTUNE
-       0.2 V), highest +0.23 dBm (fine), 7.8 dB; highest VCE 1.198 V at
+       0.2 V), highest +0.36 dBm (fast_cold, wide, VTUNE 0.8 V), 7.9 dB; highest VCE 1.198 V at
        fast_hot and 1.277 V at fast_cold; Q3 at least 0.312 V; buffer 7.8 to
        19.8 mA; varactor oxide at most 1.560 V (fast_cold), above the 1.5 V
        budget and within the 1.65 V rating.
