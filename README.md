@@ -81,7 +81,7 @@ Two commands do the whole set-up on a fresh machine of this kind, from the proje
     make vco          # netlists and the drawn core, then the VCO at typical: carrier frequency and power
     bash .ci/run      # installs make, patch, numpy and pytest, then `make check`, as CI does
 
-`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` took 1852 s on 8 cores and 130 CPU-minutes (user and system time from `/usr/bin/time -v`) on a clean clone of commit e311587 with an empty HOME and nothing else running: 700 s for the rows of `signoff/stork.toml`, 1079 s for its three faults and about a minute for `signoff/stork_core.toml`.
+`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` took 1111 s on 8 cores and 127 CPU-minutes (user and system time from `/usr/bin/time -v`) on a clean clone of commit 6e7a095 with an empty HOME and nothing else running: 600 s for the rows of `signoff/stork.toml`, 442 s for its three faults and about a minute for `signoff/stork_core.toml`. Its figures equal those of the run of commit e311587 that the tables quote.
 
 `signoff` is a tool that this project needs and does not contain. It is installed on the machines of this kind, together with xschem, ngspice, Magic, KLayout, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
