@@ -44,7 +44,8 @@ nothing.
      - Output at slow_cold against the VCE of Q3 at fast_hot.
      - Q3 has eight emitters with rsil degeneration (13 ohm), the collector
        load is about 90 ohm through the L-match, and the bias resistor is
-       rsil, whose temperature rise cancels its corner spread.
+       rsil, whose temperature rise cancels its corner spread. This buffer
+       was replaced for R15.
      - Output bench at all three corners and VTUNE 0.2, 0.6 and 1.0 V
        (rows ``output_wide``, ``output_fine``, ``vce_peak``; figures
        ``*_cn_carrier_mv``, ``*_bufc_swing_v``, ``vce_peak_v`` from the same
