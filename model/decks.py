@@ -9,8 +9,6 @@ WINDOWS = {"wide": 6e-9, "fine": 20e-9}
 SPAN = 1e-9
 # the drive saves a little before its window, so that the window's first edge is interpolated
 LEAD = 0.5e-9
-
-
 # fixture decks that run at once in each pass
 DRIVE_DECKS = 4
 

@@ -118,29 +118,16 @@ def test_tank_coupling_follows_its_global_parameter():
     assert project_tank({"tank_k": "0.25"}).coupling == pytest.approx(0.25, rel=1e-9, abs=0)
 
 
-def test_unresolved_coupling_fails():
-    with pytest.raises(netlist.NetlistError, match="tank_k"):
-        project_tank(inductors=(CASES / "inductors_no_tank_k.spice").read_text())
-
-
-def test_unresolved_line_loss_fails():
-    with pytest.raises(netlist.NetlistError, match="line_loss"):
-        project_tank(stork=(CASES / "stork_no_line_loss.spice").read_text())
-
-
-def test_missing_line_resistor_fails():
-    with pytest.raises(netlist.NetlistError, match="rline_p"):
-        project_tank(stork=(CASES / "stork_no_line_resistor.spice").read_text())
-
-
-def test_missing_feed_resistor_fails():
-    with pytest.raises(netlist.NetlistError, match="rfeed_n"):
-        project_tank(stork=(CASES / "stork_no_feed_resistor.spice").read_text())
-
-
-def test_unequal_sides_fail():
-    with pytest.raises(netlist.NetlistError, match="rline_n"):
-        project_tank(stork=(CASES / "stork_unequal_lines.spice").read_text())
+@pytest.mark.parametrize("case, part, name", [
+    ("inductors_no_tank_k.spice", "inductors", "tank_k"),
+    ("stork_no_line_loss.spice", "stork", "line_loss"),
+    ("stork_no_line_resistor.spice", "stork", "rline_p"),
+    ("stork_no_feed_resistor.spice", "stork", "rfeed_n"),
+    ("stork_unequal_lines.spice", "stork", "rline_n"),
+])
+def test_broken_tank_netlist_fails(case, part, name):
+    with pytest.raises(netlist.NetlistError, match=name):
+        project_tank(**{part: (CASES / case).read_text()})
 
 
 def test_expressions_of_parameters():

@@ -91,3 +91,13 @@ at fast_hot, where the swing is largest. These runs came before the last trim
 of the buffer degeneration (see the note on the wide-range output), which
 does not load the tank: the vco bench gave 23.621 GHz at tt after it against
 23.620 GHz before.
+
+Redrawn core
+------------
+The buffer of nine rppd, the mirrored cross strips and the smaller core moved
+the fine range up to 24.036 to 24.404 GHz at tt (``signoff sim
+signoff/stork.toml output --corner tt`` on commit 2831964, extracted), which
+held 24.125 GHz but left only 89 MHz below it against the 150 MHz margin. The
+VPARK divider went from 14.0 and 22.6 um to 14.7 and 21.9 um of rppd, about
+23 mV lower on the parked pair's 4.1 GHz/V, and the tuning bench at tt then
+gave 23.952 to 24.317 GHz (commit e6650b7).
