@@ -15,6 +15,10 @@ SECOND_SPAN = 0.1
 FOLLOW_SPAN = 0.06
 # a pass of the curve looks at most this far ahead of its last two answers
 FOLLOW_REACH = 0.1
+# the last tables of a point are taken at the frequency of the pass before; a solution further than
+# this share from its tables' frequency takes them again there, at most RETAKES times
+TABLE_SHIFT = 1e-3
+RETAKES = 2
 VTUNE_POINTS = [0.2, 0.4, 0.6, 0.8, 1.0]
 RANGES = ("wide", "fine")
 REFERENCE = ("wide", 0.6)
@@ -36,7 +40,7 @@ class Model:
         _, body = netlist.subckt(workspace.configured, "stork_core")
         self.parasitics = fixtures.sort_parasitics(workspace.design, netlist.capacitors(body))
         self.placed = self.parasitics.fixture + self.parasitics.ports
-        self.tables, self.solutions = {}, {}
+        self.tables, self.solutions, self.shifts = {}, {}, {}
         self.tail = workspace.tail_current(settings(*REFERENCE))
         self.window = oscillator.amplitude_window(self.tail, self.tank.admittance(FIRST_FREQUENCY).real)
 
@@ -45,7 +49,7 @@ class Model:
         first = self._bracketed(f"{prefix}first", {point: (FIRST_FREQUENCY, self.window) for point in points})
         guesses = {point: self._solved(point, tables) for point, tables in first.items()}
         second = {point: (solution.frequency, around(solution.amplitude, SECOND_SPAN)) for point, solution in guesses.items()}
-        self._keep(self._bracketed(f"{prefix}second", second))
+        self._keep(f"{prefix}second", self._bracketed(f"{prefix}second", second))
 
     def follow(self, range_name, vtunes, batch):
         # each pass drives the next points where the last two answers point
@@ -59,11 +63,25 @@ class Model:
                 frequency = known[1].frequency + ahead * (known[1].frequency - known[0].frequency)
                 amplitude = known[1].amplitude + ahead * (known[1].amplitude - known[0].amplitude)
                 grid[(range_name, vtune)] = (frequency, around(amplitude, FOLLOW_SPAN, 2))
-            self._keep(self._bracketed(f"{range_name}_{start:03d}", grid))
+            self._keep(f"{range_name}_{start:03d}", self._bracketed(f"{range_name}_{start:03d}", grid))
 
-    def _keep(self, tables):
-        self.tables.update(tables)
-        self.solutions.update({point: self._solved(point, values) for point, values in tables.items()})
+    def _keep(self, name, tables):
+        for count in range(RETAKES + 1):
+            solutions = {point: self._solved(point, values) for point, values in tables.items()}
+            shifts = {point: table_shift(solutions[point], values) for point, values in tables.items()}
+            self.tables.update(tables)
+            self.solutions.update(solutions)
+            self.shifts.update(shifts)
+            moved = [point for point, shift in shifts.items() if shift > TABLE_SHIFT]
+            if not moved:
+                return
+            if count == RETAKES:
+                point = max(moved, key=shifts.get)
+                raise oscillator.SolveError(f"{point[0]} range, VTUNE {point[1]:g} V: the solution lies "
+                                            f"{100 * shifts[point]:.3g} % from its tables' frequency after "
+                                            f"{RETAKES} retakes, more than {100 * TABLE_SHIFT:g} %")
+            grid = {point: (solutions[point].frequency, around(solutions[point].amplitude, SECOND_SPAN)) for point in moved}
+            tables = self._bracketed(f"{name}_retake{count + 1}", grid)
 
     def small_signal(self, point):
         values = self.workspace.small_signal_deck("fixture", self.placed, self.solutions[point].frequency,
@@ -120,6 +138,14 @@ def bracketed(measure, solve, grid, widenings=WIDENINGS):
         for point, values in measure(f"_wider{count}", wider).items():
             tables[point] = {probe: oscillator.joined(tables[point][probe], table) for probe, table in values.items()}
     return tables
+
+
+def table_shift(solution, tables):
+    frequencies = {float(table.frequencies[0]) for table in tables.values() if len(table.frequencies) == 1}
+    if len(frequencies) != 1 or any(len(table.frequencies) != 1 for table in tables.values()):
+        raise oscillator.SolveError("the tables of a point are not taken at one frequency")
+    frequency = frequencies.pop()
+    return abs(solution.frequency - frequency) / frequency
 
 
 def around(amplitude, span, count=3):
@@ -186,6 +212,7 @@ def main():
              figure("tank_feed_mohm", model.tank.feed_resistance * 1e3),
              figure("tail_ma", model.tail * 1e3, 5),
              figure("window_low_v", model.window[0], 4), figure("window_high_v", model.window[1], 4),
+             figure("table_shift_pct", 100 * max(model.shifts.values()), 3),
              figure("parasitic_ports_ff", fixtures.differential_capacitance(model.parasitics.ports) * 1e15),
              figure("parasitic_fixture_ff", model.parasitics.total(model.parasitics.fixture) * 1e15),
              figure("parasitic_left_out_ff", model.parasitics.total(model.parasitics.left_out) * 1e15)]

@@ -5,6 +5,9 @@ import numpy as np
 
 ITERATIONS = 60
 BISECTIONS = 80
+# the search runs this far either side of the resonances of the tank's inductance with the least
+# and the largest summed block capacitance, to take in the line load and the blocks' losses
+WINDOW_MARGIN = 1.25
 
 
 class SolveError(Exception):
@@ -82,10 +85,23 @@ class Solution:
         return 2 * self.frequency
 
 
-def solve(tank, blocks, low=9e9, high=15e9):
+def frequency_window(tank, blocks):
+    # each block's capacitance over its whole table, added up at its least and at its largest
+    least = sum(float(np.min(block.admittances.imag / (2 * math.pi * block.frequencies))) for block in blocks)
+    largest = sum(float(np.max(block.admittances.imag / (2 * math.pi * block.frequencies))) for block in blocks)
+    inductance = tank.total_inductance
+    if least <= 0 or inductance <= 0:
+        raise SolveError(f"no frequency window from {inductance * 1e12:.4g} pH of tank and {least * 1e15:.4g} "
+                         f"to {largest * 1e15:.4g} fF of blocks")
+    resonance = [1 / (2 * math.pi * math.sqrt(inductance * capacitance)) for capacitance in (largest, least)]
+    return [resonance[0] / WINDOW_MARGIN, resonance[1] * WINDOW_MARGIN]
+
+
+def solve(tank, blocks, window=None):
     def total(amplitude, frequency):
         return tank.admittance(frequency) + sum(block.admittance(amplitude, frequency) for block in blocks)
 
+    low, high = window or frequency_window(tank, blocks)
     amplitudes = blocks[0].amplitudes
     for block in blocks[1:]:
         amplitudes = amplitudes[(amplitudes >= block.amplitudes[0]) & (amplitudes <= block.amplitudes[-1])]
@@ -104,8 +120,8 @@ def _susceptance_root(susceptance, low, high, blocks):
     for block in blocks:
         if len(block.frequencies) > 1:
             low, high = max(low, block.frequencies[0]), min(high, block.frequencies[-1])
-    if susceptance(low) > 0 or susceptance(high) < 0:
-        raise SolveError(f"the susceptance has no zero between {low / 1e9:.4g} and {high / 1e9:.4g} GHz")
+    if low >= high or susceptance(low) > 0 or susceptance(high) < 0:
+        raise SolveError(f"the susceptance has no zero in the frequency window, {low / 1e9:.4g} to {high / 1e9:.4g} GHz")
     for _ in range(BISECTIONS):
         middle = (low + high) / 2
         if susceptance(middle) < 0:

@@ -8,19 +8,16 @@ from . import netlist
 class Tank:
     ldiff: float
     coupling: float
-    q: float
-    q_frequency: float
+    arm_resistance: float
     line: float
     line_coupling: float
     line_resistance: float
     feed: float
     feed_resistance: float
     line_capacitance: float
-
-    @property
-    def arm_resistance(self):
-        # the series loss of each half, fixed at the frequency where Q is given
-        return 2 * math.pi * self.q_frequency * self.ldiff / self.q / 2
+    # the inductor's rated quality factor and the frequency it is rated at, for the noise estimate
+    q: float = math.inf
+    q_frequency: float = 0.0
 
     @property
     def total_inductance(self):
@@ -40,13 +37,14 @@ class Tank:
 # one half of the tank, from its pin to the tank inductor, and the line load at LINE_P
 CHAIN = ("lline", "rline", "lfeed", "rfeed")
 LOAD = "cw_tank"
+# the halves of tank_inductor: TP through lp and rp to the centre tap, TN through ln and rn
+HALVES = (("lp", "rp"), ("ln", "rn"))
 
 
 def read(inductors_text, stork_text, given=None):
     # the global parameters in include order, then those that signoff sets
     scope = netlist.Scope({**netlist.top_params(inductors_text), **netlist.top_params(stork_text), **(given or {})})
-    _, inductor = netlist.subckt(inductors_text, "tank_inductor")
-    values = netlist.params(inductor, ["ldiff", "k", "q", "f0"], scope)
+    ldiff, coupling, arm_resistance, rating = _inductor(inductors_text, scope)
     _, stork = netlist.subckt(stork_text, "stork")
     ends = netlist.instance(stork, "tank_inductor")
     sides = [_side(stork, scope, pin, suffix, end) for pin, suffix, end in (("TP", "p", ends[0]), ("TN", "n", ends[1]))]
@@ -55,8 +53,31 @@ def read(inductors_text, stork_text, given=None):
             raise netlist.NetlistError(f"the tank of stork is not symmetric: {name}_p is {first:.4g}, {name}_n {second:.4g}")
     _, line_coupling = netlist.element(stork, "kline", scope)
     line, line_resistance, feed, feed_resistance, line_capacitance = sides[0]
-    return Tank(values["ldiff"], values["k"], values["q"], values["f0"], line, line_coupling, line_resistance,
-                feed, feed_resistance, line_capacitance)
+    return Tank(ldiff, coupling, arm_resistance, line, line_coupling, line_resistance, feed, feed_resistance,
+                line_capacitance, rating["q"], rating["f0"])
+
+
+def _inductor(text, scope):
+    # the elements of tank_inductor as the simulator sees them; each half carries its own
+    # inductance and its mutual part in the differential mode
+    ports, body = netlist.subckt(text, "tank_inductor")
+    inner = netlist.Scope(netlist.definitions(body), scope)
+    halves = []
+    for (inductor, resistor), pin in zip(HALVES, (ports[0], ports[1])):
+        inductor_nodes, inductance = netlist.element(body, inductor, inner)
+        resistor_nodes, resistance = netlist.element(body, resistor, inner)
+        path = {node.lower() for node in inductor_nodes} ^ {node.lower() for node in resistor_nodes}
+        if path != {pin.lower(), ports[2].lower()}:
+            raise netlist.NetlistError(f"{inductor} and {resistor} of tank_inductor do not run from {pin} to {ports[2]}")
+        halves.append((inductance, resistance))
+    if not all(math.isclose(first, second, rel_tol=1e-9) for first, second in zip(*halves)):
+        raise netlist.NetlistError(f"the halves of tank_inductor are not equal: {halves[0]} and {halves[1]}")
+    coupled, coupling = netlist.element(body, "kpn", inner)
+    if {name.lower() for name in coupled} != {HALVES[0][0], HALVES[1][0]}:
+        raise netlist.NetlistError(f"kpn of tank_inductor couples {' and '.join(coupled)}, not lp and ln")
+    inductance, resistance = halves[0]
+    rating = netlist.params(body, ["q", "f0"], scope)
+    return 2 * inductance * (1 + coupling), coupling, resistance, rating
 
 
 def _side(stork, scope, pin, suffix, end):

@@ -11,7 +11,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "model"
 
 
 def lossless_tank(inductance, **changes):
-    values = dict(ldiff=inductance, coupling=0.3, q=1e30, q_frequency=12e9, line=0.0, line_coupling=0.0,
+    values = dict(ldiff=inductance, coupling=0.3, arm_resistance=0.0, line=0.0, line_coupling=0.0,
                   line_resistance=0.0, feed=0.0, feed_resistance=0.0, line_capacitance=0.0)
     return tank.Tank(**{**values, **changes})
 
@@ -82,12 +82,6 @@ def test_line_resistance_sits_outside_the_line_load():
     detuning = 1 - omega**2 * inductance / 2 * capacitance
     expected = resistance / (detuning**2 + (omega * resistance * capacitance)**2)
     assert inside.half_impedance(frequency).real == pytest.approx(expected, rel=1e-9, abs=0)
-
-
-def test_arm_resistance_from_q():
-    # 224 pH at Q 15 and 12.06 GHz: 2 pi f L / Q over two halves
-    reading = lossless_tank(224e-12, q=15, q_frequency=12.06e9)
-    assert reading.arm_resistance == pytest.approx(2 * math.pi * 12.06e9 * 224e-12 / 15 / 2, rel=1e-9, abs=0)
 
 
 def test_tank_of_the_project():

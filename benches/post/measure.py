@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 MIN_ROWS = 500
 MIN_PERIODS = 5
 MIN_SWING_V = 1e-3
@@ -314,6 +315,21 @@ def leeson_figures(directory, ldiff, quality, kelvin, offset=1e6):
     }
 
 
+def project_tank(root=ROOT, header=os.environ.get("SIGNOFF_HEADER")):
+    # the tank's whole differential inductance and its inductor's rated Q, from the netlists that the benches simulate
+    if root not in sys.path:
+        sys.path.insert(0, root)
+    from model import netlist, tank
+
+    try:
+        given = netlist.top_params(open(header).read()) if header else {}
+        reading = tank.read(open(os.path.join(root, "spice", "inductors.spice")).read(),
+                            open(os.path.join(root, "spice", "stork.spice")).read(), given)
+    except (OSError, netlist.NetlistError) as error:
+        raise MeasureError(f"the tank cannot be read: {error}") from None
+    return reading.total_inductance, reading.q
+
+
 BENCHES = {
     "vco": vco_figures,
     "output": output_figures,
@@ -338,17 +354,23 @@ def main(argv=None):
                         help="run folder holding the waveforms (default: $SIGNOFF_DIR)")
     parser.add_argument("--ldiff", type=float, help="noise: differential tank inductance in H")
     parser.add_argument("--q", type=float, help="noise: tank quality factor")
+    parser.add_argument("--tank", action="store_true",
+                        help="noise: take the inductance and Q from spice/inductors.spice and spice/stork.spice")
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"),
                         help="noise: temperature in C (default: $SIGNOFF_TEMP)")
     arguments = parser.parse_args(argv)
     if not arguments.dir:
         print("measure.py: no run folder, set SIGNOFF_DIR or give --dir", file=sys.stderr)
         return 2
-    if arguments.bench == "noise" and None in (arguments.ldiff, arguments.q, arguments.temp):
-        print("measure.py noise: --ldiff, --q and a temperature are needed", file=sys.stderr)
+    given = [value is not None for value in (arguments.ldiff, arguments.q)]
+    tank_ok = all(given) if not arguments.tank else not any(given)
+    if arguments.bench == "noise" and (arguments.temp is None or not tank_ok):
+        print("measure.py noise: a temperature and either --tank or both --ldiff and --q are needed", file=sys.stderr)
         return 2
 
     try:
+        if arguments.bench == "noise" and arguments.tank:
+            arguments.ldiff, arguments.q = project_tank()
         if arguments.bench == "noise":
             result = leeson_figures(arguments.dir, arguments.ldiff, arguments.q,
                                     float(arguments.temp) + 273.15)
