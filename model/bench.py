@@ -166,6 +166,19 @@ def curves(model, folder, step):
     print(figure("curve_points", len(vtunes) * len(RANGES)))
 
 
+def paired(points, solutions, transistors):
+    # each point's tag with its model and transistor carriers, in the order of points
+    pairs = []
+    for point in points:
+        range_name, vtune = point
+        if point not in solutions:
+            raise oscillator.SolveError(f"{range_name} range, VTUNE {vtune:g} V has no model solution")
+        if point not in transistors:
+            raise fixtures.FixtureError(f"{range_name} range, VTUNE {vtune:g} V has no transistor carrier")
+        pairs.append((f"{range_name}_{decks.label(vtune)}", solutions[point].carrier, transistors[point]))
+    return pairs
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     workspace = decks.Workspace(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
@@ -193,23 +206,21 @@ def main():
     lines.append(figure("core_ac_ff", core_ac.imag / omega * 1e15, 5))
     lines.append(figure("core_df_ff", model.terms(REFERENCE)["xpair"][0] * 1e15, 5))
 
-    worst = {range_name: [] for range_name in RANGES}
-    for point in points:
+    pairs = paired(points, model.solutions, transistors)
+    for point, (tag, carrier, measured) in zip(points, pairs):
         range_name, vtune = point
-        solution, measured = model.solutions[point], transistors[point]
-        tag = f"{range_name}_{decks.label(vtune)}"
-        lines.append(figure(f"{range_name}_model_ghz_{decks.label(vtune)}", solution.carrier / 1e9))
+        solution = model.solutions[point]
+        lines.append(figure(f"{range_name}_model_ghz_{decks.label(vtune)}", carrier / 1e9))
         lines.append(figure(f"{range_name}_transistor_ghz_{decks.label(vtune)}", measured / 1e9))
-        lines.append(figure(f"{tag}_error_pct", oscillator.error_pct(solution.carrier, measured), 4))
+        lines.append(figure(f"{tag}_error_pct", oscillator.error_pct(carrier, measured), 4))
         lines.append(figure(f"{tag}_amplitude_v", solution.amplitude, 4))
         for probe, (capacitance, conductance) in model.terms(point).items():
             lines.append(figure(f"{tag}_{TERM_NAMES.get(probe, probe)}_ff", capacitance * 1e15, 5))
             lines.append(figure(f"{tag}_{TERM_NAMES.get(probe, probe)}_g_ms", conductance * 1e3, 4))
         lines.append(figure(f"{tag}_tank_g_ms", model.tank.admittance(solution.frequency).real * 1e3, 4))
-        worst[range_name].append((tag, solution.carrier, measured))
 
     for range_name in RANGES:
-        error, _ = oscillator.worst_error(worst[range_name])
+        error, _ = oscillator.worst_error([pair for point, pair in zip(points, pairs) if point[0] == range_name])
         lines.append(figure(f"{range_name}_error_pct", error, 4))
     print("\n".join(lines))
 

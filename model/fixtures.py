@@ -36,15 +36,21 @@ def include_paths(text):
 
 
 class Design:
-    def __init__(self, header_text):
-        self.core_text = (ROOT / "spice" / "stork_core.spice").read_text()
+    def __init__(self, header_text, core_text=None):
+        # a core_text holds the core and its leaf cells in one text, as build/netlist/stork_core.spice
+        # does, and then no file is read
+        if core_text is None:
+            self.core_text = (ROOT / "spice" / "stork_core.spice").read_text()
+            self.core_includes = [str(ROOT / path) for path in include_paths(self.core_text)]
+            paths = [path for path in [*include_paths(header_text), *self.core_includes]
+                     if not (path.lower().endswith((".lib",)) or "/models/" in path)]
+            texts = [Path(path).read_text() for path in paths]
+        else:
+            self.core_text, self.core_includes, texts = core_text, [], [core_text]
         self.ports, self.body = netlist.subckt(self.core_text, "stork_core")
-        self.core_includes = [str(ROOT / path) for path in include_paths(self.core_text)]
         self.library = {}
-        for path in [*include_paths(header_text), *self.core_includes]:
-            if path.lower().endswith((".lib",)) or "/models/" in path:
-                continue
-            self._read_library(Path(path).read_text())
+        for text in texts:
+            self._read_library(text)
         self.instances = {}
         for line in self.body:
             words = line.split()
@@ -70,6 +76,10 @@ class Design:
             return top_nets[name]
         for instance, (_, cell, _) in self.instances.items():
             if name.startswith(instance + "_"):
+                # without its block's cell the net would be left out unseen
+                if cell not in self.library:
+                    raise netlist.NetlistError(f"no subcircuit {cell} for {instance}, "
+                                               f"so {extracted} cannot be resolved")
                 inner = self._inner(cell, name[len(instance) + 1:])
                 if inner:
                     return f"{instance}.{inner}"

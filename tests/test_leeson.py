@@ -43,25 +43,39 @@ def test_leeson_known_answer(tmp_path, capsys, swing, total, factor, core):
 def test_leeson_needs_noise_file(tmp_path, capsys):
     write_waves(tmp_path / "wave_wide.txt", {"vdiff": sine(0.8, F0)})
     code, figures, error = leeson(tmp_path, capsys)
-    assert code == 2 and not figures and "noise.txt" in error
+    assert code == 2 and not figures
+    assert "noise.txt: no such file" in error
 
 
 def test_leeson_tank_above_total_fails(tmp_path, capsys):
     write_waves(tmp_path / "wave_wide.txt", {"vdiff": sine(0.8, F0)})
     write_noise(tmp_path, 1e-9, 3e-9)
-    code, figures, _ = leeson(tmp_path, capsys)
+    code, figures, error = leeson(tmp_path, capsys)
     assert code == 2 and not figures
+    assert "total noise 1e-09 against tank noise 3e-09" in error
 
 
 def test_leeson_garbled_noise_fails(tmp_path, capsys):
     write_waves(tmp_path / "wave_wide.txt", {"vdiff": sine(0.8, F0)})
     (tmp_path / "noise.txt").write_text(" frequency total_v tank_v\n 1.2e10 3e-9 x1e-9\n")
-    code, figures, _ = leeson(tmp_path, capsys)
+    code, figures, error = leeson(tmp_path, capsys)
     assert code == 2 and not figures
+    assert "noise.txt:2: not a number" in error
 
 
 def test_leeson_needs_tank_parameters(tmp_path, capsys):
     write_waves(tmp_path / "wave_wide.txt", {"vdiff": sine(0.8, F0)})
     write_noise(tmp_path, 3e-9, 1e-9)
     code = measure.main(["noise", "--dir", str(tmp_path), "--q", "15", "--temp", "27"])
-    assert code == 2
+    captured = capsys.readouterr()
+    assert code == 2 and not captured.out
+    assert "--ldiff, --q and a temperature are needed" in captured.err
+
+
+@pytest.mark.parametrize("ldiff, quality", [("0", "15"), ("300e-12", "-15")])
+def test_leeson_tank_must_be_positive(tmp_path, capsys, ldiff, quality):
+    write_waves(tmp_path / "wave_wide.txt", {"vdiff": sine(0.8, F0)})
+    write_noise(tmp_path, 3e-9, 1e-9)
+    code, figures, error = leeson(tmp_path, capsys, ldiff=ldiff, quality=quality)
+    assert code == 2 and not figures
+    assert "tank inductance, quality and temperature must be positive" in error

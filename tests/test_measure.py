@@ -81,7 +81,8 @@ def test_crossings_are_rising_edges():
     crossings = measure.rising_crossings(time, vdiff)
     periods = np.round((crossings - first) * F0)
     assert periods[0] == 0
-    assert np.allclose(crossings - first, periods / F0, atol=1e-12)
+    # a falling edge would sit half a period, 41 ps, away
+    assert np.allclose(crossings - first, periods / F0, rtol=0, atol=0.1e-12)
     f0, start = measure.core_frequency(time, vdiff)
     assert start == crossings[0]
 
@@ -253,7 +254,7 @@ def test_tuning_needs_every_point(tmp_path, capsys):
     os.remove(tmp_path / "wave_fine_0p70.txt")
     code, figures, error = run("tuning", tmp_path, capsys)
     assert code != 0 and not figures
-    assert "wave_fine_0p70.txt" in error
+    assert "wave_fine_0p70.txt: no such file" in error
 
 
 # start-up bias check
@@ -289,7 +290,9 @@ def test_startup_unsettled_bias_fails(tmp_path, capsys, offset):
     code, figures, error = run("startup", tmp_path, capsys)
     assert code == 1
     assert figures["wide_bias_error_mv"] == pytest.approx(6.0, abs=1e-3)
-    assert "b_buffer" in error
+    for tag in ("wide", "fine"):
+        assert f"{tag} b_buffer is {offset * 1e3:+.2f} mV from its operating point" in error
+    assert "(limit 5 mV)" in error
 
 
 def test_startup_bias_columns_must_match(tmp_path, capsys):
@@ -298,7 +301,8 @@ def test_startup_bias_columns_must_match(tmp_path, capsys):
     (tmp_path / "dc_fine.txt").write_text("\n".join(" ".join(line.split()[:3]) for line in dc) + "\n")
     code, figures, error = run("startup", tmp_path, capsys)
     assert code != 0 and not figures
-    assert "b_base" in error
+    assert "wave_fine.txt has biases b_base b_buffer b_tail" in error
+    assert "dc_fine.txt has b_buffer b_tail" in error
 
 
 # inputs that must fail
@@ -351,6 +355,7 @@ def test_silent_output_fails(tmp_path, capsys):
     write_waves(tmp_path / "wave_wide.txt", waves)
     code, figures, error = run("vco", tmp_path, capsys)
     assert code != 0 and not figures
+    assert "no signal for a power in dBm" in error
 
 
 def test_command_line_reads_signoff_dir(tmp_path):
@@ -377,6 +382,10 @@ def test_startup_bias_with_core_swing_on_it(tmp_path, capsys, offset, code):
         waves.update({"b_tail": 0.412, "b_base": 1.05,
                       "b_buffer": sine(0.3, F0, 0.7, 0.835 + offset)})
         write_waves(tmp_path / f"wave_{tag}.txt", waves)
-    result, figures, _ = run("startup", tmp_path, capsys)
+    result, figures, error = run("startup", tmp_path, capsys)
     assert result == code
     assert figures["fine_bias_error_mv"] == pytest.approx(abs(offset) * 1e3, abs=0.05)
+    if code:
+        assert "fine b_buffer is" in error and "from its operating point" in error
+    else:
+        assert error == ""

@@ -137,7 +137,7 @@ def test_expressions_of_parameters():
     assert scope.evaluate("-(1+twice)/5") == pytest.approx(-1.0, rel=1e-12, abs=0)
     with pytest.raises(netlist.NetlistError, match="lloop"):
         scope.evaluate("{lloop*2}")
-    with pytest.raises(netlist.NetlistError):
+    with pytest.raises(netlist.NetlistError, match="'\\*' has no place in an expression"):
         scope.evaluate("{2**line_loss}")
 
 
@@ -205,7 +205,7 @@ def test_worst_error_in_both_orders():
 
 
 def test_worst_error_needs_points():
-    with pytest.raises(oscillator.SolveError):
+    with pytest.raises(oscillator.SolveError, match="no points to compare"):
         oscillator.worst_error([])
 
 
@@ -226,21 +226,26 @@ def test_caps_to_ports_join_the_parasitic_probe():
     assert probes == ["xpair", "xwide", "xfine", "parasitic"]
 
 
-def test_admittance_of_a_known_capacitor():
+@pytest.mark.parametrize("into_p, into_n, share", [(1.0, -1.0, 1.0), (0.5, 0.0, 0.25)])
+def test_admittance_of_a_known_capacitor(into_p, into_n, share):
+    # 500 fF across TP and TN takes its whole current in at TP and out at TN; from TP to a quiet node
+    # it sees half of vdiff and counts a quarter, as in differential_capacitance
     frequency, capacitance, amplitude = 12e9, 500e-15, 0.8
     time = np.arange(0, 4e-9, 1e-12)
     vdiff = amplitude * np.sin(2 * math.pi * frequency * time)
     current = capacitance * amplitude * 2 * math.pi * frequency * np.cos(2 * math.pi * frequency * time)
-    value = describing.admittance(time, vdiff, current / 2, -current / 2, frequency, 3e-9)
-    assert describing.capacitance(value, frequency) == pytest.approx(capacitance, rel=1e-3)
+    value = describing.admittance(time, vdiff, into_p * current, into_n * current, frequency, 3e-9)
+    assert describing.capacitance(value, frequency) == pytest.approx(share * capacitance, rel=1e-3, abs=0)
     assert abs(value.real) < 1e-3 * abs(value.imag)
 
 
 def test_values_with_suffixes():
-    assert netlist.value("15f") == pytest.approx(15e-15)
-    assert netlist.value("12.06g") == pytest.approx(12.06e9)
-    assert netlist.value("1meg") == pytest.approx(1e6)
-    with pytest.raises(netlist.NetlistError):
+    assert netlist.value("15f") == pytest.approx(15e-15, rel=1e-12, abs=0)
+    assert netlist.value("224p") == pytest.approx(224e-12, rel=1e-12, abs=0)
+    assert netlist.value("12.06g") == pytest.approx(12.06e9, rel=1e-12, abs=0)
+    assert netlist.value("1meg") == pytest.approx(1e6, rel=1e-12, abs=0)
+    assert netlist.value("3m") == pytest.approx(3e-3, rel=1e-12, abs=0)
+    with pytest.raises(netlist.NetlistError, match="'1x5' is not a number"):
         netlist.value("1x5")
 
 
@@ -255,17 +260,17 @@ def test_missing_feed_fails():
 
 
 def test_cut_row_fails():
-    with pytest.raises(describing.MeasureError):
+    with pytest.raises(describing.MeasureError, match="drive_short_row.txt:3: 3 values for 4 columns"):
         describing.read_waves(str(CASES / "drive_short_row.txt"), min_rows=1)
 
 
 def test_missing_file_fails():
-    with pytest.raises(describing.MeasureError):
+    with pytest.raises(describing.MeasureError, match="no_such_drive.txt: no such file"):
         describing.read_waves(str(CASES / "no_such_drive.txt"), min_rows=1)
 
 
 def test_missing_subcircuit_fails():
-    with pytest.raises(netlist.NetlistError):
+    with pytest.raises(netlist.NetlistError, match="no subcircuit stork_core_extracted"):
         netlist.subckt((ROOT / "spice" / "stork.spice").read_text(), "stork_core_extracted")
 
 
@@ -280,12 +285,12 @@ def test_gain_keeps_its_sign():
 
 
 def test_garbled_curve_fails():
-    with pytest.raises(curves.CurveError):
+    with pytest.raises(curves.CurveError, match="curve_garbled.csv: a value is not a number"):
         curves.read_curve(CASES / "curve_garbled.csv")
 
 
 def test_missing_curve_fails(tmp_path):
-    with pytest.raises(curves.CurveError):
+    with pytest.raises(curves.CurveError, match="0 curves for corner tt, one needed"):
         curves.collect(tmp_path, corners=("tt",))
 
 

@@ -1,0 +1,126 @@
+from pathlib import Path
+
+import pytest
+
+from model import fixtures, netlist
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+SCHEMATIC = (CASES / "core_schematic.spice").read_text()
+EXTRACTED = (CASES / "core_extracted.spice").read_text()
+
+# where each capacitor of core_extracted.spice must land
+SORTED = {
+    "ports": [("TN", "TP", 1.7558e-14), ("TP", "VSS", 2.02018e-14), ("TN", "VDD", 3.84169e-15)],
+    "fixture": [("RANGE", "VSS", 1.20744e-14), ("TP", "B2", 2.20085e-15), ("TN", "xfine.xpair.gn", 1.54286e-15),
+                ("CN", "B1", 3.1e-16), ("RANGE", "xswitch.range_b", 6.62037e-15),
+                ("TP", "xswitch.range_b", 2.394e-17)],
+    "left_out": [("EN", "net_26_975_6_18", 5.83e-18), ("TN", "net_n27_975_6_18", 1.116e-17)],
+}
+
+
+def case_design(text=SCHEMATIC):
+    return fixtures.Design("", core_text=text)
+
+
+def extracted_caps():
+    _, body = netlist.subckt(EXTRACTED, "stork_core")
+    return netlist.capacitors(body)
+
+
+def groups(parasitics):
+    return {name: [(cap.first, cap.second, cap.farads) for cap in getattr(parasitics, name)] for name in SORTED}
+
+
+def test_case_design_reads_no_file(monkeypatch):
+    def refused(path, *args, **kwargs):
+        raise AssertionError(f"{path} was read")
+
+    monkeypatch.setattr(Path, "read_text", refused)
+    design = case_design()
+    assert design.ports == ["TP", "TN", "EN", "VTUNE", "RANGE", "VBUF", "BUFC", "VDD", "VSS"]
+    assert list(design.instances) == ["xpair", "xfine", "xswitch"]
+    assert design.core_includes == []
+    assert {"core_pair", "varactor_fine", "varactor_pair", "range_switch"} <= set(design.library)
+
+
+def test_nets_resolve_through_the_instance_path():
+    design = case_design()
+    names = {"TP": "TP", "tn": "TN", "b2": "B2", "cn": "CN", "vwide": "VWIDE", "xfine_xpair_gp": "xfine.xpair.gp",
+             "xfine_xpair_ctrl": "xfine.xpair.ctrl", "xswitch_range_b": "xswitch.range_b"}
+    assert {name: design.resolve(name) for name in names} == names
+    # floating metal, a block's pin under its instance path, a net its cell lacks, a block the core lacks
+    for name in ("net_26_975_6_18", "xfine_vc", "xfine_xpair_gq", "xwide_gp"):
+        assert design.resolve(name) is None
+
+
+def test_capacitors_sorted_by_their_nets():
+    assert groups(fixtures.sort_parasitics(case_design(), extracted_caps())) == SORTED
+
+
+def test_each_capacitor_is_counted_once():
+    caps = extracted_caps()
+    assert len(caps) == 11
+    parasitics = fixtures.sort_parasitics(case_design(), caps)
+    placed = [cap.farads for name in SORTED for cap in getattr(parasitics, name)]
+    for _, _, farads in caps:
+        assert placed.count(farads) == 1
+    total = sum(parasitics.total(getattr(parasitics, name)) for name in SORTED)
+    assert total == pytest.approx(sum(farads for _, _, farads in caps), rel=1e-12, abs=0)
+
+
+def test_floating_metal_is_left_out():
+    parasitics = fixtures.sort_parasitics(case_design(), extracted_caps())
+    assert [(cap.first, cap.second) for cap in parasitics.left_out] == [("EN", "net_26_975_6_18"),
+                                                                       ("TN", "net_n27_975_6_18")]
+    assert parasitics.total(parasitics.left_out) == pytest.approx(16.99e-18, rel=1e-9, abs=0)
+    kept = parasitics.ports + parasitics.fixture
+    assert not [cap for cap in kept if cap.first.startswith("net_") or cap.second.startswith("net_")]
+
+
+def test_port_capacitance_of_the_case():
+    # 17.558 fF across the tank and a quarter of 20.2018 and 3.84169 fF to quiet ports
+    parasitics = fixtures.sort_parasitics(case_design(), extracted_caps())
+    expected = 17.558e-15 + (20.2018e-15 + 3.84169e-15) / 4
+    assert fixtures.differential_capacitance(parasitics.ports) == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_fixture_places_probes_and_capacitors():
+    design = case_design()
+    parasitics = fixtures.sort_parasitics(design, extracted_caps())
+    caps = parasitics.fixture + parasitics.ports
+    subckt, probes = fixtures.fixture_subckt(design, caps)
+    lines = subckt.splitlines()
+    assert probes == ["xpair", "xfine", "parasitic"]
+    assert lines[0] == ".subckt stork_core TP TN EN VTUNE RANGE VBUF BUFC VDD VSS"
+    assert lines[-1] == ".ends stork_core"
+    for probe in probes:
+        assert f"vprobe_{probe}_p TP TP_{probe.upper()} 0" in lines
+        assert f"vprobe_{probe}_n TN TN_{probe.upper()} 0" in lines
+    assert "xpair TP_XPAIR TN_XPAIR B1 B2 CN EN VDD VSS core_pair" in lines
+    assert "xfine TP_XFINE TN_XFINE VTUNE VDD VSS varactor_fine" in lines
+    assert "xswitch RANGE VTUNE VWIDE VDD VSS range_switch" in lines
+
+    placed = [line.split() for line in lines if line.startswith("cextracted")]
+    assert [words[1:3] for words in placed] == [
+        ["RANGE", "VSS"], ["TP_XPAIR", "B2"], ["TN_XFINE", "xfine.xpair.gn"], ["CN", "B1"],
+        ["RANGE", "xswitch.range_b"], ["TP_PARASITIC", "xswitch.range_b"],
+        ["TN_PARASITIC", "TP_PARASITIC"], ["TP_PARASITIC", "VSS"], ["TN_PARASITIC", "VDD"]]
+    assert [float(words[3]) for words in placed] == [pytest.approx(cap.farads, rel=1e-6, abs=0) for cap in caps]
+    # a capacitor on bare TP or TN would bypass every probe
+    assert not [words for words in placed if {"TP", "TN"} & set(words[1:3])]
+
+
+def test_missing_leaf_cell_fails():
+    design = case_design(netlist.without_subckt(SCHEMATIC, "varactor_fine"))
+    with pytest.raises(netlist.NetlistError, match="no subcircuit varactor_fine for xfine"):
+        fixtures.sort_parasitics(design, extracted_caps())
+
+
+def test_core_without_its_subcircuit_fails():
+    with pytest.raises(netlist.NetlistError, match="no subcircuit stork_core"):
+        case_design(netlist.without_subckt(SCHEMATIC, "stork_core"))
+
+
+def test_extracted_netlist_without_the_core_fails():
+    with pytest.raises(netlist.NetlistError, match="no subcircuit stork_core"):
+        netlist.subckt(netlist.without_subckt(EXTRACTED, "stork_core"), "stork_core")
