@@ -131,7 +131,8 @@ CORNER --at iref_dc=VALUE`` on the tree of commit 8d59b5e, and the output
 runs also take ``--samples 0 --at lloop=40p --at vtune=VALUE``. That tree
 holds the earlier buffer and lossless tank lines at three corners, and the
 range has not been measured again on the present design, so it stands as
-that run's figure and not as a limit of the present design.
+that run's figure and not as a limit of the present design. In the table
+below, Row says whether the rows of that bench hold at that point.
 
 .. list-table::
    :header-rows: 1
@@ -231,10 +232,15 @@ stork_core extracted by Magic (capacitance only, its identical fingers merged)
 and every other block as a schematic. The benches feed VDD through
 0.1 ohm in series with 0.5 nH, drive VTUNE and RANGE through 1 kohm and IREF
 from a 100 uA source with 1 Mohm in parallel, and load RFOUT with 50 ohm.
-Minimum and maximum are taken over the five corners tt, slow_cold, fast_hot,
-slow_hot and fast_cold and over the VTUNE points that a row names. Typical is tt, at VTUNE 0.6 V where
-a row has that point. Where a row was run at one corner only, only that
-figure is given. The limit is the specification's.
+Min and Max are taken over the five corners tt, slow_cold, fast_hot,
+slow_hot and fast_cold and over the VTUNE points that a row names. Typ is the
+figure at tt and VTUNE 0.6 V, or at the point that the row names. For a
+figure taken over the whole VTUNE span (a tuning range, a peak tuning gain,
+the gain ratio or the model's error) Typ is that figure at tt. Where a row
+was run at one corner only, only that figure is given. Limit is the
+specification's. "Own row" marks a row that the project adds, and "stretch"
+a row that is printed and gates nothing. Bench, source names the bench and
+whether the figure comes from the extracted layout or from the model.
 
 .. list-table::
    :header-rows: 1
@@ -744,11 +750,10 @@ and ``line_loss_output_fine`` at slow_hot and slow_cold.
 
 The inductance sets the carrier as the square root of the 284 pH that the
 tank holds with its lines. At tt the fine range spans 23.952 to 24.317 GHz
-(``signoff run signoff/stork.toml --only spec`` of commit e6650b7, extracted
-core), so it contains 24.125 GHz for an inductor within +2.0 % and -1.8 % of
-224 pH, and the wide range covers 24.00 to 24.25 GHz within +10 % and -8.7 %.
-Until the band trim is built, the fine-range tolerance is the one that an
-inductor must meet.
+(signoff run of commit e311587, extracted core), so it contains 24.125 GHz
+for an inductor within +2.0 % and -1.8 % of 224 pH, and the wide range
+covers 24.00 to 24.25 GHz within +10 % and -8.7 %. Until the band trim is
+built, the fine-range tolerance is the one that an inductor must meet.
 
 VTUNE source
 ~~~~~~~~~~~~

@@ -2,15 +2,18 @@ Design review
 =============
 
 The STORK architecture was reviewed against the specification before any
-design work, and again before the core was drawn. The reviewers worked
-concrete cases through it by hand, and the architecture was fixed for each
-finding below. Unless a row says otherwise, every figure in the last column
-comes from ``bash .ci/run`` on a clean clone of commit b33ed2b (``signoff run`` of both configurations), with the drawn core extracted, the supply fed through
-0.5 nH, at the corners named. Rows R15 to R18 give figures from
-``bash .ci/run`` on a clean clone of commit e311587 at the five corners, with
-the tank loss in place. Rows called ``review_*`` are stretch rows of
-``signoff/stork.toml``: they are printed on every ``signoff run`` and gate
-nothing.
+design work, again before the core was drawn, again on the signed-off design
+together with the architecture's sections for the divided output, the control
+logic and the band trim, and once more on the output stage as built. Cases
+were worked through from the requirements and the architecture and then
+checked with the runs that each row names, and the architecture was fixed for
+each finding below. Unless a row names another run, every figure in the last
+column comes from ``bash .ci/run`` on a clean clone of commit e311587
+(``signoff run`` of both configurations) at the five corners, with the drawn
+core extracted, the tank loss in place and the supply fed through 0.5 nH.
+Rows R19 to R28 are planned and not built yet. Rows called ``review_*`` are
+stretch rows of ``signoff/stork.toml``. They are printed on every
+``signoff run`` and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -29,16 +32,17 @@ nothing.
        20 mV of carrier at CN, and no output row can pass.
      - The varactor control nodes float at RF, the fixed tank capacitor sits
        between TP and TN, and small grounded MIMs (CGP, CGN) trim the common
-       mode. With so little common-mode capacitance the tank coupling is
-       k = 0.05 instead of the 0.6 of the architecture (see the note on common-mode
-       coupling).
+       mode. The tank coupling is k = 0.3 on the extracted core, where the
+       first architecture had 0.6 (see the note on common-mode coupling).
      - ``tank_cm`` bench (rows ``review_cm_impedance``,
        ``review_cm_resonance``); output bench figures ``wide_cn_carrier_mv``
        and ``wide_cm_carrier_mv`` (row ``review_cn_carrier``).
-     - Extracted core: lowest common-mode impedance 41.3 ohm per side over
-       22.5 to 25.9 GHz, resonance 21.8 to 22.25 GHz. CN carrier 52.2 to
-       80.9 mV at slow_cold, so the 65 mV budget is not met, while every
-       output row is.
+     - Lowest common-mode impedance 43.4 ohm per side over 22.5 to 25.9 GHz
+       (slow_cold), below the 60 ohm budget. CN carrier at least 33.8 mV
+       (slow_cold, VTUNE 0.2 V), below the 65 mV budget, which assumed the
+       earlier buffer's gain of 2.6, while every output row is met. The
+       common-mode resonance was 21.8 to 22.25 GHz in the run of commit
+       b33ed2b.
    * - R2
      - high
      - Output at slow_cold against the VCE of Q3 at fast_hot.
@@ -46,14 +50,13 @@ nothing.
        load is about 90 ohm through the L-match, and the bias resistor is
        rsil, whose temperature rise cancels its corner spread. This buffer
        was replaced for R15.
-     - Output bench at all three corners and VTUNE 0.2, 0.6 and 1.0 V
+     - Output bench at every corner and VTUNE 0.2, 0.6 and 1.0 V
        (rows ``output_wide``, ``output_fine``, ``vce_peak``; figures
        ``*_cn_carrier_mv``, ``*_bufc_swing_v``, ``vce_peak_v`` from the same
        runs); ``buffer_dc`` (row ``review_buffer_current``).
-     - Extracted core: lowest output -8.0 dBm (wide, slow_cold, VTUNE
-       0.2 V), highest VCE 1.432 V (fast_hot, VTUNE 1.0 V), Q3 at 3.4 to
-       5.9 mA. Q3's emitter resistor is now split, with its DC part
-       bypassed by cap_cmim (see the note on the slow, cold output).
+     - Lowest output -7.58 dBm (wide, slow_hot, VTUNE 0.2 V). Highest VCE
+       1.198 V (fast_hot, VTUNE 0.9 V) and 1.277 V (fast_cold, VTUNE
+       0.8 V). Q3 at 7.7 to 17.9 mA.
    * - R3
      - medium
      - Fundamental rows at typical, worst of 8 samples. The loaded L-match
@@ -63,9 +66,10 @@ nothing.
      - ``output_ac`` bench (row ``review_output_rejection``); output bench
        figure ``wide_cn_fund_dbc`` of 8 samples (row
        ``review_cn_fundamental``).
-     - Extracted core: rejection 6.5 to 8.8 dB, below the 8 dB credit at
-       tt and slow_cold. CN fundamental at worst -28.8 dBc, output
-       fundamental at worst -38.1 dBc, over 8 samples at three VTUNE points.
+     - Rejection at least 5.8 dB (slow_hot), below the 8 dB credit. Output
+       fundamental at worst -39.9 dBc (wide) and -41.7 dBc (fine) over 8
+       samples at three VTUNE points. CN fundamental at worst -28.8 dBc in
+       the run of commit b33ed2b.
    * - R4
      - medium
      - slow_cold at 1.14 V. A short tail device loses 20 to 45 % to DIBL at
@@ -75,7 +79,7 @@ nothing.
        mirror).
      - ``tail_dc`` bench, VDS 0.1 to 0.5 V, IREF 90 to 110 uA, at every
        corner (row ``review_tail_error``).
-     - At most 1.57 % from 30 IREF (fast_hot).
+     - At most 3.48 % from 30 IREF (slow_hot).
    * - R5
      - medium
      - startup_fine at slow_cold after a 1 ns ramp. Unsettled biases move
@@ -86,9 +90,9 @@ nothing.
      - Startup bench (rows ``startup_wide``, ``startup_fine``, figures
        ``*_bias_error_mv``); ``range_settle`` (row ``review_vpark_settle``);
        ``tail_settle`` (row ``review_tail_settle``).
-     - Every start-up sample met on the extracted core, with every bias
-       within 5 mV when the window opened. VPARK error at most 0.45 mV at
-       20 ns, tail current settled in 14.3 ns.
+     - Every start-up sample met, at worst -5.76 dBm (wide) and -3.19 dBm
+       (fine), with every bias within 5 mV when the window opened. VPARK
+       error at most 0.59 mV at 20 ns, tail current settled in 14.9 ns.
    * - R6
      - medium
      - A sign-off run of about 241 transients at 60 s each outgrows CI.
@@ -98,10 +102,8 @@ nothing.
        ``.ci/run``.
      - The extracted core is simulated with its identical fingers merged
        (see the note on extracted fingers), which cut one tuning point from
-       78 s to 21 s. The whole ``.ci/run`` of commit b33ed2b took 1934 s on
-       8 cores (spec 1108 s and faults 705 s of ``signoff/stork.toml``), and
-       that of commit 490d15b 2347 s, both while other simulations shared the
-       machine, so the 30-minute aim is not shown met.
+       78 s to 21 s. The whole ``.ci/run`` is within the 30-minute aim on
+       8 cores (its time is in the README, section Use).
    * - R7
      - medium
      - Either range, typical. An AC bench reads the fixed capacitance about
@@ -112,20 +114,21 @@ nothing.
        (case S3), and prints the AC estimate beside it.
      - The model bench (figures ``core_ac_ff`` and ``core_df_ff``, wide range,
        VTUNE 0.6 V).
-     - AC estimate against describing function: 381.1 against 381.8 fF at
-       tt, 418.4 against 418.9 fF at slow_cold, 343.5 against 344.9 fF at
-       fast_hot. On this core the two differ by less than 1.5 fF, so the AC
-       bench would have cost about 0.1 %, not 0.8 %.
+     - In the run of commit b33ed2b, AC estimate against describing
+       function: 381.1 against 381.8 fF at tt, 418.4 against 418.9 fF at
+       slow_cold, 343.5 against 344.9 fF at fast_hot. The two differed by
+       less than 1.5 fF, so the AC bench would have cost about 0.1 %, not
+       0.8 %.
    * - R8
      - low
      - fast_hot. The core pair saturates at its current peak.
      - Tank swing near 0.4 V through a 3 mA tail (see the note on core
        saturation).
-     - Output bench at fast_hot, figures ``core_vce_min_v`` and
+     - Output bench at both fast corners, figures ``core_vce_min_v`` and
        ``core_vbc_max_v`` (rows ``review_core_vce``, ``review_core_vbc``).
-     - Extracted core: lowest VCE 0.137 V and highest forward
-       base-collector voltage 0.698 V at fast_hot, VTUNE 1.0 V, so the budget
-       of 0.3 V and 0.5 V is not met after three recorded attempts (see the
+     - Lowest VCE 0.198 V (fast_hot) and highest forward base-collector
+       voltage 0.663 V (fast_cold), both at VTUNE 1.0 V, so the budget of
+       0.3 V and 0.5 V is not met after three recorded attempts (see the
        note on core saturation). Each attempt that came near it cost the
        output at slow_cold.
    * - R9
@@ -135,7 +138,7 @@ nothing.
      - Output bench with 8 samples and no ``at`` (rows ``fundamental_wide``,
        ``fundamental_fine``).
      - 8 samples at tt at each of VTUNE 0.2, 0.6 and 1.0 V, worst
-       -38.1 dBc.
+       -39.9 dBc (wide) and -41.7 dBc (fine).
    * - R10
      - high
      - slow_cold, wide range, VTUNE 0.2 V. A decoupling capacitor that only
@@ -149,11 +152,11 @@ nothing.
      - ``tank_cm`` bench at every corner over 22.5 to 25.9 GHz (rows
        ``review_cm_impedance``, ``review_cm_resonance``,
        ``review_decoupling``); output rows.
-     - Decoupling at most 0.21 ohm over the band (fast_hot). Common-mode
-       resonance 21.8 to 22.25 GHz, impedance per side at least 41.3 ohm
-       (slow_cold), so the 60 ohm budget is not met (see the note on
-       common-mode coupling). Lowest output -8.0 dBm (wide, slow_cold,
-       VTUNE 0.2 V).
+     - Common-mode impedance per side at least 43.4 ohm (slow_cold), so the
+       60 ohm budget is not met (see the note on common-mode coupling).
+       Lowest output -7.58 dBm (wide, slow_hot, VTUNE 0.2 V). In the run of
+       commit b33ed2b the decoupling was at most 0.21 ohm over the band
+       (fast_hot) and the common-mode resonance 21.8 to 22.25 GHz.
    * - R11
      - high
      - slow_cold, wide range, VTUNE 0.2 V. The 24 GHz loop from EN through
@@ -164,25 +167,26 @@ nothing.
        The drawn core brings EN out at its lower edge straight below the
        emitters.
      - Output rows at half and at twice the loop estimate (rows
-       ``loop_output_wide``, ``loop_output_fine``, at slow_cold).
-     - At slow_cold with 80 pH of loop the lowest output is -8.9 dBm (wide,
-       VTUNE 0.2 V) and -6.4 dBm (fine); the estimate of 40 pH gives -8.0
-       and -5.0 dBm.
+       ``loop_output_wide``, ``loop_output_fine``, at slow_hot and
+       slow_cold).
+     - At 20 and 80 pH of loop the output is at worst -8.27 dBm (wide) and
+       -6.17 dBm (fine), both at slow_hot, VTUNE 0.2 V and 80 pH. The 40 pH
+       estimate gives at worst -7.58 and -5.01 dBm there.
    * - R12
      - medium
      - tt, fine range. Drawing moves the tank by 15 to 45 fF per side, which
        can take the fine range off 24.125 GHz.
      - The tank lines inside the drawn core were shortened from 207 to 84 um
        and their inductance is estimated in ``stork.spice``. The fixed tank
-       capacitors and VPARK were set again on the extracted core (see the
-       notes on the tank wiring and on the extracted fine range).
+       capacitors and VPARK were set again on the extracted core, and VPARK
+       once more on the redrawn core (see the notes on the tank wiring and on
+       the extracted fine range).
      - Tuning bench on the extracted core (rows ``fine_low``,
        ``fine_high``, and the 150 MHz margin rows ``margin_fine_low``,
        ``margin_fine_high``).
-     - Fine range 23.958 to 24.302 GHz at tt on the extracted core, 167 MHz
-       below and 177 MHz above 24.125 GHz. Before the re-trim the extracted
-       core spanned 23.18 to 23.45 GHz (see the note on the extracted fine
-       range).
+     - Fine range 23.952 to 24.317 GHz at tt, 173 MHz below and 192 MHz
+       above 24.125 GHz. Before the first re-trim the extracted core spanned
+       23.18 to 23.45 GHz (see the note on the extracted fine range).
    * - R13
      - medium
      - Wide range, VTUNE 0.6 V. A model that leaves out the loads of
@@ -192,17 +196,17 @@ nothing.
        Every block of stork_core is driven by one floating source across TP
        and TN inside the whole VCO, with the common mode free and every block
        behind its own probes, and each varactor pair's current is used as
-       measured, its coupling capacitor included. Every extracted capacitor is
-       counted directly or placed on its net in the fixture (see the frequency
+       measured, its coupling capacitor included. Every extracted capacitor on
+       a schematic net is placed on that net in the fixture (see the frequency
        model's documentation).
      - The model bench: every term and the error at five VTUNE points per
        range, at every corner.
-     - Worst error, wide and fine range: 0.66 and 0.72 % at tt, 0.97 and
-       0.82 % at slow_cold (both at VTUNE 0.6 V), 0.56 and 0.38 % at fast_hot.
-       Extracted capacitance: 30.6 fF counted directly, 485 fF placed in the
-       fixture, 93 fF on floating metal left out. Measured separately, the
-       blocks read up to 1.3 % high (see the note on the model's
-       superposition).
+     - Worst error 0.67 % (wide) and 0.20 % (fine) at tt, and 0.86 % and
+       0.44 % over the five corners, both at slow_cold and VTUNE 1.0 V. In
+       the run of commit b33ed2b the extracted capacitance was 30.6 fF counted
+       directly, 485 fF placed in the fixture and 93 fF on floating metal
+       left out. Measured separately, the blocks read up to 1.3 % high (see
+       the note on the model's superposition).
    * - R14
      - medium
      - Once the core is drawn, a planted fault that patches only a leaf
@@ -219,12 +223,189 @@ nothing.
        ``signoff validate`` and ``signoff sim`` of the bench were run on it
        before it was relied on.
      - ``signoff run`` of both configurations with their faults.
-     - All four caught by the faults checks of both configurations. Hand
-       runs of the benches on patched copies showed what they move: the load
-       fault takes function_typical from -3.8 to -26.1 dBm at tt, the range
-       fault takes wide_range from 8.1 to 1.4 % at tt, the model fault takes
-       model_fine from 0.72 to 3.15 % at tt, and the layout fault splits CN,
+     - All four caught by the faults checks of both configurations. The
+       load fault took function_typical from -3.8 to -26.1 dBm at tt in the
+       run of commit a93242a. In the run of commit b33ed2b the range fault
+       took wide_range from 8.1 to 1.4 % at tt and the model fault took
+       model_fine from 0.72 to 3.15 % at tt. The layout fault splits CN,
        which LVS of the drawn core reports.
+   * - R15
+     - high
+     - slow_hot and fast_cold, which the three first corners paired away.
+       On the extracted core the wide range gave -11.07 dBm at slow_hot,
+       VTUNE 0.2 V, and Q3 reached 1.60 to 1.62 V at fast_cold. The buffer
+       gain from CN ran from 2.6 to 5.7.
+     - Five corners in the lock. The buffer runs near the peak of its
+       transit frequency with 2.8 ohm of rppd in its emitter and its load fed
+       through 25 ohm of rppd (section Output over the five corners below),
+       reviewed before it was built (cases O1 to O5).
+     - Every row at the five corners; output bench figures
+       ``*_buffer_ma``, ``*_buffer_gain``, ``buffer_vce_min_v``; rows
+       ``vce_peak_fast_cold``, ``varactor_oxide``,
+       ``review_buffer_saturation``.
+     - Lowest output -7.58 dBm (slow_hot, wide, VTUNE 0.2 V), highest
+       +0.36 dBm (fast_cold, wide, VTUNE 0.8 V), 7.9 dB. Highest VCE
+       1.198 V at fast_hot and 1.277 V at fast_cold. Buffer at 7.7 to
+       17.9 mA with a gain from CN of 6.0 to 10.5. Varactor oxide at most
+       1.560 V (fast_cold), above the 1.5 V budget and within the 1.65 V
+       rating. Q3's lowest VCE was 0.312 V in ``signoff run
+       signoff/stork.toml --only spec`` of commit e6650b7.
+   * - R16
+     - high
+     - slow_cold, wide, VTUNE 0.2 V. 0.127 ohm in series with each feed took
+       the output from -8.00 to -10.62 dBm, and k from 0.3 to 0.05 to
+       -11.08 dBm, while the netlist held lossless lines and one k.
+     - ``spice/stork.spice`` holds the series loss of the tank lines, feeds
+       and centre-tap line from their widths, lengths and the skin depth of
+       TopMetal2, scaled by ``line_loss``, and the tank coupling is the
+       global parameter ``tank_k``. The datasheet states the inductor that
+       must be placed.
+     - Every output row with the loss in place; stretch rows
+       ``tank_k_output_wide``, ``tank_k_output_fine``,
+       ``line_loss_output_wide``, ``line_loss_output_fine`` at slow_hot and
+       slow_cold.
+     - Lowest output with the loss -7.58 dBm (slow_hot). With k at 0.25 and
+       0.35 at least -7.81 dBm (wide) and -5.13 dBm (fine). With twice the
+       loss -10.80 dBm (wide, slow_hot, VTUNE 0.2 V), a missed stretch row,
+       and -7.76 dBm (fine).
+   * - R17
+     - medium
+     - fast_hot, wide. Q3 reached 1.445 V at VTUNE 0.9 V while the row,
+       judged at 0.2, 0.6 and 1.0 V, read 1.432 V.
+     - The locked row ``vce_peak`` runs at VTUNE 0.2 to 1.0 V in 0.1 V
+       steps at fast_hot, and the project's row ``vce_peak_fast_cold`` does
+       the same at fast_cold. ``margin_vce_peak`` holds 1.44 V at both.
+     - Output bench at the nine points at both fast corners.
+     - Highest VCE over the nine points 1.198 V at fast_hot (VTUNE 0.9 V)
+       and 1.277 V at fast_cold (VTUNE 0.8 V).
+   * - R18
+     - medium
+     - tt, fine range. With the tank line estimate 20 % higher the fine range
+       moved to 23.705 to 24.046 GHz and fine_high failed by 79 MHz.
+     - None in this design. The band trim (R22) gives each chip its code.
+       VPARK was re-centred on the redrawn core so that both sides keep
+       150 MHz at the nominal estimate.
+     - The trim search, once built, and rows ``margin_fine_low`` and
+       ``margin_fine_high`` now.
+     - Fine range 23.952 to 24.317 GHz at tt, 173 and 192 MHz from
+       24.125 GHz.
+   * - R19
+     - high
+     - The prescaler (about 4 HBTs and 73 MOS) and stork_ctrl (about
+       216 MOS as standard cells) in every VCO transient, which holds 4 HBTs
+       and 29 MOS today, would take the sign-off from minutes to hours.
+     - Only the divider, vco and power benches hold the whole prescaler and
+       stork_ctrl. Every other row runs with divider_tap and the first
+       divider_stage, loaded by the second, in place of the prescaler, so
+       that ``.ci/run`` stays within the 30-minute aim on 8 cores.
+     - The divider bench with the whole prescaler, every other row with
+       divider_tap and the first divider_stage loaded by the second, and one
+       whole-circuit transient timed before the rows are written.
+     - Not built yet (``prescaler`` in ``signoff/pending``).
+   * - R20
+     - high
+     - slow_cold. A tap within its 10 fF budget lowers the transistors by
+       about 0.4 %, which the model does not see, and takes model_wide past
+       1 % where the model already reads high.
+     - The model's fixture drives divider_tap, loaded by its first stage,
+       with the same floating sine as core_pair and prints it as a term, in
+       the change that adds the tap.
+     - Rows ``model_wide`` and ``model_fine`` rerun with the tap in the
+       model's fixture.
+     - Not built yet (``prescaler`` in ``signoff/pending``).
+   * - R21
+     - medium
+     - slow_cold, VTUNE 0.2 V. With 40 dB of tap isolation a common-mode
+       divider product reaches CN as the carrier does and stands near
+       -23 dBc there, and the load removes little of it.
+     - Common-mode products at TP and TN at least 45 dB below the carrier's
+       common mode there, differential products within 2 GHz of the tank
+       frequency at least 50 dB below the swing, and spurs at RFOUT at most
+       -30 dBc (goal -40 dBc) over the four-period window.
+     - The divider bench's spur figures at RFOUT and its largest products at
+       TP and TN.
+     - Not built yet (``prescaler`` in ``signoff/pending``).
+   * - R22
+     - medium
+     - Eight VPARK taps cannot span the trim. Over the five corners the codes
+       must move the fine range by at least 1.03 GHz in steps of at most
+       150 MHz.
+     - TRIM[3:0] with sixteen taps spaced in frequency, each step at most
+       150 MHz at the corners that use it, and the lowest tap at or above
+       0.2 V.
+     - The trim search over the sixteen VPARK taps at every corner,
+       printing the code, the fine range and its margin.
+     - Not built yet (``band_trim`` in ``signoff/pending``).
+   * - R23
+     - medium
+     - slow_cold. The model reads the fine range about one step high, so
+       between two neighbouring codes it picks the one that misses
+       24.125 GHz on the transistors. Its 1 % tolerance (241 MHz) is wider
+       than the fine range's half-width.
+     - The trim search takes the model's code as a first guess, simulates
+       the transistors at it and its neighbours, keeps the code with the
+       most margin and prints the model's offset.
+     - The trim search at every corner, with the code checked on the
+       transistors.
+     - Not built yet (``band_trim`` in ``signoff/pending``).
+   * - R24
+     - high
+     - fast_hot, VTUNE 0.9 V, and fast_cold, VTUNE 0.8 V. Q3 carries 17.3 to
+       17.4 mA through about 40 collector contact equivalents, 0.43 to
+       0.44 mA each against the process specification's 0.3 mA per contact.
+     - The current is spread over more contacts (two mirrored cells, or
+       another plain split) so that no contact carries more than 0.3 mA at
+       any corner, with the bias re-centred.
+     - A binding row of the buffer current per contact at both fast corners,
+       from the output bench.
+     - Not built yet. The contact count is open in ``signoff/pending``
+       (``q3_cell_contacts``).
+   * - R25
+     - medium
+     - Every corner. QB has ten times the emitter degeneration of each of
+       Q3's emitters, so the current ratio runs from 16.2 (slow_hot) to 29.7
+       (fast_cold) against 8.
+     - QB is a scaled replica of Q3 (emitter count, emitter resistor and
+       base feed in one ratio), and ``buffer_dc`` loads Q3 through the load
+       feed as the VCO does.
+     - ``buffer_dc`` printing the current ratio at five corners, as a
+       stretch row within 10 % of the emitter ratio.
+     - Not built yet.
+   * - R26
+     - medium
+     - fast_cold, VTUNE 0.8 V. Into 100 ohm (VSWR 2) Q3 peaks at 1.454 V,
+       and with RFOUT open at 1.92 V.
+     - Every VCE at most 1.5 V into any VSWR 2 load at the fast corners
+       while the output row holds at slow_hot, and a datasheet that states
+       the allowed load.
+     - A binding row of peak VCE at VSWR 2 over at least four phases at both
+       fast corners, and stretch rows of return loss, open-load VCE and load
+       pulling.
+     - Not built yet.
+   * - R27
+     - medium
+     - slow_hot, wide, VTUNE 0.2 V. IREF at 80 uA gives -10.80 dBm, and at
+       fast_cold 130 uA with VTUNE at 1.2 V takes the varactor oxide to
+       1.664 V, over its 1.65 V rating.
+     - The IREF range of the datasheet is measured on the design at every
+       corner, with 100 uA +- 20 % as the goal.
+     - Stretch rows at IREF 80 uA (output, slow_hot) and 120 uA (VCE and
+       oxide, both fast corners).
+     - Not built yet.
+   * - R28
+     - medium
+     - tt, VTUNE 0.6 V. The carrier follows the supply at -3.0 GHz/V (wide)
+       and -1.6 GHz/V (fine), because the varactor gates and VPARK follow
+       VDD. Supply noise of 30 nV/rtHz at 1 MHz alone would give about
+       -84 dBc/Hz.
+     - With the band trim, the varactor gate bias and VPARK are referred so
+       that supply noise reaches the varactors far less at the loop's
+       offsets, by a filter well below 1 MHz with a fast-start path or by a
+       reference that does not follow VDD.
+     - A pushing bench in both ranges at tt at two supply values, and an AC
+       run of the transfer from VDD to the varactors' gate-to-channel voltage
+       at 1 MHz, both in the datasheet.
+     - Not built yet.
 
 Output over the five corners
 ----------------------------
@@ -263,70 +444,12 @@ gave -8.1 to -0.4 dBm over the five corners and VTUNE 0.2 and 1.0 V
 (7.7 dB), a highest VCE of 1.23 V, a lowest Q3 VCE of 0.30 V (fast_cold) and
 16.3 mA from the supply at tt (19.6 mW). The rows of the change's review
 follow the table of the second review.
-   * - R15
-     - high
-     - slow_hot and fast_cold, which the three first corners paired away.
-       On the extracted core the wide range gave -11.07 dBm at slow_hot,
-       VTUNE 0.2 V, and Q3 reached 1.60 to 1.62 V at fast_cold; the buffer
-       gain from CN ran from 2.6 to 5.7.
-     - Five corners in the lock. The buffer runs near the peak of its
-       transit frequency with 2.8 ohm of rppd in its emitter and its load fed
-       through 25 ohm of rppd (section Output over the five corners below),
-       reviewed before it was built (cases O1 to O5).
-     - Every row at the five corners; output bench figures
-       ``*_buffer_ma``, ``*_buffer_gain``, ``buffer_vce_min_v``; rows
-       ``vce_peak_fast_cold``, ``varactor_oxide``,
-       ``review_buffer_saturation``.
-     - Over the five corners: lowest output -7.58 dBm (slow_hot, wide, VTUNE
-       0.2 V), highest +0.36 dBm (fast_cold, wide, VTUNE 0.8 V), 7.9 dB; highest VCE 1.198 V at
-       fast_hot and 1.277 V at fast_cold; Q3 at least 0.312 V; buffer 7.8 to
-       19.8 mA; varactor oxide at most 1.560 V (fast_cold), above the 1.5 V
-       budget and within the 1.65 V rating.
-   * - R16
-     - high
-     - slow_cold, wide, VTUNE 0.2 V. 0.127 ohm in series with each feed took
-       the output from -8.00 to -10.62 dBm, and k from 0.3 to 0.05 to
-       -11.08 dBm, while the netlist held lossless lines and one k.
-     - ``spice/stork.spice`` holds the series loss of the tank lines, feeds
-       and centre-tap line from their widths, lengths and the skin depth of
-       TopMetal2, scaled by ``line_loss``; the tank coupling is the global
-       parameter ``tank_k``. The datasheet states the inductor that must be
-       placed.
-     - Every output row with the loss in place; stretch rows
-       ``tank_k_output_wide``, ``tank_k_output_fine``,
-       ``line_loss_output_wide``, ``line_loss_output_fine`` at slow_hot and
-       slow_cold.
-     - Lowest output with the loss -7.58 dBm (slow_hot). With k at 0.25 and
-       0.35 at least -7.81 dBm (wide) and -5.13 dBm (fine); with twice the
-       loss -10.80 dBm (wide, slow_hot, VTUNE 0.2 V), a missed stretch row,
-       and -7.76 dBm (fine).
-   * - R17
-     - medium
-     - fast_hot, wide. Q3 reached 1.445 V at VTUNE 0.9 V while the row,
-       judged at 0.2, 0.6 and 1.0 V, read 1.432 V.
-     - The locked row ``vce_peak`` runs at VTUNE 0.2 to 1.0 V in 0.1 V
-       steps at fast_hot, and the project's row ``vce_peak_fast_cold`` does
-       the same at fast_cold; ``margin_vce_peak`` holds 1.44 V at both.
-     - Output bench at the nine points at both fast corners.
-     - Highest VCE over the nine points 1.198 V at fast_hot (VTUNE 0.9 V)
-       and 1.277 V at fast_cold (VTUNE 0.8 V).
-   * - R18
-     - medium
-     - tt, fine range. With the tank line estimate 20 % higher the fine range
-       moved to 23.705 to 24.046 GHz and fine_high failed by 79 MHz.
-     - None in this design: the band trim gives each chip its code, and is
-       not built yet (``signoff/pending``). VPARK was re-centred on the
-       redrawn core so that both sides keep 150 MHz at the nominal estimate.
-     - The trim search, once built; rows ``margin_fine_low`` and
-       ``margin_fine_high`` now.
-     - Fine range 23.952 to 24.317 GHz at tt, 173 and 192 MHz from
-       24.125 GHz.
 
 Cases from the second review
 ----------------------------
 
-A second reading of the plan found four more cases. Each was checked with a
-short run where one served.
+A second reading of the STORK architecture found four more cases. Each was
+checked with a short run where one served.
 
 .. list-table::
    :header-rows: 1
@@ -348,7 +471,12 @@ short run where one served.
        row runs on the extracted core. ``signoff/stork_core.toml`` judges the
        drawn block alone (DRC, LVS and its one row).
      - ``signoff run`` of both configurations.
-     - All 17 binding rows that are built met on the extracted core;
+     - The lock holds 27 binding rows. The 19 that are built are met on the
+       extracted core, and so are the project's own two. The three rows of
+       the divided output (``prescaler_wide``, ``prescaler_fine``,
+       ``divout_ratio``) and the five of the control logic (``ctrl_bench``,
+       ``ctrl_reset``, ``ctrl_routed``, ``ctrl_setup``, ``ctrl_hold``) are
+       not built yet and stand in ``signoff/pending``.
        ``signoff/stork_core.toml`` ends in SIGNOFF PASS.
    * - S2
      - high
@@ -358,17 +486,19 @@ short run where one served.
      - Decoupling inside ``stork`` and the 0.5 nH feed in every bench, as
        for R10.
      - Every bench through ``benches/fixture.spice``; row ``supply_1nh``.
-     - Carrier at VTUNE 0.6 V -3.8 dBm at tt and -4.6 dBm at slow_cold
-       through 0.5 nH, the same within 0.01 dB through 1 nH.
+     - Carrier at VTUNE 0.6 V -1.13 dBm at tt and at worst -5.05 dBm
+       (slow_hot) through 0.5 nH, and -1.12 and -5.05 dBm through 1 nH.
    * - S3
      - medium
      - A model fitted to the oscillator that it is checked against can
        hardly fail: with the reference VTUNE at the centre of the fine range
        a model with no fine varactor still lands within 0.75 %.
-     - The model takes no parameter from the oscillating VCO. The rule is
-       kept in its pending row.
-     - The model bench.
-     - Not run: the model is not built yet (``signoff/pending``).
+     - The model takes no parameter from the oscillating VCO. It reads the
+       tank, the leaf cells in one fixture and the extracted capacitance at
+       the corner in hand.
+     - The model bench (rows ``model_wide``, ``model_fine``).
+     - Worst error 0.86 % (wide) and 0.44 % (fine), both at slow_cold and
+       VTUNE 1.0 V.
    * - S4
      - medium
      - The fundamental rows ran at VTUNE 0.6 V only, where the carrier can
@@ -377,8 +507,9 @@ short run where one served.
        samples each, and the worst value is judged.
      - Output bench, rows ``fundamental_wide``, ``fundamental_fine``,
        ``review_cn_fundamental``.
-     - Worst of 24 samples -38.1 dBc (wide) and -40.4 dBc (fine), both at
-       tt and VTUNE 1.0 V. At CN the worst is -28.8 dBc (VTUNE 0.2 V).
+     - Worst of 24 samples -39.9 dBc (wide) and -41.7 dBc (fine), both at
+       tt and VTUNE 1.0 V. At CN the worst was -28.8 dBc (VTUNE 0.2 V) in
+       the run of commit b33ed2b.
 
 Review of the output change
 ---------------------------
@@ -413,7 +544,8 @@ mismatch runs, supply steps or ``signoff run``.
        figure.
      - Stretch rows ``line_loss_output_wide`` and ``line_loss_output_fine``
        at slow_hot and slow_cold.
-     - See the README's list of missed stretch rows.
+     - Twice the loss gives -10.80 dBm (wide, slow_hot, VTUNE 0.2 V), a
+       missed stretch row, and -7.76 dBm (fine).
    * - O2
      - medium
      - The loop-inductance rows ran at slow_cold only, while slow_hot is now
@@ -421,7 +553,8 @@ mismatch runs, supply steps or ``signoff run``.
        slow_cold).
      - The loop rows run at slow_hot and slow_cold.
      - Stretch rows ``loop_output_wide`` and ``loop_output_fine``.
-     - See the README's list of stretch rows.
+     - At 20 and 80 pH at worst -8.27 dBm (wide) and -6.17 dBm (fine), both
+       at slow_hot, VTUNE 0.2 V and 80 pH.
    * - O3
      - low
      - Q3 carries 7.7 mA at slow_hot and slow_cold, below the 8 mA that the
@@ -430,15 +563,17 @@ mismatch runs, supply steps or ``signoff run``.
        spans 7 to 22 mA. At 9.2 mA and slow_hot the transit frequency is
        218 GHz against its 222 GHz peak.
      - ``buffer_dc`` bench, row ``review_buffer_current``.
-     - See the README's list of stretch rows.
+     - Q3 at 7.7 to 17.9 mA in the output bench over the five corners.
    * - O4
      - low
      - ``review_cn_carrier`` (65 mV at slow_cold) reads 31.6 mV. The budget
        assumed a buffer gain of 2.6, and the gain is now about 7.
-     - None. The row is kept as the plan's budget and printed as missed, and
-       the output margin row at -8.5 dBm carries its purpose.
+     - None. The row keeps the budget of the STORK architecture (section
+       Operating point and budgets) and is printed as missed, and the output
+       margin row at -8.5 dBm carries its purpose.
      - Rows ``review_cn_carrier``, ``margin_output_wide``.
-     - See the README's list of missed stretch rows.
+     - CN carrier 33.8 mV (slow_cold, VTUNE 0.2 V), a missed stretch row.
+       The output margin rows are met at all five corners.
    * - O5
      - low
      - At the fast corners the core pair reaches 0.209 V of VCE and 0.649 V
@@ -449,7 +584,10 @@ mismatch runs, supply steps or ``signoff run``.
        output at least -4.0 dBm. Recorded as a limit of the model card.
      - Rows ``review_core_vce``, ``review_core_vbc`` and
        ``review_buffer_saturation`` at both fast corners.
-     - See the README's list of missed stretch rows.
+     - Core pair at lowest VCE 0.198 V (fast_hot) and highest forward
+       base-collector voltage 0.663 V (fast_cold), both at VTUNE 1.0 V,
+       missed stretch rows. Q3's lowest VCE was 0.312 V in ``signoff run
+       signoff/stork.toml --only spec`` of commit e6650b7.
 
 Cases that were worked and did not fail: the mirror's headroom at slow_cold
 and slow_hot (VBUF 0.979 and 0.936 V, 0.16 and 0.20 V across RT, Q3 at least

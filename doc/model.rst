@@ -76,9 +76,10 @@ without their 20 fF on each side. At typical, wide range, VTUNE 1.0 V, with
 core pair's conductance 0.12 mS less negative, and the summed conductance of
 the fixture went from -2.813 to -2.699 mS against -2.679 mS for the drawn core
 driven the same way (hand runs of the model's fixture and of the extracted core
-of commit faeef0b). The model's amplitude now comes within 2.5 % of the
-transistors' at every corner. With the fixed capacitance it had read 4 to 7 %
-high at slow_cold (the same bench on the core as drawn at commit dea9872).
+of commit faeef0b). The model's amplitude then came within 2.5 % of the
+transistors' at every corner (hand runs at commit f8b2d3d). With the fixed
+capacitance it had read 4 to 7 % high at slow_cold (the same bench on the
+core as drawn at commit dea9872).
 
 Solving
 -------
@@ -115,8 +116,9 @@ common-mode coupling), so the second harmonic at TP and TN, and with it the
 core pair's fundamental admittance, depends on everything that loads the
 common mode, the varactor pairs included. Driven without the varactor pairs
 the core pair reads 373.5 fF at typical, wide range, VTUNE 0.6 V, and 381.6 fF
-with them. A model that added separately measured blocks read up to 1.3 %
-high (see the note on the model's superposition).
+with them (hand runs of the two fixtures, written down at commit 6fe5b68). A
+model that added separately measured blocks read up to 1.3 % high (see the
+note on the model's superposition).
 
 Figures of the bench
 --------------------
@@ -215,11 +217,12 @@ In the wide range the model reads 0.3 to 0.5 % low at VTUNE 0.2 V and high at
 took 6 to 7.5 minutes with the fixture runs of a pass in one deck. The bench
 now splits each pass over four decks that run at once, and runs its
 transistor points in one deck a range beside them, which gave the same
-figures at slow_hot in 98 s (commit 2511518). The first pass widened its window once for two to nine
-of the ten points, those of lowest amplitude, and never twice. With
-``--at line_loss=2`` at slow_hot the transistors settle at 0.48 to 0.59 V,
-the window opens at 0.63 V and is widened once, and the model reads 0.883 %
-(wide, 1.0 V) and 0.372 % (fine, 1.0 V).
+figures at slow_hot in 98 s (commit 2511518). The first pass widened its
+window once for two to nine of the ten points, those of lowest amplitude, and
+never twice. With ``--at line_loss=2`` at slow_hot (hand run at commit
+f7a3f46) the transistors settle at 0.48 to 0.59 V, the window opens at 0.63 V
+and is widened once, and the model reads 0.883 % (wide, 1.0 V) and 0.372 %
+(fine, 1.0 V).
 
 What the model leaves out
 -------------------------
@@ -241,9 +244,10 @@ What the model leaves out
   left out.
 - Harmonics of the drive. The fixture is driven by a pure sine, while the
   VCO's tank voltage carries 2 to 6 mV of third harmonic at 0.70 to 0.81 V of
-  fundamental (typical, wide range).
+  fundamental (typical, wide range, hand run at commit f7a3f46).
 - Floating metal. 35.1 fF of extracted capacitance sits on nets that no
-  schematic net matches, 0.26 fF of it on TP and TN.
+  schematic net matches, 0.26 fF of it on TP and TN (hand run at commit
+  f7a3f46).
 
 Tuning curves
 -------------
@@ -256,6 +260,7 @@ two answers point, at two amplitudes 0.06 V either side. The gain is the
 central difference of the carrier. Where the fine pair is flat, near 0.2 V,
 the curve carries about 1 MHz of noise, so the gain there reads up to
 13 MHz/V either way. The curves took about 20 minutes on six cores while the
-fixture was read from 3 ns, too long for CI. In the typical run of the
+fixture was read from 3 ns, too long for CI (``make model-curves``, hand run
+at commit b33ed2b). In the typical run of the
 accuracy table one fixture run took about 10 s in the fine range and 3.3 s in
 the wide range, and the curves have not been run since the windows moved.

@@ -23,7 +23,8 @@ The coupling was lowered to k = 0.05, the figure of a single-turn centre-tapped
 loop, whose two halves are only weakly coupled. Two 69 fF MIMs from TP and TN to
 ground (CGP, CGN in ``core_pair``) trim the common-mode resonance down towards
 the carrier, with CT made smaller to keep the differential capacitance. In the
-last ``signoff run signoff/stork.toml`` (schematic) the ``tank_cm`` bench reads
+``signoff run signoff/stork.toml`` of commit e404991 (schematic) the
+``tank_cm`` bench reads
 69.8 ohm per side at 24.1 GHz with the resonance at 23.0 GHz at typical, and
 the vco bench gives 64.5 mV of carrier at CN.
 
@@ -53,7 +54,9 @@ to 6.6 % and the fine range from 272 to 247 MHz. k = 0.3 was kept. The
 impedance target of 60 ohm per side over the whole band is missed at every
 k, because the smaller common-mode inductance that resonates against the
 larger capacitance sees the same series loss, so the peak falls from about 84
-to 62 ohm as the resonance rises. In the last runs of
-``signoff sim signoff/stork.toml tank_cm --corner CORNER`` (extracted) the
-lowest impedance over the band is 42.9 ohm at tt, 41.2 ohm at slow_cold and
-46.3 ohm at fast_hot, with the resonance at 21.9, 21.75 and 22.2 GHz.
+to 62 ohm as the resonance rises. Hand runs of
+``signoff sim signoff/stork.toml tank_cm --corner CORNER`` at commit fc86b71
+(extracted) gave a lowest impedance over the band of 42.9 ohm at tt, 41.2 ohm
+at slow_cold and 46.3 ohm at fast_hot, with the resonance at 21.9, 21.75 and
+22.2 GHz. In the clean-clone run of commit e311587 the lowest impedance is
+43.4 ohm per side, at slow_cold.

@@ -9,11 +9,12 @@ the 0.3 V and 0.5 V of the budget.
 Fix
 ---
 Two of the eight output units of ``tail_mirror`` were removed, which gives a
-1:30 mirror and a 3 mA tail. In the last ``signoff run signoff/stork.toml`` (schematic) the swing is
-0.38 V per side at typical. At fast_hot and VTUNE 1.0 V, where the swing is
-largest, the lowest VCE is still 0.20 V and the forward base-collector voltage
-0.64 V, because the base drive was later raised for the output at slow_cold
-(see the note on the wide-range output), so the review rows stay open.
+1:30 mirror and a 3 mA tail. In the ``signoff run signoff/stork.toml`` of
+commit e404991 (schematic) the swing was 0.38 V per side at typical. At
+fast_hot and VTUNE 1.0 V, where the swing is largest, the lowest VCE was still
+0.20 V and the forward base-collector voltage 0.64 V, because the base drive
+was later raised for the output at slow_cold (see the note on the wide-range
+output), so the review rows stay open.
 
 Attempts with the supply feed in place
 --------------------------------------
@@ -59,7 +60,10 @@ Three attempts now show the review rows out of reach with a fixed tail current
 and this tank. The tank loss is a fixed series resistance, so the parallel
 resistance grows with the square of the frequency, by about 1.28 times from
 the bottom of the band at slow_cold to its top at fast_hot, and the swing
-follows it. The rows stay printed as missed. In the last runs of
-``signoff sim signoff/stork.toml output --corner fast_hot`` (extracted) the
-lowest VCE of Q1 and Q2 is 0.137 V and the forward base-collector voltage
-0.698 V, both at VTUNE 1.0 V.
+follows it. The rows stay printed as missed. In hand runs of
+``signoff sim signoff/stork.toml output --corner fast_hot`` at commit 3299320
+(extracted) the lowest VCE of Q1 and Q2 was 0.137 V and the forward
+base-collector voltage 0.698 V, both at VTUNE 1.0 V. With the buffer and the
+lossy tank of the design review's section Output over the five corners, the
+clean-clone run of commit e311587 gives 0.198 V at fast_hot and 0.663 V at
+fast_cold, both at VTUNE 1.0 V.

@@ -2,7 +2,7 @@ The extracted core simulated four times slower than its schematic
 =================================================================
 
 With the model bench and two faults that rerun the tuning bench at every
-corner, the CI run was heading for 35 minutes against its 30-minute aim. The
+corner, the CI run was heading past its 30-minute aim. The
 tuning bench alone took about 8 minutes a corner on the extracted core.
 
 Cause

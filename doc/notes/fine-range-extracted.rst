@@ -1,11 +1,11 @@
 Fine range below 24.125 GHz on the extracted core
 ==================================================
 
-In the last whole ``signoff run signoff/stork.toml`` on the schematic with
-estimated wire loads, the carrier was 23.71 GHz at typical (wide range, VTUNE
-0.6 V), and the fine range spanned 23.99 to 24.35 GHz. Once every row ran on
-the extracted core, ``signoff sim signoff/stork.toml tuning --corner tt`` gave
-the figures below (extracted, trims of the schematic).
+In the ``signoff run signoff/stork.toml`` of commit e404991, on the schematic
+with estimated wire loads, the carrier was 23.71 GHz at typical (wide range,
+VTUNE 0.6 V), and the fine range spanned 23.99 to 24.35 GHz. Once every row
+ran on the extracted core, ``signoff sim signoff/stork.toml tuning --corner
+tt`` gave the figures below (extracted, trims of the schematic).
 
 =====================  ==========================
 Figure                 Extracted, old trims

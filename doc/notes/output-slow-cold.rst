@@ -48,9 +48,9 @@ and at fast_hot, VTUNE 1.0 V (schematic).
 
 Result
 ------
-In the last runs of ``signoff sim signoff/stork.toml output`` at every corner
-(schematic) the lowest output is -8.02 dBm (wide range, slow_cold, VTUNE
-0.2 V), 2 dB above the row and 0.5 dB above the -8.5 dBm margin. The peak VCE
+In hand runs of ``signoff sim signoff/stork.toml output`` at every corner at
+commit 814cd63 (schematic) the lowest output is -8.02 dBm (wide range,
+slow_cold, VTUNE 0.2 V), 2 dB above the row and 0.5 dB above the -8.5 dBm margin. The peak VCE
 is 1.434 V at fast_hot and VTUNE 1.0 V, 66 mV inside the row and 6 mV inside
 the 1.44 V margin. The core pair still saturates at fast_hot (lowest VCE
 0.145 V, forward base-collector voltage 0.70 V), which the note on core
@@ -83,8 +83,11 @@ column would push the wide varactor pair up and lengthen the tank lines. The
 bias branch keeps the same I*R as RE and RD of Q3.
 
 
-In the last runs of ``signoff sim signoff/stork.toml output --corner CORNER``
-(extracted, every corner, the mismatch samples included) the lowest output is
--8.00 dBm (wide range, slow_cold, VTUNE 0.2 V), 0.5 dB inside the -8.5 dBm
-margin. The peak VCE is 1.432 V at fast_hot and VTUNE 1.0 V, 8 mV inside the
-1.44 V margin.
+In hand runs of ``signoff sim signoff/stork.toml output --corner CORNER`` at
+commit 3299320 (extracted, every corner, the mismatch samples included) the
+lowest output was -8.00 dBm (wide range, slow_cold, VTUNE 0.2 V), 0.5 dB
+inside the -8.5 dBm margin. The peak VCE was 1.432 V at fast_hot and VTUNE
+1.0 V, 8 mV inside the 1.44 V margin. With the buffer and the lossy tank of
+the design review's section Output over the five corners, the clean-clone run
+of commit e311587 gives at worst -7.58 dBm (wide range, slow_hot, VTUNE
+0.2 V) and a peak VCE of 1.198 V (fast_hot, VTUNE 0.9 V).

@@ -27,12 +27,12 @@ STORK is a 24 GHz push-push LC VCO for a body-worn contactless vital-sign radar 
 | VSS | ground | 0 V | ground and substrate |
 | VTUNE | analog input | 0.2 to 1.0 V | tuning voltage, gate load only |
 | RANGE | static input | VSS or VDD | low selects the wide range, high the fine range; an open pin reads low |
-| IREF | current input | 100 uA into the pin (85 to 125 uA measured on an earlier design, see the datasheet) | reference of the tail mirror |
+| IREF | current input | 100 uA into the pin (85 to 125 uA measured on the design of commit 8d59b5e, see the datasheet) | reference of the tail mirror |
 | RFOUT | RF output | 24.0 to 24.25 GHz | carrier into 50 ohm, AC-coupled |
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash .ci/run` on a clean clone, commit e311587), with the drawn stork_core extracted by Magic (capacitance only, its fingers merged) and every other block as a schematic. Every bench feeds VDD through 0.1 ohm in series with 0.5 nH. The tank line, feed, centre-tap and EN loop inductance and the line, feed and centre-tap loss that extraction cannot see are estimates in `spice/stork.spice`. The Typical column is tt at VTUNE 0.6 V, or at the one point a row names. The Worst column is the worst value over the five corners of the lock, tt, slow_cold (ss, 1.14 V, -20 C), fast_hot (ff, 1.26 V, 85 C), slow_hot (ss, 1.14 V, 85 C) and fast_cold (ff, 1.26 V, -20 C), over the VTUNE points and mismatch samples that the row has.
+Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash .ci/run` on a clean clone, commit e311587), with the drawn stork_core extracted by Magic (capacitance only, its fingers merged) and every other block as a schematic. Every bench feeds VDD through 0.1 ohm in series with 0.5 nH. The tank line, feed, centre-tap and EN loop inductance and the line, feed and centre-tap loss that extraction cannot see are estimates in `spice/stork.spice`. Limit is the specification's. Typical is the figure at tt and VTUNE 0.6 V, or at the point that the row names, and for a figure taken over the whole VTUNE span (a tuning range, a gain ratio or the model's error) it is that figure at tt. Worst is the worst value over the five corners of the lock, tt, slow_cold (ss, 1.14 V, -20 C), fast_hot (ff, 1.26 V, 85 C), slow_hot (ss, 1.14 V, 85 C) and fast_cold (ff, 1.26 V, -20 C), and over the VTUNE points and mismatch samples that the row has. Where gives the corner and VTUNE point of the worst value, or tt for a row that is judged at tt alone.
 
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
@@ -60,11 +60,11 @@ The mismatch samples draw one variation for each merged group of fingers, which 
 
 The drawn core alone (`signoff run signoff/stork_core.toml`, same run) gives -1.6 dBm at 23.65 GHz at tt, -2.3 dBm at 23.38 GHz at slow_cold, -2.5 dBm at 24.24 GHz at fast_hot, -4.8 dBm at 23.21 GHz at slow_hot and -1.2 dBm at 24.24 GHz at fast_cold for the same carrier row, with zero DRC errors and an LVS match.
 
-Stretch rows that are printed as missed, each with its worst figure from the same run: the varactor oxide against the plan's 1.5 V (1.560 V, fast_cold, VTUNE 1.0 V), the common-mode impedance of the tank over 22.5 to 25.9 GHz (43.4 ohm against a 60 ohm budget, slow_cold), the carrier at CN (33.8 mV against 65 mV, slow_cold, VTUNE 0.2 V, a budget that assumed the earlier buffer's gain of 2.6), the output network's rejection of 12 GHz (5.8 dB against an 8 dB credit, slow_hot), the saturation of the core pair at the fast corners (lowest VCE 0.198 V against 0.3 V at fast_hot, highest forward base-collector voltage 0.663 V against 0.5 V at fast_cold, both at VTUNE 1.0 V), and the wide-range output with twice the estimated tank line, feed and centre-tap loss (-10.80 dBm against -10 dBm, slow_hot, VTUNE 0.2 V). The saturation budget is still missed after three recorded attempts (see the note on core saturation), and so is twice the line loss (see the review of the output change in the design review). The tank coupling at k - 0.05 and k + 0.05 leaves at least -7.81 dBm, and half and twice the EN loop inductance at least -8.27 dBm. The margin targets at all five corners (output at least -8.5 dBm, every VCE at most 1.44 V) and 150 MHz of fine range on each side of 24.125 GHz at tt are met.
+Stretch rows that are printed as missed, each with its worst figure from the same run: the varactor oxide against the 1.5 V budget in the section Operating point and budgets of the STORK architecture (1.560 V, fast_cold, VTUNE 1.0 V), the common-mode impedance of the tank over 22.5 to 25.9 GHz (43.4 ohm against a 60 ohm budget, slow_cold), the carrier at CN (33.8 mV against 65 mV, slow_cold, VTUNE 0.2 V, a budget that assumed the earlier buffer's gain of 2.6), the output network's rejection of 12 GHz (5.8 dB against an 8 dB credit, slow_hot), the saturation of the core pair at the fast corners (lowest VCE 0.198 V against 0.3 V at fast_hot, highest forward base-collector voltage 0.663 V against 0.5 V at fast_cold, both at VTUNE 1.0 V), and the wide-range output with twice the estimated tank line, feed and centre-tap loss (-10.80 dBm against -10 dBm, slow_hot, VTUNE 0.2 V). The saturation budget is still missed after three recorded attempts (see the note on core saturation), and so is twice the line loss (see the review of the output change in the design review). The tank coupling at k - 0.05 and k + 0.05 leaves at least -7.81 dBm, and half and twice the EN loop inductance at least -8.27 dBm. The margin targets at all five corners (output at least -8.5 dBm, every VCE at most 1.44 V) and 150 MHz of fine range on each side of 24.125 GHz at tt are met.
 
 The datasheet (`doc/datasheet.rst`) describes STORK for a chip designer, with its electrical characteristics over the corners, tuning curves, output power against VTUNE and application notes. The frequency model (`model/`, described in `doc/model.rst`) predicts the carrier from block simulations alone: the tank of `spice/inductors.spice` and `spice/stork.spice`, the leaf cells of stork_core driven by a floating sine across TP and TN, and the capacitance of the extracted core. The `model` bench compares it with the extracted transistors at five VTUNE points per range at every corner. The largest term it leaves out is the difference between the drawn varactors, 93 devices of one finger, and the schematic's one device of 93 fingers, which makes it read low at VTUNE 0.2 V and high at 1.0 V in the wide range.
 
-`signoff/pending` lists every open item, and CI prints it. The design review findings and the runs that cover them are in `doc/design_review.rst`, and each design failure met on the way has a short note in `doc/notes/`.
+`signoff/pending` holds every binding row that is not met, every row, cell and fault of the specification that is not built yet, and the project's own open items. Rows have keys of the form `stork:spec:NAME`, and the other items keys with no colon. CI prints the list. Stretch rows that are printed as missed gate nothing and are not on it. The paragraph on stretch rows above lists them instead. The design review findings and the runs that cover them are in `doc/design_review.rst`, and each design failure met on the way has a short note in `doc/notes/`.
 
 ## Layout
 
@@ -81,7 +81,7 @@ Two commands do the whole set-up on a fresh machine of this kind, from the proje
     make vco          # netlists and the drawn core, then the VCO at typical: carrier frequency and power
     bash .ci/run      # installs make, patch, numpy and pytest, then `make check`, as CI does
 
-`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` took 1111 s on 8 cores and 127 CPU-minutes (user and system time from `/usr/bin/time -v`) on a clean clone of commit 6e7a095 with an empty HOME and nothing else running: 600 s for the rows of `signoff/stork.toml`, 442 s for its three faults and about a minute for `signoff/stork_core.toml`. Its figures equal those of the run of commit e311587 that the tables quote.
+`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` took 1312 s on 8 cores and 150 CPU-minutes (user and system time from `/usr/bin/time -v`) on a clean clone of commit 1e23b8e with an empty HOME. Its figures equal those of the run of commit e311587 that the tables quote.
 
 `signoff` is a tool that this project needs and does not contain. It is installed on the machines of this kind, together with xschem, ngspice, Magic, KLayout, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
