@@ -69,7 +69,7 @@ def test_leeson_needs_tank_parameters(tmp_path, capsys):
     code = measure.main(["noise", "--dir", str(tmp_path), "--q", "15", "--temp", "27"])
     captured = capsys.readouterr()
     assert code == 2 and not captured.out
-    assert "--ldiff, --q and a temperature are needed" in captured.err
+    assert "either --tank or both --ldiff and --q are needed" in captured.err
 
 
 @pytest.mark.parametrize("ldiff, quality", [("0", "15"), ("300e-12", "-15")])

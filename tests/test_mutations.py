@@ -26,6 +26,14 @@ CAUGHT_BY = {
     "pairing_by_position.patch": ["tests/test_bench.py::test_pairs_keep_model_and_transistor_of_each_point"],
     "nan_accepted.patch": ["tests/test_measure.py::test_bad_case_fails[nan_value-not finite]"],
     "bias_sign_lost.patch": ["tests/test_measure.py::test_startup_unsettled_bias_fails"],
+    "tank_feed_doubled.patch": ["tests/test_tank.py::test_feed_adds_twice_in_series"],
+    "tank_line_coupling_added.patch": ["tests/test_tank.py::test_line_counts_less_its_mutual_part"],
+    "tank_line_load_sign.patch": ["tests/test_tank.py::test_line_load_adds_half_of_itself",
+                                  "tests/test_tank.py::test_line_load_sits_behind_the_line"],
+    "tank_mutual_dropped.patch": ["tests/test_tank.py::test_tank_inductor_read_from_its_elements"],
+    "window_margin_lost.patch": ["tests/test_tank.py::test_window_follows_the_capacitance"],
+    "table_shift_halved.patch": ["tests/test_tank.py::test_table_shift_is_a_share_of_the_tables_frequency"],
+    "noise_tank_without_lines.patch": ["tests/test_tank.py::test_noise_takes_the_tank_of_the_netlists"],
 }
 
 
