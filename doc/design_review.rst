@@ -600,3 +600,146 @@ most 0.80 mA/um against 1.2 mA/um; the buffer current from 1.14 to 1.26 V
 (32 mA/V at tt); the 1 nH supply feed (-8.15 dBm at slow_hot); the tank
 coupling at 0.25 and 0.35 (-8.67 and -7.80 dBm at slow_hot); and Q3's
 self-heating, about 18 K at fast_cold, which the kit model includes.
+
+Review of the model, its tests and its documents
+------------------------------------------------
+
+The signed-off design of commit 1e23b8e was read through its model, its tests
+and its documents. The model takes nothing from the oscillating VCO, and its
+comparison was found fair, but the cases below were shown. Each repaired test
+is paired with a planted test bug in ``tests/mutations/``, and
+``tests/test_mutations.py`` applies each one to a copy and requires the named
+tests to fail, while the unpatched copy passes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 18 22 18 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Latest figure
+   * - M1
+     - high
+     - ``pytest.approx`` keeps an absolute tolerance of 1e-12, so a
+       capacitance of 250 fF passed where 500 fF was expected. Removing the
+       halving of the pin currents in the describing function, or doubling
+       the TP-TN term of the port capacitance, left every test passing. The
+       known-capacitor test drove half the current into each pin, which the
+       code rightly read as 250 fF.
+     - Every small value is compared with a relative tolerance and no
+       absolute one. The known-capacitor test drives the whole current in at
+       TP and out at TN, and a second case takes a capacitor from TP alone to
+       a quiet node, which reads a quarter.
+     - ``test_admittance_of_a_known_capacitor``,
+       ``test_values_with_suffixes``, ``test_differential_capacitance``;
+       planted bugs ``admittance_full_current``, ``tank_pair_doubled``,
+       ``femto_doubled``.
+     - Each planted bug fails its tests (``make test``).
+   * - M2
+     - high
+     - The tank's line, feed and line-load terms set the model's frequency
+       and had no known answer. Doubling the feed, (1 + k) for the lines and
+       a swapped sign of the line load's susceptance each left every test
+       passing.
+     - Known LC answers for each term: 200 pH and two 20 pH feeds against
+       500 fF, two 30 pH lines coupled by 0.2, 100 fF of line load on each
+       side adding 50 fF across the tank, and the impedance of a line in
+       front of the line load.
+     - ``tests/test_tank.py``; planted bugs ``tank_feed_doubled``,
+       ``tank_line_coupling_added``, ``tank_line_load_sign``.
+     - Each planted bug fails its tests.
+   * - M3
+     - medium
+     - Nothing tested the extracted-capacitance path (net resolution, the
+       sorting of capacitors, the fixture's probes) or the pairing of model
+       and transistor points. A core instance whose cell was missing sent
+       its nets to the floating metal without a word.
+     - A small extracted core in ``tests/cases/model/`` with a capacitor that
+       must be counted once and one on floating metal. A missing cell now
+       fails the bench. The pairing is a function of its own.
+     - ``tests/test_fixtures.py``, ``tests/test_bench.py``; planted bugs
+       ``port_cap_counted_twice``, ``floating_metal_counted``,
+       ``instance_path_dropped``, ``missing_cell_left_out``,
+       ``port_cap_behind_block_probe``, ``pairing_swapped``,
+       ``pairing_by_position``.
+     - Each planted bug fails its tests.
+   * - M4
+     - low
+     - Several tests of a bad input checked that it failed, not why, so a
+       failure for another reason passed.
+     - Each such test checks the message.
+     - ``tests/test_measure.py``, ``tests/test_leeson.py``,
+       ``tests/test_model.py``; planted bugs ``nan_accepted``,
+       ``bias_sign_lost``.
+     - Each planted bug fails its tests.
+   * - M5
+     - low
+     - The test inputs did not say how they were made.
+     - ``tests/cases/README.rst`` gives each case and how it was made, or
+       says that its origin is not recorded.
+     - Read.
+     - Seven wave cases and three model cases have no recorded origin.
+   * - M6
+     - medium
+     - The model copied the tank inductor's equations for its half
+       inductance and loss, and the noise bench took 284 pH and Q 15 typed
+       into ``signoff/stork.toml``.
+     - The model reads the elements of ``tank_inductor`` (``lp``, ``ln``,
+       ``rp``, ``rn``, ``kpn``) and checks their wiring. The noise bench
+       takes the tank from the same reader.
+     - ``tests/test_tank.py``; planted bugs ``tank_mutual_dropped``,
+       ``noise_tank_without_lines``; noise bench (row ``phase_noise``).
+     - 224 pH differential, 284.12 pH with the lines and feeds, Q 15.
+   * - M7
+     - medium
+     - The frequency search ran over a fixed 9 to 15 GHz.
+     - The window runs from the resonance of the tank's inductance with the
+       blocks' largest capacitance, less 25 %, to that with their least, plus
+       25 %, and a point without a zero in it fails with the window named.
+     - ``tests/test_tank.py``; planted bug ``window_margin_lost``.
+     - Each planted bug fails its tests.
+   * - M8
+     - medium
+     - The blocks were measured at one frequency and the solution was never
+       compared with it. At typical the wide range at VTUNE 1.0 V solved
+       0.255 % away from its tables (run of commit 1e23b8e).
+     - A solution more than 0.1 % away from its tables' frequency takes its
+       tables again there, up to twice, or fails the bench.
+     - ``tests/test_tank.py``; planted bug ``table_shift_halved``; model
+       bench figure ``table_shift_pct``.
+     - 0.046 % left at typical (``signoff sim`` of commit 6d74f4d).
+   * - M9
+     - medium
+     - The capacitors from TP and TN to the ports entered only the
+       differential sum, so the fixture's common mode lacked them.
+     - They sit in the fixture behind the parasitic probe (commit f8b2d3d).
+     - ``test_caps_to_ports_join_the_parasitic_probe``,
+       ``test_fixture_places_probes_and_capacitors``; planted bug
+       ``port_cap_behind_block_probe``.
+     - Each planted bug fails its tests.
+   * - M10
+     - medium
+     - The documents said that the model reads high where the varactors are
+       steepest, while it reads low at the bottom of the wide range at every
+       corner.
+     - Explained with a run. The drawn wide pair, driven inside the whole
+       drawn core as the fixture drives its schematic, reads 5.0 to 6.2 fF
+       less at VTUNE 0.2 V and 3.0 to 7.5 fF more at 1.0 V (see the model's
+       documentation). The rest of the high reading at 1.0 V, 0.14 to
+       0.21 %, is not explained.
+     - Hand runs of the drawn core at the model's drive, commit 1e23b8e.
+     - At VTUNE 0.2 V the wide term alone gives -0.36 to -0.50 % against
+       model errors of -0.33 to -0.53 % over the five corners.
+   * - M11
+     - low
+     - The documents disagreed with each other and with the pending list:
+       row S3, the count of binding rows, figures without their run, an
+       undefined Typical column, several CI times.
+     - Every figure names its run, the columns are defined once, the README
+       says what the pending list holds, and the CI time stands once in the
+       README.
+     - Read.
+     - This table.

@@ -30,12 +30,16 @@ is a virtual ground, so one half of the tank is
    Z_\mathrm{half} = j\omega L_\mathrm{line}(1 - k_\mathrm{line}) + R_\mathrm{line}
      + \left[j\omega C_\mathrm{line}
      + \frac{1}{j\omega (L_\mathrm{feed} + L_\mathrm{diff}/2) + R_\mathrm{feed} + R_\mathrm{arm}}\right]^{-1},
-   \qquad R_\mathrm{arm} = \frac{2\pi f_Q L_\mathrm{diff}}{2Q},
+   \qquad L_\mathrm{diff} = 2 L_\mathrm{half} (1 + k),
    \qquad Y_\mathrm{tank} = \frac{1}{2 Z_\mathrm{half}}
 
-with ``ldiff``, ``k``, ``q`` and ``f0`` read from the ``tank_inductor``
-subcircuit and ``lline_p``, ``rline_p``, ``kline``, ``lfeed_p``, ``rfeed_p``
-and ``cw_tank_p`` from ``stork``. The reader follows the chain from TP through
+with the elements of the ``tank_inductor`` subcircuit as the simulator sees
+them: the half inductance of ``lp`` and ``ln``, the coupling ``k`` of ``kpn``
+and the arm resistance of ``rp`` and ``rn``. The reader checks that each half
+runs from its pin to the centre tap, that the halves are equal and that
+``kpn`` couples ``lp`` and ``ln``, so no equation of the inductor is copied
+into the model. ``lline_p``, ``rline_p``, ``kline``, ``lfeed_p``, ``rfeed_p``
+and ``cw_tank_p`` come from ``stork``. The reader follows the chain from TP through
 the line, its resistor, the feed and the feed resistor to the tank inductor,
 with the line load where the line resistor ends, checks the same chain from
 TN, and fails on a missing element, a broken chain or two unequal halves. The
@@ -45,6 +49,11 @@ of the corner's header, where signoff puts the values that a row sets. The
 model's decks repeat those header lines after the circuit, because the last
 definition wins. The centre-tap line and its resistor, the decoupling and the
 supply feed carry no differential current and stay out of this term.
+
+The noise bench takes the tank from the same reader (``measure.py noise
+--tank``): the whole differential inductance of 284.12 pH and the inductor's
+rated Q of 15 at 12.06 GHz. That Q leaves out the line and feed loss, so the
+Leeson estimate is slightly optimistic.
 
 The blocks are the leaf cells of stork_core as schematics: core_pair,
 buffer_stage, both varactor pairs and range_switch. They are placed in a
@@ -91,6 +100,24 @@ second drives it at the frequency that the first found and at its amplitude
 and 0.1 V either side, and solves again. The amplitude is where the summed
 conductance crosses zero, and the frequency is where the summed susceptance
 does, found by bisection with a fixed count of steps.
+
+The frequency search also follows from the circuit. The blocks' capacitance is
+summed at its least and at its largest over each point's tables, and the
+search runs from the resonance of the tank's whole inductance with the largest
+sum, divided by 1.25, to that with the least sum, times 1.25. The margin takes
+in the line load and the frequency dependence of the blocks. A point whose
+susceptance has no zero in that window fails with the window in the message,
+and so does a point whose blocks add up to no positive capacitance.
+
+The blocks are measured at the frequency of their tables, and the solution
+lies a little away from it. Where the second pass's solution lies more than
+0.1 % from the frequency of its tables, the point is driven again at the new
+frequency and amplitude, up to twice, and a point that still moves fails the
+bench. ``table_shift_pct`` prints the largest remaining share. At typical only
+the wide range at VTUNE 1.0 V moved that far, by 0.255 % (run of commit
+1e23b8e), and its retaken tables moved the point's error from 0.674 % to
+0.694 %, with 0.046 % left as the largest share (``signoff sim
+signoff/stork.toml model --corner tt``, commit 6d74f4d).
 
 The window comes from the circuit at the corner. An operating point of the
 fixture gives the tail current *I* (the current of the EN loop, which carries
@@ -152,6 +179,9 @@ Figures of the bench
    * - ``tail_ma``, ``window_low_v``, ``window_high_v``
      - the current of the EN loop at the operating point, and the amplitude
        window of the first pass that it gives
+   * - ``table_shift_pct``
+     - the largest share by which a kept solution lies from the frequency of
+       its tables, at most 0.1 %
    * - ``parasitic_ports_ff``, ``parasitic_fixture_ff``, ``parasitic_left_out_ff``
      - the extracted capacitance between TP or TN and a port (its
        differential part), the rest placed in the fixture, and that left out
@@ -230,24 +260,74 @@ What the model leaves out
 - The drawn varactor devices. The schematic varactor pair is one device of 93
   fingers, and the drawn pair is 93 devices of one finger, which the merged
   extraction holds as one instance with m = 93. The kit's model gives the two
-  forms different capacitance, whatever their junction areas. Driven alone
-  about VDD with the slow_cold models, 0.724 V at 12.28 GHz, the schematic
-  wide pair read 82.0 fF at VTUNE 1.0 V and 192.2 fF at 0.2 V, and the drawn
-  devices 90.7 fF and 187.5 fF, with the extraction's junction areas or with
-  the schematic's (hand runs of the varactor_pair netlist beside the devices
-  of the extraction of commit faeef0b). In the whole drawn core at typical,
-  wide range, VTUNE 1.0 V, driven as the fixture is, the wide pair read
-  115.5 fF against the fixture's 108.9 fF and the fine pair 24.2 fF against
-  23.0 fF, while the core pair and the parasitic term agreed within 0.6 fF.
-  The drawn pair tunes over less capacitance, so the model reads low at
-  VTUNE 0.2 V and high at 1.0 V in the wide range. This is the largest term
-  left out.
+  forms different capacitance, whatever their junction areas. This is the
+  largest term left out, and the next section gives its size.
 - Harmonics of the drive. The fixture is driven by a pure sine, while the
   VCO's tank voltage carries 2 to 6 mV of third harmonic at 0.70 to 0.81 V of
   fundamental (typical, wide range, hand run at commit f7a3f46).
 - Floating metal. 35.1 fF of extracted capacitance sits on nets that no
-  schematic net matches, 0.26 fF of it on TP and TN (hand run at commit
-  f7a3f46).
+  schematic net matches (``parasitic_left_out_ff`` at typical, run of commit
+  1e23b8e), 0.26 fF of it on TP and TN (hand run at commit f7a3f46). A core
+  instance whose leaf cell is missing fails the bench, so that its nets are
+  never taken for floating metal.
+
+The drawn wide pair
+-------------------
+
+In the wide range the model reads low at VTUNE 0.2 V and high at 1.0 V at
+every corner. Both come from the drawn wide pair. In hand runs of commit
+1e23b8e the whole drawn core (the merged extraction that the rows simulate)
+was driven across TP and TN exactly as the fixture drives its schematic
+blocks, with the same floating sine at the amplitude and frequency of the
+model's second pass, and the wide pair's connections to TP and TN (its two
+coupling capacitors and the extracted capacitors from TP and TN to its nets)
+sat behind a probe pair of their own. Its capacitance, less that of the
+fixture's wide term at the same drive, moves the model by about half its
+share of the summed block capacitance, which the last column but one gives.
+The model's signed error against the transistors comes from the model bench
+of the same commit, one corner at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VTUNE
+     - Drawn less schematic
+     - Model moved by it
+     - Model error
+   * - tt
+     - 0.2 / 0.6 / 1.0 V
+     - -5.70 / -3.12 / +5.66 fF
+     - -0.43 / -0.25 / +0.52 %
+     - -0.43 / -0.16 / +0.68 %
+   * - slow_cold
+     - 0.2 / 0.6 / 1.0 V
+     - -5.32 / +0.93 / +7.32 fF
+     - -0.38 / +0.07 / +0.64 %
+     - -0.35 / +0.23 / +0.86 %
+   * - fast_hot
+     - 0.2 / 0.6 / 1.0 V
+     - -5.94 / -4.90 / +3.02 fF
+     - -0.48 / -0.41 / +0.29 %
+     - -0.51 / -0.40 / +0.43 %
+   * - slow_hot
+     - 0.2 / 0.6 / 1.0 V
+     - -4.96 / -0.32 / +7.45 fF
+     - -0.36 / -0.03 / +0.65 %
+     - -0.33 / +0.11 / +0.86 %
+   * - fast_cold
+     - 0.2 / 0.6 / 1.0 V
+     - -6.21 / -5.15 / +3.43 fF
+     - -0.50 / -0.43 / +0.33 %
+     - -0.53 / -0.42 / +0.47 %
+
+At VTUNE 0.2 V the drawn pair reads 5 to 6 fF less than the schematic and
+accounts for the low reading within 0.03 % at every corner, so fast_hot's and
+fast_cold's worst wide errors, both low readings at 0.2 V, are this term. At
+1.0 V the drawn pair reads more and accounts for 0.29 to 0.65 % of the high
+reading. The remaining 0.14 to 0.21 % at 1.0 V, and the fine range's
+readings (0.02 to 0.44 %, high at the slow corners and low at the fast ones),
+are not explained by these runs.
 
 Tuning curves
 -------------

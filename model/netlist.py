@@ -171,6 +171,8 @@ class Scope:
         while tokens and tokens[0] in ("*", "/"):
             operator = tokens[0]
             factor, tokens = self._factor(tokens[1:])
+            if operator == "/" and factor == 0:
+                raise NetlistError("an expression divides by zero")
             result = result * factor if operator == "*" else result / factor
         return result, tokens
 

@@ -187,12 +187,13 @@ def test_noise_takes_the_tank_of_the_netlists(tmp_path, capsys):
     # 300 pH at Q 15 gives -108.91 dBc/Hz (see the Leeson tests); 284.12 pH is 0.236 dB quieter
     write_waves(tmp_path / "wave_wide.txt", {"vdiff": sine(0.8, F0)})
     write_noise(tmp_path, 3e-9, 1e-9)
+    (tmp_path / "run.sp").write_text("* run at tt\n.param vdd=1.2\n.param tank_k=0.35\n")
     code = measure.main(["noise", "--dir", str(tmp_path), "--tank", "--temp", "26.85"])
     figures = dict((name, float(value)) for name, value in
                    (line.split(" = ") for line in capsys.readouterr().out.splitlines()))
     assert code == 0
     assert figures["core_pn_1mhz_dbc"] == pytest.approx(-108.91 + 10 * math.log10(284.12 / 300), abs=0.05)
-    assert measure.project_tank(header=None) == (pytest.approx(284.12e-12, rel=1e-9, abs=0),
+    assert measure.project_tank() == (pytest.approx(284.12e-12, rel=1e-9, abs=0),
                                                  pytest.approx(15, rel=1e-9, abs=0))
 
 
@@ -205,7 +206,21 @@ def test_noise_tank_from_two_sources_fails(tmp_path, capsys):
     assert code == 0
 
 
-def test_noise_tank_that_cannot_be_read_fails(tmp_path):
+def test_noise_tank_that_cannot_be_read_fails(tmp_path, capsys):
     (tmp_path / "spice").mkdir()
     with pytest.raises(measure.MeasureError, match="cannot be read"):
-        measure.project_tank(root=str(tmp_path), header=None)
+        measure.project_tank(root=str(tmp_path))
+    # the run's deck is needed for the parameters that a row sets
+    write_waves(tmp_path / "wave_wide.txt", {"vdiff": sine(0.8, F0)})
+    write_noise(tmp_path, 3e-9, 1e-9)
+    assert measure.main(["noise", "--dir", str(tmp_path), "--tank", "--temp", "27"]) == 2
+    assert "run.sp" in capsys.readouterr().err
+
+
+def test_noise_tank_follows_the_deck(tmp_path):
+    # a tank_k set by a row keeps the differential inductance; a line_loss does not touch it either
+    (tmp_path / "run.sp").write_text(".param tank_k=0.25 line_loss=2\n")
+    assert measure.project_tank(deck=str(tmp_path / "run.sp"))[0] == pytest.approx(284.12e-12, rel=1e-9, abs=0)
+    (tmp_path / "run.sp").write_text(".param tank_k={1/0}\n")
+    with pytest.raises(measure.MeasureError, match="cannot be read"):
+        measure.project_tank(deck=str(tmp_path / "run.sp"))

@@ -315,14 +315,15 @@ def leeson_figures(directory, ldiff, quality, kelvin, offset=1e6):
     }
 
 
-def project_tank(root=ROOT, header=os.environ.get("SIGNOFF_HEADER")):
-    # the tank's whole differential inductance and its inductor's rated Q, from the netlists that the benches simulate
+def project_tank(root=ROOT, deck=None):
+    # the tank's whole differential inductance and its inductor's rated Q, from the netlists that the benches
+    # simulate, with the parameters that the run's deck sets last
     if root not in sys.path:
         sys.path.insert(0, root)
     from model import netlist, tank
 
     try:
-        given = netlist.top_params(open(header).read()) if header else {}
+        given = netlist.top_params(open(deck).read()) if deck else {}
         reading = tank.read(open(os.path.join(root, "spice", "inductors.spice")).read(),
                             open(os.path.join(root, "spice", "stork.spice")).read(), given)
     except (OSError, netlist.NetlistError) as error:
@@ -370,7 +371,7 @@ def main(argv=None):
 
     try:
         if arguments.bench == "noise" and arguments.tank:
-            arguments.ldiff, arguments.q = project_tank()
+            arguments.ldiff, arguments.q = project_tank(deck=os.path.join(arguments.dir, "run.sp"))
         if arguments.bench == "noise":
             result = leeson_figures(arguments.dir, arguments.ldiff, arguments.q,
                                     float(arguments.temp) + 273.15)
