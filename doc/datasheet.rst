@@ -499,7 +499,9 @@ frequency f0 and the tank swing A per side. The estimate is then:
 - the noise factor F is the square of the total noise density across the
   tank over the part that comes from the tank's own loss,
 - the tank holds the power Ps = (2A)^2 / (2 Rp), with Rp = Q 2 pi f0 L,
-  L = 284 pH and Q = 15,
+  L = 284.12 pH (the tank inductor with its lines and feeds) and Q = 15 (the
+  inductor's rating, without the line and feed loss), both read from the
+  tank's netlists as the model reads them,
 - the core's phase noise at an offset df of 1 MHz is
   10 log(2 F k T / Ps (1 + (f0 / (2 Q df))^2)) dBc/Hz, and the carrier at
   2 f0 has 6 dB more.
@@ -627,8 +629,10 @@ GHz, from the model bench of the signoff run of commit e311587. The largest
 error is 0.86 % (slow_cold, wide range, VTUNE 1.0 V). In the wide range the
 model reads low at VTUNE 0.2 V and high at 1.0 V at every corner, because the
 drawn varactors, 93 devices of one finger, tune over less capacitance than
-the schematic's one device of 93 fingers. The model's documentation gives
-this and the smaller terms that it leaves out.
+the schematic's one device of 93 fingers. Hand runs of the drawn core at the
+model's drive (commit 1e23b8e) account for the low readings at 0.2 V within
+0.03 % and for most of the high ones at 1.0 V. The model's documentation
+gives this and the smaller terms that it leaves out.
 
 .. figure:: datasheet_model.png
    :alt: model tuning curves against the extracted transistors

@@ -4,11 +4,12 @@ Design review
 The STORK architecture was reviewed against the specification before any
 design work, again before the core was drawn, again on the signed-off design
 together with the architecture's sections for the divided output, the control
-logic and the band trim, and once more on the output stage as built. Cases
+logic and the band trim, on the output stage as built, and on the model,
+its tests and its documents. Cases
 were worked through from the requirements and the architecture and then
 checked with the runs that each row names, and the architecture was fixed for
 each finding below. Unless a row names another run, every figure in the last
-column comes from ``bash .ci/run`` on a clean clone of commit e311587
+column comes from ``bash .ci/run`` on a clean clone of commit 0dfea92
 (``signoff run`` of both configurations) at the five corners, with the drawn
 core extracted, the tank loss in place and the supply fed through 0.5 nH.
 Rows R19 to R28 are planned and not built yet. Rows called ``review_*`` are
@@ -41,8 +42,7 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        (slow_cold), below the 60 ohm budget. CN carrier at least 33.8 mV
        (slow_cold, VTUNE 0.2 V), below the 65 mV budget, which assumed the
        earlier buffer's gain of 2.6, while every output row is met. The
-       common-mode resonance was 21.8 to 22.25 GHz in the run of commit
-       b33ed2b.
+       common-mode resonance lies at 22.5 to 22.7 GHz.
    * - R2
      - high
      - Output at slow_cold against the VCE of Q3 at fast_hot.
@@ -68,8 +68,8 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        ``review_cn_fundamental``).
      - Rejection at least 5.8 dB (slow_hot), below the 8 dB credit. Output
        fundamental at worst -39.9 dBc (wide) and -41.7 dBc (fine) over 8
-       samples at three VTUNE points. CN fundamental at worst -28.8 dBc in
-       the run of commit b33ed2b.
+       samples at three VTUNE points. CN fundamental at worst -33.7 dBc (tt,
+       VTUNE 0.2 V).
    * - R4
      - medium
      - slow_cold at 1.14 V. A short tail device loses 20 to 45 % to DIBL at
@@ -114,11 +114,11 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        (case S3), and prints the AC estimate beside it.
      - The model bench (figures ``core_ac_ff`` and ``core_df_ff``, wide range,
        VTUNE 0.6 V).
-     - In the run of commit b33ed2b, AC estimate against describing
-       function: 381.1 against 381.8 fF at tt, 418.4 against 418.9 fF at
-       slow_cold, 343.5 against 344.9 fF at fast_hot. The two differed by
-       less than 1.5 fF, so the AC bench would have cost about 0.1 %, not
-       0.8 %.
+     - AC estimate against describing function: 380.9 against 381.6 fF at
+       tt, 418.2 against 420.2 fF at slow_cold, 343.2 against 343.1 fF at
+       fast_hot, 418.7 against 419.8 fF at slow_hot and 343.1 against
+       342.4 fF at fast_cold. The two differ by at most 2.0 fF, so the AC
+       bench would cost about 0.15 %, not 0.8 %.
    * - R8
      - low
      - fast_hot. The core pair saturates at its current peak.
@@ -154,9 +154,9 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        ``review_decoupling``); output rows.
      - Common-mode impedance per side at least 43.4 ohm (slow_cold), so the
        60 ohm budget is not met (see the note on common-mode coupling).
-       Lowest output -7.58 dBm (wide, slow_hot, VTUNE 0.2 V). In the run of
-       commit b33ed2b the decoupling was at most 0.21 ohm over the band
-       (fast_hot) and the common-mode resonance 21.8 to 22.25 GHz.
+       Lowest output -7.58 dBm (wide, slow_hot, VTUNE 0.2 V). The decoupling
+       is at most 0.21 ohm over the band (fast_hot) and the common-mode
+       resonance lies at 22.5 to 22.7 GHz.
    * - R11
      - high
      - slow_cold, wide range, VTUNE 0.2 V. The 24 GHz loop from EN through
@@ -201,11 +201,11 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        model's documentation).
      - The model bench: every term and the error at five VTUNE points per
        range, at every corner.
-     - Worst error 0.67 % (wide) and 0.20 % (fine) at tt, and 0.86 % and
-       0.44 % over the five corners, both at slow_cold and VTUNE 1.0 V. In
-       the run of commit b33ed2b the extracted capacitance was 30.6 fF counted
-       directly, 485 fF placed in the fixture and 93 fF on floating metal
-       left out. Measured separately, the blocks read up to 1.3 % high (see
+     - Worst error 0.69 % (wide) and 0.20 % (fine) at tt, and 0.86 % and
+       0.44 % over the five corners, both at slow_cold and VTUNE 1.0 V. The
+       extracted capacitance between TP or TN and a port counts 30.6 fF
+       differentially, 497.5 fF is placed in the fixture and 35.1 fF on
+       floating metal is left out. Measured separately, the blocks read up to 1.3 % high (see
        the note on the model's superposition).
    * - R14
      - medium
@@ -224,10 +224,9 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        before it was relied on.
      - ``signoff run`` of both configurations with their faults.
      - All four caught by the faults checks of both configurations. The
-       load fault took function_typical from -3.8 to -26.1 dBm at tt in the
-       run of commit a93242a. In the run of commit b33ed2b the range fault
-       took wide_range from 8.1 to 1.4 % at tt and the model fault took
-       model_fine from 0.72 to 3.15 % at tt. The layout fault splits CN,
+       load fault takes function_typical from -1.13 to -32.7 dBm at tt, the
+       range fault takes wide_range to 1.25 to 1.51 % over the five corners,
+       and the model fault takes model_fine to 2.55 to 2.69 %. The layout fault splits CN,
        which LVS of the drawn core reports.
    * - R15
      - high
@@ -248,8 +247,7 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        1.198 V at fast_hot and 1.277 V at fast_cold. Buffer at 7.7 to
        17.9 mA with a gain from CN of 6.0 to 10.5. Varactor oxide at most
        1.560 V (fast_cold), above the 1.5 V budget and within the 1.65 V
-       rating. Q3's lowest VCE was 0.312 V in ``signoff run
-       signoff/stork.toml --only spec`` of commit e6650b7.
+       rating. Q3's lowest VCE is 0.312 V (fast_cold, VTUNE 1.0 V).
    * - R16
      - high
      - slow_cold, wide, VTUNE 0.2 V. 0.127 ohm in series with each feed took
@@ -508,8 +506,7 @@ checked with a short run where one served.
      - Output bench, rows ``fundamental_wide``, ``fundamental_fine``,
        ``review_cn_fundamental``.
      - Worst of 24 samples -39.9 dBc (wide) and -41.7 dBc (fine), both at
-       tt and VTUNE 1.0 V. At CN the worst was -28.8 dBc (VTUNE 0.2 V) in
-       the run of commit b33ed2b.
+       tt and VTUNE 1.0 V. At CN the worst is -33.7 dBc (tt, VTUNE 0.2 V).
 
 Review of the output change
 ---------------------------
@@ -563,7 +560,8 @@ mismatch runs, supply steps or ``signoff run``.
        spans 7 to 22 mA. At 9.2 mA and slow_hot the transit frequency is
        218 GHz against its 222 GHz peak.
      - ``buffer_dc`` bench, row ``review_buffer_current``.
-     - Q3 at 7.7 to 17.9 mA in the output bench over the five corners.
+     - Q3 at 7.78 to 19.83 mA in ``buffer_dc`` at its DC point, and 7.7 to
+       17.9 mA in the output bench while oscillating, over the five corners.
    * - O4
      - low
      - ``review_cn_carrier`` (65 mV at slow_cold) reads 31.6 mV. The budget
@@ -586,8 +584,8 @@ mismatch runs, supply steps or ``signoff run``.
        ``review_buffer_saturation`` at both fast corners.
      - Core pair at lowest VCE 0.198 V (fast_hot) and highest forward
        base-collector voltage 0.663 V (fast_cold), both at VTUNE 1.0 V,
-       missed stretch rows. Q3's lowest VCE was 0.312 V in ``signoff run
-       signoff/stork.toml --only spec`` of commit e6650b7.
+       missed stretch rows. Q3's lowest VCE is 0.312 V (fast_cold, VTUNE
+       1.0 V).
 
 Cases that were worked and did not fail: the mirror's headroom at slow_cold
 and slow_hot (VBUF 0.979 and 0.936 V, 0.16 and 0.20 V across RT, Q3 at least
@@ -704,13 +702,15 @@ tests to fail, while the unpatched copy passes them.
    * - M8
      - medium
      - The blocks were measured at one frequency and the solution was never
-       compared with it. At typical the wide range at VTUNE 1.0 V solved
-       0.255 % away from its tables (run of commit 1e23b8e).
+       compared with it. The wide range at VTUNE 1.0 V solved 0.255 % away
+       from its tables at tt and 0.370 % at fast_cold (model bench of commit
+       1e23b8e).
      - A solution more than 0.1 % away from its tables' frequency takes its
        tables again there, up to twice, or fails the bench.
      - ``tests/test_tank.py``; planted bug ``table_shift_halved``; model
        bench figure ``table_shift_pct``.
-     - 0.046 % left at typical (``signoff sim`` of commit 6d74f4d).
+     - 0.046 to 0.094 % left over the five corners, and model_wide at tt
+       0.694 % against 0.674 % before (``bash .ci/run`` of commit 0dfea92).
    * - M9
      - medium
      - The capacitors from TP and TN to the ports entered only the

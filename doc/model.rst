@@ -217,34 +217,56 @@ range, VTUNE 0.6 V), in 14.1 s of CPU against 16.7 s for the transistors and
 Accuracy
 --------
 
-``signoff sim signoff/stork.toml model --corner C -j 3``, one corner at a
-time on commit faeef0b, gave these worst errors over the five VTUNE points:
+The model bench of ``bash .ci/run`` on a clean clone of commit 0dfea92 gave
+these worst errors over the five VTUNE points, with the sign of the model's
+reading. The column before gives the same bench on commit 1e23b8e, before the
+tables were retaken (``signoff sim signoff/stork.toml model --corner C``, one
+corner at a time on the same machine).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - model_wide before
      - model_wide
+     - model_fine before
      - model_fine
    * - tt
-     - 0.674 % at 1.0 V
-     - 0.196 % at 1.0 V
+     - +0.674 % at 1.0 V
+     - +0.694 % at 1.0 V
+     - +0.196 % at 1.0 V
+     - +0.196 % at 1.0 V
    * - slow_cold
-     - 0.858 % at 1.0 V
-     - 0.437 % at 1.0 V
+     - +0.858 % at 1.0 V
+     - +0.858 % at 1.0 V
+     - +0.437 % at 1.0 V
+     - +0.437 % at 1.0 V
    * - fast_hot
-     - 0.507 % at 0.2 V
-     - 0.244 % at 0.2 V
+     - -0.507 % at 0.2 V
+     - -0.507 % at 0.2 V
+     - -0.244 % at 0.2 V
+     - -0.244 % at 0.2 V
    * - slow_hot
-     - 0.856 % at 1.0 V
-     - 0.372 % at 1.0 V
+     - +0.856 % at 1.0 V
+     - +0.856 % at 1.0 V
+     - +0.372 % at 1.0 V
+     - +0.372 % at 1.0 V
    * - fast_cold
-     - 0.531 % at 0.2 V
-     - 0.199 % at 0.2 V
+     - -0.531 % at 0.2 V
+     - -0.531 % at 0.2 V
+     - -0.199 % at 0.2 V
+     - -0.199 % at 0.2 V
 
-In the wide range the model reads 0.3 to 0.5 % low at VTUNE 0.2 V and high at
-1.0 V at every corner, which is the varactor term below. Each corner's run
-took 6 to 7.5 minutes with the fixture runs of a pass in one deck. The bench
+The tables were retaken for the wide range at VTUNE 1.0 V at tt, fast_hot and
+fast_cold and at 0.8 V at fast_cold, which raised the high reading there by
+0.002 to 0.023 %. Every other point is unchanged to four digits. The largest
+share left between a solution and its tables is 0.046 to 0.094 %
+(``table_shift_pct``).
+
+In the wide range the model reads 0.33 to 0.53 % low at VTUNE 0.2 V and high
+at 1.0 V at every corner, which is the drawn wide pair (see below). Each
+corner's run took 6 to 7.5 minutes with the fixture runs of a pass in one
+deck (commit faeef0b). The bench
 now splits each pass over four decks that run at once, and runs its
 transistor points in one deck a range beside them, which gave the same
 figures at slow_hot in 98 s (commit 2511518). The first pass widened its

@@ -32,7 +32,7 @@ STORK is a 24 GHz push-push LC VCO for a body-worn contactless vital-sign radar 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash .ci/run` on a clean clone, commit e311587), with the drawn stork_core extracted by Magic (capacitance only, its fingers merged) and every other block as a schematic. Every bench feeds VDD through 0.1 ohm in series with 0.5 nH. The tank line, feed, centre-tap and EN loop inductance and the line, feed and centre-tap loss that extraction cannot see are estimates in `spice/stork.spice`. Limit is the specification's. Typical is the figure at tt and VTUNE 0.6 V, or at the point that the row names, and for a figure taken over the whole VTUNE span (a tuning range, a gain ratio or the model's error) it is that figure at tt. Worst is the worst value over the five corners of the lock, tt, slow_cold (ss, 1.14 V, -20 C), fast_hot (ff, 1.26 V, 85 C), slow_hot (ss, 1.14 V, 85 C) and fast_cold (ff, 1.26 V, -20 C), and over the VTUNE points and mismatch samples that the row has. Where gives the corner and VTUNE point of the worst value, or tt for a row that is judged at tt alone.
+Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash .ci/run` on a clean clone, commit 0dfea92), with the drawn stork_core extracted by Magic (capacitance only, its fingers merged) and every other block as a schematic. Every bench feeds VDD through 0.1 ohm in series with 0.5 nH. The tank line, feed, centre-tap and EN loop inductance and the line, feed and centre-tap loss that extraction cannot see are estimates in `spice/stork.spice`. Limit is the specification's. Typical is the figure at tt and VTUNE 0.6 V, or at the point that the row names, and for a figure taken over the whole VTUNE span (a tuning range, a gain ratio or the model's error) it is that figure at tt. Worst is the worst value over the five corners of the lock, tt, slow_cold (ss, 1.14 V, -20 C), fast_hot (ff, 1.26 V, 85 C), slow_hot (ss, 1.14 V, 85 C) and fast_cold (ff, 1.26 V, -20 C), and over the VTUNE points and mismatch samples that the row has. Where gives the corner and VTUNE point of the worst value, or tt for a row that is judged at tt alone. The figures equal those of the run of commit e311587, which the datasheet quotes, except the model's wide error at tt, 0.674 % there, which moved when the model's tables were taken again at the frequency of its solution.
 
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash
 | start-up, fine range, 8 samples, VTUNE 0.2 and 1.0 V | at least -13 dBm | | -3.2 dBm | slow_cold, VTUNE 0.2 V |
 | total power | at most 30 mW | 19.8 mW | | tt |
 | phase noise at 1 MHz (stretch, Leeson estimate from .noise) | at most -92 dBc/Hz | -99.9 dBc/Hz | -99.1 dBc/Hz | slow_hot |
-| model against the extracted transistors, wide range, VTUNE 0.2 to 1.0 V | within 1 % | 0.67 % | 0.86 % | slow_cold, VTUNE 1.0 V |
+| model against the extracted transistors, wide range, VTUNE 0.2 to 1.0 V | within 1 % | 0.69 % | 0.86 % | slow_cold, VTUNE 1.0 V |
 | model against the extracted transistors, fine range, VTUNE 0.2 to 1.0 V | within 1 % | 0.20 % | 0.44 % | slow_cold, VTUNE 1.0 V |
 
 The project adds binding rows of its own, from the same run: every HBT's peak VCE at most 1.5 V at fast_cold over the nine VTUNE points (1.277 V, VTUNE 0.8 V), and the varactors' peak gate-to-channel and gate-to-bulk voltage at most 1.65 V, the thin-oxide rating, at both fast corners (1.560 V, fast_cold, VTUNE 1.0 V). The output spans 7.9 dB over the five corners, both ranges and every VTUNE point run (-7.58 to +0.36 dBm), which is above the 6 dB that the architecture aims at and stands on the pending list with its attempts. The buffer carries 7.7 to 17.9 mA with a gain from CN to its collector of 6.0 to 10.5.
