@@ -227,7 +227,10 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of ``signoff run signoff/stork.toml``
-of commit e311587 (``bash .ci/run`` on a clean clone), with the drawn
+of commit e311587 (``bash .ci/run`` on a clean clone), and the clean-clone
+run of commit 0dfea92 gave the same figures except the model's, whose tables
+are now taken again where the solution moved from their frequency. The
+model's figures come from that later run. Both runs simulate the drawn
 stork_core extracted by Magic (capacitance only, its identical fingers merged)
 and every other block as a schematic. The benches feed VDD through
 0.1 ohm in series with 0.5 nH, drive VTUNE and RANGE through 1 kohm and IREF
@@ -433,7 +436,7 @@ whether the figure comes from the extracted layout or from the model.
    * - Model against the transistors, wide range
      - largest error over VTUNE 0.2, 0.4, 0.6, 0.8 and 1.0 V
      - 0.51
-     - 0.67
+     - 0.69
      - 0.86
      - %
      - within 1
@@ -559,7 +562,7 @@ it with the extracted transistors at five VTUNE points in each range.
      - 23.197 / 23.285
      - 23.614 / 23.653
      - 24.620 / 24.537
-     - 25.442 / 25.272
+     - 25.447 / 25.272
    * - tt
      - fine
      - 23.956 / 23.952
@@ -587,7 +590,7 @@ it with the extracted transistors at five VTUNE points in each range.
      - 23.926 / 24.039
      - 24.099 / 24.195
      - 24.824 / 24.832
-     - 25.837 / 25.727
+     - 25.841 / 25.727
    * - fast_hot
      - fine
      - 24.426 / 24.486
@@ -615,7 +618,7 @@ it with the extracted transistors at five VTUNE points in each range.
      - 23.886 / 24.006
      - 24.098 / 24.199
      - 25.029 / 25.016
-     - 26.040 / 25.918
+     - 26.045 / 25.918
    * - fast_cold
      - fine
      - 24.560 / 24.608
@@ -625,7 +628,7 @@ it with the extracted transistors at five VTUNE points in each range.
      - 24.950 / 24.956
 
 Each cell gives the model's carrier and the extracted transistors' carrier in
-GHz, from the model bench of the signoff run of commit e311587. The largest
+GHz, from the model bench of the signoff run of commit 0dfea92. The largest
 error is 0.86 % (slow_cold, wide range, VTUNE 1.0 V). In the wide range the
 model reads low at VTUNE 0.2 V and high at 1.0 V at every corner, because the
 drawn varactors, 93 devices of one finger, tune over less capacitance than
