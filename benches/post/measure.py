@@ -363,16 +363,16 @@ def main(argv=None):
     if not arguments.dir:
         print("measure.py: no run folder, set SIGNOFF_DIR or give --dir", file=sys.stderr)
         return 2
-    given = [value is not None for value in (arguments.ldiff, arguments.q)]
-    tank_ok = all(given) if not arguments.tank else not any(given)
-    if arguments.bench == "noise" and (arguments.temp is None or not tank_ok):
+    typed = [value is not None for value in (arguments.ldiff, arguments.q)]
+    tank_given = not any(typed) if arguments.tank else all(typed)
+    if arguments.bench == "noise" and (arguments.temp is None or not tank_given):
         print("measure.py noise: a temperature and either --tank or both --ldiff and --q are needed", file=sys.stderr)
         return 2
 
     try:
-        if arguments.bench == "noise" and arguments.tank:
-            arguments.ldiff, arguments.q = project_tank(deck=os.path.join(arguments.dir, "run.sp"))
         if arguments.bench == "noise":
+            if arguments.tank:
+                arguments.ldiff, arguments.q = project_tank(deck=os.path.join(arguments.dir, "run.sp"))
             result = leeson_figures(arguments.dir, arguments.ldiff, arguments.q,
                                     float(arguments.temp) + 273.15)
         else:
