@@ -4,7 +4,7 @@ The noise bench could not find the tank's parameters
 Once the noise bench took its tank from ``spice/inductors.spice`` and
 ``spice/stork.spice`` instead of the 284 pH and Q of 15 typed into
 ``signoff/stork.toml``, its first run (``signoff sim signoff/stork.toml noise
---corner tt`` on commit 0dfea92's predecessor) stopped with no figure. The
+--corner tt`` on commit 6d74f4d) stopped with no figure. The
 post script looked for the corner's parameters in ``$SIGNOFF_HEADER``, and
 for a deck bench that path names a file that signoff never writes.
 
