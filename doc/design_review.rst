@@ -102,8 +102,9 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        ``.ci/run``.
      - The extracted core is simulated with its identical fingers merged
        (see the note on extracted fingers), which cut one tuning point from
-       78 s to 21 s. The whole ``.ci/run`` is within the 30-minute aim on
-       8 cores (its time is in the README, section Use).
+       78 s to 21 s. The whole ``.ci/run`` is above the 30-minute aim on
+       the machine of the latest run, and stands in ``signoff/pending`` as
+       ``ci_time`` (its time is in the README, section Use).
    * - R7
      - medium
      - Either range, typical. An AC bench reads the fixed capacitance about

@@ -81,7 +81,7 @@ Two commands do the whole set-up on a fresh machine of this kind, from the proje
     make vco          # netlists and the drawn core, then the VCO at typical: carrier frequency and power
     bash .ci/run      # installs make, patch, numpy and pytest, then `make check`, as CI does
 
-`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` took 1312 s on 8 cores and 150 CPU-minutes (user and system time from `/usr/bin/time -v`) on a clean clone of commit 1e23b8e with an empty HOME. Its figures equal those of the run of commit e311587 that the tables quote.
+`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` took 2659 s on 8 cores and 298 CPU-minutes (user and system time from `/usr/bin/time -v`) on a clean clone of commit 0dfea92 with an empty HOME, the run that the tables quote. Commit 1e23b8e took 2783 s and 317 CPU-minutes on the same machine, run right after it, and 1312 s and 150 CPU-minutes on the machine of its own run, so machines of this kind differ by about two times and only times from one machine compare. Both are above the 30-minute aim, which stands in `signoff/pending`.
 
 `signoff` is a tool that this project needs and does not contain. It is installed on the machines of this kind, together with xschem, ngspice, Magic, KLayout, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
