@@ -62,7 +62,7 @@ The drawn core alone (`signoff run signoff/stork_core.toml`, same run) gives -1.
 
 Stretch rows that are printed as missed, each with its worst figure from the same run: the varactor oxide against the 1.5 V budget in the section Operating point and budgets of the STORK architecture (1.560 V, fast_cold, VTUNE 1.0 V), the common-mode impedance of the tank over 22.5 to 25.9 GHz (43.4 ohm against a 60 ohm budget, slow_cold), the carrier at CN (33.8 mV against 65 mV, slow_cold, VTUNE 0.2 V, a budget that assumed the earlier buffer's gain of 2.6), the output network's rejection of 12 GHz (5.8 dB against an 8 dB credit, slow_hot), the saturation of the core pair at the fast corners (lowest VCE 0.198 V against 0.3 V at fast_hot, highest forward base-collector voltage 0.663 V against 0.5 V at fast_cold, both at VTUNE 1.0 V), and the wide-range output with twice the estimated tank line, feed and centre-tap loss (-10.80 dBm against -10 dBm, slow_hot, VTUNE 0.2 V). The saturation budget is still missed after three recorded attempts (see the note on core saturation), and so is twice the line loss (see the review of the output change in the design review). The tank coupling at k - 0.05 and k + 0.05 leaves at least -7.81 dBm, and half and twice the EN loop inductance at least -8.27 dBm. The margin targets at all five corners (output at least -8.5 dBm, every VCE at most 1.44 V) and 150 MHz of fine range on each side of 24.125 GHz at tt are met.
 
-The datasheet (`doc/datasheet.rst`) describes STORK for a chip designer, with its electrical characteristics over the corners, tuning curves, output power against VTUNE and application notes. The frequency model (`model/`, described in `doc/model.rst`) predicts the carrier from block simulations alone: the tank of `spice/inductors.spice` and `spice/stork.spice`, the leaf cells of stork_core driven by a floating sine across TP and TN, and the capacitance of the extracted core. The `model` bench compares it with the extracted transistors at five VTUNE points per range at every corner. The largest term it leaves out is the difference between the drawn varactors, 93 devices of one finger, and the schematic's one device of 93 fingers, which makes it read low at VTUNE 0.2 V and high at 1.0 V in the wide range.
+The datasheet (`doc/datasheet.rst`) describes STORK for a chip designer, with its electrical characteristics over the corners, tuning curves, output power against VTUNE and application notes. The frequency model (`model/`, described in `doc/model.rst`) predicts the carrier from block simulations alone: the tank of `spice/inductors.spice` and `spice/stork.spice`, the leaf cells of stork_core driven by a floating sine across TP and TN, and the capacitance of the extracted core. The `model` bench compares it with the extracted transistors at five VTUNE points per range at every corner. The largest term it leaves out is the difference between the drawn varactors, 93 devices of one finger, and the schematic's one device of 93 fingers, which makes it read low at VTUNE 0.2 V and high at 1.0 V in the wide range (hand runs of the drawn core at the model's drive on commit 1e23b8e, in the model's documentation).
 
 `signoff/pending` holds every binding row that is not met, every row, cell and fault of the specification that is not built yet, and the project's own open items. Rows have keys of the form `stork:spec:NAME`, and the other items keys with no colon. CI prints the list. Stretch rows that are printed as missed gate nothing and are not on it. The paragraph on stretch rows above lists them instead. The design review findings and the runs that cover them are in `doc/design_review.rst`, and each design failure met on the way has a short note in `doc/notes/`.
 
