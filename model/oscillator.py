@@ -33,13 +33,14 @@ class Table:
         if np.any(np.diff(self.amplitudes) <= 0) or np.any(np.diff(self.frequencies) <= 0):
             raise SolveError("table amplitudes and frequencies must rise")
 
+    @property
+    def capacitances(self):
+        return self.admittances.imag / (2 * math.pi * self.frequencies)
+
     def capacitance_conductance(self, amplitude, frequency):
         # one frequency in the table means no dependence on it
-        omega = 2 * math.pi * self.frequencies
-        capacitance = self.admittances.imag / omega
-        conductance = self.admittances.real
-        return (bilinear(self.amplitudes, self.frequencies, capacitance, amplitude, frequency),
-                bilinear(self.amplitudes, self.frequencies, conductance, amplitude, frequency))
+        return (bilinear(self.amplitudes, self.frequencies, self.capacitances, amplitude, frequency),
+                bilinear(self.amplitudes, self.frequencies, self.admittances.real, amplitude, frequency))
 
     def admittance(self, amplitude, frequency):
         capacitance, conductance = self.capacitance_conductance(amplitude, frequency)
@@ -87,8 +88,8 @@ class Solution:
 
 def frequency_window(tank, blocks):
     # each block's capacitance over its whole table, added up at its least and at its largest
-    least = sum(float(np.min(block.admittances.imag / (2 * math.pi * block.frequencies))) for block in blocks)
-    largest = sum(float(np.max(block.admittances.imag / (2 * math.pi * block.frequencies))) for block in blocks)
+    least = sum(float(np.min(block.capacitances)) for block in blocks)
+    largest = sum(float(np.max(block.capacitances)) for block in blocks)
     inductance = tank.total_inductance
     if least <= 0 or inductance <= 0:
         raise SolveError(f"no frequency window from {inductance * 1e12:.4g} pH of tank and {least * 1e15:.4g} "

@@ -13,22 +13,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from test_leeson import leeson, write_noise  # noqa: E402
 from test_measure import F0, sine, write_waves  # noqa: E402
+from test_model import block, lossless_tank  # noqa: E402
 
 INDUCTORS = (ROOT / "spice" / "inductors.spice").read_text()
 STORK = (ROOT / "spice" / "stork.spice").read_text()
 
 
-def bare_tank(ldiff, **changes):
-    values = dict(ldiff=ldiff, coupling=0.3, arm_resistance=0.0, line=0.0, line_coupling=0.0, line_resistance=0.0,
-                  feed=0.0, feed_resistance=0.0, line_capacitance=0.0)
-    return tank.Tank(**{**values, **changes})
-
-
 def fixed(capacitance):
     # a block of fixed capacitance whose conductance crosses zero at 0.5 V
-    amplitudes = (0.2, 0.4, 0.6, 0.8, 1.0)
-    return oscillator.Table(amplitudes, (12e9,), [[-1e-3 + 2e-3 * amplitude + 2j * math.pi * 12e9 * capacitance]
-                                                  for amplitude in amplitudes])
+    return block(capacitance, -1e-3, 2e-3)
 
 
 def resonance(inductance, capacitance):
@@ -39,23 +32,23 @@ def resonance(inductance, capacitance):
 
 def test_feed_adds_twice_in_series():
     # one feed in each half: 200 pH + 2 x 20 pH against 500 fF
-    solution = oscillator.solve(bare_tank(200e-12, feed=20e-12), [fixed(500e-15)])
+    solution = oscillator.solve(lossless_tank(200e-12, feed=20e-12), [fixed(500e-15)])
     assert solution.frequency == pytest.approx(resonance(240e-12, 500e-15), rel=1e-6, abs=0)
 
 
 def test_line_counts_less_its_mutual_part():
     # two 30 pH lines coupled by 0.2 carry 2 x 30 x 0.8 pH in the differential mode
-    solution = oscillator.solve(bare_tank(200e-12, line=30e-12, line_coupling=0.2), [fixed(500e-15)])
+    solution = oscillator.solve(lossless_tank(200e-12, line=30e-12, line_coupling=0.2), [fixed(500e-15)])
     assert solution.frequency == pytest.approx(resonance(248e-12, 500e-15), rel=1e-6, abs=0)
 
 
 def test_line_load_adds_half_of_itself():
     # a grounded cap on each side is half of it across TP and TN
-    solution = oscillator.solve(bare_tank(200e-12, line_capacitance=100e-15), [fixed(450e-15)])
+    solution = oscillator.solve(lossless_tank(200e-12, line_capacitance=100e-15), [fixed(450e-15)])
     assert solution.frequency == pytest.approx(resonance(200e-12, 500e-15), rel=1e-6, abs=0)
     frequency = 12e9
     omega = 2 * math.pi * frequency
-    susceptance = bare_tank(200e-12, line_capacitance=100e-15).admittance(frequency).imag
+    susceptance = lossless_tank(200e-12, line_capacitance=100e-15).admittance(frequency).imag
     assert susceptance == pytest.approx(omega * 50e-15 - 1 / (omega * 200e-12), rel=1e-9, abs=0)
 
 
@@ -63,7 +56,7 @@ def test_line_load_sits_behind_the_line():
     # line L1 in front of a shunt C with the arm L2 behind it: Z = j w L1 + j w L2 / (1 - w^2 L2 C)
     frequency, line, arm, capacitance = 12e9, 20e-12, 100e-12, 30e-15
     omega = 2 * math.pi * frequency
-    reading = bare_tank(2 * arm, line=line, line_coupling=0.0, line_capacitance=capacitance)
+    reading = lossless_tank(2 * arm, line=line, line_coupling=0.0, line_capacitance=capacitance)
     expected = omega * line + omega * arm / (1 - omega**2 * arm * capacitance)
     assert reading.half_impedance(frequency).imag == pytest.approx(expected, rel=1e-9, abs=0)
     assert reading.half_impedance(frequency).real == pytest.approx(0.0, abs=1e-12)
@@ -109,29 +102,29 @@ def test_broken_tank_inductor_fails(old, new, reason):
 
 def test_window_follows_the_capacitance():
     # 1.2 pF on 284 pH rings near 8.6 GHz, below any fixed window around 12 GHz
-    solution = oscillator.solve(bare_tank(284e-12), [fixed(1.2e-12)])
+    solution = oscillator.solve(lossless_tank(284e-12), [fixed(1.2e-12)])
     assert solution.frequency == pytest.approx(resonance(284e-12, 1.2e-12), rel=1e-6, abs=0)
-    low, high = oscillator.frequency_window(bare_tank(284e-12), [fixed(1.2e-12)])
+    low, high = oscillator.frequency_window(lossless_tank(284e-12), [fixed(1.2e-12)])
     assert low == pytest.approx(resonance(284e-12, 1.2e-12) / oscillator.WINDOW_MARGIN, rel=1e-9, abs=0)
     assert high == pytest.approx(resonance(284e-12, 1.2e-12) * oscillator.WINDOW_MARGIN, rel=1e-9, abs=0)
 
 
 def test_window_spans_the_least_and_largest_capacitance():
     amplitudes = (0.2, 1.0)
-    block = oscillator.Table(amplitudes, (12e9,), [[2j * math.pi * 12e9 * 400e-15], [2j * math.pi * 12e9 * 600e-15]])
-    low, high = oscillator.frequency_window(bare_tank(300e-12), [block, fixed(100e-15)])
+    varying = oscillator.Table(amplitudes, (12e9,), [[2j * math.pi * 12e9 * 400e-15], [2j * math.pi * 12e9 * 600e-15]])
+    low, high = oscillator.frequency_window(lossless_tank(300e-12), [varying, fixed(100e-15)])
     assert low == pytest.approx(resonance(300e-12, 700e-15) / oscillator.WINDOW_MARGIN, rel=1e-9, abs=0)
     assert high == pytest.approx(resonance(300e-12, 500e-15) * oscillator.WINDOW_MARGIN, rel=1e-9, abs=0)
 
 
 def test_no_window_without_capacitance():
     with pytest.raises(oscillator.SolveError, match="no frequency window"):
-        oscillator.frequency_window(bare_tank(284e-12), [fixed(-600e-15)])
+        oscillator.frequency_window(lossless_tank(284e-12), [fixed(-600e-15)])
 
 
 def test_root_outside_the_window_names_it():
     with pytest.raises(oscillator.SolveError, match="frequency window, 9 to 10 GHz"):
-        oscillator.solve(bare_tank(284e-12), [fixed(600e-15)], window=(9e9, 10e9))
+        oscillator.solve(lossless_tank(284e-12), [fixed(600e-15)], window=(9e9, 10e9))
 
 
 # the tables' frequency against the solution's
