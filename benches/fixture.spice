@@ -4,3 +4,6 @@
 vsupply supply 0 dc {vdd} pwl(0 {vdd*(1-supply_ramp)} 1n {vdd})
 rsupply supply supply_wire 0.1
 lsupply supply_wire vdd {lsupply}
+vsupply_digital supply_digital 0 dc {vddd} pwl(0 {vddd*(1-supply_ramp)} 1n {vddd})
+rsupply_digital supply_digital supply_digital_wire 0.1
+lsupply_digital supply_digital_wire vddd {lsupply}

@@ -10,5 +10,5 @@ rrange range_source range 1k
 iref 0 iref dc {iref_dc} pwl(0 {iref_dc*(1-supply_ramp)} 1n {iref_dc})
 rref iref 0 1meg
 
-xdut vdd 0 vtune range iref rfout stork
+xdut vdd vddd 0 vtune range iref rfout stork
 rload rfout 0 50

@@ -156,7 +156,7 @@ def settings(range_name, vtune):
     return {"range_high": int(range_name == "fine"), "vtune": vtune}
 
 
-TERM_NAMES = {"xpair": "core", "xwide": "wide", "xfine": "fine", "parasitic": "parasitic"}
+TERM_NAMES = {"xpair": "core", "xwide": "wide", "xfine": "fine", "parasitic": "parasitic", "tap": "tap"}
 
 
 def figure(name, value, digits=6):

@@ -62,10 +62,11 @@ class Workspace:
 
     def drive_deck(self, name, caps, points):
         subckt, probes = fixtures.fixture_subckt(self.design, caps)
+        probes = [*probes, *fixtures.STORK_PROBES]
         lines = self._preamble("STORK model: the core's blocks driven across TP and TN", False)
         lines += [f".include {path}" for path in self.design.core_includes]
         lines += [subckt, ".options klu"]
-        currents = [f"v.xdut.xcore.vprobe_{probe}_{side}#branch" for probe in probes for side in "pn"]
+        currents = [fixtures.probe_current(probe, side) for probe in probes for side in "pn"]
         lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   "save v(xdut.tp) v(xdut.tn) " + " ".join(currents)]
 
@@ -80,7 +81,7 @@ class Workspace:
                 columns = ["vdiff"]
                 for probe in probes:
                     for side in "pn":
-                        body.append(f"let {probe}_{side} = v.xdut.xcore.vprobe_{probe}_{side}#branch")
+                        body.append(f"let {probe}_{side} = {fixtures.probe_current(probe, side)}")
                         columns.append(f"{probe}_{side}")
                 body.append(f"wrdata {name}_{tag}.txt {' '.join(columns)}")
             deck = self.folder / f"{name}_{index}.sp"
@@ -101,6 +102,7 @@ class Workspace:
 
     def small_signal_deck(self, name, caps, frequency, values):
         subckt, probes = fixtures.fixture_subckt(self.design, caps)
+        probes = [*probes, *fixtures.STORK_PROBES]
         lines = self._preamble("STORK model: the core's blocks at their operating point", False)
         lines += [f".include {path}" for path in self.design.core_includes]
         lines.append(subckt)
@@ -110,7 +112,7 @@ class Workspace:
                   "let vdiff = v(xdut.tp) - v(xdut.tn)"]
         columns = []
         for probe in probes:
-            lines.append(f"let {probe} = (v.xdut.xcore.vprobe_{probe}_p#branch - v.xdut.xcore.vprobe_{probe}_n#branch)"
+            lines.append(f"let {probe} = ({fixtures.probe_current(probe, 'p')} - {fixtures.probe_current(probe, 'n')})"
                          " / 2 / vdiff")
             lines += [f"let {probe}_re = real({probe})", f"let {probe}_im = imag({probe})"]
             columns += [f"{probe}_re", f"{probe}_im"]

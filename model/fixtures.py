@@ -188,9 +188,46 @@ def with_includes(path, replaced):
     return "\n".join(kept) + "\n"
 
 
+# blocks of stork itself that hang on the tank nodes, each probed as a term of its own
+STORK_PROBES = {"tap": ("prescaler", "prescaler_front")}
+
+
+def probe_current(probe, side):
+    inside = "xdut." if probe in STORK_PROBES else "xdut.xcore."
+    return f"v.{inside}vprobe_{probe}_{side}#branch"
+
+
+def probed_stork(text):
+    # each instance of a probed cell reaches TP and TN through its own zero-volt probes
+    lines, inside, found = [], False, set()
+    for raw in text.splitlines():
+        words = raw.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() == "stork":
+            inside = True
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and words[0][0].lower() == "x":
+            nodes, cell = instance_nodes(words)
+            for probe, cells in STORK_PROBES.items():
+                if cell in cells:
+                    if nodes[:2] != list(TANK_NODES):
+                        raise FixtureError(f"{words[0]} of stork does not start on TP and TN")
+                    raw = " ".join([words[0], f"TP_{probe.upper()}", f"TN_{probe.upper()}", *words[3:]])
+                    found.add(probe)
+        lines.append(raw)
+        if words and words[0].lower() == ".subckt" and inside:
+            for probe in STORK_PROBES:
+                lines += [f"vprobe_{probe}_p TP TP_{probe.upper()} 0", f"vprobe_{probe}_n TN TN_{probe.upper()} 0"]
+    missing = sorted(set(STORK_PROBES) - found)
+    if missing:
+        raise FixtureError(f"stork has no instance of {', '.join(STORK_PROBES[missing[0]])} for the {missing[0]} probe")
+    return "\n".join(lines) + "\n"
+
+
 def stork_level():
-    # spice/stork.spice without the schematic of stork_core, so that another stork_core can take its place
-    return with_includes("spice/stork.spice", {"stork_core.spice": None})
+    # spice/stork.spice without the schematic of stork_core, so that another stork_core can take its place,
+    # and with the divider tap behind its probes
+    return probed_stork(with_includes("spice/stork.spice", {"stork_core.spice": None}))
 
 
 def ports_fixture(stork_path):

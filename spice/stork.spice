@@ -2,11 +2,16 @@
 
 .include spice/inductors.spice
 .include spice/stork_core.spice
+.include spice/prescaler.spice
 
 * loop inductance from EN through the tail drains and VSS back to the tank decoupling
 * the tail's output devices sit under EN with their VSS strapped to the decoupling: 60 um of
 * 20 um metal1 strap 8 um under the collector feeds at 0.5 pH/um, plus 10 pH in the tail's fingers
 .param lloop=40p
+
+* 1 puts the whole prescaler on the tank; 0 keeps its tap and first two stages, which are what
+* loads the tank and kicks back into it, for the rows that need no divided output
+.param whole_prescaler=0
 
 * scale of the tank line, feed and centre-tap loss below; the tolerance rows take it to 2
 .param line_loss=1
@@ -41,6 +46,12 @@ x7 VDD VSS decap_unit
 x8 VDD VSS decap_unit
 .ends decoupling_tank
 
+* prescaler decoupling: 2 x 2.5 pF on vddd, so that the dividers' switching stays off the tank's
+.subckt decoupling_digital VDDD VSS
+x1 VDDD VSS decap_unit
+x2 VDDD VSS decap_unit
+.ends decoupling_digital
+
 * load decoupling: 4 x 2.5 pF beside the load inductor
 .subckt decoupling_load VDD VSS
 x1 VDD VSS decap_unit
@@ -49,7 +60,7 @@ x3 VDD VSS decap_unit
 x4 VDD VSS decap_unit
 .ends decoupling_load
 
-.subckt stork VDD VSS VTUNE RANGE IREF RFOUT
+.subckt stork VDD VDDD VSS VTUNE RANGE IREF RFOUT
 xcore TP TN EN VTUNE RANGE VBUF BUFC VDD VSS stork_core
 xtank TANK_P TANK_N CTAP tank_inductor
 xload LOAD_FEED BUFC load_inductor
@@ -61,6 +72,14 @@ xbias VBUF VDD VSS buffer_bias
 xout BUFC RFOUT VSS output_network
 xdecap_tank VDD VSS decoupling_tank
 xdecap_load LOAD_FEED VSS decoupling_load
+xdecap_digital VDDD VSS decoupling_digital
+
+* divided output from the tank nodes
+.if (whole_prescaler == 1)
+xdivider TP TN DIV32 VDDD VSS prescaler
+.else
+xdivider TP TN DIV4P DIV4N VDDD VSS prescaler_front
+.endif
 
 * inductance and series loss that extraction does not see
 * topmetal2 is 3 um thick at 11 mohm/sq, so rho = 33 nohm m; its skin depth is 0.83 um at

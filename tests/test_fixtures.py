@@ -124,3 +124,35 @@ def test_core_without_its_subcircuit_fails():
 def test_extracted_netlist_without_the_core_fails():
     with pytest.raises(netlist.NetlistError, match="no subcircuit stork_core"):
         netlist.subckt(netlist.without_subckt(EXTRACTED, "stork_core"), "stork_core")
+
+
+# the divider tap on the stork level
+
+STORK_WITH_TAP = (CASES / "stork_with_tap.spice").read_text()
+
+
+def test_tap_reaches_the_tank_through_its_probes():
+    lines = fixtures.probed_stork(STORK_WITH_TAP).splitlines()
+    assert "vprobe_tap_p TP TP_TAP 0" in lines and "vprobe_tap_n TN TN_TAP 0" in lines
+    assert "xdivider TP_TAP TN_TAP DIV32 VDDD VSS prescaler" in lines
+    assert "xdivider TP_TAP TN_TAP DIV4P DIV4N VDDD VSS prescaler_front" in lines
+    # the core and the tank line stay on the tank nodes themselves
+    assert "xcore TP TN EN VTUNE RANGE VBUF BUFC VDD VSS stork_core" in lines
+    assert "rline_p TP LINE_P 0.07" in lines
+
+
+def test_tap_probe_current_is_read_on_the_stork_level():
+    assert fixtures.probe_current("tap", "p") == "v.xdut.vprobe_tap_p#branch"
+    assert fixtures.probe_current("xpair", "n") == "v.xdut.xcore.vprobe_xpair_n#branch"
+
+
+def test_stork_without_a_tap_fails():
+    text = "\n".join(line for line in STORK_WITH_TAP.splitlines() if not line.startswith("xdivider"))
+    with pytest.raises(fixtures.FixtureError, match="no instance of prescaler"):
+        fixtures.probed_stork(text)
+
+
+def test_tap_off_the_tank_fails():
+    text = STORK_WITH_TAP.replace("xdivider TP TN DIV32", "xdivider TN TP DIV32")
+    with pytest.raises(fixtures.FixtureError, match="does not start on TP and TN"):
+        fixtures.probed_stork(text)

@@ -12,6 +12,12 @@ MIN_SWING_V = 1e-3
 BIAS_LIMIT_V = 5e-3
 RANGES = ("wide", "fine")
 VTUNE_POINTS = [round(0.2 + 0.1 * index, 2) for index in range(9)]
+DIVISION = 32
+MIN_DIVIDED_PERIODS = 4
+# a product within this distance of the carrier counts as a spur at RFOUT or at the tank
+SPUR_SPAN_HZ = 2e9
+# the divided output must swing over most of its supply to count as rail to rail
+MIN_DIVIDED_SWING = 0.8
 
 
 class MeasureError(Exception):
@@ -331,12 +337,116 @@ def project_tank(root=ROOT, deck=None):
     return reading.total_inductance, reading.q
 
 
+def falling_crossings(time, values, level):
+    crossings = []
+    for index in range(1, len(values)):
+        if values[index - 1] >= level > values[index]:
+            fraction = (values[index - 1] - level) / (values[index - 1] - values[index])
+            crossings.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return np.array(crossings)
+
+
+def divided_window(time, divided, supply):
+    # whole periods of the divided output between its first and last rising edge in the window
+    if np.ptp(divided) < MIN_DIVIDED_SWING * supply:
+        raise MeasureError(f"the divided output swings {np.ptp(divided):.3g} V on a {supply:.3g} V supply, "
+                           f"not rail to rail")
+    edges = rising_crossings(time, divided)
+    periods = len(edges) - 1
+    if periods < MIN_DIVIDED_PERIODS:
+        raise MeasureError(f"the divided output has {max(periods, 0)} whole periods in the window, "
+                           f"at least {MIN_DIVIDED_PERIODS} needed")
+    return edges
+
+
+def duty_cycle(time, divided, edges):
+    level = (divided.max() + divided.min()) / 2
+    falls = falling_crossings(time, divided, level)
+    highs = []
+    for first, second in zip(edges[:-1], edges[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} falling edges in the divided period from {first * 1e9:.4g} ns")
+        highs.append((inside[0] - first) / (second - first))
+    return 100 * float(np.mean(highs))
+
+
+def periods_between(time, values, first, last):
+    # carrier periods from first to last, the ends interpolated between its rising edges
+    crossings = rising_crossings(time, values)
+    if len(crossings) < 2 or crossings[0] > first or crossings[-1] < last:
+        raise MeasureError("the carrier's edges do not span the divided window")
+    counts = np.arange(len(crossings), dtype=float)
+    return float(np.interp(last, crossings, counts) - np.interp(first, crossings, counts))
+
+
+def spectrum(time, values, first, last, bins_per_period):
+    # hann-windowed spectrum over the divided window, which holds whole periods of every product
+    count = int(round((last - first) * bins_per_period))
+    points = first + (last - first) * np.arange(count) / count
+    samples = np.interp(points, time, values)
+    samples = samples - samples.mean()
+    window = np.hanning(count + 1)[:count]
+    amplitudes = 2 * np.abs(np.fft.rfft(samples * window)) / window.sum()
+    frequencies = np.fft.rfftfreq(count, (last - first) / count)
+    return frequencies, amplitudes
+
+
+def largest_product(frequencies, amplitudes, centre, divided_hz):
+    # the largest line within the spur span of centre, apart from centre's own main lobe, against centre
+    carrier = amplitudes[np.argmin(np.abs(frequencies - centre))]
+    if carrier <= 0:
+        raise MeasureError("no carrier in the spectrum")
+    offset = np.abs(frequencies - centre)
+    near = (offset <= SPUR_SPAN_HZ) & (offset >= divided_hz / 2)
+    if not np.any(near):
+        raise MeasureError("no spectral line within the spur span")
+    index = np.flatnonzero(near)[np.argmax(amplitudes[near])]
+    return dbc(max(amplitudes[index], 1e-12 * carrier), carrier), float(frequencies[index] - centre)
+
+
+def divider_figures(directory, supply):
+    figures = {}
+    for tag in RANGES:
+        path = os.path.join(directory, f"wave_{tag}.txt")
+        waves = read_waves(path)
+        time = waves["time"]
+        divided = column(waves, "div32", path)
+        edges = divided_window(time, divided, supply)
+        first, last = edges[0], edges[-1]
+        periods = len(edges) - 1
+        carrier_periods = periods_between(time, column(waves, "vout", path), first, last)
+        divided_hz = periods / (last - first)
+        carrier_hz = carrier_periods / (last - first)
+        figures[f"{tag}_ratio"] = carrier_periods / periods
+        figures[f"{tag}_div32_ghz"] = divided_hz / 1e9
+        figures[f"{tag}_div32_periods"] = periods
+        figures[f"{tag}_duty_pct"] = duty_cycle(time, divided, edges)
+
+        # about 16 samples a carrier period keeps the tank's and the carrier's lines clear of aliases
+        resolution = 16 * carrier_hz
+        frequencies, amplitudes = spectrum(time, column(waves, "vout", path), first, last, resolution)
+        figures[f"{tag}_spur_dbc"], offset = largest_product(frequencies, amplitudes, carrier_hz, divided_hz)
+        figures[f"{tag}_spur_offset_mhz"] = offset / 1e6
+        frequencies, amplitudes = spectrum(time, column(waves, "vcm", path), first, last, resolution)
+        figures[f"{tag}_tank_cm_product_db"], _ = largest_product(frequencies, amplitudes, carrier_hz, divided_hz)
+        frequencies, amplitudes = spectrum(time, column(waves, "vdiff", path), first, last, resolution)
+        figures[f"{tag}_tank_product_db"], _ = largest_product(frequencies, amplitudes, carrier_hz / 2, divided_hz)
+
+    for name in ("spur_dbc", "tank_cm_product_db", "tank_product_db"):
+        figures[name] = max(figures[f"{tag}_{name}"] for tag in RANGES)
+    figures["duty_low_pct"] = min(figures[f"{tag}_duty_pct"] for tag in RANGES)
+    figures["duty_high_pct"] = max(figures[f"{tag}_duty_pct"] for tag in RANGES)
+    return figures
+
+
 BENCHES = {
     "vco": vco_figures,
     "output": output_figures,
     "tuning": tuning_figures,
     "startup": startup_figures,
     "noise": leeson_figures,
+    "divider": divider_figures,
 }
 
 
@@ -357,6 +467,8 @@ def main(argv=None):
     parser.add_argument("--q", type=float, help="noise: tank quality factor")
     parser.add_argument("--tank", action="store_true",
                         help="noise: take the inductance and Q from spice/inductors.spice and spice/stork.spice")
+    parser.add_argument("--supply", type=float, default=os.environ.get("SIGNOFF_VDDD"),
+                        help="divider: supply of the divided output in V (default: $SIGNOFF_VDDD)")
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"),
                         help="noise: temperature in C (default: $SIGNOFF_TEMP)")
     arguments = parser.parse_args(argv)
@@ -375,6 +487,10 @@ def main(argv=None):
                 arguments.ldiff, arguments.q = project_tank(deck=os.path.join(arguments.dir, "run.sp"))
             result = leeson_figures(arguments.dir, arguments.ldiff, arguments.q,
                                     float(arguments.temp) + 273.15)
+        elif arguments.bench == "divider":
+            if arguments.supply is None:
+                raise MeasureError("the supply of the divided output is not given (--supply)")
+            result = divider_figures(arguments.dir, float(arguments.supply))
         else:
             result = BENCHES[arguments.bench](arguments.dir)
         figures, failures = result if isinstance(result, tuple) else (result, [])

@@ -1,0 +1,36 @@
+STORK divider bench: carrier at RFOUT over DIV32 in both ranges, with the spurs it leaves
+.param vtune=0.6
+.include benches/ports.spice
+.include benches/whole_prescaler.spice
+.options klu
+
+* start near the limit cycle: 56 mV across the tank loss sets about the peak inductor current
+.ic v(xdut.tp)={vdd+0.028} v(xdut.tn)={vdd-0.028}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.div32)
+
+* each window holds at least four div32 periods at the lowest carrier, 22.5 GHz
+* the parked wide pair settles through the vpark filter, so the fine window opens later
+let pass = 0
+foreach tag wide fine
+  if pass = 0
+    tran 1p 12.5n 5n 1p
+  else
+    alterparam range_high=1
+    reset
+    tran 1p 27.5n 20n 1p
+  end
+  linearize
+  let vdiff = v(xdut.tp) - v(xdut.tn)
+  let vcm = (v(xdut.tp) + v(xdut.tn))/2
+  let vout = v(rfout)
+  let div32 = v(xdut.div32)
+  wrdata wave_{$tag}.txt vout div32 vdiff vcm
+  let pass = pass + 1
+end
+.endc
+.end
