@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORE_CELLS := core_pair varactor_pair range_switch buffer_stage
 
-.PHONY: all netlists test vco signoff check clean layout extracted layout-picture model-curves
+.PHONY: all netlists test vco signoff check clean layout extracted layout-picture model-curves margins
 
 all: netlists
 
@@ -74,6 +74,23 @@ model-curves: netlists layout extracted
 	-signoff sim signoff/stork.toml model --corner tt,slow_cold,fast_hot -j 3 \
 	  --at curve_step=$(CURVE_STEP) --out build/model/runs > build/model/runs.log 2>&1
 	python3 -m model.curves build/model/runs/spec/model build/model/curves.csv
+
+# the tolerance rows of margins/stork.toml at the corners and points they name: too long for ci
+# a missed row is printed in build/margins/rows.txt, which the datasheet records, so none stops make
+MARGIN_SIM := signoff sim margins/stork.toml
+
+margins: netlists layout extracted
+	@mkdir -p build/margins
+	-$(MARGIN_SIM) vco --corner tt,slow_cold,fast_hot,slow_hot,fast_cold --at lsupply=1n \
+	  --out build/margins/supply > build/margins/supply.log 2>&1
+	-$(MARGIN_SIM) output --corner slow_hot,slow_cold --at vtune=0.2,0.6,1.0 --at lloop=20p,80p \
+	  --out build/margins/loop > build/margins/loop.log 2>&1
+	-$(MARGIN_SIM) output --corner slow_hot,slow_cold --at vtune=0.2,1.0 --at tank_k=0.25,0.35 \
+	  --out build/margins/tank_k > build/margins/tank_k.log 2>&1
+	-$(MARGIN_SIM) output --corner slow_hot,slow_cold --at vtune=0.2,1.0 --at line_loss=2 \
+	  --out build/margins/line_loss > build/margins/line_loss.log 2>&1
+	grep -h '^row \(supply_1nh\|loop_output\|tank_k_output\|line_loss_output\)' build/margins/*.log > build/margins/rows.txt
+	cat build/margins/rows.txt
 
 # every configuration in signoff/, whole, then the open items
 signoff: netlists layout extracted

@@ -1,6 +1,7 @@
 STORK startup bench: power-on in both ranges from seeded noise
 .param vtune=0.6
 .include benches/ports.spice
+.include benches/whole_prescaler.spice
 .options klu
 .param supply_ramp=1
 
@@ -14,7 +15,7 @@ set wr_vecnames
 * inner nets of the core by their names in its extracted netlist
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.xswitch_vpark) v(xdut.xcore.vwide)
 save v(xdut.xcore.xwide_gp) v(xdut.xcore.xwide_gn) v(xdut.xcore.xfine_xpair_gp) v(xdut.xcore.xfine_xpair_gn)
-save v(xdut.xcore.xwide_ctrl) v(xdut.xcore.xfine_xpair_ctrl) v(xdut.xtail.gate) v(xdut.vbuf) v(vdd)
+save v(xdut.xcore.xwide_ctrl) v(xdut.xcore.xfine_xpair_ctrl) v(xdut.xtail.gate) v(xdut.vbuf) v(vdd) v(xdut.div32)
 
 let pass = 0
 foreach tag wide fine
@@ -37,7 +38,8 @@ foreach tag wide fine
   let b_supply = v(vdd)
   wrdata dc_{$tag}.txt b_vpark b_vwide b_wide_gate_p b_wide_gate_n b_fine_gate_p b_fine_gate_n b_wide_control b_fine_control b_tail_gate b_vbuf b_supply
 
-  tran 1p 30n 29n 1p
+  * the output and bias figures take the last nanosecond, the divided ratio the last eight
+  tran 1p 30n 22n 1p
   linearize
   let vdiff = v(xdut.tp) - v(xdut.tn)
   let vout = v(rfout)
@@ -52,6 +54,8 @@ foreach tag wide fine
   let b_tail_gate = v(xdut.xtail.gate)
   let b_vbuf = v(xdut.vbuf)
   let b_supply = v(vdd)
+  let div32 = v(xdut.div32)
+  wrdata divided_{$tag}.txt vout div32
   wrdata wave_{$tag}.txt vdiff vout b_vpark b_vwide b_wide_gate_p b_wide_gate_n b_fine_gate_p b_fine_gate_n b_wide_control b_fine_control b_tail_gate b_vbuf b_supply
   let pass = pass + 1
 end

@@ -1,6 +1,7 @@
 STORK vco bench: wide range, carrier into 50 ohm
 .param vtune=0.6
 .include benches/ports.spice
+.include benches/whole_prescaler.spice
 .options klu
 
 * start near the limit cycle: 56 mV across the tank loss sets about the peak inductor current

@@ -35,7 +35,8 @@ def write_waves(path, columns, rows=1001, start=1e-9):
 
 
 def run(bench, directory, capsys):
-    code = measure.main([bench, "--dir", str(directory)])
+    supply = ["--supply", "1.14"] if bench == "startup" else []
+    code = measure.main([bench, "--dir", str(directory), *supply])
     captured = capsys.readouterr()
     figures = {}
     for line in captured.out.splitlines():
@@ -271,6 +272,20 @@ def write_startup(directory, offset):
         for row in range(2):
             lines.append("".join(f"{value: .8e} " for value in [1.14] + [dc[name][row] for name in dc]))
         (directory / f"dc_{tag}.txt").write_text("\n".join(lines) + "\n")
+        write_divided(directory / f"divided_{tag}.txt")
+
+
+def write_divided(path, division=32, carrier=2 * F0):
+    # a carrier and its divided output, rail to rail on 1.14 V, over six divided periods
+    rows = int(6 * division / carrier / STEP)
+    edge = 20e-12
+
+    def divided(time):
+        phase = (time * carrier / division) % 1.0
+        period = division / carrier
+        return 1.14 * np.clip(np.minimum(phase * period / edge, (0.5 * period - phase * period) / edge + 1), 0, 1)
+
+    write_waves(path, {"vout": sine(0.1, carrier, 1.3), "div32": divided}, rows=rows, start=22e-9)
 
 
 @pytest.mark.parametrize("offset", [4e-3, -4e-3])
@@ -389,3 +404,37 @@ def test_startup_bias_with_core_swing_on_it(tmp_path, capsys, offset, code):
         assert "fine b_buffer is" in error and "from its operating point" in error
     else:
         assert error == ""
+
+
+# divided ratio after power-on
+
+@pytest.mark.parametrize("division, error", [(32, 0.0), (16, 50.0), (64, 100.0)])
+def test_startup_divided_ratio_error(tmp_path, capsys, division, error):
+    write_startup(tmp_path, 0.0)
+    write_divided(tmp_path / "divided_fine.txt", division=division, carrier=2 * F0 * (1 if division < 64 else 2))
+    code, figures, err = run("startup", tmp_path, capsys)
+    assert code == 0, err
+    assert figures["wide_div32_error_pct"] == pytest.approx(0.0, abs=5e-3)
+    assert figures["fine_div32_error_pct"] == pytest.approx(error, abs=5e-3)
+
+
+def test_startup_without_divided_output_fails(tmp_path, capsys):
+    write_startup(tmp_path, 0.0)
+    (tmp_path / "divided_wide.txt").unlink()
+    code, figures, err = run("startup", tmp_path, capsys)
+    assert code == 2 and not figures
+    assert "divided_wide.txt: no such file" in err
+
+
+def test_startup_reads_the_last_nanosecond(tmp_path, capsys):
+    # a carrier 6 dB lower before the last nanosecond must not count
+    write_startup(tmp_path, 0.0)
+    for tag in ("wide", "fine"):
+        waves = core_waves()
+        waves.update({"b_tail": 0.412, "b_buffer": 0.835, "b_base": 1.05})
+        late = waves["vout"]
+        waves["vout"] = lambda time, late=late: late(time) * np.where(time < 2.1e-9, 0.5, 1.0)
+        write_waves(tmp_path / f"wave_{tag}.txt", waves, rows=2101)
+    code, figures, err = run("startup", tmp_path, capsys)
+    assert code == 0, err
+    assert figures["wide_dbm"] == pytest.approx(-10.0, abs=0.1)

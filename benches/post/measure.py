@@ -18,6 +18,8 @@ MIN_DIVIDED_PERIODS = 4
 SPUR_SPAN_HZ = 2e9
 # the divided output must swing over most of its supply to count as rail to rail
 MIN_DIVIDED_SWING = 0.8
+# the startup bench's output and bias figures read the last nanosecond of its run
+STARTUP_WINDOW_S = 1e-9
 
 
 class MeasureError(Exception):
@@ -125,8 +127,15 @@ def dbc(amplitude, carrier):
     return 20 * math.log10(amplitude / carrier)
 
 
-def wave_figures(path, names):
+def wave_figures(path, names, last=None):
     waves = read_waves(path)
+    if last is not None:
+        # only the last stretch of the file, which must hold it whole
+        time = waves["time"]
+        if time[-1] - time[0] < last * (1 - 1e-6):
+            raise MeasureError(f"{path}: {1e9 * (time[-1] - time[0]):.3g} ns of waveform, {1e9 * last:.3g} ns needed")
+        kept = time >= time[-1] - last * (1 + 1e-6)
+        waves = {name: values[kept] for name, values in waves.items()}
     time = waves["time"]
     f0, start = core_frequency(time, column(waves, "vdiff", path))
 
@@ -279,16 +288,18 @@ def bias_error(waves, wave_path, dc_path):
     return worst, errors[worst]
 
 
-def startup_figures(directory):
+def startup_figures(directory, supply):
     figures = {}
     unsettled = []
     for tag in RANGES:
         wave_path = os.path.join(directory, f"wave_{tag}.txt")
-        wave, waves = wave_figures(wave_path, ("vout",))
+        wave, waves = wave_figures(wave_path, ("vout",), last=STARTUP_WINDOW_S)
         worst, error = bias_error(waves, wave_path, os.path.join(directory, f"dc_{tag}.txt"))
         figures[f"{tag}_dbm"] = wave["carrier_dbm"]
         figures[f"{tag}_ghz"] = wave["carrier_ghz"]
         figures[f"{tag}_bias_error_mv"] = 1e3 * abs(error)
+        figures[f"{tag}_div32_error_pct"] = 100 * abs(divided_ratio(os.path.join(directory, f"divided_{tag}.txt"),
+                                                                   supply) / DIVISION - 1)
         if abs(error) > BIAS_LIMIT_V:
             unsettled.append(f"{tag} {worst} is {1e3 * error:+.2f} mV from its operating point "
                              f"when the window opens (limit {1e3 * BIAS_LIMIT_V:g} mV)")
@@ -405,6 +416,13 @@ def largest_product(frequencies, amplitudes, centre, divided_hz):
     return dbc(max(amplitudes[index], 1e-12 * carrier), carrier), float(frequencies[index] - centre)
 
 
+def divided_ratio(path, supply):
+    waves = read_waves(path)
+    time = waves["time"]
+    edges = divided_window(time, column(waves, "div32", path), supply)
+    return periods_between(time, column(waves, "vout", path), edges[0], edges[-1]) / (len(edges) - 1)
+
+
 def divider_figures(directory, supply):
     figures = {}
     for tag in RANGES:
@@ -487,10 +505,10 @@ def main(argv=None):
                 arguments.ldiff, arguments.q = project_tank(deck=os.path.join(arguments.dir, "run.sp"))
             result = leeson_figures(arguments.dir, arguments.ldiff, arguments.q,
                                     float(arguments.temp) + 273.15)
-        elif arguments.bench == "divider":
+        elif arguments.bench in ("divider", "startup"):
             if arguments.supply is None:
                 raise MeasureError("the supply of the divided output is not given (--supply)")
-            result = divider_figures(arguments.dir, float(arguments.supply))
+            result = BENCHES[arguments.bench](arguments.dir, float(arguments.supply))
         else:
             result = BENCHES[arguments.bench](arguments.dir)
         figures, failures = result if isinstance(result, tuple) else (result, [])
