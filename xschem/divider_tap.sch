@@ -19,7 +19,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -200 -230 0 0 {name=l1 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} -200 -170 0 0 {name=l2 sig_type=std_logic lab=BP}
-T {4.9 fF: in series with the base about 5 fF on each tank side, base swing 0.3 of the tank} -260 -130 0 0 0.2 0.2 {}
+T {5.2 ff: the tank sees 4.7 to 5.2 ff and 0.035 ms a side with the base behind it, and the base swings 0.3 of the tank} -260 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=CCN
 model=cap_cmim
 w=1.8e-6
@@ -85,7 +85,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1000 -230 0 0 {name=l17 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 1000 -170 0 0 {name=l18 sig_type=std_logic lab=CLKP}
-T {about 480 ohm: 0.18 v peak at slow, cold, base-collector within 0.5 v at fast, cold} 940 -130 0 0 0.2 0.2 {}
+T {about 480 ohm: 0.18 v peak at slow, cold against base-collector 0.49 v at 0.5 v input, fast, cold} 940 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 -200 0 0 {name=RLN
 w=2e-6
 l=3.4e-6
@@ -109,7 +109,7 @@ m=1
 }
 C {devices/lab_pin.sym} -200 70 0 0 {name=l21 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} -200 130 0 0 {name=l22 sig_type=std_logic lab=VBB}
-T {1.9 kohm: the reference drops the bases by about half the collector drop, and tracks it} -260 170 0 0 0.2 0.2 {}
+T {1.9 kohm: the bases sit 0.21 to 0.27 v below vddd, and the drop grows with the tail current} -260 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RR
 w=1e-6
 l=18e-6
@@ -121,7 +121,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 70 0 0 {name=l23 sig_type=std_logic lab=VBB}
 C {devices/lab_pin.sym} 0 130 0 0 {name=l24 sig_type=std_logic lab=GATE}
-T {4.7 kohm: about 0.11 ma of reference at typical} -60 170 0 0 0.2 0.2 {}
+T {4.7 kohm: 0.13 ma of reference at typical} -60 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=CD
 model=cap_cmim
 w=10e-6
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 580 100 0 0 {name=l31 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l32 sig_type=std_logic lab=EMITTER}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {w/l 960: near weak inversion, so it holds its current down to 0.1 v at slow, cold} 540 170 0 0 0.2 0.2 {}
+T {w/l 960: the emitter sits at 0.05 to 0.11 v dc, so the tail runs in triode until the swing lifts it} 540 170 0 0 0.2 0.2 {}
 C {devices/capa.sym} -200 400 0 0 {name=CWTP
 m=1
 value=1f
