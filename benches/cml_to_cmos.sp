@@ -1,6 +1,5 @@
 CML to CMOS converter: DIV32 duty cycle, edges, levels, delay and supply current at 0.35 and 0.81 GHz
 .include build/netlist/cml_to_cmos.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .options method=gear reltol=1e-4
 .param rate=0.35e9 drop=0.25 edge=100p
 .param period={1/rate} high={vddd} low={vddd-drop} mid={vddd-drop/2} start=0.3n
