@@ -1,0 +1,20 @@
+* divider_chain: the four divider_stage of the prescaler, each sized for its own input rate
+.subckt divider_chain INP INN OUTP OUTN VDDD VSS
+
+* 12 ghz in (up to 13.5): its self-oscillation sits between 10.9 and 13.8 ghz over the corners, the
+* 22 um coupling caps keep 90 % of the pin swing on the 32 um clock pair; about 2 ma at tt
+xstage1 INP INN CLK2P CLK2N VDDD VSS divider_stage load_l=5.5u data_w=8u hold_w=6u clock_w=32u tail_w=192u bias_l=5u cap_w=22u
+
+* 6 ghz in: the data and hold pairs of the first stage at half its current, so it oscillates near
+* half its rate; a 16 um clock pair keeps its load on the first stage small; about 1.0 ma at tt
+xstage2 CLK2P CLK2N CLK3P CLK3N VDDD VSS divider_stage load_l=8u data_w=8u hold_w=6u clock_w=16u tail_w=96u bias_l=11.5u cap_w=12u
+
+* 3 ghz in: a third of the first stage's current, the hold pair as wide as the data pair to bring
+* the self-oscillation down towards its rate; about 0.6 ma at tt
+xstage3 CLK3P CLK3N CLK4P CLK4N VDDD VSS divider_stage load_l=13u data_w=8u hold_w=8u clock_w=12u tail_w=64u bias_l=19.5u cap_w=10u
+
+* 1.5 ghz in: about 0.4 ma at tt, the load sized for 0.45 v of drop per side into the
+* cml_to_cmos input at tt
+xstage4 CLK4P CLK4N OUTP OUTN VDDD VSS divider_stage load_l=19u data_w=8u hold_w=8u clock_w=8u tail_w=48u bias_l=30u cap_w=8u
+
+.ends divider_chain
