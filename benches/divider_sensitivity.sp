@@ -15,8 +15,8 @@ rsourcep drivep inp 300
 rsourcen driven inn 300
 
 * sizes of the first two stages of divider_chain, kept in step with spice/prescaler_stages.spice
-xfirst inp inn out1p out1n vddd_first 0 divider_stage load_l=5.5u data_w=8u hold_w=6u clock_w=32u tail_w=192u bias_l=5u cap_w=22u
-xsecond out1p out1n out2p out2n vddd 0 divider_stage load_l=8u data_w=8u hold_w=6u clock_w=16u tail_w=96u bias_l=11.5u cap_w=12u
+xfirst inp inn out1p out1n vddd_first 0 divider_stage load_l=5.5u data_w=8u hold_w=6.5u clock_w=32u tail_w=192u bias_l=5u cap_w=22u
+xsecond out1p out1n out2p out2n vddd 0 divider_stage load_l=8u data_w=8u hold_w=6u clock_w=6u tail_w=96u bias_l=11.5u cap_w=6u
 
 * third stage stand-in: 34 ff per side, the input capacitance of its input network and clock
 * pair at 3 ghz in the ac analysis of that stage at tt

@@ -1,13 +1,15 @@
 * divider_chain: the four divider_stage of the prescaler, each sized for its own input rate
 .subckt divider_chain INP INN OUTP OUTN VDDD VSS
 
-* 12 ghz in (up to 13.5): its self-oscillation sits between 10.9 and 13.8 ghz over the corners, the
-* 22 um coupling caps keep 90 % of the pin swing on the 32 um clock pair; about 2 ma at tt
-xstage1 INP INN CLK2P CLK2N VDDD VSS divider_stage load_l=5.5u data_w=8u hold_w=6u clock_w=32u tail_w=192u bias_l=5u cap_w=22u
+* 12 ghz in (up to 13.5): free-running it divides 11.1 ghz (slow_cold) to 13.9 ghz (fast_hot) worth
+* of input, centred on the band; 22 um coupling caps keep about 0.9 of the pin swing on the 32 um
+* clock pair; about 2.1 ma at tt
+xstage1 INP INN CLK2P CLK2N VDDD VSS divider_stage load_l=5.5u data_w=8u hold_w=6.5u clock_w=32u tail_w=192u bias_l=5u cap_w=22u
 
-* 6 ghz in: the data and hold pairs of the first stage at half its current, so it oscillates near
-* half its rate; a 16 um clock pair keeps its load on the first stage small; about 1.0 ma at tt
-xstage2 CLK2P CLK2N CLK3P CLK3N VDDD VSS divider_stage load_l=8u data_w=8u hold_w=6u clock_w=16u tail_w=96u bias_l=11.5u cap_w=12u
+* 6 ghz in: the data and hold pairs of the first stage at half its current; its 6 um clock pair and
+* 6 um coupling caps keep the load on the first stage's outputs small, which sets that stage's
+* sensitivity at 13.5 ghz; about 1.0 ma at tt
+xstage2 CLK2P CLK2N CLK3P CLK3N VDDD VSS divider_stage load_l=8u data_w=8u hold_w=6u clock_w=6u tail_w=96u bias_l=11.5u cap_w=6u
 
 * 3 ghz in: a third of the first stage's current, the hold pair as wide as the data pair to bring
 * the self-oscillation down towards its rate; about 0.6 ma at tt

@@ -1,0 +1,35 @@
+Divider stage did not regenerate
+================================
+
+The first cut of divider_stage had the architecture's load drop of about
+0.25 V (loads of 350 ohm, tails of 0.75 mA, data pair 16 um, hold pair 10 um).
+It never toggled in the first version of ``divider_sensitivity`` at tt, not
+even with 0.29 V per side at 12 GHz. The output difference decayed from its
+start value to about 0.3 mV.
+
+Cause
+-----
+The gain of the cross-coupled hold pair is about (gm/Id) times half the drop.
+The hold devices ran near gm/Id = 10, so the gain at full hold current was
+about 1.1 and at the balanced crossing point 0.66. A latch below unity loses
+its state, and the ring of two latches then settles at its symmetric point.
+
+Two smaller faults hid it at first. The symmetric operating point is a true
+DC solution of the ring, so a transient from it stays there: the benches now
+start one output of each stage about 0.3 V low with ``.ic``. Narrower pairs
+at the same drop were dead too, and they also starved the tail.
+
+Fix
+---
+The load drop is now near 0.6 V with a full tail (load_l = 5.5 um at the
+first stage), the hold pair is 6 um and the data pair 8 um, so that the ring
+oscillates by itself at 10.9 GHz (slow_cold), 12.2 GHz (tt) and 13.8 GHz
+(fast_hot) referred to the input (hand runs of a zero-input deck). With 10 um
+coupling capacitors only about 0.8 of the pin swing reached the clock gates.
+With a 24 um clock pair, 18 um capacitors lowered the sensitivity at 13.5 GHz,
+slow_cold, from 134 to 103 mV and at 10.5 GHz, fast_hot, from 162 to 117 mV
+(five-step searches in hand runs of ``divider_sensitivity``). slow_hot stayed
+the worst corner at 13.5 GHz (222 mV). A 32 um clock pair with 22 um
+capacitors brought it to 188 mV, with fast_hot at 10.5 GHz at 151 mV. The
+cost is the headroom of the clock pair and the tail, which both run in triode
+at 1.14 V (see the text in the schematic).
