@@ -36,7 +36,9 @@ let stage_ma = i(vfirst)*1000
 echo "stage_ma = $&stage_ma"
 
 * search: 7 halvings of 10 to 500 mV at the pins, 24 input periods to settle,
-* then 8 output periods counted, with at least 0.2 v of differential output swing
+* then 8 output periods counted, with at least 0.2 v peak to peak of differential
+* output swing (50 mv per side). The source is scaled by the pin gain of an ac run,
+* and the figure printed is the peak per side measured at inp in the window.
 set settle = 24
 set window = 16
 set floor = 0.2

@@ -360,7 +360,7 @@ m=1
 value=1f}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l103 sig_type=std_logic lab=SH}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {cap_w square: with 22 um about 0.7 pf, so about 0.9 of the pin swing reaches the clock gates} -40 -730 0 0 0.2 0.2 {}
+T {cap_w square: 22 um is about 0.7 pf, and 0.87 of the pin swing reaches the 32 um clock gates at 12 ghz} -40 -730 0 0 0.2 0.2 {}
 T {5.2 kohm to vcm: the coupling corner stays below 0.6 ghz at the smallest cap_w, 6 um} 200 -730 0 0 0.2 0.2 {}
 T {wiring: 20 um of metal2 at 0.1 ff/um} 460 -730 0 0 0.2 0.2 {}
 T {bias_l: vddd less vbn over rref and rcm sets the reference; rcm at 0.8 of rref puts vcm about 0.3 v above vbn} -40 -530 0 0 0.2 0.2 {}
@@ -375,7 +375,7 @@ T {clock_w: wide for a low overdrive, so 0.15 v per side steers the whole tail} 
 T {source nodes: 10 um at 0.1 ff/um} 540 70 0 0 0.2 0.2 {}
 T {tail_w at l 0.5 um in fingers of at most 2 um: 8 x the reference} 220 270 0 0 0.2 0.2 {}
 T {headroom at 1.14 v, -20 c (slow_cold), first stage sizes, from the operating point:
-switched latch (clock 0.14 v per side): load drop 0.57 to 0.63 v, data or hold pair 0.32 to 0.40 v,
+switched latch (clock 0.14 v per side): load drop 0.58 to 0.63 v, data or hold pair 0.32 to 0.39 v,
 clock pair 0.06 to 0.07 v, tail 0.11 to 0.12 v
 balanced crossing point: load drop 0.28 v, data pair 0.70 v, clock pair 0.08 v, tail 0.08 v
 the clock pair and the tail are in triode here, so each tail carries about 5.4 x the reference
