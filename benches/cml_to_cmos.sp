@@ -22,13 +22,22 @@ rinn source_n inn 1k
 
 xdut inp inn div32 vddd 0 cml_to_cmos
 
-* clock pins of four flip-flops and 20 fF of wiring
-* the flip-flops have their own source so that the supply current is the converter's alone
+* clock pins of four flip-flops: the input inverter of the kit's sg13g2_dfrbp_1 (n 0.74 um,
+* p 1.12 um) each into about 3 fF of its cell, on their own source so that the supply current
+* is the converter's alone
 vlogic logic 0 dc {vddd}
-xflop1 q1 qn1 div32 0 logic logic 0 sg13g2_dfrbp_1
-xflop2 q2 qn2 div32 0 logic logic 0 sg13g2_dfrbp_1
-xflop3 q3 qn3 div32 0 logic logic 0 sg13g2_dfrbp_1
-xflop4 q4 qn4 div32 0 logic logic 0 sg13g2_dfrbp_1
+xclock_n1 clock_neg1 div32 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
+xclock_p1 clock_neg1 div32 logic logic sg13_lv_pmos w=1.12u l=0.13u ng=1
+xclock_n2 clock_neg2 div32 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
+xclock_p2 clock_neg2 div32 logic logic sg13_lv_pmos w=1.12u l=0.13u ng=1
+xclock_n3 clock_neg3 div32 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
+xclock_p3 clock_neg3 div32 logic logic sg13_lv_pmos w=1.12u l=0.13u ng=1
+xclock_n4 clock_neg4 div32 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
+xclock_p4 clock_neg4 div32 logic logic sg13_lv_pmos w=1.12u l=0.13u ng=1
+cclock_neg1 clock_neg1 0 3f
+cclock_neg2 clock_neg2 0 3f
+cclock_neg3 clock_neg3 0 3f
+cclock_neg4 clock_neg4 0 3f
 cwire div32 0 20f
 
 .control

@@ -13,17 +13,15 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.div32)
 
-* each window holds at least four div32 periods at the lowest carrier, 22.5 GHz
-* the parked wide pair settles through the vpark filter, so the fine window opens later
+* both windows open at 11 ns, when the divided period has settled within 0.005 of a carrier period
+* of 32 (it starts 0.012 short at 6 ns), and hold at least four div32 periods at 22.5 GHz
 let pass = 0
 foreach tag wide fine
-  if pass = 0
-    tran 1p 12.5n 5n 1p
-  else
+  if pass = 1
     alterparam range_high=1
     reset
-    tran 1p 27.5n 20n 1p
   end
+  tran 1p 18.5n 11n 1p
   linearize
   let vdiff = v(xdut.tp) - v(xdut.tn)
   let vcm = (v(xdut.tp) + v(xdut.tn))/2

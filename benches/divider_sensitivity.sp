@@ -1,5 +1,6 @@
 divider_stage input sensitivity: the first stage loaded by the second
 .include build/netlist/divider_stage.spice
+.include spice/prescaler.spice
 
 * supply
 vsupply supply 0 {vddd}
@@ -14,9 +15,8 @@ vdriven driven common dc 0 ac 1 180 sin(0 -0.1 12g)
 rsourcep drivep inp 300
 rsourcen driven inn 300
 
-* sizes of the first two stages of divider_chain, kept in step with spice/prescaler_stages.spice
-xfirst inp inn out1p out1n vddd_first 0 divider_stage load_l=5.5u data_w=8u hold_w=6.5u clock_w=32u tail_w=192u bias_l=5u cap_w=22u
-xsecond out1p out1n out2p out2n vddd 0 divider_stage load_l=8u data_w=8u hold_w=6u clock_w=6u tail_w=96u bias_l=11.5u cap_w=6u
+xfirst inp inn out1p out1n vddd_first 0 divider_stage1
+xsecond out1p out1n out2p out2n vddd 0 divider_stage2
 
 * third stage stand-in: 34 ff per side, the input capacitance of its input network and clock
 * pair at 3 ghz in the ac analysis of that stage at tt

@@ -1,22 +1,0 @@
-* divider_chain: the four divider_stage of the prescaler, each sized for its own input rate
-.subckt divider_chain INP INN OUTP OUTN VDDD VSS
-
-* 12 ghz in (up to 13.5): free-running it divides 11.1 ghz (slow_cold) to 13.9 ghz (fast_hot) worth
-* of input, centred on the band; 22 um coupling caps keep 0.87 of the pin swing on the 32 um clock
-* pair at 12 ghz; about 2.1 ma at tt
-xstage1 INP INN CLK2P CLK2N VDDD VSS divider_stage load_l=5.5u data_w=8u hold_w=6.5u clock_w=32u tail_w=192u bias_l=5u cap_w=22u
-
-* 6 ghz in: the data and hold pairs of the first stage at half its current; its 6 um clock pair and
-* 6 um coupling caps keep the load on the first stage's outputs small, which sets that stage's
-* sensitivity at 13.5 ghz; about 1.0 ma at tt
-xstage2 CLK2P CLK2N CLK3P CLK3N VDDD VSS divider_stage load_l=8u data_w=8u hold_w=6u clock_w=6u tail_w=96u bias_l=11.5u cap_w=6u
-
-* 3 ghz in: a third of the first stage's current; the hold pair as wide as the data pair slows
-* the stage towards its rate; about 0.6 ma at tt
-xstage3 CLK3P CLK3N CLK4P CLK4N VDDD VSS divider_stage load_l=13u data_w=8u hold_w=8u clock_w=12u tail_w=64u bias_l=19.5u cap_w=10u
-
-* 1.5 ghz in: about 0.4 ma at tt; 0.19 ma per tail through 2.5 kohm gives a drop near 0.48 v
-* per side into the cml_to_cmos input at tt
-xstage4 CLK4P CLK4N OUTP OUTN VDDD VSS divider_stage load_l=19u data_w=8u hold_w=8u clock_w=8u tail_w=48u bias_l=30u cap_w=8u
-
-.ends divider_chain
