@@ -14,7 +14,7 @@ RANGES = ("wide", "fine")
 VTUNE_POINTS = [round(0.2 + 0.1 * index, 2) for index in range(9)]
 DIVISION = 32
 MIN_DIVIDED_PERIODS = 4
-# a product within this distance of the carrier counts as a spur at RFOUT or at the tank
+# products within this distance of the carrier count as spurs at RFOUT or at the tank
 SPUR_SPAN_HZ = 2e9
 # the divided output must swing over most of its supply to count as rail to rail
 MIN_DIVIDED_SWING = 0.8
@@ -391,36 +391,49 @@ def periods_between(time, values, first, last):
     return float(np.interp(last, crossings, counts) - np.interp(first, crossings, counts))
 
 
-def spectrum(time, values, first, last, bins_per_period):
-    # hann-windowed spectrum over the divided window, which holds whole periods of every product
-    count = int(round((last - first) * bins_per_period))
-    points = first + (last - first) * np.arange(count) / count
+def line_amplitude(time, values, first, last, frequency, samples_per_period=16):
+    # hann-weighted phasor at one frequency over the divided window
+    count = int(round((last - first) * frequency * samples_per_period)) + 1
+    points = np.linspace(first, last, count)
     samples = np.interp(points, time, values)
     samples = samples - samples.mean()
-    window = np.hanning(count + 1)[:count]
-    amplitudes = 2 * np.abs(np.fft.rfft(samples * window)) / window.sum()
-    frequencies = np.fft.rfftfreq(count, (last - first) / count)
-    return frequencies, amplitudes
+    window = np.hanning(count)
+    return float(2 * abs(np.sum(samples * window * np.exp(-2j * np.pi * frequency * points))) / window.sum())
 
 
-def largest_product(frequencies, amplitudes, centre, divided_hz):
-    # the largest line within the spur span of centre, apart from centre's own main lobe, against centre
-    carrier = amplitudes[np.argmin(np.abs(frequencies - centre))]
+def largest_product(time, values, first, last, centre, divided_hz):
+    # the divider's products lie at whole multiples of the divided frequency from centre
+    carrier = line_amplitude(time, values, first, last, centre)
     if carrier <= 0:
-        raise MeasureError("no carrier in the spectrum")
-    offset = np.abs(frequencies - centre)
-    near = (offset <= SPUR_SPAN_HZ) & (offset >= divided_hz / 2)
-    if not np.any(near):
-        raise MeasureError("no spectral line within the spur span")
-    index = np.flatnonzero(near)[np.argmax(amplitudes[near])]
-    return dbc(max(amplitudes[index], 1e-12 * carrier), carrier), float(frequencies[index] - centre)
+        raise MeasureError("no carrier at the centre of the spur span")
+    count = int(SPUR_SPAN_HZ // divided_hz)
+    if count < 1:
+        raise MeasureError(f"no divider product within {SPUR_SPAN_HZ / 1e9:g} GHz at {divided_hz / 1e9:.3g} GHz steps")
+    offsets = [sign * index * divided_hz for index in range(1, count + 1) for sign in (-1, 1)]
+    products = [line_amplitude(time, values, first, last, centre + offset) for offset in offsets]
+    index = int(np.argmax(products))
+    return dbc(max(products[index], 1e-12 * carrier), carrier), offsets[index]
+
+
+def carrier_window(time, carrier, divided, supply):
+    # the divided edges inside the carrier's own edges, so that both are counted over one window
+    edges = divided_window(time, divided, supply)
+    crossings = rising_crossings(time, carrier)
+    if len(crossings) < 2:
+        raise MeasureError("the carrier has no whole period in the window")
+    inside = edges[(edges >= crossings[0]) & (edges <= crossings[-1])]
+    if len(inside) - 1 < MIN_DIVIDED_PERIODS:
+        raise MeasureError(f"the divided output has {max(len(inside) - 1, 0)} whole periods within the carrier's "
+                           f"edges, at least {MIN_DIVIDED_PERIODS} needed")
+    return inside
 
 
 def divided_ratio(path, supply):
     waves = read_waves(path)
     time = waves["time"]
-    edges = divided_window(time, column(waves, "div32", path), supply)
-    return periods_between(time, column(waves, "vout", path), edges[0], edges[-1]) / (len(edges) - 1)
+    carrier = column(waves, "vout", path)
+    edges = carrier_window(time, carrier, column(waves, "div32", path), supply)
+    return periods_between(time, carrier, edges[0], edges[-1]) / (len(edges) - 1)
 
 
 def divider_figures(directory, supply):
@@ -429,11 +442,12 @@ def divider_figures(directory, supply):
         path = os.path.join(directory, f"wave_{tag}.txt")
         waves = read_waves(path)
         time = waves["time"]
+        carrier = column(waves, "vout", path)
         divided = column(waves, "div32", path)
-        edges = divided_window(time, divided, supply)
+        edges = carrier_window(time, carrier, divided, supply)
         first, last = edges[0], edges[-1]
         periods = len(edges) - 1
-        carrier_periods = periods_between(time, column(waves, "vout", path), first, last)
+        carrier_periods = periods_between(time, carrier, first, last)
         divided_hz = periods / (last - first)
         carrier_hz = carrier_periods / (last - first)
         figures[f"{tag}_ratio"] = carrier_periods / periods
@@ -441,15 +455,12 @@ def divider_figures(directory, supply):
         figures[f"{tag}_div32_periods"] = periods
         figures[f"{tag}_duty_pct"] = duty_cycle(time, divided, edges)
 
-        # about 16 samples a carrier period keeps the tank's and the carrier's lines clear of aliases
-        resolution = 16 * carrier_hz
-        frequencies, amplitudes = spectrum(time, column(waves, "vout", path), first, last, resolution)
-        figures[f"{tag}_spur_dbc"], offset = largest_product(frequencies, amplitudes, carrier_hz, divided_hz)
+        figures[f"{tag}_spur_dbc"], offset = largest_product(time, carrier, first, last, carrier_hz, divided_hz)
         figures[f"{tag}_spur_offset_mhz"] = offset / 1e6
-        frequencies, amplitudes = spectrum(time, column(waves, "vcm", path), first, last, resolution)
-        figures[f"{tag}_tank_cm_product_db"], _ = largest_product(frequencies, amplitudes, carrier_hz, divided_hz)
-        frequencies, amplitudes = spectrum(time, column(waves, "vdiff", path), first, last, resolution)
-        figures[f"{tag}_tank_product_db"], _ = largest_product(frequencies, amplitudes, carrier_hz / 2, divided_hz)
+        figures[f"{tag}_tank_cm_product_db"], _ = largest_product(time, column(waves, "vcm", path), first, last,
+                                                                  carrier_hz, divided_hz)
+        figures[f"{tag}_tank_product_db"], _ = largest_product(time, column(waves, "vdiff", path), first, last,
+                                                               carrier_hz / 2, divided_hz)
 
     for name in ("spur_dbc", "tank_cm_product_db", "tank_product_db"):
         figures[name] = max(figures[f"{tag}_{name}"] for tag in RANGES)
