@@ -14,7 +14,7 @@ tran 1p 7n 6n 1p
 let supply_power = -v(supply)*i(vsupply)
 let digital_power = -v(supply_digital)*i(vsupply_digital)
 let digital_current = -i(vsupply_digital)
-let reference_power = v(iref)*(iref_dc - v(iref)/1meg)
+let reference_power = v(iref)*(100u - v(iref)/1meg)
 meas tran supply_w avg supply_power from=6n to=7n
 meas tran digital_w avg digital_power from=6n to=7n
 meas tran digital_a avg digital_current from=6n to=7n

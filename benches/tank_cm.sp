@@ -2,6 +2,10 @@ STORK tank common-mode impedance and centre-tap decoupling at the operating poin
 .param vtune=0.6
 .include benches/ports.spice
 
+* the dividers leave newton without a start at the operating point: gmin stepping, begun at once
+* and taken to a lower gmin than the default, finds it
+.options gmin=1e-10 noopiter
+
 * equal currents into both tank nodes: the common mode alone
 itp 0 xdut.tp dc 0 ac 1
 itn 0 xdut.tn dc 0 ac 1

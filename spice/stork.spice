@@ -46,10 +46,12 @@ x7 VDD VSS decap_unit
 x8 VDD VSS decap_unit
 .ends decoupling_tank
 
-* prescaler decoupling: 2 x 2.5 pF on vddd, so that the dividers' switching stays off the tank's
+* prescaler decoupling on vddd, so that the dividers' switching stays off the tank's: 2.5 pF plain
+* and 2.5 pF behind the damping unit's rsil, because 5 pF of plain mim on the 0.5 nH feed rings
+* near 3.1 GHz, the second stage's output rate, with a q of about 100
 .subckt decoupling_digital VDDD VSS
 x1 VDDD VSS decap_unit
-x2 VDDD VSS decap_unit
+xdamp VDDD VSS damping_unit
 .ends decoupling_digital
 
 * load decoupling: 4 x 2.5 pF beside the load inductor
