@@ -17,11 +17,12 @@ rsourcen driven tn 10
 
 xtap tp tn clkp clkn vddd 0 divider_tap
 
-* first divider_stage not built: 15 fF per side stands in for its clock input
-cstagep clkp 0 15f
-cstagen clkn 0 15f
+* the first two stages of the prescaler, as the tap drives them in stork
+.include benches/divider_tap_load.spice
 
-.options method=gear reltol=1e-4
+* the stages leave newton without a start at the operating point: gmin stepping, begun at once
+* and taken to a lower gmin than the default, finds it
+.options method=gear reltol=1e-4 gmin=1e-10 noopiter
 
 .control
 set num_threads=1

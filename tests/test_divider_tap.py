@@ -9,13 +9,16 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "divider_tap.sp"
 CASES = Path(__file__).resolve().parent / "cases" / "divider_tap"
 NETLIST = ".include build/netlist/divider_tap.spice"
+LOAD = ".include benches/divider_tap_load.spice"
 FIGURE = re.compile(r"^([a-z0-9_]+) = (.*)$")
 
 
 def run_deck(case, tmp_path):
     lines = DECK.read_text().splitlines()
-    assert NETLIST in lines
-    body = [f".include {CASES / case}" if line == NETLIST else line for line in lines[1:]]
+    assert NETLIST in lines and LOAD in lines
+    # the stages need the kit, so a fixed load stands in for them beside the ideal tap
+    cases = {NETLIST: f".include {CASES / case}", LOAD: f".include {CASES / 'fixed_load.spice'}"}
+    body = [cases.get(line, line) for line in lines[1:]]
     deck = tmp_path / "run.sp"
     deck.write_text("\n".join([lines[0], ".param vdd=1.2", ".param vddd=1.2"] + body) + "\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
