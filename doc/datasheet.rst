@@ -55,7 +55,11 @@ Ports
    * - VDD
      - supply
      - 1.14 to 1.26 V
-     - the only supply
+     - supply of the VCO
+   * - VDDD
+     - supply
+     - 1.14 to 1.26 V, as VDD
+     - supply of the prescaler
    * - VSS
      - ground
      - 0 V
@@ -761,6 +765,23 @@ tank holds with its lines. At tt the fine range spans 23.952 to 24.317 GHz
 for an inductor within +2.0 % and -1.8 % of 224 pH, and the wide range
 covers 24.00 to 24.25 GHz within +10 % and -8.7 %. Until the band trim is
 built, the fine-range tolerance is the one that an inductor must meet.
+
+VDDD
+~~~~
+
+VDDD feeds the prescaler alone, so that the dividers' switching current stays
+off the tank's decoupling, and it will also feed the ratio-select logic. It
+must sit within the same 1.14 to 1.26 V as VDD, because the tap's collectors
+and the stages' loads sit on it and every figure here was taken with VDDD
+equal to VDD. STORK holds 5 pF of its own cap_cmim decoupling on VDDD, half of
+it behind the damping unit's rsil, because 5 pF of plain capacitance on a
+0.5 nH feed rings near 3.1 GHz, the second stage's output rate. The benches
+feed VDDD through 0.1 ohm and 0.5 nH, as VDD, and from its own source, so
+the figures hold no coupling between the two supplies through a shared
+feed, ground or substrate. The chip should route VDDD and its return apart
+from VDD up to the pads, and add no large plain capacitance on VDDD without
+damping. The prescaler's current follows VDDD and the corner, because its
+stages are biased by resistor mirrors on VDDD.
 
 VTUNE source
 ~~~~~~~~~~~~

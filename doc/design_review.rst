@@ -12,7 +12,9 @@ each finding below. Unless a row names another run, every figure in the last
 column comes from ``bash .ci/run`` on a clean clone of commit 0dfea92
 (``signoff run`` of both configurations) at the five corners, with the drawn
 core extracted, the tank loss in place and the supply fed through 0.5 nH.
-Rows R19 to R28 are planned and not built yet. Rows called ``review_*`` are
+Rows R22 to R28 are planned and not built yet. R19 to R21 were built with the
+prescaler, and their figures come from the single-bench runs that each names
+(``signoff sim``, at the commit given). Rows called ``review_*`` are
 stretch rows of ``signoff/stork.toml``. They are printed on every
 ``signoff run`` and gate nothing.
 
@@ -293,25 +295,29 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
      - The prescaler (about 4 HBTs and 73 MOS) and stork_ctrl (about
        216 MOS as standard cells) in every VCO transient, which holds 4 HBTs
        and 29 MOS today, would take the sign-off from minutes to hours.
-     - Only the divider, vco and power benches hold the whole prescaler and
-       stork_ctrl. Every other row runs with divider_tap and the first
-       divider_stage, loaded by the second, in place of the prescaler, so
-       that ``.ci/run`` stays within the 30-minute aim on 8 cores.
-     - The divider bench with the whole prescaler, every other row with
-       divider_tap and the first divider_stage loaded by the second, and one
-       whole-circuit transient timed before the rows are written.
-     - Not built yet (``prescaler`` in ``signoff/pending``).
+     - Only the divider, vco, power and startup benches hold the whole
+       prescaler. Every other row runs with divider_tap and the first two
+       stages (``prescaler_front``), selected by ``whole_prescaler`` in
+       ``spice/stork.spice``.
+     - The vco bench at tt timed before the rows were written (note on
+       whole-circuit transients), and the time of ``.ci/run``.
+     - The front alone doubles a VCO transient (23.7 against 11 CPU-s), the
+       whole prescaler takes 38 s and the model bench 2356 CPU-s at tt
+       against about 1050. The 30-minute aim is missed (``ci_time`` in
+       ``signoff/pending``).
    * - R20
      - high
      - slow_cold. A tap within its 10 fF budget lowers the transistors by
        about 0.4 %, which the model does not see, and takes model_wide past
        1 % where the model already reads high.
-     - The model's fixture drives divider_tap, loaded by its first stage,
-       with the same floating sine as core_pair and prints it as a term, in
-       the change that adds the tap.
-     - Rows ``model_wide`` and ``model_fine`` rerun with the tap in the
-       model's fixture.
-     - Not built yet (``prescaler`` in ``signoff/pending``).
+     - The model's fixture drives divider_tap, loaded by its first stage
+       and that by the second, through its own probes on TP and TN with the
+       same floating sine as core_pair, and prints it as the term ``tap``.
+     - Rows ``model_wide`` and ``model_fine`` with the tap in the model's
+       fixture.
+     - At tt the tap term is 2.15 fF and 0.014 mS (wide, VTUNE 0.2 V), and
+       the model's worst errors are 0.696 % wide and 0.194 % fine (model
+       bench at tt, commit db58f62), against 0.694 and 0.196 % before.
    * - R21
      - medium
      - slow_cold, VTUNE 0.2 V. With 40 dB of tap isolation a common-mode
@@ -321,9 +327,15 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        common mode there, differential products within 2 GHz of the tank
        frequency at least 50 dB below the swing, and spurs at RFOUT at most
        -30 dBc (goal -40 dBc) over the four-period window.
-     - The divider bench's spur figures at RFOUT and its largest products at
-       TP and TN.
-     - Not built yet (``prescaler`` in ``signoff/pending``).
+     - Rows ``divider_spurs`` (binding), ``review_divider_spurs``,
+       ``review_tap_cm_products`` and ``review_tap_products`` of the divider
+       bench.
+     - Largest product at RFOUT -75.5 dBc (fast_hot, VTUNE 1.0 V), at TP and
+       TN -91.5 dB common mode and -79.6 dB differential (divider bench at
+       five corners, VTUNE 0.2 and 1.0 V, commit b98e44e at tt, slow_cold
+       and slow_hot, commit 41b55ac at the fast corners). The schematic has no shared ground or substrate
+       path between the prescaler and the tank, so these figures hold only
+       the coupling through the tap and the supplies.
    * - R22
      - medium
      - Eight VPARK taps cannot span the trim. Over the five corners the codes
@@ -744,3 +756,73 @@ tests to fail, while the unpatched copy passes them.
        README.
      - Read.
      - This table.
+
+Review of the prescaler as built
+--------------------------------
+
+The prescaler as built departs from the architecture's plan in six ways: the
+CML latches run with about 0.6 V of load drop, not 0.25 V, with their clock
+pair and tail in triode at 1.14 V and -20 C; cml_to_cmos is two AC-coupled
+CMOS inverters held at a replica inverter's threshold, with weak
+cross-coupled keepers, in place of a differential-to-single-ended amplifier;
+the tap's tail runs in triode at DC until the tank swing lifts its emitter;
+every stage current comes from a resistor mirror on VDDD and follows it;
+stages 2 to 4 carry larger loads for slow_hot; and DIV32 is loaded by the
+clock inverters of four kit flip-flops and 20 fF. One reviewer who had no
+part in the design read the cells, the benches and the notes, and ran the
+tap and sensitivity benches at every corner and hand decks of the tap and the
+four stages driven by a sine in place of the tank (10 ohm per side, 0.28 to
+0.38 V peak per side), on commit b98e44e. The whole divider, startup and
+model benches were not run by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 22 22 22 18
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Latest figure
+   * - P1
+     - medium
+     - The tap's bench loaded it with 15 fF per side, while the first stage,
+       loaded by the second, takes about 94 fF and 0.7 to 1.1 mS at 12 GHz.
+       With the real stages the clock per side is 65 mV at slow_cold and
+       70 mV at slow_hot (0.28 V from the tank), against 179 and 187 mV in
+       the bench and the 0.15 V that the architecture budgets. The chain
+       then divides only near the first stage's own free-running rate. At
+       slow_hot it gives a ratio of 34.07 at 12.8 GHz and still divides at
+       12.65 GHz, about 3 % above the tank's highest frequency there
+       (12.27 GHz), and the 10.5 to 13.5 GHz band is not covered (fast_hot
+       at 10.5 GHz and slow_hot at 13.5 GHz fail).
+     - The tap bench is loaded by the first two stages and 34 fF for the
+       third stage's input, and prints the clock as the stretch row
+       ``review_tap_clock``. The clock itself is not raised yet: the tap's
+       output is set by its current into the stage's input capacitance,
+       and the 6 mA budget leaves no current for it. Open on the pending
+       list as ``tap_clock``.
+     - Tap bench at five corners; divider bench at five corners.
+     - 68 to 114 mV per side (slow_cold to fast_cold, tap bench, commit
+       fc8b628). The divider bench divides by 32 at every corner, both
+       ranges and VTUNE 0.2 and 1.0 V.
+   * - P2
+     - low
+     - VDDD's 5 pF of plain cap_cmim on the 0.5 nH feed rang near 3.1 GHz,
+       the second stage's output rate, with 31 mV peak to peak at tt and
+       44 mV at fast_hot, steady from 4 to 16 ns. No row failed.
+     - Half of the decoupling sits behind the damping unit's rsil, as on the
+       tank's decoupling (``decoupling_digital``).
+     - Divider bench at tt and slow_hot after the change.
+     - See the closing figures of the divider bench.
+
+Cases that were worked and did not fail: the division and duty cycle of the
+four stages and cml_to_cmos at the fast corners with the final sizes
+(31.998 to 32.006, duty 50.1 to 50.2 %); the prescaler's current (5.35 mA at
+tt, 7.3 mA at fast_hot, where no row applies); the tank load with the real
+first stage (4.28 to 4.65 fF and 0.032 to 0.033 mS per side); four mismatch
+seeds of the tap and the stages at slow_cold, 12.2 GHz, which all divided;
+the settling of the divided period (about 3.8 ns), which fits the divider
+bench's windows; the stand-in loads of the third stage's input (34.4 fF
+measured at 3 GHz) and of DIV32.

@@ -63,7 +63,14 @@ on EN, the buffer bias and the output network are all attached. One floating
 sine source drives TP against TN at the amplitude and frequency of the point,
 and the common mode of TP and TN is left to the circuit. Every block that
 touches TP or TN sits behind its own pair of zero-volt probes, and each
-probe pair gives one term: core pair, wide pair, fine pair. Each run starts
+probe pair gives one term: core pair, wide pair, fine pair. The divider tap
+lies outside stork_core, on the stork level, so the fixture rewrites that
+level to reach the tap through its own probe pair (``tap``), with the tap
+loaded by the first stage and that by the second, as ``prescaler_front``
+places them in every bench but the divided-output ones. At tt the tap adds
+2.15 fF and 0.014 mS across TP and TN (wide range, VTUNE 0.2 V, model bench
+at tt on commit db58f62), and the front doubles the CPU time of the bench,
+because its stages switch in every fixture run. Each run starts
 from its own operating point and is read over the whole periods of the
 transistors' window, one nanosecond from 6 ns in the wide range and from
 20 ns in the fine range.

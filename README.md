@@ -1,6 +1,6 @@
 # STORK
 
-STORK is a 24 GHz push-push LC VCO for a body-worn contactless vital-sign radar in IHP SG13G2. A cross-coupled npn13G2 pair oscillates near 12 GHz. Its bases are driven from the opposite collectors through cap_cmim dividers, and the common node CN of the dividers cancels the fundamental and carries the second harmonic. A degenerated common-emitter npn13G2 buffer takes CN to a load inductor and couples the carrier into 50 ohm. The static pin RANGE selects a wide tuning range for FMCW ranging or a fine range for CW Doppler sensing.
+STORK is a 24 GHz push-push LC VCO for a body-worn contactless vital-sign radar in IHP SG13G2. A cross-coupled npn13G2 pair oscillates near 12 GHz. Its bases are driven from the opposite collectors through cap_cmim dividers, and the common node CN of the dividers cancels the fundamental and carries the second harmonic. A degenerated common-emitter npn13G2 buffer takes CN to a load inductor and couples the carrier into 50 ohm. The static pin RANGE selects a wide tuning range for FMCW ranging or a fine range for CW Doppler sensing. A prescaler on its own supply VDDD takes the half carrier from the tank and divides it by 32 into DIV32, the clock of the synthesiser loop's ratio select, which is not built yet.
 
 ```
               VDD ──┬──────────────────┬──────────────────┐
@@ -17,13 +17,16 @@ STORK is a 24 GHz push-push LC VCO for a body-worn contactless vital-sign radar 
    └──────────────────────────┬─────────────────────────────────┘
                               │ EN
                          tail_mirror ── IREF      output_network ── RFOUT
+
+   TP TN ── divider_tap ── divider_stage x4 (12, 6, 3, 1.5 GHz in) ── cml_to_cmos ── DIV32   (all on VDDD)
 ```
 
 ## Ports
 
 | Port | Direction | Range | Function |
 |---|---|---|---|
-| VDD | supply | 1.14 to 1.26 V | the only supply |
+| VDD | supply | 1.14 to 1.26 V | supply of the VCO |
+| VDDD | supply | 1.14 to 1.26 V, as VDD | supply of the prescaler, with 5 pF of its own decoupling |
 | VSS | ground | 0 V | ground and substrate |
 | VTUNE | analog input | 0.2 to 1.0 V | tuning voltage, gate load only |
 | RANGE | static input | VSS or VDD | low selects the wide range, high the fine range; an open pin reads low |
@@ -32,7 +35,7 @@ STORK is a 24 GHz push-push LC VCO for a body-worn contactless vital-sign radar 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash .ci/run` on a clean clone, commit 0dfea92), with the drawn stork_core extracted by Magic (capacitance only, its fingers merged) and every other block as a schematic. Every bench feeds VDD through 0.1 ohm in series with 0.5 nH. The tank line, feed, centre-tap and EN loop inductance and the line, feed and centre-tap loss that extraction cannot see are estimates in `spice/stork.spice`. Limit is the specification's. Typical is the figure at tt and VTUNE 0.6 V, or at the point that the row names, and for a figure taken over the whole VTUNE span (a tuning range, a gain ratio or the model's error) it is that figure at tt. Worst is the worst value over the five corners of the lock, tt, slow_cold (ss, 1.14 V, -20 C), fast_hot (ff, 1.26 V, 85 C), slow_hot (ss, 1.14 V, 85 C) and fast_cold (ff, 1.26 V, -20 C), and over the VTUNE points and mismatch samples that the row has. Where gives the corner and VTUNE point of the worst value, or tt for a row that is judged at tt alone. The figures equal those of the run of commit e311587, which the datasheet quotes, except the model's wide error at tt, 0.674 % there, which moved when the model's tables were taken again at the frequency of its solution.
+Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash .ci/run` on a clean clone, commit 0dfea92), with the drawn stork_core extracted by Magic (capacitance only, its fingers merged) and every other block as a schematic. Every bench feeds VDD and VDDD each through 0.1 ohm in series with 0.5 nH. The tank line, feed, centre-tap and EN loop inductance and the line, feed and centre-tap loss that extraction cannot see are estimates in `spice/stork.spice`. Limit is the specification's. Typical is the figure at tt and VTUNE 0.6 V, or at the point that the row names, and for a figure taken over the whole VTUNE span (a tuning range, a gain ratio or the model's error) it is that figure at tt. Worst is the worst value over the five corners of the lock, tt, slow_cold (ss, 1.14 V, -20 C), fast_hot (ff, 1.26 V, 85 C), slow_hot (ss, 1.14 V, 85 C) and fast_cold (ff, 1.26 V, -20 C), and over the VTUNE points and mismatch samples that the row has. Where gives the corner and VTUNE point of the worst value, or tt for a row that is judged at tt alone. The figures equal those of the run of commit e311587, which the datasheet quotes, except the model's wide error at tt, 0.674 % there, which moved when the model's tables were taken again at the frequency of its solution.
 
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
@@ -85,7 +88,9 @@ Two commands do the whole set-up on a fresh machine of this kind, from the proje
 
 `signoff` is a tool that this project needs and does not contain. It is installed on the machines of this kind, together with xschem, ngspice, Magic, KLayout, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-`signoff/stork_core.toml` judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match and the carrier row on its extraction, with the rest of the VCO as schematics. `signoff/stork.toml` judges every row of the specification on the whole VCO with the core extracted. Four faults are planted by patches in `tests/faults/`: the buffer load returned to VSS instead of its feed (caught by function_typical), the range switch's transmission gates on the wrong phase in both its schematic and its layout script (caught by wide_range), the fine pair's coupling capacitor mistyped in `spice/varactor_fine.spice` (caught by model_fine), and one C2 drawn at C1's size (caught by LVS of the drawn core).
+`signoff/stork_core.toml` judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match and the carrier row on its extraction, with the rest of the VCO as schematics. `signoff/stork.toml` judges every row of the specification on the whole VCO with the core extracted. Five faults are planted by patches in `tests/faults/`: the buffer load returned to VSS instead of its feed (caught by function_typical), the range switch's transmission gates on the wrong phase in both its schematic and its layout script (caught by wide_range_typical), the fine pair's coupling capacitor mistyped in `spice/varactor_fine.spice` (caught by model_fine_typical), the fourth divider stage wired to the second stage's outputs in `spice/prescaler.spice` (caught by prescaler_wide_typical), and one C2 drawn at C1's size (caught by LVS of the drawn core). A planted fault reruns its row at each of the row's corners, so the three faults of the VCO's circuit name rows of the project's own that hold wide_range, model_fine and prescaler_wide at tt alone. Each fault moves its figure alike at every corner.
+
+`make margins` runs the tolerance rows of `margins/stork.toml` at the corners and points that they name (1 nH of supply wiring at five corners, half and twice the EN loop inductance, the tank coupling at k - 0.05 and k + 0.05 and twice the tank's line loss at slow_hot and slow_cold) and writes each row's verdict to `build/margins/rows.txt`. They are stretch rows, too long for CI, and their figures in the datasheet come from the run that it names.
 
 `make model-curves` runs the model alone at every corner in 10 mV steps of VTUNE and writes `build/model/curves.csv` for the datasheet's tuning curves. It has not been run since the model's windows moved to 6 and 20 ns, so the datasheet's curves come from the earlier model run that they name. `make datasheet-plots` redraws the datasheet's plots from a finished `signoff run`.
 
@@ -95,11 +100,12 @@ One bench at one corner is run with `signoff sim signoff/stork.toml BENCH --corn
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: core_pair, varactor_pair, range_switch, buffer_stage, tail_mirror, buffer_bias, output_network |
-| `spice/` | stork_core and stork, hand-written above the leaf cells, the fine varactor pair (varactor_pair at its fine sizes, kept in one place), and the lumped tank and load inductors |
+| `xschem/` | leaf cells: core_pair, varactor_pair, range_switch, buffer_stage, tail_mirror, buffer_bias, output_network, divider_tap, divider_stage, cml_to_cmos |
+| `spice/` | stork_core and stork, hand-written above the leaf cells, the fine varactor pair (varactor_pair at its fine sizes, kept in one place), the prescaler (its four stages at their sizes, its front and the whole chain), and the lumped tank and load inductors |
 | `layout/` | the Magic scripts of the drawn core and its tuning cells, the KLayout PCell generator, the picture script and the finger merge of the extracted netlist |
 | `benches/` | ngspice decks, one per bench; `benches/post/measure.py` measures their waveforms |
 | `signoff/` | the configurations of the VCO and of the drawn core, the locked limits and the pending list |
+| `margins/` | the tolerance rows that `make margins` runs outside CI |
 | `model/` | the frequency model and its command bench |
 | `tests/` | tests of the measurement and model code, their input cases, and the planted faults |
 | `doc/` | the datasheet, the model's documentation, the design review table and the design notes |
