@@ -139,9 +139,9 @@ foreach rate 0.35e9 0.81e9
 end
 
 if $failed = 0
-  let duty_low_pct = $duty_0
-  let duty_high_pct = $duty_1
-  let duty_pct = max(abs(duty_low_pct - 50), abs(duty_high_pct - 50))
+  let duty_350mhz_pct = $duty_0
+  let duty_810mhz_pct = $duty_1
+  let duty_pct = max(abs(duty_350mhz_pct - 50), abs(duty_810mhz_pct - 50))
   let rise_ps = 1e12*max($rise_0, $rise_1)
   let fall_ps = 1e12*max($fall_0, $fall_1)
   let div32_low_v = max($level_low_0, $level_low_1)
@@ -149,7 +149,7 @@ if $failed = 0
   let delay_ps = 1e12*max($delay_rise_0, $delay_rise_1)
   let delay_fall_ps = 1e12*max($delay_fall_0, $delay_fall_1)
   let c2c_ma = -1000*$current_1
-  print duty_pct duty_low_pct duty_high_pct rise_ps fall_ps div32_low_v div32_high_v delay_ps delay_fall_ps c2c_ma
+  print duty_pct duty_350mhz_pct duty_810mhz_pct rise_ps fall_ps div32_low_v div32_high_v delay_ps delay_fall_ps c2c_ma
 else
   echo "error: a crossing of DIV32 or of the input was not found"
 end
