@@ -105,7 +105,7 @@ build/netlist/varactor_pair.spice: xschem/varactor_pair.sym
 # datasheet plots from one signoff run folder and the commit that it ran on
 PLOT_RUN ?= build/signoff/stork
 PLOT_COMMIT ?= HEAD
-PLOTS ?= tuning output model
+PLOTS ?= tuning output model sensitivity
 
 .PHONY: datasheet-plots
 datasheet-plots:

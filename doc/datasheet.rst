@@ -430,7 +430,7 @@ whether the figure comes from the extracted layout or from the model.
      - at most -92 (stretch)
      - noise, extracted
    * - Carrier through 1 nH of supply wiring
-     - wide range, VTUNE 0.6 V
+     - wide range, VTUNE 0.6 V, before the prescaler (make margins)
      - -5.05
      - -1.12
      - -0.43
@@ -713,15 +713,16 @@ The decoupling is part of the common-mode tank, and the trims of the core
 were set with it in place. The damping units damp the ring of the supply
 wiring with the decoupling near 1.3 GHz. Every bench feeds VDD from an ideal
 source through 0.1 ohm in series with 0.5 nH, which stands for the chip's
-supply wiring. Through 1 nH the carrier at VTUNE 0.6 V is -1.12 dBm at tt, -2.58 dBm at slow_cold, -1.61 dBm at fast_hot, -5.05 dBm at slow_hot and -0.43 dBm at fast_cold (signoff run of commit e311587, stretch
-row ``supply_1nh``). The supply wiring of the chip should stay within
+supply wiring. Through 1 nH the carrier at VTUNE 0.6 V is -1.12 dBm at tt, -2.58 dBm at slow_cold, -1.61 dBm at fast_hot, -5.05 dBm at slow_hot and -0.43 dBm at fast_cold (signoff run of commit e311587, before the
+prescaler, stretch row ``supply_1nh``, which ``make margins`` now runs
+outside CI). The supply wiring of the chip should stay within
 1 nH, the largest that was run. A supply network with a resonance of its own
 near 1 GHz or 24 GHz has not been simulated.
 
 The IP also depends on a short VSS return from the tail mirror to the
 decoupling. That loop is estimated at 40 pH in the netlist, because Magic
 extracts no inductance, and the output rows hold with 20 and 80 pH
-(at worst -8.27 dBm in the wide range and -6.17 dBm in the fine range, both at slow_hot, VTUNE 0.2 V and 80 pH, stretch rows ``loop_output_wide`` and ``loop_output_fine`` of the same run).
+(at worst -8.27 dBm in the wide range and -6.17 dBm in the fine range, both at slow_hot, VTUNE 0.2 V and 80 pH, stretch rows ``loop_output_wide`` and ``loop_output_fine`` of the same run, now in ``make margins``).
 
 Tank inductor
 ~~~~~~~~~~~~~
@@ -755,9 +756,14 @@ The drawn lines from the core to the inductor add 60 pH differentially, and
 their series loss at the carrier is estimated from their width, length and
 the skin depth of TopMetal2 (73 mohm per line, 46 mohm per feed and 93 mohm
 on the centre-tap line, in ``spice/stork.spice``). The output at k = 0.25 and
-k = 0.35 and with twice the line loss is printed by the stretch rows
+k = 0.35 and with twice the line loss is given by the stretch rows
 ``tank_k_output_wide``, ``tank_k_output_fine``, ``line_loss_output_wide``
-and ``line_loss_output_fine`` at slow_hot and slow_cold.
+and ``line_loss_output_fine`` at slow_hot and slow_cold, which ``make
+margins`` runs outside CI. In the CI run of commit 0dfea92, before the
+prescaler, the coupling at k - 0.05 and k + 0.05 left at least -7.81 dBm in
+the wide range and -5.13 dBm in the fine range, and twice the line loss
+-10.80 dBm (wide, slow_hot, VTUNE 0.2 V, missed) and -7.76 dBm (fine).
+``make margins`` has not been run on the design with the prescaler.
 
 The inductance sets the carrier as the square root of the 284 pH that the
 tank holds with its lines. At tt the fine range spans 23.952 to 24.317 GHz

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# makes doc/datasheet_tuning.png, doc/datasheet_output.png and doc/datasheet_model.png
-# from the run folder of one signoff run of signoff/stork.toml
+# makes doc/datasheet_tuning.png, doc/datasheet_output.png, doc/datasheet_model.png and
+# doc/datasheet_sensitivity.png from the run folder of one signoff run of signoff/stork.toml
 
 package require json
 package require csv
@@ -133,7 +133,7 @@ proc row_value {values row where} {
 # figures that are not rows, as the bench printed them in its run folder
 proc bench_figures {run bench point} {
     set folder [file join $run spec $bench $point]
-    foreach log {post.log command.log} {
+    foreach log {post.log command.log run.log} {
         if {[file isfile [file join $folder $log]]} {
             set figures {}
             foreach line [split [read_text [file join $folder $log]] \n] {
@@ -144,7 +144,7 @@ proc bench_figures {run bench point} {
             return $figures
         }
     }
-    fail "$folder holds no post.log or command.log"
+    fail "$folder holds no post.log, command.log or run.log"
 }
 
 proc figure {figures name where} {
@@ -290,17 +290,44 @@ proc plot_model {run values source path} {
     gnuplot $path $script
 }
 
+# least clock that the first divider stage still divides, against its frequency
+proc plot_sensitivity {run values source path} {
+    global corners
+    set points {8 9 10 10p5 11 12 13 13p5 14 15 16}
+    set script ""
+    foreach corner $corners {
+        set printed [bench_figures $run divider_sensitivity $corner]
+        same_run [row_value $values first_stage_sensitivity $corner] [figure $printed sens_band_mv divider_sensitivity/$corner] \
+            "first_stage_sensitivity at $corner"
+        set rows {}
+        foreach point $points {
+            lappend rows "[string map {p .} $point] [figure $printed sens_${point}ghz_mv divider_sensitivity/$corner]"
+        }
+        append script [datablock sensitivity_$corner $rows]
+    }
+
+    append script "set title 'Least clock that the first stage divides, 300 ohm source, $source, schematic'\n"
+    append script "set xlabel 'clock (GHz)'\nset ylabel 'peak per side (mV)'\nset xrange \[7.5:16.5\]\nset key top center\n"
+    append script "set object 1 rect from 10.5,0 to 13.5,150 fc rgb '#e8f0e8' fs solid 0.5 noborder behind\n"
+    set curves {}
+    foreach corner $corners {
+        lappend curves "\$sensitivity_$corner with linespoints pt 7 ps 0.6 [style $corner] title '$corner'"
+    }
+    append script "plot [join $curves {, }]\n"
+    gnuplot $path $script
+}
+
 # main
 if {[llength $argv] < 2} {
-    fail "usage: tclsh doc/plots.tcl RUN_FOLDER COMMIT ?tuning? ?output? ?model?"
+    fail "usage: tclsh doc/plots.tcl RUN_FOLDER COMMIT ?tuning? ?output? ?model? ?sensitivity?"
 }
 set plots [lrange $argv 2 end]
 if {![llength $plots]} {
-    set plots {tuning output model}
+    set plots {tuning output model sensitivity}
 }
 foreach plot $plots {
-    if {$plot ni {tuning output model}} {
-        fail "no plot named $plot: tuning, output or model"
+    if {$plot ni {tuning output model sensitivity}} {
+        fail "no plot named $plot: tuning, output, model or sensitivity"
     }
 }
 
