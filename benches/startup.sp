@@ -38,8 +38,9 @@ foreach tag wide fine
   let b_supply = v(vdd)
   wrdata dc_{$tag}.txt b_vpark b_vwide b_wide_gate_p b_wide_gate_n b_fine_gate_p b_fine_gate_n b_wide_control b_fine_control b_tail_gate b_vbuf b_supply
 
-  * the output and bias figures take the last nanosecond, the divided ratio the last eight
-  tran 1p 30n 22n 1p
+  * the output and bias figures take the last nanosecond, the divided ratio the last eight, where
+  * the third and fourth stages' swing and cml_to_cmos's delay have settled after power-on
+  tran 1p 36n 28n 1p
   linearize
   let vdiff = v(xdut.tp) - v(xdut.tn)
   let vout = v(rfout)
