@@ -815,7 +815,9 @@ model benches were not run by the reviewer.
      - Half of the decoupling sits behind the damping unit's rsil, as on the
        tank's decoupling (``decoupling_digital``).
      - Divider bench at tt and slow_hot after the change.
-     - See the closing figures of the divider bench.
+     - Ratio 32.000 to 32.001, duty 49.7 to 50.2 %, largest product at
+       RFOUT -100.8 dBc (divider bench at tt and slow_hot, VTUNE 0.2 and
+       1.0 V, commit 4d2e275).
 
 Cases that were worked and did not fail: the division and duty cycle of the
 four stages and cml_to_cmos at the fast corners with the final sizes
