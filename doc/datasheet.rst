@@ -230,6 +230,11 @@ the IREF range holds the rest of the runs.
 Electrical characteristics
 --------------------------
 
+These figures describe the design before the prescaler. The tap and the
+first two stages of the prescaler now load the tank in every row and lower
+the carrier by 0.15 to 0.17 % at tt, and the present figures stand in the
+README's results and in the section on the divided output.
+
 Every figure below comes from one run of ``signoff run signoff/stork.toml``
 of commit e311587 (``bash .ci/run`` on a clean clone), and the clean-clone
 run of commit 0dfea92 gave the same figures except the model's, whose tables
@@ -658,6 +663,155 @@ range it peaks at 0.71, 0.73 and 0.70 GHz/V. These are central differences
 over 10 mV of ``build/model/curves.csv`` from the same ``make model-curves``
 run, so they read somewhat above the 0.1 V steps of the tuning bench. They too
 describe the design of commit b33ed2b.
+
+Divided output
+--------------
+
+A prescaler on its own supply VDDD divides the tank's half carrier by 32. The
+divider tap, a differential npn13G2 pair AC-coupled to TP and TN through
+5.2 fF cap_cmim, drives four static CML divide-by-two stages of sg13_lv MOS
+(12, 6, 3 and 1.5 GHz inputs), and cml_to_cmos turns the last stage's output
+into DIV32, rail to rail on VDDD. DIV32 is internal and will clock the ratio
+select, which is not built yet, so the benches load it with the clock
+inverters of four kit flip-flops and 20 fF. Every figure in this section
+comes from ``signoff run signoff/stork.toml`` in ``bash .ci/run`` on a clean
+clone of commit dbc87fd, with the core extracted and the prescaler as
+schematics, except where a row says otherwise. The divider bench measures
+over one window of at least four DIV32 periods that opens 18 ns after the
+operating point, and takes the carrier at RFOUT. Min and Max are taken over
+the five corners and the points that a row names, and Typ is the figure at
+tt, in the wide range at VTUNE 0.2 V where the row has ranges and points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 8 8 8 7 17
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+   * - Carrier over DIV32
+     - both ranges, VTUNE 0.2 and 1.0 V
+     - 32.000
+     - 32.000
+     - 32.001
+     -
+     - 31.98 to 32.02
+   * - DIV32 frequency
+     - both ranges, VTUNE 0.2 and 1.0 V
+     - 0.703
+     - 0.724
+     - 0.809
+     - GHz
+     -
+   * - DIV32 duty cycle
+     - both ranges, VTUNE 0.2 and 1.0 V
+     - 49.66
+     - 50.16
+     - 50.22
+     - %
+     - 40 to 60 (own row)
+   * - Largest divider product at RFOUT
+     - within 2 GHz of the carrier, both ranges
+     -
+     - -106.2
+     - -74.2
+     - dBc
+     - at most -30 (own row), -40 (stretch)
+   * - Largest common-mode product at TP and TN
+     - within 2 GHz of the carrier, against its common mode
+     -
+     - -108.1
+     - -93.0
+     - dB
+     - at most -45 (stretch)
+   * - Largest differential product at TP and TN
+     - within 2 GHz of the tank frequency, against the swing
+     -
+     - -108.5
+     - -79.5
+     - dB
+     - at most -50 (stretch)
+   * - Ratio error after power-on
+     - 28 to 36 ns, 8 samples, VTUNE 0.2 and 1.0 V, slow_cold
+     - 0.042
+     -
+     - 0.059
+     - %
+     - at most 0.1 (own row)
+   * - Current from VDDD
+     - wide range, VTUNE 0.6 V
+     -
+     - 5.32
+     -
+     - mA
+     - at most 6 (own row)
+   * - Tank load of the tap per side
+     - at its operating point, 12.06 GHz
+     - 4.29
+     - 4.51
+     - 4.75
+     - fF
+     - at most 10 (own row)
+   * - Tank conductance of the tap per side
+     - at its operating point, 12.06 GHz
+     - 0.030
+     - 0.032
+     - 0.033
+     - mS
+     - at most 0.1 (own row)
+   * - Clock from the tap per side
+     - 0.3 V per side from the tank at 12.06 GHz
+     - 68
+     - 92
+     - 114
+     - mV
+     - at least 150 (stretch, missed)
+   * - First stage's sensitivity
+     - worst of 10.5, 12 and 13.5 GHz, 300 ohm source
+     - 53.7
+     - 53.7
+     - 127.8
+     - mV
+     - at most 150 (own row)
+
+The typical spur at RFOUT is at tt, VTUNE 0.2 V, and the largest, -74.2 dBc,
+at fast_hot, VTUNE 1.0 V, 1.6 GHz from the carrier. The schematic holds no
+shared ground, substrate or supply path between the prescaler and the tank,
+so these products are only what the tap and the two supplies pass. The
+model's term for the tap, from its large-signal drive, is 2.0 to 2.3 fF
+across TP and TN, 4.0 to 4.6 fF per side, close to the AC figures above, and
+the tap lowers the carrier by 0.15 to 0.17 % at tt against the design before
+the prescaler.
+
+The first stage's sensitivity curve is the least clock per side, at its pins
+from a 300 ohm source, at which it still divides by two, loaded by the
+second stage. Its minimum lies near the stage's free-running rate, 12 GHz at
+tt and slow_hot, 11 GHz at slow_cold and 13.5 to 14 GHz at the fast corners.
+
+.. figure:: datasheet_sensitivity.png
+   :alt: sensitivity of the first divider stage against its clock frequency
+
+   Least clock per side that the first stage divides, divider_sensitivity
+   bench at five corners, from the same run, schematic.
+
+The tap gives 68 to 114 mV per side at that clock, less than the 150 mV that
+the architecture budgets, so the chain divides by locking the first stage
+near its own rate. Over the tank's range at every corner the divider bench
+divides by 32 in both ranges, and hand runs of the tap and the four stages
+driven from a sine in place of the tank (design review P1) divided up to
+12.65 GHz at slow_hot, about 3 % above the tank's highest frequency there,
+and failed at 12.8 GHz. An inductor-free tap with more clock needs more
+current than the 6 mA budget leaves, and is open on the pending list.
+
+The prescaler draws 5.32 mA from VDDD at tt (6.38 mW), which brings the
+IP's total to 26.1 mW with VDD and IREF. Its stages are biased by resistor
+mirrors on VDDD, so the current follows VDDD and the corner. In the tap
+bench, which holds the tap with the first two stages, that part draws 2.8 mA
+at slow_cold and 5.5 mA at fast_hot.
 
 Layout
 ------

@@ -270,6 +270,15 @@ fast_cold and at 0.8 V at fast_cold, which raised the high reading there by
 share left between a solution and its tables is 0.046 to 0.094 %
 (``table_shift_pct``).
 
+With the prescaler's tap and first two stages on the tank, in the fixture
+as the term ``tap`` and on the transistors, the clean-clone run of commit
+dbc87fd gave +0.696 and +0.194 % at tt, +0.857 and +0.437 % at slow_cold,
+-0.508 and -0.248 % at fast_hot, +0.857 and +0.367 % at slow_hot and -0.532
+and -0.202 % at fast_cold (wide and fine, at the same VTUNE points as
+above), with ``table_shift_pct`` at most 0.094 %. The tap moves both the
+model and the transistors by about the same share, so the errors moved by at
+most 0.002 % in the wide range and 0.005 % in the fine range.
+
 In the wide range the model reads 0.33 to 0.53 % low at VTUNE 0.2 V and high
 at 1.0 V at every corner, which is the drawn wide pair (see below). Each
 corner's run took 6 to 7.5 minutes with the fixture runs of a pass in one
