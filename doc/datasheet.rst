@@ -796,7 +796,9 @@ tt and slow_hot, 11 GHz at slow_cold and 13.5 to 14 GHz at the fast corners.
    :alt: sensitivity of the first divider stage against its clock frequency
 
    Least clock per side that the first stage divides, divider_sensitivity
-   bench at five corners, from the same run, schematic.
+   bench at five corners, from the same run, schematic. The shaded box is
+   the row's band, 10.5 to 13.5 GHz up to 150 mV. At slow_hot the stage did
+   not divide at 16 GHz within the search's 500 mV.
 
 The tap gives 68 to 114 mV per side at that clock, less than the 150 mV that
 the architecture budgets, so the chain divides by locking the first stage

@@ -306,8 +306,8 @@ proc plot_sensitivity {run values source path} {
         append script [datablock sensitivity_$corner $rows]
     }
 
-    append script "set title 'Least clock that the first stage divides, 300 ohm source, $source, schematic'\n"
-    append script "set xlabel 'clock (GHz)'\nset ylabel 'peak per side (mV)'\nset xrange \[7.5:16.5\]\nset key top center\n"
+    append script "set title 'First divider stage, 300 ohm source, $source'\n"
+    append script "set xlabel 'clock (GHz)'\nset ylabel 'peak per side (mV)'\nset xrange \[7.5:16.5\]\nset key top left\n"
     append script "set object 1 rect from 10.5,0 to 13.5,150 fc rgb '#e8f0e8' fs solid 0.5 noborder behind\n"
     set curves {}
     foreach corner $corners {
