@@ -303,7 +303,10 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        whole-circuit transients), and the time of ``.ci/run``.
      - The front alone doubles a VCO transient (23.7 against 11 CPU-s), the
        whole prescaler takes 38 s and the model bench 2356 CPU-s at tt
-       against about 1050. The 30-minute aim is missed (``ci_time`` in
+       against about 1050. The clean-clone ``.ci/run`` of commit dbc87fd
+       took 4395 s on 8 cores and 538 CPU-minutes, against 2659 s and 298
+       CPU-minutes for commit 0dfea92 on the same machine, so the 30-minute
+       aim and the 180 CPU-minutes are missed (``ci_time`` in
        ``signoff/pending``).
    * - R20
      - high

@@ -62,7 +62,7 @@ The project adds binding rows of its own, from the same run: every HBT's peak VC
 
 The mismatch samples draw one variation for each merged group of fingers, which overstates the length and width mismatch of the varactors and the range switch (see the note on extracted fingers).
 
-The drawn core alone (`signoff run signoff/stork_core.toml`, same run) gives -1.6 dBm at 23.65 GHz at tt, -2.3 dBm at 23.38 GHz at slow_cold, -2.5 dBm at 24.24 GHz at fast_hot, -4.8 dBm at 23.21 GHz at slow_hot and -1.2 dBm at 24.24 GHz at fast_cold for the same carrier row, with zero DRC errors and an LVS match.
+The drawn core alone (`signoff run signoff/stork_core.toml`, same run, with signoff's own extraction and the whole prescaler in the vco bench) gives -1.8 dBm at 23.61 GHz at tt, -2.4 dBm at 23.34 GHz at slow_cold, -2.7 dBm at 24.20 GHz at fast_hot, -5.0 dBm at 23.17 GHz at slow_hot and -1.4 dBm at 24.20 GHz at fast_cold for the same carrier row, with zero DRC errors and an LVS match, and ends in SIGNOFF PASS.
 
 Stretch rows that are printed as missed, each with its worst figure from the same run: the varactor oxide against the 1.5 V budget in the section Operating point and budgets of the STORK architecture (1.555 V, fast_cold, VTUNE 1.0 V), the common-mode impedance of the tank over 22.5 to 25.9 GHz (42.7 ohm against a 60 ohm budget, slow_cold), the carrier at CN (33.4 mV against 65 mV, slow_cold, VTUNE 0.2 V, a budget that assumed the earlier buffer's gain of 2.6), the output network's rejection of 12 GHz (5.8 dB against an 8 dB credit, slow_hot), the saturation of the core pair at the fast corners (lowest VCE 0.204 V against 0.3 V at fast_hot, highest forward base-collector voltage 0.655 V against 0.5 V at fast_cold, both at VTUNE 1.0 V), and the clock that the divider tap gives the first stage (68 mV per side against the architecture's 150 mV, slow_cold; design review P1, and `tap_clock` on the pending list). The saturation budget is still missed after three recorded attempts (see the note on core saturation). The margin targets at all five corners (output at least -8.5 dBm, every VCE at most 1.44 V) and 150 MHz of fine range on each side of 24.125 GHz at tt are met, the upper side with 0.6 MHz to spare (24.2756 GHz). The tolerance rows of the tank, the EN loop and 1 nH of supply wiring now run in `make margins`, and their last figures, from the run of commit 0dfea92 before the prescaler, are in the datasheet.
 
@@ -85,7 +85,7 @@ Two commands do the whole set-up on a fresh machine of this kind, from the proje
     make vco          # netlists and the drawn core, then the VCO at typical: carrier frequency and power
     bash .ci/run      # installs make, patch, numpy and pytest, then `make check`, as CI does
 
-`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` took 2659 s on 8 cores and 298 CPU-minutes (user and system time from `/usr/bin/time -v`) on a clean clone of commit 0dfea92 with an empty HOME, the run that the tables quote. Commit 1e23b8e took 2783 s and 317 CPU-minutes on the same machine, run right after it, and 1312 s and 150 CPU-minutes on the machine of its own run, so machines of this kind differ by about two times and only times from one machine compare. Both are above the 30-minute aim, which stands in `signoff/pending`.
+`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` took 4395 s on 8 cores and 538 CPU-minutes (user and system time from `/usr/bin/time -v`) on a clean clone of commit dbc87fd with an empty HOME, the run that the tables quote, against 2659 s and 298 CPU-minutes for commit 0dfea92, before the prescaler, on the same machine. Both are above the 30-minute aim and the 180 CPU-minutes, which stand in `signoff/pending`. The model bench with the prescaler's front in every fixture run, the startup bench with the whole prescaler in 16 power-on runs and the divider bench take most of the added time (see the note on whole-circuit transients).
 
 `signoff` is a tool that this project needs and does not contain. It is installed on the machines of this kind, together with xschem, ngspice, Magic, KLayout, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
