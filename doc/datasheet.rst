@@ -815,6 +815,17 @@ mirrors on VDDD, so the current follows VDDD and the corner. In the tap
 bench, which holds the tap with the first two stages, that part draws 2.8 mA
 at slow_cold and 5.5 mA at fast_hot.
 
+Every device of the prescaler stays within the process specification's
+ratings. The tap's HBTs, one emitter each, carry at most 0.7 mA (1.41 mA of
+tail at fast_hot, shared by the pair) against 3.5 mA, with a peak VCE of
+1.11 V at fast_cold (tap bench with 0.5 V from the tank, stand-in load of an
+earlier cut of the bench). Every MOS gate sits between VSS and VDDD, at most
+1.26 V against the 1.65 V oxide rating, because the stages' clock inputs and
+cml_to_cmos's inputs are AC-coupled onto bias points inside the rails. The
+largest DC current of a stage, 2.8 mA in the first stage at fast_hot, spreads
+over 96 tail fingers. These are counted from the bench figures and the
+schematics, not from a layout, since the prescaler is not drawn.
+
 Layout
 ------
 
