@@ -819,12 +819,13 @@ Every device of the prescaler stays within the process specification's
 ratings. The tap's HBTs, one emitter each, carry at most 0.7 mA (1.41 mA of
 tail at fast_hot, shared by the pair) against 3.5 mA, with a peak VCE of
 1.11 V at fast_cold (tap bench with 0.5 V from the tank, stand-in load of an
-earlier cut of the bench). Every MOS gate sits between VSS and VDDD, at most
-1.26 V against the 1.65 V oxide rating, because the stages' clock inputs and
-cml_to_cmos's inputs are AC-coupled onto bias points inside the rails. The
-largest DC current of a stage, 2.8 mA in the first stage at fast_hot, spreads
-over 96 tail fingers. These are counted from the bench figures and the
-schematics, not from a layout, since the prescaler is not drawn.
+earlier cut of the bench). The MOS devices see at most VDDD, 1.26 V, across
+their oxide at DC, and their AC-coupled clock and input gates swing by at most
+about 0.6 V per side around bias points inside the rails, so no gate nears
+the 1.65 V rating. No bench prints the prescaler's peak gate voltage. The
+largest DC current of a stage, 2.8 mA in the first stage at fast_hot, splits
+over two tails of 96 fingers each. These are counted from the bench figures
+and the schematics, not from a layout, since the prescaler is not drawn.
 
 Layout
 ------
