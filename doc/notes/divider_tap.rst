@@ -49,5 +49,13 @@ No point of an 18-point grid (coupling capacitor 1.6 to 2.0 um, RT 6 and
 0.3 V input and a base-collector voltage within 0.5 V at fast_cold with 0.5 V
 input. Points within 10 mV of 0.2 V at slow_cold, or above it, reached 0.55 to 0.65 V there. Keeping
 the tail saturated at slow_cold (RT 3 or 4.5 um long) raised that voltage to
-0.60 to 0.72 V. The cell keeps the saturation limit and gives 179 mV at
-slow_cold, above the 0.15 V that the first stage needs.
+0.60 to 0.72 V. The cell keeps the saturation limit and gave 179 mV at
+slow_cold into 15 fF per side.
+
+That load stood in for the first stage before it existed, and it was far too
+light. The first stage, loaded by the second, takes about 94 fF and 0.7 to
+1.1 mS per side at 12 GHz, and with it in the bench the clock is 68 mV per
+side at slow_cold, 73 mV at slow_hot, 92 mV at tt and 113 to 114 mV at the
+fast corners (tap bench, clean-clone run of commit dbc87fd), below the 0.15 V
+that the architecture budgets (design review P1). The bench now holds the
+first two stages as the tap's load, and the shortfall is open.
