@@ -22,23 +22,10 @@ rinn source_n inn 1k
 
 xdut inp inn div32 vddd 0 cml_to_cmos
 
-* clock pins of four flip-flops: the input inverter of the kit's sg13g2_dfrbp_1 (n 0.74 um,
-* p 1.12 um) each into about 3 fF of its cell, on their own source so that the supply current
-* is the converter's alone
+* the clock pins of the logic, on their own source so that the supply current is the converter's alone
+.include benches/clock_load.spice
 vlogic logic 0 dc {vddd}
-xclock_n1 clock_neg1 div32 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
-xclock_p1 clock_neg1 div32 logic logic sg13_lv_pmos w=1.12u l=0.13u ng=1
-xclock_n2 clock_neg2 div32 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
-xclock_p2 clock_neg2 div32 logic logic sg13_lv_pmos w=1.12u l=0.13u ng=1
-xclock_n3 clock_neg3 div32 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
-xclock_p3 clock_neg3 div32 logic logic sg13_lv_pmos w=1.12u l=0.13u ng=1
-xclock_n4 clock_neg4 div32 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
-xclock_p4 clock_neg4 div32 logic logic sg13_lv_pmos w=1.12u l=0.13u ng=1
-cclock_neg1 clock_neg1 0 3f
-cclock_neg2 clock_neg2 0 3f
-cclock_neg3 clock_neg3 0 3f
-cclock_neg4 clock_neg4 0 3f
-cwire div32 0 20f
+xclock_load div32 logic 0 clock_load
 
 .control
 set num_threads=1

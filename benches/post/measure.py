@@ -357,19 +357,6 @@ def falling_crossings(time, values, level):
     return np.array(crossings)
 
 
-def divided_window(time, divided, supply):
-    # whole periods of the divided output between its first and last rising edge in the window
-    if np.ptp(divided) < MIN_DIVIDED_SWING * supply:
-        raise MeasureError(f"the divided output swings {np.ptp(divided):.3g} V on a {supply:.3g} V supply, "
-                           f"not rail to rail")
-    edges = rising_crossings(time, divided)
-    periods = len(edges) - 1
-    if periods < MIN_DIVIDED_PERIODS:
-        raise MeasureError(f"the divided output has {max(periods, 0)} whole periods in the window, "
-                           f"at least {MIN_DIVIDED_PERIODS} needed")
-    return edges
-
-
 def duty_cycle(time, divided, edges):
     level = (divided.max() + divided.min()) / 2
     falls = falling_crossings(time, divided, level)
@@ -415,25 +402,27 @@ def largest_product(time, values, first, last, centre, divided_hz):
     return dbc(max(products[index], 1e-12 * carrier), carrier), offsets[index]
 
 
-def carrier_window(time, carrier, divided, supply):
-    # the divided edges inside the carrier's own edges, so that both are counted over one window
-    edges = divided_window(time, divided, supply)
+def divided_window(time, carrier, divided, supply):
+    # whole periods of the divided output inside the carrier's own edges, and the carrier's periods
+    # over them, so that both are counted over one window
+    if np.ptp(divided) < MIN_DIVIDED_SWING * supply:
+        raise MeasureError(f"the divided output swings {np.ptp(divided):.3g} V on a {supply:.3g} V supply, "
+                           f"not rail to rail")
+    edges = rising_crossings(time, divided)
     crossings = rising_crossings(time, carrier)
-    if len(crossings) < 2:
-        raise MeasureError("the carrier has no whole period in the window")
-    inside = edges[(edges >= crossings[0]) & (edges <= crossings[-1])]
-    if len(inside) - 1 < MIN_DIVIDED_PERIODS:
-        raise MeasureError(f"the divided output has {max(len(inside) - 1, 0)} whole periods within the carrier's "
-                           f"edges, at least {MIN_DIVIDED_PERIODS} needed")
-    return inside
+    if len(crossings) >= 2:
+        edges = edges[(edges >= crossings[0]) & (edges <= crossings[-1])]
+    if len(edges) - 1 < MIN_DIVIDED_PERIODS:
+        raise MeasureError(f"the divided output has {max(len(edges) - 1, 0)} whole periods in the window, "
+                           f"at least {MIN_DIVIDED_PERIODS} needed")
+    return edges, periods_between(time, carrier, edges[0], edges[-1])
 
 
 def divided_ratio(path, supply):
     waves = read_waves(path)
-    time = waves["time"]
-    carrier = column(waves, "vout", path)
-    edges = carrier_window(time, carrier, column(waves, "div32", path), supply)
-    return periods_between(time, carrier, edges[0], edges[-1]) / (len(edges) - 1)
+    edges, carrier_periods = divided_window(waves["time"], column(waves, "vout", path),
+                                            column(waves, "div32", path), supply)
+    return carrier_periods / (len(edges) - 1)
 
 
 def divider_figures(directory, supply):
@@ -444,10 +433,9 @@ def divider_figures(directory, supply):
         time = waves["time"]
         carrier = column(waves, "vout", path)
         divided = column(waves, "div32", path)
-        edges = carrier_window(time, carrier, divided, supply)
+        edges, carrier_periods = divided_window(time, carrier, divided, supply)
         first, last = edges[0], edges[-1]
         periods = len(edges) - 1
-        carrier_periods = periods_between(time, carrier, first, last)
         divided_hz = periods / (last - first)
         carrier_hz = carrier_periods / (last - first)
         figures[f"{tag}_ratio"] = carrier_periods / periods
