@@ -71,9 +71,8 @@ places them in every bench but the divided-output ones. At tt the tap adds
 2.15 fF and 0.014 mS across TP and TN (wide range, VTUNE 0.2 V, model bench
 at tt on commit db58f62), and the front doubles the CPU time of the bench,
 because its stages switch in every fixture run. Each run starts
-from its own operating point and is read over the whole periods of the
-transistors' window, one nanosecond from 6 ns in the wide range and from
-20 ns in the fine range.
+from its own operating point and is read over the whole periods of one
+nanosecond from 6 ns, in either range.
 
 The parasitic capacitance comes from the extracted stork_core in
 ``$SIGNOFF_NETLIST``. Each capacitor's nets are resolved to schematic nets by
@@ -205,15 +204,28 @@ KLU solver.
 Windows
 -------
 
-The fixture is read over the transistors' windows, because it settles as
-the VCO does. Driven from its operating point, the varactor gates settle
-behind their coupling capacitors, and in the fine range the parked wide
-pair's control node settles through the VPARK filter as well. In hand runs of
-the fixture deck of commit 69d463b, extended to 21 ns, on the schematic core
-at typical with 0.92 V at 12.0 GHz, the parked wide pair read 130.2 fF in a
+Driven from its operating point, the fixture's varactor gates settle behind
+their coupling capacitors, and in the fine range the parked wide pair's
+control node settles through the VPARK filter as well. In hand runs of the
+fixture deck of commit 69d463b, extended to 21 ns, on the schematic core at
+typical with 0.92 V at 12.0 GHz, the parked wide pair read 130.2 fF in a
 window from 3 ns, 132.5 fF from 6 ns and 134.1 fF from 20 ns (fine range,
 VTUNE 0.6 V). In the wide range the wide pair read 159.1, 160.3 and 161.2 fF,
 and the core pair's conductance went from -3.15 to -3.11 and -3.10 mS.
+
+Until 1 ns the fixture therefore holds each varactor pair's control node
+through 10 ohm on a 1 uF reference that the operating point charges to the
+node's bias, and each gate through 300 ohm on VDD. These are the nodes' means
+in steady state, because no direct current flows into them, and 300 ohm
+against a gate's coupling capacitor leaves the drive's swing on the gate
+within a few percent. The window then waits only for the core pair's base
+bias, which settles with about 2 ns, and opens at 6 ns in both ranges. The
+note on the fixture hold gives the runs. The transistors keep their windows,
+6 ns in the wide range and 20 ns in the fine range, since an oscillating
+tank cannot be held without loading it. A fine window at 12 ns read every
+fine carrier 1.5 to 5.2 MHz high and the fine fundamentals up to 2.1 dB low
+at slow_cold and slow_hot (tuning and output benches at five corners, both
+windows cut from the same runs), so it was not taken.
 
 KLU gave the same carrier to twelve digits and the same admittances to eight
 as ngspice's default solver on one point of each of the model's decks, run by
@@ -283,9 +295,10 @@ In the wide range the model reads 0.33 to 0.53 % low at VTUNE 0.2 V and high
 at 1.0 V at every corner, which is the drawn wide pair (see below). Each
 corner's run took 6 to 7.5 minutes with the fixture runs of a pass in one
 deck (commit faeef0b). The bench
-now splits each pass over four decks that run at once, and runs its
-transistor points in one deck a range beside them, which gave the same
-figures at slow_hot in 98 s (commit 2511518). The first pass widened its
+now splits each pass over as many decks as it runs at once, a quarter of
+the machine's cores (two on 8 cores), because signoff runs it at five corners
+side by side, and queues its transistor points, one deck a range, in the
+same pool. The first pass widened its
 window once for two to nine of the ten points, those of lowest amplitude, and
 never twice. With ``--at line_loss=2`` at slow_hot (hand run at commit
 f7a3f46) the transistors settle at 0.48 to 0.59 V, the window opens at 0.63 V

@@ -93,14 +93,14 @@ class Model:
         for point, (frequency, amplitudes) in grid.items():
             for index, amplitude in enumerate(amplitudes):
                 runs.append((f"{point[0]}_{decks.label(point[1])}_a{index}",
-                             {**settings(*point), "amplitude": amplitude, "frequency": frequency}, decks.WINDOWS[point[0]]))
+                             {**settings(*point), "amplitude": amplitude, "frequency": frequency}, decks.FIXTURE_WINDOW))
         probes = self.workspace.drive_deck(name, self.placed, runs)
         tables = {}
         for point, (frequency, amplitudes) in grid.items():
             rows = {probe: [] for probe in probes}
             for index in range(len(amplitudes)):
                 tag = f"{point[0]}_{decks.label(point[1])}_a{index}"
-                for probe, value in self.workspace.read_drive(name, tag, probes, frequency, decks.WINDOWS[point[0]]).items():
+                for probe, value in self.workspace.read_drive(name, tag, probes, frequency, decks.FIXTURE_WINDOW).items():
                     rows[probe].append(value)
             tables[point] = {probe: oscillator.Table(amplitudes, [frequency], values) for probe, values in rows.items()}
         return tables
@@ -212,8 +212,8 @@ def main():
         curves(Model(workspace), folder, float(os.environ["SIGNOFF_CURVE_STEP"]))
         return
     points = [(range_name, vtune) for range_name in RANGES for vtune in VTUNE_POINTS]
-    transistors_done = workspace.oscillator_deck(points)
     model = Model(workspace)
+    transistors_done = workspace.oscillator_deck(points)
     model.predict(points)
     core_ac = model.small_signal(REFERENCE)
     transistors = transistors_done()

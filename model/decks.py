@@ -3,14 +3,18 @@ from pathlib import Path
 from . import describing, fixtures
 
 STEP = "1p"
-# one window for the fixture and the transistors in each range, opened after the varactor gates have
-# settled behind their coupling capacitors; the parked wide pair's control node adds a tail of about 5 ns
+# the transistors' window in each range, opened after the varactor gates have settled behind their
+# coupling capacitors; the parked wide pair's control node adds a tail of about 5 ns
 WINDOWS = {"wide": 6e-9, "fine": 20e-9}
+# the driven fixture holds its varactor nodes at their mean until the release, so its window waits
+# only for the core's base bias, as the transistors' wide window does, in either range
+RELEASE = 1e-9
+FIXTURE_WINDOW = WINDOWS["wide"]
 SPAN = 1e-9
 # the drive saves a little before its window, so that the window's first edge is interpolated
 LEAD = 0.5e-9
-# fixture decks that run at once in each pass
-DRIVE_DECKS = 4
+# decks of each pass, as many as the model runs at once
+DRIVE_DECKS = fixtures.RUNS_AT_ONCE
 
 label = describing.point_label
 
@@ -61,7 +65,7 @@ class Workspace:
         return lines
 
     def drive_deck(self, name, caps, points):
-        subckt, probes = fixtures.fixture_subckt(self.design, caps)
+        subckt, probes = fixtures.fixture_subckt(self.design, caps, RELEASE)
         probes = [*probes, *fixtures.STORK_PROBES]
         lines = self._preamble("STORK model: the core's blocks driven across TP and TN", False)
         lines += [f".include {path}" for path in self.design.core_includes]

@@ -1,5 +1,7 @@
+import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -7,6 +9,15 @@ from . import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 TANK_NODES = ("TP", "TN")
+
+# the drive's first cycles push charge onto the varactors' control nodes and gates, which then relax
+# for tens of nanoseconds; until the release each control node is held on a reference charged to its
+# operating point and each gate on VDD, their mean in steady state, so the window can open early
+HOLD_CELL = "varactor_pair"
+HOLD_CONTROL = "ctrl"
+HOLD_GATES = ("gp", "gn")
+HOLD_SUPPLY = "VDD"
+HOLD_EDGE = 0.1e-12
 
 
 class FixtureError(Exception):
@@ -105,6 +116,42 @@ class Design:
                 nets.update(word.lower() for word in words[1:3])
         return name if name in nets else None
 
+    def paths_of(self, cell):
+        # instance paths of a cell below stork_core, such as xfine.xpair
+        found = []
+
+        def walk(prefix, body):
+            for line in body:
+                words = line.split()
+                if words[0][0].lower() != "x":
+                    continue
+                _, inner = instance_nodes(words)
+                path = prefix + words[0].lower()
+                if inner == cell:
+                    found.append(path)
+                elif inner in self.library:
+                    walk(path + ".", self.library[inner][1])
+
+        walk("", self.body)
+        return found
+
+    def port_net(self, path, port):
+        # the net of stork_core that a port of the instance at path reaches
+        nets, body, prefix = None, self.body, ""
+        for name in path.split("."):
+            line = next((line for line in body if line.split()[0].lower() == name), None)
+            if line is None:
+                raise netlist.NetlistError(f"no instance {prefix}{name} in stork_core")
+            nodes, cell = instance_nodes(line.split())
+            if cell not in self.library:
+                raise netlist.NetlistError(f"no subcircuit {cell} for {prefix}{name}")
+            ports, inner = self.library[cell]
+            outer = [node if nets is None else nets.get(node.lower(), prefix + node.lower()) for node in nodes]
+            nets, body, prefix = {item.lower(): net for item, net in zip(ports, outer)}, inner, prefix + name + "."
+        if port.lower() not in nets:
+            raise netlist.NetlistError(f"{path} has no port {port}")
+        return nets[port.lower()]
+
     def holds(self, member, node):
         nodes, _, _ = self.instances[member]
         return node.lower().startswith(member + ".") or node.lower() in (item.lower() for item in nodes)
@@ -140,11 +187,35 @@ def differential_capacitance(caps):
     return total
 
 
-def fixture_subckt(design, caps):
+def hold_lines(design, release):
+    paths = design.paths_of(HOLD_CELL)
+    if not paths:
+        raise FixtureError(f"stork_core holds no {HOLD_CELL} to hold")
+    ports, body = design.library[HOLD_CELL]
+    nets = {word.lower() for line in body for word in line.split()[1:] if "=" not in word}
+    missing = [net for net in (HOLD_CONTROL, *HOLD_GATES) if net not in nets]
+    if missing or HOLD_SUPPLY.lower() not in (port.lower() for port in ports):
+        raise FixtureError(f"{HOLD_CELL} has no {(missing or [HOLD_SUPPLY])[0]} to hold")
+    lines = [f"vhold HOLD 0 pwl(0 1 {release:.6g} 1 {release + HOLD_EDGE:.6g} 0)"]
+    for path in paths:
+        name = path.replace(".", "_")
+        supply = design.port_net(path, HOLD_SUPPLY)
+        lines += [f"shold_{name}_{HOLD_CONTROL} {path}.{HOLD_CONTROL} HOLD_{name.upper()} HOLD 0 fixture_hold_reference",
+                  f"chold_{name} HOLD_{name.upper()} 0 1u"]
+        lines += [f"shold_{name}_{gate} {path}.{gate} {supply} HOLD 0 fixture_hold_gate" for gate in HOLD_GATES]
+    # 300 ohm against the gate's coupling capacitor keeps the drive's swing on the gate within a few percent
+    lines += [".model fixture_hold_reference sw vt=0.5 vh=0.2 ron=10 roff=1e12",
+              ".model fixture_hold_gate sw vt=0.5 vh=0.2 ron=300 roff=1e12"]
+    return lines
+
+
+def fixture_subckt(design, caps, release=None):
     # a cap from TP or TN joins the probed side of the block that holds its other net, or the
     # parasitic probe where that net is a port, so that it loads the common mode as in the vco
     lines = [f".subckt stork_core {' '.join(design.ports)}",
              "vdrive TP TN dc 0 ac {ac_drive} sin(0 {amplitude} {frequency})"]
+    if release is not None:
+        lines += hold_lines(design, release)
     probes = []
     for member, (nodes, _, line) in design.instances.items():
         words = line.split()
@@ -238,18 +309,26 @@ BAD_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too
                       r"no such vector", re.I)
 
 
+# the model bench is one of signoff's jobs, and runs at several corners side by side, so it keeps a
+# quarter of the machine's cores busy at most
+RUNS_AT_ONCE = max(1, len(os.sched_getaffinity(0)) // 4)
+RUNNER = ThreadPoolExecutor(RUNS_AT_ONCE)
+
+
 def start_ngspice(deck_path, log_path):
-    log = open(log_path, "w")
-    process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log,
-                               stderr=subprocess.STDOUT, text=True)
+    def run():
+        with open(log_path, "w") as log:
+            return subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log,
+                                  stderr=subprocess.STDOUT, text=True).returncode
+
+    started = RUNNER.submit(run)
 
     def finish():
-        process.wait()
-        log.close()
+        code = started.result()
         text = log_path.read_text()
         bad = [line for line in text.splitlines() if BAD_LINE.search(line)]
-        if process.returncode != 0 or bad:
-            raise FixtureError(f"ngspice failed on {deck_path.name}: {(bad or ['exit ' + str(process.returncode)])[0].strip()}")
+        if code != 0 or bad:
+            raise FixtureError(f"ngspice failed on {deck_path.name}: {(bad or ['exit ' + str(code)])[0].strip()}")
 
     return finish
 

@@ -156,3 +156,50 @@ def test_tap_off_the_tank_fails():
     text = STORK_WITH_TAP.replace("xdivider TP TN DIV32", "xdivider TN TP DIV32")
     with pytest.raises(fixtures.FixtureError, match="does not start on TP and TN"):
         fixtures.probed_stork(text)
+
+
+def test_holds_reach_every_varactor_pair():
+    lines = fixtures.hold_lines(case_design(), 1e-9)
+    assert lines[0] == "vhold HOLD 0 pwl(0 1 1e-09 1 1.0001e-09 0)"
+    assert "shold_xfine_xpair_ctrl xfine.xpair.ctrl HOLD_XFINE_XPAIR HOLD 0 fixture_hold_reference" in lines
+    assert "chold_xfine_xpair HOLD_XFINE_XPAIR 0 1u" in lines
+    assert "shold_xfine_xpair_gp xfine.xpair.gp VDD HOLD 0 fixture_hold_gate" in lines
+    assert "shold_xfine_xpair_gn xfine.xpair.gn VDD HOLD 0 fixture_hold_gate" in lines
+    assert len([line for line in lines if line.startswith("shold_")]) == 3
+
+
+def test_gates_hold_on_the_supply_their_pair_reaches():
+    # varactor_fine given its supply pin ahead of its control pin: the pair's VDD is then VTUNE of the core
+    text = SCHEMATIC.replace(".subckt varactor_fine TP TN VC VDD VSS", ".subckt varactor_fine TP TN VDD VC VSS")
+    design = case_design(text)
+    assert design.port_net("xfine.xpair", "VDD") == "VTUNE"
+    assert design.port_net("xfine.xpair", "VC") == "VDD"
+    assert design.port_net("xfine", "VDD") == "VTUNE"
+    assert "shold_xfine_xpair_gp xfine.xpair.gp VTUNE HOLD 0 fixture_hold_gate" in fixtures.hold_lines(design, 2e-9)
+
+
+def test_fixture_holds_only_when_released():
+    design = case_design()
+    plain, _ = fixtures.fixture_subckt(design, [])
+    held, _ = fixtures.fixture_subckt(design, [], 1e-9)
+    assert "shold" not in plain and "vhold" not in plain
+    assert held.splitlines()[2].startswith("vhold HOLD 0 pwl(")
+    assert held.count("shold_") == 3
+
+
+def test_core_without_a_varactor_pair_cannot_hold():
+    text = SCHEMATIC.replace("xfine TP TN VTUNE VDD VSS varactor_fine\n", "")
+    with pytest.raises(fixtures.FixtureError, match="holds no varactor_pair"):
+        fixtures.hold_lines(case_design(text), 1e-9)
+
+
+def test_pair_without_its_gate_net_cannot_hold():
+    text = SCHEMATIC.replace("XRGP VDD GP VSS", "XRGP VDD GQ VSS").replace("XCP TP GP", "XCP TP GQ") \
+        .replace("XMP CTRL GP CTRL", "XMP CTRL GQ CTRL")
+    with pytest.raises(fixtures.FixtureError, match="varactor_pair has no gp to hold"):
+        fixtures.hold_lines(case_design(text), 1e-9)
+
+
+def test_unknown_instance_path_fails():
+    with pytest.raises(netlist.NetlistError, match="no instance xfine.xcoarse"):
+        case_design().port_net("xfine.xcoarse", "VDD")

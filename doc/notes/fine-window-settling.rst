@@ -21,3 +21,22 @@ and the wide carrier 23.1621 GHz at 8 ns against 23.1620 GHz at 25 ns (output
 deck of commit 28b87d3, hand runs). The longer window costs CPU time, so the
 transient benches use ngspice's KLU solver, which gave the same output figures
 to seven digits at slow_hot in 10.3 s against 19.0 s with the default solver.
+
+A shorter window, tried again
+-----------------------------
+A fine window from 12 ns would cut a tuning run by about 23 % and an output
+run by 29 %. Both benches were run at five corners with the fine range saved
+from 11 to 21 ns (output at VTUNE 0.2, 0.6 and 1.0 V, extracted core of commit
+ca749e2), and every figure was read from the same waveforms in both windows.
+From 12 ns every fine carrier read 1.5 to 5.2 MHz high, most at slow_cold
+(VTUNE 0.6 V, 23.6536 against 23.6589 GHz), and the fine fundamentals read
+0.2 to 2.1 dB low, most at slow_cold and slow_hot (fine_cn_fund_dbc -60.70
+against -62.80 dBc at slow_cold, VTUNE 0.6 V). Power, device stress and the
+wide range moved by less than 0.6 mV or 0.004 dB. The carrier still falls by
+about 0.6 MHz after 20 ns at tt, with a time constant of about 4 ns, and the
+fundamentals still creep by about 0.06 dB/ns at slow_hot. A 12 ns window reads
+the fundamentals on the optimistic side, so the fine window stays at 20 ns.
+A hold of the parked pair's control node on its operating point until 4 ns
+(hand run of the tuning deck at tt) only halved the carrier's offset at 8 ns
+(6 against 11 MHz), because the varactor gates, which an oscillating tank
+cannot have held without loading it, carry the rest.
