@@ -316,6 +316,8 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
      - The model's fixture drives divider_tap, loaded by its first stage
        and that by the second, through its own probes on TP and TN with the
        same floating sine as core_pair, and prints it as the term ``tap``.
+       The tap runs in decks of its own, with stork_core reduced to the
+       drive, because its stages cost as much as the core's blocks.
      - Rows ``model_wide`` and ``model_fine`` with the tap in the model's
        fixture.
      - At tt the tap term is 2.15 fF and 0.014 mS (wide, VTUNE 0.2 V), and

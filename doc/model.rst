@@ -69,10 +69,18 @@ level to reach the tap through its own probe pair (``tap``), with the tap
 loaded by the first stage and that by the second, as ``prescaler_front``
 places them in every bench but the divided-output ones. At tt the tap adds
 2.15 fF and 0.014 mS across TP and TN (wide range, VTUNE 0.2 V, model bench
-at tt on commit db58f62), and the front doubles the CPU time of the bench,
-because its stages switch in every fixture run. Each run starts
-from its own operating point and is read over the whole periods of one
-nanosecond from 6 ns, in either range.
+at tt on commit db58f62). Its stages switch in every run, so the front costs
+as much as all the core's blocks together, while its term settles within
+2 ns. The tap is therefore driven in decks of its own, by the same floating
+sine at the same amplitude and frequency, on the stork level with stork_core
+reduced to the drive, and the core's blocks run on the stork level without
+the tap. Each run starts from its own operating point and is read over the
+whole periods of one nanosecond, from 6 ns for the core's blocks in either
+range and from 2 ns for the tap. Driven at tt, fine range, VTUNE 0.4 V,
+0.643 V and 11.97 GHz (hand runs), the tap read 2.1520 fF and 0.01470 mS in
+the whole fixture and 2.1708 fF and 0.01378 mS alone. The difference, about
+3e-5 of the tank's capacitance, comes from the core's common mode on TP and
+TN, which the tap's own deck lacks.
 
 The parasitic capacitance comes from the extracted stork_core in
 ``$SIGNOFF_NETLIST``. Each capacitor's nets are resolved to schematic nets by

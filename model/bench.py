@@ -93,14 +93,14 @@ class Model:
         for point, (frequency, amplitudes) in grid.items():
             for index, amplitude in enumerate(amplitudes):
                 runs.append((f"{point[0]}_{decks.label(point[1])}_a{index}",
-                             {**settings(*point), "amplitude": amplitude, "frequency": frequency}, decks.FIXTURE_WINDOW))
+                             {**settings(*point), "amplitude": amplitude, "frequency": frequency}))
         probes = self.workspace.drive_deck(name, self.placed, runs)
         tables = {}
         for point, (frequency, amplitudes) in grid.items():
             rows = {probe: [] for probe in probes}
             for index in range(len(amplitudes)):
                 tag = f"{point[0]}_{decks.label(point[1])}_a{index}"
-                for probe, value in self.workspace.read_drive(name, tag, probes, frequency, decks.FIXTURE_WINDOW).items():
+                for probe, value in self.workspace.read_drive(name, tag, frequency).items():
                     rows[probe].append(value)
             tables[point] = {probe: oscillator.Table(amplitudes, [frequency], values) for probe, values in rows.items()}
         return tables

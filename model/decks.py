@@ -10,6 +10,8 @@ WINDOWS = {"wide": 6e-9, "fine": 20e-9}
 # only for the core's base bias, as the transistors' wide window does, in either range
 RELEASE = 1e-9
 FIXTURE_WINDOW = WINDOWS["wide"]
+# the divider tap is driven in decks of its own, without the core's blocks, and settles within 2 ns
+TAP_WINDOW = 2e-9
 SPAN = 1e-9
 # the drive saves a little before its window, so that the window's first edge is interpolated
 LEAD = 0.5e-9
@@ -54,60 +56,73 @@ class Workspace:
         (self.folder / "blocks.spice").write_text(fixtures.netlist.without_subckt(self.configured, "stork_core"))
         (self.folder / "stork_level.spice").write_text(fixtures.stork_level())
         (self.folder / "ports.spice").write_text(fixtures.ports_fixture(self.folder / "stork_level.spice"))
+        (self.folder / "stork_blocks.spice").write_text(fixtures.stork_level(probed=False))
+        (self.folder / "ports_blocks.spice").write_text(fixtures.ports_fixture(self.folder / "stork_blocks.spice"))
 
-    def _preamble(self, title, with_drawn_core):
+    def _preamble(self, title, with_drawn_core, ports="ports.spice"):
         lines = [title, f".include {self.header_path}"]
         lines.append(f".include {self.netlist_path}" if with_drawn_core else ".include blocks.spice")
         lines.append(".param vtune=0.6 range_high=0 amplitude=0 frequency=12g ac_drive=0")
-        lines.append(".include ports.spice")
+        lines.append(f".include {ports}")
         # the header's parameters once more, since the last definition wins over the defaults in stork.spice
         lines += [f".param {name}={value}" for name, value in self.given.items()]
         return lines
 
-    def drive_deck(self, name, caps, points):
+    def _families(self, caps):
+        # the core's blocks on the stork level without the tap, and the tap behind a drive alone
         subckt, probes = fixtures.fixture_subckt(self.design, caps, RELEASE)
-        probes = [*probes, *fixtures.STORK_PROBES]
-        lines = self._preamble("STORK model: the core's blocks driven across TP and TN", False)
-        lines += [f".include {path}" for path in self.design.core_includes]
-        lines += [subckt, ".options klu"]
-        currents = [fixtures.probe_current(probe, side) for probe in probes for side in "pn"]
-        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  "save v(xdut.tp) v(xdut.tn) " + " ".join(currents)]
+        return [("", "STORK model: the core's blocks driven across TP and TN", "ports_blocks.spice", subckt,
+                 probes, FIXTURE_WINDOW),
+                ("_tap", "STORK model: the divider tap driven across TP and TN", "ports.spice",
+                 fixtures.drive_only_subckt(self.design), list(fixtures.STORK_PROBES), TAP_WINDOW)]
 
+    def drive_deck(self, name, caps, runs):
         # the runs of a pass are independent, so they are split over a few decks that run at once
-        finishes = []
-        for index, group in enumerate(balanced(points, DRIVE_DECKS)):
-            body = []
-            for tag, values, start in group:
-                body += [f"alterparam {key} = {value:.6g}" for key, value in values.items()]
-                body += ["reset", f"tran {STEP} {start + SPAN:.4g} {start - LEAD:.4g} {STEP}", "linearize",
-                         "let vdiff = v(xdut.tp) - v(xdut.tn)"]
-                columns = ["vdiff"]
-                for probe in probes:
-                    for side in "pn":
-                        body.append(f"let {probe}_{side} = {fixtures.probe_current(probe, side)}")
-                        columns.append(f"{probe}_{side}")
-                body.append(f"wrdata {name}_{tag}.txt {' '.join(columns)}")
-            deck = self.folder / f"{name}_{index}.sp"
-            deck.write_text("\n".join(lines + body + [".endc", ".end"]) + "\n")
-            finishes.append(fixtures.start_ngspice(deck, self.folder / f"{name}_{index}.log"))
+        finishes, every = [], []
+        families = self._families(caps)
+        self.read_plan = [(suffix, probes, start) for suffix, _, _, _, probes, start in families]
+        for suffix, title, ports, subckt, probes, start in families:
+            every += probes
+            lines = self._preamble(title, False, ports)
+            lines += [f".include {path}" for path in self.design.core_includes]
+            lines += [subckt, ".options klu"]
+            currents = [fixtures.probe_current(probe, side) for probe in probes for side in "pn"]
+            lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      "save v(xdut.tp) v(xdut.tn) " + " ".join(currents)]
+            for index, group in enumerate(balanced([(tag, values, start) for tag, values in runs], DRIVE_DECKS)):
+                body = []
+                for tag, values, _ in group:
+                    body += [f"alterparam {key} = {value:.6g}" for key, value in values.items()]
+                    body += ["reset", f"tran {STEP} {start + SPAN:.4g} {start - LEAD:.4g} {STEP}", "linearize",
+                             "let vdiff = v(xdut.tp) - v(xdut.tn)"]
+                    columns = ["vdiff"]
+                    for probe in probes:
+                        for side in "pn":
+                            body.append(f"let {probe}_{side} = {fixtures.probe_current(probe, side)}")
+                            columns.append(f"{probe}_{side}")
+                    body.append(f"wrdata {name}{suffix}_{tag}.txt {' '.join(columns)}")
+                deck = self.folder / f"{name}{suffix}_{index}.sp"
+                deck.write_text("\n".join(lines + body + [".endc", ".end"]) + "\n")
+                finishes.append(fixtures.start_ngspice(deck, self.folder / f"{name}{suffix}_{index}.log"))
         wait_all(finishes)
-        return probes
+        return every
 
-    def read_drive(self, name, tag, probes, frequency, start):
-        path = self.folder / f"{name}_{tag}.txt"
-        columns = ["vdiff", *[f"{probe}_{side}" for probe in probes for side in "pn"]]
-        waves = describing.read_waves(str(path), min_rows=100)
-        for column in columns:
-            describing.column(waves, column, str(path))
-        time = waves["time"]
-        return {probe: describing.admittance(time, waves["vdiff"], waves[f"{probe}_p"], waves[f"{probe}_n"],
-                                             frequency, start) for probe in probes}
+    def read_drive(self, name, tag, frequency):
+        values = {}
+        for suffix, probes, start in self.read_plan:
+            path = self.folder / f"{name}{suffix}_{tag}.txt"
+            columns = ["vdiff", *[f"{probe}_{side}" for probe in probes for side in "pn"]]
+            waves = describing.read_waves(str(path), min_rows=100)
+            for column in columns:
+                describing.column(waves, column, str(path))
+            time = waves["time"]
+            values.update({probe: describing.admittance(time, waves["vdiff"], waves[f"{probe}_p"],
+                                                        waves[f"{probe}_n"], frequency, start) for probe in probes})
+        return values
 
     def small_signal_deck(self, name, caps, frequency, values):
         subckt, probes = fixtures.fixture_subckt(self.design, caps)
-        probes = [*probes, *fixtures.STORK_PROBES]
-        lines = self._preamble("STORK model: the core's blocks at their operating point", False)
+        lines = self._preamble("STORK model: the core's blocks at their operating point", False, "ports_blocks.spice")
         lines += [f".include {path}" for path in self.design.core_includes]
         lines.append(subckt)
         lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -130,7 +145,7 @@ class Workspace:
     def tail_current(self, values):
         # the loop from EN to VSS carries the reference current of the mirror beside the tail
         subckt, _ = fixtures.fixture_subckt(self.design, [])
-        lines = self._preamble("STORK model: the tail current at the operating point", False)
+        lines = self._preamble("STORK model: the tail current at the operating point", False, "ports_blocks.spice")
         lines += [f".include {path}" for path in self.design.core_includes]
         lines += [subckt, ".control", "set num_threads=1", "set wr_vecnames",
                   *[f"alterparam {key} = {value:.6g}" for key, value in values.items()],

@@ -295,10 +295,36 @@ def probed_stork(text):
     return "\n".join(lines) + "\n"
 
 
-def stork_level():
+def without_probed(text):
+    # the stork level with no instance of a probed cell, whose terms come from decks of their own
+    lines, inside, found = [], False, False
+    cells = {cell for names in STORK_PROBES.values() for cell in names}
+    for raw in text.splitlines():
+        words = raw.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() == "stork":
+            inside = True
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and words[0][0].lower() == "x" and instance_nodes(words)[1] in cells:
+            found = True
+            continue
+        lines.append(raw)
+    if not found:
+        raise FixtureError(f"stork has no instance of {', '.join(sorted(cells))} to leave out")
+    return "\n".join(lines) + "\n"
+
+
+def stork_level(probed=True):
     # spice/stork.spice without the schematic of stork_core, so that another stork_core can take its place,
-    # and with the divider tap behind its probes
-    return probed_stork(with_includes("spice/stork.spice", {"stork_core.spice": None}))
+    # and with the divider tap behind its probes, or without the tap
+    text = with_includes("spice/stork.spice", {"stork_core.spice": None})
+    return probed_stork(text) if probed else without_probed(text)
+
+
+def drive_only_subckt(design):
+    # stork_core as the drive alone, for the decks of the stork level's own probed blocks
+    return "\n".join([f".subckt stork_core {' '.join(design.ports)}",
+                      "vdrive TP TN dc 0 ac {ac_drive} sin(0 {amplitude} {frequency})", ".ends stork_core"]) + "\n"
 
 
 def ports_fixture(stork_path):

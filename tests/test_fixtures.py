@@ -203,3 +203,25 @@ def test_pair_without_its_gate_net_cannot_hold():
 def test_unknown_instance_path_fails():
     with pytest.raises(netlist.NetlistError, match="no instance xfine.xcoarse"):
         case_design().port_net("xfine.xcoarse", "VDD")
+
+
+def test_stork_level_without_the_tap_keeps_the_rest():
+    lines = fixtures.without_probed(STORK_WITH_TAP).splitlines()
+    assert not [line for line in lines if line.startswith("xdivider")]
+    assert "xcore TP TN EN VTUNE RANGE VBUF BUFC VDD VSS stork_core" in lines
+    assert "rline_p TP LINE_P 0.07" in lines
+    assert [line for line in lines if line.startswith(".")] == [
+        ".param whole_prescaler=0", ".subckt stork VDD VDDD VSS VTUNE RANGE IREF RFOUT",
+        ".if (whole_prescaler == 1)", ".else", ".endif", ".ends stork"]
+
+
+def test_stork_level_with_no_tap_to_leave_out_fails():
+    text = "\n".join(line for line in STORK_WITH_TAP.splitlines() if not line.startswith("xdivider"))
+    with pytest.raises(fixtures.FixtureError, match="no instance of prescaler, prescaler_front to leave out"):
+        fixtures.without_probed(text)
+
+
+def test_drive_alone_keeps_the_core_ports():
+    lines = fixtures.drive_only_subckt(case_design()).splitlines()
+    assert lines == [".subckt stork_core TP TN EN VTUNE RANGE VBUF BUFC VDD VSS",
+                     "vdrive TP TN dc 0 ac {ac_drive} sin(0 {amplitude} {frequency})", ".ends stork_core"]

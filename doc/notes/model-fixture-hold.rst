@@ -63,5 +63,12 @@ transistors' runs are unchanged.
 Before is the clean-clone CI run of commit dbc87fd, after a run of the held
 fixture on the same extracted core. The largest change of one point's model
 frequency was -0.087 % at tt, wide range, VTUNE 0.8 V, where the tuning curve
-is steepest and the unheld fixture had read the varactors low. The model bench
-at tt took 1673 CPU-seconds before and about 950 after.
+is steepest and the unheld fixture had read the varactors low.
+
+The divider tap now runs in decks of its own (see the model's documentation),
+which moved each point's model frequency by at most 0.04 % at tt and its
+amplitude by about 0.8 %, because the tap's conductance alone reads 7 % below
+its value beside the core. The model bench at tt took 1673 CPU-seconds with
+neither change (beside five other benches on 8 cores, commit ca749e2), about
+950 a corner with the hold (three corners side by side) and 754 with both
+(alone). These loads differ, so the figures compare only roughly.
