@@ -36,32 +36,55 @@ by up to 0.8 %, so both ranges open at 6 ns.
 Only the transient fixture decks hold. The small-signal deck and the
 transistors' runs are unchanged.
 
-.. list-table:: Largest model error, before and after, ``signoff sim ... model``
+.. list-table:: Largest model error, ``signoff sim signoff/stork.toml model``
    :header-rows: 1
 
    * - Corner
      - Wide, before
-     - Wide, after
+     - Wide, held
+     - Wide, held, tap alone
      - Fine, before
-     - Fine, after
+     - Fine, held
+     - Fine, held, tap alone
    * - tt
      - 0.696 %
      - 0.695 %
+     - 0.656 %
      - 0.194 %
      - 0.215 %
+     - 0.206 %
    * - slow_cold
      - 0.857 %
      - 0.857 %
+     - 0.838 %
      - 0.437 %
      - 0.419 %
+     - 0.408 %
+   * - fast_hot
+     - 0.508 %
+     -
+     - 0.520 %
+     - 0.248 %
+     -
+     - 0.239 %
    * - slow_hot
      - 0.857 %
      - 0.857 %
+     - 0.838 %
      - 0.367 %
      - 0.347 %
+     - 0.345 %
+   * - fast_cold
+     - 0.532 %
+     -
+     - 0.544 %
+     - 0.202 %
+     -
+     - 0.196 %
 
-Before is the clean-clone CI run of commit dbc87fd, after a run of the held
-fixture on the same extracted core. The largest change of one point's model
+Before is the clean-clone CI run of commit dbc87fd. Held is the fixture with
+the hold and the tap beside the core, at three corners, and the last columns
+add the tap's own decks, at every corner, both on the same extracted core. The largest change of one point's model
 frequency was -0.087 % at tt, wide range, VTUNE 0.8 V, where the tuning curve
 is steepest and the unheld fixture had read the varactors low.
 
