@@ -299,6 +299,12 @@ above), with ``table_shift_pct`` at most 0.094 %. The tap moves both the
 model and the transistors by about the same share, so the errors moved by at
 most 0.002 % in the wide range and 0.005 % in the fine range.
 
+With the fixture's hold and the tap in decks of its own (note on the fixture
+hold), ``signoff sim signoff/stork.toml model`` on the same extracted core gave
++0.656 and +0.206 % at tt, +0.838 and +0.408 % at slow_cold, -0.520 and
+-0.239 % at fast_hot, +0.838 and +0.345 % at slow_hot and -0.544 and -0.196 %
+at fast_cold, at the same VTUNE points.
+
 In the wide range the model reads 0.33 to 0.53 % low at VTUNE 0.2 V and high
 at 1.0 V at every corner, which is the drawn wide pair (see below). Each
 corner's run took 6 to 7.5 minutes with the fixture runs of a pass in one
