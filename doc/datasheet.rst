@@ -714,6 +714,13 @@ tt, in the wide range at VTUNE 0.2 V where the row has ranges and points.
      - 50.22
      - %
      - 40 to 60 (own row)
+   * - Duty cycle of cml_to_cmos alone
+     - 0.35 and 0.81 GHz (Typ at 0.35 GHz), 0.25 V of CML swing through 1 kohm
+     - 49.69
+     - 49.89
+     - 50.64
+     - %
+     - 45 to 55 (own row, single-bench run at five corners on commit 10d4d89)
    * - Largest divider product at RFOUT
      - within 2 GHz of the carrier, both ranges
      -

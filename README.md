@@ -58,7 +58,7 @@ Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash
 | model against the extracted transistors, fine range, VTUNE 0.2 to 1.0 V | within 1 % | 0.19 % | 0.44 % | slow_cold, VTUNE 1.0 V |
 | carrier at RFOUT over DIV32, both ranges, VTUNE 0.2 and 1.0 V | 31.98 to 32.02 | 32.000 | 32.001 | slow_cold, VTUNE 1.0 V |
 
-The project adds binding rows of its own, from the same run: every HBT's peak VCE at most 1.5 V at fast_cold over the nine VTUNE points (1.267 V, VTUNE 0.8 V), and the varactors' peak gate-to-channel and gate-to-bulk voltage at most 1.65 V, the thin-oxide rating, at both fast corners (1.555 V, fast_cold, VTUNE 1.0 V). For the prescaler they hold DIV32's duty cycle within 40 to 60 % (49.66 to 50.22 %), the largest divider product at RFOUT within 2 GHz of the carrier at most -30 dBc (-74.2 dBc, fast_hot, VTUNE 1.0 V), the ratio's error 28 to 36 ns after power-on within 0.1 % for every start-up sample at slow_cold (0.059 %), the prescaler's current at most 6 mA at tt (5.32 mA), the tap's load at most 10 fF and 0.1 mS per side (4.75 fF and 0.033 mS, slow_hot), and the first stage dividing with at most 150 mV per side over 10.5 to 13.5 GHz (127.8 mV, fast_hot, 10.5 GHz). The output spans 7.8 dB over the five corners, both ranges and every VTUNE point run (-7.69 to +0.12 dBm), which is above the 6 dB that the architecture aims at and stands on the pending list with its attempts. The buffer carries 7.7 to 17.9 mA with a gain from CN to its collector of 6.0 to 10.5.
+The project adds binding rows of its own, from the same run: every HBT's peak VCE at most 1.5 V at fast_cold over the nine VTUNE points (1.267 V, VTUNE 0.8 V), and the varactors' peak gate-to-channel and gate-to-bulk voltage at most 1.65 V, the thin-oxide rating, at both fast corners (1.555 V, fast_cold, VTUNE 1.0 V). For the prescaler they hold DIV32's duty cycle within 40 to 60 % (49.66 to 50.22 %) and that of cml_to_cmos driven alone within 45 to 55 % (49.69 to 50.64 % at 0.35 and 0.81 GHz), the largest divider product at RFOUT within 2 GHz of the carrier at most -30 dBc (-74.2 dBc, fast_hot, VTUNE 1.0 V), the ratio's error 28 to 36 ns after power-on within 0.1 % for every start-up sample at slow_cold (0.059 %), the prescaler's current at most 6 mA at tt (5.32 mA), the tap's load at most 10 fF and 0.1 mS per side (4.75 fF and 0.033 mS, slow_hot), and the first stage dividing with at most 150 mV per side over 10.5 to 13.5 GHz (127.8 mV, fast_hot, 10.5 GHz). The output spans 7.8 dB over the five corners, both ranges and every VTUNE point run (-7.69 to +0.12 dBm), which is above the 6 dB that the architecture aims at and stands on the pending list with its attempts. The buffer carries 7.7 to 17.9 mA with a gain from CN to its collector of 6.0 to 10.5.
 
 The mismatch samples draw one variation for each merged group of fingers, which overstates the length and width mismatch of the varactors and the range switch (see the note on extracted fingers).
 
