@@ -305,9 +305,11 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        whole prescaler takes 38 s and the model bench 2356 CPU-s at tt
        against about 1050. The clean-clone ``.ci/run`` of commit dbc87fd
        took 4395 s on 8 cores and 538 CPU-minutes, against 2659 s and 298
-       CPU-minutes for commit 0dfea92 on the same machine, so the 30-minute
-       aim and the 180 CPU-minutes are missed (``ci_time`` in
-       ``signoff/pending``).
+       CPU-minutes for commit 0dfea92 on the same machine. With the model's
+       fixture held at its bias and the tap in decks of its own, the
+       clean-clone run of commit 94cf726 took 2431 s and 279 CPU-minutes, so
+       the 30-minute aim and the 180 CPU-minutes are still missed
+       (``ci_time`` in ``signoff/pending``).
    * - R20
      - high
      - slow_cold. A tap within its 10 fF budget lowers the transistors by

@@ -40,3 +40,10 @@ A hold of the parked pair's control node on its operating point until 4 ns
 (hand run of the tuning deck at tt) only halved the carrier's offset at 8 ns
 (6 against 11 MHz), because the varactor gates, which an oscillating tank
 cannot have held without loading it, carry the rest.
+
+One fine transient that steps VTUNE by 0.1 V every 7 ns after its first
+21 ns (hand run of the tuning deck at tt) would save 60 % of the fine runs.
+It read the carriers of 0.3 to 0.9 V 0.3 to 6.9 MHz below their own 20 ns
+runs, most at 0.6 V, and 3 ns earlier in each step they were still lower,
+because the fine pair's control node settles through its 7.8 kohm after every
+step. The fine points therefore keep a run each.
