@@ -268,16 +268,26 @@ def probe_current(probe, side):
     return f"v.{inside}vprobe_{probe}_{side}#branch"
 
 
-def probed_stork(text):
-    # each instance of a probed cell reaches TP and TN through its own zero-volt probes
-    lines, inside, found = [], False, set()
+def stork_lines(text):
+    # each line of the netlist, with its words and whether it lies inside the stork subcircuit
+    inside = False
     for raw in text.splitlines():
         words = raw.split()
         if words and words[0].lower() == ".subckt" and words[1].lower() == "stork":
             inside = True
+            yield raw, words, False
         elif words and words[0].lower() == ".ends":
             inside = False
-        elif inside and words and words[0][0].lower() == "x":
+            yield raw, words, False
+        else:
+            yield raw, words, inside and bool(words) and words[0][0].lower() == "x"
+
+
+def probed_stork(text):
+    # each instance of a probed cell reaches TP and TN through its own zero-volt probes
+    lines, found = [], set()
+    for raw, words, instance in stork_lines(text):
+        if instance:
             nodes, cell = instance_nodes(words)
             for probe, cells in STORK_PROBES.items():
                 if cell in cells:
@@ -286,7 +296,7 @@ def probed_stork(text):
                     raw = " ".join([words[0], f"TP_{probe.upper()}", f"TN_{probe.upper()}", *words[3:]])
                     found.add(probe)
         lines.append(raw)
-        if words and words[0].lower() == ".subckt" and inside:
+        if words and words[0].lower() == ".subckt" and words[1].lower() == "stork":
             for probe in STORK_PROBES:
                 lines += [f"vprobe_{probe}_p TP TP_{probe.upper()} 0", f"vprobe_{probe}_n TN TN_{probe.upper()} 0"]
     missing = sorted(set(STORK_PROBES) - found)
@@ -297,19 +307,9 @@ def probed_stork(text):
 
 def without_probed(text):
     # the stork level with no instance of a probed cell, whose terms come from decks of their own
-    lines, inside, found = [], False, False
     cells = {cell for names in STORK_PROBES.values() for cell in names}
-    for raw in text.splitlines():
-        words = raw.split()
-        if words and words[0].lower() == ".subckt" and words[1].lower() == "stork":
-            inside = True
-        elif words and words[0].lower() == ".ends":
-            inside = False
-        elif inside and words and words[0][0].lower() == "x" and instance_nodes(words)[1] in cells:
-            found = True
-            continue
-        lines.append(raw)
-    if not found:
+    lines = [raw for raw, words, instance in stork_lines(text) if not (instance and instance_nodes(words)[1] in cells)]
+    if len(lines) == len(text.splitlines()):
         raise FixtureError(f"stork has no instance of {', '.join(sorted(cells))} to leave out")
     return "\n".join(lines) + "\n"
 
