@@ -720,7 +720,7 @@ tt, in the wide range at VTUNE 0.2 V where the row has ranges and points.
      - 49.89
      - 50.64
      - %
-     - 45 to 55 (own row, single-bench run at five corners on commit 10d4d89)
+     - 45 to 55 (own row, clean-clone run of commit 7eafec5)
    * - Largest divider product at RFOUT
      - within 2 GHz of the carrier, both ranges
      -

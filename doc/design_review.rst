@@ -307,7 +307,7 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        took 4395 s on 8 cores and 538 CPU-minutes, against 2659 s and 298
        CPU-minutes for commit 0dfea92 on the same machine. With the model's
        fixture held at its bias and the tap in decks of its own, the
-       clean-clone run of commit 94cf726 took 2431 s and 279 CPU-minutes, so
+       clean-clone run of commit 7eafec5 took 2496 s and 283 CPU-minutes, so
        the 30-minute aim and the 180 CPU-minutes are still missed
        (``ci_time`` in ``signoff/pending``).
    * - R20

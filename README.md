@@ -35,7 +35,7 @@ STORK is a 24 GHz push-push LC VCO for a body-worn contactless vital-sign radar 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash .ci/run` on a clean clone, commit 94cf726), with the drawn stork_core extracted by Magic (capacitance only, its fingers merged) and every other block as a schematic. Every bench feeds VDD and VDDD each through 0.1 ohm in series with 0.5 nH. The tank line, feed, centre-tap and EN loop inductance and the line, feed and centre-tap loss that extraction cannot see are estimates in `spice/stork.spice`. Limit is the specification's. Typical is the figure at tt and VTUNE 0.6 V, or at the point that the row names, and for a figure taken over the whole VTUNE span (a tuning range, a gain ratio or the model's error) it is that figure at tt. Worst is the worst value over the five corners of the lock, tt, slow_cold (ss, 1.14 V, -20 C), fast_hot (ff, 1.26 V, 85 C), slow_hot (ss, 1.14 V, 85 C) and fast_cold (ff, 1.26 V, -20 C), and over the VTUNE points and mismatch samples that the row has. Where gives the corner and VTUNE point of the worst value, or tt for a row that is judged at tt alone. Every row runs with the prescaler's tap and first two stages on the tank, and the divider, vco, power and startup benches with the whole prescaler. The tap lowers the carrier by 0.15 to 0.17 % at tt against the run of commit 0dfea92, before the prescaler (wide range 23.198 to 25.272 GHz there, fine range 23.952 to 24.317 GHz), and the datasheet's electrical characteristics still quote that earlier run.
+Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash .ci/run` on a clean clone, commit 7eafec5), with the drawn stork_core extracted by Magic (capacitance only, its fingers merged) and every other block as a schematic. Every bench feeds VDD and VDDD each through 0.1 ohm in series with 0.5 nH. The tank line, feed, centre-tap and EN loop inductance and the line, feed and centre-tap loss that extraction cannot see are estimates in `spice/stork.spice`. Limit is the specification's. Typical is the figure at tt and VTUNE 0.6 V, or at the point that the row names, and for a figure taken over the whole VTUNE span (a tuning range, a gain ratio or the model's error) it is that figure at tt. Worst is the worst value over the five corners of the lock, tt, slow_cold (ss, 1.14 V, -20 C), fast_hot (ff, 1.26 V, 85 C), slow_hot (ss, 1.14 V, 85 C) and fast_cold (ff, 1.26 V, -20 C), and over the VTUNE points and mismatch samples that the row has. Where gives the corner and VTUNE point of the worst value, or tt for a row that is judged at tt alone. Every row runs with the prescaler's tap and first two stages on the tank, and the divider, vco, power and startup benches with the whole prescaler. The tap lowers the carrier by 0.15 to 0.17 % at tt against the run of commit 0dfea92, before the prescaler (wide range 23.198 to 25.272 GHz there, fine range 23.952 to 24.317 GHz), and the datasheet's electrical characteristics still quote that earlier run.
 
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash
 | model against the extracted transistors, fine range, VTUNE 0.2 to 1.0 V | within 1 % | 0.21 % | 0.41 % | slow_cold, VTUNE 1.0 V |
 | carrier at RFOUT over DIV32, both ranges, VTUNE 0.2 and 1.0 V | 31.98 to 32.02 | 32.000 | 32.001 | slow_cold, VTUNE 1.0 V |
 
-The project adds binding rows of its own, from the same run: every HBT's peak VCE at most 1.5 V at fast_cold over the nine VTUNE points (1.267 V, VTUNE 0.8 V), and the varactors' peak gate-to-channel and gate-to-bulk voltage at most 1.65 V, the thin-oxide rating, at both fast corners (1.555 V, fast_cold, VTUNE 1.0 V). For the prescaler they hold DIV32's duty cycle within 40 to 60 % (49.66 to 50.22 %) and that of cml_to_cmos driven alone within 45 to 55 % (49.69 to 50.64 % at 0.35 and 0.81 GHz, from `signoff sim` of that bench at five corners, since the row came after the run), the largest divider product at RFOUT within 2 GHz of the carrier at most -30 dBc (-74.2 dBc, fast_hot, VTUNE 1.0 V), the ratio's error 28 to 36 ns after power-on within 0.1 % for every start-up sample at slow_cold (0.059 %), the prescaler's current at most 6 mA at tt (5.32 mA), the tap's load at most 10 fF and 0.1 mS per side (4.75 fF and 0.033 mS, slow_hot), and the first stage dividing with at most 150 mV per side over 10.5 to 13.5 GHz (127.8 mV, fast_hot, 10.5 GHz). The output spans 7.8 dB over the five corners, both ranges and every VTUNE point run (-7.69 to +0.12 dBm), which is above the 6 dB that the architecture aims at and stands on the pending list with its attempts. The buffer carries 7.7 to 17.9 mA with a gain from CN to its collector of 6.0 to 10.5.
+The project adds binding rows of its own, from the same run: every HBT's peak VCE at most 1.5 V at fast_cold over the nine VTUNE points (1.267 V, VTUNE 0.8 V), and the varactors' peak gate-to-channel and gate-to-bulk voltage at most 1.65 V, the thin-oxide rating, at both fast corners (1.555 V, fast_cold, VTUNE 1.0 V). For the prescaler they hold DIV32's duty cycle within 40 to 60 % (49.66 to 50.22 %) and that of cml_to_cmos driven alone within 45 to 55 % (49.69 to 50.64 % at 0.35 and 0.81 GHz), the largest divider product at RFOUT within 2 GHz of the carrier at most -30 dBc (-74.2 dBc, fast_hot, VTUNE 1.0 V), the ratio's error 28 to 36 ns after power-on within 0.1 % for every start-up sample at slow_cold (0.059 %), the prescaler's current at most 6 mA at tt (5.32 mA), the tap's load at most 10 fF and 0.1 mS per side (4.75 fF and 0.033 mS, slow_hot), and the first stage dividing with at most 150 mV per side over 10.5 to 13.5 GHz (127.8 mV, fast_hot, 10.5 GHz). The output spans 7.8 dB over the five corners, both ranges and every VTUNE point run (-7.69 to +0.12 dBm), which is above the 6 dB that the architecture aims at and stands on the pending list with its attempts. The buffer carries 7.7 to 17.9 mA with a gain from CN to its collector of 6.0 to 10.5.
 
 The mismatch samples draw one variation for each merged group of fingers, which overstates the length and width mismatch of the varactors and the range switch (see the note on extracted fingers).
 
@@ -85,7 +85,7 @@ Two commands do the whole set-up on a fresh machine of this kind, from the proje
     make vco          # netlists and the drawn core, then the VCO at typical: carrier frequency and power
     bash .ci/run      # installs make, patch, numpy and pytest, then `make check`, as CI does
 
-`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` took 2431 s on 8 cores and 279 CPU-minutes (user and system time from `/usr/bin/time -v`) on a clean clone of commit 94cf726 with an empty HOME, the run that the tables quote, against 4395 s and 538 CPU-minutes for commit dbc87fd, the first with the whole prescaler in place, and 2659 s and 298 CPU-minutes for commit 0dfea92, before the prescaler, on the same machine. Both figures are above the 30-minute aim and the 180 CPU-minutes, which stand in `signoff/pending`. The startup bench with the whole prescaler in 16 power-on runs, the model bench, the divider, output and tuning benches take most of the time, and the model bench runs at most a quarter of the machine's cores of ngspice at once (see the notes on whole-circuit transients and on the fixture hold).
+`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` took 2496 s on 8 cores and 283 CPU-minutes (user and system time from `/usr/bin/time -v`) on a clean clone of commit 7eafec5 with an empty HOME, the run that the tables quote, against 4395 s and 538 CPU-minutes for commit dbc87fd, the first with the whole prescaler in place, and 2659 s and 298 CPU-minutes for commit 0dfea92, before the prescaler, on the same machine. Both figures are above the 30-minute aim and the 180 CPU-minutes, which stand in `signoff/pending`. The startup bench with the whole prescaler in 16 power-on runs, the model bench, the divider, output and tuning benches take most of the time, and the model bench runs at most a quarter of the machine's cores of ngspice at once (see the notes on whole-circuit transients and on the fixture hold).
 
 `signoff` is a tool that this project needs and does not contain. It is installed on the machines of this kind, together with xschem, ngspice, Magic, KLayout, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
