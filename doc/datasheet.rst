@@ -468,18 +468,18 @@ at least 6 % of its centre at every corner. With RANGE high the wide pair is
 parked at VPARK, a divider of matched rppd segments from VDD, and VTUNE moves
 the fine pair alone. VPARK is set so that the fine range contains
 24.125 GHz at tt. Because VPARK and the tank move with process, supply and
-temperature, the fine range lies at 23.535 to 23.888 GHz at slow_cold,
-23.390 to 23.730 GHz at slow_hot, 24.486 to 24.792 GHz at fast_hot and
-24.609 to 24.956 GHz at fast_cold, and only the wide range covers the band at
+temperature, the fine range lies at 23.496 to 23.849 GHz at slow_cold,
+23.349 to 23.688 GHz at slow_hot, 24.443 to 24.749 GHz at fast_hot and
+24.567 to 24.914 GHz at fast_cold, and only the wide range covers the band at
 every corner. Below VTUNE 0.4 V the varactors are in inversion and the gain of
-the wide range falls to 5 to 12 % of its peak, which the loop filter of a
+the wide range falls to 5 to 20 % of its peak, which the loop filter of a
 synthesiser must allow for.
 
 .. figure:: datasheet_tuning.png
    :alt: carrier frequency against VTUNE in both ranges at five corners
 
-   Carrier frequency against VTUNE in 0.1 V steps, tuning bench of the signoff run of commit e311587,
-   extracted core.
+   Carrier frequency against VTUNE in 0.1 V steps, tuning bench of the signoff run of commit 7eafec5,
+   extracted core, with the prescaler's tap and first two stages on the tank.
 
 Output power
 ------------
@@ -496,7 +496,7 @@ middle of the band, and the output varies less with VTUNE.
    :alt: output power against VTUNE in both ranges at five corners
 
    Carrier power into 50 ohm at VTUNE 0.2, 0.6 and 1.0 V, output bench of
-   the signoff run of commit e311587, extracted core, without mismatch. The limit of the output rows is
+   the signoff run of commit 7eafec5, extracted core, without mismatch. The limit of the output rows is
    -10 dBm.
 
 Phase noise
@@ -803,7 +803,8 @@ tt and slow_hot, 11 GHz at slow_cold and 13.5 to 14 GHz at the fast corners.
    :alt: sensitivity of the first divider stage against its clock frequency
 
    Least clock per side that the first stage divides, divider_sensitivity
-   bench at five corners, from the same run, schematic. The shaded box is
+   bench at five corners, signoff run of commit 7eafec5 (the same figures as
+   the run of this section), schematic. The shaded box is
    the row's band, 10.5 to 13.5 GHz up to 150 mV. At slow_hot the stage did
    not divide at 16 GHz within the search's 500 mV.
 
