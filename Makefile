@@ -71,7 +71,7 @@ CURVE_STEP ?= 0.01
 
 model-curves: netlists layout extracted
 	@mkdir -p build/model
-	-signoff sim signoff/stork.toml model --corner tt,slow_cold,fast_hot -j 3 \
+	-signoff sim signoff/stork.toml model --corner tt,slow_cold,fast_hot,slow_hot,fast_cold -j 5 \
 	  --at curve_step=$(CURVE_STEP) --out build/model/runs > build/model/runs.log 2>&1
 	python3 -m model.curves build/model/runs/spec/model build/model/curves.csv
 

@@ -408,4 +408,6 @@ the curve carries about 1 MHz of noise, so the gain there reads up to
 fixture was read from 3 ns, too long for CI (``make model-curves``, hand run
 at commit b33ed2b). In the typical run of the
 accuracy table one fixture run took about 10 s in the fine range and 3.3 s in
-the wide range, and the curves have not been run since the windows moved.
+the wide range. With the fixture's hold and the tap's own decks the curves at tt, slow_cold and fast_hot took 2136 s
+and 197 CPU-minutes on 8 cores (commit 7eafec5). The target now runs all five corners, which the datasheet's
+plot needs, and has not been run so.

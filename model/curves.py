@@ -2,7 +2,7 @@ import csv
 import sys
 from pathlib import Path
 
-CORNERS = ("tt", "slow_cold", "fast_hot")
+CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold")
 
 
 class CurveError(Exception):
