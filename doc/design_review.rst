@@ -307,9 +307,10 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        took 4395 s on 8 cores and 538 CPU-minutes, against 2659 s and 298
        CPU-minutes for commit 0dfea92 on the same machine. With the model's
        fixture held at its bias and the tap in decks of its own, the
-       clean-clone run of commit 7eafec5 took 2496 s and 283 CPU-minutes, so
-       the 30-minute aim and the 180 CPU-minutes are still missed
-       (``ci_time`` in ``signoff/pending``).
+       clean-clone run of commit 7eafec5 took 2496 s and 283 CPU-minutes on
+       another machine of that kind, where commit 1e23b8e took 1867 s and 215
+       CPU-minutes right after it, so the 30-minute aim and the 180
+       CPU-minutes are still missed (``ci_time`` in ``signoff/pending``).
    * - R20
      - high
      - slow_cold. A tap within its 10 fF budget lowers the transistors by

@@ -85,7 +85,7 @@ Two commands do the whole set-up on a fresh machine of this kind, from the proje
     make vco          # netlists and the drawn core, then the VCO at typical: carrier frequency and power
     bash .ci/run      # installs make, patch, numpy and pytest, then `make check`, as CI does
 
-`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` took 2496 s on 8 cores and 283 CPU-minutes (user and system time from `/usr/bin/time -v`) on a clean clone of commit 7eafec5 with an empty HOME, the run that the tables quote, against 4395 s and 538 CPU-minutes for commit dbc87fd, the first with the whole prescaler in place, and 2659 s and 298 CPU-minutes for commit 0dfea92, before the prescaler, on the same machine. Both figures are above the 30-minute aim and the 180 CPU-minutes, which stand in `signoff/pending`. The startup bench with the whole prescaler in 16 power-on runs, the model bench, the divider, output and tuning benches take most of the time, and the model bench runs at most a quarter of the machine's cores of ngspice at once (see the notes on whole-circuit transients and on the fixture hold).
+`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` took 2496 s on 8 cores and 283 CPU-minutes (user and system time from `/usr/bin/time -v`) on a clean clone of commit 7eafec5 with an empty HOME, the run that the tables quote. Commit 1e23b8e, before the prescaler, took 1867 s and 215 CPU-minutes on the same machine right after it, so the prescaler's front still costs more than the model's faster fixture saved. Commit dbc87fd, the first with the whole prescaler in place, took 4395 s and 538 CPU-minutes on an earlier machine of the same kind, on which 1e23b8e took 2783 s and 317 CPU-minutes, so machines of this kind differ by about 1.5 times and only runs on one machine compare. Both figures are above the 30-minute aim and the 180 CPU-minutes, which stand in `signoff/pending`. The startup bench with the whole prescaler in 16 power-on runs, the model bench, the divider, output and tuning benches take most of the time, and the model bench runs at most a quarter of the machine's cores of ngspice at once (see the notes on whole-circuit transients and on the fixture hold).
 
 `signoff` is a tool that this project needs and does not contain. It is installed on the machines of this kind, together with xschem, ngspice, Magic, KLayout, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
