@@ -19,6 +19,9 @@ HOLD_GATES = ("gp", "gn")
 HOLD_SUPPLY = "VDD"
 HOLD_EDGE = 0.1e-12
 
+# the floating sine across TP and TN that drives every fixture deck
+DRIVE = "vdrive TP TN dc 0 ac {ac_drive} sin(0 {amplitude} {frequency})"
+
 
 class FixtureError(Exception):
     pass
@@ -212,8 +215,7 @@ def hold_lines(design, release):
 def fixture_subckt(design, caps, release=None):
     # a cap from TP or TN joins the probed side of the block that holds its other net, or the
     # parasitic probe where that net is a port, so that it loads the common mode as in the vco
-    lines = [f".subckt stork_core {' '.join(design.ports)}",
-             "vdrive TP TN dc 0 ac {ac_drive} sin(0 {amplitude} {frequency})"]
+    lines = [f".subckt stork_core {' '.join(design.ports)}", DRIVE]
     if release is not None:
         lines += hold_lines(design, release)
     probes = []
@@ -323,8 +325,7 @@ def stork_level(probed=True):
 
 def drive_only_subckt(design):
     # stork_core as the drive alone, for the decks of the stork level's own probed blocks
-    return "\n".join([f".subckt stork_core {' '.join(design.ports)}",
-                      "vdrive TP TN dc 0 ac {ac_drive} sin(0 {amplitude} {frequency})", ".ends stork_core"]) + "\n"
+    return "\n".join([f".subckt stork_core {' '.join(design.ports)}", DRIVE, ".ends stork_core"]) + "\n"
 
 
 def ports_fixture(stork_path):

@@ -1,17 +1,17 @@
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from printed import printed
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "cml_to_cmos.sp"
 CASES = Path(__file__).resolve().parent / "cases" / "cml_to_cmos"
 NETLIST = ".include build/netlist/cml_to_cmos.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-FIGURE = re.compile(r"^([a-z0-9_]+) = (.*)$")
 
 # an ideal comparator that switches 50 mV off the crossing of a 0.5 V, 100 ps differential edge
 # moves each edge of DIV32 by 10 ps, so each high phase loses or gains 20 ps
@@ -31,12 +31,8 @@ def run_deck(case, tmp_path):
     shutil.copy(KIT / ".spiceinit", tmp_path / ".spiceinit")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
                             timeout=300, env={**os.environ, "PDK": "ihp-sg13g2"})
-    printed = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            printed[match.group(1)] = float(match.group(2).split()[0])
-    return printed, result.stdout
+    figures = {name: float(value.split()[0]) for name, value in printed(result.stdout).items()}
+    return figures, result.stdout
 
 
 def expected_duty(rate, sign):

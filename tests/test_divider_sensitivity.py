@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from printed import printed
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "divider_sensitivity.sp"
 STANDIN = ROOT / "tests" / "cases" / "divider_sensitivity" / "standin.spice"
@@ -35,8 +37,7 @@ def bench_with(tmp_path, kind, outputs="out1p out1n", **params):
 
 
 def figures(log):
-    found = dict(re.findall(r"^(sens_\w+_mv) = ([-+0-9.eE]+)\s*$", log, re.M))
-    return {name: float(value) for name, value in found.items()}
+    return {name: float(value) for name, value in printed(log).items() if name.startswith("sens_")}
 
 
 def every_figure(log):

@@ -1,7 +1,8 @@
-import re
 import subprocess
 
 import pytest
+
+from printed import printed
 
 from pathlib import Path
 
@@ -10,7 +11,6 @@ DECK = ROOT / "benches" / "divider_tap.sp"
 CASES = Path(__file__).resolve().parent / "cases" / "divider_tap"
 NETLIST = ".include build/netlist/divider_tap.spice"
 LOAD = ".include benches/divider_tap_load.spice"
-FIGURE = re.compile(r"^([a-z0-9_]+) = (.*)$")
 
 
 def run_deck(case, tmp_path):
@@ -22,12 +22,7 @@ def run_deck(case, tmp_path):
     deck = tmp_path / "run.sp"
     deck.write_text("\n".join([lines[0], ".param vdd=1.2", ".param vddd=1.2"] + body) + "\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    printed = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            printed[match.group(1)] = match.group(2).strip()
-    return printed
+    return printed(result.stdout)
 
 
 def number(printed, name):
