@@ -41,6 +41,7 @@ class Model:
         self.parasitics = fixtures.sort_parasitics(workspace.design, netlist.capacitors(body))
         self.placed = self.parasitics.fixture + self.parasitics.ports
         self.tables, self.solutions, self.shifts = {}, {}, {}
+        self.tap = decks.TapGrid(workspace)
         self.tail = workspace.tail_current(settings(*REFERENCE))
         self.window = oscillator.amplitude_window(self.tail, self.tank.admittance(FIRST_FREQUENCY).real)
 
@@ -95,6 +96,7 @@ class Model:
                 runs.append((f"{point[0]}_{decks.label(point[1])}_a{index}",
                              {**settings(*point), "amplitude": amplitude, "frequency": frequency}))
         probes = self.workspace.drive_deck(name, self.placed, runs)
+        self.tap.measure([(amplitudes, frequency) for frequency, amplitudes in grid.values()])
         tables = {}
         for point, (frequency, amplitudes) in grid.items():
             rows = {probe: [] for probe in probes}
@@ -102,6 +104,9 @@ class Model:
                 tag = f"{point[0]}_{decks.label(point[1])}_a{index}"
                 for probe, value in self.workspace.read_drive(name, tag, frequency).items():
                     rows[probe].append(value)
+            taps = [self.tap.admittances(amplitude, frequency) for amplitude in amplitudes]
+            for probe in taps[0]:
+                rows[probe] = [tap[probe] for tap in taps]
             tables[point] = {probe: oscillator.Table(amplitudes, [frequency], values) for probe, values in rows.items()}
         return tables
 

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 from . import describing, fixtures
@@ -68,57 +69,64 @@ class Workspace:
         lines += [f".param {name}={value}" for name, value in self.given.items()]
         return lines
 
-    def _families(self, caps):
-        # the core's blocks on the stork level without the tap, and the tap behind a drive alone
-        subckt, probes = fixtures.fixture_subckt(self.design, caps, RELEASE)
-        return [("", "STORK model: the core's blocks driven across TP and TN", "ports_blocks.spice", subckt,
-                 probes, FIXTURE_WINDOW),
-                ("_tap", "STORK model: the divider tap driven across TP and TN", "ports.spice",
-                 fixtures.drive_only_subckt(self.design), list(fixtures.STORK_PROBES), TAP_WINDOW)]
+    def _drive_lines(self, title, ports, subckt, probes):
+        lines = self._preamble(title, False, ports)
+        lines += [f".include {path}" for path in self.design.core_includes]
+        lines += [subckt, ".options klu"]
+        currents = [fixtures.probe_current(probe, side) for probe in probes for side in "pn"]
+        return lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                        "save v(xdut.tp) v(xdut.tn) " + " ".join(currents)]
+
+    def _drive_runs(self, name, lines, probes, runs, start):
+        # the runs of a pass are independent, so they are split over as many decks as run at once
+        finishes = []
+        for index, group in enumerate(balanced([(tag, values, start) for tag, values in runs], DRIVE_DECKS)):
+            body = []
+            for tag, values, _ in group:
+                body += [f"alterparam {key} = {value:.6g}" for key, value in values.items()]
+                body += ["reset", f"tran {STEP} {start + SPAN:.4g} {start - LEAD:.4g} {STEP}", "linearize",
+                         "let vdiff = v(xdut.tp) - v(xdut.tn)"]
+                columns = ["vdiff"]
+                for probe in probes:
+                    for side in "pn":
+                        body.append(f"let {probe}_{side} = {fixtures.probe_current(probe, side)}")
+                        columns.append(f"{probe}_{side}")
+                body.append(f"wrdata {name}_{tag}.txt {' '.join(columns)}")
+            deck = self.folder / f"{name}_{index}.sp"
+            deck.write_text("\n".join(lines + body + [".endc", ".end"]) + "\n")
+            finishes.append(fixtures.start_ngspice(deck, self.folder / f"{name}_{index}.log"))
+        wait_all(finishes)
+
+    def _read_runs(self, name, tag, frequency, probes, start):
+        path = self.folder / f"{name}_{tag}.txt"
+        waves = describing.read_waves(str(path), min_rows=100)
+        for column in ["vdiff", *[f"{probe}_{side}" for probe in probes for side in "pn"]]:
+            describing.column(waves, column, str(path))
+        return {probe: describing.admittance(waves["time"], waves["vdiff"], waves[f"{probe}_p"], waves[f"{probe}_n"],
+                                             frequency, start) for probe in probes}
 
     def drive_deck(self, name, caps, runs):
-        # the runs of a pass are independent, so they are split over a few decks that run at once
-        finishes, every = [], []
-        families = self._families(caps)
-        self.read_plan = [(suffix, probes, start) for suffix, _, _, _, probes, start in families]
-        for suffix, title, ports, subckt, probes, start in families:
-            every += probes
-            lines = self._preamble(title, False, ports)
-            lines += [f".include {path}" for path in self.design.core_includes]
-            lines += [subckt, ".options klu"]
-            currents = [fixtures.probe_current(probe, side) for probe in probes for side in "pn"]
-            lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                      "save v(xdut.tp) v(xdut.tn) " + " ".join(currents)]
-            for index, group in enumerate(balanced([(tag, values, start) for tag, values in runs], DRIVE_DECKS)):
-                body = []
-                for tag, values, _ in group:
-                    body += [f"alterparam {key} = {value:.6g}" for key, value in values.items()]
-                    body += ["reset", f"tran {STEP} {start + SPAN:.4g} {start - LEAD:.4g} {STEP}", "linearize",
-                             "let vdiff = v(xdut.tp) - v(xdut.tn)"]
-                    columns = ["vdiff"]
-                    for probe in probes:
-                        for side in "pn":
-                            body.append(f"let {probe}_{side} = {fixtures.probe_current(probe, side)}")
-                            columns.append(f"{probe}_{side}")
-                    body.append(f"wrdata {name}{suffix}_{tag}.txt {' '.join(columns)}")
-                deck = self.folder / f"{name}{suffix}_{index}.sp"
-                deck.write_text("\n".join(lines + body + [".endc", ".end"]) + "\n")
-                finishes.append(fixtures.start_ngspice(deck, self.folder / f"{name}{suffix}_{index}.log"))
-        wait_all(finishes)
-        return every
+        # the core's blocks on the stork level without the tap, the tap's own decks apart
+        subckt, probes = fixtures.fixture_subckt(self.design, caps, RELEASE)
+        self.drive_probes = probes
+        lines = self._drive_lines("STORK model: the core's blocks driven across TP and TN", "ports_blocks.spice",
+                                  subckt, probes)
+        self._drive_runs(name, lines, probes, runs, FIXTURE_WINDOW)
+        return probes
 
     def read_drive(self, name, tag, frequency):
-        values = {}
-        for suffix, probes, start in self.read_plan:
-            path = self.folder / f"{name}{suffix}_{tag}.txt"
-            columns = ["vdiff", *[f"{probe}_{side}" for probe in probes for side in "pn"]]
-            waves = describing.read_waves(str(path), min_rows=100)
-            for column in columns:
-                describing.column(waves, column, str(path))
-            time = waves["time"]
-            values.update({probe: describing.admittance(time, waves["vdiff"], waves[f"{probe}_p"],
-                                                        waves[f"{probe}_n"], frequency, start) for probe in probes})
-        return values
+        return self._read_runs(name, tag, frequency, self.drive_probes, FIXTURE_WINDOW)
+
+    def tap_deck(self, name, runs):
+        # the stork level's probed blocks behind the drive alone
+        probes = list(fixtures.STORK_PROBES)
+        lines = self._drive_lines("STORK model: the divider tap driven across TP and TN", "ports.spice",
+                                  fixtures.drive_only_subckt(self.design), probes)
+        self._drive_runs(name, lines, probes, runs, TAP_WINDOW)
+        return probes
+
+    def read_tap(self, name, tag, frequency):
+        return self._read_runs(name, tag, frequency, list(fixtures.STORK_PROBES), TAP_WINDOW)
 
     def small_signal_deck(self, name, caps, frequency, values):
         subckt, probes = fixtures.fixture_subckt(self.design, caps)
@@ -184,3 +192,83 @@ class Workspace:
             core, _ = describing.core_frequency(waves["time"], describing.column(waves, "vdiff", path))
             carriers[(range_name, vtune)] = 2 * core
         return carriers
+
+
+# the tap sees the drive alone, whatever VTUNE and RANGE are, so its admittance is taken once a corner
+# on a grid of drive amplitudes and frequencies and interpolated to each point; within the band it is
+# nearly linear in both, and a 0.2 V and 2 GHz grid reads its capacitance within about 0.002 fF
+TAP_AMPLITUDE_STEP = 0.2
+# frequency nodes at 11 and 13 GHz take in the whole band of every corner
+TAP_FREQUENCY_STEP = 2e9
+TAP_FREQUENCY_ORIGIN = 11e9
+
+
+def amplitude_span(amplitude):
+    # the grid's nodes either side of an amplitude, as whole multiples of the step
+    low = math.floor(amplitude / TAP_AMPLITUDE_STEP + 1e-9)
+    if low < 1:
+        raise fixtures.FixtureError(f"{amplitude:.4g} V lies below the tap grid's first amplitude, "
+                                    f"{TAP_AMPLITUDE_STEP:.4g} V")
+    return low, low + 1
+
+
+def frequency_span(frequency):
+    low = math.floor((frequency - TAP_FREQUENCY_ORIGIN) / TAP_FREQUENCY_STEP + 1e-9)
+    return low, low + 1
+
+
+def grid_amplitude(row):
+    return row * TAP_AMPLITUDE_STEP
+
+
+def grid_frequency(column):
+    return TAP_FREQUENCY_ORIGIN + column * TAP_FREQUENCY_STEP
+
+
+class TapGrid:
+    def __init__(self, workspace):
+        self.workspace = workspace
+        self.values = {}
+        self.passes = 0
+
+    def measure(self, requests):
+        # every node that the requested amplitudes and frequencies need, in one pass of decks
+        needed = set()
+        for amplitudes, frequency in requests:
+            columns = frequency_span(frequency)
+            for amplitude in amplitudes:
+                needed.update((row, column) for row in amplitude_span(amplitude) for column in columns)
+        missing = sorted(needed - set(self.values))
+        if not missing:
+            return
+        name = f"tap{self.passes}"
+        self.passes += 1
+        runs = [(node_label(*node), {"amplitude": grid_amplitude(node[0]), "frequency": grid_frequency(node[1])})
+                for node in missing]
+        self.workspace.tap_deck(name, runs)
+        for node in missing:
+            self.values[node] = self.workspace.read_tap(name, node_label(*node), grid_frequency(node[1]))
+
+    def admittances(self, amplitude, frequency):
+        # capacitance and conductance bilinear in amplitude and frequency, for every probe of the tap's decks
+        rows = amplitude_span(amplitude)
+        columns = frequency_span(frequency)
+        if any((row, column) not in self.values for row in rows for column in columns):
+            raise fixtures.FixtureError(f"the tap grid holds no nodes around {amplitude:.4g} V and "
+                                        f"{frequency / 1e9:.4g} GHz")
+        along = (amplitude - grid_amplitude(rows[0])) / TAP_AMPLITUDE_STEP
+        across = (frequency - grid_frequency(columns[0])) / TAP_FREQUENCY_STEP
+        weights = {(rows[0], columns[0]): (1 - along) * (1 - across), (rows[1], columns[0]): along * (1 - across),
+                   (rows[0], columns[1]): (1 - along) * across, (rows[1], columns[1]): along * across}
+        result = {}
+        for probe in self.values[(rows[0], columns[0])]:
+            capacitance = sum(weight * self.values[node][probe].imag / (2 * math.pi * grid_frequency(node[1]))
+                              for node, weight in weights.items())
+            conductance = sum(weight * self.values[node][probe].real for node, weight in weights.items())
+            result[probe] = complex(conductance, 2 * math.pi * frequency * capacitance)
+        return result
+
+
+def node_label(row, column):
+    # a column below the origin is negative, which a file name spells with an m
+    return f"a{row}_f{column}".replace("-", "m")

@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -336,9 +335,8 @@ BAD_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too
                       r"no such vector", re.I)
 
 
-# the model bench is one of signoff's jobs, and runs at several corners side by side, so it keeps a
-# quarter of the machine's cores busy at most
-RUNS_AT_ONCE = max(1, len(os.sched_getaffinity(0)) // 4)
+# the model bench is one of signoff's jobs, which fill every core, so it runs one ngspice at a time
+RUNS_AT_ONCE = 1
 RUNNER = ThreadPoolExecutor(RUNS_AT_ONCE)
 
 

@@ -310,3 +310,70 @@ def test_every_deck_is_waited_for_before_a_failure():
     with pytest.raises(fixtures.FixtureError, match="first.sp"):
         decks.wait_all([failing, lambda: waited.append("second")])
     assert waited == ["failing", "second"]
+
+
+class TapDecks:
+    """Stands in for the tap's decks: an admittance known in closed form at every node it is asked for."""
+
+    def __init__(self, capacitance, conductance):
+        self.capacitance, self.conductance = capacitance, conductance
+        self.runs = []
+
+    def tap_deck(self, name, runs):
+        self.runs += [(name, tag, values) for tag, values in runs]
+
+    def read_tap(self, name, tag, frequency):
+        values = next(values for deck, label, values in self.runs if (deck, label) == (name, tag))
+        assert values["frequency"] == frequency
+        amplitude = values["amplitude"]
+        return {"tap": complex(self.conductance(amplitude, frequency),
+                               2 * math.pi * frequency * self.capacitance(amplitude, frequency))}
+
+
+def plane_tap():
+    # 2.2 fF falling by 0.1 fF a volt and 0.01 fF a gigahertz; 14 uS falling by 2 uS a volt
+    return TapDecks(lambda amplitude, frequency: 2.2e-15 - 0.1e-15 * amplitude - 0.01e-15 * (frequency - 12e9) / 1e9,
+                    lambda amplitude, frequency: 14e-6 - 2e-6 * amplitude + 0.5e-6 * (frequency - 12e9) / 1e9)
+
+
+def test_tap_grid_reads_a_plane_between_its_nodes():
+    from model import decks
+    tap = plane_tap()
+    grid = decks.TapGrid(tap)
+    grid.measure([([0.55, 0.93], 11.6e9)])
+    value = grid.admittances(0.71, 11.6e9)["tap"]
+    assert value.imag / (2 * math.pi * 11.6e9) == pytest.approx(2.2e-15 - 0.071e-15 + 0.004e-15, rel=1e-9, abs=0)
+    assert value.real == pytest.approx(14e-6 - 1.42e-6 - 0.2e-6, rel=1e-9, abs=0)
+
+
+def test_tap_grid_runs_each_node_once():
+    from model import decks
+    tap = plane_tap()
+    grid = decks.TapGrid(tap)
+    grid.measure([([0.55, 0.93], 11.6e9), ([0.57], 12.4e9)])
+    # 0.4 to 1.0 V in 0.2 V steps at 11 and 13 GHz
+    assert sorted(tag for _, tag, _ in tap.runs) == sorted(f"a{row}_f{column}" for row in (2, 3, 4, 5)
+                                                           for column in (0, 1))
+    grid.measure([([0.61, 0.99], 12.9e9)])
+    assert len(tap.runs) == 8
+    grid.measure([([0.61], 10.2e9)])
+    # 10.2 GHz lies below the first frequency node, so the grid gains one at 9 GHz
+    assert sorted(tag for name, tag, _ in tap.runs if name == "tap1") == ["a3_fm1", "a4_fm1"]
+
+
+def test_tap_grid_outside_its_nodes_fails():
+    from model import decks, fixtures
+    grid = decks.TapGrid(plane_tap())
+    grid.measure([([0.55], 11.6e9)])
+    with pytest.raises(fixtures.FixtureError, match="no nodes around 0.85 V"):
+        grid.admittances(0.85, 11.6e9)
+    with pytest.raises(fixtures.FixtureError, match="below the tap grid's first amplitude"):
+        grid.measure([([0.15], 11.6e9)])
+
+
+def test_tap_grid_missing_output_fails(tmp_path):
+    from model import decks
+    workspace = decks.Workspace.__new__(decks.Workspace)
+    workspace.folder = tmp_path
+    with pytest.raises(describing.MeasureError, match="no such file"):
+        workspace.read_tap("tap0", "a3_f0", 11e9)
