@@ -2,17 +2,22 @@ STORK tank common-mode impedance and centre-tap decoupling at the operating poin
 .param vtune=0.6
 .include benches/ports.spice
 
-* the dividers leave newton without a start at the operating point: gmin stepping, begun at once
-* and taken to a lower gmin than the default, finds it
-.options gmin=1e-10 noopiter
+* newton starts near the operating point of the tail, the buffer and the six hbts' temperature rise
+* (in kelvin), because from the default start it reaches nan at the hot corners and falls back to
+* gmin stepping
+.nodeset v(xdut.en)=0.35 v(xdut.xcore.cn)=0.93 v(xdut.vbuf)=0.97
+.nodeset v(xdut.xcore.xpair_xq1.t)=5 v(xdut.xcore.xpair_xq2.t)=5 v(xdut.xcore.xbuf_xq3.t)=21
+.nodeset v(xdut.xbias.xqb.t)=7 v(xdut.xdivider.xtap.xqn.t)=6 v(xdut.xdivider.xtap.xqp.t)=6
 
 * equal currents into both tank nodes: the common mode alone
 itp 0 xdut.tp dc 0 ac 1
 itn 0 xdut.tn dc 0 ac 1
 
 * a copy of the centre-tap decoupling, driven alone
+* its plates have no dc path of their own, so 1 gohm gives them one (0.2 ohm moves by 2e-10)
 xdecap_probe decap_probe 0 decoupling_tank
 idecap 0 decap_probe dc 0 ac 1
+rdecap_probe decap_probe 0 1g
 
 .control
 set num_threads=1
