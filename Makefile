@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORE_CELLS := core_pair varactor_pair range_switch buffer_stage
 
-.PHONY: all netlists test vco signoff check clean layout extracted layout-picture model-curves margins
+.PHONY: all netlists test vco signoff check clean layout extracted layout-picture model-curves margins sensitivity-curve
 
 all: netlists
 
@@ -74,6 +74,17 @@ model-curves: netlists layout extracted
 	-signoff sim signoff/stork.toml model --corner tt,slow_cold,fast_hot,slow_hot,fast_cold -j 5 \
 	  --at curve_step=$(CURVE_STEP) --out build/model/runs > build/model/runs.log 2>&1
 	python3 -m model.curves build/model/runs/spec/model build/model/curves.csv
+
+# the first stage's sensitivity at all eleven frequencies and every corner, for the datasheet's plot:
+# too long for ci, which runs the row's three band frequencies alone
+SENSITIVITY_JOBS ?= 5
+
+sensitivity-curve: netlists layout extracted
+	@mkdir -p build/sensitivity
+	signoff sim signoff/stork.toml divider_sensitivity --corner tt,slow_cold,fast_hot,slow_hot,fast_cold \
+	  -j $(SENSITIVITY_JOBS) --at sensitivity_curve=1 --out build/sensitivity/runs > build/sensitivity/runs.log 2>&1 \
+	  || { cat build/sensitivity/runs.log; exit 1; }
+	grep '^divider_sensitivity ' build/sensitivity/runs.log
 
 # the tolerance rows of margins/stork.toml at the corners and points they name: too long for ci
 # a missed row is printed in build/margins/rows.txt, which the datasheet records, so none stops make

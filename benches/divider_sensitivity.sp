@@ -28,6 +28,10 @@ cthirdn out2n 0 34f
 
 .options method=gear reltol=1e-4
 
+* 1 adds the eight frequencies outside the band, for the datasheet's curve (make sensitivity-curve)
+.param sensitivity_curve=0
+.csparam sensitivity_curve={sensitivity_curve}
+
 .control
 set num_threads=1
 
@@ -44,7 +48,15 @@ set window = 16
 set floor = 0.2
 set results = ( )
 
-foreach frequency 8e9 9e9 10e9 10.5e9 11e9 12e9 13e9 13.5e9 14e9 15e9 16e9
+* the band of the row first, then the rest of the datasheet's curve with sensitivity_curve=1
+set frequencies = ( 10.5e9 12e9 13.5e9 )
+set names = ( sens_10p5ghz_mv sens_12ghz_mv sens_13p5ghz_mv )
+if sensitivity_curve = 1
+  set frequencies = ( $frequencies 8e9 9e9 10e9 11e9 13e9 14e9 15e9 16e9 )
+  set names = ( $names sens_8ghz_mv sens_9ghz_mv sens_10ghz_mv sens_11ghz_mv sens_13ghz_mv sens_14ghz_mv sens_15ghz_mv sens_16ghz_mv )
+end
+
+foreach frequency $frequencies
 
   ac lin 1 $frequency $frequency
   let pin_gain = mag(v(inp))
@@ -108,23 +120,17 @@ foreach frequency 8e9 9e9 10e9 10.5e9 11e9 12e9 13e9 13.5e9 14e9 15e9 16e9
   set results = ( $results $&sens )
 end
 
-echo "sens_8ghz_mv = $results[1]"
-echo "sens_9ghz_mv = $results[2]"
-echo "sens_10ghz_mv = $results[3]"
-echo "sens_10p5ghz_mv = $results[4]"
-echo "sens_11ghz_mv = $results[5]"
-echo "sens_12ghz_mv = $results[6]"
-echo "sens_13ghz_mv = $results[7]"
-echo "sens_13p5ghz_mv = $results[8]"
-echo "sens_14ghz_mv = $results[9]"
-echo "sens_15ghz_mv = $results[10]"
-echo "sens_16ghz_mv = $results[11]"
-let band = $results[4]
-if $results[6] gt band
-  let band = $results[6]
+let index = 1
+foreach name $names
+  echo "$name = $results[$&index]"
+  let index = index + 1
 end
-if $results[8] gt band
-  let band = $results[8]
+let band = $results[1]
+if $results[2] gt band
+  let band = $results[2]
+end
+if $results[3] gt band
+  let band = $results[3]
 end
 echo "sens_band_mv = $&band"
 .endc
