@@ -12,6 +12,8 @@ inoise xdut.tp xdut.tn dc 0 trrandom(2 10p 0 1.6u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set time_step = 1p
+set stop_time = 36n
 * inner nets of the core by their names in its extracted netlist
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.xswitch_vpark) v(xdut.xcore.vwide)
 save v(xdut.xcore.xwide_gp) v(xdut.xcore.xwide_gn) v(xdut.xcore.xfine_xpair_gp) v(xdut.xcore.xfine_xpair_gn)
@@ -38,9 +40,10 @@ foreach tag wide fine
   let b_supply = v(vdd)
   wrdata dc_{$tag}.txt b_vpark b_vwide b_wide_gate_p b_wide_gate_n b_fine_gate_p b_fine_gate_n b_wide_control b_fine_control b_tail_gate b_vbuf b_supply
 
-  * the output and bias figures take the last nanosecond, the divided ratio the last eight, where
-  * the third and fourth stages' swing and cml_to_cmos's delay have settled after power-on
-  tran 1p 36n 28n 1p
+  * written from power-on for the settling figures: measure.py takes the output and bias figures from
+  * the last nanosecond and the divided ratio from the last eight, where the third and fourth stages'
+  * swing and cml_to_cmos's delay have settled
+  tran $time_step $stop_time 0 $time_step
   linearize
   let vdiff = v(xdut.tp) - v(xdut.tn)
   let vout = v(rfout)

@@ -258,68 +258,6 @@ def test_tuning_needs_every_point(tmp_path, capsys):
     assert "wave_fine_0p70.txt: no such file" in error
 
 
-# start-up bias check
-
-def write_startup(directory, offset):
-    biases = {"b_tail": 0.412, "b_buffer": 0.835, "b_base": 1.05}
-    for tag in ("wide", "fine"):
-        waves = core_waves()
-        waves.update({name: value for name, value in biases.items()})
-        waves["b_buffer"] = lambda time, level=biases["b_buffer"] + offset: level - 1e-6 * (time > 1.5e-9)
-        write_waves(directory / f"wave_{tag}.txt", waves)
-        dc = {"b_tail": [0.3, biases["b_tail"]], "b_buffer": [0.2, biases["b_buffer"]], "b_base": [0.9, biases["b_base"]]}
-        lines = [" " + "".join(f"{name:<16}" for name in ["vdd", *dc])]
-        for row in range(2):
-            lines.append("".join(f"{value: .8e} " for value in [1.14] + [dc[name][row] for name in dc]))
-        (directory / f"dc_{tag}.txt").write_text("\n".join(lines) + "\n")
-        write_divided(directory / f"divided_{tag}.txt")
-
-
-def write_divided(path, division=32, carrier=2 * F0):
-    # a carrier and its divided output, rail to rail on 1.14 V, over six divided periods
-    rows = int(6 * division / carrier / STEP)
-    edge = 20e-12
-
-    def divided(time):
-        phase = (time * carrier / division) % 1.0
-        period = division / carrier
-        return 1.14 * np.clip(np.minimum(phase * period / edge, (0.5 * period - phase * period) / edge + 1), 0, 1)
-
-    write_waves(path, {"vout": sine(0.1, carrier, 1.3), "div32": divided}, rows=rows, start=22e-9)
-
-
-@pytest.mark.parametrize("offset", [4e-3, -4e-3])
-def test_startup_settled_bias_passes(tmp_path, capsys, offset):
-    write_startup(tmp_path, offset)
-    code, figures, _ = run("startup", tmp_path, capsys)
-    assert code == 0
-    for tag in ("wide", "fine"):
-        assert figures[f"{tag}_bias_error_mv"] == pytest.approx(4.0, abs=1e-3)
-        assert figures[f"{tag}_dbm"] == pytest.approx(-10.0, abs=0.1)
-        assert figures[f"{tag}_ghz"] == pytest.approx(24.12, rel=1e-4)
-
-
-@pytest.mark.parametrize("offset", [6e-3, -6e-3])
-def test_startup_unsettled_bias_fails(tmp_path, capsys, offset):
-    write_startup(tmp_path, offset)
-    code, figures, error = run("startup", tmp_path, capsys)
-    assert code == 1
-    assert figures["wide_bias_error_mv"] == pytest.approx(6.0, abs=1e-3)
-    for tag in ("wide", "fine"):
-        assert f"{tag} b_buffer is {offset * 1e3:+.2f} mV from its operating point" in error
-    assert "(limit 5 mV)" in error
-
-
-def test_startup_bias_columns_must_match(tmp_path, capsys):
-    write_startup(tmp_path, 0.0)
-    dc = (tmp_path / "dc_fine.txt").read_text().splitlines()
-    (tmp_path / "dc_fine.txt").write_text("\n".join(" ".join(line.split()[:3]) for line in dc) + "\n")
-    code, figures, error = run("startup", tmp_path, capsys)
-    assert code != 0 and not figures
-    assert "wave_fine.txt has biases b_base b_buffer b_tail" in error
-    assert "dc_fine.txt has b_buffer b_tail" in error
-
-
 # inputs that must fail
 
 def test_clean_case_passes(capsys):
@@ -388,15 +326,119 @@ def test_command_line_reads_signoff_dir(tmp_path):
     assert "SIGNOFF_DIR" in result.stderr
 
 
+
+# start-up: the run from power-on, the bias check and the divided ratio in its last windows
+
+START_END = 12e-9
+START_ROWS = int(round(START_END / STEP)) + 1
+BIASES = {"b_tail": 0.412, "b_buffer": 0.835, "b_base": 1.05}
+
+
+def core_phase(time, step_at=None, early_carrier_hz=0.0, chirp_hz_per_s=0.0):
+    # core phase in cycles, with a rising core edge half a period before the end; before step_at the carrier
+    # is early_carrier_hz off, and chirp_hz_per_s moves it until the end
+    last = START_END - 0.5 / F0
+    phase = F0 * (time - last) + 0.25 * chirp_hz_per_s * ((time - last) ** 2 - (START_END - last) ** 2)
+    if step_at is not None:
+        phase = np.where(time < step_at, F0 * (step_at - last) + (F0 + early_carrier_hz / 2) * (time - step_at), phase)
+    return phase
+
+
+def startup_waves(phase=core_phase, biases=BIASES):
+    def cycles(time):
+        return 2 * np.pi * phase(time)
+
+    waves = {
+        "vdiff": lambda time: 0.7 * np.sin(cycles(time)),
+        "vout": lambda time: 0.1 * np.sin(2 * cycles(time) + 1.3) + 0.01 * np.sin(cycles(time) - 0.2),
+    }
+    waves.update(biases)
+    return waves
+
+
+def write_dc(path):
+    dc = {name: [0.3, value] for name, value in BIASES.items()}
+    lines = [" " + "".join(f"{name:<16}" for name in ["vdd", *dc])]
+    for row in range(2):
+        lines.append("".join(f"{value: .8e} " for value in [1.14] + [dc[name][row] for name in dc]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def divided_edges(counts=(), division=32, carrier=2 * F0, first=0.2e-9):
+    # rising DIV32 edges: the first periods hold the given carrier periods, every later one division
+    later = int(START_END * carrier / division) + 2
+    return first + np.cumsum([0.0, *counts, *[division] * later]) / carrier
+
+
+def write_divided(path, counts=(), division=32, carrier=2 * F0, supply=1.14):
+    # a carrier and its divided output, rail to rail, with 20 ps edges
+    edges = divided_edges(counts, division, carrier)
+    edge = 20e-12
+
+    def divided(time):
+        index = np.clip(np.searchsorted(edges, time, side="right") - 1, 0, len(edges) - 2)
+        since = time - edges[index]
+        half = (edges[index + 1] - edges[index]) / 2
+        level = np.clip(since / edge, 0, 1) - np.clip((since - half) / edge, 0, 1)
+        return supply * np.where(time < edges[0], 0.0, level)
+
+    write_waves(path, {"vout": sine(0.1, carrier, 1.3), "div32": divided}, rows=START_ROWS, start=0.0)
+
+
+def write_startup(directory, offset=0.0, phases=None, counts=None):
+    phases = phases or {}
+    counts = counts or {}
+    for tag in ("wide", "fine"):
+        waves = startup_waves(phases.get(tag, core_phase))
+        # a step late in the last nanosecond, so that the bias is read where its window opens
+        waves["b_buffer"] = lambda time, level=BIASES["b_buffer"] + offset: level - 1e-6 * (time > 11.5e-9)
+        write_waves(directory / f"wave_{tag}.txt", waves, rows=START_ROWS, start=0.0)
+        write_dc(directory / f"dc_{tag}.txt")
+        write_divided(directory / f"divided_{tag}.txt", counts.get(tag, ()))
+
+
+# bias check
+
+@pytest.mark.parametrize("offset", [4e-3, -4e-3])
+def test_startup_settled_bias_passes(tmp_path, capsys, offset):
+    write_startup(tmp_path, offset)
+    code, figures, _ = run("startup", tmp_path, capsys)
+    assert code == 0
+    for tag in ("wide", "fine"):
+        assert figures[f"{tag}_bias_error_mv"] == pytest.approx(4.0, abs=1e-3)
+        assert figures[f"{tag}_dbm"] == pytest.approx(-10.0, abs=0.1)
+        assert figures[f"{tag}_ghz"] == pytest.approx(24.12, rel=1e-4)
+
+
+@pytest.mark.parametrize("offset", [6e-3, -6e-3])
+def test_startup_unsettled_bias_fails(tmp_path, capsys, offset):
+    write_startup(tmp_path, offset)
+    code, figures, error = run("startup", tmp_path, capsys)
+    assert code == 1
+    assert figures["wide_bias_error_mv"] == pytest.approx(6.0, abs=1e-3)
+    for tag in ("wide", "fine"):
+        assert f"{tag} b_buffer is {offset * 1e3:+.2f} mV from its operating point" in error
+    assert "(limit 5 mV)" in error
+
+
+def test_startup_bias_columns_must_match(tmp_path, capsys):
+    write_startup(tmp_path)
+    dc = (tmp_path / "dc_fine.txt").read_text().splitlines()
+    (tmp_path / "dc_fine.txt").write_text("\n".join(" ".join(line.split()[:3]) for line in dc) + "\n")
+    code, figures, error = run("startup", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert "wave_fine.txt has biases b_base b_buffer b_tail" in error
+    assert "dc_fine.txt has b_buffer b_tail" in error
+
+
 @pytest.mark.parametrize("offset, code", [(4e-3, 0), (-4e-3, 0), (6e-3, 1), (-6e-3, 1)])
 def test_startup_bias_with_core_swing_on_it(tmp_path, capsys, offset, code):
     # a varactor gate carries 0.3 V of the core swing around its bias; only the mean counts
-    write_startup(tmp_path, 0.0)
+    write_startup(tmp_path)
     for tag in ("wide", "fine"):
-        waves = core_waves()
-        waves.update({"b_tail": 0.412, "b_base": 1.05,
-                      "b_buffer": sine(0.3, F0, 0.7, 0.835 + offset)})
-        write_waves(tmp_path / f"wave_{tag}.txt", waves)
+        waves = startup_waves(biases={"b_tail": 0.412, "b_base": 1.05})
+        waves["b_buffer"] = lambda time: 0.835 + offset + 0.3 * np.sin(2 * np.pi * core_phase(time) + 0.7)
+        write_waves(tmp_path / f"wave_{tag}.txt", waves, rows=START_ROWS, start=0.0)
     result, figures, error = run("startup", tmp_path, capsys)
     assert result == code
     assert figures["fine_bias_error_mv"] == pytest.approx(abs(offset) * 1e3, abs=0.05)
@@ -406,35 +448,184 @@ def test_startup_bias_with_core_swing_on_it(tmp_path, capsys, offset, code):
         assert error == ""
 
 
-# divided ratio after power-on
+def test_startup_reads_the_last_nanosecond(tmp_path, capsys):
+    # a carrier 6 dB lower before the last nanosecond must not count
+    write_startup(tmp_path)
+    for tag in ("wide", "fine"):
+        waves = startup_waves()
+        early = waves["vout"]
+        waves["vout"] = lambda time, early=early: early(time) * np.where(time < START_END - 1e-9, 0.5, 1.0)
+        write_waves(tmp_path / f"wave_{tag}.txt", waves, rows=START_ROWS, start=0.0)
+    code, figures, err = run("startup", tmp_path, capsys)
+    assert code == 0, err
+    assert figures["wide_dbm"] == pytest.approx(-10.0, abs=0.1)
+
+
+# divided ratio over the last eight nanoseconds
 
 @pytest.mark.parametrize("division, error", [(32, 0.0), (16, 50.0), (64, 100.0)])
 def test_startup_divided_ratio_error(tmp_path, capsys, division, error):
-    write_startup(tmp_path, 0.0)
+    write_startup(tmp_path)
     write_divided(tmp_path / "divided_fine.txt", division=division, carrier=2 * F0 * (1 if division < 64 else 2))
     code, figures, err = run("startup", tmp_path, capsys)
-    assert code == 0, err
     assert figures["wide_div32_error_pct"] == pytest.approx(0.0, abs=5e-3)
     assert figures["fine_div32_error_pct"] == pytest.approx(error, abs=5e-3)
+    # a chain that divides by another ratio never settles to 32
+    if division == 32:
+        assert code == 0, err
+    else:
+        assert code == 1 and "fine DIV32 never settles" in err
+        assert "fine_div32_settle_ns" not in figures and "div32_settle_ns" not in figures
+
+
+def test_startup_ratio_reads_the_last_eight_nanoseconds(tmp_path, capsys):
+    # wrong periods before 4 ns are left out of the ratio; one of 33 at 5 ns is in it
+    write_startup(tmp_path, counts={"wide": (31, 33, 31), "fine": (32, 32, 32, 33)})
+    code, figures, err = run("startup", tmp_path, capsys)
+    assert code == 0, err
+    edges = divided_edges((32, 32, 32, 33))
+    periods = int(np.sum((edges > START_END - 8e-9) & (edges < START_END))) - 1
+    assert figures["wide_div32_error_pct"] == pytest.approx(0.0, abs=5e-3)
+    assert figures["fine_div32_error_pct"] == pytest.approx(100 / 32 / periods, rel=0.01)
 
 
 def test_startup_without_divided_output_fails(tmp_path, capsys):
-    write_startup(tmp_path, 0.0)
+    write_startup(tmp_path)
     (tmp_path / "divided_wide.txt").unlink()
     code, figures, err = run("startup", tmp_path, capsys)
     assert code == 2 and not figures
     assert "divided_wide.txt: no such file" in err
 
 
-def test_startup_reads_the_last_nanosecond(tmp_path, capsys):
-    # a carrier 6 dB lower before the last nanosecond must not count
-    write_startup(tmp_path, 0.0)
-    for tag in ("wide", "fine"):
-        waves = core_waves()
-        waves.update({"b_tail": 0.412, "b_buffer": 0.835, "b_base": 1.05})
-        late = waves["vout"]
-        waves["vout"] = lambda time, late=late: late(time) * np.where(time < 2.1e-9, 0.5, 1.0)
-        write_waves(tmp_path / f"wave_{tag}.txt", waves, rows=2101)
+# settling from power-on
+
+def carrier_step(step_at, early_carrier_hz):
+    return lambda time: core_phase(time, step_at, early_carrier_hz)
+
+
+# groups of 12 core periods end at the last core edge, so that one starts at this step
+CARRIER_STEP_S = START_END - 0.5 / F0 - 7 * 12 / F0
+
+
+@pytest.mark.parametrize("early_hz", [3e6, -3e6, 40e6])
+def test_carrier_settles_at_its_step(tmp_path, capsys, early_hz):
+    write_startup(tmp_path, phases={"wide": carrier_step(CARRIER_STEP_S, early_hz)})
     code, figures, err = run("startup", tmp_path, capsys)
     assert code == 0, err
-    assert figures["wide_dbm"] == pytest.approx(-10.0, abs=0.1)
+    assert figures["wide_carrier_settle_ns"] == pytest.approx(1e9 * CARRIER_STEP_S, abs=0.005)
+    # the steady fine carrier has settled from its first whole group, within its first nanosecond
+    assert figures["fine_carrier_settle_ns"] < 1.1
+    assert figures["carrier_settle_ns"] == figures["wide_carrier_settle_ns"]
+
+
+@pytest.mark.parametrize("early_hz", [1.5e6, -1.5e6])
+def test_carrier_within_two_megahertz_has_settled(tmp_path, capsys, early_hz):
+    # a 1.5 MHz step of the carrier is 0.75 MHz of the core, and neither leaves the 2 MHz band
+    write_startup(tmp_path, phases={"fine": carrier_step(CARRIER_STEP_S, early_hz)})
+    code, figures, err = run("startup", tmp_path, capsys)
+    assert code == 0, err
+    assert figures["fine_carrier_settle_ns"] < 1.1
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_carrier_settle_takes_the_later_range(tmp_path, capsys, swap):
+    early, late = CARRIER_STEP_S - 3 * 12 / F0, CARRIER_STEP_S
+    steps = (late, early) if swap else (early, late)
+    write_startup(tmp_path, phases={tag: carrier_step(step, 5e6) for tag, step in zip(("wide", "fine"), steps)})
+    code, figures, err = run("startup", tmp_path, capsys)
+    assert code == 0, err
+    assert figures["wide_carrier_settle_ns"] == pytest.approx(1e9 * steps[0], abs=0.005)
+    assert figures["fine_carrier_settle_ns"] == pytest.approx(1e9 * steps[1], abs=0.005)
+    assert figures["carrier_settle_ns"] == pytest.approx(1e9 * late, abs=0.005)
+
+
+def test_drifting_carrier_fails(tmp_path, capsys):
+    # 5 MHz/ns of drift to the end leaves the last group but one 5 MHz from the last
+    write_startup(tmp_path, phases={"fine": lambda time: core_phase(time, chirp_hz_per_s=5e15)})
+    code, figures, err = run("startup", tmp_path, capsys)
+    assert code == 1
+    assert "fine the carrier settles only in its last window" in err
+    assert "fine_carrier_settle_ns" not in figures and "carrier_settle_ns" not in figures
+    assert figures["wide_carrier_settle_ns"] < 1.1
+    assert figures["fine_div32_error_pct"] == pytest.approx(0.0, abs=5e-3)
+
+
+def expected_div32_settle(counts):
+    # the DIV32 edge after the last wrong period, crossed halfway up its 20 ps rise
+    return 1e9 * divided_edges(counts)[len(counts)] + 0.01
+
+
+@pytest.mark.parametrize("counts", [(31, 33, 32.05), (33, 31, 31.95), (30, 32, 32.02, 32, 31.9)])
+def test_div32_settles_after_its_last_wrong_period(tmp_path, capsys, counts):
+    write_startup(tmp_path, counts={"fine": counts})
+    code, figures, err = run("startup", tmp_path, capsys)
+    assert code == 0, err
+    # 32.02 is within 0.1 % and leaves the fourth wrong period (31.9) the last one
+    assert figures["fine_div32_settle_ns"] == pytest.approx(expected_div32_settle(counts), abs=0.01)
+    assert figures["wide_div32_settle_ns"] == pytest.approx(expected_div32_settle(()), abs=0.01)
+    assert figures["div32_settle_ns"] == figures["fine_div32_settle_ns"]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_div32_settle_takes_the_later_range(tmp_path, capsys, swap):
+    short, long = (31, 33), (33, 32, 32, 32, 31)
+    counts = {"wide": long, "fine": short} if swap else {"wide": short, "fine": long}
+    write_startup(tmp_path, counts=counts)
+    code, figures, err = run("startup", tmp_path, capsys)
+    assert code == 0, err
+    for tag in ("wide", "fine"):
+        assert figures[f"{tag}_div32_settle_ns"] == pytest.approx(expected_div32_settle(counts[tag]), abs=0.01)
+    assert figures["div32_settle_ns"] == pytest.approx(expected_div32_settle(long), abs=0.01)
+
+
+@pytest.mark.parametrize("good, settled", [([False, True, True], 1), ([True, True, True], 0),
+                                           ([False, True, False, True, True, True], 3)])
+def test_settled_after_the_last_bad_window(good, settled):
+    edges = np.arange(len(good) + 1) * 1e-9
+    assert measure.settled_after(edges, np.array(good), "test") == edges[settled]
+
+
+@pytest.mark.parametrize("good, reason", [([True, False, True], "settles only in its last window, from 2 ns"),
+                                          ([True, True, False], "never settles"),
+                                          ([False, False], "never settles")])
+def test_unsettled_windows_fail(good, reason):
+    with pytest.raises(measure.Unsettled, match=reason):
+        measure.settled_after(np.arange(len(good) + 1) * 1e-9, np.array(good), "test")
+
+
+def test_one_window_cannot_settle():
+    with pytest.raises(measure.MeasureError, match="1 windows, at least 2"):
+        measure.settled_after(np.array([0.0, 1e-9]), np.array([True]), "test")
+
+
+@pytest.mark.parametrize("name", ["wave_wide.txt", "divided_fine.txt"])
+def test_startup_run_from_later_than_power_on_fails(tmp_path, capsys, name):
+    # the deck once saved from 28 ns, and a waveform without power-on has no settling time
+    write_startup(tmp_path)
+    path = tmp_path / name
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + lines[2001:]) + "\n")
+    code, figures, err = run("startup", tmp_path, capsys)
+    assert code == 2 and not figures
+    assert f"{name}: starts at 2 ns, the settling figures need the run from power-on" in err
+
+
+def test_startup_garbled_divided_output_fails(tmp_path, capsys):
+    write_startup(tmp_path)
+    path = tmp_path / "divided_wide.txt"
+    lines = path.read_text().splitlines()
+    lines[3001] = lines[3001].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, err = run("startup", tmp_path, capsys)
+    assert code == 2 and not figures
+    assert "divided_wide.txt:3002: not a number" in err
+
+
+def test_startup_without_core_swing_fails(tmp_path, capsys):
+    write_startup(tmp_path)
+    waves = startup_waves()
+    waves["vdiff"] = sine(1e-5, 47e9, 0.0, 0.013)
+    write_waves(tmp_path / "wave_fine.txt", waves, rows=START_ROWS, start=0.0)
+    code, figures, err = run("startup", tmp_path, capsys)
+    assert code == 2 and not figures
+    assert "no oscillation" in err

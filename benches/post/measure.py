@@ -18,8 +18,15 @@ MIN_DIVIDED_PERIODS = 4
 SPUR_SPAN_HZ = 2e9
 # the divided output must swing over most of its supply to count as rail to rail
 MIN_DIVIDED_SWING = 0.8
-# the startup bench's output and bias figures read the last nanosecond of its run
+# the startup bench's output and bias figures read the last nanosecond of its run, its divided ratio the last
+# eight, and its settling figures the whole run from power-on
 STARTUP_WINDOW_S = 1e-9
+STARTUP_RATIO_WINDOW_S = 8e-9
+# the carrier is judged over groups of whole core periods, about 1 ns each, so that the jitter of one
+# period does not decide when it has settled
+SETTLE_GROUP_PERIODS = 12
+CARRIER_SETTLE_HZ = 2e6
+DIV32_SETTLE_ERROR = 1e-3
 
 
 class MeasureError(Exception):
@@ -288,6 +295,70 @@ def bias_error(waves, wave_path, dc_path):
     return worst, errors[worst]
 
 
+class Unsettled(Exception):
+    pass
+
+
+def from_power_on(waves, path):
+    start = waves["time"][0]
+    if abs(start) > 1e-15:
+        raise MeasureError(f"{path}: starts at {1e9 * start:.4g} ns, the settling figures need the run from power-on")
+    return waves
+
+
+def last_stretch(waves, length, path):
+    time = waves["time"]
+    if time[-1] - time[0] < length * (1 - 1e-6):
+        raise MeasureError(f"{path}: {1e9 * (time[-1] - time[0]):.3g} ns of waveform, {1e9 * length:.3g} ns needed")
+    kept = time >= time[-1] - length * (1 + 1e-6)
+    return {name: values[kept] for name, values in waves.items()}
+
+
+def settled_after(edges, good, what):
+    # the edge after which every window is good; a run good in its last window alone has not settled
+    if len(good) < 2:
+        raise MeasureError(f"{what} has {len(good)} windows, at least 2 needed to settle")
+    bad = np.flatnonzero(~np.asarray(good))
+    if len(bad) and bad[-1] == len(good) - 1:
+        raise Unsettled(f"{what} never settles: its last window, from {1e9 * edges[-2]:.4g} ns, is off")
+    if len(bad) and bad[-1] == len(good) - 2:
+        raise Unsettled(f"{what} settles only in its last window, from {1e9 * edges[-2]:.4g} ns")
+    return float(edges[bad[-1] + 1] if len(bad) else edges[0])
+
+
+def carrier_settle(time, vdiff):
+    if np.ptp(vdiff) < MIN_SWING_V:
+        raise MeasureError(f"vdiff swings {np.ptp(vdiff) * 1e3:.3g} mV peak to peak, no oscillation")
+    crossings = rising_crossings(time, vdiff)
+    groups = (len(crossings) - 1) // SETTLE_GROUP_PERIODS
+
+    # the groups end at the run's last core edge, so that the last of them is the final carrier
+    edges = crossings[len(crossings) - 1 - groups * SETTLE_GROUP_PERIODS::SETTLE_GROUP_PERIODS]
+    carrier = 2 * SETTLE_GROUP_PERIODS / np.diff(edges)
+    return settled_after(edges, np.abs(carrier - carrier[-1]) <= CARRIER_SETTLE_HZ, "the carrier")
+
+
+def holds_division(time, carrier, first, last):
+    # each period is counted on its own stretch of RFOUT, because the carrier grows by orders of magnitude
+    # after power-on and edges counted at the level of the settled carrier would be missed
+    margin = 4 * (last - first) / DIVISION
+    kept = (time >= first - margin) & (time <= last + margin)
+    try:
+        count = periods_between(time[kept], carrier[kept], first, last)
+    except MeasureError:
+        return False
+    return abs(count / DIVISION - 1) <= DIV32_SETTLE_ERROR
+
+
+def div32_settle(time, carrier, divided, supply):
+    if np.ptp(divided) < MIN_DIVIDED_SWING * supply:
+        raise MeasureError(f"the divided output swings {np.ptp(divided):.3g} V on a {supply:.3g} V supply, "
+                           f"not rail to rail")
+    edges = rising_crossings(time, divided)
+    good = [holds_division(time, carrier, first, last) for first, last in zip(edges[:-1], edges[1:])]
+    return settled_after(edges, good, "DIV32")
+
+
 def startup_figures(directory, supply):
     figures = {}
     unsettled = []
@@ -298,11 +369,32 @@ def startup_figures(directory, supply):
         figures[f"{tag}_dbm"] = wave["carrier_dbm"]
         figures[f"{tag}_ghz"] = wave["carrier_ghz"]
         figures[f"{tag}_bias_error_mv"] = 1e3 * abs(error)
-        figures[f"{tag}_div32_error_pct"] = 100 * abs(divided_ratio(os.path.join(directory, f"divided_{tag}.txt"),
-                                                                   supply) / DIVISION - 1)
         if abs(error) > BIAS_LIMIT_V:
             unsettled.append(f"{tag} {worst} is {1e3 * error:+.2f} mV from its operating point "
                              f"when the window opens (limit {1e3 * BIAS_LIMIT_V:g} mV)")
+
+        divided_path = os.path.join(directory, f"divided_{tag}.txt")
+        divided = from_power_on(read_waves(divided_path), divided_path)
+        carrier = column(divided, "vout", divided_path)
+        div32 = column(divided, "div32", divided_path)
+        window = last_stretch(divided, STARTUP_RATIO_WINDOW_S, divided_path)
+        edges, carrier_periods = divided_window(window["time"], window["vout"], window["div32"], supply)
+        figures[f"{tag}_div32_error_pct"] = 100 * abs(carrier_periods / (len(edges) - 1) / DIVISION - 1)
+
+        # settling times from the start of the supply ramp, t = 0
+        whole = from_power_on(read_waves(wave_path), wave_path)
+        try:
+            figures[f"{tag}_carrier_settle_ns"] = 1e9 * carrier_settle(whole["time"], column(whole, "vdiff", wave_path))
+        except Unsettled as failure:
+            unsettled.append(f"{tag} {failure}")
+        try:
+            figures[f"{tag}_div32_settle_ns"] = 1e9 * div32_settle(divided["time"], carrier, div32, supply)
+        except Unsettled as failure:
+            unsettled.append(f"{tag} {failure}")
+
+    for name in ("carrier_settle_ns", "div32_settle_ns"):
+        if all(f"{tag}_{name}" in figures for tag in RANGES):
+            figures[name] = max(figures[f"{tag}_{name}"] for tag in RANGES)
     return figures, unsettled
 
 
@@ -416,13 +508,6 @@ def divided_window(time, carrier, divided, supply):
         raise MeasureError(f"the divided output has {max(len(edges) - 1, 0)} whole periods in the window, "
                            f"at least {MIN_DIVIDED_PERIODS} needed")
     return edges, periods_between(time, carrier, edges[0], edges[-1])
-
-
-def divided_ratio(path, supply):
-    waves = read_waves(path)
-    edges, carrier_periods = divided_window(waves["time"], column(waves, "vout", path),
-                                            column(waves, "div32", path), supply)
-    return carrier_periods / (len(edges) - 1)
 
 
 def divider_figures(directory, supply):
