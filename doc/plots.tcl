@@ -291,13 +291,23 @@ proc plot_model {run values source path} {
 }
 
 # least clock that the first divider stage still divides, against its frequency
+# the sign-off runs the row's band alone, so the curve comes from make sensitivity-curve
 proc plot_sensitivity {run values source path} {
-    global corners
+    global root corners
+    set curve_run [file join $root build sensitivity runs]
+    if {![file exists [file join $curve_run .signoff]]} {
+        fail "$curve_run is not a folder that signoff wrote: run make sensitivity-curve"
+    }
     set points {8 9 10 10p5 11 12 13 13p5 14 15 16}
     set script ""
     foreach corner $corners {
-        set printed [bench_figures $run divider_sensitivity $corner]
-        same_run [row_value $values first_stage_sensitivity $corner] [figure $printed sens_band_mv divider_sensitivity/$corner] \
+        set found [glob -nocomplain -tails -directory [file join $curve_run spec divider_sensitivity] ${corner}_sensitivity_curve_*]
+        if {[llength $found] != 1} {
+            fail "$curve_run holds [llength $found] sensitivity curves at $corner, one needed"
+        }
+        set folder [lindex $found 0]
+        set printed [bench_figures $curve_run divider_sensitivity $folder]
+        same_run [row_value $values first_stage_sensitivity $corner] [figure $printed sens_band_mv divider_sensitivity/$folder] \
             "first_stage_sensitivity at $corner"
         set rows {}
         foreach point $points {
@@ -306,7 +316,7 @@ proc plot_sensitivity {run values source path} {
         append script [datablock sensitivity_$corner $rows]
     }
 
-    append script "set title 'First divider stage, 300 ohm source, $source'\n"
+    append script "set title 'First divider stage, 300 ohm source, make sensitivity-curve, band from the $source'\n"
     append script "set xlabel 'clock (GHz)'\nset ylabel 'peak per side (mV)'\nset xrange \[7.5:16.5\]\nset key top left\n"
     append script "set object 1 rect from 10.5,0 to 13.5,150 fc rgb '#e8f0e8' fs solid 0.5 noborder behind\n"
     set curves {}
