@@ -12,21 +12,27 @@ xstage INP INN OUTP OUTN VDDD VSS divider_stage load_l=5.5u data_w=8u hold_w=6.5
 * 6 ghz in: the data and hold pairs of the first stage at half its current; its 6 um clock pair and
 * 6 um coupling caps keep the load on the first stage's outputs small, which sets that stage's
 * sensitivity at 13.5 ghz; about 1.0 ma at tt. The 12 um loads hold 0.38 v of differential swing
-* at slow_hot, where 8 um left the latches too little gain to toggle (20 mV)
+* at slow_hot, where 8 um left the latches too little gain to toggle (20 mV). bias_l 5.75 um
+* gives the first stage's reference into the 24 um reference device, 1:4, which halves the
+* resistance behind vcm: its clock common mode settles with 0.85 ns (1.3 ns at 11.5 um and 1:8)
 .subckt divider_stage2 INP INN OUTP OUTN VDDD VSS
-xstage INP INN OUTP OUTN VDDD VSS divider_stage load_l=12u data_w=8u hold_w=6u clock_w=6u tail_w=96u bias_l=11.5u cap_w=6u
+xstage INP INN OUTP OUTN VDDD VSS divider_stage load_l=12u data_w=8u hold_w=6u clock_w=6u tail_w=96u bias_l=5.75u cap_w=6u
 .ends divider_stage2
 
 * 3 ghz in: a third of the first stage's current; the hold pair as wide as the data pair slows
-* the stage towards its rate; about 0.6 ma at tt, 18 um loads for the same slow_hot margin
+* the stage towards its rate; about 0.6 ma at tt, 18 um loads for the same slow_hot margin.
+* bias_l 6.5 um at 1:2.7 and 7 um coupling caps, half the charge of 10 um, settle the clock
+* common mode with 1.2 ns (3.9 ns before); 0.69 of stage 2's swing reaches the clock pair
 .subckt divider_stage3 INP INN OUTP OUTN VDDD VSS
-xstage INP INN OUTP OUTN VDDD VSS divider_stage load_l=18u data_w=8u hold_w=8u clock_w=12u tail_w=64u bias_l=19.5u cap_w=10u
+xstage INP INN OUTP OUTN VDDD VSS divider_stage load_l=18u data_w=8u hold_w=8u clock_w=12u tail_w=64u bias_l=6.5u cap_w=7u
 .ends divider_stage3
 
 * 1.5 ghz in: about 0.4 ma at tt; 0.19 ma per tail through 3.4 kohm gives 0.53 v of swing per
-* side into the ac-coupled cml_to_cmos input at tt, 0.43 v at slow_hot
+* side into the ac-coupled cml_to_cmos input at tt, 0.43 v at slow_hot. bias_l 7.5 um at 1:2 and
+* 6 um coupling caps settle the clock common mode with 1 ns; at 30 um and 1:8 it took 4 ns, and
+* the creeping tail current after power-on moved the converter's delay for tens of nanoseconds
 .subckt divider_stage4 INP INN OUTP OUTN VDDD VSS
-xstage INP INN OUTP OUTN VDDD VSS divider_stage load_l=26u data_w=8u hold_w=8u clock_w=8u tail_w=48u bias_l=30u cap_w=8u
+xstage INP INN OUTP OUTN VDDD VSS divider_stage load_l=26u data_w=8u hold_w=8u clock_w=8u tail_w=48u bias_l=7.5u cap_w=6u
 .ends divider_stage4
 
 * tap and the first two stages: all that loads the tank and kicks back into it, so the rows that

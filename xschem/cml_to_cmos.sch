@@ -36,17 +36,17 @@ C {devices/lab_pin.sym} -140 -430 0 0 {name=l7 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} -140 -400 0 0 {name=l8 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/cap_cmim.sym} 80 -400 0 0 {name=CA
 model=cap_cmim
-w=8e-6
-l=8e-6
+w=5e-6
+l=5e-6
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 80 -430 0 0 {name=l9 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 80 -370 0 0 {name=l10 sig_type=std_logic lab=GATE_A}
-T {about 0.1 pf: about 80 % of the input swing reaches the gate at tt} 20 -330 0 0 0.2 0.2 {}
+T {37.5 ff: about half of the swing per side reaches the gate, and with ra on stage 4's 3.7 kohm loads the gate bias settles with about 0.6 ns} 20 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 80 -200 0 0 {name=RA
 w=0.5e-6
-l=44e-6
+l=11e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -55,11 +55,11 @@ m=1
 }
 C {devices/lab_pin.sym} 80 -230 0 0 {name=l11 sig_type=std_logic lab=CENTRE}
 C {devices/lab_pin.sym} 80 -170 0 0 {name=l12 sig_type=std_logic lab=GATE_A}
-T {about 25 kohm: 2.4 ns with ca, the gate stays centred over a half period at 0.35 ghz} 20 -130 0 0 0.2 0.2 {}
+T {5.7 kohm: the gate droops within a half period at 0.35 ghz, and the duty stays within 1 % of 50} 20 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 -400 0 0 {name=CB
 model=cap_cmim
-w=8e-6
-l=8e-6
+w=5e-6
+l=5e-6
 m=1
 spiceprefix=X
 }
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 320 -370 0 0 {name=l14 sig_type=std_logic lab=GATE_B}
 T {as ca} 260 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 -200 0 0 {name=RB
 w=0.5e-6
-l=44e-6
+l=11e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -130,8 +130,8 @@ C {devices/lab_pin.sym} 820 -430 0 0 {name=l31 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l32 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -200 0 0 {name=MNA2
 l=0.13u
-w=2u
-ng=2
+w=0.5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -140,11 +140,11 @@ C {devices/lab_pin.sym} 1020 -200 0 0 {name=l33 sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 1060 -230 0 0 {name=l34 sig_type=std_logic lab=A2}
 C {devices/lab_pin.sym} 1060 -170 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 -200 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {second stage: the same load on both sides} 980 -130 0 0 0.2 0.2 {}
+T {second stage at 0.5 and 1 um, the same load on both sides: light enough that the first stage, about 0.1 v from its threshold at slow_cold, reaches the rails in each half period, so its delay does not follow a drifting gate bias} 980 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -400 0 0 {name=MPA2
 l=0.13u
-w=4u
-ng=2
+w=1u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -155,8 +155,8 @@ C {devices/lab_pin.sym} 1060 -430 0 0 {name=l39 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 1060 -400 0 0 {name=l40 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -200 0 0 {name=MNB2
 l=0.13u
-w=2u
-ng=2
+w=0.5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -168,8 +168,8 @@ C {devices/lab_pin.sym} 1300 -200 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {as mna2, mpa2} 1220 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -400 0 0 {name=MPB2
 l=0.13u
-w=4u
-ng=2
+w=1u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 1300 -430 0 0 {name=l47 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 1300 -400 0 0 {name=l48 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -200 0 0 {name=MNKA
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -190,10 +190,10 @@ C {devices/lab_pin.sym} 1500 -200 0 0 {name=l49 sig_type=std_logic lab=A2}
 C {devices/lab_pin.sym} 1540 -230 0 0 {name=l50 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 1540 -170 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1540 -200 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {keepers, one seventh of the second stage: pull a2 and b2 apart, too weak to latch} 1460 -130 0 0 0.2 0.2 {}
+T {keepers at the least width, 0.3 of the second stage: pull a2 and b2 apart, too weak to latch} 1460 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -400 0 0 {name=MPKA
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 1540 -430 0 0 {name=l55 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 1540 -400 0 0 {name=l56 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -200 0 0 {name=MNKB
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -217,7 +217,7 @@ C {devices/lab_pin.sym} 1780 -170 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -400 0 0 {name=MPKB
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -239,7 +239,7 @@ C {devices/lab_pin.sym} 1980 -200 0 0 {name=l65 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 2020 -230 0 0 {name=l66 sig_type=std_logic lab=DIV32}
 C {devices/lab_pin.sym} 2020 -170 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 -200 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {driver: 30 ff of clock pins and wiring in about 65 ps at slow_cold} 1940 -130 0 0 0.2 0.2 {}
+T {driver: 30 ff of clock pins and wiring in about 85 ps at slow_cold} 1940 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MP3
 l=0.13u
 w=8u

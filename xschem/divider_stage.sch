@@ -82,8 +82,8 @@ C {devices/lab_pin.sym} 120 -630 0 0 {name=l15 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 120 -570 0 0 {name=l16 sig_type=std_logic lab=VBN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -600 0 0 {name=MREF
 l=0.5u
-w=\{tail_w/8\}
-ng=\{ceil(tail_w/16u)\}
+w=24u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -364,7 +364,7 @@ T {cap_w square: 22 um is about 0.7 pf, and 0.87 of the pin swing reaches the 32
 T {5.2 kohm to vcm: the coupling corner stays below 0.6 ghz at the smallest cap_w, 6 um} 200 -730 0 0 0.2 0.2 {}
 T {wiring: 20 um of metal2 at 0.1 ff/um} 460 -730 0 0 0.2 0.2 {}
 T {bias_l: vddd less vbn over rref and rcm sets the reference; rcm at 0.8 of rref puts vcm about 0.3 v above vbn} -40 -530 0 0 0.2 0.2 {}
-T {tail_w/8 in fingers of the tail's own width: a 1:8 mirror} 220 -530 0 0 0.2 0.2 {}
+T {24 um in 2 um fingers in every stage: the later stages' ladders carry the first stage's reference, so their vcm settles within about 1 ns} 220 -530 0 0 0.2 0.2 {}
 T {0.15 pf each: hold vcm and vbn against the tails' ripple at twice the clock} 380 -530 0 0 0.2 0.2 {}
 T {load_l at w 2 um: a drop near 0.6 v, which the hold pair needs for a loop gain above 1 at every corner} -40 -330 0 0 0.2 0.2 {}
 T {latch wiring: 20 um at 0.1 ff/um; the outputs 40 um, with the feedback and the run to the next stage} 460 -330 0 0 0.2 0.2 {}
@@ -373,7 +373,7 @@ T {hold_w: cross-coupled gain above 1 at half the tail current, so the stage osc
 T {slave: the same pairs, tracking when ckn is high} 680 -130 0 0 0.2 0.2 {}
 T {clock_w: wide for a low overdrive, so 0.15 v per side steers the whole tail} 60 70 0 0 0.2 0.2 {}
 T {source nodes: 10 um at 0.1 ff/um} 540 70 0 0 0.2 0.2 {}
-T {tail_w at l 0.5 um in fingers of at most 2 um: 8 x the reference} 220 270 0 0 0.2 0.2 {}
+T {tail_w at l 0.5 um in fingers of at most 2 um: tail_w/24 um x the reference, 1:8 in the first stage to 1:2 in the fourth} 220 270 0 0 0.2 0.2 {}
 T {headroom at 1.14 v, -20 c (slow_cold), first stage sizes, from the operating point:
 switched latch (clock 0.14 v per side): load drop 0.58 to 0.63 v, data or hold pair 0.32 to 0.39 v,
 clock pair 0.06 to 0.07 v, tail 0.11 to 0.12 v
