@@ -1,6 +1,6 @@
-# drawn extent 0 0 60.57 40.9 (um) at the present divider lengths, lower left corner at the origin
-# ports on Metal2 pads at the left edge, x 1..2: VSS y 6.0..6.5, RANGE 6.9..7.4, VTUNE 8.7..9.2,
-# VWIDE 9.6..10.1, VDD 11.4..11.9
+# drawn extent 0 0 60.57 42.88 (um) at the present sizes, lower left corner at the origin
+# ports on Metal2 pads at the left edge, x 1..2: VSS y 8.0..8.5, RANGE 8.9..9.4, VTUNE 10.7..11.2,
+# VWIDE 11.6..12.1, VDD 13.4..13.9
 
 if {[info commands tuning::rect] eq ""} {
     source [file join [file dirname [file normalize [info script]]] varactor_pair.tcl]
@@ -26,13 +26,13 @@ proc draw_range_switch {name} {
     set inv_n_w 0.5     ;# XMINVN
     set inv_p_w 1.0     ;# XMINVP
     set inv_l 0.13      ;# XMINVN, XMINVP
-    set pass_w 24       ;# XMTUNEN, XMTUNEP, XMPARKN, XMPARKP
+    set pass_w 48       ;# XMTUNEN, XMTUNEP, XMPARKN, XMPARKP
     set pass_ng 12      ;# XMTUNEN, XMTUNEP, XMPARKN, XMPARKP
     set pass_l 0.13     ;# XMTUNEN, XMTUNEP, XMPARKN, XMPARKP
     set divider_w 2.0   ;# XRTOP, XRBOT, XRFILT
-    set top_l 14.7      ;# XRTOP
-    set bottom_l 21.9   ;# XRBOT
-    set filter_l 2.1    ;# XRFILT
+    set top_l 6.38      ;# XRTOP
+    set bottom_l 10.02  ;# XRBOT
+    set filter_l 0.5    ;# XRFILT
     set filter_w 18     ;# XCFILT
     set filter_cap_l 18 ;# XCFILT
 
@@ -248,7 +248,7 @@ proc draw_range_switch {name} {
         set r1 [dict get $cell_info R1]
         set r2 [dict get $cell_info R2]
         set tap [dict get $cell_info B]
-        range_switch::stub $ox [expr {$oy + [lindex $r2 1]}] [dict get $track_y $net] 0.5
+        range_switch::stub $ox [expr {$oy + [lindex $r2 1]}] [dict get $track_y $net] 1.4
         tuning::rect metal1 [expr {$ox - 0.5}] [lindex $rail_vss 0] [expr {$ox + 0.5}] [expr {$oy + [lindex $tap 1] + 0.1}]
         lappend res_tops [list $ox [expr {$oy + [lindex $r1 1]}]]
         lappend res_blocks [tuning::extblock_rect $ox $oy $divider_w [lindex $r1 1]]

@@ -20,8 +20,8 @@ set axis_gap 2.0       ;# mim to mim across the axis
 set junction_gap 5.0   ;# c2 to c1 mim, room for the b junction
 set strip_w 3.2        ;# topmetal1 cross strips, tall enough for a topvia2
 # varactor pairs, by instance of stork_core: var_w var_ng cap_w cap_l gate_l ctrl_l
-set wide_sizes {186 93 27.9 27.9 3 1.3}
-set fine_sizes {36 18 13.6 13.6 16 15}
+set wide_sizes {186 93 27.9 27.9 1 0.5}
+set fine_sizes {36 18 13.6 13.6 6 4.4}
 
 set script_dir [file dirname [file normalize [info script]]]
 

@@ -1,4 +1,4 @@
-# drawn extent at the sizes of stork_core.tcl: wide pair -33.4 0 33.4 36.1, fine pair -21.98 0 21.98 24.3 (um)
+# drawn extent at the sizes of stork_core.tcl: wide pair -33.4 0 33.4 36.1, fine pair -21.98 0 21.98 21.8 (um)
 # TP and TN on TopMetal1 over the coupling capacitor plates, left and right of the axis
 # VC, VDD, VSS on Metal2 pads at y 1..2 in both pairs: VC x -0.25..0.25, VDD x -5.8..-4.8, VSS x 2.8..3.8
 
@@ -101,7 +101,7 @@ proc draw_varactor_pair {name var_w var_ng cap_w cap_l gate_l ctrl_l} {
     set gate_length 0.25                           ;# XMP, XMN
     set finger_width [expr {double($var_w) / $var_ng}] ;# XMP, XMN
     set gate_width 0.5                             ;# XRGP, XRGN
-    set ctrl_width 0.5                             ;# XRC
+    set ctrl_width 1.0                             ;# XRC
     set cap_width $cap_w                           ;# XCP, XCN
     set cap_length $cap_l                          ;# XCP, XCN
 
@@ -190,7 +190,7 @@ proc draw_varactor_pair {name var_w var_ng cap_w cap_l gate_l ctrl_l} {
     set first_bar $device_base
     set last_bar [expr {$device_base + ($rows - 1) * $row_pitch}]
 
-    # gate bias resistors beside the rows
+    # gate bias resistors beside the rows, lower head to the gate strap
     lassign [dict get $gate_info bbox] gx1 gy1 gx2 gy2
     set gate_origin_x [expr {$gate_strap_x + $strap + 0.8 - $gx1}]
     set gate_origin_y [expr {$device_base - $gy1}]
@@ -203,12 +203,9 @@ proc draw_varactor_pair {name var_w var_ng cap_w cap_l gate_l ctrl_l} {
     set r1_x [expr {$gate_origin_x + [lindex $r1 0]}]
     set r1_y [expr {$gate_origin_y + [lindex $r1 1]}]
     set r2_y [expr {$gate_origin_y + [lindex $r2 1]}]
-    tuning::pair metal2 $gate_strap_x [expr {$r1_y - 0.185}] [expr {$r1_x + 0.18}] [expr {$r1_y + 0.185}]
-    tuning::pair metal2 [expr {$r1_x - 0.25}] [lindex $rail_vdd 0] [expr {$r1_x + 0.25}] $r2_y
+    tuning::pair metal2 $gate_strap_x [expr {$r2_y - 0.185}] [expr {$r1_x + 0.18}] [expr {$r2_y + 0.185}]
     tuning::pair metal1 [expr {$r1_x - 0.5}] [lindex $rail_vss 0] [expr {$r1_x + 0.5}] \
         [expr {$gate_origin_y + [lindex $tap 1] + 0.1}]
-    tuning::pair via2 [expr {$r1_x - 0.2}] [expr {[lindex $rail_vdd 0] + 0.05}] \
-        [expr {$r1_x + 0.2}] [expr {[lindex $rail_vdd 1] - 0.05}]
     set outer_x [expr {$gate_origin_x + $gx2}]
 
     # control resistor on the axis
@@ -249,12 +246,25 @@ proc draw_varactor_pair {name var_w var_ng cap_w cap_l gate_l ctrl_l} {
     }
     tuning::pair metal5 [expr {$gate_strap_x - 0.25}] [expr {$plate_top - 0.3}] [expr {$gate_strap_x + 0.75}] [expr {$stack_y + 1.0}]
 
+    # upper head of each gate resistor to its top plate, through a stack beside the gate's, clear of the mim
+    tuning::pair metal2 [expr {$r1_x - 0.25}] [expr {$r1_y - 0.185}] [expr {$r1_x + 0.25}] [expr {$stack_y + 1.0}]
+    foreach layer {metal2 metal3 metal4 metal5} {
+        tuning::pair $layer [expr {$r1_x - 0.5}] $stack_y [expr {$r1_x + 0.5}] [expr {$stack_y + 1.0}]
+    }
+    foreach layer {via2 via3 via4} {
+        tuning::pair $layer [expr {$r1_x - 0.45}] [expr {$stack_y + 0.05}] \
+            [expr {$r1_x + 0.45}] [expr {$stack_y + 0.95}]
+    }
+    tuning::pair via5 [expr {$r1_x - 0.35}] [expr {$stack_y + 0.05}] [expr {$r1_x + 0.35}] [expr {$stack_y + 0.68}]
+
     # top plates
     set plate_x1 [expr {$cap_origin_x - $cap_width / 2.0}]
     set plate_x2 [expr {$cap_origin_x + $cap_width / 2.0}]
     set plate_y1 [expr {$cap_origin_y - $cap_length / 2.0}]
     set plate_y2 [expr {$cap_origin_y + $cap_length / 2.0}]
     tuning::pair metal6 [expr {$plate_x1 + 0.2}] [expr {$plate_y1 + 0.2}] [expr {$plate_x2 - 0.2}] [expr {$plate_y2 - 0.2}]
+    tuning::pair metal6 [expr {min($r1_x - 0.85, $plate_x2 - 2.0)}] [expr {$plate_y2 - 1.7}] \
+        [expr {$r1_x + 0.85}] [expr {$stack_y + 1.0}]
 
     # supply rails
     tuning::rect metal1 [expr {-$outer_x}] [lindex $rail_vss 0] $outer_x [lindex $rail_vss 1]

@@ -52,7 +52,7 @@ T {small: drives four gates} 160 -300 0 0 0.2 0.2 {}
 T {vtune to vwide, range low} 380 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MTUNEN
 l=0.13u
-w=24u
+w=48u
 ng=12
 m=1
 model=sg13_lv_nmos
@@ -62,10 +62,10 @@ C {devices/lab_pin.sym} 380 -400 0 0 {name=l13 sig_type=std_logic lab=RANGE_B}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l14 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l15 sig_type=std_logic lab=VWIDE}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {24 um: weak mid-rail drive at slow, cold} 360 -340 0 0 0.2 0.2 {}
+T {48 um in 4 um fingers: about 250 ohm at mid-rail at slow, cold} 360 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MTUNEP
 l=0.13u
-w=24u
+w=48u
 ng=12
 m=1
 model=sg13_lv_pmos
@@ -75,11 +75,11 @@ C {devices/lab_pin.sym} 580 -400 0 0 {name=l17 sig_type=std_logic lab=RANGE}
 C {devices/lab_pin.sym} 620 -430 0 0 {name=l18 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l19 sig_type=std_logic lab=VWIDE}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {24 um: carries vtune near 1.0 v} 560 -340 0 0 0.2 0.2 {}
+T {48 um: carries vtune near 1.0 v} 560 -340 0 0 0.2 0.2 {}
 T {vpark to vwide, range high} 780 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MPARKN
 l=0.13u
-w=24u
+w=48u
 ng=12
 m=1
 model=sg13_lv_nmos
@@ -89,10 +89,10 @@ C {devices/lab_pin.sym} 780 -400 0 0 {name=l21 sig_type=std_logic lab=RANGE}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l22 sig_type=std_logic lab=VPARK}
 C {devices/lab_pin.sym} 820 -370 0 0 {name=l23 sig_type=std_logic lab=VWIDE}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {same as the vtune gate} 760 -340 0 0 0.2 0.2 {}
+T {same as the vtune gate: the parked control node settles through it} 760 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MPARKP
 l=0.13u
-w=24u
+w=48u
 ng=12
 m=1
 model=sg13_lv_pmos
@@ -106,7 +106,7 @@ T {same as the vtune gate} 960 -340 0 0 0.2 0.2 {}
 T {park voltage} -20 -220 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RTOP
 w=2e-6
-l=14.7e-6
+l=6.38e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -115,10 +115,10 @@ m=1
 }
 C {devices/lab_pin.sym} 0 -130 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 0 -70 0 0 {name=l30 sig_type=std_logic lab=VDIV}
-T {1.8 kohm: the parked control node needs a stiff source} -40 -30 0 0 0.2 0.2 {}
+T {0.88 kohm: about 0.55 ma, so the parked control node settles with about 1 ns} -40 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=RBOT
 w=2e-6
-l=21.9e-6
+l=10.02e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -127,10 +127,10 @@ m=1
 }
 C {devices/lab_pin.sym} 200 -130 0 0 {name=l31 sig_type=std_logic lab=VDIV}
 C {devices/lab_pin.sym} 200 -70 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {2.9 kohm sets vpark near 0.72 v: fine range centred on 24.125 ghz at typical, extracted} 160 -30 0 0 0.2 0.2 {}
+T {1.3 kohm sets vpark near 0.72 v: fine range centred on 24.125 ghz at typical, extracted} 160 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=RFILT
 w=2e-6
-l=2.1e-6
+l=0.5e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -139,7 +139,7 @@ m=1
 }
 C {devices/lab_pin.sym} 400 -130 0 0 {name=l33 sig_type=std_logic lab=VDIV}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l34 sig_type=std_logic lab=VPARK}
-T {300 ohm: filter with cfilt, corner near 250 mhz} 360 -30 0 0 0.2 0.2 {}
+T {shortest rppd, 100 ohm: filter with cfilt near 500 mhz, little series resistance} 360 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=CFILT
 model=cap_cmim
 w=18e-6
@@ -148,4 +148,4 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -130 0 0 {name=l35 sig_type=std_logic lab=VPARK}
 C {devices/lab_pin.sym} 600 -70 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {0.49 pf: tau under 1 ns with 1.3 kohm} 560 -30 0 0 0.2 0.2 {}
+T {0.49 pf: tau near 0.3 ns with 0.6 kohm} 560 -30 0 0 0.2 0.2 {}

@@ -27,9 +27,10 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 120 -230 0 0 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 -230 0 0 {name=l3 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 120 -170 0 0 {name=l4 sig_type=std_logic lab=GP}
-T {gate_l: tau near 2.5 ns, sets most of the pair loss} 80 -130 0 0 0.2 0.2 {}
+T {gate_l: across cp, so it carries only the varactor's share of the swing and loads the tank
+about 3 to 20 times less than to vdd; tau near 1 ns on the wide pair} 80 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -200 0 0 {name=MP
 l=0.25u
 w=\{var_w\}
@@ -61,7 +62,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 620 -230 0 0 {name=l11 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 -230 0 0 {name=l11 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l12 sig_type=std_logic lab=GN}
 T {mirror of rgp} 580 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 -200 0 0 {name=MN
@@ -78,7 +79,7 @@ C {devices/lab_pin.sym} 780 -170 0 0 {name=l15 sig_type=std_logic lab=CTRL}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {mirror of mp} 740 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 380 0 0 0 {name=RC
-w=0.5e-6
+w=1e-6
 l=\{ctrl_l\}
 model=rppd
 body=VSS
@@ -88,4 +89,5 @@ m=1
 }
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l17 sig_type=std_logic lab=VC}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l18 sig_type=std_logic lab=CTRL}
-T {ctrl_l: sets the control settling with the 1 kohm feed; the common mode still floats at 24 ghz} 340 60 0 0 0.2 0.2 {}
+T {1 um wide, ctrl_l: sets the control settling with the 1 kohm feed or the park divider;
+the common mode still floats at 24 ghz} 340 60 0 0 0.2 0.2 {}
