@@ -13,16 +13,18 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.div32)
 
-* both windows open at 18 ns: the first stage's clock bias settles behind its coupling caps with
-* about 4 ns, and until then the divided period is up to 0.036 carrier periods away from 32
-* (slow_cold, fine, VTUNE 1.0 V, at 11 ns); each window holds four div32 periods at 22.5 GHz
+* each range is read over four div32 periods at the lowest carrier, at a fixed step
+set time_step = 1p
+set window_start = 8n
+set window_stop = 15.5n
+
 let pass = 0
 foreach tag wide fine
   if pass = 1
     alterparam range_high=1
     reset
   end
-  tran 1p 25.5n 18n 1p
+  tran $time_step $window_stop $window_start $time_step
   linearize
   let vdiff = v(xdut.tp) - v(xdut.tn)
   let vcm = (v(xdut.tp) + v(xdut.tn))/2

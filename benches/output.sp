@@ -16,15 +16,21 @@ save v(xdut.xcore.buffer_emitter) v(xdut.vbuf) v(xdut.xbias.emitter) l.xdut.xloa
 save v(xdut.xcore.xwide_gp) v(xdut.xcore.xwide_gn) v(xdut.xcore.xwide_ctrl)
 save v(xdut.xcore.xfine_xpair_gp) v(xdut.xcore.xfine_xpair_gn) v(xdut.xcore.xfine_xpair_ctrl)
 
-* the parked wide pair settles through the vpark filter, so the fine window opens later
+* each range is read over the nanosecond after its window opens, at a fixed step
+set time_step = 2p
+set wide_start = 6n
+set wide_stop = 7n
+set fine_start = 6n
+set fine_stop = 7n
+
 let pass = 0
 foreach tag wide fine
   if pass = 0
-    tran 1p 7n 6n 1p
+    tran $time_step $wide_stop $wide_start $time_step
   else
     alterparam range_high=1
     reset
-    tran 1p 21n 20n 1p
+    tran $time_step $fine_stop $fine_start $time_step
   end
   linearize
   let vdiff = v(xdut.tp) - v(xdut.tn)

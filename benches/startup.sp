@@ -12,8 +12,8 @@ inoise xdut.tp xdut.tn dc 0 trrandom(2 10p 0 1.6u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set time_step = 1p
-set stop_time = 36n
+set time_step = 2p
+set stop_time = 21n
 * inner nets of the core by their names in its extracted netlist
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.xswitch_vpark) v(xdut.xcore.vwide)
 save v(xdut.xcore.xwide_gp) v(xdut.xcore.xwide_gn) v(xdut.xcore.xfine_xpair_gp) v(xdut.xcore.xfine_xpair_gn)

@@ -11,6 +11,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.tp) v(xdut.tn)
+
+* each carrier is read over the nanosecond after its range's window opens, at a fixed step
+set time_step = 1p
+set wide_start = 6n
+set wide_stop = 7n
+set fine_start = 6n
+set fine_stop = 7n
 let points = vector(9)*0.1 + 0.2
 
 let index = 0
@@ -21,11 +28,10 @@ foreach tag wide_0p20 wide_0p30 wide_0p40 wide_0p50 wide_0p60 wide_0p70 wide_0p8
   let value = points[index % 9]
   alterparam vtune = $&value
   reset
-  * the parked wide pair settles through the vpark filter, so the fine window opens later
   if index < 9
-    tran 1p 7n 6n 1p
+    tran $time_step $wide_stop $wide_start $time_step
   else
-    tran 1p 21n 20n 1p
+    tran $time_step $fine_stop $fine_start $time_step
   end
   linearize
   let vdiff = v(xdut.tp) - v(xdut.tn)

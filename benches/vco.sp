@@ -10,7 +10,7 @@ STORK vco bench: wide range, carrier into 50 ohm
 .control
 set num_threads=1
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.cn)
-tran 1p 7n 6n 1p
+tran 2p 7n 6n 2p
 linearize
 let vdiff = v(xdut.tp) - v(xdut.tn)
 let vout = v(rfout)

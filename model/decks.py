@@ -4,13 +4,12 @@ from pathlib import Path
 from . import describing, fixtures
 
 STEP = "1p"
-# the transistors' window in each range, opened after the varactor gates have settled behind their
-# coupling capacitors; the parked wide pair's control node adds a tail of about 5 ns
-WINDOWS = {"wide": 6e-9, "fine": 20e-9}
+# the transistors' window in each range, opened once the amplitude and the varactor biases have settled
+WINDOWS = {"wide": 6e-9, "fine": 6e-9}
 # the driven fixture holds its varactor nodes at their mean until the release, so its window waits
-# only for the core's base bias, as the transistors' wide window does, in either range
+# only for the core pair's base bias
 RELEASE = 1e-9
-FIXTURE_WINDOW = WINDOWS["wide"]
+FIXTURE_WINDOW = 4e-9
 # the divider tap is driven in decks of its own, without the core's blocks, and settles within 2 ns
 TAP_WINDOW = 2e-9
 SPAN = 1e-9
