@@ -425,6 +425,26 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        run of the transfer from VDD to the varactors' gate-to-channel voltage
        at 1 MHz, both in the datasheet.
      - Not built yet.
+   * - R29
+     - high
+     - A clean-clone ``.ci/run`` of commit 7a57897 took 2599 s and 275
+       CPU-minutes alone on 8 cores, so on a machine of 2 cores CI would
+       stop at 120 minutes. Nearly every window waited for a bias time
+       constant of about 4 ns: the parked pair's control node and the
+       varactor gates in the fine range (windows from 20 ns), the prescaler's
+       stage biases and cml_to_cmos's input coupling (divider windows from
+       18 ns, the start-up ratio from 28 ns).
+     - Biases that settle within about 1 ns: the varactor gate resistors
+       across their coupling capacitors, shorter control paths and a stiffer
+       VPARK divider, and the prescaler's ladders and converter input sized
+       for about 1 ns (notes on the varactor bias settling and on the
+       prescaler's drifting delay). Each window then opens where a longer one
+       moves every figure by at most a tenth of its margin, the output,
+       start-up and vco benches run at 2 ps, and the model takes the tap
+       from one grid a corner (note on the windows of the settled biases).
+     - The clean-clone run timed with ``/usr/bin/time -v`` beside commit
+       7a57897 on one machine.
+     - See the README for the two runs' times.
 
 Output over the five corners
 ----------------------------

@@ -72,15 +72,25 @@ places them in every bench but the divided-output ones. At tt the tap adds
 at tt on commit db58f62). Its stages switch in every run, so the front costs
 as much as all the core's blocks together, while its term settles within
 2 ns. The tap is therefore driven in decks of its own, by the same floating
-sine at the same amplitude and frequency, on the stork level with stork_core
-reduced to the drive, and the core's blocks run on the stork level without
-the tap. Each run starts from its own operating point and is read over the
-whole periods of one nanosecond, from 6 ns for the core's blocks in either
-range and from 2 ns for the tap. Driven at tt, fine range, VTUNE 0.4 V,
-0.643 V and 11.97 GHz (hand runs), the tap read 2.1520 fF and 0.01470 mS in
-the whole fixture and 2.1708 fF and 0.01378 mS alone. The difference, about
-3e-5 of the tank's capacitance, comes from the core's common mode on TP and
-TN, which the tap's own deck lacks.
+sine, on the stork level with stork_core reduced to the drive, and the core's
+blocks run on the stork level without the tap. Each run starts from its own
+operating point and is read over the whole periods of one nanosecond, from
+4 ns for the core's blocks in either range and from 2 ns for the tap. Driven
+at tt, fine range, VTUNE 0.4 V, 0.643 V and 11.97 GHz (hand runs), the tap
+read 2.1520 fF and 0.01470 mS in the whole fixture and 2.1708 fF and
+0.01378 mS alone. The difference, about 3e-5 of the tank's capacitance, comes
+from the core's common mode on TP and TN, which the tap's own deck lacks.
+
+The tap sees the drive alone, whatever VTUNE and RANGE are: at one amplitude
+and frequency its ten points of a pass read the same admittance to every digit
+(model bench at tt, commit 7a57897). Its term is therefore taken once a corner
+on a grid of drive amplitudes in 0.2 V steps and of frequencies at 11 and
+13 GHz, and each point's capacitance and conductance are interpolated
+bilinearly from the four nodes around it. A pass measures only the nodes that
+its points need and that no earlier pass has measured, usually eight in the
+first pass and two in the second, where the tap took 59 runs a corner before.
+Against the point-by-point runs of commit 7a57897 the grid read the tap
+0.001 to 0.002 fF high at tt, which moved no carrier by more than 0.1 MHz.
 
 The parasitic capacitance comes from the extracted stork_core in
 ``$SIGNOFF_NETLIST``. Each capacitor's nets are resolved to schematic nets by
@@ -204,17 +214,16 @@ Figures of the bench
        the describing function
 
 The transistors run the tuning bench's transient (a 28 mV kick, the core
-frequency from the zero crossings of the nanosecond from 6 ns in the wide
-range and from 20 ns in the fine range) on the extracted core at the same ten
-points. That deck runs beside the fixture passes. Both decks use ngspice's
-KLU solver.
+frequency from the zero crossings of the nanosecond from 6 ns in both ranges)
+on the extracted core at the same ten points. Both decks use ngspice's KLU
+solver.
 
 Windows
 -------
 
 Driven from its operating point, the fixture's varactor gates settle behind
 their coupling capacitors, and in the fine range the parked wide pair's
-control node settles through the VPARK filter as well. In hand runs of the
+control node settles through the VPARK path as well. In hand runs of the
 fixture deck of commit 69d463b, extended to 21 ns, on the schematic core at
 typical with 0.92 V at 12.0 GHz, the parked wide pair read 130.2 fF in a
 window from 3 ns, 132.5 fF from 6 ns and 134.1 fF from 20 ns (fine range,
@@ -226,20 +235,16 @@ through 10 ohm on a 1 uF reference that the operating point charges to the
 node's bias, and each gate through 300 ohm on VDD. These are the nodes' means
 in steady state, because no direct current flows into them, and 300 ohm
 against a gate's coupling capacitor leaves the drive's swing on the gate
-within a few percent. The window then waits only for the core pair's base
-bias, which settles with about 2 ns, and opens at 6 ns in both ranges. The
-note on the fixture hold gives the runs. The transistors keep their windows,
-6 ns in the wide range and 20 ns in the fine range, since an oscillating
-tank cannot be held without loading it. A fine window at 12 ns read every
-fine carrier 1.5 to 5.2 MHz high and the fine fundamentals up to 2.1 dB low
-at slow_cold and slow_hot (tuning and output benches at five corners, both
-windows cut from the same runs), so it was not taken.
+within a few percent. The note on the fixture hold gives the runs. The window
+then waits only for the core pair's base bias and opens at 4 ns in both
+ranges. From 3 ns the base bias still left the core pair's conductance, and
+with it the amplitude, about 1.2 % high, which moved the fine carriers by up
+to 10 MHz at tt (note on the windows of the settled biases).
 
-KLU gave the same carrier to twelve digits and the same admittances to eight
-as ngspice's default solver on one point of each of the model's decks, run by
-hand with and without it (extracted core of commit faeef0b, typical, fine
-range, VTUNE 0.6 V), in 14.1 s of CPU against 16.7 s for the transistors and
-10.1 s against 10.9 s for the fixture.
+The transistors' windows open at 6 ns in both ranges. Since the varactor
+biases settle within about 1 ns (note on the varactor bias settling), a
+longer fine window moves no fine carrier by more than 0.9 MHz at any corner,
+where the fine window had to wait until 20 ns before.
 
 Accuracy
 --------
@@ -308,11 +313,9 @@ at fast_cold, at the same VTUNE points.
 In the wide range the model reads 0.33 to 0.53 % low at VTUNE 0.2 V and high
 at 1.0 V at every corner, which is the drawn wide pair (see below). Each
 corner's run took 6 to 7.5 minutes with the fixture runs of a pass in one
-deck (commit faeef0b). The bench
-now splits each pass over as many decks as it runs at once, a quarter of
-the machine's cores (two on 8 cores), because signoff runs it at five corners
-side by side, and queues its transistor points, one deck a range, in the
-same pool. The first pass widened its
+deck (commit faeef0b). The bench runs one ngspice at a time, its transistor
+points (one deck a range) and then each pass in one deck, because signoff
+already keeps every core busy with its own jobs. The first pass widened its
 window once for two to nine of the ten points, those of lowest amplitude, and
 never twice. With ``--at line_loss=2`` at slow_hot (hand run at commit
 f7a3f46) the transistors settle at 0.48 to 0.59 V, the window opens at 0.63 V

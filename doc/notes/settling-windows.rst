@@ -1,0 +1,181 @@
+Windows and steps of the settled biases
+=======================================
+
+With the varactor, VPARK and prescaler biases settling within about 1 ns
+(notes on the varactor bias settling, on the parked control node at start-up
+and on the prescaler's drifting delay), every transient bench opens its window
+as soon as the oscillation's amplitude has settled, and the benches whose
+figures allow it run at a 2 ps step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Window before
+     - Window now
+     - Step before
+     - Step now
+   * - tuning
+     - wide 6 to 7 ns, fine 20 to 21 ns
+     - 6 to 7 ns in both ranges
+     - 1 ps
+     - 1 ps
+   * - output
+     - wide 6 to 7 ns, fine 20 to 21 ns
+     - 6 to 7 ns in both ranges
+     - 1 ps
+     - 2 ps
+   * - vco
+     - 6 to 7 ns
+     - 6 to 7 ns
+     - 1 ps
+     - 2 ps
+   * - divider
+     - 18 to 25.5 ns
+     - 8 to 15.5 ns
+     - 1 ps
+     - 1 ps
+   * - startup
+     - run to 36 ns, ratio from 28 ns
+     - run to 21 ns, ratio from 13 ns
+     - 1 ps
+     - 2 ps
+   * - model, transistors
+     - wide 6 to 7 ns, fine 20 to 21 ns
+     - 6 to 7 ns in both ranges
+     - 1 ps
+     - 1 ps
+   * - model, fixture
+     - 6 to 7 ns
+     - 4 to 5 ns
+     - 1 ps
+     - 1 ps
+
+Each window and step was chosen so that a longer window, or the 1 ps step,
+moves every figure of the bench by at most a tenth of its margin at every
+corner. The comparisons below come from runs on the extracted core of commit
+30fe329. The reference runs saved the fine range from 6 to 21 ns at 1 ps, so
+that both windows are cut from the same waveform. Each table gives the figure
+that moved most against its margin.
+
+Tuning and output
+-----------------
+
+Tuning bench at five corners, reference against the bench as it now runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest move, fine window from 6 ns against 20 ns
+     - Where
+     - A tenth of its margin there
+   * - a fine carrier
+     - 0.87 MHz
+     - fast_hot
+     - 5.9 MHz (the fine range's margin)
+   * - fine_range_mhz
+     - -0.33 MHz
+     - fast_hot
+     - 5.9 MHz
+   * - gain_ratio
+     - -0.0006
+     - fast_cold
+     - 0.0079
+
+The wide carriers are read from 6 ns as before. In the hand runs of the note on
+the varactor bias settling the biases now leave them within 8.4 MHz of their
+settled value there at the slowest point (slow_cold, VTUNE 0.6 V), where they
+read 33 MHz high before.
+
+Output bench at five corners, VTUNE 0.2, 0.6 and 1.0 V, and the eight mismatch
+samples at tt, VTUNE 1.0 V, where the fine fundamental was worst:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fine window from 6 ns against 20 ns (1 ps)
+     - 2 ps against 1 ps (6 ns)
+     - A tenth of its margin
+   * - output power
+     - +0.026 dB (slow_hot, fine, 1.0 V)
+     - -0.17 dB (tt, wide, 1.0 V), -0.088 dB at slow_hot, wide, 0.2 V
+     - 0.25 dB at slow_hot
+   * - peak VCE
+     - +1.4 mV
+     - -13.9 mV (fast_hot, 1.0 V)
+     - 28 mV at fast_hot
+   * - varactor oxide
+     - +1.4 mV
+     - -3.8 mV (tt, 0.6 V)
+     - 7.6 mV at fast_cold
+   * - fine fundamental, worst sample
+     - +0.06 dB (sample 5, -41.8 dBc)
+     - +0.06 dB
+     - 2.7 dB
+
+Without mismatch the fine fundamental lies 65 to 72 dBc below the carrier and
+reads up to 4.7 dB lower from 6 ns than from 20 ns (slow_hot, VTUNE 0.6 V),
+within a tenth of its 52 dB margin. At 2 ps every carrier reads 30 to 38 MHz
+low, as the trapezoidal rule's phase error predicts, so the tuning bench and
+the model's transistors keep 1 ps.
+
+vco, divider and startup
+------------------------
+
+At 2 ps the vco bench reads the carrier 0.11 to 0.15 dB lower at the five
+corners (-4.73 against -4.60 dBm at slow_hot), against a margin of 5.3 dB.
+
+The divider bench was run at five corners from its operating point to 25.5 ns
+and read in windows of 7.5 ns from 6 to 18 ns. From 8 ns every figure lies
+within a tenth of its margin of its value from 18 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - From 8 ns
+     - From 18 ns
+     - Move over margin
+   * - wide ratio (slow_cold, 0.2 V)
+     - 31.99926
+     - 31.99982
+     - 0.028
+   * - DIV32 duty (slow_hot, 0.2 V)
+     - 49.95 %
+     - 50.23 %
+     - 0.029
+   * - largest spur at RFOUT (slow_hot, 1.0 V)
+     - -109.4 dBc
+     - -116.2 dBc
+     - 0.079
+
+From 7 ns the spur read at fast_cold, VTUNE 1.0 V, stays within 1 dB of its
+value from 18 ns, but at tt, VTUNE 1.0 V, it read 7.5 dB above it (-102.9
+against -110.4 dBc), so the window opens at 8 ns. Spurs near -100 dBc lie at
+the measurement's own floor, which moves by a few dB from one window to the
+next.
+
+The startup bench was run at slow_cold on mismatch samples 1 and 2 at VTUNE
+0.2 and 1.0 V, as before to 36 ns at 1 ps and as now to 21 ns at 2 ps. The
+carrier power read 0.10 to 0.16 dB lower (-5.81 against -5.71 dBm, wide,
+VTUNE 0.2 V, sample 1), against a margin of 7.3 dB. The ratio error of the
+last 8 ns read at most 0.0032 % against at most 0.00014 % from 28 ns, with the
+0.1 % row. The largest bias error at the last nanosecond was 0.34 mV against
+0.24 mV. In both sets of runs the carrier settles within 2 MHz of its final
+value 9.2 to 15.9 ns after power-on, and DIV32 holds the carrier over 32 within
+0.1 % from 10.9 to 12.4 ns.
+
+Model
+-----
+
+The fixture's window waits only for the core pair's base bias, because the
+varactor nodes are held until 1 ns. On the extracted core of commit 1487206,
+with the biases of commit 7a57897, the model read from 4 ns gave at most
+5.2 MHz (0.022 %) another carrier than from 6 ns (tt, wide, VTUNE 0.6 V), and
+its worst errors moved from 0.656 to 0.650 % and 0.206 to 0.223 % at tt and
+from 0.838 to 0.834 % and 0.345 to 0.331 % at slow_hot (wide and fine). A
+window from 3 ns moved the carrier by up to 10 MHz and the worst fine error
+by 0.032 % at tt, because the base bias was still falling and the core pair's
+conductance, and with it the amplitude, read 1.2 % high.

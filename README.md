@@ -93,7 +93,7 @@ Two commands do the whole set-up on a fresh machine of this kind, from the proje
 
 `make margins` runs the tolerance rows of `margins/stork.toml` at the corners and points that they name (1 nH of supply wiring at five corners, half and twice the EN loop inductance, the tank coupling at k - 0.05 and k + 0.05 and twice the tank's line loss at slow_hot and slow_cold) and writes each row's verdict to `build/margins/rows.txt`. They are stretch rows, too long for CI, and their figures in the datasheet come from the run that it names.
 
-`make model-curves` runs the model alone at every corner in 10 mV steps of VTUNE and writes `build/model/curves.csv` for the datasheet's tuning curves. It ran at tt, slow_cold and fast_hot on commit 7eafec5 (2136 s and 197 CPU-minutes on 8 cores), before the target covered all five corners, which the datasheet's plot needs, so the datasheet's curves still come from the earlier model run that they name. `make datasheet-plots` redraws the datasheet's plots from a finished `signoff run`.
+`make model-curves` runs the model alone at every corner in 10 mV steps of VTUNE and writes `build/model/curves.csv` for the datasheet's tuning curves. It ran at tt, slow_cold and fast_hot on commit 7eafec5 (2136 s and 197 CPU-minutes on 8 cores), before the target covered all five corners, which the datasheet's plot needs, so the datasheet's curves still come from the earlier model run that they name. `make sensitivity-curve` runs the first stage's sensitivity search at all eleven frequencies from 8 to 16 GHz at every corner into `build/sensitivity/runs`, where CI runs only the three frequencies of the row (note on the sensitivity curve). `make datasheet-plots` redraws the datasheet's plots from a finished `signoff run` and that curve.
 
 One bench at one corner is run with `signoff sim signoff/stork.toml BENCH --corner tt`. With `--schematic` the core's schematic is simulated instead, without its estimated wire loads, which went when the core was drawn. The startup and output benches probe the core's inner nets by their names in the extracted netlist (for example `xdut.xcore.xwide_gp`), so both run on the extraction only.
 
