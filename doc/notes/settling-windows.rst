@@ -179,3 +179,41 @@ from 0.838 to 0.834 % and 0.345 to 0.331 % at slow_hot (wide and fine). A
 window from 3 ns moved the carrier by up to 10 MHz and the worst fine error
 by 0.032 % at tt, because the base bias was still falling and the core pair's
 conductance, and with it the amplitude, read 1.2 % high.
+
+On the extracted core of commit 30fe329 the model read from the new windows
+(fixture from 4 ns, transistors from 6 ns in both ranges) and from the old
+ones (6 ns, and 20 ns for the fine transistors) at five corners gave the
+worst errors below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wide, new / old windows
+     - Fine, new / old windows
+   * - tt
+     - 0.6134 / 0.6263 %
+     - 0.2044 / 0.2025 %
+   * - slow_cold
+     - 0.8310 / 0.8322 %
+     - 0.4136 / 0.4292 %
+   * - fast_hot
+     - 0.5209 / 0.5206 %
+     - 0.2196 / 0.2256 %
+   * - slow_hot
+     - 0.8143 / 0.8199 %
+     - 0.3622 / 0.3761 %
+   * - fast_cold
+     - 0.5445 / 0.5456 %
+     - 0.1794 / 0.1870 %
+
+The largest move, 0.016 % (fine, slow_cold), is within a tenth of that row's
+margin there, 0.057 %. The model's carriers moved by at most 6.7 MHz
+(fast_cold, wide, VTUNE 1.0 V) and the transistors' by at most 0.8 MHz.
+
+A second pass of two amplitudes in place of three, 0.1 V either side of the
+first pass's answer, would have saved a third of the fixture's runs. Solved
+again from the same runs without the middle amplitude, it moved the carrier by
+up to 7.7 MHz (slow_hot, wide, VTUNE 1.0 V) and the amplitude by up to 1.5 %,
+because the core pair's conductance is not linear over 0.2 V, so the pass
+keeps three amplitudes.
