@@ -578,6 +578,21 @@ def test_div32_settle_takes_the_later_range(tmp_path, capsys, swap):
     assert figures["div32_settle_ns"] == pytest.approx(expected_div32_settle(long), abs=0.01)
 
 
+@pytest.mark.parametrize("after_last_ps", [3, 40])
+def test_div32_edge_in_the_carriers_last_period_is_left_out(after_last_ps):
+    # the last DIV32 edge a few picoseconds after the carrier's last rising edge, as a run can end
+    carrier_hz, supply = 23.5e9, 1.14
+    time = np.arange(0, 20e-9, 1e-12)
+    carrier = 0.1 * np.sin(2 * np.pi * carrier_hz * time)
+    last = measure.rising_crossings(time, carrier)[-1]
+    edges = last + after_last_ps * 1e-12 - 32 / carrier_hz * np.arange(12)[::-1]
+    level = np.zeros_like(time)
+    for start in edges:
+        level[(time >= start) & (time < start + 16 / carrier_hz)] = supply
+    settled = measure.div32_settle(time, carrier, level, supply)
+    assert settled == pytest.approx(edges[0], abs=2e-12)
+
+
 @pytest.mark.parametrize("good, settled", [([False, True, True], 1), ([True, True, True], 0),
                                            ([False, True, False, True, True, True], 3)])
 def test_settled_after_the_last_bad_window(good, settled):

@@ -355,6 +355,11 @@ def div32_settle(time, carrier, divided, supply):
         raise MeasureError(f"the divided output swings {np.ptp(divided):.3g} V on a {supply:.3g} V supply, "
                            f"not rail to rail")
     edges = rising_crossings(time, divided)
+
+    # an edge in the carrier's last period, after its last rising edge, ends a period that cannot be counted
+    crossings = rising_crossings(time, carrier)
+    if len(crossings) >= 2:
+        edges = edges[(edges >= crossings[0]) & (edges <= crossings[-1])]
     good = [holds_division(time, carrier, first, last) for first, last in zip(edges[:-1], edges[1:])]
     return settled_after(edges, good, "DIV32")
 
