@@ -13,8 +13,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * every bias is within 5 mV of its operating point from 13 ns and div32 within 0.1 % from 12.4 ns
-* at slow_cold, and at 2 ps the power reads 0.1 dB low
-set time_step = 2p
+* at slow_cold; at 3 ps the power reads 0.13 to 0.19 dB below 2 ps, and 2 ps 0.10 to 0.16 dB below
+* 1 ps, against 7.2 dB of margin (note on the settled windows)
+set time_step = 3p
 set stop_time = 21n
 * inner nets of the core by their names in its extracted netlist
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.xswitch_vpark) v(xdut.xcore.vwide)

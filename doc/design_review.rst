@@ -856,3 +856,126 @@ seeds of the tap and the stages at slow_cold, 12.2 GHz, which all divided;
 the settling of the divided period (about 3.8 ns), which fits the divider
 bench's windows; the stand-in loads of the third stage's input (34.4 fF
 measured at 3 GHz) and of DIV32.
+
+Review of the faster biases
+---------------------------
+
+The bias networks that were changed for R29 (varactor gate resistors across
+their coupling capacitors, the range switch and VPARK divider, the
+prescaler's ladders and cml_to_cmos's input) were read and run by a reviewer
+that had no part in them, on the extracted core of commit 44a845c against a
+rebuild of commit 7a57897. It ran the startup bench at slow_cold with eight
+samples, hand decks of the switch and the pairs, cml_to_cmos alone with 16
+mismatch seeds at slow_cold, power-down and leakage decks, and ``.noise`` of
+the varactor bias at 1 MHz. It did not run ``signoff run``, the tuning and
+model benches, the divider bench at VTUNE 0 and 1.2 V, the whole prescaler
+with mismatch, the output bench with mismatch, or ``make margins``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 18 22 18 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Latest figure
+   * - B1
+     - high
+     - Startup at slow_cold, VTUNE 1.0 V, sample 5, wide: the last DIV32
+       edge fell 3.1 ps after the carrier's last edge, so the DIV32 settling
+       time could not be read and all four start-up rows read as not
+       measured.
+     - ``div32_settle`` counts only the DIV32 edges inside the carrier's
+       own edges, as the ratio window already did.
+     - ``tests/test_measure.py``,
+       ``test_div32_edge_in_the_carriers_last_period_is_left_out`` (fails
+       without the fix); startup bench, 16 runs.
+     - Every start-up run is measured in the clean-clone run of the README.
+   * - B2
+     - medium
+     - RANGE left open at power-on (slow_cold, VTUNE 0.6 V): the pin couples
+       up to 0.78 V through the 96 um of transmission-gate gates and falls
+       only through the 0.15/10 um pull-down (0.26 V at 35.5 ns), so the
+       wide range is reached after more than 36 ns. The old design was also
+       unsettled at 35.5 ns.
+     - Not built: an input inverter that alone loads the pin, a second one
+       for the gates, and a pull-down of a few uA; with a transient of the
+       open pin in ``range_open``.
+     - Pending row ``range_open_wake``. The datasheet states that RANGE
+       must be driven for a fast wake-up.
+     - Open.
+   * - B3
+     - medium
+     - cml_to_cmos with 16 mismatch seeds at slow_cold: the worst duty error
+       is 8.30 % with the row's 1 kohm drive (old 6.61 %) and 18.2 % through
+       stage 4's own loads (old 12.1 %); the gate sits only 4 to 11 mV from
+       CENTRE before each edge.
+     - Not built: a longer gate time constant or inverters sized for offset;
+       the old coupling with the new second stage gave 5.6 % through 3.7
+       kohm in the reviewer's hybrid runs. The cml_duty_error row runs no
+       samples.
+     - Pending row ``cml_duty_mismatch``.
+     - Open.
+   * - B4
+     - medium
+     - Wide range, slow_cold, VTUNE 0.6 V, RANGE driven low: the carrier is
+       within 2 MHz only from 21.6 ns after power-on, because both devices
+       of the transmission gate are near threshold there (776 ohm). The
+       schematic and two notes gave 250 ohm at mid-rail.
+     - The datasheet states the wake-up at mid-rail; the schematic text and
+       the notes give 307 ohm at VPARK and 776 ohm at 0.6 V.
+     - Startup bench prints the settling times at VTUNE 0.2 and 1.0 V; the
+       mid-rail case is the reviewer's deck, not a bench.
+     - 21.6 ns at VTUNE 0.6 V (reviewer's run); see the datasheet's
+       wake-up table for the bench's figures.
+   * - B5
+     - low
+     - The phase-noise row takes ``.noise`` at 12 GHz and leaves out the
+       varactor bias noise that the varactors turn into FM: 5.82 nV/rtHz at
+       1 MHz on the parked pair's control (fine, slow_hot), about -95.5
+       dBc/Hz, so the total is about -94.0 dBc/Hz against the -92 dBc/Hz
+       row.
+     - Not built: the FM term in the noise bench.
+     - Pending row ``phase_noise_fm``.
+     - -99.4 dBc/Hz without the term (noise bench); about -94 dBc/Hz with
+       it, estimated by the reviewer.
+   * - B6
+     - low
+     - Figures of the documents: the transmission gate's 250 ohm, and the
+       gate-loss note's "about 3 times" (2.0 to 2.6 measured).
+     - Corrected in ``xschem/range_switch.sch`` and the notes on the VPARK
+       start-up, the varactor bias settling and the varactor gate loss.
+     - Reading of the documents.
+     - Corrected.
+   * - B7
+     - low
+     - With VDD off and VTUNE held at 1.2 V through 1 kohm the pin draws
+       0.47 to 0.66 mA (old 0.39 to 0.49 mA) through the transmission gates
+       and their n-well.
+     - The datasheet states that VTUNE and RANGE must not be held above VSS
+       while VDD is off.
+     - Reviewer's power-down decks.
+     - Stated in the datasheet.
+   * - B8
+     - low
+     - VTUNE pin leakage at fast_hot: 487 nA at VTUNE 0 V with RANGE low
+       (old 428 nA), at most 145 nA inside 0.2 to 1.0 V, mostly gate
+       tunnelling of the varactors.
+     - The datasheet gives the pin current.
+     - Reviewer's leakage decks.
+     - Stated in the datasheet.
+
+Cases that were worked and did not fail: the varactor oxide (at most
+1.602 V at fast_cold, VTUNE 1.2 V, against the 1.65 V rating, and 1.600 V
+during power-on); the gate's DC level (1.4 mV below VDD) and its settling
+after a step (0.89 to 1.14 ns); the gate resistors' loss (4.4 to 5.8 kohm
+differential where the varactor is largest, against 4.0 kohm before) and
+current (0.34 mA/um against 1.2 mA/um); the tank's common mode (40.1 to
+43.8 ohm, resonance 0.1 GHz lower); the VPARK divider (0.64 mA at most,
+0.32 mA/um); the start-up rows (every run starts, wide -5.71 to -3.28 dBm and
+fine -2.70 to -1.98 dBm, ratio error at most 0.00027 %); the prescaler's
+tails (within 1 to 2 % of before) and first-stage sensitivity (127.78 mV at
+fast_hot against 150 mV); the converter with its input stopped (DIV32 holds
+its rail within 45 uV for 30 ns).

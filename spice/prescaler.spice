@@ -35,16 +35,25 @@ xstage INP INN OUTP OUTN VDDD VSS divider_stage load_l=18u data_w=8u hold_w=8u c
 xstage INP INN OUTP OUTN VDDD VSS divider_stage load_l=26u data_w=8u hold_w=8u clock_w=8u tail_w=48u bias_l=7.5u cap_w=6u
 .ends divider_stage4
 
-* tap and the first two stages: all that loads the tank and kicks back into it, so the rows that
-* need no divided output run with this part alone
-.subckt prescaler_front TP TN OUTP OUTN VDDD VSS
+* tap and the first stage's clock inputs as they load it: all that loads the tank, for the rows
+* that need no divided output. AC analysis of stage 1 behind the tap at its operating point, tt:
+* each clock input takes 0.85 mS and 94 fF at 12 GHz (differential drive), so 16.8 ohm and 95.6 fF
+* in series. Against the tap with stages 1 and 2 the carrier moves by -2.1 MHz (tt), -1.3 to
+* +0.3 MHz (slow_cold, fast_hot), both ranges, VTUNE 0.6 V, and the transient costs 0.55 of the CPU
+* (note on the prescaler front's load); the first stage's kickback, which does not move the carrier
+* by more, is in the divided-output benches with the whole prescaler
+.subckt prescaler_front TP TN VDDD VSS
 xtap TP TN CLKP CLKN VDDD VSS divider_tap
-xstage1 CLKP CLKN CLK2P CLK2N VDDD VSS divider_stage1
-xstage2 CLK2P CLK2N OUTP OUTN VDDD VSS divider_stage2
+rclockp CLKP CLOCKP 16.8
+cclockp CLOCKP VSS 95.6f
+rclockn CLKN CLOCKN 16.8
+cclockn CLOCKN VSS 95.6f
 .ends prescaler_front
 
 .subckt prescaler TP TN DIV32 VDDD VSS
-xfront TP TN CLK3P CLK3N VDDD VSS prescaler_front
+xtap TP TN CLKP CLKN VDDD VSS divider_tap
+xstage1 CLKP CLKN CLK2P CLK2N VDDD VSS divider_stage1
+xstage2 CLK2P CLK2N CLK3P CLK3N VDDD VSS divider_stage2
 xstage3 CLK3P CLK3N CLK4P CLK4N VDDD VSS divider_stage3
 xstage4 CLK4P CLK4N CLK5P CLK5N VDDD VSS divider_stage4
 xbuffer CLK5P CLK5N DIV32 VDDD VSS cml_to_cmos

@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 380 -400 0 0 {name=l13 sig_type=std_logic lab=RANGE_B}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l14 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l15 sig_type=std_logic lab=VWIDE}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {48 um in 4 um fingers: about 250 ohm at mid-rail at slow, cold} 360 -340 0 0 0.2 0.2 {}
+T {48 um in 4 um fingers: 307 ohm at VPARK and 776 ohm at 0.6 V, where both devices are near threshold, slow, cold} 360 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MTUNEP
 l=0.13u
 w=48u

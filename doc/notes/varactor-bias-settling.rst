@@ -49,7 +49,7 @@ node at start-up).
      - 1 x 4.4 um, 1.2 kohm
    * - transmission gates of range_switch
      - 24 um, 490 ohm at slow_cold
-     - 48 um in 4 um fingers, 250 ohm at slow_cold
+     - 48 um in 4 um fingers, 307 ohm at VPARK and 776 ohm at 0.6 V, slow_cold
    * - VPARK divider XRTOP, XRBOT
      - 2 x 14.7 and 2 x 21.9 um, 4.8 kohm, 0.25 mA
      - 2 x 6.38 and 2 x 10.02 um, 2.19 kohm, 0.55 mA

@@ -25,9 +25,12 @@ Each gate resistor now joins its gate to its own tank side, across the
 coupling capacitor. The gate's mean still equals the tank's, which is VDD less
 the centre-tap drop of 1 to 2 mV, and the oxide still sees only the varactor's
 share of the swing. The resistor carries that share alone, the tank swing
-times Cv / (Cc + Cv), and loads the tank like R ((Cc + Cv) / Cv)^2, about 3
-times less than to VDD where the varactor is largest and about 20 times less
-where it is smallest, with the same time constant. This changes the bias
+times Cv / (Cc + Cv), and loads the tank like R ((Cc + Cv) / Cv)^2. With the
+same R, small-signal at 12.06 GHz over the five corners, that is 2.0 to 2.6
+times less than to VDD where the varactor is largest (VC 0 to 0.2 V) and 20 to
+51 times less where it is smallest (VC 1.0 to 1.2 V), with the same time
+constant (decks of the review of the faster biases; an earlier version of this
+note estimated 3 and 20 times). This changes the bias
 topology of varactor_pair, whose VDD port now connects to nothing inside the
 cell.
 

@@ -20,11 +20,16 @@ because neither of its devices is far above threshold there.
 
 Fix
 ---
-The transmission gates are 48 um (250 ohm at slow_cold) and the divider
+The transmission gates are 48 um and the divider
 2.19 kohm, which draws about 0.55 mA from VDD, 0.35 mW more than before. In
 the same hand runs the control node was then 3.4 mV from its operating point
 at 12 ns, and 3.0 mV with XCFILT removed as well. XCFILT stays, because it
 costs only 0.4 mV there, and XRFILT is cut to the shortest rppd.
+
+At slow_cold a 48 um gate has 307 ohm at VPARK (0.693 V) and 776 ohm at
+0.6 V, where both of its devices are near threshold, and 17 to 69 ohm at 0.1
+to 0.4 V and 65 ohm at 1.0 V (DC decks of the review of the faster biases; an
+earlier version of this note gave 250 ohm, scaled from the 24 um gate).
 
 The divider carries 0.64 mA at fast_cold (``range_settle`` bench). Its stubs
 to the VDD and VSS tracks are 1.4 um wide with three Via2 cuts each, its heads
