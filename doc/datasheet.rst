@@ -462,8 +462,9 @@ whether the figure comes from the extracted layout or from the model.
 Tuning
 ------
 
-Both varactor pairs tune against gates biased at VDD, so the carrier rises
-with VTUNE. With RANGE low both pairs follow VTUNE and the wide range spans
+Both varactor pairs tune against gates biased at the mean of their own tank
+sides, about VDD, through resistors across their coupling capacitors, so the
+carrier rises with VTUNE. With RANGE low both pairs follow VTUNE and the wide range spans
 at least 6 % of its centre at every corner. With RANGE high the wide pair is
 parked at VPARK, a divider of matched rppd segments from VDD, and VTUNE moves
 the fine pair alone. VPARK is set so that the fine range contains
@@ -971,7 +972,15 @@ VTUNE source
 VTUNE drives gates only. It reaches the control node of the fine varactor
 pair through an rppd resistor and, with RANGE low, the control node of the
 wide pair through the transmission gates of the range switch, so it draws
-no DC current beyond leakage. The wide pair's control node holds about 1 pF
+no DC current beyond leakage: at fast_hot, the worst corner, the pin draws
+at most 145 nA inside 0.2 to 1.0 V, and 487 nA at 0 V and 20.9 nA at 1.2 V
+with RANGE low (149 and 17.4 nA with RANGE high), mostly the varactors' gate
+tunnelling (DC decks of the review of the faster biases). VTUNE and RANGE
+must not be held above VSS while VDD is off: with VDD at 0 V and VTUNE held at
+1.2 V through 1 kohm the transmission gates and their n-well draw 0.47 to
+0.66 mA from the pin (RANGE low; 0.27 to 0.41 mA with RANGE at 1.2 V), which
+discharges a loop filter that holds VTUNE between frames. The wide pair's
+control node holds about 1 pF
 (see the note on the VPARK divider). Every bench drives VTUNE from an ideal
 source through 1 kohm. Note that the carrier follows VTUNE at up to 4 GHz/V
 in the wide range, so noise on VTUNE at the offset frequency modulates the
@@ -987,6 +996,13 @@ on VWIDE with VTUNE at 0.3 V and RANGE open, where VPARK would give about
 0.7 V. The benches drive RANGE through 1 kohm and never switch it while the
 oscillator runs. After power-on VPARK is within 0.59 mV of its final
 value at 20 ns (stretch row ``review_vpark_settle``).
+
+An open pin is not a fast wake-up: at power-on RANGE couples up to 0.78 V
+through the 96 um of transmission-gate gates and falls only through the weak
+pull-down, 0.26 V at 35.5 ns (slow_cold, VTUNE 0.6 V, the review of the faster
+biases), so the wide range is reached after more than 36 ns. Drive RANGE
+where the VCO is powered down between frames. A buffered pin is open on the
+pending list.
 
 IREF
 ~~~~

@@ -35,19 +35,19 @@ xstage INP INN OUTP OUTN VDDD VSS divider_stage load_l=18u data_w=8u hold_w=8u c
 xstage INP INN OUTP OUTN VDDD VSS divider_stage load_l=26u data_w=8u hold_w=8u clock_w=8u tail_w=48u bias_l=7.5u cap_w=6u
 .ends divider_stage4
 
-* tap and the first stage's clock inputs as they load it: all that loads the tank, for the rows
-* that need no divided output. AC analysis of stage 1 behind the tap at its operating point, tt:
-* each clock input takes 0.85 mS and 94 fF at 12 GHz (differential drive), so 16.8 ohm and 95.6 fF
-* in series. Against the tap with stages 1 and 2 the carrier moves by -2.1 MHz (tt), -1.3 to
-* +0.3 MHz (slow_cold, fast_hot), both ranges, VTUNE 0.6 V, and the transient costs 0.55 of the CPU
-* (note on the prescaler front's load); the first stage's kickback, which does not move the carrier
-* by more, is in the divided-output benches with the whole prescaler
+* tap and the first stage, loaded by the second stage's clock inputs: all that loads the tank and
+* kicks back into it, for the rows that need no divided output. AC analysis of the first two stages
+* behind the tap at their operating point, tt: each of the second stage's clock inputs takes
+* 0.11 mS and 17.2 fF at 6 GHz (differential drive), so 266 ohm and 17.7 fF in series. Against the
+* tap with both stages the carrier moves by at most 0.11 MHz (tt, slow_cold, fast_hot, both ranges,
+* VTUNE 0.6 V), and the transient costs 0.66 to 0.78 of the CPU (note on the prescaler front's load)
 .subckt prescaler_front TP TN VDDD VSS
 xtap TP TN CLKP CLKN VDDD VSS divider_tap
-rclockp CLKP CLOCKP 16.8
-cclockp CLOCKP VSS 95.6f
-rclockn CLKN CLOCKN 16.8
-cclockn CLOCKN VSS 95.6f
+xstage1 CLKP CLKN CLK2P CLK2N VDDD VSS divider_stage1
+rclock2p CLK2P CLOCK2P 266
+cclock2p CLOCK2P VSS 17.7f
+rclock2n CLK2N CLOCK2N 266
+cclock2n CLOCK2N VSS 17.7f
 .ends prescaler_front
 
 .subckt prescaler TP TN DIV32 VDDD VSS

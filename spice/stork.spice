@@ -9,8 +9,9 @@
 * 20 um metal1 strap 8 um under the collector feeds at 0.5 pH/um, plus 10 pH in the tail's fingers
 .param lloop=40p
 
-* 1 puts the whole prescaler on the tank; 0 keeps its tap with the first stage's clock inputs as
-* their load, which is what loads the tank, for the rows that need no divided output
+* 1 puts the whole prescaler on the tank; 0 keeps its tap and first stage, loaded by the second
+* stage's clock inputs, which are what loads the tank and kicks back into it, for the rows that
+* need no divided output
 .param whole_prescaler=0
 
 * scale of the tank line, feed and centre-tap loss below; the tolerance rows take it to 2

@@ -39,7 +39,7 @@ figures allow it run at a 2 ps step.
      - run to 36 ns, ratio from 28 ns
      - run to 21 ns, ratio from 13 ns
      - 1 ps
-     - 2 ps
+     - 3 ps
    * - model, transistors
      - wide 6 to 7 ns, fine 20 to 21 ns
      - 6 to 7 ns in both ranges
@@ -166,6 +166,42 @@ last 8 ns read at most 0.0032 % against at most 0.00014 % from 28 ns, with the
 0.24 mV. In both sets of runs the carrier settles within 2 MHz of its final
 value 9.2 to 15.9 ns after power-on, and DIV32 holds the carrier over 32 within
 0.1 % from 10.9 to 12.4 ns.
+
+The step was then taken to 3 ps. Runs of the bench's deck at slow_cold,
+sample 1 at VTUNE 0.2 V and sample 3 at VTUNE 1.0 V, on the extracted core of
+commit 205fb1f, at 2 and 3 ps, read as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ps
+     - 3 ps
+     - A tenth of its margin
+   * - wide power, sample 1 / 3
+     - -5.805 / -3.648 dBm
+     - -5.939 / -3.838 dBm
+     - 0.72 dB
+   * - fine power, sample 1 / 3
+     - -2.831 / -2.337 dBm
+     - -2.998 / -2.513 dBm
+     - 0.72 dB
+   * - ratio error, wide / fine, sample 1
+     - 0.00029 / 0.0031 %
+     - 0.00065 / 0.0027 %
+     - 0.01 %
+   * - carrier settling, fine, sample 1 / 3
+     - 15.84 / 15.94 ns
+     - 15.85 / 15.96 ns
+     -
+   * - DIV32 settling, wide, sample 1 / 3
+     - 11.10 / 11.67 ns
+     - 11.10 / 11.68 ns
+     -
+
+With the 2 ps step's own 0.10 to 0.16 dB the power reads at most 0.35 dB
+below 1 ps, within a tenth of its 7.2 dB margin. Each run took 0.82 to 0.86
+of the CPU time of 2 ps (four runs at once beside twelve others).
 
 Model
 -----
