@@ -12,12 +12,14 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.tp) v(xdut.tn)
 
-* each carrier is read over the nanosecond after its range's window opens, at a fixed step
+* each carrier is read over the nanosecond after its range's window opens, at a fixed step; from
+* 4 ns (wide) and 5 ns (fine) every figure lies within a tenth of its margin of its value from 9 ns
+* at five corners (note on the settled windows)
 set time_step = 1p
-set wide_start = 6n
-set wide_stop = 7n
-set fine_start = 6n
-set fine_stop = 7n
+set wide_start = 4n
+set wide_stop = 5n
+set fine_start = 5n
+set fine_stop = 6n
 let points = vector(9)*0.1 + 0.2
 
 let index = 0
