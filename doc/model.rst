@@ -246,6 +246,34 @@ biases settle within about 1 ns (note on the varactor bias settling), a
 longer fine window moves no fine carrier by more than 0.9 MHz at any corner,
 where the fine window had to wait until 20 ns before.
 
+Step
+----
+
+The transistors run at a fixed step of 1 ps and the driven decks (the
+fixture and the tap) at 2 ps. At a fixed step *h* the trapezoidal rule turns
+the derivative of a line at *f* into
+
+.. math::
+
+   j 2 \pi f \, \frac{\tan(\pi f h)}{\pi f h},
+
+so a capacitor driven at 12 GHz reads 0.047 % high at 1 ps and 0.19 % high at
+2 ps, and the transistors' carrier reads low by the same kind of error. The
+fixture's susceptance is therefore read as at the transistors' step: the
+imaginary part of each admittance measured at 2 ps is multiplied by
+tan(pi f 1 ps)/(pi f 1 ps) over tan(pi f 2 ps)/(pi f 2 ps)
+(``describing.step_factor``). This is exact for a charge that follows the
+drive; the conductance is left as measured. At five corners on the extracted
+core (commit 69600e0, model bench at 1 ps against the same with the driven
+decks at 2 ps) the model's carriers moved by up to +7.7 MHz and its
+amplitudes by -0.6 to -0.9 %, and the worst errors moved from 0.6132 to
+0.6434 % (tt), 0.8306 to 0.8453 % (slow_cold), 0.5207 to 0.5132 % (fast_hot),
+0.8143 to 0.8305 % (slow_hot) and 0.5437 to 0.5392 % (fast_cold) in the wide
+range, and by at most 0.010 % in the fine range. The largest, +0.016 % at
+slow_hot, is 0.87 of a tenth of that row's margin there (0.186 %). The
+transistors' carriers did not move. A driven deck at 2 ps took 0.58 of the
+CPU time of 1 ps (second pass at slow_cold, two decks side by side).
+
 Accuracy
 --------
 

@@ -4,6 +4,10 @@ from pathlib import Path
 from . import describing, fixtures
 
 STEP = "1p"
+# the driven decks run at twice the transistors' step, and their susceptance is read as at the
+# transistors' step, since a fixed trapezoidal step scales a line's d/dt by tan(pi f h) / (pi f h)
+DRIVE_STEP = 2e-12
+TRANSISTOR_STEP = 1e-12
 # the transistors' window in each range, opened once the amplitude and the varactor biases have settled
 WINDOWS = {"wide": 6e-9, "fine": 6e-9}
 # the driven fixture holds its varactor nodes at their mean until the release, so its window waits
@@ -83,7 +87,8 @@ class Workspace:
             body = []
             for tag, values, _ in group:
                 body += [f"alterparam {key} = {value:.6g}" for key, value in values.items()]
-                body += ["reset", f"tran {STEP} {start + SPAN:.4g} {start - LEAD:.4g} {STEP}", "linearize",
+                body += ["reset", f"tran {DRIVE_STEP:.4g} {start + SPAN:.4g} {start - LEAD:.4g} {DRIVE_STEP:.4g}",
+                         "linearize",
                          "let vdiff = v(xdut.tp) - v(xdut.tn)"]
                 columns = ["vdiff"]
                 for probe in probes:
@@ -102,7 +107,7 @@ class Workspace:
         for column in ["vdiff", *[f"{probe}_{side}" for probe in probes for side in "pn"]]:
             describing.column(waves, column, str(path))
         return {probe: describing.admittance(waves["time"], waves["vdiff"], waves[f"{probe}_p"], waves[f"{probe}_n"],
-                                             frequency, start) for probe in probes}
+                                             frequency, start, DRIVE_STEP, TRANSISTOR_STEP) for probe in probes}
 
     def drive_deck(self, name, caps, runs):
         # the core's blocks on the stork level without the tap, the tap's own decks apart

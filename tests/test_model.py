@@ -233,6 +233,39 @@ def test_admittance_of_a_known_capacitor(into_p, into_n, share):
     assert abs(value.real) < 1e-3 * abs(value.imag)
 
 
+def trapezoidal_current(charge, step):
+    # the capacitor current of the trapezoidal rule at a fixed step: (i[n] + i[n-1]) / 2 = (q[n] - q[n-1]) / h,
+    # started from the exact current
+    current = np.empty_like(charge)
+    current[0] = 0.0
+    for index in range(1, len(charge)):
+        current[index] = 2 * (charge[index] - charge[index - 1]) / step - current[index - 1]
+    return current
+
+
+@pytest.mark.parametrize("step", [1e-12, 2e-12])
+def test_trapezoidal_capacitor_reads_as_at_the_reference_step(step):
+    # 500 fF driven at 12 GHz through the trapezoidal rule reads tan(pi f h)/(pi f h) high; read as at
+    # 1 ps it gives the 1 ps figure, whichever step it ran at
+    frequency, capacitance, amplitude = 12e9, 500e-15, 0.8
+    time = np.arange(0, 4e-9 + step / 2, step)
+    vdiff = amplitude * np.cos(2 * math.pi * frequency * time)
+    current = trapezoidal_current(capacitance * vdiff, step)
+    plain = describing.admittance(time, vdiff, current, -current, frequency, 3e-9)
+    assert describing.capacitance(plain, frequency) == pytest.approx(
+        capacitance * describing.step_factor(frequency, step), rel=2e-5, abs=0)
+    read = describing.admittance(time, vdiff, current, -current, frequency, 3e-9, step, 1e-12)
+    assert describing.capacitance(read, frequency) == pytest.approx(
+        capacitance * describing.step_factor(frequency, 1e-12), rel=2e-5, abs=0)
+
+
+def test_step_factor_grows_with_the_square_of_the_step():
+    # (pi f h)^2 / 3 above one: 0.047 % at 1 ps and four times that at 2 ps, at 12 GHz
+    assert describing.step_factor(12e9, 1e-12) - 1 == pytest.approx((math.pi * 12e9 * 1e-12) ** 2 / 3, rel=1e-3, abs=0)
+    assert (describing.step_factor(12e9, 2e-12) - 1) / (describing.step_factor(12e9, 1e-12) - 1) == pytest.approx(
+        4, rel=2e-3, abs=0)
+
+
 def test_values_with_suffixes():
     assert netlist.value("15f") == pytest.approx(15e-15, rel=1e-12, abs=0)
     assert netlist.value("224p") == pytest.approx(224e-12, rel=1e-12, abs=0)

@@ -13,6 +13,7 @@ COPIED = ("model", "benches/post", "spice", "tests")
 # each planted bug in tests/mutations and the tests that catch it
 CAUGHT_BY = {
     "admittance_full_current.patch": ["tests/test_model.py::test_admittance_of_a_known_capacitor"],
+    "step_factor_inverted.patch": ["tests/test_model.py::test_trapezoidal_capacitor_reads_as_at_the_reference_step"],
     "tank_pair_doubled.patch": ["tests/test_model.py::test_differential_capacitance",
                                 "tests/test_fixtures.py::test_port_capacitance_of_the_case"],
     "femto_doubled.patch": ["tests/test_model.py::test_values_with_suffixes"],

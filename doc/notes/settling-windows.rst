@@ -17,14 +17,14 @@ figures allow it run at a 2 ps step.
      - Step now
    * - tuning
      - wide 6 to 7 ns, fine 20 to 21 ns
-     - 6 to 7 ns in both ranges
+     - wide 4 to 5 ns, fine 5 to 6 ns
      - 1 ps
      - 1 ps
    * - output
      - wide 6 to 7 ns, fine 20 to 21 ns
      - 6 to 7 ns in both ranges
      - 1 ps
-     - 2 ps
+     - 1.5 ps
    * - vco
      - 6 to 7 ns
      - 6 to 7 ns
@@ -45,11 +45,11 @@ figures allow it run at a 2 ps step.
      - 6 to 7 ns in both ranges
      - 1 ps
      - 1 ps
-   * - model, fixture
+   * - model, fixture and tap
      - 6 to 7 ns
      - 4 to 5 ns
      - 1 ps
-     - 1 ps
+     - 2 ps, its susceptance read as at 1 ps (the model's documentation, section Step)
 
 Each window and step was chosen so that a longer window, or the 1 ps step,
 moves every figure of the bench by at most a tenth of its margin at every
@@ -60,6 +60,41 @@ that moved most against its margin.
 
 Tuning and output
 -----------------
+
+The tuning bench first read both ranges from 6 ns (tables below). With the
+prescaler front's lighter load (note on the prescaler front's load), its
+deck was run at five corners from 2 to 10 ns at 1 ps on commit a460cdf, and
+each figure was read from windows of 1 ns against the window from 9 ns. The
+wide range from 4 ns and the fine range from 5 ns move them as follows
+(from 6 ns in both ranges in brackets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest move
+     - Where
+     - A tenth of its margin there
+   * - wide_range_pct
+     - -0.021 (-0.007)
+     - tt, fast_cold
+     - 0.092 (fast_hot, the lowest corner)
+   * - fine_low_ghz, fine_high_ghz
+     - +1.28 and +1.02 MHz (+0.44 and +0.32 MHz)
+     - tt, where their rows stand
+     - 3.0 MHz
+   * - fine_range_mhz
+     - -0.58 MHz (-0.28 MHz)
+     - fast_cold
+     - 5.9 MHz (fast_hot)
+   * - gain_ratio
+     - +0.0032 (+0.0016)
+     - slow_cold
+     - 0.0079
+
+Single wide carriers move by up to 17 MHz from 4 ns (slow_cold), but no row
+reads one. From 3 ns the fine edges at tt move by up to 7.7 MHz, past a tenth
+of their margin.
 
 Tuning bench at five corners, reference against the bench as it now runs:
 
@@ -87,6 +122,15 @@ The wide carriers are read from 6 ns as before. In the hand runs of the note on
 the varactor bias settling the biases now leave them within 8.4 MHz of their
 settled value there at the slowest point (slow_cold, VTUNE 0.6 V), where they
 read 33 MHz high before.
+
+The output bench first ran at 2 ps (table below). There Q3's lowest VCE, a
+stretch row, read +1.4 mV against its 8.9 mV margin at fast_cold, VTUNE 1.0 V,
+more than a tenth, so the bench runs at 1.5 ps. Against the reference runs at
+1 ps (commit 30fe329, fifteen points, windows from 6 ns), the bench at 1.5 ps
+with the lighter prescaler front (commit 69600e0) reads Q3's lowest VCE within
++1.5 mV at fast_hot, VTUNE 0.2 V (margin 32 mV) and within 0.4 mV at
+fast_cold, the output power within -0.043 dB, the peak VCE within -4.1 mV,
+the varactor oxide within -1.4 mV and the fundamental within 1.35 dB.
 
 Output bench at five corners, VTUNE 0.2, 0.6 and 1.0 V, and the eight mismatch
 samples at tt, VTUNE 1.0 V, where the fine fundamental was worst:
