@@ -128,7 +128,7 @@ stretch row, read +1.4 mV against its 8.9 mV margin at fast_cold, VTUNE 1.0 V,
 more than a tenth, so the bench runs at 1.5 ps. Against the reference runs at
 1 ps (commit 30fe329, fifteen points, windows from 6 ns), the bench at 1.5 ps
 with the lighter prescaler front (commit 69600e0) reads Q3's lowest VCE within
-+1.5 mV at fast_hot, VTUNE 0.2 V (margin 32 mV) and within 0.4 mV at
++1.5 mV at fast_hot, VTUNE 0.2 V (margin 32 mV) and within 0.5 mV at
 fast_cold, the output power within -0.043 dB, the peak VCE within -4.1 mV,
 the varactor oxide within -1.4 mV and the fundamental within 1.35 dB.
 
