@@ -231,9 +231,11 @@ Electrical characteristics
 --------------------------
 
 These figures describe the design before the prescaler. The tap and the
-first two stages of the prescaler now load the tank in every row and lower
-the carrier by 0.15 to 0.17 % at tt, and the present figures stand in the
-README's results and in the section on the divided output.
+first stage of the prescaler, loaded by the second stage's clock inputs, now
+load the tank in every row (the whole prescaler in the divided-output, vco,
+power and start-up rows) and lower the carrier by 0.15 to 0.17 % at tt, and
+the present figures stand in the README's results and in the section on the
+divided output.
 
 Every figure below comes from one run of ``signoff run signoff/stork.toml``
 of commit e311587 (``bash .ci/run`` on a clean clone), and the clean-clone
@@ -676,9 +678,9 @@ into DIV32, rail to rail on VDDD. DIV32 is internal and will clock the ratio
 select, which is not built yet, so the benches load it with the clock
 inverters of four kit flip-flops and 20 fF. Every figure in this section
 comes from ``signoff run signoff/stork.toml`` in ``bash .ci/run`` on a clean
-clone of commit dbc87fd, with the core extracted and the prescaler as
+clone of commit b9db5b7, with the core extracted and the prescaler as
 schematics, except where a row says otherwise. The divider bench measures
-over one window of at least four DIV32 periods that opens 18 ns after the
+over one window of at least four DIV32 periods that opens 8 ns after the
 operating point, and takes the carrier at RFOUT. Min and Max are taken over
 the five corners and the points that a row names, and Typ is the figure at
 tt, in the wide range at VTUNE 0.2 V where the row has ranges and points.
@@ -696,64 +698,64 @@ tt, in the wide range at VTUNE 0.2 V where the row has ranges and points.
      - Limit
    * - Carrier over DIV32
      - both ranges, VTUNE 0.2 and 1.0 V
+     - 31.999
      - 32.000
      - 32.000
-     - 32.001
      -
      - 31.98 to 32.02
    * - DIV32 frequency
      - both ranges, VTUNE 0.2 and 1.0 V
-     - 0.703
-     - 0.724
-     - 0.809
+     - 0.702
+     - 0.723
+     - 0.807
      - GHz
      -
    * - DIV32 duty cycle
      - both ranges, VTUNE 0.2 and 1.0 V
-     - 49.66
-     - 50.16
-     - 50.22
+     - 49.77
+     - 49.84
+     - 50.29
      - %
      - 40 to 60 (own row)
-   * - Duty cycle of cml_to_cmos alone
-     - 0.35 and 0.81 GHz (Typ at 0.35 GHz), 0.25 V of CML swing through 1 kohm
-     - 49.69
-     - 49.89
-     - 50.64
+   * - Duty cycle of cml_to_cmos alone, distance from 50 %
+     - 0.35 and 0.81 GHz, 0.25 V of CML swing through 1 kohm, no mismatch
+     - 0.09
+     - 0.31
+     - 1.00
      - %
-     - 45 to 55 (own row, clean-clone run of commit 7eafec5)
+     - at most 5 (own row); with mismatch up to 8.3 % (design review B3)
    * - Largest divider product at RFOUT
      - within 2 GHz of the carrier, both ranges
      -
-     - -106.2
-     - -74.2
+     - -100.0
+     - -74.8
      - dBc
      - at most -30 (own row), -40 (stretch)
    * - Largest common-mode product at TP and TN
      - within 2 GHz of the carrier, against its common mode
      -
-     - -108.1
-     - -93.0
+     - -103.8
+     - -76.1
      - dB
      - at most -45 (stretch)
    * - Largest differential product at TP and TN
      - within 2 GHz of the tank frequency, against the swing
      -
-     - -108.5
-     - -79.5
+     - -109.4
+     - -77.6
      - dB
      - at most -50 (stretch)
    * - Ratio error after power-on
-     - 28 to 36 ns, 8 samples, VTUNE 0.2 and 1.0 V, slow_cold
-     - 0.042
+     - 13 to 21 ns, 8 samples, VTUNE 0.2 and 1.0 V, slow_cold
+     - 0.0004
      -
-     - 0.059
+     - 0.0054
      - %
      - at most 0.1 (own row)
    * - Current from VDDD
      - wide range, VTUNE 0.6 V
      -
-     - 5.32
+     - 5.54
      -
      - mA
      - at most 6 (own row)
@@ -786,8 +788,8 @@ tt, in the wide range at VTUNE 0.2 V where the row has ranges and points.
      - mV
      - at most 150 (own row)
 
-The typical spur at RFOUT is at tt, VTUNE 0.2 V, and the largest, -74.2 dBc,
-at fast_hot, VTUNE 1.0 V, 1.6 GHz from the carrier. The schematic holds no
+The typical spur at RFOUT is at tt, VTUNE 0.2 V, and the largest, -74.8 dBc,
+at fast_cold, VTUNE 1.0 V, wide range, 0.81 GHz below the carrier. The schematic holds no
 shared ground, substrate or supply path between the prescaler and the tank,
 so these products are only what the tap and the two supplies pass. The
 model's term for the tap, from its large-signal drive, is 2.0 to 2.3 fF
@@ -818,8 +820,8 @@ driven from a sine in place of the tank (design review P1) divided up to
 and failed at 12.8 GHz. An inductor-free tap with more clock needs more
 current than the 6 mA budget leaves, and is open on the pending list.
 
-The prescaler draws 5.32 mA from VDDD at tt (6.38 mW), which brings the
-IP's total to 26.1 mW with VDD and IREF. Its stages are biased by resistor
+The prescaler draws 5.54 mA from VDDD at tt (6.65 mW), which brings the
+IP's total to 26.8 mW with VDD and IREF (clean-clone run of commit b9db5b7). Its stages are biased by resistor
 mirrors on VDDD, so the current follows VDDD and the corner. In the tap
 bench, which holds the tap with the first two stages, that part draws 2.8 mA
 at slow_cold and 5.5 mA at fast_hot.
@@ -861,6 +863,45 @@ are not in that area. The sixteen
 
 Application notes
 -----------------
+
+Wake-up
+~~~~~~~
+
+The startup bench powers VDD, VDDD and IREF up from zero in 1 ns and prints
+the time from the start of that ramp until the carrier stays within 2 MHz of
+its value at the end of the 21 ns run, and until every DIV32 period holds the
+carrier over 32 within 0.1 %. At slow_cold, eight mismatch samples at each of
+VTUNE 0.2 and 1.0 V (clean-clone run of commit b9db5b7, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range, VTUNE
+     - Carrier within 2 MHz
+     - DIV32 within 0.1 %
+   * - wide, 0.2 V
+     - 13.42 to 13.48 ns
+     - 9.76 to 11.91 ns
+   * - wide, 1.0 V
+     - 9.13 to 10.17 ns
+     - 10.91 to 11.84 ns
+   * - fine, 0.2 V
+     - 15.83 to 15.89 ns
+     - 10.39 to 12.37 ns
+   * - fine, 1.0 V
+     - 15.88 to 15.96 ns
+     - 9.81 to 11.81 ns
+
+The fine carrier settles at nearly the same time in every sample, close to
+where the tail current reaches its last 1 % (12.5 to 14.9 ns, stretch row
+``review_tail_settle``). The bench runs VTUNE 0.2 and 1.0 V, where the range
+switch conducts best. At mid-rail in the wide range its transmission gate is
+slowest (776 ohm at 0.6 V, slow_cold): there the carrier was within 2 MHz
+only from 21.6 ns after power-on in a run of the start-up deck at VTUNE
+0.6 V, nominal (review of the faster biases). A chip that powers the VCO
+down between frames should allow about 22 ns at slow_cold before it reads the
+carrier or closes its loop, drive RANGE rather than leave it open (see RANGE
+pin), and hold VTUNE and RANGE at VSS while VDD is off (see VTUNE source).
 
 Supply decoupling
 ~~~~~~~~~~~~~~~~~

@@ -296,9 +296,10 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        216 MOS as standard cells) in every VCO transient, which holds 4 HBTs
        and 29 MOS today, would take the sign-off from minutes to hours.
      - Only the divider, vco, power and startup benches hold the whole
-       prescaler. Every other row runs with divider_tap and the first two
-       stages (``prescaler_front``), selected by ``whole_prescaler`` in
-       ``spice/stork.spice``.
+       prescaler. Every other row runs with divider_tap and the first
+       stage, loaded by the second stage's clock inputs as series RC
+       (``prescaler_front``, note on the prescaler front's load), selected by
+       ``whole_prescaler`` in ``spice/stork.spice``.
      - The vco bench at tt timed before the rows were written (note on
        whole-circuit transients), and the time of ``.ci/run``.
      - The front alone doubles a VCO transient (23.7 against 11 CPU-s), the
@@ -439,9 +440,15 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        VPARK divider, and the prescaler's ladders and converter input sized
        for about 1 ns (notes on the varactor bias settling and on the
        prescaler's drifting delay). Each window then opens where a longer one
-       moves every figure by at most a tenth of its margin, the output,
-       start-up and vco benches run at 2 ps, and the model takes the tap
-       from one grid a corner (note on the windows of the settled biases).
+       moves every figure by at most a tenth of its margin (tuning from 4
+       and 5 ns, the divider from 8 ns, start-up to 21 ns), the vco bench
+       runs at 2 ps, the output bench at 1.5 ps and start-up at 3 ps, and the
+       model takes the tap from one grid a corner and runs its driven decks
+       at 2 ps with their susceptance read as at 1 ps (notes on the windows
+       of the settled biases and on the prescaler front's load; the model's
+       documentation, section Step). The second divider stage is replaced by
+       its clock-input load outside the divided-output benches, and DIV32's
+       clock load runs as one inverter of four.
      - The clean-clone run timed with ``/usr/bin/time -v`` beside commit
        7a57897 on one machine.
      - See the README for the two runs' times.

@@ -32,3 +32,7 @@ of wiring, which the logic will replace.
 A netlist that instantiates the kit's standard cells is also judged by signoff
 as a schematic of those cells ("met on the schematic"), which the extracted
 sign-off of the VCO's rows cannot take.
+
+Later, the second stage outside the divided-output benches was replaced by its
+clock-input load, which keeps the carrier within 0.11 MHz at 0.66 to 0.78 of
+the CPU time (note on the prescaler front's load).
