@@ -350,16 +350,21 @@ def holds_division(time, carrier, first, last):
     return abs(count / DIVISION - 1) <= DIV32_SETTLE_ERROR
 
 
-def div32_settle(time, carrier, divided, supply):
+def divided_edges(time, carrier, divided, supply):
+    # rising edges of a rail-to-rail divided output inside the carrier's own rising edges: an edge
+    # before its first or after its last ends a period whose carrier periods cannot be counted
     if np.ptp(divided) < MIN_DIVIDED_SWING * supply:
         raise MeasureError(f"the divided output swings {np.ptp(divided):.3g} V on a {supply:.3g} V supply, "
                            f"not rail to rail")
     edges = rising_crossings(time, divided)
-
-    # an edge in the carrier's last period, after its last rising edge, ends a period that cannot be counted
     crossings = rising_crossings(time, carrier)
     if len(crossings) >= 2:
         edges = edges[(edges >= crossings[0]) & (edges <= crossings[-1])]
+    return edges
+
+
+def div32_settle(time, carrier, divided, supply):
+    edges = divided_edges(time, carrier, divided, supply)
     good = [holds_division(time, carrier, first, last) for first, last in zip(edges[:-1], edges[1:])]
     return settled_after(edges, good, "DIV32")
 
@@ -502,13 +507,7 @@ def largest_product(time, values, first, last, centre, divided_hz):
 def divided_window(time, carrier, divided, supply):
     # whole periods of the divided output inside the carrier's own edges, and the carrier's periods
     # over them, so that both are counted over one window
-    if np.ptp(divided) < MIN_DIVIDED_SWING * supply:
-        raise MeasureError(f"the divided output swings {np.ptp(divided):.3g} V on a {supply:.3g} V supply, "
-                           f"not rail to rail")
-    edges = rising_crossings(time, divided)
-    crossings = rising_crossings(time, carrier)
-    if len(crossings) >= 2:
-        edges = edges[(edges >= crossings[0]) & (edges <= crossings[-1])]
+    edges = divided_edges(time, carrier, divided, supply)
     if len(edges) - 1 < MIN_DIVIDED_PERIODS:
         raise MeasureError(f"the divided output has {max(len(edges) - 1, 0)} whole periods in the window, "
                            f"at least {MIN_DIVIDED_PERIODS} needed")
