@@ -451,7 +451,10 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        clock load runs as one inverter of four.
      - The clean-clone run timed with ``/usr/bin/time -v`` beside commit
        7a57897 on one machine.
-     - See the README for the two runs' times.
+     - Commit b9db5b7: 1559 s and 151.8 CPU-minutes alone on 8 cores;
+       commit 7a57897 on the same machine 4077 s and 459.6 CPU-minutes in
+       the run before it and 3833 s and 437.1 CPU-minutes right after it,
+       0.33 to 0.35 of its CPU time, with the same verdicts row for row.
 
 Output over the five corners
 ----------------------------

@@ -85,7 +85,7 @@ Two commands do the whole set-up on a fresh machine of this kind, from the proje
     make vco          # netlists and the drawn core, then the VCO at typical: carrier frequency and power
     bash .ci/run      # installs make, patch, numpy and pytest, then `make check`, as CI does
 
-`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` of commit b9db5b7, on a clean clone with an empty HOME and `../shared` beside it, alone on a machine of 8 cores, took 1559 s and 151.8 CPU-minutes (user 9005 s and system 104 s, `/usr/bin/time -v`), the run that the tables quote. Commit 7a57897, whose sign-off was cut to this, took 4077 s and 459.6 CPU-minutes on the same machine (user 27341 s, system 235 s) in the run before it and BASE2 in the run after it, so the run takes 0.33 of that commit's CPU time. Machines of this kind differ by up to 1.7 times (7a57897 took 275 CPU-minutes on another machine of this kind, as the STORK architecture records in its section Cost of the sign-off), and on this one a deck's CPU time also grows by up to 1.5 times with the number of runs beside it, so only runs on one machine, each alone, compare. Most of the time goes to the startup bench (16 power-on runs with the whole prescaler), the model, divider, output and tuning benches (see the notes on whole-circuit transients, on the prescaler front's load and on the settled windows), and the model bench runs one ngspice at a time.
+`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` of commit b9db5b7, on a clean clone with an empty HOME and `../shared` beside it, alone on a machine of 8 cores, took 1559 s and 151.8 CPU-minutes (user 9005 s and system 104 s, `/usr/bin/time -v`), the run that the tables quote. Commit 7a57897, whose sign-off was cut to this, took 4077 s and 459.6 CPU-minutes on the same machine (user 27341 s, system 235 s) in the run before it and 3833 s and 437.1 CPU-minutes (user 26002 s, system 225 s) in the run right after it, so the run takes 0.33 to 0.35 of that commit's CPU time. Machines of this kind differ by up to 1.7 times (7a57897 took 275 CPU-minutes on another machine of this kind, as the STORK architecture records in its section Cost of the sign-off), and on this one a deck's CPU time also grows by up to 1.5 times with the number of runs beside it, so only runs on one machine, each alone, compare. Most of the time goes to the startup bench (16 power-on runs with the whole prescaler), the model, divider, output and tuning benches (see the notes on whole-circuit transients, on the prescaler front's load and on the settled windows), and the model bench runs one ngspice at a time.
 
 `signoff` is a tool that this project needs and does not contain. It is installed on the machines of this kind, together with xschem, ngspice, Magic, KLayout, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
