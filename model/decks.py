@@ -3,11 +3,10 @@ from pathlib import Path
 
 from . import describing, fixtures
 
-STEP = "1p"
-# the driven decks run at twice the transistors' step, and their susceptance is read as at the
-# transistors' step, since a fixed trapezoidal step scales a line's d/dt by tan(pi f h) / (pi f h)
-DRIVE_STEP = 2e-12
+# the transistors' fixed step; the driven decks run at twice it, and their susceptance is read as at
+# the transistors' step, since a fixed trapezoidal step scales a line's d/dt by tan(pi f h) / (pi f h)
 TRANSISTOR_STEP = 1e-12
+DRIVE_STEP = 2e-12
 # the transistors' window in each range, opened once the amplitude and the varactor biases have settled
 WINDOWS = {"wide": 6e-9, "fine": 6e-9}
 # the driven fixture holds its varactor nodes at their mean until the release, so its window waits
@@ -178,7 +177,8 @@ class Workspace:
             start = WINDOWS[range_name]
             for vtune in [vtune for name, vtune in points if name == range_name]:
                 lines += [f"alterparam range_high = {int(range_name == 'fine')}", f"alterparam vtune = {vtune:.6g}",
-                          "reset", f"tran {STEP} {start + SPAN:.4g} {start:.4g} {STEP}", "linearize",
+                          "reset", f"tran {TRANSISTOR_STEP:.4g} {start + SPAN:.4g} {start:.4g} {TRANSISTOR_STEP:.4g}",
+                          "linearize",
                           "let vdiff = v(xdut.tp) - v(xdut.tn)",
                           f"wrdata oscillator_{range_name}_{label(vtune)}.txt vdiff"]
             lines += [".endc", ".end"]
