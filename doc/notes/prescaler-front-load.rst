@@ -32,7 +32,8 @@ loads the tap and kicks back into the tank through it, stays as transistors,
 as the STORK architecture asks (section on the divided output). The whole
 prescaler stays in the vco, power, startup and divider benches.
 
-Hand runs of the tuning deck, VTUNE 0.6 V, carrier read from 6 ns, against
+Hand runs of the tuning deck on the extracted core of commit 205fb1f, VTUNE 0.6 V, carrier
+read from 6 ns, against
 the tap with both stages:
 
 .. list-table::

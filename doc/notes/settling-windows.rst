@@ -63,7 +63,8 @@ Tuning and output
 
 The tuning bench first read both ranges from 6 ns (tables below). With the
 prescaler front's lighter load (note on the prescaler front's load), its
-deck was run at five corners from 2 to 10 ns at 1 ps on commit a460cdf, and
+deck was run at five corners from 2 to 10 ns at 1 ps on the extracted core of
+commit a460cdf, and
 each figure was read from windows of 1 ns against the window from 9 ns. The
 wide range from 4 ns and the fine range from 5 ns move them as follows
 (from 6 ns in both ranges in brackets):
