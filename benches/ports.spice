@@ -11,4 +11,6 @@ iref 0 iref dc {iref_dc} pwl(0 {iref_dc*(1-supply_ramp)} 1n {iref_dc})
 rref iref 0 1meg
 
 xdut vdd vddd 0 vtune range iref rfout stork
-rload rfout 0 50
+* the load bench lifts this to an open and loads rfout itself
+.param load_ohm=50
+rload rfout 0 {load_ohm}

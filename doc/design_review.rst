@@ -989,3 +989,43 @@ fine -2.70 to -1.98 dBm, ratio error at most 0.00027 %); the prescaler's
 tails (within 1 to 2 % of before) and first-stage sensitivity (127.78 mV at
 fast_hot against 150 mV); the converter with its input stopped (DIV32 holds
 its rail within 45 uV for 30 ns).
+
+Output stage with two cells and a replica bias
+----------------------------------------------
+
+Findings R24 to R26 are answered by one change of the buffer, written here
+before the core is redrawn. The trial figures come from ``signoff sim`` of
+the output and output_load benches on the extracted core of commit ac35832
+with Q3 replaced in its netlist by two cells of eight emitters (their
+wiring not counted), and from small DC decks of the bias at each corner.
+
+- Q3 becomes two npn13G2 cells of eight emitters, one each side of the
+  core's axis with CN between them. Each emitter has one collector contact
+  bar of 1.65 x 0.16 um, which holds five contacts at the 0.18 um spacing,
+  so the pair has 80 contacts and stays within the process specification's
+  0.3 mA a contact up to 24 mA. RE becomes eight 8 x 0.5 um segments of
+  rppd in parallel (3.1 ohm).
+- QB becomes a replica of Q3 at one sixteenth of its size: one emitter, two
+  of the same 25 ohm segments in series under it, and a base feed RC of
+  sixteen times Q3's RB, heads counted (31.5 kohm against 1.97 kohm). The
+  emitter, emitter resistor and base feed of both transistors then stand in
+  one ratio, so Q3 carries sixteen times QB's emitter current whatever the
+  HBT corner (15.93 to 16.04 in the DC deck, collector fed as in stork).
+  RT (370 ohm) sets 8.6 mA at slow_hot and 16.4 mA at fast_hot, 0.21 mA a
+  contact.
+- The current now follows (VDD - VBE)/RT alone, so it spans 2.2 to 1 over
+  the corners, and sixteen emitters at 0.5 to 1 mA each no longer compress
+  the gain at the fast corners by high injection as the single cell did.
+  The load feed grows from 25 to 30 ohm, so the collector sits lower where
+  the current is highest and the peak VCE into a VSWR 2 load stays
+  inside 1.5 V.
+
+Trial figures: the output is -8.36 dBm at slow_hot (wide, VTUNE 0.2 V),
+-2.58 dBm at tt (wide, VTUNE 0.6 V) and +1.09 dBm at fast_cold (wide,
+VTUNE 0.8 V). Into the four VSWR 2 loads of the output_load bench (100 ohm,
+40 + 30j, 25 and 40 - 30j ohm at 24.1 GHz) the highest VCE is 1.398 V at
+fast_cold, VTUNE 0.8 V, and 1.200 V at fast_hot, VTUNE 0.9 V, both on Q3
+into 100 ohm, and 1.452 V at fast_hot with RFOUT open. Q3's lowest VCE at
+fast_cold falls to 0.21 V against the 0.3 V of the review_buffer_saturation
+row. The bias branch takes 0.73 mA and Q3 11.4 mA at tt, against 0.56 and
+12.4 mA before.

@@ -63,13 +63,17 @@ x3 VDD VSS decap_unit
 x4 VDD VSS decap_unit
 .ends decoupling_load
 
+* load feed: 30 ohm of rppd, six heads wide for 20 mA; the collector drops with the buffer
+* current, so the fast corners, where that current is highest, keep their vce low into a vswr 2 load
+.subckt load_feed VDD FEED VSS
+xres VDD FEED VSS rppd w=4u l=2.52u m=6 b=0
+.ends load_feed
+
 .subckt stork VDD VDDD VSS VTUNE RANGE IREF RFOUT
 xcore TP TN EN VTUNE RANGE VBUF BUFC VDD VSS stork_core
 xtank TANK_P TANK_N CTAP tank_inductor
 xload LOAD_FEED BUFC load_inductor
-* load feed: 25 ohm of rppd, six heads wide for 20 mA; the collector drops with the buffer
-* current, so the fast corners, where that current is highest, keep their vce low
-xfeed VDD LOAD_FEED VSS rppd w=4u l=2.05u m=6 b=0
+xfeed VDD LOAD_FEED VSS load_feed
 xtail IREF EN VSS_TAIL tail_mirror
 xbias VBUF VDD VSS buffer_bias
 xout BUFC RFOUT VSS output_network

@@ -123,8 +123,11 @@ def test_vco_inverted_core_keeps_frequency(tmp_path, capsys):
 
 # worst of unequal values
 
-def output_waves(vce_peaks, core_vce_low, core_vbc_high, oxide=(0.9, 1.1), buffer_ma=12.0, buffer_vce_low=0.45):
+def output_waves(vce_peaks, core_vce_low, core_vbc_high, oxide=(0.9, 1.1), buffer_ma=12.0, buffer_vce_low=0.45,
+                 second_volts=0.01):
     waves = core_waves()
+    carrier_and_fundamental = waves["vout"]
+    waves["vout"] = lambda time: carrier_and_fundamental(time) + sine(second_volts, 4 * F0, 2.2)(time)
     waves["vbufc"] = sine(0.4, 2 * F0, 0.2, 0.8)
     waves["ibuf"] = sine(0.004, 2 * F0, 0.3, 1e-3 * buffer_ma)
     for name, peak in vce_peaks.items():
@@ -144,8 +147,8 @@ def output_waves(vce_peaks, core_vce_low, core_vbc_high, oxide=(0.9, 1.1), buffe
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_output_worst_across_files(tmp_path, capsys, swap):
-    wide = output_waves({"vce_q2": 1.10, "vce_qbias": 0.70}, 0.52, 0.31, (0.95, 1.30), 9.0, 0.41)
-    fine = output_waves({"vce_q2": 1.05, "vce_qbias": 1.47}, 0.61, 0.18, (1.12, 1.21), 14.0, 0.36)
+    wide = output_waves({"vce_q2": 1.10, "vce_qbias": 0.70}, 0.52, 0.31, (0.95, 1.30), 9.0, 0.41, 0.01)
+    fine = output_waves({"vce_q2": 1.05, "vce_qbias": 1.47}, 0.61, 0.18, (1.12, 1.21), 14.0, 0.36, 0.0316)
     first, second = (fine, wide) if swap else (wide, fine)
     write_waves(tmp_path / "wave_wide.txt", first)
     write_waves(tmp_path / "wave_fine.txt", second)
@@ -158,7 +161,11 @@ def test_output_worst_across_files(tmp_path, capsys, swap):
     assert figures["oxide_channel_peak_v"] == pytest.approx(1.12, abs=1e-3)
     assert figures["oxide_bulk_peak_v"] == pytest.approx(1.30, abs=1e-3)
     assert figures["oxide_peak_v"] == pytest.approx(1.30, abs=1e-3)
+    # the larger of 9 and 14 mA over two cells of 40 contacts
+    assert figures["buffer_contact_ma"] == pytest.approx(14.0 / 80, rel=1e-3)
+    assert figures["h2_dbc"] == pytest.approx(-10.0, abs=0.05)
     currents = {"wide": 14.0 if swap else 9.0, "fine": 9.0 if swap else 14.0}
+    seconds = {"wide": -10.0 if swap else -20.0, "fine": -20.0 if swap else -10.0}
     for tag in ("wide", "fine"):
         assert figures[f"{tag}_dbm"] == pytest.approx(-10.0, abs=0.1)
         assert figures[f"{tag}_fund_dbc"] == pytest.approx(-20.0, abs=0.1)
@@ -169,6 +176,7 @@ def test_output_worst_across_files(tmp_path, capsys, swap):
         # 0.4 V at the collector over 30 mV at cn
         assert figures[f"{tag}_buffer_gain"] == pytest.approx(13.33, rel=0.01)
         assert figures[f"{tag}_buffer_ma"] == pytest.approx(currents[tag], rel=1e-3)
+        assert figures[f"{tag}_h2_dbc"] == pytest.approx(seconds[tag], abs=0.05)
 
 
 def test_output_negative_gate_swing_counts(tmp_path, capsys):
@@ -325,6 +333,68 @@ def test_command_line_reads_signoff_dir(tmp_path):
     assert result.returncode != 0 and not result.stdout
     assert "SIGNOFF_DIR" in result.stderr
 
+
+
+# output into mismatched loads
+
+LOADS = {
+    "phase_0": (12.04e9, 1.31),
+    "phase_90": (12.00e9, 1.12),
+    "phase_180": (12.02e9, 1.15),
+    "phase_270": (12.05e9, 1.27),
+    "open": (12.09e9, 1.62),
+}
+
+
+def write_loads(directory, loads, others=("vce_q1", "vce_qbias")):
+    for tag, (frequency, peak) in loads.items():
+        waves = {"vdiff": sine(0.7, frequency, 0.4), "vout": sine(0.3, 2 * frequency, 1.0),
+                 "vce_q3": sine(0.2, 2 * frequency, 0.3, peak - 0.2)}
+        for name in others:
+            waves[name] = sine(0.1, frequency, 0.0, 0.9)
+        write_waves(directory / f"load_{tag}.txt", waves)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_load_worst_phase_open_and_pulling(tmp_path, capsys, swap):
+    loads = dict(LOADS)
+    if swap:
+        loads["phase_0"], loads["phase_270"] = LOADS["phase_270"], LOADS["phase_0"]
+    write_loads(tmp_path, loads)
+    code, figures, _ = run("output_load", tmp_path, capsys)
+    assert code == 0
+    # the open load is higher, and is not one of the four phases
+    assert figures["vswr_vce_peak_v"] == pytest.approx(1.31, abs=1e-3)
+    assert figures["open_vce_peak_v"] == pytest.approx(1.62, abs=1e-3)
+    assert figures["phase_90_vce_peak_v"] == pytest.approx(1.12, abs=1e-3)
+    # carriers at twice the core: 24.00 to 24.10 GHz over the phases, the open's 24.18 GHz left out
+    assert figures["pulling_mhz"] == pytest.approx(100.0, abs=0.5)
+    assert figures["open_ghz"] == pytest.approx(24.18, rel=1e-4)
+
+
+def test_load_needs_the_open_run(tmp_path, capsys):
+    write_loads(tmp_path, {tag: value for tag, value in LOADS.items() if tag != "open"})
+    code, figures, error = run("output_load", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert "load_open.txt: no such file" in error
+
+
+def test_load_vce_columns_must_match(tmp_path, capsys):
+    write_loads(tmp_path, LOADS)
+    write_loads(tmp_path, {"phase_180": LOADS["phase_180"]}, others=("vce_q1",))
+    code, figures, error = run("output_load", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert "vce_qbias" in error and "differ" in error
+
+
+def test_load_garbled_file_fails(tmp_path, capsys):
+    write_loads(tmp_path, LOADS)
+    text = (tmp_path / "load_phase_90.txt").read_text().splitlines()
+    text[300] = text[300].replace("e", "x", 1)
+    (tmp_path / "load_phase_90.txt").write_text("\n".join(text) + "\n")
+    code, figures, error = run("output_load", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert "not a number" in error
 
 
 # start-up: the run from power-on, the bias check and the divided ratio in its last windows

@@ -9,7 +9,7 @@ C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=VSS}
 C {sg13g2_pr/rppd.sym} -160 -200 0 0 {name=RT
 w=2e-6
-l=2.72e-6
+l=2.6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -18,10 +18,10 @@ m=1
 }
 C {devices/lab_pin.sym} -160 -230 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -160 -170 0 0 {name=l2 sig_type=std_logic lab=VBUF}
-T {390 ohm of rppd: about 0.55 ma, rising with temperature as vbe falls} -240 -130 0 0 0.2 0.2 {}
+T {370 ohm: q3 gets 8.6 ma at slow_hot, the weakest corner, and 16.4 ma at fast_hot} -240 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RC
-w=0.5e-6
-l=30.8e-6
+w=1e-6
+l=122.49e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -30,7 +30,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l3 sig_type=std_logic lab=VBUF}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l4 sig_type=std_logic lab=BASE}
-T {8 x the base feed of q3: same drop, so the ratio holds} -60 -130 0 0 0.2 0.2 {}
+T {16 x q3's base feed, heads counted: 31.5 kohm against 1.97 kohm} -60 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 180 -200 0 0 {name=QB
 model=npn13G2
 spiceprefix=X
@@ -40,10 +40,10 @@ C {devices/lab_pin.sym} 160 -200 0 0 {name=l5 sig_type=std_logic lab=BASE}
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l6 sig_type=std_logic lab=VBUF}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=l7 sig_type=std_logic lab=EMITTER}
 C {devices/lab_pin.sym} 200 -200 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {1 emitter against 8 in q3: q3 carries 15 to 35 times this branch} 140 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 340 -200 0 0 {name=RE
-w=1e-6
-l=0.6e-6
+T {1 emitter against q3's 16, at the same current density} 140 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 -200 0 0 {name=RE1
+w=8e-6
+l=0.5e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -51,5 +51,16 @@ b=0
 m=1
 }
 C {devices/lab_pin.sym} 340 -230 0 0 {name=l9 sig_type=std_logic lab=EMITTER}
-C {devices/lab_pin.sym} 340 -170 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {225 ohm of rppd against 2.8 ohm under q3: the drop it leaves over re sets q3 near the peak of its ft} 300 -130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 340 -170 0 0 {name=l10 sig_type=std_logic lab=MIDDLE}
+C {sg13g2_pr/rppd.sym} 340 -60 0 0 {name=RE2
+w=8e-6
+l=0.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 340 -90 0 0 {name=l11 sig_type=std_logic lab=MIDDLE}
+C {devices/lab_pin.sym} 340 -30 0 0 {name=l12 sig_type=std_logic lab=VSS}
+T {two of q3's 25 ohm segments in series: 16 x its eight in parallel} 300 10 0 0 0.2 0.2 {}

@@ -27,6 +27,11 @@ STARTUP_RATIO_WINDOW_S = 8e-9
 SETTLE_GROUP_PERIODS = 12
 CARRIER_SETTLE_HZ = 2e6
 DIV32_SETTLE_ERROR = 1e-3
+# q3's collector contacts: two npn13G2 cells of eight emitters, each emitter with one collector bar of
+# 1.65 x 0.16 um, which holds five 0.16 um contacts at the 0.18 um spacing
+Q3_COLLECTOR_CONTACTS = 2 * 8 * 5
+# the output_load bench's loads, in the order it runs them
+LOAD_PHASES = ("phase_0", "phase_90", "phase_180", "phase_270")
 
 
 class MeasureError(Exception):
@@ -200,6 +205,10 @@ def output_figures(directory):
         wave, waves = wave_figures(path, ("vout", "vcn", "vcm", "vdiff", "vbufc"))
         figures[f"{tag}_dbm"] = wave["carrier_dbm"]
         figures[f"{tag}_fund_dbc"] = wave["fund_dbc"]
+        # second harmonic of the carrier, near 48 ghz
+        f0, start = core_frequency(waves["time"], waves["vdiff"])
+        carrier, second = (harmonic_amplitude(waves["time"], waves["vout"], f0, start, harmonic) for harmonic in (2, 4))
+        figures[f"{tag}_h2_dbc"] = dbc(second, carrier)
         for name in ("cn_carrier_mv", "cn_fund_mv", "cn_fund_dbc", "cm_carrier_mv", "swing_v", "bufc_swing_v"):
             figures[f"{tag}_{name}"] = wave[name]
         figures[f"{tag}_ghz"] = wave["carrier_ghz"]
@@ -221,6 +230,8 @@ def output_figures(directory):
         channel_peaks += [np.abs(waves[name]).max() for name in gate_channel]
         bulk_peaks += [np.abs(waves[name]).max() for name in gate_bulk]
 
+    figures["h2_dbc"] = max(figures[f"{tag}_h2_dbc"] for tag in RANGES)
+    figures["buffer_contact_ma"] = max(figures[f"{tag}_buffer_ma"] for tag in RANGES) / Q3_COLLECTOR_CONTACTS
     figures["vce_peak_v"] = float(max(vce_peaks))
     figures["core_vce_min_v"] = float(min(core_vce_lows))
     figures["core_vbc_max_v"] = float(max(core_vbc_peaks))
@@ -228,6 +239,21 @@ def output_figures(directory):
     figures["oxide_channel_peak_v"] = float(max(channel_peaks))
     figures["oxide_bulk_peak_v"] = float(max(bulk_peaks))
     figures["oxide_peak_v"] = max(figures["oxide_channel_peak_v"], figures["oxide_bulk_peak_v"])
+    return figures
+
+
+def load_figures(directory):
+    figures = {}
+    devices = None
+    for tag in LOAD_PHASES + ("open",):
+        path = os.path.join(directory, f"load_{tag}.txt")
+        wave, waves = wave_figures(path, ("vdiff",))
+        devices = matching_columns(waves, "vce_", path, devices)
+        figures[f"{tag}_ghz"] = wave["carrier_ghz"]
+        figures[f"{tag}_vce_peak_v"] = float(max(waves[name].max() for name in devices))
+    carriers = [figures[f"{tag}_ghz"] for tag in LOAD_PHASES]
+    figures["vswr_vce_peak_v"] = max(figures[f"{tag}_vce_peak_v"] for tag in LOAD_PHASES)
+    figures["pulling_mhz"] = 1e3 * (max(carriers) - min(carriers))
     return figures
 
 
@@ -549,6 +575,7 @@ def divider_figures(directory, supply):
 BENCHES = {
     "vco": vco_figures,
     "output": output_figures,
+    "output_load": load_figures,
     "tuning": tuning_figures,
     "startup": startup_figures,
     "noise": leeson_figures,
