@@ -35,6 +35,8 @@ CAUGHT_BY = {
     "window_margin_lost.patch": ["tests/test_tank.py::test_window_follows_the_capacitance"],
     "table_shift_halved.patch": ["tests/test_tank.py::test_table_shift_is_a_share_of_the_tables_frequency"],
     "noise_tank_without_lines.patch": ["tests/test_tank.py::test_noise_takes_the_tank_of_the_netlists"],
+    "pushing_sign_lost.patch": ["tests/test_pushing.py::test_faster_at_high_supply_is_positive"],
+    "pushing_parked_pair.patch": ["tests/test_pushing.py::test_each_range_reads_its_own_files"],
 }
 
 

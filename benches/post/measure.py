@@ -32,6 +32,12 @@ DIV32_SETTLE_ERROR = 1e-3
 Q3_COLLECTOR_CONTACTS = 2 * 8 * 5
 # the output_load bench's loads, in the order it runs them
 LOAD_PHASES = ("phase_0", "phase_90", "phase_180", "phase_270")
+PAIRS = ("wide", "fine")
+PUSHING_OFFSET_HZ = 1e6
+# supply noise density at that offset for the phase noise that the supply adds
+SUPPLY_NOISE_V = 30e-9
+# below this the pair barely sees the supply, and its ratio at the offset means nothing
+MIN_TRANSFER = 1e-3
 
 
 class MeasureError(Exception):
@@ -572,6 +578,66 @@ def divider_figures(directory, supply):
     return figures
 
 
+def supply_pushing(directory, tag):
+    # carrier at the low and the high supply, each file holding the supply source beside the tank
+    carriers, supplies = {}, {}
+    for level in ("low", "high"):
+        path = os.path.join(directory, f"wave_{tag}_{level}.txt")
+        wave, waves = wave_figures(path, ("vdiff",))
+        carriers[level] = wave["carrier_ghz"]
+        supplies[level] = float(np.mean(column(waves, "supply", path)))
+    step = supplies["high"] - supplies["low"]
+    if step <= 0:
+        raise MeasureError(f"wave_{tag}_high.txt has a supply of {supplies['high']:.4g} V, "
+                           f"not above the {supplies['low']:.4g} V of wave_{tag}_low.txt")
+    return 1e3 * (carriers["high"] - carriers["low"]) / step, carriers
+
+
+def pair_transfers(path):
+    # gate-to-channel transfer of each pair at DC, read at 1 Hz, and at the pushing offset
+    waves = read_waves(path, min_rows=2, scale="frequency")
+    frequency = waves["frequency"]
+    transfers = {}
+    for pair in PAIRS:
+        values = column(waves, f"{pair}_re", path) + 1j * column(waves, f"{pair}_im", path)
+        for label, point in (("dc", 1.0), ("1mhz", PUSHING_OFFSET_HZ)):
+            rows = np.flatnonzero(np.isclose(frequency, point, rtol=1e-6))
+            if len(rows) != 1:
+                raise MeasureError(f"{path}: {len(rows)} points at {point:g} Hz, one needed")
+            transfers[f"{pair}_{label}"] = complex(values[rows[0]])
+    return transfers
+
+
+def pushing_figures(directory):
+    figures, carriers, transfers = {}, {}, {}
+    for tag in RANGES:
+        figures[f"{tag}_pushing_mhz_per_v"], carriers[tag] = supply_pushing(directory, tag)
+    for tag in RANGES:
+        transfers[tag] = pair_transfers(os.path.join(directory, f"transfer_{tag}.txt"))
+        for pair in PAIRS:
+            figures[f"transfer_{tag}_{pair}_dc"] = transfers[tag][f"{pair}_dc"].real
+            figures[f"transfer_{tag}_{pair}_1mhz"] = abs(transfers[tag][f"{pair}_1mhz"])
+
+    # this is an estimate from a static sweep and a small-signal transfer. The static pushing is
+    # scaled by how the range's own pair sees the supply at the offset, and the supply noise there
+    # is taken to modulate the carrier as narrow-band fm.
+    for tag in RANGES:
+        dc = abs(transfers[tag][f"{tag}_dc"])
+        if dc < MIN_TRANSFER:
+            raise MeasureError(f"transfer_{tag}.txt: the {tag} pair's DC transfer is {dc:.3g}, "
+                               f"too small to scale the static pushing")
+        pushing = figures[f"{tag}_pushing_mhz_per_v"] * abs(transfers[tag][f"{tag}_1mhz"]) / dc
+        if pushing == 0:
+            raise MeasureError(f"the {tag} range does not push, so no phase noise from the supply")
+        figures[f"{tag}_pushing_1mhz_mhz_per_v"] = pushing
+        figures[f"{tag}_supply_pn_dbc"] = 20 * math.log10(
+            abs(pushing) * 1e6 * SUPPLY_NOISE_V / (math.sqrt(2) * PUSHING_OFFSET_HZ))
+    for tag in RANGES:
+        figures[f"{tag}_low_supply_ghz"] = carriers[tag]["low"]
+        figures[f"{tag}_high_supply_ghz"] = carriers[tag]["high"]
+    return figures
+
+
 BENCHES = {
     "vco": vco_figures,
     "output": output_figures,
@@ -580,6 +646,7 @@ BENCHES = {
     "startup": startup_figures,
     "noise": leeson_figures,
     "divider": divider_figures,
+    "pushing": pushing_figures,
 }
 
 
