@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORE_CELLS := core_pair varactor_pair range_switch buffer_stage
 
-.PHONY: all netlists test vco signoff check clean layout extracted layout-picture model-curves margins sensitivity-curve
+.PHONY: all netlists test vco signoff check clean layout extracted layout-picture model-curves margins sensitivity-curve iref-range
 
 all: netlists
 
@@ -102,6 +102,21 @@ margins: netlists layout extracted
 	  --out build/margins/line_loss > build/margins/line_loss.log 2>&1
 	grep -h '^row \(supply_1nh\|loop_output\|tank_k_output\|line_loss_output\)' build/margins/*.log > build/margins/rows.txt
 	cat build/margins/rows.txt
+
+# the output and tuning rows with IREF away from 100 uA at every corner, for the datasheet's IREF
+# range: too long for ci, and a missed row is what the range is read from, so none stops make
+IREF_POINTS ?= 80u,85u,90u,110u,120u,130u
+IREF_JOBS ?= 6
+IREF_SIM := signoff sim signoff/stork.toml --corner tt,slow_cold,fast_hot,slow_hot,fast_cold --samples 0 -j $(IREF_JOBS)
+
+iref-range: netlists layout extracted
+	@mkdir -p build/iref
+	-$(IREF_SIM) output --at vtune=0.2,0.6,0.9,1.0 --at iref_dc=$(IREF_POINTS) \
+	  --out build/iref/output > build/iref/output.log 2>&1
+	-$(IREF_SIM) tuning --at iref_dc=$(IREF_POINTS) --out build/iref/tuning > build/iref/tuning.log 2>&1
+	grep -h -E '^(output_wide|output_fine|vce_peak|vce_peak_fast_cold|varactor_oxide|wide_range|fine_range),' \
+	  build/iref/*/spec/values.csv > build/iref/rows.txt
+	cat build/iref/rows.txt
 
 # every configuration in signoff/, whole, then the open items
 signoff: netlists layout extracted

@@ -18,7 +18,7 @@ m=1
 }
 C {devices/lab_pin.sym} -160 -230 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -160 -170 0 0 {name=l2 sig_type=std_logic lab=VBUF}
-T {370 ohm: q3 gets 8.6 ma at slow_hot, the weakest corner, and 16.4 ma at fast_hot} -240 -130 0 0 0.2 0.2 {}
+T {370 ohm: q3 gets 7.6 ma at slow_cold and 16.4 ma at fast_hot} -240 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RC
 w=1e-6
 l=122.49e-6
