@@ -12,6 +12,8 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.cn) v(xdut.bufc) v(xdut.en) v(xdut.xcore.b1) v(xdut.xcore.b2)
 save v(xdut.xcore.buffer_emitter) v(xdut.vbuf) v(xdut.xbias.emitter) l.xdut.xload.ll#branch
+* the divider tap's pair, the other hbts on the tank
+save v(xdut.xdivider.clkp) v(xdut.xdivider.clkn) v(xdut.xdivider.xtap.emitter)
 * varactor gates and channels by their names in the extracted core
 save v(xdut.xcore.xwide_gp) v(xdut.xcore.xwide_gn) v(xdut.xcore.xwide_ctrl)
 save v(xdut.xcore.xfine_xpair_gp) v(xdut.xcore.xfine_xpair_gn) v(xdut.xcore.xfine_xpair_ctrl)
@@ -45,6 +47,8 @@ foreach tag wide fine
   let vce_q2 = v(xdut.tn) - v(xdut.en)
   let vce_q3 = v(xdut.bufc) - v(xdut.xcore.buffer_emitter)
   let vce_qbias = v(xdut.vbuf) - v(xdut.xbias.emitter)
+  let vce_tap_p = v(xdut.xdivider.clkn) - v(xdut.xdivider.xtap.emitter)
+  let vce_tap_n = v(xdut.xdivider.clkp) - v(xdut.xdivider.xtap.emitter)
   let vbc_q1 = v(xdut.xcore.b1) - v(xdut.tp)
   let vbc_q2 = v(xdut.xcore.b2) - v(xdut.tn)
   let gc_wide_p = v(xdut.xcore.xwide_gp) - v(xdut.xcore.xwide_ctrl)
@@ -55,7 +59,7 @@ foreach tag wide fine
   let gb_wide_n = v(xdut.xcore.xwide_gn)
   let gb_fine_p = v(xdut.xcore.xfine_xpair_gp)
   let gb_fine_n = v(xdut.xcore.xfine_xpair_gn)
-  wrdata wave_{$tag}.txt vdiff vout vcn vcm vbufc ibuf vce_q1 vce_q2 vce_q3 vce_qbias vbc_q1 vbc_q2 gc_wide_p gc_wide_n gc_fine_p gc_fine_n gb_wide_p gb_wide_n gb_fine_p gb_fine_n
+  wrdata wave_{$tag}.txt vdiff vout vcn vcm vbufc ibuf vce_q1 vce_q2 vce_q3 vce_qbias vce_tap_p vce_tap_n vbc_q1 vbc_q2 gc_wide_p gc_wide_n gc_fine_p gc_fine_n gb_wide_p gb_wide_n gb_fine_p gb_fine_n
   let pass = pass + 1
 end
 .endc

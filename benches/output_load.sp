@@ -17,6 +17,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.tp) v(xdut.tn) v(xdut.en) v(xdut.bufc) v(rfout)
 save v(xdut.xcore.buffer_emitter) v(xdut.vbuf) v(xdut.xbias.emitter)
+save v(xdut.xdivider.clkp) v(xdut.xdivider.clkn) v(xdut.xdivider.xtap.emitter)
 
 * window and step of the output bench, in the range that range_high selects
 set time_step = 1.5p
@@ -61,7 +62,9 @@ foreach tag phase_0 phase_90 phase_180 phase_270 open
   let vce_q2 = v(xdut.tn) - v(xdut.en)
   let vce_q3 = v(xdut.bufc) - v(xdut.xcore.buffer_emitter)
   let vce_qbias = v(xdut.vbuf) - v(xdut.xbias.emitter)
-  wrdata load_{$tag}.txt vdiff vout vce_q1 vce_q2 vce_q3 vce_qbias
+  let vce_tap_p = v(xdut.xdivider.clkn) - v(xdut.xdivider.xtap.emitter)
+  let vce_tap_n = v(xdut.xdivider.clkp) - v(xdut.xdivider.xtap.emitter)
+  wrdata load_{$tag}.txt vdiff vout vce_q1 vce_q2 vce_q3 vce_qbias vce_tap_p vce_tap_n
   let index = index + 1
 end
 .endc

@@ -643,12 +643,16 @@ and slow_hot (VBUF 0.979 and 0.936 V, 0.16 and 0.20 V across RT, Q3 at least
 0.467 V under swing); the output over the five corners at VTUNE 0.2 and 1.0 V
 (-8.16 to -0.78 dBm); start-up at slow_cold in both ranges at VTUNE 0.2 and
 1.0 V (started by 8 to 10 ns, settled output at worst -6.3 dBm); the
-fundamental at tt (worst -32.8 dBc); 19.6 mW at tt; Q3 at most 21.6 mA even at
-1.32 V against 28 mA for eight emitters; current density in every rppd at
+fundamental at tt (worst -32.8 dBc); 19.6 mW at tt; Q3 within the 28 mA of
+eight emitters at 1.32 V (the review read at most 21.6 mA; a DC deck of the
+buffer of commit ac35832 at fast_cold and 1.32 V, collector at VDD as in that
+commit's buffer_dc, gives 22.83 mA); current density in every rppd at
 most 0.80 mA/um against 1.2 mA/um; the buffer current from 1.14 to 1.26 V
 (32 mA/V at tt); the 1 nH supply feed (-8.15 dBm at slow_hot); the tank
 coupling at 0.25 and 0.35 (-8.67 and -7.80 dBm at slow_hot); and Q3's
-self-heating, about 18 K at fast_cold, which the kit model includes.
+self-heating, which the kit model includes (estimated here at about 18 K at
+fast_cold; the review of the output stage as built read 19.1 to 20.9 K at the
+fast corners, finding R24).
 
 Review of the model, its tests and its documents
 ------------------------------------------------
@@ -1011,7 +1015,7 @@ wiring not counted), and from small DC decks of the bias at each corner.
   emitter, emitter resistor and base feed of both transistors then stand in
   one ratio, so Q3 carries sixteen times QB's emitter current whatever the
   HBT corner (15.93 to 16.04 in the DC deck, collector fed as in stork).
-  RT (370 ohm) sets 8.6 mA at slow_hot and 16.4 mA at fast_hot, 0.21 mA a
+  RT (370 ohm) sets 7.6 mA at slow_cold and 16.4 mA at fast_hot, 0.21 mA a
   contact.
 - The current now follows (VDD - VBE)/RT alone, so it spans 2.2 to 1 over
   the corners, and sixteen emitters at 0.5 to 1 mA each no longer compress
@@ -1029,3 +1033,101 @@ into 100 ohm, and 1.452 V at fast_hot with RFOUT open. Q3's lowest VCE at
 fast_cold falls to 0.21 V against the 0.3 V of the review_buffer_saturation
 row. The bias branch takes 0.73 mA and Q3 11.4 mA at tt, against 0.56 and
 12.4 mA before.
+
+Review of the output stage repairs
+----------------------------------
+
+The change above was read and simulated before the core was redrawn, on the
+trial netlists it names, by a reviewer who had no part in it. The review ran
+29 simulations: the output bench at the five corners at single VTUNE points,
+IREF at 80, 90 and 120 uA, decks of its own that take RFOUT round the VSWR 2
+circle in 30 degree steps and open at both fast corners, a DC deck of the
+bias with 30 mismatch seeds at each corner, the power bench at tt, the
+fundamental at tt and start-up at slow_cold with two samples each. It did not
+run the VCE scan at every VTUNE step, the circle with mismatch samples, the
+remaining samples of the fundamental and start-up rows, or the new wiring of
+the two cells, which was not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 18 22 18 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Latest figure
+   * - OS1
+     - medium
+     - IREF 20 % off. At 80 uA, slow_hot, wide, VTUNE 0.2 V the output is
+       -11.52 dBm (-9.77 dBm at 90 uA), and at 120 uA, fast_cold, VTUNE
+       0.8 V Q3 peaks at 1.508 V into 100 ohm. The change costs 0.78 dB at
+       slow_hot, where the doubled input capacitance of Q3 loads CN.
+     - None in the buffer. A resistive shunt across the load would bound the
+       collector swing but take about 2 dB at slow_hot, which would need a
+       quarter more current and the power margin. The datasheet gives the
+       IREF range measured on this design, and ``iref_range`` stays on the
+       pending list.
+     - Stretch rows ``review_iref_low_wide``, ``review_iref_low_fine``,
+       ``review_iref_high_vce`` and ``review_iref_high_oxide``, and
+       ``make iref-range`` at every corner.
+     - See the datasheet, section Reference current.
+   * - OS2
+     - low
+     - RFOUT open at fast_cold: Q3 peaks at 1.567 to 1.691 V (wide, VTUNE
+       0.6 to 1.0 V) and 1.836 V at 120 uA.
+     - The datasheet requires RFOUT to be terminated while VDD is up. An
+       open load lies outside the VSWR 2 row.
+     - Stretch row ``review_open_vce`` at both fast corners.
+     - See ``review_open_vce`` in the README.
+   * - OS3
+     - low
+     - The replica ratio under mismatch spreads from 14.9 to 17.8 over 30
+       seeds (sigma 4.8 to 5.7 %), because the kit draws one mismatch factor
+       for each HBT instance whatever its size, so the one-emitter QB carries
+       as much as each eight-emitter cell.
+     - None. QB built from several instances would cost 0.9 mW for each
+       doubling and still miss 10 % at three sigma. The spread is given as a
+       sigma.
+     - Stretch row ``review_bias_ratio_mismatch`` (eight samples at tt).
+     - See ``review_bias_ratio_mismatch`` in the README.
+   * - OS4
+     - low
+     - Q3 saturates at fast_cold: lowest VCE 0.210 V into 50 ohm (VTUNE
+       1.0 V), 0.164 V round the VSWR 2 circle and 0.08 to 0.10 V open,
+       against the 0.3 V of ``review_buffer_saturation``.
+     - None found. With sixteen emitters the fast corners no longer
+       compress by high injection, and the peak VCE into VSWR 2 and the
+       lowest VCE move against each other with the load feed and RT (note
+       on the buffer's saturation).
+     - Stretch row ``review_buffer_saturation``.
+     - See ``review_buffer_saturation`` in the README.
+   * - OS5
+     - low
+     - The change gave slow_hot as the lowest buffer current, where
+       slow_cold is lower (7.60 mA), and ``buffer_dc`` kept the 25 ohm feed.
+     - Corrected. ``buffer_dc`` takes the feed from the ``load_feed``
+       subcircuit of ``spice/stork.spice``.
+     - Reading, and ``buffer_dc``.
+     - Corrected.
+   * - OS6
+     - low
+     - The VCE rows do not see the divider tap's pair (0.976 V at fast_cold,
+       VTUNE 0.6 V, RFOUT open).
+     - The output and output_load benches probe the tap's pair.
+     - ``vce_peak``, ``vce_peak_fast_cold`` and ``vce_peak_vswr``.
+     - Built.
+
+Cases that were worked and did not fail: the output into 50 ohm at 100 uA
+(-8.36 dBm at slow_hot, wide, VTUNE 0.2 V, up to +0.93 dBm at fast_cold);
+the peak VCE into 50 ohm (at most 1.263 V at fast_cold, VTUNE 1.0 V, and
+1.354 V at 120 uA); the VSWR 2 circle in twelve phases at 100 uA (at most
+1.402 V at fast_cold, VTUNE 0.8 V, against 1.398 V from the four phases of
+the bench, and 1.389 V in the fine range at VTUNE 1.0 V); the contact count
+(80, read from the kit cell) and current (0.205 mA a contact at fast_hot,
+0.219 mA at the worst of 30 seeds); the rppd current densities (at most
+0.73 mA/um against 1.2 mA/um); the varactor oxide (1.620 V at 120 uA,
+fast_cold); the bias ratio at the five corners (15.93 to 16.04); 26.14 mW at
+tt; the fundamental at tt (worst of two samples -50.4 dBc); and start-up at
+slow_cold (two samples, worst -7.07 dBm wide).
