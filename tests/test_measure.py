@@ -34,6 +34,13 @@ def write_waves(path, columns, rows=1001, start=1e-9):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def garble(path, index, old="e", new="x"):
+    # one number of one line made unreadable
+    lines = Path(path).read_text().splitlines()
+    lines[index] = lines[index].replace(old, new, 1)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def run(bench, directory, capsys):
     supply = ["--supply", "1.14"] if bench == "startup" else []
     code = measure.main([bench, "--dir", str(directory), *supply])
@@ -389,9 +396,7 @@ def test_load_vce_columns_must_match(tmp_path, capsys):
 
 def test_load_garbled_file_fails(tmp_path, capsys):
     write_loads(tmp_path, LOADS)
-    text = (tmp_path / "load_phase_90.txt").read_text().splitlines()
-    text[300] = text[300].replace("e", "x", 1)
-    (tmp_path / "load_phase_90.txt").write_text("\n".join(text) + "\n")
+    garble(tmp_path / "load_phase_90.txt", 300)
     code, figures, error = run("output_load", tmp_path, capsys)
     assert code != 0 and not figures
     assert "not a number" in error
@@ -697,10 +702,7 @@ def test_startup_run_from_later_than_power_on_fails(tmp_path, capsys, name):
 
 def test_startup_garbled_divided_output_fails(tmp_path, capsys):
     write_startup(tmp_path)
-    path = tmp_path / "divided_wide.txt"
-    lines = path.read_text().splitlines()
-    lines[3001] = lines[3001].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "divided_wide.txt", 3001)
     code, figures, err = run("startup", tmp_path, capsys)
     assert code == 2 and not figures
     assert "divided_wide.txt:3002: not a number" in err

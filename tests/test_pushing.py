@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from test_measure import run, sine, write_waves
+from test_measure import garble, run, sine, write_waves
 
 LOW, HIGH = 1.14, 1.26
 # carriers at the low and the high supply: -3000 and -1600 MHz/V over 0.12 V
@@ -149,10 +149,7 @@ def test_wave_without_supply_fails(tmp_path, capsys):
 
 def test_garbled_transfer_fails(tmp_path, capsys):
     write_bench(tmp_path)
-    path = tmp_path / "transfer_fine.txt"
-    lines = path.read_text().splitlines()
-    lines[7] = lines[7].replace("e-01", "e-O1", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "transfer_fine.txt", 7, "e-01", "e-O1")
     code, figures, error = run("pushing", tmp_path, capsys)
     assert code == 2 and not figures
     assert "transfer_fine.txt:8: not a number" in error
