@@ -10,10 +10,10 @@ set rb_w 1.0           ;# xpair XRB1 XRB2
 set rb_l 7.5
 set rbuf_w 1.0         ;# xbuf XRB
 set rbuf_l 7.4
-set re_w 8.0           ;# xbuf XRE, nine in three rows of three
+set re_w 8.0           ;# xbuf XRE, four in two rows of two over each cell
 set re_l 0.5
 set q_nx 4             ;# xpair XQ1 XQ2
-set q3_nx 8            ;# xbuf XQ3
+set q3_nx 8            ;# xbuf XQ3A XQ3B
 
 # floor plan (um)
 set axis_gap 2.0       ;# mim to mim across the axis
@@ -151,15 +151,18 @@ set q_pitch 1.85
 set q_half [expr {($q_nx - 1) * $q_pitch / 2.0}]
 set q3_half [expr {($q3_nx - 1) * $q_pitch / 2.0}]
 set ring [expr {$q_half + 3.35}]
+set q3_ring [expr {$q3_half + 3.35}]
 
 # bottom rails: en on metal3 over vss on metal1
 set en_y1 0.5
 set en_y2 4.5
 
-# transistor row: q1, q3 and q2 side by side on the rails
+# transistor row: q1, q3a, q3b and q2 side by side on the rails, the psd of q3a and q3b
+# meeting at the axis
 set q_y 8.8
 set q3_y $q_y
-set q_u [expr {max(11.0, $q3_half + 4.65) + $ring}]
+set q3_u $q3_ring
+set q_u [expr {max(11.0, $q3_u + $q3_half + 4.65) + $ring}]
 set q_e [expr {$q_half + 0.925}]
 set q3_e [expr {$q3_half + 0.925}]
 set tap_u [expr {$q_half + 2.9}]
@@ -168,15 +171,20 @@ set c_top [expr {$q_y + 4.4}]
 set collector_u1 [expr {$q_u + $q_e - 2.0}]
 set collector_u2 [expr {$q_u + $q_e + 1.55}]
 
-# re above q3: rows of bodies 2.05 apart, the first clear of q3's psd; the kit's rppd
-# heads reach 0.43 past the body, its psd and extblock 0.61
-set re_pitch_u [expr {$re_w + 0.75}]
-set re_pitch_y 2.05
+# re over the cells: per cell two columns with room for an emitter bridge between them,
+# and two rows of bodies 3.8 apart, the first clear of the cell's psd; the kit's rppd heads
+# reach 0.43 past the body, its psd and extblock 0.61
+set re_pitch_u [expr {$re_w + 2.32}]
+set re_pitch_y 3.8
 set re_body [expr {$q3_y + 3.33 + 0.31 + 0.61}]
-set re_half [expr {$re_pitch_u + $re_w / 2.0 - 0.05}]
+set re_half [expr {$q3_u + $re_pitch_u / 2.0 + $re_w / 2.0 - 0.05}]
+set re_columns {}
+foreach side {-1 1} {
+    foreach column {-1 1} {
+        lappend re_columns [expr {$side * ($q3_u + $column * $re_pitch_u / 2.0)}]
+    }
+}
 set rbuf_head [expr {$rbuf_l / 2.0 + 0.28}]
-set rbuf_u 14.6
-set rbuf_y [expr {$q3_y + 6.9 + $rbuf_head}]
 
 # divider row over the buffer: c2 at the axis, c1 outside it; the cross strips on topmetal1
 # run above the row, and their jogs at the axis reach up to strip_top
@@ -219,9 +227,10 @@ hbt npn13g2_nx${q_nx} xq2 [expr {$q_u - $q_half}] $q_y 0
 # emitters straight down into en; under bufc the rail narrows to a 1.2 um link, which
 # carries at most one emitter's current and keeps bufc off en
 set bufc_half [expr {$q3_half + 0.775}]
+set bufc_out [expr {$q3_u + $bufc_half}]
 mrect metal3 [expr {$q_u - $q_e}] $en_y1 [expr {$q_u + $q_e}] [expr {$q_y + 0.6}]
 mstack [expr {$q_u - $q_e + 0.2}] [expr {$q_y - 0.6}] [expr {$q_u + $q_e - 0.2}] [expr {$q_y + 0.55}] 2 3
-mrect metal3 [expr {$bufc_half + 1.0}] $en_y1 [expr {$q_u + $q_e}] $en_y2
+mrect metal3 [expr {$bufc_out + 1.0}] $en_y1 [expr {$q_u + $q_e}] $en_y2
 rect metal3 [expr {-$q_u}] $en_y1 $q_u [expr {$en_y1 + 1.2}]
 
 # substrate ring taps and the vss rail
@@ -238,7 +247,7 @@ mrect metal2 [expr {$q_u - $q_e}] [expr {$q_y - 2.3}] $b_riser2 [expr {$q_y - 1.
 set b_land [expr {$row_bottom - 3.3}]
 mrect metal2 $b_riser1 [expr {$q_y - 3.2}] $b_riser2 [expr {$b_land + 1.6}]
 mstack $b_riser1 $b_land $b_riser2 [expr {$b_land + 1.6}] 2 5
-mrect metal5 [expr {$b_riser1 - 0.5}] [expr {$b_land - 0.2}] [expr {$c1_in + 3.5}] [expr {$row_bottom + 0.2}]
+mrect metal5 [expr {$b_riser1 - 0.5}] [expr {$b_land - 0.2}] [expr {$b_riser2 + 0.5}] [expr {$row_bottom + 0.2}]
 
 # collectors: strap up, metal4 out, then straight up into the tank line
 mrect metal1 [expr {$q_u - $q_e}] [expr {$q_y + 1.02}] [expr {$q_u + $q_e}] $c_top
@@ -247,114 +256,123 @@ mrect metal4 [expr {$q_u - $q_e}] [expr {$c_top - 1.0}] $collector_u2 [expr {$c_
 mstack [expr {$collector_u1 + 0.4}] [expr {$c_top - 1.0}] $collector_u2 [expr {$c_top + 1.4}] 4 7
 mrect metal6 $collector_u1 [expr {$c_top - 1.4}] [expr {$collector_u2 + 0.4}] [expr {$c_top + 1.8}]
 
-# rb1 and rb2 from vdd beside the riser
+# rb1 and rb2 from vdd beside the riser; the vdd feed crosses over the riser's stack,
+# where the vdd line begins
 set rb_head [expr {$rb_l / 2.0 + 0.28}]
 set rb_y [expr {$q_y - 2.9 + $rb_head}]
+set rb_vdd [expr {$b_land + 2.1}]
 rppd xrb1 $rb_w $rb_l [expr {-$rb_u}] $rb_y
 rppd xrb2 $rb_w $rb_l $rb_u $rb_y
 mrect via1 [expr {$rb_u - 0.3}] [expr {$rb_y - $rb_head - 0.12}] [expr {$rb_u + 0.3}] [expr {$rb_y - $rb_head + 0.12}]
 mrect via1 [expr {$rb_u - 0.3}] [expr {$rb_y + $rb_head - 0.12}] [expr {$rb_u + 0.3}] [expr {$rb_y + $rb_head + 0.12}]
 mrect metal2 $b_riser1 [expr {$rb_y - $rb_head - 0.15}] [expr {$rb_u + 0.43}] [expr {$rb_y - $rb_head + 0.15}]
-mrect metal2 [expr {$rb_u - 0.43}] [expr {$rb_y + $rb_head - 0.15}] [expr {$vdd_u + 1.0}] [expr {$rb_y + $rb_head + 0.15}]
-mstack $vdd_u [expr {$rb_y + $rb_head - 0.15}] [expr {$vdd_u + 1.0}] [expr {$rb_y + $rb_head + 0.25}] 2 3
+mrect metal2 [expr {$rb_u - 0.43}] [expr {$rb_y + $rb_head - 0.15}] [expr {$rb_u + 0.43}] [expr {$rb_vdd + 0.15}]
+mrect metal2 $rb_u [expr {$rb_vdd - 0.15}] $vdd_u [expr {$rb_vdd + 0.15}]
+mstack $vdd_u [expr {$rb_vdd - 0.15}] [expr {$vdd_u + 1.0}] [expr {$rb_vdd + 0.25}] 2 3
 
-# q3 turned over between q1 and q2: collector down to bufc, base up to cn, emitter up to re
-hbt npn13g2_nx${q3_nx} xq3 $q3_half $q3_y 180
+# q3a and q3b turned over, mirror images across the axis: collectors down to bufc, bases up
+# to cn, emitters up to re; magic's v (upside down) is the mirror image of its 180
+hbt npn13g2_nx${q3_nx} xq3a [expr {-$q3_u - $q3_half}] $q3_y v
+hbt npn13g2_nx${q3_nx} xq3b [expr {$q3_u + $q3_half}] $q3_y 180
 
-# collector: via arrays over the whole strap, metal4 down to the bufc pin
-rect metal1 [expr {-$q3_e}] [expr {$q3_y - 2.4}] $q3_e [expr {$q3_y - 1.02}]
-stack [expr {-$bufc_half + 0.05}] [expr {$q3_y - 2.35}] [expr {$bufc_half - 0.05}] [expr {$q3_y - 1.07}] 1 4
-rect metal4 [expr {-$bufc_half}] $en_y1 $bufc_half [expr {$q3_y - 1.02}]
-port_label BUFC metal4 [expr {-$bufc_half}] $en_y1 $bufc_half [expr {$en_y1 + 1.0}] 7
+# collectors: via arrays over the whole straps, one metal4 plate down to the bufc pin
+mrect metal1 [expr {$q3_u - $q3_e}] [expr {$q3_y - 2.4}] [expr {$q3_u + $q3_e}] [expr {$q3_y - 1.02}]
+mstack [expr {$q3_u - $bufc_half + 0.05}] [expr {$q3_y - 2.35}] [expr {$q3_u + $bufc_half - 0.05}] [expr {$q3_y - 1.07}] 1 4
+rect metal4 [expr {-$bufc_out}] $en_y1 $bufc_out [expr {$q3_y - 1.02}]
+port_label BUFC metal4 [expr {-$bufc_out}] $en_y1 $bufc_out [expr {$en_y1 + 1.0}] 7
 
-# substrate ring: its taps join the vss rail, and the rail joins the vss plate of re
-# through metal1 to metal4 stacks in the gaps beside q3
-set gap_u1 [expr {$q3_half + 2.65}]
+# substrate rings: the outer taps join the vss rail, and the rail joins the vss plate of re
+# through metal1 to metal4 stacks in the gaps beside the cells; the inner taps meet on the
+# axis and drop to the rail on metal1
+set gap_u1 [expr {$q3_u + $q3_half + 2.65}]
 set gap_u2 [expr {$q_u - $ring - 0.2}]
-mrect psc [expr {$q3_half + 2.7}] [expr {$q3_y - 3.0}] [expr {$q3_half + 3.1}] [expr {$q3_y + 2.6}]
+set axis_tap [expr {$q3_u - $q3_half - 2.65}]
+mrect psc [expr {$q3_u + $q3_half + 2.7}] [expr {$q3_y - 3.0}] [expr {$q3_u + $q3_half + 3.1}] [expr {$q3_y + 2.2}]
+mrect psc [expr {$q3_u - $q3_half - 3.1}] [expr {$q3_y - 3.0}] [expr {$q3_u - $q3_half - 2.7}] [expr {$q3_y + 2.2}]
 mrect metal1 $gap_u1 $en_y1 $gap_u2 [expr {$q3_y + 2.2}]
+rect metal1 [expr {-$axis_tap}] $en_y1 $axis_tap [expr {$q3_y + 2.2}]
 mstack [expr {$gap_u1 + 0.1}] [expr {$q3_y - 3.3}] [expr {$gap_u2 - 0.1}] [expr {$q3_y + 2.1}] 1 4
 
-# base: stacks at the ends of its strap, metal5 risers into the c2 bottom plates (cn)
-set base_u1 [expr {$q3_e + 0.3}]
+# bases: a strap along each base bar, stacks at both ends and metal5 risers into the c2
+# bottom plates (cn)
+set base_u1 [expr {$q3_e + 0.25}]
 set base_u2 [expr {$base_u1 + 1.1}]
-rect metal1 [expr {-$base_u2 - 0.05}] [expr {$q3_y + 1.02}] [expr {$base_u2 + 0.05}] [expr {$q3_y + 2.3}]
-mstack $base_u1 [expr {$q3_y + 1.2}] $base_u2 [expr {$q3_y + 2.25}] 1 5
-mrect metal5 $base_u1 [expr {$q3_y + 1.15}] $base_u2 [expr {$row_bottom - 0.4}]
+mrect metal1 [expr {$q3_u - $base_u2 - 0.05}] [expr {$q3_y + 1.02}] [expr {$q3_u + $base_u2 + 0.05}] [expr {$q3_y + 1.5}]
+foreach {u1 u2} [list [expr {$q3_u - $base_u2}] [expr {$q3_u - $base_u1}] [expr {$q3_u + $base_u1}] [expr {$q3_u + $base_u2}]] {
+    mrect metal1 [expr {$u1 - 0.05}] [expr {$q3_y + 1.02}] [expr {$u2 + 0.05}] [expr {$q3_y + 2.3}]
+    mstack $u1 [expr {$q3_y + 1.2}] $u2 [expr {$q3_y + 2.25}] 1 5
+    mrect metal5 $u1 [expr {$q3_y + 1.15}] $u2 [expr {$row_bottom - 0.4}]
+}
 
-# re: nine rppd in three rows of three; facing heads of two rows are one net
+# re: four rppd over each cell, in two rows; the middle heads of each column are one net
 set re_count 0
-for {set row 0} {$row < 3} {incr row} {
-    foreach column {-1 0 1} {
+foreach u $re_columns {
+    for {set row 0} {$row < 2} {incr row} {
         incr re_count
-        rppd xre$re_count $re_w $re_l [expr {$column * $re_pitch_u}] [expr {$re_body + $row * $re_pitch_y + $re_l / 2.0}]
+        rppd xre$re_count $re_w $re_l $u [expr {$re_body + $row * $re_pitch_y + $re_l / 2.0}]
     }
 }
 
-# bars from the bottom: emitter, vss, emitter, vss; metal1 over the heads, and between the
-# shared heads of two rows, takes two or three rows of via1, since each cut is 9 ohm
+# bars from the bottom: emitter, vss, emitter; each is metal1 over the heads with via1 to
+# a metal2 bar across both cells, and the lower emitter bar reaches down over the cell
+# between its base stacks
 set head_low -0.43
 set head_high [expr {$re_l + 0.13}]
-set e0_y1 [expr {$q3_y + 3.0}]
+# the lower bar's cuts must span more than 1.42 um, so that Magic draws them at the pitch of
+# large arrays like the tall part below them; mixed pitches break V1.b where the two meet
+set e0_y1 [expr {$q3_y + 2.575}]
 set e0_y2 [expr {$re_body + $head_low + 0.3}]
 set v1_y1 [expr {$re_body + $head_high}]
 set v1_y2 [expr {$re_body + $re_pitch_y + $head_low + 0.3}]
 set e2_y1 [expr {$re_body + $re_pitch_y + $head_high}]
-set e2_y2 [expr {$re_body + 2.0 * $re_pitch_y + $head_low + 0.3}]
-set v3_y1 [expr {$re_body + 2.0 * $re_pitch_y + $head_high}]
-set v3_y2 [expr {$v3_y1 + 1.6}]
-foreach {y1 y2} [list $e0_y1 $e0_y2 $v1_y1 $v1_y2 $e2_y1 $e2_y2 $v3_y1 $v3_y2] {
-    foreach column {-1 0 1} {
-        set u [expr {$column * $re_pitch_u}]
+set e2_y2 [expr {$e2_y1 + 3.0}]
+foreach {y1 y2} [list $e0_y1 $e0_y2 $v1_y1 $v1_y2 $e2_y1 $e2_y2] {
+    foreach u $re_columns {
         rect metal1 [expr {$u - $re_w / 2.0 + 0.02}] $y1 [expr {$u + $re_w / 2.0 - 0.02}] $y2
         rect via1 [expr {$u - $re_w / 2.0 + 0.12}] [expr {$y1 + 0.05}] [expr {$u + $re_w / 2.0 - 0.12}] [expr {$y2 - 0.05}]
     }
     rect metal2 [expr {-$re_half}] [expr {$y1 - 0.05}] $re_half [expr {$y2 + 0.05}]
 }
+mrect metal1 [expr {$q3_u - $q3_e + 0.2}] [expr {$q3_y + 1.7}] [expr {$q3_u + $q3_e - 0.2}] $e0_y2
+mrect via1 [expr {$q3_u - $q3_e + 0.25}] [expr {$q3_y + 1.75}] [expr {$q3_u + $q3_e - 0.25}] [expr {$e0_y2 - 0.05}]
 
-# emitter: metal2 from the emitter bar of q3 straight into the lower emitter bar, and a
-# metal3 plate over both emitter bars
-set plate_half [expr {$bufc_half - 0.05}]
-rect metal2 [expr {-$plate_half - 0.05}] [expr {$q3_y - 0.77}] [expr {$plate_half + 0.05}] $e0_y1
-stack [expr {-$plate_half}] [expr {$q3_y - 0.72}] $plate_half [expr {$e0_y1 - 0.35}] 2 3
-rect metal3 [expr {-$plate_half}] [expr {$q3_y - 0.77}] $plate_half [expr {$q3_y + 2.6}]
-rect metal3 [expr {-$re_half}] [expr {$q3_y + 2.6}] $re_half [expr {$e2_y2 + 0.1}]
-foreach {y1 y2} [list $e0_y1 $e0_y2 $e2_y1 $e2_y2] {
+# emitters: metal2 from each emitter bar straight into the lower emitter bar, and a metal3
+# plate over all of it up to the upper emitter bar
+set plate_u [expr {$gap_u2 - 0.05}]
+mstack [expr {$q3_u - $q3_e + 0.2}] [expr {$q3_y - 0.72}] [expr {$q3_u + $q3_e - 0.2}] [expr {$q3_y + 2.55}] 2 3
+rect metal3 [expr {-$plate_u}] [expr {$q3_y + 2.55}] $plate_u [expr {$e2_y2 + 0.1}]
+foreach {y1 y2} [list [expr {$e0_y1 + 0.05}] $e0_y2 $e2_y1 $e2_y2] {
     rect via2 [expr {-$re_half + 0.05}] $y1 [expr {$re_half - 0.05}] $y2
 }
 
-# vss: islands through the emitter plate on the lower vss bar, a strip on the upper one,
-# a metal4 plate over both and a spine to the upper strip
-foreach column {-1 0 1} {
-    set u [expr {$column * $re_pitch_u}]
-    box values [snap [expr {$u - 2.25}]]um [snap [expr {$v1_y1 - 0.26}]]um [snap [expr {$u + 2.25}]]um [snap [expr {$v1_y2 + 0.26}]]um
+# vss: an island through the emitter plate over each column's vss bar, which leaves the
+# emitter a bridge beside each column; a metal4 plate over the row, and pads up to a
+# topmetal1 strap down the axis
+foreach u $re_columns {
+    box values [snap [expr {$u - 4.05}]]um [snap [expr {$v1_y1 - 0.3}]]um [snap [expr {$u + 4.05}]]um [snap [expr {$v1_y2 + 0.3}]]um
     erase metal3
-    stack [expr {$u - 1.95}] $v1_y1 [expr {$u + 1.95}] $v1_y2 2 4
+    stack [expr {$u - 3.75}] $v1_y1 [expr {$u + 3.75}] $v1_y2 2 4
 }
-stack [expr {-$re_half + 0.05}] $v3_y1 [expr {$re_half - 0.05}] $v3_y2 2 3
-rect metal4 [expr {-$re_half}] [expr {$q3_y + 2.8}] $re_half [expr {$row_bottom - 0.7}]
-stack -2.95 $v3_y1 2.95 $v3_y2 3 4
-rect metal4 -3.0 [expr {$row_bottom - 0.7}] 3.0 [expr {$v3_y2 + 0.05}]
+rect metal4 [expr {-$plate_u}] [expr {$q3_y + 2.6}] $plate_u [expr {$v1_y2 + 0.3}]
 mrect metal4 [expr {$gap_u1 + 0.05}] [expr {$q3_y - 3.35}] [expr {$gap_u2 - 0.05}] [expr {$q3_y + 2.8}]
-
-# vss pin: the metal4 plate up to topmetal1, and a topmetal1 strap down the axis
-set pad_half [expr {$base_u1 - 0.45}]
-stack [expr {-$pad_half}] [expr {$q3_y + 2.9}] $pad_half [expr {$row_bottom - 1.3}] 4 5
-rect metal5 [expr {-$pad_half - 0.05}] [expr {$q3_y + 2.75}] [expr {$pad_half + 0.05}] [expr {$row_bottom - 1.25}]
-rect via5 [expr {-$pad_half + 0.2}] [expr {$q3_y + 2.95}] [expr {$pad_half - 0.2}] [expr {$row_bottom - 2.1}]
-rect metal6 [expr {-$pad_half - 0.35}] [expr {$q3_y + 2.45}] [expr {$pad_half + 0.35}] [expr {$row_bottom - 1.7}]
-rect metal6 -2.5 $en_y1 2.5 [expr {$q3_y + 2.45}]
+set pad_u1 [expr {$q3_u - $base_u1 + 0.3}]
+set pad_u2 [expr {$q3_u + $base_u1 - 0.3}]
+mstack [expr {$pad_u1 + 0.05}] [expr {$q3_y + 2.75}] [expr {$pad_u2 - 0.05}] [expr {$row_bottom - 1.3}] 4 5
+mrect via5 [expr {$pad_u1 + 0.25}] [expr {$q3_y + 2.95}] [expr {$pad_u2 - 0.25}] [expr {$row_bottom - 2.1}]
+rect metal6 [expr {-$pad_u2 - 0.55}] [expr {$q3_y + 2.45}] [expr {$pad_u2 + 0.55}] [expr {$row_bottom - 1.7}]
+rect metal6 -5.0 $en_y1 5.0 [expr {$q3_y + 2.45}]
 port_label VSS metal6 -2.5 $en_y1 2.5 [expr {$en_y1 + 2.0}] 9
 
-# base feed beside re: cn at its foot through a stack into the c2 bottom plate, vbuf out
+# base feed above re: cn at its foot through a stack into the c2 bottom plate, vbuf out
 # to the right edge on metal2
+set rbuf_u [expr {$q3_u + $re_pitch_u / 2.0}]
+set rbuf_y [expr {$e2_y2 + 0.6 + $rbuf_head}]
 rppd xrbuf $rbuf_w $rbuf_l $rbuf_u $rbuf_y
 set rbuf_top [expr {$rbuf_y + $rbuf_head}]
 set rbuf_bot [expr {$rbuf_y - $rbuf_head}]
 rect via1 [expr {$rbuf_u - 0.3}] [expr {$rbuf_bot - 0.12}] [expr {$rbuf_u + 0.3}] [expr {$rbuf_bot + 0.12}]
 rect via1 [expr {$rbuf_u - 0.3}] [expr {$rbuf_top - 0.12}] [expr {$rbuf_u + 0.3}] [expr {$rbuf_top + 0.12}]
 stack [expr {$rbuf_u - 0.4}] [expr {$rbuf_bot - 0.2}] [expr {$rbuf_u + 0.4}] [expr {$rbuf_bot + 0.2}] 2 5
-rect metal5 [expr {$rbuf_u - 0.45}] [expr {$rbuf_bot - 0.25}] [expr {$rbuf_u + 0.45}] [expr {$row_bottom - 0.4}]
 rect metal2 [expr {$rbuf_u - 0.43}] [expr {$rbuf_top - 0.25}] $edge_u [expr {$rbuf_top + 0.25}]
 port_label VBUF metal2 [expr {$edge_u - 1.0}] [expr {$rbuf_top - 0.25}] $edge_u [expr {$rbuf_top + 0.25}] 6
 
@@ -440,7 +458,7 @@ stack -1.3 [expr {$fine_vdd + 0.2}] 1.3 [expr {$fine_vdd + 2.6}] 4 7
 rect metal6 -1.75 [expr {$fine_vdd - 0.2}] 1.75 [expr {$fine_vdd + 3.0}]
 mrect metal3 [expr {[lindex $fine_box 2] - 1.5}] $fine_vdd [expr {$vdd_u + 1.0}] [expr {$fine_vdd + 1.0}]
 mrect metal3 [expr {$wide_half - 1.5}] $wide_vdd [expr {$vdd_u + 1.0}] [expr {$wide_vdd + 1.0}]
-mrect metal3 $vdd_u [expr {$rb_y + $rb_head - 0.15}] [expr {$vdd_u + 1.0}] [expr {$fine_vdd + 1.0}]
+mrect metal3 $vdd_u [expr {$rb_vdd - 0.15}] [expr {$vdd_u + 1.0}] [expr {$fine_vdd + 1.0}]
 
 # vss: metal1 lines from the bottom rail to the rails of both pairs
 set fine_vss [expr {$fine_y0 + 1.0}]
