@@ -514,7 +514,7 @@ frequency f0 and the tank swing A per side. The estimate is then:
 - the noise factor F is the square of the total noise density across the
   tank over the part that comes from the tank's own loss,
 - the tank holds the power Ps = (2A)^2 / (2 Rp), with Rp = Q 2 pi f0 L,
-  L = 284.12 pH (the tank inductor with its lines and feeds) and Q = 15 (the
+  L = 287.25 pH (the tank inductor with its lines and feeds) and Q = 15 (the
   inductor's rating, without the line and feed loss), both read from the
   tank's netlists as the model reads them,
 - the core's phase noise at an offset df of 1 MHz is
@@ -970,9 +970,9 @@ judged with.
      - to VDD through the centre-tap line
      - the line is part of the common-mode tank
 
-The drawn lines from the core to the inductor add 60 pH differentially, and
+The drawn lines from the core to the inductor add 63 pH differentially, and
 their series loss at the carrier is estimated from their width, length and
-the skin depth of TopMetal2 (73 mohm per line, 46 mohm per feed and 93 mohm
+the skin depth of TopMetal2 (89 mohm per line, 46 mohm per feed and 93 mohm
 on the centre-tap line, in ``spice/stork.spice``). The output at k = 0.25 and
 k = 0.35 and with twice the line loss is given by the stretch rows
 ``tank_k_output_wide``, ``tank_k_output_fine``, ``line_loss_output_wide``
@@ -983,7 +983,7 @@ the wide range and -5.13 dBm in the fine range, and twice the line loss
 -10.80 dBm (wide, slow_hot, VTUNE 0.2 V, missed) and -7.76 dBm (fine).
 ``make margins`` has not been run on the design with the prescaler.
 
-The inductance sets the carrier as the square root of the 284 pH that the
+The inductance sets the carrier as the square root of the 287 pH that the
 tank holds with its lines. At tt the fine range spans 23.952 to 24.317 GHz
 (signoff run of commit e311587, extracted core), so it contains 24.125 GHz
 for an inductor within +2.0 % and -1.8 % of 224 pH, and the wide range

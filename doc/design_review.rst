@@ -745,7 +745,7 @@ tests to fail, while the unpatched copy passes them.
        takes the tank from the same reader.
      - ``tests/test_tank.py``; planted bugs ``tank_mutual_dropped``,
        ``noise_tank_without_lines``; noise bench (row ``phase_noise``).
-     - 224 pH differential, 284.12 pH with the lines and feeds, Q 15.
+     - 224 pH differential, 287.25 pH with the lines and feeds (284.12 pH before the buffer was redrawn as two cells), Q 15.
    * - M7
      - medium
      - The frequency search ran over a fixed 9 to 15 GHz.

@@ -51,7 +51,7 @@ definition wins. The centre-tap line and its resistor, the decoupling and the
 supply feed carry no differential current and stay out of this term.
 
 The noise bench takes the tank from the same reader (``measure.py noise
---tank``): the whole differential inductance of 284.12 pH and the inductor's
+--tank``): the whole differential inductance of 287.25 pH and the inductor's
 rated Q of 15 at 12.06 GHz. That Q leaves out the line and feed loss, so the
 Leeson estimate is slightly optimistic.
 

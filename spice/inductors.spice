@@ -2,7 +2,7 @@
 
 * tank: centre-tapped loop, two coupled halves with series loss
 * ldiff is the differential inductance, q its quality factor at f0
-* 224 pH: with the feed and the tank lines of stork (60 pH differential) the tank holds 284 pH
+* 224 pH: with the feed and the tank lines of stork (63 pH differential) the tank holds 287 pH
 * k 0.3 puts the common-mode resonance near 22 GHz on the extracted core; it is a global
 * parameter so that the tolerance rows can move it
 .param tank_k=0.3

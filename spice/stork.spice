@@ -93,15 +93,17 @@ xdivider TP TN VDDD VSS prescaler_front
 * 12.06 ghz and 0.59 um at 24.1 ghz, and a strip of width w carries the current in a skin
 * of that depth around its perimeter: r = rho l / (2 delta (w + t))
 * tank lines inside the drawn core, top edge to the collectors: 84 um of 3 um topmetal2,
-* 19.7 to 38.6 um wide, 8.2 um apart over the upper 61 um and 38 um apart below
-* grover's strip formulas give 33 pH self and 9 pH mutual per side for the whole line;
+* 8.2 um apart over the upper 61 um; the lowest 23 um, over the collectors of q1 and q2, is
+* 9.8 um wide and 57.6 um apart, and the rest 19.7 to 38.6 um wide
+* grover's strip formulas give 35 pH self and 8.9 pH mutual per side for the whole line;
 * two thirds are counted because the tank capacitance taps off all along it
-* loss at 12.06 ghz over the whole line at its narrowest width: 33n 84u / (2 0.83u 22.7u) = 73 mohm
-lline_p TP LINE_RP 22p
-lline_n TN LINE_RN 22p
-kline lline_p lline_n 0.27
-rline_p LINE_RP LINE_P {0.0733*line_loss}
-rline_n LINE_RN LINE_N {0.0733*line_loss}
+* loss at 12.06 ghz, the lowest piece at its width and the rest at 19.7 um:
+* 33n 23u / (2 0.83u 12.8u) + 33n 61u / (2 0.83u 22.7u) = 89 mohm
+lline_p TP LINE_RP 23.5p
+lline_n TN LINE_RN 23.5p
+kline lline_p lline_n 0.25
+rline_p LINE_RP LINE_P {0.0892*line_loss}
+rline_n LINE_RN LINE_N {0.0892*line_loss}
 * feed from the core to the tank inductor: 30 um of 10 um topmetal2 at 0.45 pH/um per side
 * loss at 12.06 ghz: 33n 30u / (2 0.83u 13u) = 46 mohm
 lfeed_p LINE_P FEED_P 14p

@@ -88,13 +88,13 @@ def test_tank_of_the_project():
     reading = project_tank()
     assert reading.ldiff == pytest.approx(224e-12, rel=1e-9, abs=0)
     assert reading.coupling == pytest.approx(0.3, rel=1e-9, abs=0)
-    # 224 pH, twice the 14 pH feed, and twice the 22 pH line less its mutual part
-    assert reading.total_inductance == pytest.approx(224e-12 + 28e-12 + 44e-12 * 0.73, rel=1e-9, abs=0)
-    assert reading.line_resistance == pytest.approx(0.0733, rel=1e-9, abs=0)
+    # 224 pH, twice the 14 pH feed, and twice the 23.5 pH line less its mutual part
+    assert reading.total_inductance == pytest.approx(224e-12 + 28e-12 + 47e-12 * 0.75, rel=1e-9, abs=0)
+    assert reading.line_resistance == pytest.approx(0.0892, rel=1e-9, abs=0)
     assert reading.feed_resistance == pytest.approx(0.0457, rel=1e-9, abs=0)
     assert reading.line_capacitance == pytest.approx(15e-15, rel=1e-9, abs=0)
-    # about 0.566 + 0.119 ohm a half in 284 pH at 12.06 GHz: 2 R / (w L)^2 near 2.9 mS
-    assert reading.admittance(12.06e9).real == pytest.approx(2.94e-3, rel=0.02, abs=0)
+    # about 0.566 + 0.135 ohm a half in 287 pH at 12.06 GHz: 2 R / (w L)^2 near 3.0 mS
+    assert reading.admittance(12.06e9).real == pytest.approx(2.96e-3, rel=0.02, abs=0)
 
 
 def test_line_loss_scales_the_line_and_feed():

@@ -177,7 +177,7 @@ def test_solution_that_keeps_moving_fails():
 # the noise estimate reads the same tank
 
 def test_noise_takes_the_tank_of_the_netlists(tmp_path, capsys):
-    # 300 pH at Q 15 gives -108.91 dBc/Hz (see the Leeson tests); 284.12 pH is 0.236 dB quieter
+    # 300 pH at Q 15 gives -108.91 dBc/Hz (see the Leeson tests); 287.25 pH is 0.189 dB quieter
     write_waves(tmp_path / "wave_wide.txt", {"vdiff": sine(0.8, F0)})
     write_noise(tmp_path, 3e-9, 1e-9)
     (tmp_path / "run.sp").write_text("* run at tt\n.param vdd=1.2\n.param tank_k=0.35\n")
@@ -185,8 +185,8 @@ def test_noise_takes_the_tank_of_the_netlists(tmp_path, capsys):
     figures = dict((name, float(value)) for name, value in
                    (line.split(" = ") for line in capsys.readouterr().out.splitlines()))
     assert code == 0
-    assert figures["core_pn_1mhz_dbc"] == pytest.approx(-108.91 + 10 * math.log10(284.12 / 300), abs=0.05)
-    assert measure.project_tank() == (pytest.approx(284.12e-12, rel=1e-9, abs=0),
+    assert figures["core_pn_1mhz_dbc"] == pytest.approx(-108.91 + 10 * math.log10(287.25 / 300), abs=0.05)
+    assert measure.project_tank() == (pytest.approx(287.25e-12, rel=1e-9, abs=0),
                                                  pytest.approx(15, rel=1e-9, abs=0))
 
 
@@ -213,7 +213,7 @@ def test_noise_tank_that_cannot_be_read_fails(tmp_path, capsys):
 def test_noise_tank_follows_the_deck(tmp_path):
     # a tank_k set by a row keeps the differential inductance; a line_loss does not touch it either
     (tmp_path / "run.sp").write_text(".param tank_k=0.25 line_loss=2\n")
-    assert measure.project_tank(deck=str(tmp_path / "run.sp"))[0] == pytest.approx(284.12e-12, rel=1e-9, abs=0)
+    assert measure.project_tank(deck=str(tmp_path / "run.sp"))[0] == pytest.approx(287.25e-12, rel=1e-9, abs=0)
     (tmp_path / "run.sp").write_text(".param tank_k={1/0}\n")
     with pytest.raises(measure.MeasureError, match="cannot be read"):
         measure.project_tank(deck=str(tmp_path / "run.sp"))
