@@ -18,8 +18,9 @@ kpn lp ln {k}
 .ends tank_inductor
 
 * buffer load: series l and r for q at f0
+* 300 pH: the two buffer cells put about 30 fF on bufc, and 500 pH then tuned the load low
 .subckt load_inductor A B
-.param l=500p q=10 f0=24.1g
+.param l=300p q=10 f0=24.1g
 ll A nl {l}
 rl nl B {6.283185307*f0*l/q}
 .ends load_inductor

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {10 x 10 um, 150 fF: with the 500 pH load it lifts 50 ohm to about 90 ohm at the collector} 240 -260 0 0 0.2 0.2 {}
+T {10 x 10 um, 150 fF: with the 300 pH load it lifts 50 ohm to about 90 ohm at the collector} 240 -260 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -300 0 0 {name=p1 lab=BUFC}
 C {devices/iopin.sym} 40 -280 0 0 {name=p2 lab=RFOUT}
 C {devices/iopin.sym} 40 -260 0 0 {name=p3 lab=VSS}
