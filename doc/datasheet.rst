@@ -841,8 +841,8 @@ and the schematics, not from a layout, since the prescaler is not drawn.
 Layout
 ------
 
-stork_core is drawn in Magic, mirrored about a vertical axis, with CN and Q3
-on the axis. TP and TN enter at the top on TopMetal2 with the centre-tap VDD
+stork_core is drawn in Magic, mirrored about a vertical axis, with CN on the
+axis between the buffer's two cells Q3A and Q3B, which are mirror images. TP and TN enter at the top on TopMetal2 with the centre-tap VDD
 line between them, and EN and BUFC leave at the bottom. The range switch and
 the VPARK divider sit off the axis on the right, because they carry DC only.
 The tank inductor, the load inductor, the tail mirror, the buffer bias, the
@@ -852,11 +852,11 @@ output capacitor and the decoupling lie outside the drawn core.
    :alt: layout of stork_core
 
    stork_core from ``make layout`` and ``make layout-picture`` at commit
-   dd63bfd, with the buffer of nine rppd and the mirrored cross strips.
+   45a9eeb, with the buffer as two cells of eight emitters over eight rppd.
 
-The drawn core measures 161.37 by 98.5 um, or 15,895 um2, as signoff gives
+The drawn core measures 161.37 by 96.0 um, or 15,492 um2, as signoff gives
 its area in the run of ``signoff run signoff/stork_core.toml`` on commit
-dd63bfd. The blocks outside the core are not drawn yet and
+58f78a5. The blocks outside the core are not drawn yet and
 are not in that area. The sixteen
 41 by 41 um cap_cmim units of the decoupling and damping alone take about
 27,000 um2, and the tank and load inductors come on top.
