@@ -871,7 +871,7 @@ The startup bench powers VDD, VDDD and IREF up from zero in 1 ns and prints
 the time from the start of that ramp until the carrier stays within 2 MHz of
 its value at the end of the 21 ns run, and until every DIV32 period holds the
 carrier over 32 within 0.1 %. At slow_cold, eight mismatch samples at each of
-VTUNE 0.2 and 1.0 V (clean-clone run of commit b9db5b7, extracted core):
+VTUNE 0.2 and 1.0 V (clean-clone run of commit 678baaf, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -880,17 +880,17 @@ VTUNE 0.2 and 1.0 V (clean-clone run of commit b9db5b7, extracted core):
      - Carrier within 2 MHz
      - DIV32 within 0.1 %
    * - wide, 0.2 V
-     - 13.42 to 13.48 ns
-     - 9.76 to 11.91 ns
+     - 13.39 to 14.53 ns
+     - 10.03 to 10.94 ns
    * - wide, 1.0 V
      - 9.13 to 10.17 ns
-     - 10.91 to 11.84 ns
+     - 9.91 to 12.00 ns
    * - fine, 0.2 V
-     - 15.83 to 15.89 ns
-     - 10.39 to 12.37 ns
+     - 15.79 to 15.87 ns
+     - 10.31 to 12.19 ns
    * - fine, 1.0 V
-     - 15.88 to 15.96 ns
-     - 9.81 to 11.81 ns
+     - 15.87 to 16.94 ns
+     - 9.96 to 12.05 ns
 
 The fine carrier settles at nearly the same time in every sample, close to
 where the tail current reaches its last 1 % (12.5 to 14.9 ns, stretch row

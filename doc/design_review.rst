@@ -12,7 +12,8 @@ each finding below. Unless a row names another run, every figure in the last
 column comes from ``bash .ci/run`` on a clean clone of commit 0dfea92
 (``signoff run`` of both configurations) at the five corners, with the drawn
 core extracted, the tank loss in place and the supply fed through 0.5 nH.
-Rows R22 to R28 are planned and not built yet. R19 to R21 were built with the
+Rows R22 and R23 are planned and not built yet, and R24 to R28 were built
+with the output stage repairs (figures from the run of commit 678baaf). R19 to R21 were built with the
 prescaler, and their figures come from the single-bench runs that each names
 (``signoff sim``, at the commit given). Rows called ``review_*`` are
 stretch rows of ``signoff/stork.toml``. They are printed on every
@@ -376,10 +377,10 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
      - The current is spread over more contacts (two mirrored cells, or
        another plain split) so that no contact carries more than 0.3 mA at
        any corner, with the bias re-centred.
-     - A binding row of the buffer current per contact at both fast corners,
-       from the output bench.
-     - Not built yet. The contact count is open in ``signoff/pending``
-       (``q3_cell_contacts``).
+     - Binding row ``buffer_contact_current`` at both fast corners, from the
+       output bench (80 contacts, counted in ``benches/post/measure.py``).
+     - Q3 is two cells of eight emitters. 0.205 mA a contact at fast_hot
+       (clean-clone run of commit 678baaf).
    * - R25
      - medium
      - Every corner. QB has ten times the emitter degeneration of each of
@@ -388,9 +389,11 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
      - QB is a scaled replica of Q3 (emitter count, emitter resistor and
        base feed in one ratio), and ``buffer_dc`` loads Q3 through the load
        feed as the VCO does.
-     - ``buffer_dc`` printing the current ratio at five corners, as a
-       stretch row within 10 % of the emitter ratio.
-     - Not built yet.
+     - ``buffer_dc`` printing the current ratio at five corners, as the
+       stretch row ``review_bias_ratio`` within 10 % of the emitter ratio,
+       and ``review_bias_ratio_mismatch`` with eight samples at tt.
+     - QB is a replica of one sixteenth. Ratio 15.98 to 16.06 over the five
+       corners, sigma 5.9 % under mismatch (run of commit 678baaf; OS3).
    * - R26
      - medium
      - fast_cold, VTUNE 0.8 V. Into 100 ohm (VSWR 2) Q3 peaks at 1.454 V,
@@ -398,10 +401,13 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
      - Every VCE at most 1.5 V into any VSWR 2 load at the fast corners
        while the output row holds at slow_hot, and a datasheet that states
        the allowed load.
-     - A binding row of peak VCE at VSWR 2 over at least four phases at both
-       fast corners, and stretch rows of return loss, open-load VCE and load
-       pulling.
-     - Not built yet.
+     - Binding rows ``vce_peak_vswr`` (fast_cold, VTUNE 0.8 V) and
+       ``vce_peak_vswr_hot`` (fast_hot, VTUNE 0.9 V) over four phases, and
+       stretch rows ``review_return_loss``, ``review_open_vce`` and
+       ``review_load_pulling``.
+     - 1.433 V at fast_cold into 100 ohm, 1.675 V open (missed stretch
+       row), return loss 10.6 dB and pulling 76.0 MHz at tt (run of commit
+       678baaf).
    * - R27
      - medium
      - slow_hot, wide, VTUNE 0.2 V. IREF at 80 uA gives -10.80 dBm, and at
@@ -409,9 +415,12 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        1.664 V, over its 1.65 V rating.
      - The IREF range of the datasheet is measured on the design at every
        corner, with 100 uA +- 20 % as the goal.
-     - Stretch rows at IREF 80 uA (output, slow_hot) and 120 uA (VCE and
-       oxide, both fast corners).
-     - Not built yet.
+     - Stretch rows ``review_iref_low_wide``, ``review_iref_low_fine``,
+       ``review_iref_high_vce`` and ``review_iref_high_oxide``, and ``make
+       iref-range`` at every corner.
+     - -11.17 dBm at 80 uA (wide, slow_hot, VTUNE 0.2 V, missed), 1.435 V
+       and 1.593 V at 120 uA (fast_cold), run of commit 678baaf; the range
+       is in the datasheet (OS1).
    * - R28
      - medium
      - tt, VTUNE 0.6 V. The carrier follows the supply at -3.0 GHz/V (wide)
@@ -422,10 +431,12 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        that supply noise reaches the varactors far less at the loop's
        offsets, by a filter well below 1 MHz with a fast-start path or by a
        reference that does not follow VDD.
-     - A pushing bench in both ranges at tt at two supply values, and an AC
-       run of the transfer from VDD to the varactors' gate-to-channel voltage
-       at 1 MHz, both in the datasheet.
-     - Not built yet.
+     - The ``pushing`` bench in both ranges at tt at VDD - 60 mV and + 60 mV,
+       with the AC transfer at 1 MHz, and its stretch rows ``pushing_*`` and
+       ``supply_noise_*``.
+     - -3172 MHz/V (wide) and -1733 MHz/V (fine), the same at 1 MHz, so
+       30 nV/rtHz adds -83.4 and -88.7 dBc/Hz (run of commit 678baaf). The
+       cure comes with the band trim (``supply_pushing`` pending).
    * - R29
      - high
      - A clean-clone ``.ci/run`` of commit 7a57897 took 2599 s and 275
@@ -1080,7 +1091,8 @@ the two cells, which was not drawn yet.
      - The datasheet requires RFOUT to be terminated while VDD is up. An
        open load lies outside the VSWR 2 row.
      - Stretch row ``review_open_vce`` at both fast corners.
-     - See ``review_open_vce`` in the README.
+     - 1.675 V at fast_cold, VTUNE 0.9 V, and 1.488 V at fast_hot (run of
+       commit 678baaf).
    * - OS3
      - low
      - The replica ratio under mismatch spreads from 14.9 to 17.8 over 30
@@ -1091,7 +1103,8 @@ the two cells, which was not drawn yet.
        doubling and still miss 10 % at three sigma. The spread is given as a
        sigma.
      - Stretch row ``review_bias_ratio_mismatch`` (eight samples at tt).
-     - See ``review_bias_ratio_mismatch`` in the README.
+     - Sigma 5.9 % of the mean over eight samples at tt (run of commit
+       678baaf).
    * - OS4
      - low
      - Q3 saturates at fast_cold: lowest VCE 0.210 V into 50 ohm (VTUNE
@@ -1102,7 +1115,8 @@ the two cells, which was not drawn yet.
        lowest VCE move against each other with the load feed and RT (note
        on the buffer's saturation).
      - Stretch row ``review_buffer_saturation``.
-     - See ``review_buffer_saturation`` in the README.
+     - 0.238 V at fast_cold, VTUNE 1.0 V, into 50 ohm (run of commit
+       678baaf).
    * - OS5
      - low
      - The change gave slow_hot as the lowest buffer current, where

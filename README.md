@@ -35,36 +35,36 @@ STORK is a 24 GHz push-push LC VCO for a body-worn contactless vital-sign radar 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash .ci/run` on a clean clone, commit b9db5b7), with the drawn stork_core extracted by Magic (capacitance only, its fingers merged) and every other block as a schematic. Every bench feeds VDD and VDDD each through 0.1 ohm in series with 0.5 nH. The tank line, feed, centre-tap and EN loop inductance and the line, feed and centre-tap loss that extraction cannot see are estimates in `spice/stork.spice`. Limit is the specification's. Typical is the figure at tt and VTUNE 0.6 V, or at the point that the row names, and for a figure taken over the whole VTUNE span (a tuning range, a gain ratio or the model's error) it is that figure at tt. Worst is the worst value over the five corners of the lock, tt, slow_cold (ss, 1.14 V, -20 C), fast_hot (ff, 1.26 V, 85 C), slow_hot (ss, 1.14 V, 85 C) and fast_cold (ff, 1.26 V, -20 C), and over the VTUNE points and mismatch samples that the row has. Where gives the corner and VTUNE point of the worst value, or tt for a row that is judged at tt alone. Every row runs with the prescaler's tap and first stage on the tank, the first stage loaded by the second stage's clock inputs as series RC (note on the prescaler front's load), and the divider, vco, power and startup benches with the whole prescaler. The tap lowers the carrier by 0.15 to 0.17 % at tt against the run of commit 0dfea92, before the prescaler (wide range 23.198 to 25.272 GHz there, fine range 23.952 to 24.317 GHz), and the datasheet's electrical characteristics still quote that earlier run.
+Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash .ci/run` on a clean clone, commit 678baaf), with the drawn stork_core extracted by Magic (capacitance only, its fingers merged) and every other block as a schematic. Every bench feeds VDD and VDDD each through 0.1 ohm in series with 0.5 nH. The tank line, feed, centre-tap and EN loop inductance and the line, feed and centre-tap loss that extraction cannot see are estimates in `spice/stork.spice`. Limit is the specification's. Typical is the figure at tt and VTUNE 0.6 V, or at the point that the row names, and for a figure taken over the whole VTUNE span (a tuning range, a gain ratio or the model's error) it is that figure at tt. Worst is the worst value over the five corners of the lock, tt, slow_cold (ss, 1.14 V, -20 C), fast_hot (ff, 1.26 V, 85 C), slow_hot (ss, 1.14 V, 85 C) and fast_cold (ff, 1.26 V, -20 C), and over the VTUNE points and mismatch samples that the row has. Where gives the corner and VTUNE point of the worst value, or tt for a row that is judged at tt alone. Every row runs with the prescaler's tap and first stage on the tank, the first stage loaded by the second stage's clock inputs as series RC (note on the prescaler front's load), and the divider, vco, power and startup benches with the whole prescaler. The tap lowers the carrier by 0.15 to 0.17 % at tt against the run of commit 0dfea92, before the prescaler (wide range 23.198 to 25.272 GHz there, fine range 23.952 to 24.317 GHz), and the datasheet's electrical characteristics still quote that earlier run. The buffer is two cells of eight emitters with a replica bias of one sixteenth, a 30 ohm load feed and a 300 pH load (design review, section Output stage with two cells and a replica bias, and the note on the load inductor's retune).
 
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
-| carrier, wide range, VTUNE 0.6 V | at least -10 dBm | -1.1 dBm at 23.56 GHz | -4.7 dBm | slow_hot |
-| wide tuning range | at least 6 % | 8.4 % | 6.9 % | fast_hot |
-| wide range at typical | 24.00 to 24.25 GHz covered | 23.140 to 25.175 GHz | | tt |
-| fine tuning range | at least 250 MHz | 359 MHz | 309 MHz | fast_hot |
-| fine over wide peak tuning gain | at most 0.25 | 0.170 | 0.174 | slow_cold |
-| fine range at typical | contains 24.125 GHz | 23.946 to 24.306 GHz | | tt |
-| output, wide range, VTUNE 0.2, 0.6, 1.0 V | at least -10 dBm | -1.0 dBm | -7.5 dBm | slow_hot, VTUNE 0.2 V |
-| output, fine range, VTUNE 0.2, 0.6, 1.0 V | at least -10 dBm | -0.1 dBm | -4.4 dBm | slow_hot, VTUNE 0.2 V |
-| peak VCE of every HBT, VTUNE 0.2 to 1.0 V in 0.1 V steps | below 1.5 V at fast_hot | | 1.211 V | fast_hot, VTUNE 0.9 V |
-| fundamental at the output, wide range, 8 samples at VTUNE 0.2, 0.6, 1.0 V | at most -15 dBc | | -40.1 dBc | tt, VTUNE 1.0 V |
-| fundamental at the output, fine range, 8 samples at VTUNE 0.2, 0.6, 1.0 V | at most -15 dBc | | -41.7 dBc | tt, VTUNE 1.0 V |
-| start-up, wide range, 8 samples, VTUNE 0.2 and 1.0 V | at least -13 dBm | | -5.9 dBm | slow_cold, VTUNE 0.2 V |
-| start-up, fine range, 8 samples, VTUNE 0.2 and 1.0 V | at least -13 dBm | | -3.0 dBm | slow_cold, VTUNE 0.2 V |
-| total power, VDD, VDDD and IREF | at most 30 mW | 26.8 mW | | tt |
-| phase noise at 1 MHz (stretch, Leeson estimate from .noise) | at most -92 dBc/Hz | -100.0 dBc/Hz | -99.4 dBc/Hz | slow_hot |
-| model against the extracted transistors, wide range, VTUNE 0.2 to 1.0 V | within 1 % | 0.64 % | 0.85 % | slow_cold, VTUNE 1.0 V |
-| model against the extracted transistors, fine range, VTUNE 0.2 to 1.0 V | within 1 % | 0.21 % | 0.42 % | slow_cold, VTUNE 1.0 V |
+| carrier, wide range, VTUNE 0.6 V | at least -10 dBm | -2.5 dBm at 23.47 GHz | -5.5 dBm | slow_hot |
+| wide tuning range | at least 6 % | 8.8 % | 7.2 % | fast_hot |
+| wide range at typical | 24.00 to 24.25 GHz covered | 23.071 to 25.189 GHz | | tt |
+| fine tuning range | at least 250 MHz | 378 MHz | 323 MHz | fast_hot |
+| fine over wide peak tuning gain | at most 0.25 | 0.171 | 0.175 | fast_cold |
+| fine range at typical | contains 24.125 GHz | 23.895 to 24.273 GHz | | tt |
+| output, wide range, VTUNE 0.2, 0.6, 1.0 V | at least -10 dBm | -2.3 dBm | -8.0 dBm | slow_hot, VTUNE 0.2 V |
+| output, fine range, VTUNE 0.2, 0.6, 1.0 V | at least -10 dBm | -1.4 dBm | -5.1 dBm | slow_hot, VTUNE 0.2 V |
+| peak VCE of every HBT, VTUNE 0.2 to 1.0 V in 0.1 V steps | below 1.5 V at fast_hot | | 1.169 V | fast_hot, VTUNE 0.9 V |
+| fundamental at the output, wide range, 8 samples at VTUNE 0.2, 0.6, 1.0 V | at most -15 dBc | | -37.6 dBc | tt, VTUNE 1.0 V |
+| fundamental at the output, fine range, 8 samples at VTUNE 0.2, 0.6, 1.0 V | at most -15 dBc | | -39.9 dBc | tt, VTUNE 1.0 V |
+| start-up, wide range, 8 samples, VTUNE 0.2 and 1.0 V | at least -13 dBm | | -6.7 dBm | slow_cold, VTUNE 0.2 V |
+| start-up, fine range, 8 samples, VTUNE 0.2 and 1.0 V | at least -13 dBm | | -4.0 dBm | slow_cold, VTUNE 0.2 V |
+| total power, VDD, VDDD and IREF | at most 30 mW | 26.2 mW | | tt |
+| phase noise at 1 MHz (stretch, Leeson estimate from .noise) | at most -92 dBc/Hz | -99.3 dBc/Hz | -98.7 dBc/Hz | slow_hot |
+| model against the extracted transistors, wide range, VTUNE 0.2 to 1.0 V | within 1 % | 0.68 % | 0.87 % | slow_cold |
+| model against the extracted transistors, fine range, VTUNE 0.2 to 1.0 V | within 1 % | 0.20 % | 0.44 % | slow_cold |
 | carrier at RFOUT over DIV32, both ranges, VTUNE 0.2 and 1.0 V | 31.98 to 32.02 | 32.000 | 31.999 | slow_cold, VTUNE 0.2 V |
 
-The project adds binding rows of its own, from the same run: every HBT's peak VCE at most 1.5 V at fast_cold over the nine VTUNE points (1.288 V, VTUNE 0.8 V), and the varactors' peak gate-to-channel and gate-to-bulk voltage at most 1.65 V, the thin-oxide rating, at both fast corners (1.573 V, fast_cold, VTUNE 1.0 V). For the prescaler they hold DIV32's duty cycle within 40 to 60 % (49.77 to 50.29 %) and that of cml_to_cmos driven alone within 5 % of 50 % (at most 1.0 %, slow_cold, at 0.35 and 0.81 GHz, without mismatch; design review B3), the largest divider product at RFOUT within 2 GHz of the carrier at most -30 dBc (-74.8 dBc, fast_cold, VTUNE 1.0 V), the ratio's error 13 to 21 ns after power-on within 0.1 % for every start-up sample at slow_cold (at most 0.0054 %), the prescaler's current at most 6 mA at tt (5.54 mA), the tap's load at most 10 fF and 0.1 mS per side (4.75 fF and 0.033 mS, slow_hot), and the first stage dividing with at most 150 mV per side over 10.5 to 13.5 GHz (127.8 mV, fast_hot, 10.5 GHz). The output spans 7.9 dB over the five corners, both ranges and every VTUNE point run (-7.49 dBm at slow_hot, wide, VTUNE 0.2 V, to +0.37 dBm at fast_cold, fine, VTUNE 1.0 V), which is above the 6 dB that the architecture aims at and stands on the pending list with its attempts. The buffer carries 7.78 to 19.83 mA at its DC point (`buffer_dc`). After power-on at slow_cold the carrier settles within 2 MHz of its final value 9.1 to 13.5 ns after the supply ramp starts in the wide range and 15.8 to 16.0 ns in the fine range, and DIV32 within 0.1 % of the carrier over 32 from 9.8 to 12.4 ns (startup bench; the datasheet's wake-up table).
+The project adds binding rows of its own, from the same run: every HBT's peak VCE at most 1.5 V at fast_cold over the nine VTUNE points (1.357 V, VTUNE 0.9 V), with RFOUT into VSWR 2 at four phases (100, 40 + 30j, 25 and 40 - 30j ohm) at both fast corners (1.433 V, fast_cold, VTUNE 0.8 V, into 100 ohm; 1.256 V at fast_hot, VTUNE 0.9 V), Q3's collector current at most 0.3 mA for each of its 80 collector contacts at both fast corners (0.205 mA, fast_hot), and the varactors' peak gate-to-channel and gate-to-bulk voltage at most 1.65 V, the thin-oxide rating, at both fast corners (1.543 V, fast_cold, VTUNE 1.0 V). For the prescaler they hold DIV32's duty cycle within 40 to 60 % (49.78 to 50.41 %) and that of cml_to_cmos driven alone within 5 % of 50 % (at most 1.0 %, slow_cold, at 0.35 and 0.81 GHz, without mismatch; design review B3), the largest divider product at RFOUT within 2 GHz of the carrier at most -30 dBc (-86.6 dBc, fast_hot, VTUNE 0.2 V), the ratio's error 13 to 21 ns after power-on within 0.1 % for every start-up sample at slow_cold (at most 0.0052 %), the prescaler's current at most 6 mA at tt (5.54 mA), the tap's load at most 10 fF and 0.1 mS per side (4.75 fF and 0.033 mS), and the first stage dividing with at most 150 mV per side over 10.5 to 13.5 GHz (127.8 mV, fast_hot, 10.5 GHz). The output spans 9.1 dB over the five corners, both ranges and every VTUNE point run (-8.01 dBm at slow_hot, wide, VTUNE 0.2 V, to +1.06 dBm at fast_cold, fine, VTUNE 1.0 V), which is above the 6 dB that the architecture aims at and stands on the pending list with its attempts. The buffer carries 7.60 to 16.45 mA at its DC point with its collector fed as in the VCO, 15.98 to 16.06 times the replica's current (`buffer_dc`). After power-on at slow_cold the carrier settles within 2 MHz of its final value 9.1 to 14.5 ns after the supply ramp starts in the wide range and 15.8 to 16.9 ns in the fine range, and DIV32 within 0.1 % of the carrier over 32 from 9.9 to 12.2 ns (startup bench; the datasheet's wake-up table).
 
 The mismatch samples draw one variation for each merged group of fingers, which overstates the length and width mismatch of the varactors and the range switch (see the note on extracted fingers).
 
-The drawn core alone (`signoff run signoff/stork_core.toml`, same run, with signoff's own extraction and the whole prescaler in the vco bench) gives -1.8 dBm at 23.61 GHz at tt, -2.4 dBm at 23.34 GHz at slow_cold, -2.7 dBm at 24.20 GHz at fast_hot, -5.0 dBm at 23.17 GHz at slow_hot and -1.4 dBm at 24.20 GHz at fast_cold for the same carrier row, with zero DRC errors and an LVS match, and ends in SIGNOFF PASS.
+The drawn core alone (`signoff run signoff/stork_core.toml`, same run, with signoff's own extraction and the whole prescaler in the vco bench) gives -3.6 dBm at 23.53 GHz at tt, -3.7 dBm at 23.26 GHz at slow_cold, -3.8 dBm at 24.12 GHz at fast_hot, -6.0 dBm at 23.08 GHz at slow_hot and -2.0 dBm at 24.11 GHz at fast_cold for the same carrier row, with zero DRC errors and an LVS match, and ends in SIGNOFF PASS.
 
-Stretch rows that are printed as missed, each with its worst figure from the same run: the varactor oxide against the 1.5 V budget in the section Operating point and budgets of the STORK architecture (1.573 V, fast_cold, VTUNE 1.0 V), the common-mode impedance of the tank over 22.5 to 25.9 GHz (41.8 ohm against a 60 ohm budget, slow_cold), the carrier at CN (33.9 mV against 65 mV, slow_cold, VTUNE 0.2 V, a budget that assumed the earlier buffer's gain of 2.6), the output network's rejection of 12 GHz (5.8 dB against an 8 dB credit, slow_hot), the saturation of the core pair at the fast corners (lowest VCE 0.170 V against 0.3 V at fast_hot, highest forward base-collector voltage 0.702 V against 0.5 V at fast_cold, both at VTUNE 1.0 V), and the clock that the divider tap gives the first stage (68 mV per side against the architecture's 150 mV, slow_cold; design review P1, and `tap_clock` on the pending list). The saturation budget is still missed after three recorded attempts (see the note on core saturation). The margin targets at all five corners (output at least -8.5 dBm, every VCE at most 1.44 V) and 150 MHz of fine range on each side of 24.125 GHz at tt are met (23.946 and 24.306 GHz). The tolerance rows of the tank, the EN loop and 1 nH of supply wiring now run in `make margins`, and their last figures, from the run of commit 0dfea92 before the prescaler, are in the datasheet.
+Stretch rows that are printed as missed, each with its worst figure from the same run: the varactor oxide against the 1.5 V budget in the section Operating point and budgets of the STORK architecture (1.543 V, fast_cold, VTUNE 1.0 V), the common-mode impedance of the tank over 22.5 to 25.9 GHz (38.9 ohm against a 60 ohm budget, slow_cold) and its resonance (21.6 GHz at slow_cold against at least 21.7 GHz, which the two buffer cells' capacitance on CN lowered from 22.25 GHz), the carrier at CN (28.0 mV against 65 mV, slow_cold, VTUNE 0.2 V, a budget that assumed the earlier buffer's gain of 2.6), the saturation of the core pair at the fast corners (lowest VCE 0.175 V against 0.3 V at fast_hot, highest forward base-collector voltage 0.679 V against 0.5 V at fast_cold, both at VTUNE 1.0 V) and of Q3 (lowest VCE 0.238 V against 0.3 V, fast_cold, VTUNE 1.0 V; note on the buffer's saturation), the clock that the divider tap gives the first stage (68 mV per side against the architecture's 150 mV, slow_cold; design review P1, and `tap_clock` on the pending list), Q3's peak VCE with RFOUT open (1.675 V, fast_cold, VTUNE 0.9 V, against 1.5 V; design review OS2), the load pulling over the four VSWR 2 phases (76.0 MHz peak to peak at tt against 25 MHz), the replica ratio's spread under mismatch (sigma 5.9 % of the mean over eight samples at tt against 3.3 %; design review OS3), the wide-range output with IREF at 80 uA (-11.17 dBm at slow_hot, VTUNE 0.2 V; design review OS1), the supply pushing (-3172 MHz/V wide and -1733 MHz/V fine at tt against 590 MHz/V) and the phase noise that 30 nV/rtHz on VDD adds through it (-83.4 and -88.7 dBc/Hz against -98 dBc/Hz; design review R28), and 150 MHz of fine range above 24.125 GHz at tt (24.273 GHz against 24.275 GHz, after the tank line estimate for the redrawn core added 3 pH). The saturation budget of the core pair is still missed after three recorded attempts (see the note on core saturation). Met among the new ones: the return loss at RFOUT (10.6 dB at tt, small signal), the replica ratio at five corners (15.98 to 16.06 against 16 +- 10 %), the second harmonic near 48 GHz at RFOUT (at most -22.6 dBc, fast_hot), the fine-range output at 80 uA (at least -7.86 dBm, slow_hot) and the peak VCE and varactor oxide at 120 uA (1.435 V and 1.593 V, fast_cold). The margin targets at all five corners (output at least -8.5 dBm, every VCE at most 1.44 V) and 150 MHz of fine range below 24.125 GHz at tt (23.895 GHz) are met. The tolerance rows of the tank, the EN loop and 1 nH of supply wiring now run in `make margins`, and their last figures, from the run of commit 0dfea92 before the prescaler, are in the datasheet.
 
 The datasheet (`doc/datasheet.rst`) describes STORK for a chip designer, with its electrical characteristics over the corners, tuning curves, output power against VTUNE and application notes. The frequency model (`model/`, described in `doc/model.rst`) predicts the carrier from block simulations alone: the tank of `spice/inductors.spice` and `spice/stork.spice`, the leaf cells of stork_core driven by a floating sine across TP and TN, and the capacitance of the extracted core. The `model` bench compares it with the extracted transistors at five VTUNE points per range at every corner. The largest term it leaves out is the difference between the drawn varactors, 93 devices of one finger, and the schematic's one device of 93 fingers, which makes it read low at VTUNE 0.2 V and high at 1.0 V in the wide range (hand runs of the drawn core at the model's drive on commit 1e23b8e, in the model's documentation).
 
