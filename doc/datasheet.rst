@@ -484,23 +484,145 @@ synthesiser must allow for.
    Carrier frequency against VTUNE in 0.1 V steps, tuning bench of the signoff run of commit 7eafec5,
    extracted core, with the prescaler's tap and first two stages on the tank.
 
-Output power
+Output stage
 ------------
+
+Q3 is two npn13G2 cells of eight emitters, one each side of the core's axis,
+with its base at CN and eight 25 ohm rppd segments in parallel (3.1 ohm) in
+its emitter. The collector is fed from VDD through 30 ohm of rppd and the
+300 pH load inductor (Q 10), and 150 fF of cap_cmim couples it to RFOUT. The
+bias is a replica of one sixteenth of Q3: QB has one emitter, two of the same
+segments in series and a base feed of sixteen times Q3's, and RT (370 ohm)
+from VDD sets its current, so Q3's current follows (VDD - VBE)/RT and not the
+HBT corner. The fast corners carry the most current, and the load feed drops
+their collector most, which keeps the peak VCE inside its row into a VSWR 2
+load.
+
+The table gives the stage at each corner, from the output, output_load and
+buffer_dc benches of the clean-clone run of commit 678baaf (extracted core,
+RFOUT into 50 ohm unless stated). The output is taken over every VTUNE point
+that the corner runs (0.2, 0.6 and 1.0 V, and 0.2 to 1.0 V in 0.1 V steps at
+the fast corners), and each contact of Q3 carries the buffer current over the
+80 collector contacts of its two cells (five on each emitter's collector
+bar). The second harmonic near 48 GHz is given against the carrier at RFOUT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 14 14 12 12 12
+
+   * - Corner
+     - Q3 at DC
+     - Per contact
+     - Output, wide
+     - Output, fine
+     - Peak VCE
+     - Lowest VCE of Q3
+     - Second harmonic
+   * - tt
+     - 11.39 mA
+     - 0.143 mA
+     - -3.90 to -2.13 dBm
+     - -1.66 to -1.39 dBm
+     - 1.178 V
+     - 0.379 V
+     - -26.0 dBc
+   * - slow_cold
+     - 7.60 mA
+     - 0.096 mA
+     - -5.93 to -3.03 dBm
+     - -3.33 to -2.89 dBm
+     - 1.157 V
+     - 0.506 V
+     - -28.6 dBc
+   * - fast_hot
+     - 16.45 mA
+     - 0.205 mA
+     - -2.90 to -0.41 dBm
+     - -1.26 to -0.83 dBm
+     - 1.169 V
+     - 0.261 V
+     - -22.6 dBc
+   * - slow_hot
+     - 8.63 mA
+     - 0.108 mA
+     - -8.01 to -5.33 dBm
+     - -5.14 to -4.70 dBm
+     - 1.061 V
+     - 0.524 V
+     - -29.8 dBc
+   * - fast_cold
+     - 14.44 mA
+     - 0.181 mA
+     - -1.07 to +1.31 dBm
+     - +0.76 to +1.14 dBm
+     - 1.357 V
+     - 0.226 V
+     - -24.0 dBc
 
 The output is lowest at the bottom of the wide range at slow_hot, where the
 series-loss tank has its lowest parallel resistance and the swing is
-smallest. The buffer runs near the peak of its transit frequency, so its gain
-changes little from corner to corner (6.0 to 10.5 from CN to the collector),
-and the load is fed through 25 ohm so that the collector sits lowest where
-the buffer current is highest. In the fine range the wide pair is parked, the tank stays near the
-middle of the band, and the output varies less with VTUNE.
+smallest, and it spans 9.3 dB over the corners, above the architecture's aim
+of 6 dB. The single cell of eight emitters that the stage replaced spanned
+7.9 dB, because at up to 2.5 mA an emitter its high injection compressed the
+fast corners, and that cell ran its collector contacts at up to 0.44 mA each
+against 0.3 mA. Q3 saturates at fast_cold (lowest VCE about 0.23 V) without
+reaching a VCE limit. The replica holds Q3 at 15.98 to 16.06 times QB's
+current over the five corners (``buffer_dc``, collector fed as in the VCO),
+and mismatch spreads that ratio with a sigma of 5.9 % (eight samples at tt),
+because the kit draws one mismatch factor for each HBT instance.
 
 .. figure:: datasheet_output.png
    :alt: output power against VTUNE in both ranges at five corners
 
    Carrier power into 50 ohm at VTUNE 0.2, 0.6 and 1.0 V, output bench of
-   the signoff run of commit 7eafec5, extracted core, without mismatch. The limit of the output rows is
-   -10 dBm.
+   the signoff run of commit 678baaf, extracted core, without mismatch. The
+   limit of the output rows is -10 dBm.
+
+Load
+~~~~
+
+RFOUT may see any passive load within VSWR 2 at the carrier. Into VSWR 2
+at 0, 90, 180 and 270 degrees (100, 40 + 30j, 25 and 40 - 30j ohm at
+24.1 GHz, wide range) every HBT stays within 1.5 V. The highest is Q3's,
+1.433 V into 40 - 30j ohm and 1.429 V into 100 ohm at fast_cold, VTUNE
+0.8 V, and 1.256 V into 100 ohm at fast_hot, VTUNE 0.9 V (output_load bench,
+run of commit 678baaf). The review of the output
+stage swept the circle in twelve steps on the trial netlists and found at
+most 4 mV more than the four phases. RFOUT must not be left open while VDD
+is up: open, Q3 reaches 1.675 V at fast_cold (VTUNE 0.9 V) and 1.488 V at
+fast_hot. At tt, small signal at the operating point, RFOUT presents a return
+loss of 10.6 dB against 50 ohm at 24.1 GHz (output_match bench). The carrier
+moves by 76.0 MHz peak to peak round the VSWR 2 circle at tt (wide range,
+VTUNE 0.6 V), so the synthesiser loop must absorb a change of load as a step
+of that size.
+
+Supply pushing
+~~~~~~~~~~~~~~
+
+The carrier follows VDD, because the varactor gates are biased from the tank
+nodes, which sit at VDD, and VPARK divides VDD. The pushing bench runs each
+range at VDD - 60 mV and VDD + 60 mV and an AC run of the supply's transfer
+to the varactors' gate-to-channel voltage (run of commit 678baaf, tt, VTUNE
+0.6 V). The transfer at 1 MHz equals the static one within 0.02 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Pushing
+     - Phase noise from 30 nV/rtHz on VDD at 1 MHz
+   * - wide
+     - -3172 MHz/V
+     - -83.4 dBc/Hz
+   * - fine
+     - -1733 MHz/V
+     - -88.7 dBc/Hz
+
+The phase noise is an estimate of narrow-band FM from the pushing at 1 MHz.
+For the supply to add at most 1 dB to the -92 dBc/Hz of the phase-noise row,
+VDD noise at 1 MHz must stay below about 5.6 nV/rtHz in the wide range and
+10 nV/rtHz in the fine range. A varactor bias that does not follow VDD is
+planned with the band trim.
 
 Phase noise
 -----------

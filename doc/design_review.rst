@@ -405,8 +405,8 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        ``vce_peak_vswr_hot`` (fast_hot, VTUNE 0.9 V) over four phases, and
        stretch rows ``review_return_loss``, ``review_open_vce`` and
        ``review_load_pulling``.
-     - 1.433 V at fast_cold into 100 ohm, 1.675 V open (missed stretch
-       row), return loss 10.6 dB and pulling 76.0 MHz at tt (run of commit
+     - 1.433 V at fast_cold into 40 - 30j ohm (1.429 V into 100 ohm),
+       1.675 V open (missed stretch row), return loss 10.6 dB and pulling 76.0 MHz at tt (run of commit
        678baaf).
    * - R27
      - medium

@@ -29,9 +29,9 @@ It is an estimate from a static sweep and a small-signal transfer.
 
 Figures
 -------
-From ``signoff sim signoff/stork.toml pushing --corner tt -j 1 --samples 0
---out build/push_tt`` on the extracted core, at tt and VTUNE 0.6 V, with the
-circuit of commit ac35832:
+From the pushing bench in the clean-clone run of commit 678baaf (``bash
+.ci/run``, ``signoff run signoff/stork.toml``) on the extracted core, at tt and
+VTUNE 0.6 V:
 
 .. list-table::
    :header-rows: 1
@@ -40,36 +40,37 @@ circuit of commit ac35832:
      - Wide range
      - Fine range
    * - carrier at VDD 1.14 V
-     - 23.803 GHz
-     - 24.139 GHz
+     - 23.727 GHz
+     - 24.095 GHz
    * - carrier at VDD 1.26 V
-     - 23.436 GHz
-     - 23.950 GHz
+     - 23.347 GHz
+     - 23.887 GHz
    * - static pushing
-     - -3057 MHz/V
-     - -1572 MHz/V
+     - -3172 MHz/V
+     - -1733 MHz/V
    * - wide pair transfer, DC and 1 MHz
-     - 0.9957, 0.9955
-     - 0.3903, 0.3903
+     - 0.9959, 0.9957
+     - 0.3904, 0.3904
    * - fine pair transfer, DC and 1 MHz
-     - 0.9957, 0.9955
-     - 0.9957, 0.9956
+     - 0.9959, 0.9957
+     - 0.9959, 0.9958
    * - pushing at 1 MHz
-     - -3057 MHz/V
-     - -1572 MHz/V
+     - -3171 MHz/V
+     - -1733 MHz/V
    * - phase noise added by 30 nV/rtHz at 1 MHz
-     - -83.8 dBc/Hz
-     - -89.5 dBc/Hz
+     - -83.4 dBc/Hz
+     - -88.7 dBc/Hz
 
 The transfers are per volt at the source, ahead of the 0.1 ohm and 0.5 nH of
-the supply feed. The ngspice run took 34 to 38 s of CPU time in two runs.
+the supply feed. A run of the bench alone on the circuit of commit ac35832
+took 34 to 38 s of CPU time in its ngspice run, and gave -3057 and
+-1572 MHz/V.
 
 The bench's stretch rows (``pushing_wide``, ``pushing_fine``,
-``pushing_1mhz_wide``, ``pushing_1mhz_fine``, ``supply_noise_wide`` and
-``supply_noise_fine``) hold the phase noise from the supply to -98 dBc/Hz,
+``supply_noise_wide`` and ``supply_noise_fine``) hold the phase noise from the supply to -98 dBc/Hz,
 6 dB below the phase-noise row, so that it adds at most 1 dB. The pushing
 goal of 590 MHz/V either way gives that phase noise from 30 nV/rtHz. Both
-ranges miss it, the wide range by a factor of 5.2 and the fine range by 2.7.
+ranges miss it, the wide range by a factor of 5.4 and the fine range by 2.9.
 
 Cause
 -----
