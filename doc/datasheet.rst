@@ -80,7 +80,8 @@ Ports
    * - RFOUT
      - RF output
      - 24.00 to 24.25 GHz
-     - carrier into 50 ohm, AC-coupled
+     - carrier into 50 ohm, AC-coupled, any load within VSWR 2, never
+       open while VDD is up
 
 Operating conditions
 --------------------
@@ -117,8 +118,8 @@ Operating conditions
    * - RFOUT load
      -
      - 50 ohm
-     -
-     -
+     - VSWR 2
+     - see Output stage, Load
 
 The five corners are tt (typical process, 1.2 V, 27 C), slow_cold (ss,
 1.14 V, -20 C, resistors, MIM and HBTs at their worst-case corners), fast_hot
@@ -230,7 +231,9 @@ the IREF range holds the rest of the runs.
 Electrical characteristics
 --------------------------
 
-These figures describe the design before the prescaler. The tap and the
+These figures describe the design before the prescaler and before the
+output stage was split into two cells. The output stage's present figures
+are in the section Output stage. The tap and the
 first stage of the prescaler, loaded by the second stage's clock inputs, now
 load the tank in every row (the whole prescaler in the divided-output, vco,
 power and start-up rows) and lower the carrier by 0.15 to 0.17 % at tt, and

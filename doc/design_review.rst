@@ -12,9 +12,9 @@ each finding below. Unless a row names another run, every figure in the last
 column comes from ``bash .ci/run`` on a clean clone of commit 0dfea92
 (``signoff run`` of both configurations) at the five corners, with the drawn
 core extracted, the tank loss in place and the supply fed through 0.5 nH.
-Rows R22 and R23 are planned and not built yet, and R24 to R28 were built
-with the output stage repairs (figures from the run of commit 678baaf). R19 to R21 were built with the
-prescaler, and their figures come from the single-bench runs that each names
+Rows R22, R23 and R30 to R33 are planned and not built yet, and R24 to R28
+were built with the output stage repairs (figures from the run of commit
+678baaf). R19 to R21 were built with the prescaler, and their figures come from the single-bench runs that each names
 (``signoff sim``, at the commit given). Rows called ``review_*`` are
 stretch rows of ``signoff/stork.toml``. They are printed on every
 ``signoff run`` and gate nothing.
@@ -466,6 +466,46 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        commit 7a57897 on the same machine 4077 s and 459.6 CPU-minutes in
        the run before it and 3833 s and 437.1 CPU-minutes right after it,
        0.33 to 0.35 of its CPU time, with the same verdicts row for row.
+   * - R30
+     - medium
+     - fast_hot, wide, VTUNE 0.2 V. The first stage needs 71.5 to 87.6 mV
+       per side on the mismatch samples against the tap's 121.4 mV, 2.8 dB
+       of margin, and one band edge is thin at every corner.
+     - The tap and first stage redesigned so that the chain divides with at
+       least 6 dB of margin over every carrier that VTUNE 0 to 1.2 V reaches,
+       at every corner and mismatch sample.
+     - A binding row ``prescaler_margin`` from a bench that drives the tap
+       from the tank's impedance, at five corners and 8 samples at the two
+       weakest.
+     - Not built yet (``prescaler_margin`` in ``signoff/pending``).
+   * - R31
+     - medium
+     - With TP and TN idle DIV32 free-runs on the wrong side of the weak
+       edge (0.862 GHz at fast_hot, 0.685 GHz at slow_cold), so a loop that
+       loses the first stage drives VTUNE to a rail.
+     - The margin of R30 over the whole VTUNE span that a charge pump can
+       drive, and the datasheet states the span over which DIV32 follows
+       and the free-running rate.
+     - The ``prescaler_margin`` row over that span.
+     - Not built yet (``prescaler_margin``).
+   * - R32
+     - low
+     - slow_hot, a 60 mV step of VDDD moves DIV32's edges by about 47 ps,
+       because the prescaler's tails come from a resistor mirror on VDDD.
+     - A prescaler bias that does not follow VDDD, and the delay sensitivity
+       and its phase noise in the datasheet.
+     - A bench of the delay sensitivity.
+     - Not built yet (``divider_delay_supply`` in ``signoff/pending``).
+   * - R33
+     - low
+     - Every corner. The divider_tap bench reads 2 to 3 ns after its start
+       from a 10 ohm source, 0.7 dB above the clock that the tap gives in
+       the circuit.
+     - Read after the input coupling has settled, from the tank's own
+       impedance.
+     - The tap bench against the divider bench's clock at one corner, in a
+       note.
+     - Not built yet (``tap_bench_settle`` in ``signoff/pending``).
 
 Output over the five corners
 ----------------------------
