@@ -103,7 +103,7 @@ margins: netlists layout extracted
 	grep -h '^row \(supply_1nh\|loop_output\|tank_k_output\|line_loss_output\)' build/margins/*.log > build/margins/rows.txt
 	cat build/margins/rows.txt
 
-# the output and tuning rows with IREF away from 100 uA at every corner, for the datasheet's IREF
+# the output, tuning and vswr rows with IREF away from 100 uA, for the datasheet's IREF
 # range: too long for ci, and a missed row is what the range is read from, so none stops make
 IREF_POINTS ?= 80u,85u,90u,110u,120u,130u
 IREF_JOBS ?= 6
@@ -114,7 +114,9 @@ iref-range: netlists layout extracted
 	-$(IREF_SIM) output --at vtune=0.2,0.6,0.9,1.0 --at iref_dc=$(IREF_POINTS) \
 	  --out build/iref/output > build/iref/output.log 2>&1
 	-$(IREF_SIM) tuning --at iref_dc=$(IREF_POINTS) --out build/iref/tuning > build/iref/tuning.log 2>&1
-	grep -h -E '^(output_wide|output_fine|vce_peak|vce_peak_fast_cold|varactor_oxide|wide_range|fine_range),' \
+	-signoff sim signoff/stork.toml output_load --corner fast_hot,fast_cold --samples 0 -j $(IREF_JOBS) \
+	  --at vtune=0.8,0.9 --at iref_dc=110u,120u,130u --out build/iref/output_load > build/iref/output_load.log 2>&1
+	grep -h -E '^(output_wide|output_fine|vce_peak|vce_peak_fast_cold|varactor_oxide|wide_range|fine_range|vce_peak_vswr),' \
 	  build/iref/*/spec/values.csv > build/iref/rows.txt
 	cat build/iref/rows.txt
 
