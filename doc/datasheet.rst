@@ -75,7 +75,8 @@ Ports
        reads low
    * - IREF
      - current input
-     - 85 to 125 uA into the pin, 100 uA nominal
+     - 90 to 100 uA into the pin (90 to 130 uA into 50 ohm), 100 uA
+       nominal
      - reference of the tail mirror
    * - RFOUT
      - RF output
@@ -111,10 +112,10 @@ Operating conditions
      - 1.0 V
      - driven through 1 kohm
    * - IREF into the pin
-     - 85 uA
+     - 90 uA
      - 100 uA
-     - 125 uA
-     - measured, see below
+     - 100 uA
+     - measured, see below; 130 uA into 50 ohm
    * - RFOUT load
      -
      - 50 ohm
@@ -127,106 +128,51 @@ The five corners are tt (typical process, 1.2 V, 27 C), slow_cold (ss,
 worst-case corners) and fast_cold (ff, 1.26 V, -20 C, best-case corners).
 Every row of the specification is judged at 100 uA.
 
-The IREF range was measured at the corner and VTUNE point where each row is
-tightest, with one bench run at each point on the extracted core. The lower
-end is set by the wide-range output at slow_cold and VTUNE 0.2 V, and the
-upper end by the wide tuning range at fast_hot, which shrinks as the tank
-swing grows. Each run is ``signoff sim signoff/stork.toml BENCH --corner
-CORNER --at iref_dc=VALUE`` on the tree of commit 8d59b5e, and the output
-runs also take ``--samples 0 --at lloop=40p --at vtune=VALUE``. That tree
-holds the earlier buffer and lossless tank lines at three corners, and the
-range has not been measured again on the present design, so it stands as
-that run's figure and not as a limit of the present design. In the table
-below, Row says whether the rows of that bench hold at that point.
+The IREF range was measured on this design by ``make iref-range`` on the
+tree of commit b5e772a, whose circuit is that of the clean-clone run of
+commit 678baaf (extracted core, no mismatch): the output bench at every
+corner at VTUNE 0.2, 0.6, 0.9 and 1.0 V, the tuning bench at every corner,
+and the output_load bench at both fast corners at VTUNE 0.8 and 0.9 V, each at
+IREF 80, 85, 90, 110, 120 and 130 uA (output_load from 110 uA). A row holds
+at an IREF when it holds at every point run there.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 12 10 12 46 10
+   :widths: 16 28 28 28
 
-   * - Bench
-     - Corner
-     - IREF
-     - VTUNE
-     - Figures (extracted)
-     - Row
-   * - output
-     - slow_cold
-     - 80 uA
-     - 0.2 V
-     - wide -10.24 dBm, fine -7.07 dBm
-     - missed
-   * - output
-     - slow_cold
-     - 85 uA
-     - 0.2, 0.6, 1.0 V
-     - wide -9.61, -5.98, -8.37 dBm, fine -6.49, -5.97, -6.32 dBm
-     - met
-   * - vco
-     - slow_cold
-     - 85 uA
-     - 0.6 V
-     - -5.98 dBm at 23.32 GHz
-     - met
-   * - startup
-     - slow_cold
-     - 85 uA
-     - 0.2 V
-     - 2 mismatch samples, wide -10.05 dBm, fine -6.79 dBm at worst
-     - met
-   * - tuning
-     - slow_cold
-     - 85 uA
-     - 0.2 to 1.0 V
-     - wide range 8.65 %, fine range 354 MHz, gain ratio 0.177
-     - met
-   * - tuning
-     - tt
-     - 85 uA
-     - 0.2 to 1.0 V
-     - wide 23.17 to 25.21 GHz, fine 23.968 to 24.325 GHz
-     - met
-   * - power
-     - tt
-     - 85 uA
-     - 0.6 V
-     - 10.22 mW
-     - met
-   * - output
-     - fast_hot
-     - 125 uA
-     - 0.2, 0.6, 1.0 V
-     - peak VCE 1.422, 1.430, 1.438 V
-     - met
-   * - tuning
-     - fast_hot
-     - 125 uA
-     - 0.2 to 1.0 V
-     - wide range 6.04 %, fine range 263 MHz, gain ratio 0.168
-     - met
-   * - tuning
-     - tt
-     - 125 uA
-     - 0.2 to 1.0 V
-     - wide 23.16 to 24.99 GHz, fine 23.944 to 24.265 GHz
-     - met
-   * - power
-     - tt
-     - 125 uA
-     - 0.6 V
-     - 11.84 mW
-     - met
-   * - tuning
-     - fast_hot
-     - 130 uA
-     - 0.2 to 1.0 V
-     - wide range 5.97 %
-     - missed
+   * - Corner
+     - Output rows (at least -10 dBm)
+     - Every VCE and the oxide, into 50 ohm
+     - Every VCE into VSWR 2
+   * - tt
+     - from 80 uA (-6.33 dBm)
+     - to 130 uA (1.301 V, 1.548 V)
+     -
+   * - slow_cold
+     - from 80 uA (-8.42 dBm)
+     - to 130 uA (1.258 V, 1.465 V)
+     -
+   * - fast_hot
+     - from 80 uA (-5.24 dBm)
+     - to 130 uA (1.216 V, 1.615 V)
+     - to 130 uA (1.342 V)
+   * - slow_hot
+     - from 90 uA (-9.42 dBm; -10.24 dBm at 85 uA)
+     - to 130 uA (1.147 V, 1.465 V)
+     -
+   * - fast_cold
+     - from 80 uA (-3.15 dBm)
+     - to 130 uA (1.457 V, 1.621 V)
+     - to 100 uA (1.433 V; 1.517 V at 110 uA, VTUNE 0.9 V)
 
-The peak VCE does not limit IREF. At fast_hot and VTUNE 1.0 V it reaches
-1.442 V at 115 uA and falls to 1.417 V at 150 uA, because the core pair
-saturates harder and the carrier at CN drops. The fundamental rows and the
-other mismatch samples of start-up were not run away from 100 uA. The note on
-the IREF range holds the rest of the runs.
+The tuning rows hold from 80 to 130 uA at every corner (the wide range at
+fast_hot falls to 6.66 % at 130 uA). IREF may therefore lie between 90 and
+100 uA at every corner with RFOUT into any VSWR 2 load, and between 90 and
+130 uA into 50 ohm. Between the points run, the slow_hot output reaches
+-10 dBm near 87 uA and the fast_cold VCE into VSWR 2 reaches 1.5 V near
+108 uA. The goal of 100 uA +- 20 % is not met (design review OS1). The
+fundamental rows, the start-up rows and the mismatch samples were not run
+away from 100 uA, and neither was the VSWR 2 circle below 100 uA.
 
 Electrical characteristics
 --------------------------
@@ -1177,9 +1123,9 @@ IREF is a current into the pin from the chip's bias generator, 100 uA
 nominal. The tail mirror multiplies it by 30 into the core pair, and its
 error against 30 IREF is at most 3.48 % for 90 to 110 uA at a VDS of 0.18 V
 (stretch row ``review_tail_error``, worst at slow_hot, signoff run of commit
-e311587). On the design of commit 8d59b5e every row held from 85 to 125 uA,
-as measured under the operating conditions, and the present design has not
-been measured over IREF. The tail current settles within
+e311587). On the present design every row holds from 90 to 100 uA with
+RFOUT into VSWR 2 and from 90 to 130 uA into 50 ohm, as measured under the
+operating conditions. The tail current settles within
 14.9 ns after a 1 ns power-on ramp (stretch row
 ``review_tail_settle``). At tt the pin sat near 0.47 V at 100 uA, 0.45 V at
 85 uA and 0.51 V at 125 uA on that design (power bench, other corners not read), and the

@@ -73,3 +73,7 @@ supply alone gives 12.58 mW.
 
 The runs used the tree of commit 8d59b5e, which adds ``iref_dc`` and changes
 nothing else.
+
+These runs used the design before the output stage was split into two cells.
+The range of the present design, from ``make iref-range``, is in the
+datasheet, section Operating conditions.
