@@ -892,7 +892,7 @@ and failed at 12.8 GHz. An inductor-free tap with more clock needs more
 current than the 6 mA budget leaves, and is open on the pending list.
 
 The prescaler draws 5.54 mA from VDDD at tt (6.65 mW), which brings the
-IP's total to 26.8 mW with VDD and IREF (clean-clone run of commit b9db5b7). Its stages are biased by resistor
+IP's total to 26.2 mW with VDD and IREF (clean-clone run of commit 678baaf). Its stages are biased by resistor
 mirrors on VDDD, so the current follows VDDD and the corner. In the tap
 bench, which holds the tap with the first two stages, that part draws 2.8 mA
 at slow_cold and 5.5 mA at fast_hot.

@@ -662,8 +662,9 @@ mismatch runs, supply steps or ``signoff run``.
        spans 7 to 22 mA. At 9.2 mA and slow_hot the transit frequency is
        218 GHz against its 222 GHz peak.
      - ``buffer_dc`` bench, row ``review_buffer_current``.
-     - Q3 at 7.78 to 19.83 mA in ``buffer_dc`` at its DC point, and 7.7 to
-       17.9 mA in the output bench while oscillating, over the five corners.
+     - Q3 at 7.60 to 16.45 mA in ``buffer_dc`` at its DC point over the
+       five corners, with the two cells and the replica bias (run of commit
+       678baaf); 7.78 to 19.83 mA with the single cell.
    * - O4
      - low
      - ``review_cn_carrier`` (65 mV at slow_cold) reads 31.6 mV. The budget

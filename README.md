@@ -35,7 +35,7 @@ STORK is a 24 GHz push-push LC VCO for a body-worn contactless vital-sign radar 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash .ci/run` on a clean clone, commit 678baaf), with the drawn stork_core extracted by Magic (capacitance only, its fingers merged) and every other block as a schematic. Every bench feeds VDD and VDDD each through 0.1 ohm in series with 0.5 nH. The tank line, feed, centre-tap and EN loop inductance and the line, feed and centre-tap loss that extraction cannot see are estimates in `spice/stork.spice`. Limit is the specification's. Typical is the figure at tt and VTUNE 0.6 V, or at the point that the row names, and for a figure taken over the whole VTUNE span (a tuning range, a gain ratio or the model's error) it is that figure at tt. Worst is the worst value over the five corners of the lock, tt, slow_cold (ss, 1.14 V, -20 C), fast_hot (ff, 1.26 V, 85 C), slow_hot (ss, 1.14 V, 85 C) and fast_cold (ff, 1.26 V, -20 C), and over the VTUNE points and mismatch samples that the row has. Where gives the corner and VTUNE point of the worst value, or tt for a row that is judged at tt alone. Every row runs with the prescaler's tap and first stage on the tank, the first stage loaded by the second stage's clock inputs as series RC (note on the prescaler front's load), and the divider, vco, power and startup benches with the whole prescaler. The tap lowers the carrier by 0.15 to 0.17 % at tt against the run of commit 0dfea92, before the prescaler (wide range 23.198 to 25.272 GHz there, fine range 23.952 to 24.317 GHz), and the datasheet's electrical characteristics still quote that earlier run. The buffer is two cells of eight emitters with a replica bias of one sixteenth, a 30 ohm load feed and a 300 pH load (design review, section Output stage with two cells and a replica bias, and the note on the load inductor's retune).
+Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash .ci/run` on a clean clone, commit 678baaf; the clean-clone run of commit 88bb41f gives the same figures), with the drawn stork_core extracted by Magic (capacitance only, its fingers merged) and every other block as a schematic. Every bench feeds VDD and VDDD each through 0.1 ohm in series with 0.5 nH. The tank line, feed, centre-tap and EN loop inductance and the line, feed and centre-tap loss that extraction cannot see are estimates in `spice/stork.spice`. Limit is the specification's. Typical is the figure at tt and VTUNE 0.6 V, or at the point that the row names, and for a figure taken over the whole VTUNE span (a tuning range, a gain ratio or the model's error) it is that figure at tt. Worst is the worst value over the five corners of the lock, tt, slow_cold (ss, 1.14 V, -20 C), fast_hot (ff, 1.26 V, 85 C), slow_hot (ss, 1.14 V, 85 C) and fast_cold (ff, 1.26 V, -20 C), and over the VTUNE points and mismatch samples that the row has. Where gives the corner and VTUNE point of the worst value, or tt for a row that is judged at tt alone. Every row runs with the prescaler's tap and first stage on the tank, the first stage loaded by the second stage's clock inputs as series RC (note on the prescaler front's load), and the divider, vco, power and startup benches with the whole prescaler. The tap lowers the carrier by 0.15 to 0.17 % at tt against the run of commit 0dfea92, before the prescaler (wide range 23.198 to 25.272 GHz there, fine range 23.952 to 24.317 GHz), and the datasheet's electrical characteristics still quote that earlier run. The buffer is two cells of eight emitters with a replica bias of one sixteenth, a 30 ohm load feed and a 300 pH load (design review, section Output stage with two cells and a replica bias, and the note on the load inductor's retune).
 
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
@@ -85,7 +85,7 @@ Two commands do the whole set-up on a fresh machine of this kind, from the proje
     make vco          # netlists and the drawn core, then the VCO at typical: carrier frequency and power
     bash .ci/run      # installs make, patch, numpy and pytest, then `make check`, as CI does
 
-`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` of commit b9db5b7, on a clean clone with an empty HOME and `../shared` beside it, alone on a machine of 8 cores, took 1559 s and 151.8 CPU-minutes (user 9005 s and system 104 s, `/usr/bin/time -v`), the run that the tables quote. Commit 7a57897, whose sign-off was cut to this, took 4077 s and 459.6 CPU-minutes on the same machine (user 27341 s, system 235 s) in the run before it and 3833 s and 437.1 CPU-minutes (user 26002 s, system 225 s) in the run right after it, so the run takes 0.33 to 0.35 of that commit's CPU time. Machines of this kind differ by up to 1.7 times (7a57897 took 275 CPU-minutes on another machine of this kind, as the STORK architecture records in its section Cost of the sign-off), and on this one a deck's CPU time also grows by up to 1.5 times with the number of runs beside it, so only runs on one machine, each alone, compare. Most of the time goes to the startup bench (16 power-on runs with the whole prescaler), the model, divider, output and tuning benches (see the notes on whole-circuit transients, on the prescaler front's load and on the settled windows), and the model bench runs one ngspice at a time.
+`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` of commit 88bb41f, on a clean clone with an empty HOME and `../shared` beside it, alone on a machine of 8 cores, took 1232 s and 120.9 CPU-minutes (user 7168 s and system 84 s, `/usr/bin/time -v`). Commit ac35832, before the output stage repairs, took 1258 s and 124.4 CPU-minutes (user 7372 s, system 90 s) on the same machine in the run before it, and commit 678baaf, whose tables the results quote and which ran two more output_load and output runs, took 1457 s and 144.2 CPU-minutes (user 8548 s, system 107 s) in between. The benches that these commits left unchanged took different times in these runs (the tuning bench 14.1, 15.2 and 10.9 CPU-minutes, while one tuning run at tt alone took 148 s of CPU for either circuit), so single runs differ by up to a quarter on this machine, and the cost that the repairs add is best read per bench: the output_load bench about 1.7 CPU-minutes, the pushing bench 0.5, the seven output runs at IREF 80 and 120 uA about 2 and the model's retaken tables about 3. Commit 7a57897, whose sign-off was cut to this in the work before, took 4077 s and 459.6 CPU-minutes on this machine. Machines of this kind differ by up to 1.7 times (7a57897 took 275 CPU-minutes on another machine of this kind, as the STORK architecture records in its section Cost of the sign-off), and a deck's CPU time also grows by up to 1.5 times with the number of runs beside it, so only runs on one machine, each alone, compare. Most of the time goes to the model, startup (16 power-on runs with the whole prescaler), divider, output and tuning benches (see the notes on whole-circuit transients, on the prescaler front's load and on the settled windows), and the model bench runs one ngspice at a time.
 
 `signoff` is a tool that this project needs and does not contain. It is installed on the machines of this kind, together with xschem, ngspice, Magic, KLayout, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
