@@ -32,7 +32,8 @@ DIV32_SETTLE_ERROR = 1e-3
 Q3_COLLECTOR_CONTACTS = 2 * 8 * 5
 # the output_load bench's loads, in the order it runs them
 LOAD_PHASES = ("phase_0", "phase_90", "phase_180", "phase_270")
-PAIRS = ("wide", "fine")
+# each range has a varactor pair of its own name
+PAIRS = RANGES
 PUSHING_OFFSET_HZ = 1e6
 # supply noise density at that offset for the phase noise that the supply adds
 SUPPLY_NOISE_V = 30e-9
@@ -145,7 +146,7 @@ def dbc(amplitude, carrier):
     return 20 * math.log10(amplitude / carrier)
 
 
-def wave_figures(path, names, last=None):
+def wave_figures(path, names, last=None, second_harmonic=False):
     waves = read_waves(path)
     if last is not None:
         # only the last stretch of the file, which must hold it whole
@@ -165,6 +166,9 @@ def wave_figures(path, names, last=None):
         carrier = amplitude("vout", 2)
         figures["carrier_dbm"] = dbm_50ohm(carrier)
         figures["fund_dbc"] = dbc(amplitude("vout", 1), carrier)
+        if second_harmonic:
+            # near 48 ghz
+            figures["h2_dbc"] = dbc(amplitude("vout", 4), carrier)
     if "vcn" in names:
         figures["cn_carrier_mv"] = 1e3 * amplitude("vcn", 2)
         figures["cn_fund_mv"] = 1e3 * amplitude("vcn", 1)
@@ -208,13 +212,10 @@ def output_figures(directory):
     devices = gate_channel = gate_bulk = None
     for tag in RANGES:
         path = os.path.join(directory, f"wave_{tag}.txt")
-        wave, waves = wave_figures(path, ("vout", "vcn", "vcm", "vdiff", "vbufc"))
+        wave, waves = wave_figures(path, ("vout", "vcn", "vcm", "vdiff", "vbufc"), second_harmonic=True)
         figures[f"{tag}_dbm"] = wave["carrier_dbm"]
         figures[f"{tag}_fund_dbc"] = wave["fund_dbc"]
-        # second harmonic of the carrier, near 48 ghz
-        f0, start = core_frequency(waves["time"], waves["vdiff"])
-        carrier, second = (harmonic_amplitude(waves["time"], waves["vout"], f0, start, harmonic) for harmonic in (2, 4))
-        figures[f"{tag}_h2_dbc"] = dbc(second, carrier)
+        figures[f"{tag}_h2_dbc"] = wave["h2_dbc"]
         for name in ("cn_carrier_mv", "cn_fund_mv", "cn_fund_dbc", "cm_carrier_mv", "swing_v", "bufc_swing_v"):
             figures[f"{tag}_{name}"] = wave[name]
         figures[f"{tag}_ghz"] = wave["carrier_ghz"]
