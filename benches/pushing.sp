@@ -72,14 +72,6 @@ foreach tag wide fine
   let fine_re = real(fine_pair)
   let fine_im = imag(fine_pair)
   wrdata transfer_{$tag}.txt wide_re wide_im fine_re fine_im
-  let wide_dc = wide_re[0]
-  let fine_dc = fine_re[0]
-  let wide_1mhz = mag(wide_pair[6])
-  let fine_1mhz = mag(fine_pair[6])
-  echo "transfer_{$tag}_wide_dc = $&wide_dc"
-  echo "transfer_{$tag}_fine_dc = $&fine_dc"
-  echo "transfer_{$tag}_wide_1mhz = $&wide_1mhz"
-  echo "transfer_{$tag}_fine_1mhz = $&fine_1mhz"
   let pass = pass + 1
 end
 .endc
