@@ -447,9 +447,11 @@ HBT corner. The fast corners carry the most current, and the load feed drops
 their collector most, which keeps the peak VCE inside its row into a VSWR 2
 load.
 
-The table gives the stage at each corner, from the output, output_load and
-buffer_dc benches of the clean-clone run of commit 678baaf (extracted core,
-RFOUT into 50 ohm unless stated). The output is taken over every VTUNE point
+The table gives the stage at each corner, from the output and output_load
+benches of the clean-clone run of commit 678baaf (extracted core, RFOUT into
+50 ohm unless stated). Q3 at DC comes from the buffer_dc bench of the same
+run, which simulates the buffer and its bias as schematics with the collector
+fed as in the VCO. The output is taken over every VTUNE point
 that the corner runs (0.2, 0.6 and 1.0 V, and 0.2 to 1.0 V in 0.1 V steps at
 the fast corners), and each contact of Q3 carries the buffer current over the
 80 collector contacts of its two cells (five on each emitter's collector
@@ -516,7 +518,8 @@ of 6 dB. The single cell of eight emitters that the stage replaced spanned
 fast corners, and that cell ran its collector contacts at up to 0.44 mA each
 against 0.3 mA. Q3 saturates at fast_cold (lowest VCE about 0.23 V) without
 reaching a VCE limit. The replica holds Q3 at 15.98 to 16.06 times QB's
-current over the five corners (``buffer_dc``, collector fed as in the VCO),
+current over the five corners (``buffer_dc``, schematic, collector fed as in
+the VCO),
 and mismatch spreads that ratio with a sigma of 5.9 % (eight samples at tt),
 because the kit draws one mismatch factor for each HBT instance.
 

@@ -393,7 +393,8 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        stretch row ``review_bias_ratio`` within 10 % of the emitter ratio,
        and ``review_bias_ratio_mismatch`` with eight samples at tt.
      - QB is a replica of one sixteenth. Ratio 15.98 to 16.06 over the five
-       corners, sigma 5.9 % under mismatch (run of commit 678baaf; OS3).
+       corners, sigma 5.9 % under mismatch (``buffer_dc``, schematic, run of
+       commit 678baaf; OS3).
    * - R26
      - medium
      - fast_cold, VTUNE 0.8 V. Into 100 ohm (VSWR 2) Q3 peaks at 1.454 V,

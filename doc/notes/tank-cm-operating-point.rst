@@ -59,3 +59,10 @@ fast_cold  44.77889, 44.79250      57.30449, 57.30746      31.69039, 31.71186   
 cm_resonance_ghz reads 22.45, 22.35, 22.55, 22.60 and 22.45 GHz at the five
 corners in both runs. The worst cm_band_ohm, the figure of the stretch row
 review_cm_impedance, is now 42.751 ohm at slow_cold.
+
+With the buffer redrawn as two cells the nodeset's node for Q3 no longer
+existed, because the extraction merges nothing across the two cells and names
+them itself. The bench now starts each cell at 10 K, half of the single
+cell's 21 K, by the names that the extraction gives them, and every corner
+still converges in Newton's first attempt (tank_cm bench on the drawn core of
+commit a935a70, every corner).

@@ -58,7 +58,7 @@ Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash
 | model against the extracted transistors, fine range, VTUNE 0.2 to 1.0 V | within 1 % | 0.20 % | 0.44 % | slow_cold |
 | carrier at RFOUT over DIV32, both ranges, VTUNE 0.2 and 1.0 V | 31.98 to 32.02 | 32.000 | 31.999 | slow_cold, VTUNE 0.2 V |
 
-The project adds binding rows of its own, from the same run: every HBT's peak VCE at most 1.5 V at fast_cold over the nine VTUNE points (1.357 V, VTUNE 0.9 V), with RFOUT into VSWR 2 at four phases (100, 40 + 30j, 25 and 40 - 30j ohm) at both fast corners (1.433 V, fast_cold, VTUNE 0.8 V, into 40 - 30j ohm, and 1.429 V into 100 ohm; 1.256 V at fast_hot, VTUNE 0.9 V), Q3's collector current at most 0.3 mA for each of its 80 collector contacts at both fast corners (0.205 mA, fast_hot), and the varactors' peak gate-to-channel and gate-to-bulk voltage at most 1.65 V, the thin-oxide rating, at both fast corners (1.543 V, fast_cold, VTUNE 1.0 V). For the prescaler they hold DIV32's duty cycle within 40 to 60 % (49.78 to 50.41 %) and that of cml_to_cmos driven alone within 5 % of 50 % (at most 1.0 %, slow_cold, at 0.35 and 0.81 GHz, without mismatch; design review B3), the largest divider product at RFOUT within 2 GHz of the carrier at most -30 dBc (-86.6 dBc, fast_hot, VTUNE 0.2 V), the ratio's error 13 to 21 ns after power-on within 0.1 % for every start-up sample at slow_cold (at most 0.0052 %), the prescaler's current at most 6 mA at tt (5.54 mA), the tap's load at most 10 fF and 0.1 mS per side (4.75 fF and 0.033 mS), and the first stage dividing with at most 150 mV per side over 10.5 to 13.5 GHz (127.8 mV, fast_hot, 10.5 GHz). The output spans 9.3 dB over the five corners, both ranges and every VTUNE point run (-8.01 dBm at slow_hot, wide, VTUNE 0.2 V, to +1.31 dBm at fast_cold, wide, VTUNE 0.9 V), which is above the 6 dB that the architecture aims at and stands on the pending list with its attempts. The buffer carries 7.60 to 16.45 mA at its DC point with its collector fed as in the VCO, 15.98 to 16.06 times the replica's current (`buffer_dc`). After power-on at slow_cold the carrier settles within 2 MHz of its final value 9.1 to 14.5 ns after the supply ramp starts in the wide range and 15.8 to 16.9 ns in the fine range, and DIV32 within 0.1 % of the carrier over 32 from 9.9 to 12.2 ns (startup bench; the datasheet's wake-up table).
+The project adds binding rows of its own, from the same run: every HBT's peak VCE at most 1.5 V at fast_cold over the nine VTUNE points (1.357 V, VTUNE 0.9 V), with RFOUT into VSWR 2 at four phases (100, 40 + 30j, 25 and 40 - 30j ohm) at both fast corners (1.433 V, fast_cold, VTUNE 0.8 V, into 40 - 30j ohm, and 1.429 V into 100 ohm; 1.256 V at fast_hot, VTUNE 0.9 V), Q3's collector current at most 0.3 mA for each of its 80 collector contacts at both fast corners (0.205 mA, fast_hot), and the varactors' peak gate-to-channel and gate-to-bulk voltage at most 1.65 V, the thin-oxide rating, at both fast corners (1.543 V, fast_cold, VTUNE 1.0 V). For the prescaler they hold DIV32's duty cycle within 40 to 60 % (49.78 to 50.41 %) and that of cml_to_cmos driven alone within 5 % of 50 % (at most 1.0 %, slow_cold, at 0.35 and 0.81 GHz, without mismatch; design review B3), the largest divider product at RFOUT within 2 GHz of the carrier at most -30 dBc (-86.6 dBc, fast_hot, VTUNE 0.2 V), the ratio's error 13 to 21 ns after power-on within 0.1 % for every start-up sample at slow_cold (at most 0.0052 %), the prescaler's current at most 6 mA at tt (5.54 mA), the tap's load at most 10 fF and 0.1 mS per side (4.75 fF and 0.033 mS), and the first stage dividing with at most 150 mV per side over 10.5 to 13.5 GHz (127.8 mV, fast_hot, 10.5 GHz). The output spans 9.3 dB over the five corners, both ranges and every VTUNE point run (-8.01 dBm at slow_hot, wide, VTUNE 0.2 V, to +1.31 dBm at fast_cold, wide, VTUNE 0.9 V), which is above the 6 dB that the architecture aims at and stands on the pending list with its attempts. The buffer carries 7.60 to 16.45 mA at its DC point with its collector fed as in the VCO, 15.98 to 16.06 times the replica's current (`buffer_dc`, the buffer and its bias as schematics). After power-on at slow_cold the carrier settles within 2 MHz of its final value 9.1 to 14.5 ns after the supply ramp starts in the wide range and 15.8 to 16.9 ns in the fine range, and DIV32 within 0.1 % of the carrier over 32 from 9.9 to 12.2 ns (startup bench; the datasheet's wake-up table).
 
 The mismatch samples draw one variation for each merged group of fingers, which overstates the length and width mismatch of the varactors and the range switch (see the note on extracted fingers).
 
