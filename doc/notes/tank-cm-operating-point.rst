@@ -61,8 +61,8 @@ corners in both runs. The worst cm_band_ohm, the figure of the stretch row
 review_cm_impedance, is now 42.751 ohm at slow_cold.
 
 With the buffer redrawn as two cells the nodeset's node for Q3 no longer
-existed, because the extraction merges nothing across the two cells and names
-them itself. The bench now starts each cell at 10 K, half of the single
+existed, because the extraction names the two parallel cells by number (X307
+and X308). The bench now starts each cell at 10 K, half of the single
 cell's 21 K, by the names that the extraction gives them, and every corner
 still converges in Newton's first attempt (tank_cm bench on the drawn core of
 commit a935a70, every corner).
