@@ -85,7 +85,7 @@ Two commands do the whole set-up on a fresh machine of this kind, from the proje
     make vco          # netlists and the drawn core, then the VCO at typical: carrier frequency and power
     bash .ci/run      # installs make, patch, numpy and pytest, then `make check`, as CI does
 
-`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` of commit 88bb41f, on a clean clone with an empty HOME and `../shared` beside it, alone on a machine of 8 cores, took 1232 s and 120.9 CPU-minutes (user 7168 s and system 84 s, `/usr/bin/time -v`). Commit ac35832, before the output stage repairs, took 1258 s and 124.4 CPU-minutes (user 7372 s, system 90 s) on the same machine in the run before it, and commit 678baaf, whose tables the results quote and which ran two more output_load and output runs, took 1457 s and 144.2 CPU-minutes (user 8548 s, system 107 s) in between. The benches that these commits left unchanged took different times in these runs (the tuning bench 14.1, 15.2 and 10.9 CPU-minutes, while one tuning run at tt alone took 148 s of CPU for either circuit), so single runs differ by up to a quarter on this machine, and the cost that the repairs add is best read per bench: the output_load bench about 1.7 CPU-minutes, the pushing bench 0.5, the seven output runs at IREF 80 and 120 uA about 2 and the model's retaken tables about 3. Commit 7a57897, whose sign-off was cut to this in the work before, took 4077 s and 459.6 CPU-minutes on this machine. Machines of this kind differ by up to 1.7 times (7a57897 took 275 CPU-minutes on another machine of this kind, as the STORK architecture records in its section Cost of the sign-off), and a deck's CPU time also grows by up to 1.5 times with the number of runs beside it, so only runs on one machine, each alone, compare. Most of the time goes to the model, startup (16 power-on runs with the whole prescaler), divider, output and tuning benches (see the notes on whole-circuit transients, on the prescaler front's load and on the settled windows), and the model bench runs one ngspice at a time.
+`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` was timed on clean clones with an empty HOME and `../shared` beside them, each alone on a machine of 8 cores, one after the other (`/usr/bin/time -v`, user plus system): commit ac35832, before the output stage repairs, 1258 s and 124.4 CPU-minutes; commit 678baaf 1457 s and 144.2; commit 88bb41f 1232 s and 120.9; commit a51a488 1433 s and 142.4; and ac35832 again 1375 s and 141.9. The same commit thus took 124.4 and 141.9 CPU-minutes, and the benches that the repairs left unchanged moved alike (the tuning bench took from 10.9 to 16.8 CPU-minutes, while one tuning run at tt alone took 148 s of CPU for the old and the new circuit), so single runs on this machine differ by up to a sixth. The three runs of the repaired design average 135.8 CPU-minutes against 133.2 for the two of ac35832, and the last pair, run back to back, 142.4 against 141.9. Read per bench, the repairs add about 1.7 CPU-minutes of output_load, 0.5 of pushing, 1.7 for the seven output runs at IREF 80 and 120 uA and about 3 for the model's retaken tables. Commit 7a57897, whose sign-off was cut to this in the work before, took 4077 s and 459.6 CPU-minutes on this machine. Machines of this kind differ by up to 1.7 times (7a57897 took 275 CPU-minutes on another machine of this kind, as the STORK architecture records in its section Cost of the sign-off), and a deck's CPU time also grows by up to 1.5 times with the number of runs beside it, so only runs on one machine, each alone, compare. Most of the time goes to the model, startup (16 power-on runs with the whole prescaler), divider, output and tuning benches (see the notes on whole-circuit transients, on the prescaler front's load and on the settled windows), and the model bench runs one ngspice at a time.
 
 `signoff` is a tool that this project needs and does not contain. It is installed on the machines of this kind, together with xschem, ngspice, Magic, KLayout, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
