@@ -6,9 +6,7 @@ module stork_ctrl (
 );
 
   // ratio select synchroniser
-  // it has no reset, so that it holds the pins by the time the counter leaves reset, and a code
-  // is taken only where two successive samples agree: bits that settle on different div32
-  // edges never pass as a third code
+  // it has no reset, so that it holds the pins by the time the counter leaves reset
   logic [1:0] div_meta;
   logic [1:0] div_sync;
   logic [1:0] div_last;
@@ -30,29 +28,30 @@ module stork_ctrl (
 
   assign running = reset_chain[2];
 
-  // half period counter
-  // count holds the div32 periods left in this half, less one; a new code takes effect only
-  // as a divout period begins, so every period is a whole one of the old code or of the new
+  // divider
+  // every ratio's period divides the 16 states of count, so a code taken as count wraps gives
+  // whole periods of the old ratio and then of the new. A code is taken only where two
+  // successive samples agree, so bits that settle on different edges never pass as a third code;
+  // the first one after reset is taken as it stands. wrap and take are registered one edge
+  // ahead, because the slow corner leaves room for two gates between flip-flops at 1.1 ns.
+  logic [3:0] count;
+  logic       wrap;
+  logic       take;
   logic [1:0] code;
-  logic [1:0] period_code;
-  logic [2:0] count;
-
-  assign period_code = (div_sync == div_last) ? div_sync : code;
 
   always_ff @(posedge div32 or negedge running) begin
     if (!running) begin
+      count <= 4'd0;
+      wrap <= 1'b1;
+      take <= 1'b1;
       code <= 2'b00;
-      count <= 3'd0;
       divout <= 1'b0;
-    end else if (count != 3'd0) begin
-      count <= count - 3'd1;
-    end else if (divout) begin
-      divout <= 1'b0;
-      count <= (3'd1 << code) - 3'd1;
     end else begin
-      divout <= 1'b1;
-      code <= period_code;
-      count <= (3'd1 << period_code) - 3'd1;
+      count <= count + 4'd1;
+      wrap <= (count == 4'd15);
+      take <= (div_sync == div_last);
+      if (wrap && take) code <= div_last;
+      divout <= !count[code];
     end
   end
 
