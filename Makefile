@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORE_CELLS := core_pair varactor_pair range_switch buffer_stage
 
-.PHONY: all netlists test vco signoff check clean layout extracted layout-picture model-curves margins sensitivity-curve iref-range
+.PHONY: all netlists test vco signoff check clean layout extracted layout-picture model-curves margins sensitivity-curve iref-range ctrl-flow ctrl-picture
 
 all: netlists
 
@@ -54,6 +54,21 @@ layout-picture: doc/stork_core_layout.png
 PYTHON_EXE ?= python3
 
 doc/stork_core_layout.png: build/layout/stork_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
+# stork_ctrl through the kit's stock OpenROAD flow, into build/ctrl/flow
+CTRL_FLOW := build/ctrl/flow
+CTRL_GDS := $(CTRL_FLOW)/results/ihp-sg13g2/stork_ctrl/base/6_final.gds
+
+ctrl-flow:
+	tclsh rtl/flow/ctrl_flow.tcl $(CTRL_FLOW)
+
+$(CTRL_GDS): rtl/stork_ctrl.sv $(wildcard rtl/flow/*)
+	tclsh rtl/flow/ctrl_flow.tcl $(CTRL_FLOW)
+
+ctrl-picture: doc/stork_ctrl_layout.png
+
+doc/stork_ctrl_layout.png: $(CTRL_GDS) layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
 clean:

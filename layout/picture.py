@@ -1,5 +1,6 @@
-# generates doc/stork_core_layout.png from build/layout/stork_core.gds; python, because
-# magic's plot pnm draws almost none of the kit's layers in a session without a display
+# renders a GDS as a PNG in the kit's colours, for doc/stork_core_layout.png and
+# doc/stork_ctrl_layout.png; python, because magic's plot pnm draws almost none of the
+# kit's layers in a session without a display
 # $PYTHON_EXE layout/picture.py build/layout/stork_core.gds doc/stork_core_layout.png
 import os
 import sys
