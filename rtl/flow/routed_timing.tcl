@@ -11,13 +11,19 @@ sta::redirect_string_begin
 report_parasitic_annotation -report_unannotated
 set annotation [sta::redirect_string_end]
 foreach line [split $annotation "\n"] {
-  set pin [string trim $line]
-  if {$pin eq "" || [string match "Found *" $pin]} {
+  set name [string trim $line]
+  if {$name eq "" || [string match "Found *" $name]} {
     continue
   }
-  set net [get_nets -quiet -of_objects [get_pins $pin]]
-  if {$net ne "" && [llength [get_pins -quiet -of_objects $net -filter "direction == input"]] > 0} {
-    error "net of $pin has no parasitics"
+  set driver [get_pins -quiet $name]
+  if {$driver ne ""} {
+    set net [get_nets -quiet -of_objects $driver]
+  } else {
+    set net [get_nets -quiet $name]
+  }
+  if {$net ne "" && [llength [get_pins -quiet -of_objects $net]]
+      + [llength [get_ports -quiet -of_objects $net]] > 1} {
+    error "net of $name has no parasitics"
   }
 }
 
