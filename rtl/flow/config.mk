@@ -15,15 +15,14 @@ export FAST_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export LIB_FILES = $(SLOW_LIB_FILES)
 
 # synthesis
-# yosys's own abc pass before the flow's mapping left a deeper next-count logic (setup slack
-# 0.06 ns worse at the slow corner)
+# yosys's generic abc pass ahead of the flow's own mapping leaves a deeper next-count logic,
+# 0.06 ns worse in setup at the slow corner
 export SYNTH_ARGS = -noabc
 
 # floorplan
 # the power ring needs a core of at least 100 um, 20 um inside the die
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
-export PLACE_DENSITY = 0.65
 
 # tracks on the cell grid
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
@@ -36,7 +35,6 @@ export CTS_BUF_DISTANCE = 100
 
 # repair
 export HOLD_SLACK_MARGIN = 0.05
-export TNS_END_PERCENT = 100
 
 # decap cells break the kit's rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8

@@ -1,15 +1,15 @@
 current_design stork_ctrl
 
 # clock
-# 1.1 ns lies above the highest DIV32 of 0.83 GHz
+# 1.1 ns is shorter than the period of the highest DIV32 (0.83 GHz)
 create_clock -name div32 -period 1.1 [get_ports div32]
 
 # ports
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 
-# divout drives one CMOS gate and 50 fF (pF)
-# it feeds the synthesiser's phase detector, whose reference is no clock of this block, so it
-# has a load and no output delay
+# divout load
+# divout drives one CMOS gate and 50 fF into the synthesiser's phase detector, whose reference
+# is no clock of this block, so it gets a load and no output delay
 set gate_load 0.0
 foreach pin [get_lib_pins */sg13g2_inv_1/A] {
   set gate_load [expr {max($gate_load, [get_property $pin capacitance])}]
