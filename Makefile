@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORE_CELLS := core_pair varactor_pair range_switch buffer_stage
 
-.PHONY: all netlists test vco signoff check clean layout extracted layout-picture model-curves margins sensitivity-curve iref-range
+.PHONY: all netlists ctrl-netlist test vco signoff check clean layout extracted layout-picture model-curves margins sensitivity-curve iref-range
 
 all: netlists
 
@@ -26,6 +26,20 @@ build/netlist/%.spice: xschem/%.sch
 build/netlist/stork_core.spice: spice/stork_core.spice spice/varactor_fine.spice $(CORE_CELLS:%=build/netlist/%.spice)
 	{ grep -hv '^\.include' spice/stork_core.spice spice/varactor_fine.spice; \
 	  cat $(CORE_CELLS:%=build/netlist/%.spice); } > $@
+
+# stork_ctrl on the kit's cells, as gate-level verilog and as one spice subcircuit
+STDCELL_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+STDCELL_TYPICAL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+ctrl-netlist: build/ctrl/stork_ctrl.v build/ctrl/stork_ctrl.spice
+
+# abc hangs with a long TMPDIR
+build/ctrl/stork_ctrl.v: rtl/stork_ctrl.sv rtl/synth.tcl $(STDCELL_TYPICAL)
+	@mkdir -p build/ctrl
+	TMPDIR=/tmp yosys -q -l build/ctrl/synth.log -c rtl/synth.tcl
+
+build/ctrl/stork_ctrl.spice: build/ctrl/stork_ctrl.v rtl/spice_netlist.tcl $(STDCELL_SPICE)
+	tclsh rtl/spice_netlist.tcl $< $(STDCELL_SPICE) $@
 
 # the drawn core: magic draws it, with the kit's hbt and rppd pcells from klayout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -121,12 +135,12 @@ iref-range: netlists layout extracted
 	cat build/iref/rows.txt
 
 # every configuration in signoff/, whole, then the open items
-signoff: netlists layout extracted
+signoff: netlists ctrl-netlist layout extracted
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: netlists layout extracted test signoff
+check: netlists ctrl-netlist layout extracted test signoff
 
 build/netlist/varactor_pair.spice: xschem/varactor_pair.sym
 

@@ -1,0 +1,23 @@
+yosys -import
+
+set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+set liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+set dont_use {sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2}
+set excluded [concat {*}[lmap cell $dont_use {list -dont_use $cell}]]
+set out build/ctrl
+
+read_slang rtl/stork_ctrl.sv
+read_liberty -lib $liberty
+synth -top stork_ctrl -flatten
+
+dfflibmap -liberty $liberty {*}$excluded
+abc -liberty $liberty {*}$excluded
+opt_clean -purge
+hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+splitnets -ports
+opt_clean -purge
+check -assert
+stat -liberty $liberty
+
+file mkdir $out
+write_verilog -noattr -noexpr $out/stork_ctrl.v

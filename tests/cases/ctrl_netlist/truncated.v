@@ -1,0 +1,28 @@
+// gates.v cut inside the instance _4_, made with sed
+module small(clock, \code[0] , \code[1] , out);
+  input clock;
+  wire clock;
+  input \code[0] ;
+  wire \code[0] ;
+  input \code[1] ;
+  wire \code[1] ;
+  output out;
+  wire out;
+  wire _0_;
+  wire \state[1] ;
+  wire _1_;
+  sg13g2_nand2_1 _2_ (
+    .A(\code[0] ),
+    .B(\code[1] ),
+    .Y(_0_)
+  );
+  sg13g2_dfrbp_1 _3_ (
+    .CLK(clock),
+    .D(_0_),
+    .Q(\state[1] ),
+    .Q_N(),
+    .RESET_B(_1_)
+  );
+  sg13g2_inv_1 _4_ (
+    .A(\state[1] ),
+    .Y(out)
