@@ -6,12 +6,17 @@ set dont_use {sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2}
 set excluded [concat {*}[lmap cell $dont_use {list -dont_use $cell}]]
 set out build/ctrl
 
+# delay-driven mapping and sizing in abc, for a target of 700 ps at typical
+# the default script maps for area and leaves about 0.3 ns more of the slow corner's setup path
+set target 700
+set mapping "+strash;dch;map,-D,$target;topo;stime,-c;buffer,-c;upsize,-c,-D,$target;dnsize,-c,-D,$target"
+
 read_slang rtl/stork_ctrl.sv
 read_liberty -lib $liberty
 synth -top stork_ctrl -flatten
 
 dfflibmap -liberty $liberty {*}$excluded
-abc -liberty $liberty {*}$excluded
+abc -liberty $liberty -D $target -script $mapping {*}$excluded
 opt_clean -purge
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 splitnets -ports
