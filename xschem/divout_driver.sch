@@ -61,4 +61,4 @@ C {devices/lab_pin.sym} 180 -350 0 0 {name=l13 sig_type=std_logic lab=IN_B}
 C {devices/lab_pin.sym} 220 -380 0 0 {name=l14 sig_type=std_logic lab=PIN}
 C {devices/lab_pin.sym} 220 -320 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -350 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {n 3 um in two fingers: one cmos gate and 50 ff of wiring in about 100 ps at slow_hot} 140 -300 0 0 0.2 0.2 {}
+T {n 3 um in two fingers: one cmos gate and 50 ff of wiring in about 120 ps at slow_hot} 140 -300 0 0 0.2 0.2 {}

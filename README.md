@@ -101,7 +101,8 @@ One bench at one corner is run with `signoff sim signoff/stork.toml BENCH --corn
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: core_pair, varactor_pair, range_switch, buffer_stage, tail_mirror, buffer_bias, output_network, divider_tap, divider_stage, cml_to_cmos |
+| `xschem/` | leaf cells: core_pair, varactor_pair, range_switch, buffer_stage, tail_mirror, buffer_bias, output_network, divider_tap, divider_stage, cml_to_cmos, and the pin cells of stork_ctrl, digital_input and divout_driver |
+| `rtl/` | stork_ctrl in SystemVerilog, its Yosys script and the Tcl step that writes its gate-level netlist as SPICE over the kit's cells (`make ctrl-netlist`, into `build/ctrl/`) |
 | `spice/` | stork_core and stork, hand-written above the leaf cells, the fine varactor pair (varactor_pair at its fine sizes, kept in one place), the prescaler (its four stages at their sizes, its front and the whole chain), and the lumped tank and load inductors |
 | `layout/` | the Magic scripts of the drawn core and its tuning cells, the KLayout PCell generator, the picture script and the finger merge of the extracted netlist |
 | `benches/` | ngspice decks, one per bench; `benches/post/measure.py` measures their waveforms |
