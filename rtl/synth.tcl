@@ -6,8 +6,9 @@ set dont_use {sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2}
 set excluded [concat {*}[lmap cell $dont_use {list -dont_use $cell}]]
 set out build/ctrl
 
-# delay-driven mapping and sizing in abc, for a target of 700 ps at typical
-# the default script maps for area and leaves about 0.3 ns more of the slow corner's setup path
+# delay-driven mapping and sizing in abc, for 700 ps at typical
+# abc's default script maps for area, which left the counter's reload path 0.3 ns further from
+# meeting setup at the slow corner
 set target 700
 set mapping "+strash;dch;map,-D,$target;topo;stime,-c;buffer,-c;upsize,-c,-D,$target;dnsize,-c,-D,$target"
 
