@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORE_CELLS := core_pair varactor_pair range_switch buffer_stage
 
-.PHONY: all netlists ctrl-netlist test vco signoff check clean layout extracted layout-picture model-curves margins sensitivity-curve iref-range ctrl-flow ctrl-picture
+.PHONY: all netlists ctrl-netlist test vco signoff check clean layout extracted layout-picture model-curves margins sensitivity-curve iref-range ctrl-flow ctrl-picture ctrl-gates
 
 all: netlists
 
@@ -38,8 +38,9 @@ build/ctrl/stork_ctrl.v: rtl/stork_ctrl.sv rtl/synth.tcl $(STDCELL_TYPICAL)
 	@mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -l build/ctrl/synth.log -c rtl/synth.tcl
 
+# synthesis writes build/ctrl/stork_ctrl_bits.v beside it
 build/ctrl/stork_ctrl.spice: build/ctrl/stork_ctrl.v rtl/spice_netlist.tcl $(STDCELL_SPICE)
-	tclsh rtl/spice_netlist.tcl $< $(STDCELL_SPICE) $@
+	tclsh rtl/spice_netlist.tcl build/ctrl/stork_ctrl_bits.v $(STDCELL_SPICE) $@
 
 # the drawn core: magic draws it, with the kit's hbt and rppd pcells from klayout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -81,6 +82,16 @@ $(CTRL_GDS): rtl/stork_ctrl.sv $(wildcard rtl/flow/*)
 	tclsh rtl/flow/ctrl_flow.tcl $(CTRL_FLOW)
 
 ctrl-picture: doc/stork_ctrl_layout.png
+
+# stork_ctrl as transistors at every code and corner: too long for ci, which runs code 0 alone in
+# the divider bench
+CTRL_GATES_JOBS ?= 5
+
+ctrl-gates: netlists ctrl-netlist
+	@mkdir -p build/ctrl
+	signoff sim signoff/stork.toml ctrl_gates --corner tt,slow_cold,fast_hot,slow_hot,fast_cold \
+	  -j $(CTRL_GATES_JOBS) --out build/ctrl/gates > build/ctrl/gates.log 2>&1 || { cat build/ctrl/gates.log; exit 1; }
+	grep '^ctrl_gates ' build/ctrl/gates.log
 
 doc/stork_ctrl_layout.png: $(CTRL_GDS) layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@

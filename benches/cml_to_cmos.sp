@@ -22,10 +22,12 @@ rinn source_n inn 1k
 
 xdut inp inn div32 vddd 0 cml_to_cmos
 
-* the clock pins of the logic, on their own source so that the supply current is the converter's alone
-.include benches/clock_load.spice
+* the clock pins of stork_ctrl and their wiring, on their own source so that the supply current is
+* the converter's alone
+.include spice/ctrl_clock_load.spice
 vlogic logic 0 dc {vddd}
-xclock_load div32 logic 0 clock_load
+xclock_load div32 logic 0 ctrl_clock_load
+cwire div32 0 20f
 
 .control
 set num_threads=1

@@ -1,8 +1,11 @@
-STORK divider bench: carrier at RFOUT over DIV32 in both ranges, with the spurs it leaves
+STORK divider bench: carrier at RFOUT over DIV32 in both ranges, with the spurs it leaves, and over DIVOUT
 .param vtune=0.6
 .include benches/ports.spice
 .include benches/whole_prescaler.spice
 .options klu
+
+* div32 drives the input stage of stork_ctrl's clock pins alone until the divout pass
+.param ctrl_logic=0
 
 * start near the limit cycle: 56 mV across the tank loss sets about the peak inductor current
 .ic v(xdut.tp)={vdd+0.028} v(xdut.tn)={vdd-0.028}
@@ -11,7 +14,7 @@ STORK divider bench: carrier at RFOUT over DIV32 in both ranges, with the spurs 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.div32)
+save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.div32) v(divout)
 
 * each range is read over four div32 periods at the lowest carrier, at a fixed step
 set time_step = 1p
@@ -33,5 +36,17 @@ foreach tag wide fine
   wrdata wave_{$tag}.txt vout div32 vdiff vcm
   let pass = pass + 1
 end
+
+* divout with stork_ctrl as transistors, wide range, reset released at 1 ns. Its cells cost about
+* five times the rest of the circuit, so this pass runs at 5 ps, which moves no count, and it ends
+* after four divout periods at the lowest carrier, whose first rise follows the fifth div32 edge
+alterparam range_high=0
+alterparam ctrl_logic=1
+reset
+tran 5p 22n 6n 5p
+linearize
+let vout = v(rfout)
+let divout = v(divout)
+wrdata wave_divout.txt vout divout
 .endc
 .end

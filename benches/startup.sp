@@ -3,6 +3,9 @@ STORK startup bench: power-on in both ranges from seeded noise
 .include benches/ports.spice
 .include benches/whole_prescaler.spice
 .options klu
+
+* div32 drives the input stage of stork_ctrl's clock pins alone, since this bench reads no divout
+.param ctrl_logic=0
 .param supply_ramp=1
 
 * seeded tank noise: 4kT/340 ohm of differential tank loss over the 50 GHz of a 10 ps hold

@@ -4,6 +4,9 @@ STORK vco bench: wide range, carrier into 50 ohm
 .include benches/whole_prescaler.spice
 .options klu
 
+* div32 drives the input stage of stork_ctrl's clock pins alone, since this bench reads no divout
+.param ctrl_logic=0
+
 * start near the limit cycle: 56 mV across the tank loss sets about the peak inductor current
 .ic v(xdut.tp)={vdd+0.028} v(xdut.tn)={vdd-0.028}
 

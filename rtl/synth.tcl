@@ -20,10 +20,12 @@ dfflibmap -liberty $liberty {*}$excluded
 abc -liberty $liberty -D $target -script $mapping {*}$excluded
 opt_clean -purge
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
-splitnets -ports
-opt_clean -purge
 check -assert
 stat -liberty $liberty
 
+# the gate-level netlist with the rtl's ports for icarus, then one net a bit for the spice writer
 file mkdir $out
 write_verilog -noattr -noexpr $out/stork_ctrl.v
+splitnets -ports
+opt_clean -purge
+write_verilog -noattr -noexpr $out/stork_ctrl_bits.v

@@ -3,6 +3,7 @@
 .include spice/inductors.spice
 .include spice/stork_core.spice
 .include spice/prescaler.spice
+.include spice/ctrl_clock_load.spice
 
 * loop inductance from EN through the tail drains and VSS back to the tank decoupling
 * the tail's output devices sit under EN with their VSS strapped to the decoupling: 60 um of
@@ -13,6 +14,11 @@
 * stage's clock inputs, which are what loads the tank and kicks back into it, for the rows that
 * need no divided output
 .param whole_prescaler=0
+
+* with the whole prescaler, 1 puts stork_ctrl's synthesised cells on div32 and 0 the input stage of
+* their clock pins alone, for the runs that read no divout: the cells cost about five times the rest
+* of the circuit in a transient
+.param ctrl_logic=1
 
 * scale of the tank line, feed and centre-tap loss below; the tolerance rows take it to 2
 .param line_loss=1
@@ -69,7 +75,7 @@ x4 VDD VSS decap_unit
 xres VDD FEED VSS rppd w=4u l=2.52u m=6 b=0
 .ends load_feed
 
-.subckt stork VDD VDDD VSS VTUNE RANGE IREF RFOUT
+.subckt stork VDD VDDD VSS VTUNE RANGE IREF RFOUT DIVOUT DIV0 DIV1 RESET_N
 xcore TP TN EN VTUNE RANGE VBUF BUFC VDD VSS stork_core
 xtank TANK_P TANK_N CTAP tank_inductor
 xload LOAD_FEED BUFC load_inductor
@@ -81,9 +87,22 @@ xdecap_tank VDD VSS decoupling_tank
 xdecap_load LOAD_FEED VSS decoupling_load
 xdecap_digital VDDD VSS decoupling_digital
 
+* control pins on vddd, each pulled low when open
+xreset_pin RESET_N RESET_N_IN VDDD VSS digital_input
+xdiv0_pin DIV0 DIV0_IN VDDD VSS digital_input
+xdiv1_pin DIV1 DIV1_IN VDDD VSS digital_input
+
 * divided output from the tank nodes
 .if (whole_prescaler == 1)
 xdivider TP TN DIV32 VDDD VSS prescaler
+.if (ctrl_logic == 1)
+xctrl DIV32 RESET_N_IN DIV0_IN DIV1_IN DIVOUT_REG VDDD VSS stork_ctrl
+xdivout_pin DIVOUT_REG DIVOUT VDDD VSS divout_driver
+.else
+xctrl_clock DIV32 VDDD VSS ctrl_clock_load
+.endif
+* div32 across stork_ctrl
+cw_div32 DIV32 VSS 20f
 .else
 xdivider TP TN VDDD VSS prescaler_front
 .endif

@@ -23,7 +23,8 @@ def run_deck(case, tmp_path):
     assert NETLIST in lines
     # the bench's own includes are relative to the project's root
     body = [f".include {CASES / case}" if line == NETLIST
-            else line.replace(".include benches/", f".include {ROOT / 'benches'}/") for line in lines[1:]]
+            else line.replace(".include benches/", f".include {ROOT / 'benches'}/")
+            .replace(".include spice/", f".include {ROOT / 'spice'}/") for line in lines[1:]]
     # the clock load of DIV32 is the kit's MOS, so its typical models come first
     header = [lines[0], f".lib {KIT / 'models' / 'cornerMOSlv.lib'} mos_tt", ".param vdd=1.2", ".param vddd=1.2"]
     deck = tmp_path / "run.sp"

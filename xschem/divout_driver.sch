@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} -20 -350 0 0 {name=l5 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 20 -380 0 0 {name=l6 sig_type=std_logic lab=IN_B}
 C {devices/lab_pin.sym} 20 -320 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -350 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {n 1 um: a light load on the flip-flop that also feeds the counter} -60 -300 0 0 0.2 0.2 {}
+T {n 1 um: a light load on the flip-flop} -60 -300 0 0 0.2 0.2 {}
 T {output stage} 160 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -450 0 0 {name=MOUTP
 l=0.13u

@@ -30,12 +30,14 @@ module stork_ctrl_tb;
   endfunction
 
   // behavioural reference
-  // divout rises on the fourth div32 edge after reset_n rises and on every sixteenth edge after
-  // that. Each of those edges takes the code that div held three edges before, where it held
-  // the same four edges before, and the first takes it as it stands. With code c divout is high
-  // for 2**c edges and low for as many.
+  // div is sampled on every div32 edge after reset_n rises. The block leaves reset on the first
+  // edge from the fourth on where the samples two and three edges back agree, and divout rises on the next edge and on every sixteenth edge after it. Each of
+  // those rises takes the sample three edges back, the first one always and every later one
+  // where it agrees with the sample four edges back. With code c divout is high for 2**c edges
+  // and low for as many.
   logic       expected = 1'b0;
   int         released = 0;
+  int         released_at = 0;
   int         position;
   logic [1:0] reference_code = 2'b00;
   logic [1:0] seen [1:4];
@@ -43,21 +45,25 @@ module stork_ctrl_tb;
   always @(negedge reset_n) begin
     expected = 1'b0;
     released = 0;
+    released_at = 0;
+    foreach (seen[index]) seen[index] = 2'b00;
   end
 
   always @(posedge div32) begin
     if (reset_n) begin
       released++;
-      if (released >= 4) begin
-        position = (released - 4) % 16;
-        if (position == 0 && (released == 4 || seen[3] == seen[4])) reference_code = seen[3];
+      if (released_at == 0) begin
+        if (released >= 4 && seen[2] == seen[3]) released_at = released;
+      end else begin
+        position = (released - released_at - 1) % 16;
+        if (position == 0 && (released == released_at + 1 || seen[3] == seen[4])) reference_code = seen[3];
         expected = ((position >> reference_code) & 1) == 0;
       end
+      seen[4] = seen[3];
+      seen[3] = seen[2];
+      seen[2] = seen[1];
+      seen[1] = div;
     end
-    seen[4] = seen[3];
-    seen[3] = seen[2];
-    seen[2] = seen[1];
-    seen[1] = div;
   end
 
   always @(negedge div32) begin
@@ -198,7 +204,7 @@ module stork_ctrl_tb;
       end
     end
 
-    // a code change whose bits cross on different edges: the code between never runs
+    // a code change whose bits cross on adjacent edges: the code between never runs
     for (int from = 0; from < 4; from++) begin
       for (int to = 0; to < 4; to++) begin
         logic [1:0] between;
@@ -213,6 +219,29 @@ module stork_ctrl_tb;
             div = between;
             cycles(1);
             div = to[1:0];
+            settle(to[1:0]);
+            repeat (3) @(posedge divout);
+            unwatch();
+          end
+        end
+      end
+    end
+
+    // the same change as reset_n rises, so that the first code is taken while the bits cross
+    for (int from = 0; from < 4; from++) begin
+      for (int to = 0; to < 4; to++) begin
+        logic [1:0] between;
+        if (from[0] == to[0] || from[1] == to[1]) continue;
+        for (int first = 0; first < 2; first++) begin
+          for (int offset = 0; offset < 6; offset++) begin
+            restart(from[1:0]);
+            cycles(offset);
+            between = from[1:0];
+            between[first] = to[first];
+            div = between;
+            cycles(1);
+            div = to[1:0];
+            watch(from[1:0], to[1:0]);
             settle(to[1:0]);
             repeat (3) @(posedge divout);
             unwatch();

@@ -18,6 +18,9 @@ MIN_DIVIDED_PERIODS = 4
 SPUR_SPAN_HZ = 2e9
 # the divided output must swing over most of its supply to count as rail to rail
 MIN_DIVIDED_SWING = 0.8
+# divout's edges are timed between these shares of its supply
+EDGE_LOW = 0.1
+EDGE_HIGH = 0.9
 # the startup bench's output and bias figures read the last nanosecond of its run, its divided ratio the last
 # eight, and its settling figures the whole run from power-on
 STARTUP_WINDOW_S = 1e-9
@@ -547,6 +550,48 @@ def divided_window(time, carrier, divided, supply):
     return edges, periods_between(time, carrier, edges[0], edges[-1])
 
 
+def edge_times(time, values, first, last, supply):
+    # 10 to 90 % rise and fall times of the edges between first and last
+    low, high = EDGE_LOW * supply, EDGE_HIGH * supply
+    rises, falls = [], []
+    ups_low = falling_crossings(time, -values, -low)
+    ups_high = falling_crossings(time, -values, -high)
+    for start in ups_low[(ups_low >= first) & (ups_low < last)]:
+        ends = ups_high[ups_high > start]
+        if len(ends) and not np.any((ups_low > start) & (ups_low < ends[0])):
+            rises.append(ends[0] - start)
+    downs_high = falling_crossings(time, values, high)
+    downs_low = falling_crossings(time, values, low)
+    for start in downs_high[(downs_high >= first) & (downs_high < last)]:
+        ends = downs_low[downs_low > start]
+        if len(ends) and not np.any((downs_high > start) & (downs_high < ends[0])):
+            falls.append(ends[0] - start)
+    if not rises or not falls:
+        raise MeasureError(f"{len(rises)} rising and {len(falls)} falling edges cross {EDGE_LOW:.0%} and "
+                           f"{EDGE_HIGH:.0%} of the supply in the divided window")
+    return max(rises), max(falls)
+
+
+def divout_figures(directory, supply):
+    path = os.path.join(directory, "wave_divout.txt")
+    waves = read_waves(path)
+    time = waves["time"]
+    carrier = column(waves, "vout", path)
+    divout = column(waves, "divout", path)
+    edges, carrier_periods = divided_window(time, carrier, divout, supply)
+    first, last = edges[0], edges[-1]
+    periods = len(edges) - 1
+    rise, fall = edge_times(time, divout, first, last, supply)
+    return {
+        "divout_ratio": carrier_periods / periods,
+        "divout_ghz": periods / (last - first) / 1e9,
+        "divout_periods": periods,
+        "divout_duty_pct": duty_cycle(time, divout, edges),
+        "divout_rise_ps": rise * 1e12,
+        "divout_fall_ps": fall * 1e12,
+    }
+
+
 def divider_figures(directory, supply):
     figures = {}
     for tag in RANGES:
@@ -576,6 +621,7 @@ def divider_figures(directory, supply):
         figures[name] = max(figures[f"{tag}_{name}"] for tag in RANGES)
     figures["duty_low_pct"] = min(figures[f"{tag}_duty_pct"] for tag in RANGES)
     figures["duty_high_pct"] = max(figures[f"{tag}_duty_pct"] for tag in RANGES)
+    figures.update(divout_figures(directory, supply))
     return figures
 
 
