@@ -4,15 +4,16 @@ Design review
 The STORK architecture was reviewed against the specification before any
 design work, again before the core was drawn, again on the signed-off design
 together with the architecture's sections for the divided output, the control
-logic and the band trim, on the output stage as built, and on the model,
-its tests and its documents. Cases
+logic and the band trim, on the output stage as built, on the model,
+its tests and its documents, on the prescaler, on the faster biases, on
+stork_ctrl and on commit 54b9457. Cases
 were worked through from the requirements and the architecture and then
 checked with the runs that each row names, and the architecture was fixed for
 each finding below. Unless a row names another run, every figure in the last
 column comes from ``bash .ci/run`` on a clean clone of commit 0dfea92
 (``signoff run`` of both configurations) at the five corners, with the drawn
 core extracted, the tank loss in place and the supply fed through 0.5 nH.
-Rows R22, R23 and R30 to R33 are planned and not built yet, and R24 to R28
+Rows R22, R23, R30 to R33 and R34 to R39 are planned and not built yet, and R24 to R28
 were built with the output stage repairs (figures from the run of commit
 678baaf). R19 to R21 were built with the prescaler, and their figures come from the single-bench runs that each names
 (``signoff sim``, at the commit given). Rows called ``review_*`` are
@@ -1189,3 +1190,145 @@ the bench, and 1.389 V in the fine range at VTUNE 1.0 V); the contact count
 fast_cold); the bias ratio at the five corners (15.93 to 16.04); 26.14 mW at
 tt; the fundamental at tt (worst of two samples -50.4 dBc); and start-up at
 slow_cold (two samples, worst -7.07 dBm wide).
+
+Review of stork_ctrl
+--------------------
+
+stork_ctrl and its flow were read and run by a reviewer that had no part in
+them, on the logic of commit bd5344a: the RTL, the gate-level netlist of
+Yosys and the flow's routed ``6_final.v`` in Icarus, the last two also with
+cell delays from SDF at the slow and fast corners, its own benches of the
+reset sequence (8192 assertion and release phases, 240 short pulses, an idle
+clock through reset) and of DIV changes (every change at 64 phases for each
+of five skews between the two bits, and pairs of changes 1 to 20 edges
+apart), 17 mutations of the RTL against the project's benches, and OpenROAD's
+reports on the routed database. It did not run the transistor netlist,
+interconnect delays in SDF, reset-to-Q delays or the synchronisers' settling
+time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 18 22 18 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Latest figure
+   * - L1
+     - medium
+     - The first code after reset was taken as it stood. A code change whose
+       two bits reached the pins one DIV32 period apart just as RESET_N rose
+       put the code between them into the counter for a whole count: DIV 1
+       to 2 through 0 gave periods of 4, then eight of 2 DIV32 periods, then
+       8. The reference model took the first code the same way, so only the
+       pulse monitor saw it.
+     - The reset synchroniser releases the counter on the fourth DIV32 edge
+       or later, once two samples of DIV taken after reset agree, and the
+       synchroniser itself is cleared in reset so that no register is left
+       unknown. The first rise of DIVOUT moves from the fourth to the fifth
+       DIV32 edge after RESET_N rises. The reference model states the
+       release from the pins' samples.
+     - ``ctrl_rtl``, the changes as RESET_N rises (every two-bit change,
+       either bit first, at six phases after the release), on the RTL and
+       the gate-level netlist; the design of commit bd5344a fails it.
+     - ``failures = 0`` on both views.
+   * - L2
+     - low
+     - While running, two bits that reach the pins more than about one
+       DIV32 period apart can pass the code between them for one count: at
+       a skew of 1.8 ns, 16 of 1536 changes did, and at 3.6 ns, 64.
+     - None in the design. Agreement over a whole count would cost about 16
+       DIV32 periods of latency. The datasheet requires the bits of DIV to
+       change within 1 ns of each other.
+     - The reviewer's sweep of skews; ``ctrl_rtl`` runs skews of one period.
+     - Stated in the datasheet.
+   * - L3
+     - low
+     - A first synchroniser stage on the falling edge of DIV32, or DIVOUT
+       taken from a gate after the registers, passes every bench of
+       ``ctrl_rtl``, because both benches are zero-delay.
+     - Not built: a check of the gate-level netlist that DIVOUT comes from
+       a flip-flop through buffers alone, that every flip-flop runs on the
+       rising edge of DIV32 and that DIV and RESET_N reach their
+       synchronisers alone.
+     - Pending item ``ctrl_structure``.
+     - Open.
+
+Cases that were worked and did not fail: DIVOUT low within 1 ps of RESET_N
+falling at every phase, including a DIV change in flight and the count's
+wrap; a whole first period after every release for every code; RESET_N
+pulses of 50 to 1050 ps; unknown registers at power-up on the RTL, the
+gate-level netlist and ``6_final.v``; every change with both bits together,
+and two changes 1 to 20 edges apart (11,520 cases); at most 20 DIV32 periods
+from a change at the pins to the first period of the new ratio (21 where the
+first stage resolves late); recovery and removal of the release timed (0.25
+and 0.17 ns of slack); RESET_N reaching only the reset synchroniser and DIV
+only its first stage; no slew, capacitance or fanout violation; and the
+derate applied to setup and hold.
+
+Review of commit 54b9457
+------------------------
+
+The design of commit 54b9457 was read and run again as a design review
+would, one change a copy. These findings are not built yet. Each stands on
+the pending list under the key that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 24 24 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R34
+     - medium
+     - In oscillation EN sits at 0.29 V (slow_cold) to 0.55 V (fast_hot),
+       and the tail runs 10 to 24 % above 30 IREF (3.73 mA at both fast
+       corners, VTUNE 1.0 V, IREF 100 uA).
+     - A tail mirror that holds its ratio at the EN of oscillation, with
+       the ratio set for the slow_hot output.
+     - A binding row of the tail current in oscillation within 5 % at five
+       corners, and tail_dc over that EN (``tail_in_oscillation``).
+   * - R35
+     - low
+     - fast_cold, VTUNE 1.2 V: the varactors' peak gate voltage is 1.583 V
+       at 100 uA and 1.647 V at 120 uA against the 1.65 V rating, and the
+       datasheet gives no VTUNE maximum.
+     - The tail of R34, and VTUNE's absolute range in the datasheet.
+     - Oxide rows at VTUNE 0 and 1.2 V at both fast corners and the IREF
+       extremes (``varactor_oxide_vtune_span``).
+   * - R36
+     - medium
+     - 12 of 47 slips of the model bench's own code pass its tests, among
+       them the row filter inverted and the drive and transistor steps
+       swapped.
+     - Tests that fail on each slip, kept as patches.
+     - The patches in ``tests/mutations`` (``model_bench_tests``).
+   * - R37
+     - medium
+     - The first stage's margin inside VTUNE 0.2 to 1.0 V is 3.4 dB at
+       fast_hot (2.2 dB on the worst of 8 samples), and beyond that span it
+       stops dividing at every corner but tt and fast_cold.
+     - As R30, on the tank swing that R34 leaves.
+     - The prescaler_margin row (``prescaler_margin``).
+   * - R38
+     - low
+     - On a fresh clone the README's first command needs make and numpy,
+       which only ``.ci/run`` installs, and the README cites a document that
+       the repository does not hold.
+     - A README whose two commands work in that order on a fresh machine,
+       citing documents in the repository only.
+     - A fresh clone with an empty HOME, the README's commands in order
+       (``readme_new_user``).
+   * - R39
+     - low
+     - fast_cold, VTUNE 0.8 V: round the VSWR 2 circle every 30 degrees Q3
+       peaks at 1.454 V at 330 degrees, against 1.4325 V at the worst of the
+       four phases that the rows run.
+     - The VSWR 2 rows over the circle in steps that a finer step moves by
+       less than a tenth of the margin.
+     - The output_load rows at both fast corners (``vswr_circle``).
