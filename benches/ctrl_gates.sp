@@ -6,13 +6,16 @@ stork_ctrl as transistors: DIV stepped through its four codes at the highest DIV
 .param period={1/rate}
 
 * div32 rises at delay + period/2 + k periods, and the reset and code pins move halfway between
-* two rising edges, at delay + k periods. The counter leaves reset on the third rising edge after
-* the release, and a new code takes effect with the first divout period that starts on or after
-* the fourth rising edge after the pins move. Each code is moved on so that it takes effect just
-* as the second measured period of the one before ends: one copy shows every ratio in 66 div32
-* periods, and the new code reaches the counter in one div32 period, the least it can have.
-.param release={delay+2*period}
-.param code1={delay+6*period} code2={delay+14*period} code3={delay+30*period}
+* two rising edges, at delay + k periods. Each code is set while RESET_N is held low for two
+* periods, so that it is taken with the release and no code waits for the count to wrap. The
+* counter leaves reset on the fourth rising edge after the release and divout rises on the fifth,
+* so the period of ratio n is measured from release + 4.5 periods, and RESET_N falls again half a
+* period after it ends. Each release follows the one before by n + 7 periods.
+.param hold={2*period}
+.param release_2={delay+hold} release_4={release_2+9*period} release_8={release_4+11*period}
+.param release_16={release_8+15*period} stop={release_16+21.25*period}
+.csparam period={period} release_2={release_2} release_4={release_4} release_8={release_8}
+.csparam release_16={release_16} stop={stop}
 
 * vddd feed and decoupling as in stork: 2.5 pf plain and 2.5 pf behind rsil
 * without the decoupling the feed rings with the cells' own capacitance, and the solver steps
@@ -37,11 +40,15 @@ xclock_driver div32 clock load 0 sg13g2_inv_4
 cdiv32 div32 0 20f
 
 * reset and code pins, each through 1 kohm
-vreset reset_source 0 pwl(0 0 {release} 0 {release+edge} {vddd})
+vreset reset_source 0 pwl(0 0 {release_2} 0 {release_2+edge} {vddd}
++ {release_4-hold} {vddd} {release_4-hold+edge} 0 {release_4} 0 {release_4+edge} {vddd}
++ {release_8-hold} {vddd} {release_8-hold+edge} 0 {release_8} 0 {release_8+edge} {vddd}
++ {release_16-hold} {vddd} {release_16-hold+edge} 0 {release_16} 0 {release_16+edge} {vddd})
 rreset reset_source reset 1k
-vdiv0 div0_source 0 pwl(0 0 {code1} 0 {code1+edge} {vddd} {code2} {vddd} {code2+edge} 0 {code3} 0 {code3+edge} {vddd})
+vdiv0 div0_source 0 pwl(0 0 {release_4-period} 0 {release_4-period+edge} {vddd}
++ {release_8-period} {vddd} {release_8-period+edge} 0 {release_16-period} 0 {release_16-period+edge} {vddd})
 rdiv0 div0_source div0 1k
-vdiv1 div1_source 0 pwl(0 0 {code2} 0 {code2+edge} {vddd})
+vdiv1 div1_source 0 pwl(0 0 {release_8-period} 0 {release_8-period+edge} {vddd})
 rdiv1 div1_source div1 1k
 
 xreset reset reset_in logic 0 digital_input
@@ -61,11 +68,6 @@ xopen open_pin open_out logic 0 digital_input
 set num_threads=1
 set failed = 0
 
-let rate = 0.83e9
-let period = 1/rate
-let delay = 0.5e-9
-let release = delay + 2*period
-let stop = delay + 66.25*period
 save v(xlogic_feed.source) v(div32) v(reset) v(divout) v(open_out) i(v.xlogic_feed.vsupply)
 tran 10p $&stop 0 100p
 
@@ -84,36 +86,32 @@ if t_first <= 0 | t_last <= t_first
 end
 let div32_period = (t_last - t_first)/40
 
-meas tran reset_divout_v max v(divout) from=0 to=$&release
+meas tran reset_divout_v max v(divout) from=0 to=$&release_2
 meas tran open_input_v max v(open_out) from=0 to=$&stop
 
-* the code of ratio n sets the divout period that starts on rising edge 2n + 1 of div32
+* one divout period from the first rise after each release
 
 let rise_time = 0
 let fall_time = 0
 foreach ratio 2 4 8 16
-  let start = delay + (2*$ratio + 1.25)*period
+  let release = release_{$ratio}
   let t_rise1 = -1
-  let t_fall1 = -1
+  let t_fall = -1
   let t_rise2 = -1
-  let t_fall2 = -1
-  let t_rise3 = -1
-  meas tran t_rise1 when v(divout)=$&half rise=1 td=$&start
-  meas tran t_fall1 when v(divout)=$&half fall=1 td=$&t_rise1
-  meas tran t_rise2 when v(divout)=$&half rise=1 td=$&t_fall1
-  meas tran t_fall2 when v(divout)=$&half fall=1 td=$&t_rise2
-  meas tran t_rise3 when v(divout)=$&half rise=1 td=$&t_fall2
-  if t_rise1 < start | t_fall1 < t_rise1 | t_rise2 < t_fall1 | t_fall2 < t_rise2 | t_rise3 < t_fall2
+  meas tran t_rise1 when v(divout)=$&half rise=1 td=$&release
+  meas tran t_fall when v(divout)=$&half fall=1 td=$&t_rise1
+  meas tran t_rise2 when v(divout)=$&half rise=1 td=$&t_fall
+  if t_rise1 < release | t_fall < t_rise1 | t_rise2 < t_fall
     set failed = 1
   end
-  let span = t_rise3 - t_rise1
-  let ratio_{$ratio} = span/(2*div32_period)
-  let duty_{$ratio}_pct = 100*(t_fall1 - t_rise1 + t_fall2 - t_rise2)/span
+  let span = t_rise2 - t_rise1
+  let ratio_{$ratio} = span/div32_period
+  let duty_{$ratio}_pct = 100*(t_fall - t_rise1)/span
 
-  * 10 to 90 % edges of the second period
+  * 10 to 90 % edges of that period
   let t10 = -1
   let t90 = -1
-  meas tran t10 when v(divout)=$&edge_low rise=1 td=$&t_fall1
+  meas tran t10 when v(divout)=$&edge_low rise=1 td=$&release
   meas tran t90 when v(divout)=$&edge_high rise=1 td=$&t10
   if t90 <= t10
     set failed = 1
@@ -123,7 +121,7 @@ foreach ratio 2 4 8 16
   end
   let t10 = -1
   let t90 = -1
-  meas tran t90 when v(divout)=$&edge_high fall=1 td=$&t_rise2
+  meas tran t90 when v(divout)=$&edge_high fall=1 td=$&t_rise1
   meas tran t10 when v(divout)=$&edge_low fall=1 td=$&t90
   if t10 <= t90
     set failed = 1
@@ -132,7 +130,7 @@ foreach ratio 2 4 8 16
     let fall_time = t10 - t90
   end
 
-  meas tran supply_current avg i(v.xlogic_feed.vsupply) from=$&t_rise1 to=$&t_rise3
+  meas tran supply_current avg i(v.xlogic_feed.vsupply) from=$&t_rise1 to=$&t_rise2
   let current_{$ratio}_ma = -1000*supply_current
 end
 
