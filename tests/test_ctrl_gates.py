@@ -54,5 +54,5 @@ def test_known_ratios_duty_edges_and_current(tmp_path):
 
 def test_output_that_never_switches_prints_no_figure(tmp_path):
     figures, output = run_deck("stuck.spice", tmp_path)
-    assert "ratio_2" not in figures
+    assert not figures, output
     assert "a crossing of DIV32 or DIVOUT was not found" in output
