@@ -84,13 +84,16 @@ $(CTRL_GDS): rtl/stork_ctrl.sv $(wildcard rtl/flow/*)
 ctrl-picture: doc/stork_ctrl_layout.png
 
 # stork_ctrl as transistors at every code and corner: too long for ci, which runs code 0 alone in
-# the divider bench
-CTRL_GATES_JOBS ?= 5
+# the divider bench. One corner a call, because the deck has no vdd of its own to follow
+CTRL_CORNERS ?= tt slow_cold fast_hot slow_hot fast_cold
 
 ctrl-gates: netlists ctrl-netlist
 	@mkdir -p build/ctrl
-	signoff sim signoff/stork.toml ctrl_gates --corner tt,slow_cold,fast_hot,slow_hot,fast_cold \
-	  -j $(CTRL_GATES_JOBS) --out build/ctrl/gates > build/ctrl/gates.log 2>&1 || { cat build/ctrl/gates.log; exit 1; }
+	@rm -f build/ctrl/gates.log
+	for corner in $(CTRL_CORNERS); do \
+	  signoff sim signoff/stork.toml ctrl_gates --corner $$corner --out build/ctrl/gates/$$corner >> build/ctrl/gates.log 2>&1 \
+	    || { cat build/ctrl/gates.log; exit 1; }; \
+	done
 	grep '^ctrl_gates ' build/ctrl/gates.log
 
 doc/stork_ctrl_layout.png: $(CTRL_GDS) layout/picture.py
