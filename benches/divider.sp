@@ -38,12 +38,14 @@ foreach tag wide fine
 end
 
 * divout with stork_ctrl as transistors, wide range, reset released at 1 ns. Its cells cost about
-* five times the rest of the circuit, so this pass runs at 5 ps, which moves no count, and it ends
-* after four divout periods at the lowest carrier, whose first rise follows the fifth div32 edge
+* five times the rest of the circuit, so this pass runs at 8 ps with a looser truncation error,
+* which read the carrier 1.4 % slow at slow_hot but moves no count, and it ends after four divout
+* periods at the lowest carrier, whose first rise follows the fifth div32 edge
 alterparam range_high=0
 alterparam ctrl_logic=1
 reset
-tran 5p 22n 6n 5p
+option trtol=20
+tran 8p 22.5n 6n 8p
 linearize
 let vout = v(rfout)
 let divout = v(divout)

@@ -15,9 +15,10 @@
 * need no divided output
 .param whole_prescaler=0
 
-* with the whole prescaler, 1 puts stork_ctrl's synthesised cells on div32 and 0 the input stage of
-* their clock pins alone, for the runs that read no divout: the cells cost about five times the rest
-* of the circuit in a transient
+* with the whole prescaler, 1 puts stork_ctrl's synthesised cells and its pin cells on div32, and 0
+* the input stage of their clock pins alone, for the runs that read no divout: the cells cost about
+* five times the rest of the circuit in a transient. The pin cells come with the logic, so every
+* other run sees the pins' sources alone
 .param ctrl_logic=1
 
 * scale of the tank line, feed and centre-tap loss below; the tolerance rows take it to 2
@@ -87,15 +88,14 @@ xdecap_tank VDD VSS decoupling_tank
 xdecap_load LOAD_FEED VSS decoupling_load
 xdecap_digital VDDD VSS decoupling_digital
 
-* control pins on vddd, each pulled low when open
-xreset_pin RESET_N RESET_N_IN VDDD VSS digital_input
-xdiv0_pin DIV0 DIV0_IN VDDD VSS digital_input
-xdiv1_pin DIV1 DIV1_IN VDDD VSS digital_input
-
 * divided output from the tank nodes
 .if (whole_prescaler == 1)
 xdivider TP TN DIV32 VDDD VSS prescaler
 .if (ctrl_logic == 1)
+* control pins on vddd, each pulled low when open, and the logic behind them
+xreset_pin RESET_N RESET_N_IN VDDD VSS digital_input
+xdiv0_pin DIV0 DIV0_IN VDDD VSS digital_input
+xdiv1_pin DIV1 DIV1_IN VDDD VSS digital_input
 xctrl DIV32 RESET_N_IN DIV0_IN DIV1_IN DIVOUT_REG VDDD VSS stork_ctrl
 xdivout_pin DIVOUT_REG DIVOUT VDDD VSS divout_driver
 .else
