@@ -105,14 +105,14 @@ clean:
 test:
 	python3 -m pytest -q tests
 
-vco: netlists layout extracted
+vco: netlists ctrl-netlist layout extracted
 	signoff sim signoff/stork.toml vco --corner tt
 
 # the model alone at every corner, VTUNE in 10 mV steps in both ranges: too long for ci
 # signoff sim reports the model rows as not measured here, so the curves themselves decide
 CURVE_STEP ?= 0.01
 
-model-curves: netlists layout extracted
+model-curves: netlists ctrl-netlist layout extracted
 	@mkdir -p build/model
 	-signoff sim signoff/stork.toml model --corner tt,slow_cold,fast_hot,slow_hot,fast_cold -j 5 \
 	  --at curve_step=$(CURVE_STEP) --out build/model/runs > build/model/runs.log 2>&1
@@ -122,7 +122,7 @@ model-curves: netlists layout extracted
 # too long for ci, which runs the row's three band frequencies alone
 SENSITIVITY_JOBS ?= 5
 
-sensitivity-curve: netlists layout extracted
+sensitivity-curve: netlists ctrl-netlist layout extracted
 	@mkdir -p build/sensitivity
 	signoff sim signoff/stork.toml divider_sensitivity --corner tt,slow_cold,fast_hot,slow_hot,fast_cold \
 	  -j $(SENSITIVITY_JOBS) --at sensitivity_curve=1 --out build/sensitivity/runs > build/sensitivity/runs.log 2>&1 \
@@ -133,7 +133,7 @@ sensitivity-curve: netlists layout extracted
 # a missed row is printed in build/margins/rows.txt, which the datasheet records, so none stops make
 MARGIN_SIM := signoff sim margins/stork.toml
 
-margins: netlists layout extracted
+margins: netlists ctrl-netlist layout extracted
 	@mkdir -p build/margins
 	-$(MARGIN_SIM) vco --corner tt,slow_cold,fast_hot,slow_hot,fast_cold --at lsupply=1n \
 	  --out build/margins/supply > build/margins/supply.log 2>&1
@@ -152,7 +152,7 @@ IREF_POINTS ?= 80u,85u,90u,110u,120u,130u
 IREF_JOBS ?= 6
 IREF_SIM := signoff sim signoff/stork.toml --corner tt,slow_cold,fast_hot,slow_hot,fast_cold --samples 0 -j $(IREF_JOBS)
 
-iref-range: netlists layout extracted
+iref-range: netlists ctrl-netlist layout extracted
 	@mkdir -p build/iref
 	-$(IREF_SIM) output --at vtune=0.2,0.6,0.9,1.0 --at iref_dc=$(IREF_POINTS) \
 	  --out build/iref/output > build/iref/output.log 2>&1

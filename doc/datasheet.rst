@@ -59,7 +59,7 @@ Ports
    * - VDDD
      - supply
      - 1.14 to 1.26 V, as VDD
-     - supply of the prescaler
+     - supply of the prescaler and stork_ctrl
    * - VSS
      - ground
      - 0 V
@@ -83,6 +83,20 @@ Ports
      - 24.00 to 24.25 GHz
      - carrier into 50 ohm, AC-coupled, any load within VSWR 2, never
        open while VDD is up
+   * - DIVOUT
+     - CMOS output on VDDD
+     - VSS to VDDD
+     - the carrier over 64, 128, 256 or 512, into one CMOS gate and 50 fF;
+       low in reset
+   * - DIV[1:0]
+     - static inputs on VDDD
+     - VSS or VDDD
+     - ratio select, 0 for the carrier over 64 to 3 for 512; an open pin
+       reads low
+   * - RESET_N
+     - input on VDDD
+     - VSS or VDDD
+     - low holds stork_ctrl in reset with DIVOUT low; an open pin reads low
 
 Operating conditions
 --------------------
@@ -748,14 +762,17 @@ A prescaler on its own supply VDDD divides the tank's half carrier by 32. The
 divider tap, a differential npn13G2 pair AC-coupled to TP and TN through
 5.2 fF cap_cmim, drives four static CML divide-by-two stages of sg13_lv MOS
 (12, 6, 3 and 1.5 GHz inputs), and cml_to_cmos turns the last stage's output
-into DIV32, rail to rail on VDDD. DIV32 is internal and will clock the ratio
-select, which is not built yet, so the benches load it with the clock
-inverters of four kit flip-flops and 20 fF. Every figure in this section
-comes from ``signoff run signoff/stork.toml`` in ``bash .ci/run`` on a clean
-clone of commit b9db5b7, with the core extracted and the prescaler as
-schematics, except where a row says otherwise. The divider bench measures
-over one window of at least four DIV32 periods that opens 8 ns after the
-operating point, and takes the carrier at RFOUT. Min and Max are taken over
+into DIV32, rail to rail on VDDD. DIV32 is internal and clocks stork_ctrl,
+which divides it again into DIVOUT (section DIVOUT below). Every figure in
+this section comes from ``signoff run signoff/stork.toml`` in ``bash .ci/run``
+on a clean clone of commit 0e15670, with the core extracted, the prescaler
+and the pin cells as schematics and stork_ctrl as the kit's transistor
+netlists of its cells, except where a row says otherwise. The divider bench
+reads DIV32 in two passes at 1 ps, one a range, over one window of at least
+four DIV32 periods that opens 8 ns after the operating point, with DIV32
+driving the input stage of stork_ctrl's clock pins alone, and DIVOUT in a
+third pass at 8 ps with stork_ctrl as transistors (note on stork_ctrl as
+transistors). It takes the carrier at RFOUT. Min and Max are taken over
 the five corners and the points that a row names, and Typ is the figure at
 tt, in the wide range at VTUNE 0.2 V where the row has ranges and points.
 
@@ -779,58 +796,58 @@ tt, in the wide range at VTUNE 0.2 V where the row has ranges and points.
      - 31.98 to 32.02
    * - DIV32 frequency
      - both ranges, VTUNE 0.2 and 1.0 V
-     - 0.702
-     - 0.723
+     - 0.700
+     - 0.721
      - 0.807
      - GHz
      -
    * - DIV32 duty cycle
      - both ranges, VTUNE 0.2 and 1.0 V
-     - 49.77
-     - 49.84
-     - 50.29
+     - 49.69
+     - 49.69
+     - 50.40
      - %
      - 40 to 60 (own row)
    * - Duty cycle of cml_to_cmos alone, distance from 50 %
      - 0.35 and 0.81 GHz, 0.25 V of CML swing through 1 kohm, no mismatch
-     - 0.09
-     - 0.31
-     - 1.00
+     - 0.08
+     - 0.27
+     - 1.01
      - %
      - at most 5 (own row); with mismatch up to 8.3 % (design review B3)
    * - Largest divider product at RFOUT
      - within 2 GHz of the carrier, both ranges
-     -
-     - -100.0
-     - -74.8
+     - 
+     - -84.3
+     - -84.3
      - dBc
      - at most -30 (own row), -40 (stretch)
    * - Largest common-mode product at TP and TN
      - within 2 GHz of the carrier, against its common mode
-     -
-     - -103.8
-     - -76.1
+     - 
+     - -94.8
+     - -89.7
      - dB
      - at most -45 (stretch)
    * - Largest differential product at TP and TN
      - within 2 GHz of the tank frequency, against the swing
-     -
-     - -109.4
-     - -77.6
+     - 
+     - -106.4
+     - -89.7
      - dB
      - at most -50 (stretch)
    * - Ratio error after power-on
      - 13 to 21 ns, 8 samples, VTUNE 0.2 and 1.0 V, slow_cold
-     - 0.0004
-     -
-     - 0.0054
+     - 0.0002
+     - 
+     - 0.0079
      - %
      - at most 0.1 (own row)
    * - Current from VDDD
-     - wide range, VTUNE 0.6 V
-     -
-     - 5.54
-     -
+     - wide range, VTUNE 0.6 V, stork_ctrl running, over one DIVOUT period
+     - 
+     - 5.89
+     - 
      - mA
      - at most 6 (own row)
    * - Tank load of the tap per side
@@ -862,8 +879,8 @@ tt, in the wide range at VTUNE 0.2 V where the row has ranges and points.
      - mV
      - at most 150 (own row)
 
-The typical spur at RFOUT is at tt, VTUNE 0.2 V, and the largest, -74.8 dBc,
-at fast_cold, VTUNE 1.0 V, wide range, 0.81 GHz below the carrier. The schematic holds no
+The largest spur at RFOUT, -84.3 dBc, lies at tt, VTUNE 0.2 V, in the wide
+range, 1.44 GHz below the carrier. The schematic holds no
 shared ground, substrate or supply path between the prescaler and the tank,
 so these products are only what the tap and the two supplies pass. The
 model's term for the tap, from its large-signal drive, is 2.0 to 2.3 fF
@@ -894,8 +911,11 @@ driven from a sine in place of the tank (design review P1) divided up to
 and failed at 12.8 GHz. An inductor-free tap with more clock needs more
 current than the 6 mA budget leaves, and is open on the pending list.
 
-The prescaler draws 5.54 mA from VDDD at tt (6.65 mW), which brings the
-IP's total to 26.2 mW with VDD and IREF (clean-clone run of commit 678baaf). Its stages are biased by resistor
+The prescaler and stork_ctrl draw 5.89 mA from VDDD at tt (7.1 mW), which
+brings the IP's total to 26.6 mW with VDD and IREF. stork_ctrl, its pin cells
+and DIVOUT's load take about 0.35 mA of it, the difference against commit
+54b9457, whose benches loaded DIV32 with the clock inverters of four
+flip-flops. The prescaler's stages are biased by resistor
 mirrors on VDDD, so the current follows VDDD and the corner. In the tap
 bench, which holds the tap with the first two stages, that part draws 2.8 mA
 at slow_cold and 5.5 mA at fast_hot.
@@ -911,6 +931,264 @@ the 1.65 V rating. No bench prints the prescaler's peak gate voltage. The
 largest DC current of a stage, 2.8 mA in the first stage at fast_hot, splits
 over two tails of 96 fingers each. These are counted from the bench figures
 and the schematics, not from a layout, since the prescaler is not drawn.
+
+DIVOUT
+~~~~~~
+
+stork_ctrl divides DIV32 by 2, 4, 8 or 16 as DIV[1:0] selects, and
+divout_driver takes its last register to the DIVOUT pin, rail to rail on
+VDDD, into one CMOS gate and 50 fF. DIVOUT is low while RESET_N is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 24
+
+   * - DIV[1:0]
+     - DIVOUT
+     - at a 24.125 GHz carrier
+   * - 0
+     - carrier over 64
+     - 376.95 MHz
+   * - 1
+     - carrier over 128
+     - 188.48 MHz
+   * - 2
+     - carrier over 256
+     - 94.24 MHz
+   * - 3
+     - carrier over 512
+     - 47.12 MHz
+
+The divider bench holds DIV at 0 and releases RESET_N at 1 ns, and its third
+pass reads the carrier at RFOUT against DIVOUT over at least four DIVOUT
+periods, wide range, at VTUNE 0.2 and 1.0 V, with stork_ctrl as the kit's
+transistor netlists of its cells at an 8 ps step, where the carrier runs
+1.4 % slow but every count holds (note on stork_ctrl as transistors). The other codes are shown by ``ctrl_rtl`` in Icarus, on the
+RTL and on the gate-level netlist, and by ``make ctrl-gates``, which runs
+the transistor netlist alone through its pin cells with DIV32 at 0.83 GHz
+from a kit inverter and measures one DIVOUT period of each code after a
+reset (five corners, one ``signoff sim`` a corner, on the bench of commit
+56b5a13).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 8 8 8 7 17
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+   * - Carrier over DIVOUT
+     - DIV 0, wide range, VTUNE 0.2 and 1.0 V
+     - 63.997
+     - 64.000
+     - 64.002
+     -
+     - 63.95 to 64.05
+   * - DIVOUT frequency
+     - DIV 0, wide range, VTUNE 0.2 and 1.0 V, half the DIV32 of the 1 ps
+       pass
+     - 0.350
+     - 0.360
+     - 0.404
+     - GHz
+     -
+   * - DIVOUT duty cycle
+     - DIV 0, wide range, VTUNE 0.2 and 1.0 V
+     - 49.69
+     - 49.86
+     - 50.02
+     - %
+     -
+   * - DIVOUT rise, 10 to 90 %
+     - DIV 0, one CMOS gate and 50 fF
+     - 58
+     - 83
+     - 112
+     - ps
+     -
+   * - DIVOUT fall, 90 to 10 %
+     - DIV 0, one CMOS gate and 50 fF
+     - 55
+     - 73
+     - 102
+     - ps
+     -
+   * - DIV32 periods in a DIVOUT period
+     - DIV 1, 2 and 3, 0.83 GHz, ``make ctrl-gates``
+     - 3.998, 7.999, 15.997
+     - 4.000, 8.000, 15.999
+     - 4.002, 8.002, 16.001
+     -
+     - 4, 8, 16
+   * - DIVOUT duty cycle
+     - DIV 0 to 3, 0.83 GHz, ``make ctrl-gates``
+     - 49.49
+     - 49.97 to 49.99
+     - 50.13
+     - %
+     -
+   * - DIVOUT rise and fall, 10 to 90 %
+     - DIV 0 to 3, 0.83 GHz, ``make ctrl-gates``
+     - 55 (fall, fast_cold)
+     - 88 and 79
+     - 115 and 109 (slow_hot)
+     - ps
+     -
+   * - DIVOUT in reset
+     - ``make ctrl-gates``
+     -
+     - 0.66
+     - 1.05
+     - mV
+     -
+   * - Current from VDDD of stork_ctrl and its pin cells
+     - 0.83 GHz, DIV 0 to 3, ``make ctrl-gates``
+     - 0.30
+     - 0.33 to 0.37
+     - 0.41
+     - mA
+     -
+
+Min, Typ and Max of the divider bench are taken over the five corners and
+both VTUNE points of the clean-clone run named at the head of this section,
+and Typ is the figure at tt, VTUNE 0.2 V. The figures of ``make ctrl-gates``
+come from one period of each code after a reset, so its ratios spread by a
+few picoseconds of period-to-period jitter. An open DIV or RESET_N pin reads
+at most 2.1 mV at its cell's output (fast_hot, ``make ctrl-gates``), so an
+open RESET_N holds stork_ctrl in reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40
+
+   * - Event
+     - DIVOUT
+   * - RESET_N falls
+     - falls at once, through the reset of its register; about 1.1 ns from
+       the pin at slow_cold (a probe run of the ctrl_gates deck)
+   * - RESET_N rises
+     - stork_ctrl leaves reset on the fourth DIV32 edge after it, or on the
+       first edge after that on which two successive samples of DIV agree,
+       and DIVOUT rises on the next edge: five DIV32 periods, about 7 ns at
+       the lowest DIV32
+   * - DIV changes
+     - the new code is taken as the count of DIV32 wraps, every 16 periods,
+       where two successive samples agree, at most 20 DIV32 periods after
+       the pins change; every DIVOUT period is a whole one of the old ratio
+       or of the new
+
+RESET_N may be asserted at any time. It must stay low for at least 2.5 ns,
+two DIV32 periods, which is the shortest reset that the benches ran on
+transistors. The two bits of DIV must change within 1 ns of each other,
+less than one DIV32 period: bits that arrive on adjacent DIV32 edges are
+filtered, but bits more than a period apart can run the code between them
+for one count of 16 DIV32 periods (design review L2).
+
+stork_ctrl
+~~~~~~~~~~
+
+stork_ctrl is synthesisable SystemVerilog (``rtl/stork_ctrl.sv``) clocked by
+DIV32 on VDDD. All its registers are cleared asynchronously by RESET_N or by
+the release synchroniser.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 10 40
+
+   * - Register
+     - Bits
+     - Reset
+     - Function
+   * - div_meta, div_sync, div_last
+     - 2 each
+     - 00
+     - synchroniser of DIV and the sample before
+   * - reset_chain
+     - 4
+     - 0000
+     - release synchroniser, asserted by RESET_N at once
+   * - count
+     - 4
+     - 0
+     - free-running count of DIV32
+   * - wrap
+     - 1
+     - 1
+     - count wraps on this edge
+   * - take
+     - 1
+     - 1
+     - the two last samples of DIV agree
+   * - code
+     - 2
+     - 00
+     - the code in force
+   * - divout
+     - 1
+     - 0
+     - DIVOUT before divout_driver
+
+Each ratio's period divides the count's 16 states, so a code taken as the
+count wraps gives whole periods. DIVOUT is the selected bit of the count,
+inverted, one edge later. The longest path runs from a register through two
+gates to a register, because at the slow Liberty corner a gate takes 0.18 to
+0.31 ns (note on stork_ctrl's setup).
+
+``rtl/flow/ctrl_flow.tcl`` runs the kit's stock OpenROAD flow on it with the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 1.1 ns
+clock on DIV32, a 5 % derate and DIVOUT loaded by one gate and 50 fF, and
+times the routed design with its extracted parasitics one corner at a time.
+The figures below come from the ``ctrl_flow`` bench of the clean-clone run
+named at the head of this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 14
+
+   * - Figure
+     - Value
+     - Limit
+   * - DRC violations after detailed routing
+     - 0
+     - 0
+   * - worst setup slack, slow corner
+     - +0.072 ns
+     - at least 0
+   * - worst hold slack, fast corner
+     - +0.112 ns
+     - at least 0
+   * - standard cells, less fill and tap
+     - 51
+     -
+   * - cell area
+     - 1300.9 um2
+     -
+   * - die, with the kit's power ring
+     - 140 by 140 um
+     -
+
+The flow's own synthesis places 19 flip-flops. The transistor netlist that
+stork instantiates comes from a separate Yosys run on the typical Liberty
+(``rtl/synth.tcl``): 46 kit cells, 19 of them flip-flops, with 752 MOS devices, written as
+SPICE over the kit's cell subcircuits in their own pin order
+(``rtl/spice_netlist.tcl``), with no routed parasitics. Icarus runs the
+self-checking bench and the reset test on the RTL and on that gate-level
+netlist (``ctrl_rtl``): every code, a reset at every edge of the count,
+every change of DIV at every edge of the count, and changes whose bits cross
+on adjacent edges, while running and as RESET_N rises, each against a
+behavioural model and a monitor of every period and pulse width, with 0
+failures and 0 unknown outputs after reset.
+
+.. figure:: stork_ctrl_layout.png
+   :alt: routed stork_ctrl
+
+   stork_ctrl after ``make ctrl-flow`` and ``make ctrl-picture`` on the tree
+   of commit 6e5464d: the cells in the middle of the 100 by 100 um core, fill
+   around them, and the kit's power ring.
 
 Layout
 ------
@@ -937,6 +1215,36 @@ are not in that area. The sixteen
 
 Application notes
 -----------------
+
+Synthesiser loop
+~~~~~~~~~~~~~~~~
+
+DIVOUT gives a synthesiser's phase detector the carrier over N = 64 x 2^DIV,
+so that an integer-N loop with a reference of the wanted carrier over N, or a
+fractional-N loop whose own divider counts DIVOUT, locks the carrier. The
+loop's charge pump and filter drive VTUNE. The model's run of commit
+b33ed2b puts the wide range's tuning gain at its peak at 4.2 to 4.8 GHz/V and
+below 1 GHz/V at VTUNE 0.3 V, and the fine range's at about 0.7 GHz/V
+(section Frequency model, three corners), so the loop gain changes several times over the span and the filter must be
+stable across it. Every row is judged with VTUNE inside 0.2 to 1.0 V, and the
+loop must hold it there. Beyond that span the first divider stage's margin
+is not shown (design review R37), and the varactors' oxide nears its rating
+at VTUNE 1.2 V (design review R35).
+
+Hold RESET_N low while VDD and VDDD come up, and release it once the
+supplies have settled. DIVOUT is low until stork_ctrl leaves reset and rises
+five DIV32 periods after the release, about 7 ns, which starts its first
+whole period, so the phase detector can be enabled at that edge. DIV may
+change while the loop runs, and DIVOUT then changes ratio within 20 DIV32
+periods without a short pulse, but the loop sees its divider ratio step and
+must reacquire. The two bits of DIV must change within 1 ns of each other.
+
+DIVOUT's edges follow the carrier through the tap, four CML stages,
+cml_to_cmos and stork_ctrl. DIV32's delay moves with VDDD, about 0.8 ps per
+mV at slow_hot (design review R32), so noise on VDDD inside the loop's
+bandwidth becomes phase noise of the carrier. Feed VDDD from a quiet regulator
+and route DIVOUT to the phase detector as a CMOS line of at most one gate and
+50 fF, as the benches load it.
 
 Wake-up
 ~~~~~~~
@@ -1067,8 +1375,8 @@ built, the fine-range tolerance is the one that an inductor must meet.
 VDDD
 ~~~~
 
-VDDD feeds the prescaler alone, so that the dividers' switching current stays
-off the tank's decoupling, and it will also feed the ratio-select logic. It
+VDDD feeds the prescaler and stork_ctrl, so that their switching current
+stays off the tank's decoupling. It
 must sit within the same 1.14 to 1.26 V as VDD, because the tap's collectors
 and the stages' loads sit on it and every figure here was taken with VDDD
 equal to VDD. STORK holds 5 pF of its own cap_cmim decoupling on VDDD, half of

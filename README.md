@@ -1,6 +1,6 @@
 # STORK
 
-STORK is a 24 GHz push-push LC VCO for a body-worn contactless vital-sign radar in IHP SG13G2. A cross-coupled npn13G2 pair oscillates near 12 GHz. Its bases are driven from the opposite collectors through cap_cmim dividers, and the common node CN of the dividers cancels the fundamental and carries the second harmonic. A degenerated common-emitter npn13G2 buffer takes CN to a load inductor and couples the carrier into 50 ohm. The static pin RANGE selects a wide tuning range for FMCW ranging or a fine range for CW Doppler sensing. A prescaler on its own supply VDDD takes the half carrier from the tank and divides it by 32 into DIV32, the clock of the synthesiser loop's ratio select, which is not built yet.
+STORK is a 24 GHz push-push LC VCO for a body-worn contactless vital-sign radar in IHP SG13G2. A cross-coupled npn13G2 pair oscillates near 12 GHz. Its bases are driven from the opposite collectors through cap_cmim dividers, and the common node CN of the dividers cancels the fundamental and carries the second harmonic. A degenerated common-emitter npn13G2 buffer takes CN to a load inductor and couples the carrier into 50 ohm. The static pin RANGE selects a wide tuning range for FMCW ranging or a fine range for CW Doppler sensing. A prescaler on its own supply VDDD takes the half carrier from the tank and divides it by 32 into DIV32, and stork_ctrl, the IP's only logic, divides DIV32 by 2, 4, 8 or 16 into DIVOUT, the carrier over 64 to 512 for a synthesiser loop's phase detector, as the pins DIV[1:0] select.
 
 ```
               VDD ──┬──────────────────┬──────────────────┐
@@ -19,6 +19,8 @@ STORK is a 24 GHz push-push LC VCO for a body-worn contactless vital-sign radar 
                          tail_mirror ── IREF      output_network ── RFOUT
 
    TP TN ── divider_tap ── divider_stage x4 (12, 6, 3, 1.5 GHz in) ── cml_to_cmos ── DIV32   (all on VDDD)
+                                                                                     │
+                           DIV[1:0], RESET_N ── digital_input ── stork_ctrl ── divout_driver ── DIVOUT
 ```
 
 ## Ports
@@ -26,20 +28,23 @@ STORK is a 24 GHz push-push LC VCO for a body-worn contactless vital-sign radar 
 | Port | Direction | Range | Function |
 |---|---|---|---|
 | VDD | supply | 1.14 to 1.26 V | supply of the VCO |
-| VDDD | supply | 1.14 to 1.26 V, as VDD | supply of the prescaler, with 5 pF of its own decoupling |
+| VDDD | supply | 1.14 to 1.26 V, as VDD | supply of the prescaler and stork_ctrl, with 5 pF of its own decoupling |
 | VSS | ground | 0 V | ground and substrate |
 | VTUNE | analog input | 0.2 to 1.0 V | tuning voltage, gate load only |
 | RANGE | static input | VSS or VDD | low selects the wide range, high the fine range; an open pin reads low |
 | IREF | current input | 100 uA into the pin (90 to 100 uA measured with RFOUT into VSWR 2, 90 to 130 uA into 50 ohm, see the datasheet) | reference of the tail mirror |
 | RFOUT | RF output | 24.0 to 24.25 GHz | carrier into 50 ohm, AC-coupled; any load within VSWR 2, never open while VDD is up |
+| DIVOUT | CMOS output on VDDD | VSS to VDDD | the carrier over 64, 128, 256 or 512, into one CMOS gate and 50 fF; low in reset |
+| DIV[1:0] | static inputs on VDDD | VSS or VDDD | ratio select, 0 for the carrier over 64 to 3 for 512; an open pin reads low |
+| RESET_N | input on VDDD | VSS or VDDD | low holds stork_ctrl in reset with DIVOUT low; an open pin reads low |
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash .ci/run` on a clean clone, commit 678baaf; the clean-clone run of commit 88bb41f gives the same figures), with the drawn stork_core extracted by Magic (capacitance only, its fingers merged) and every other block as a schematic. Every bench feeds VDD and VDDD each through 0.1 ohm in series with 0.5 nH. The tank line, feed, centre-tap and EN loop inductance and the line, feed and centre-tap loss that extraction cannot see are estimates in `spice/stork.spice`. Limit is the specification's. Typical is the figure at tt and VTUNE 0.6 V, or at the point that the row names, and for a figure taken over the whole VTUNE span (a tuning range, a gain ratio or the model's error) it is that figure at tt. Worst is the worst value over the five corners of the lock, tt, slow_cold (ss, 1.14 V, -20 C), fast_hot (ff, 1.26 V, 85 C), slow_hot (ss, 1.14 V, 85 C) and fast_cold (ff, 1.26 V, -20 C), and over the VTUNE points and mismatch samples that the row has. Where gives the corner and VTUNE point of the worst value, or tt for a row that is judged at tt alone. Every row runs with the prescaler's tap and first stage on the tank, the first stage loaded by the second stage's clock inputs as series RC (note on the prescaler front's load), and the divider, vco, power and startup benches with the whole prescaler. The tap lowers the carrier by 0.15 to 0.17 % at tt against the run of commit 0dfea92, before the prescaler (wide range 23.198 to 25.272 GHz there, fine range 23.952 to 24.317 GHz), and the datasheet's electrical characteristics still quote that earlier run. The buffer is two cells of eight emitters with a replica bias of one sixteenth, a 30 ohm load feed and a 300 pH load (design review, section Output stage with two cells and a replica bias, and the note on the load inductor's retune).
+Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash .ci/run` on a clean clone, commit 0e15670), with the drawn stork_core extracted by Magic (capacitance only, its fingers merged), stork_ctrl as the kit's transistor netlists of its synthesised cells and every other block as a schematic. Every bench feeds VDD and VDDD each through 0.1 ohm in series with 0.5 nH. The tank line, feed, centre-tap and EN loop inductance and the line, feed and centre-tap loss that extraction cannot see are estimates in `spice/stork.spice`. Limit is the specification's. Typical is the figure at tt and VTUNE 0.6 V, or at the point that the row names, and for a figure taken over the whole VTUNE span (a tuning range, a gain ratio or the model's error) it is that figure at tt. Worst is the worst value over the five corners of the lock, tt, slow_cold (ss, 1.14 V, -20 C), fast_hot (ff, 1.26 V, 85 C), slow_hot (ss, 1.14 V, 85 C) and fast_cold (ff, 1.26 V, -20 C), and over the VTUNE points and mismatch samples that the row has. Where gives the corner and VTUNE point of the worst value, or tt for a row that is judged at tt alone. Every row runs with the prescaler's tap and first stage on the tank, the first stage loaded by the second stage's clock inputs as series RC (note on the prescaler front's load), and the divider, vco, power and startup benches with the whole prescaler. stork_ctrl runs as transistors in the power bench and in the divider bench's third pass, which reads DIVOUT, and the other whole-prescaler runs load DIV32 with the input stage of its clock pins alone (note on stork_ctrl as transistors). The tap lowers the carrier by 0.15 to 0.17 % at tt against the run of commit 0dfea92, before the prescaler (wide range 23.198 to 25.272 GHz there, fine range 23.952 to 24.317 GHz), and the datasheet's electrical characteristics still quote that earlier run. The buffer is two cells of eight emitters with a replica bias of one sixteenth, a 30 ohm load feed and a 300 pH load (design review, section Output stage with two cells and a replica bias, and the note on the load inductor's retune).
 
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
-| carrier, wide range, VTUNE 0.6 V | at least -10 dBm | -2.5 dBm at 23.47 GHz | -5.5 dBm | slow_hot |
+| carrier, wide range, VTUNE 0.6 V | at least -10 dBm | -2.5 dBm at 23.47 GHz | -5.4 dBm | slow_hot |
 | wide tuning range | at least 6 % | 8.8 % | 7.2 % | fast_hot |
 | wide range at typical | 24.00 to 24.25 GHz covered | 23.071 to 25.189 GHz | | tt |
 | fine tuning range | at least 250 MHz | 378 MHz | 323 MHz | fast_hot |
@@ -52,13 +57,19 @@ Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash
 | fundamental at the output, fine range, 8 samples at VTUNE 0.2, 0.6, 1.0 V | at most -15 dBc | | -39.9 dBc | tt, VTUNE 1.0 V |
 | start-up, wide range, 8 samples, VTUNE 0.2 and 1.0 V | at least -13 dBm | | -6.7 dBm | slow_cold, VTUNE 0.2 V |
 | start-up, fine range, 8 samples, VTUNE 0.2 and 1.0 V | at least -13 dBm | | -4.0 dBm | slow_cold, VTUNE 0.2 V |
-| total power, VDD, VDDD and IREF | at most 30 mW | 26.2 mW | | tt |
+| total power, VDD, VDDD and IREF, stork_ctrl running | at most 30 mW | 26.6 mW | | tt |
 | phase noise at 1 MHz (stretch, Leeson estimate from .noise) | at most -92 dBc/Hz | -99.3 dBc/Hz | -98.7 dBc/Hz | slow_hot |
 | model against the extracted transistors, wide range, VTUNE 0.2 to 1.0 V | within 1 % | 0.68 % | 0.87 % | slow_cold |
 | model against the extracted transistors, fine range, VTUNE 0.2 to 1.0 V | within 1 % | 0.20 % | 0.44 % | slow_cold |
 | carrier at RFOUT over DIV32, both ranges, VTUNE 0.2 and 1.0 V | 31.98 to 32.02 | 32.000 | 31.999 | slow_cold, VTUNE 0.2 V |
+| carrier at RFOUT over DIVOUT, DIV 0, wide range, VTUNE 0.2 and 1.0 V | 63.95 to 64.05 | 64.000 | 63.997 | slow_hot, VTUNE 0.2 V |
+| stork_ctrl against its behavioural model in Icarus, RTL and gate-level netlist | 0 failures | 0 | | |
+| stork_ctrl's outputs unknown after reset, in Icarus | 0 | 0 | | |
+| DRC violations of the routed stork_ctrl | 0 | 0 | | |
+| worst setup slack of stork_ctrl, 1.1 ns, 5 % derate | at least 0 ns | | +0.072 ns | slow Liberty corner |
+| worst hold slack of stork_ctrl, 5 % derate | at least 0 ns | | +0.112 ns | fast Liberty corner |
 
-The project adds binding rows of its own, from the same run: every HBT's peak VCE at most 1.5 V at fast_cold over the nine VTUNE points (1.357 V, VTUNE 0.9 V), with RFOUT into VSWR 2 at four phases (100, 40 + 30j, 25 and 40 - 30j ohm) at both fast corners (1.433 V, fast_cold, VTUNE 0.8 V, into 40 - 30j ohm, and 1.429 V into 100 ohm; 1.256 V at fast_hot, VTUNE 0.9 V), Q3's collector current at most 0.3 mA for each of its 80 collector contacts at both fast corners (0.205 mA, fast_hot), and the varactors' peak gate-to-channel and gate-to-bulk voltage at most 1.65 V, the thin-oxide rating, at both fast corners (1.543 V, fast_cold, VTUNE 1.0 V). For the prescaler they hold DIV32's duty cycle within 40 to 60 % (49.78 to 50.41 %) and that of cml_to_cmos driven alone within 5 % of 50 % (at most 1.0 %, slow_cold, at 0.35 and 0.81 GHz, without mismatch; design review B3), the largest divider product at RFOUT within 2 GHz of the carrier at most -30 dBc (-86.6 dBc, fast_hot, VTUNE 0.2 V), the ratio's error 13 to 21 ns after power-on within 0.1 % for every start-up sample at slow_cold (at most 0.0052 %), the prescaler's current at most 6 mA at tt (5.54 mA), the tap's load at most 10 fF and 0.1 mS per side (4.75 fF and 0.033 mS), and the first stage dividing with at most 150 mV per side over 10.5 to 13.5 GHz (127.8 mV, fast_hot, 10.5 GHz). The output spans 9.3 dB over the five corners, both ranges and every VTUNE point run (-8.01 dBm at slow_hot, wide, VTUNE 0.2 V, to +1.31 dBm at fast_cold, wide, VTUNE 0.9 V), which is above the 6 dB that the architecture aims at and stands on the pending list with its attempts. The buffer carries 7.60 to 16.45 mA at its DC point with its collector fed as in the VCO, 15.98 to 16.06 times the replica's current (`buffer_dc`, the buffer and its bias as schematics). After power-on at slow_cold the carrier settles within 2 MHz of its final value 9.1 to 14.5 ns after the supply ramp starts in the wide range and 15.8 to 16.9 ns in the fine range, and DIV32 within 0.1 % of the carrier over 32 from 9.9 to 12.2 ns (startup bench; the datasheet's wake-up table).
+The project adds binding rows of its own, from the same run: every HBT's peak VCE at most 1.5 V at fast_cold over the nine VTUNE points (1.351 V, VTUNE 0.9 V), with RFOUT into VSWR 2 at four phases (100, 40 + 30j, 25 and 40 - 30j ohm) at both fast corners (1.432 V, fast_cold, VTUNE 0.8 V; 1.266 V at fast_hot, VTUNE 0.9 V), Q3's collector current at most 0.3 mA for each of its 80 collector contacts at both fast corners (0.205 mA, fast_hot), and the varactors' peak gate-to-channel and gate-to-bulk voltage at most 1.65 V, the thin-oxide rating, at both fast corners (1.543 V, fast_cold, VTUNE 1.0 V). For the prescaler they hold DIV32's duty cycle within 40 to 60 % (49.69 to 50.40 %) and that of cml_to_cmos driven alone, loaded by the input stage of stork_ctrl's 19 clock pins, within 5 % of 50 % (at most 1.0 %, slow_cold, at 0.35 and 0.81 GHz, without mismatch; design review B3), the largest divider product at RFOUT within 2 GHz of the carrier at most -30 dBc (-84.3 dBc, tt, VTUNE 0.2 V), the ratio's error 13 to 21 ns after power-on within 0.1 % for every start-up sample at slow_cold (at most 0.0079 %), the current from VDDD at most 6 mA at tt with stork_ctrl running (5.89 mA, 0.35 mA above commit 54b9457, whose benches loaded DIV32 with the clock inverters of four flip-flops in place of stork_ctrl), the tap's load at most 10 fF and 0.1 mS per side (4.75 fF and 0.033 mS), and the first stage dividing with at most 150 mV per side over 10.5 to 13.5 GHz (127.8 mV, fast_hot, 10.5 GHz). stork_ctrl's own rows come from its command benches: ctrl_rtl runs the self-checking bench and the reset test in Icarus on the RTL and on the gate-level netlist of its synthesis, and ctrl_flow runs the kit's stock OpenROAD flow, which places 51 cells (19 flip-flops, 1300.9 um2 of cells) and routes them with no violation. The output spans 9.3 dB over the five corners, both ranges and every VTUNE point run (-8.01 dBm at slow_hot, wide, VTUNE 0.2 V, to +1.31 dBm at fast_cold, wide, VTUNE 0.9 V, clean-clone run of commit 678baaf, whose output circuit this run repeats), which is above the 6 dB that the architecture aims at and stands on the pending list with its attempts. The buffer carries 7.60 to 16.45 mA at its DC point with its collector fed as in the VCO, 15.98 to 16.06 times the replica's current (`buffer_dc`, the buffer and its bias as schematics). After power-on at slow_cold the carrier settles within 2 MHz of its final value 9.1 to 13.5 ns after the supply ramp starts in the wide range and 15.8 to 16.9 ns in the fine range, and DIV32 within 0.1 % of the carrier over 32 from 10.4 to 13.5 ns (startup bench; the datasheet's wake-up table).
 
 The mismatch samples draw one variation for each merged group of fingers, which overstates the length and width mismatch of the varactors and the range switch (see the note on extracted fingers).
 
@@ -78,22 +89,28 @@ The datasheet (`doc/datasheet.rst`) describes STORK for a chip designer, with it
 
 The drawn core is 161.4 x 98.5 um, and signoff gives its area as 15,895 um2 (commit dd63bfd).
 
+stork_ctrl is placed and routed by the kit's stock OpenROAD flow (`rtl/flow/`) in a die of 140 x 140 um, which the kit's power ring needs, with its cells in the middle of the 100 x 100 um core and fill around them. `make ctrl-flow` and `make ctrl-picture` on the tree of commit 6e5464d made the picture below.
+
+![stork_ctrl routed](doc/stork_ctrl_layout.png)
+
 ## Use
 
 Two commands do the whole set-up on a fresh machine of this kind, from the project's root:
 
-    make vco          # netlists and the drawn core, then the VCO at typical: carrier frequency and power
-    bash .ci/run      # installs make, patch, numpy and pytest, then `make check`, as CI does
+    make vco          # netlists, stork_ctrl's netlist and the drawn core, then the VCO at typical: carrier frequency and power
+    bash .ci/run      # installs make, patch, tcllib, time, numpy and pytest, then `make check`, as CI does
 
-`make check` is the test command. It builds every netlist from the xschem sources and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` was timed on clean clones with an empty HOME and `../shared` beside them, each alone on a machine of 8 cores, one after the other (`/usr/bin/time -v`, user plus system): commit ac35832, before the output stage repairs, 1258 s and 124.4 CPU-minutes; commit 678baaf 1457 s and 144.2; commit 88bb41f 1232 s and 120.9; commit a51a488 1433 s and 142.4; and ac35832 again 1375 s and 141.9. The same commit thus took 124.4 and 141.9 CPU-minutes, and the benches that the repairs left unchanged moved alike (the tuning bench took from 10.9 to 16.8 CPU-minutes, while one tuning run at tt alone took 148 s of CPU for the old and the new circuit), so single runs on this machine differ by up to a sixth. The three runs of the repaired design average 135.8 CPU-minutes against 133.2 for the two of ac35832, and the last pair, run back to back, 142.4 against 141.9. Read per bench, the repairs add about 1.7 CPU-minutes of output_load, 0.5 of pushing, 1.7 for the seven output runs at IREF 80 and 120 uA and about 3 for the model's retaken tables. Commit 7a57897, whose sign-off was cut to this in the work before, took 4077 s and 459.6 CPU-minutes on this machine. Machines of this kind differ by up to 1.7 times (7a57897 took 275 CPU-minutes on another machine of this kind, as the STORK architecture records in its section Cost of the sign-off), and a deck's CPU time also grows by up to 1.5 times with the number of runs beside it, so only runs on one machine, each alone, compare. Most of the time goes to the model, startup (16 power-on runs with the whole prescaler), divider, output and tuning benches (see the notes on whole-circuit transients, on the prescaler front's load and on the settled windows), and the model bench runs one ngspice at a time.
+`make check` is the test command. It builds every netlist from the xschem sources, stork_ctrl's transistor netlist from its RTL and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` was timed on clean clones with an empty HOME and `../shared` beside them, each alone on a machine of 8 cores, one after the other (`/usr/bin/time -v`, user plus system): commit 54b9457, before stork_ctrl, 1859 s and 180.6 CPU-minutes; commit 4aeb25a, with stork_ctrl's pin cells in every run and the DIVOUT pass at 5 ps, 2774 s and 260.0; commit 85af691, with the pin cells in the logic's runs alone and the DIVOUT pass at 8 ps, 2234 s and 222.6 (its stork_core configuration stopped at once on a missing subcircuit, so that run holds no vco bench of the drawn core); and commit 0e15670, which passes both configurations, 2648 s and 256.3. The sign-off with stork_ctrl thus takes 23 to 42 % more CPU time than before it and 37 to 44 minutes on 8 cores, above the 15 % and the 30 minutes that it was allowed (pending item `ci_cost`). The model and startup benches simulate the same circuits in both runs and still took 16 and 11 CPU-minutes more in the run of 0e15670 than their shares of the run of 54b9457 (read per bench from the sampled processes, against the shares that the STORK architecture records in its section Cost of the sign-off, scaled to this machine), so a deck's CPU time grows with the runs beside it and single runs on this machine differ by a sixth or more; only runs on one machine, each alone, compare. The divider bench took 58.8 CPU-minutes, against about 26 before, because its third pass runs stork_ctrl's 752 PSP devices for 22.5 ns in each of its ten runs (note on stork_ctrl as transistors). Most of the rest goes to the model (53.4), startup (39.1), output (24.5) and tuning (22.1) benches, and the model bench runs one ngspice at a time.
 
 `signoff` is a tool that this project needs and does not contain. It is installed on the machines of this kind, together with xschem, ngspice, Magic, KLayout, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-`signoff/stork_core.toml` judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match and the carrier row on its extraction, with the rest of the VCO as schematics. `signoff/stork.toml` judges every row of the specification on the whole VCO with the core extracted. Five faults are planted by patches in `tests/faults/`: the buffer load returned to VSS instead of its feed (caught by function_typical), the range switch's transmission gates on the wrong phase in both its schematic and its layout script (caught by wide_range_typical), the fine pair's coupling capacitor mistyped in `spice/varactor_fine.spice` (caught by model_fine_typical), the fourth divider stage wired to the second stage's outputs in `spice/prescaler.spice` (caught by prescaler_wide_typical), and one C2 drawn at C1's size (caught by LVS of the drawn core). A planted fault reruns its row at each of the row's corners, so the three faults of the VCO's circuit name rows of the project's own that hold wide_range, model_fine and prescaler_wide at tt alone. Each fault moves its figure alike at every corner.
+`signoff/stork_core.toml` judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match and the carrier row on its extraction, with the rest of the VCO as schematics. `signoff/stork.toml` judges every row of the specification on the whole VCO with the core extracted. Six faults are planted by patches in `tests/faults/`: the buffer load returned to VSS instead of its feed (caught by function_typical), the range switch's transmission gates on the wrong phase in both its schematic and its layout script (caught by wide_range_typical), the fine pair's coupling capacitor mistyped in `spice/varactor_fine.spice` (caught by model_fine_typical), the fourth divider stage wired to the second stage's outputs in `spice/prescaler.spice` (caught by prescaler_wide_typical, which runs at VTUNE 0.2 V alone), stork_ctrl's ratio select decoded one code step off in `rtl/stork_ctrl.sv`, so that code 1 gives the carrier over 64 (caught by ctrl_bench), and one C2 drawn at C1's size (caught by LVS of the drawn core). A planted fault reruns its row at each of the row's corners, so the three faults of the VCO's circuit name rows of the project's own that hold wide_range, model_fine and prescaler_wide at tt alone. Each fault moves its figure alike at every corner.
 
 `make margins` runs the tolerance rows of `margins/stork.toml` at the corners and points that they name (1 nH of supply wiring at five corners, half and twice the EN loop inductance, the tank coupling at k - 0.05 and k + 0.05 and twice the tank's line loss at slow_hot and slow_cold) and writes each row's verdict to `build/margins/rows.txt`. They are stretch rows, too long for CI, and their figures in the datasheet come from the run that it names.
 
 `make model-curves` runs the model alone at every corner in 10 mV steps of VTUNE and writes `build/model/curves.csv` for the datasheet's tuning curves. It ran at tt, slow_cold and fast_hot on commit 7eafec5 (2136 s and 197 CPU-minutes on 8 cores), before the target covered all five corners, which the datasheet's plot needs, so the datasheet's curves still come from the earlier model run that they name. `make sensitivity-curve` runs the first stage's sensitivity search at all eleven frequencies from 8 to 16 GHz at every corner into `build/sensitivity/runs`, where CI runs only the three frequencies of the row (note on the sensitivity curve). `make datasheet-plots` redraws the datasheet's plots from a finished `signoff run` and that curve.
+
+`make ctrl-netlist` synthesises stork_ctrl with Yosys onto the kit's cells (`rtl/synth.tcl`) and writes its gate-level netlist as Verilog, for Icarus, and as one SPICE subcircuit over the kit's cell subcircuits in their own pin order (`rtl/spice_netlist.tcl`), into `build/ctrl/`. `make ctrl-flow` runs the kit's stock OpenROAD flow on stork_ctrl into `build/ctrl/flow` (about 2 minutes on one core; `NUM_CORES` sets more), `make ctrl-picture` renders the routed block into `doc/stork_ctrl_layout.png`, and `make ctrl-gates` runs the transistor netlist through its pin cells at every code and corner (about 2.5 CPU-minutes a corner), which CI does not.
 
 One bench at one corner is run with `signoff sim signoff/stork.toml BENCH --corner tt`. With `--schematic` the core's schematic is simulated instead, without its estimated wire loads, which went when the core was drawn. The startup and output benches probe the core's inner nets by their names in the extracted netlist (for example `xdut.xcore.xwide_gp`), so both run on the extraction only.
 
@@ -102,10 +119,10 @@ One bench at one corner is run with `signoff sim signoff/stork.toml BENCH --corn
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: core_pair, varactor_pair, range_switch, buffer_stage, tail_mirror, buffer_bias, output_network, divider_tap, divider_stage, cml_to_cmos, and the pin cells of stork_ctrl, digital_input and divout_driver |
-| `rtl/` | stork_ctrl in SystemVerilog, its Yosys script and the Tcl step that writes its gate-level netlist as SPICE over the kit's cells (`make ctrl-netlist`, into `build/ctrl/`) |
-| `spice/` | stork_core and stork, hand-written above the leaf cells, the fine varactor pair (varactor_pair at its fine sizes, kept in one place), the prescaler (its four stages at their sizes, its front and the whole chain), and the lumped tank and load inductors |
+| `rtl/` | stork_ctrl in SystemVerilog, its Yosys script, the Tcl step that writes its gate-level netlist as SPICE over the kit's cells (`make ctrl-netlist`, into `build/ctrl/`), and the configuration, SDC and script of the stock OpenROAD flow (`rtl/flow/`) |
+| `spice/` | stork_core and stork, hand-written above the leaf cells, the fine varactor pair (varactor_pair at its fine sizes, kept in one place), the prescaler (its four stages at their sizes, its front and the whole chain), the input stage of stork_ctrl's clock pins for the runs that read no DIVOUT, and the lumped tank and load inductors |
 | `layout/` | the Magic scripts of the drawn core and its tuning cells, the KLayout PCell generator, the picture script and the finger merge of the extracted netlist |
-| `benches/` | ngspice decks, one per bench; `benches/post/measure.py` measures their waveforms |
+| `benches/` | ngspice decks, one per bench; `benches/post/measure.py` measures their waveforms; stork_ctrl's Icarus benches in `benches/ctrl_rtl/`, which `benches/ctrl_rtl.tcl` runs on the RTL and the gate-level netlist |
 | `signoff/` | the configurations of the VCO and of the drawn core, the locked limits and the pending list |
 | `margins/` | the tolerance rows that `make margins` runs outside CI |
 | `model/` | the frequency model and its command bench |
