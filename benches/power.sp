@@ -12,7 +12,8 @@ set num_threads=1
 save v(supply) v(supply_digital) v(iref) i(vsupply) i(vsupply_digital) v(divout)
 
 * stork_ctrl draws its current on divout's edges, so every average is taken over one whole divout
-* period from its first rise after 6 ns; the run is at 2 ps, where its cells cost least
+* period from its first rise after 6 ns; the run is at 2 ps, which halves the cost of its cells
+* against 1 ps
 tran 2p 11.2n 5.9n 2p
 let divout_middle = (vecmax(v(divout)) + vecmin(v(divout)))/2
 meas tran period_start when v(divout)=$&divout_middle rise=1 td=6n

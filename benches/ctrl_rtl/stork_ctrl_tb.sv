@@ -145,6 +145,16 @@ module stork_ctrl_tb;
     #(PERIOD / 4);
   endtask
 
+  // div moves to the new code one bit at a time, a period apart
+  task automatic skewed_change(input logic [1:0] from_code, input logic [1:0] to_code, input int first);
+    logic [1:0] between;
+    between = from_code;
+    between[first] = to_code[first];
+    div = between;
+    cycles(1);
+    div = to_code;
+  endtask
+
   task automatic restart(input logic [1:0] code);
     reset_n = 1'b0;
     #1;
@@ -207,18 +217,13 @@ module stork_ctrl_tb;
     // a code change whose bits cross on adjacent edges: the code between never runs
     for (int from = 0; from < 4; from++) begin
       for (int to = 0; to < 4; to++) begin
-        logic [1:0] between;
         if (from[0] == to[0] || from[1] == to[1]) continue;
         for (int first = 0; first < 2; first++) begin
           for (int offset = 0; offset < 16; offset++) begin
             restart(from[1:0]);
             watch(from[1:0], to[1:0]);
             cycles(offset);
-            between = from[1:0];
-            between[first] = to[first];
-            div = between;
-            cycles(1);
-            div = to[1:0];
+            skewed_change(from[1:0], to[1:0], first);
             settle(to[1:0]);
             repeat (3) @(posedge divout);
             unwatch();
@@ -230,17 +235,12 @@ module stork_ctrl_tb;
     // the same change as reset_n rises, so that the first code is taken while the bits cross
     for (int from = 0; from < 4; from++) begin
       for (int to = 0; to < 4; to++) begin
-        logic [1:0] between;
         if (from[0] == to[0] || from[1] == to[1]) continue;
         for (int first = 0; first < 2; first++) begin
           for (int offset = 0; offset < 6; offset++) begin
             restart(from[1:0]);
             cycles(offset);
-            between = from[1:0];
-            between[first] = to[first];
-            div = between;
-            cycles(1);
-            div = to[1:0];
+            skewed_change(from[1:0], to[1:0], first);
             watch(from[1:0], to[1:0]);
             settle(to[1:0]);
             repeat (3) @(posedge divout);

@@ -572,24 +572,30 @@ def edge_times(time, values, first, last, supply):
     return max(rises), max(falls)
 
 
+def divided_figures(waves, path, name, supply):
+    # the divided output's edges in one window of whole periods, its ratio to the carrier at RFOUT,
+    # its frequency and its duty cycle
+    time = waves["time"]
+    divided = column(waves, name, path)
+    edges, carrier_periods = divided_window(time, column(waves, "vout", path), divided, supply)
+    periods = len(edges) - 1
+    return edges, {
+        "ratio": carrier_periods / periods,
+        "ghz": periods / (edges[-1] - edges[0]) / 1e9,
+        "periods": periods,
+        "duty_pct": duty_cycle(time, divided, edges),
+    }
+
+
 def divout_figures(directory, supply):
     path = os.path.join(directory, "wave_divout.txt")
     waves = read_waves(path)
-    time = waves["time"]
-    carrier = column(waves, "vout", path)
-    divout = column(waves, "divout", path)
-    edges, carrier_periods = divided_window(time, carrier, divout, supply)
-    first, last = edges[0], edges[-1]
-    periods = len(edges) - 1
-    rise, fall = edge_times(time, divout, first, last, supply)
-    return {
-        "divout_ratio": carrier_periods / periods,
-        "divout_ghz": periods / (last - first) / 1e9,
-        "divout_periods": periods,
-        "divout_duty_pct": duty_cycle(time, divout, edges),
-        "divout_rise_ps": rise * 1e12,
-        "divout_fall_ps": fall * 1e12,
-    }
+    edges, divided = divided_figures(waves, path, "divout", supply)
+    rise, fall = edge_times(waves["time"], waves["divout"], edges[0], edges[-1], supply)
+    figures = {f"divout_{name}": value for name, value in divided.items()}
+    figures["divout_rise_ps"] = rise * 1e12
+    figures["divout_fall_ps"] = fall * 1e12
+    return figures
 
 
 def divider_figures(directory, supply):
@@ -599,16 +605,14 @@ def divider_figures(directory, supply):
         waves = read_waves(path)
         time = waves["time"]
         carrier = column(waves, "vout", path)
-        divided = column(waves, "div32", path)
-        edges, carrier_periods = divided_window(time, carrier, divided, supply)
+        edges, divided = divided_figures(waves, path, "div32", supply)
         first, last = edges[0], edges[-1]
-        periods = len(edges) - 1
-        divided_hz = periods / (last - first)
-        carrier_hz = carrier_periods / (last - first)
-        figures[f"{tag}_ratio"] = carrier_periods / periods
-        figures[f"{tag}_div32_ghz"] = divided_hz / 1e9
-        figures[f"{tag}_div32_periods"] = periods
-        figures[f"{tag}_duty_pct"] = duty_cycle(time, divided, edges)
+        divided_hz = divided["ghz"] * 1e9
+        carrier_hz = divided["ratio"] * divided_hz
+        figures[f"{tag}_ratio"] = divided["ratio"]
+        figures[f"{tag}_div32_ghz"] = divided["ghz"]
+        figures[f"{tag}_div32_periods"] = divided["periods"]
+        figures[f"{tag}_duty_pct"] = divided["duty_pct"]
 
         figures[f"{tag}_spur_dbc"], offset = largest_product(time, carrier, first, last, carrier_hz, divided_hz)
         figures[f"{tag}_spur_offset_mhz"] = offset / 1e6
