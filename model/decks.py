@@ -18,8 +18,6 @@ TAP_WINDOW = 2e-9
 SPAN = 1e-9
 # the drive saves a little before its window, so that the window's first edge is interpolated
 LEAD = 0.5e-9
-# decks of each pass, as many as the model runs at once
-DRIVE_DECKS = fixtures.RUNS_AT_ONCE
 
 label = describing.point_label
 
@@ -82,7 +80,7 @@ class Workspace:
     def _drive_runs(self, name, lines, probes, runs, start):
         # the runs of a pass are independent, so they are split over as many decks as run at once
         finishes = []
-        for index, group in enumerate(balanced([(tag, values, start) for tag, values in runs], DRIVE_DECKS)):
+        for index, group in enumerate(balanced([(tag, values, start) for tag, values in runs], fixtures.spare_decks())):
             body = []
             for tag, values, _ in group:
                 body += [f"alterparam {key} = {value:.6g}" for key, value in values.items()]

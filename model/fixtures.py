@@ -1,5 +1,8 @@
+import os
 import re
 import subprocess
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -335,16 +338,59 @@ BAD_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too
                       r"no such vector", re.I)
 
 
-# the model bench is one of signoff's jobs, which fill every core, so it runs one ngspice at a time
-RUNS_AT_ONCE = 1
+# the model bench is one of signoff's jobs, which fill every core while the sign-off runs, so a
+# deck beyond its first starts only on a core that no task is using, as make -l does with the load
+RUNS_AT_ONCE = 3
 RUNNER = ThreadPoolExecutor(RUNS_AT_ONCE)
+GATE = threading.Lock()
+RUNNING = []
+# a started ngspice shows in the kernel's count of runnable tasks within this time
+START_SETTLE_S = 0.5
+IDLE_POLL_S = 2.0
+
+
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+def runnable_tasks(loadavg_text):
+    # the fourth field of /proc/loadavg, "running/total", counts the reading task too
+    fields = loadavg_text.split()
+    if len(fields) < 4 or "/" not in fields[3]:
+        raise FixtureError(f"cannot read the runnable tasks from /proc/loadavg: {loadavg_text.strip()!r}")
+    return int(fields[3].split("/")[0]) - 1
+
+
+def idle_cores():
+    return cores() - runnable_tasks(Path("/proc/loadavg").read_text())
+
+
+def spare_decks():
+    # decks that a pass may split into now: one, and one more for each idle core
+    return max(1, min(RUNS_AT_ONCE, 1 + idle_cores()))
+
+
+def launch(command, cwd, log):
+    # the first deck of the bench always starts, and each further one waits for an idle core
+    while True:
+        with GATE:
+            if not RUNNING or idle_cores() >= 1:
+                process = subprocess.Popen(command, cwd=cwd, stdout=log, stderr=subprocess.STDOUT, text=True)
+                RUNNING.append(process)
+                time.sleep(START_SETTLE_S)
+                break
+        time.sleep(IDLE_POLL_S)
+    try:
+        return process.wait()
+    finally:
+        with GATE:
+            RUNNING.remove(process)
 
 
 def start_ngspice(deck_path, log_path):
     def run():
         with open(log_path, "w") as log:
-            return subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log,
-                                  stderr=subprocess.STDOUT, text=True).returncode
+            return launch(["ngspice", "-b", deck_path.name], deck_path.parent, log)
 
     started = RUNNER.submit(run)
 

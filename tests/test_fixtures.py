@@ -225,3 +225,32 @@ def test_drive_alone_keeps_the_core_ports():
     lines = fixtures.drive_only_subckt(case_design()).splitlines()
     assert lines == [".subckt stork_core TP TN EN VTUNE RANGE VBUF BUFC VDD VSS",
                      "vdrive TP TN dc 0 ac {ac_drive} sin(0 {amplitude} {frequency})", ".ends stork_core"]
+
+
+def test_runnable_tasks_leave_out_the_reader():
+    assert fixtures.runnable_tasks("3.10 2.95 2.80 6/412 91234\n") == 5
+    assert fixtures.runnable_tasks("0.00 0.01 0.05 1/97 12\n") == 0
+
+
+@pytest.mark.parametrize("text", ["", "0.5 0.4 0.3", "0.5 0.4 0.3 412 91234", "0.5 0.4 0.3 x/412 1"])
+def test_garbled_loadavg_fails(text):
+    with pytest.raises((fixtures.FixtureError, ValueError)):
+        fixtures.runnable_tasks(text)
+
+
+@pytest.mark.parametrize("idle, decks", [(-3, 1), (0, 1), (1, 2), (2, 3), (7, 3)])
+def test_a_pass_splits_over_idle_cores(monkeypatch, idle, decks):
+    monkeypatch.setattr(fixtures, "idle_cores", lambda: idle)
+    assert fixtures.spare_decks() == decks
+
+
+def test_each_deck_beyond_the_first_waits_for_an_idle_core(monkeypatch, tmp_path):
+    idle = iter([0, 0, 1])
+    monkeypatch.setattr(fixtures, "idle_cores", lambda: next(idle))
+    monkeypatch.setattr(fixtures, "IDLE_POLL_S", 0)
+    monkeypatch.setattr(fixtures, "START_SETTLE_S", 0)
+    monkeypatch.setattr(fixtures, "RUNNING", ["a deck of this bench"])
+    with open(tmp_path / "log", "w") as log:
+        assert fixtures.launch(["true"], tmp_path, log) == 0
+    with pytest.raises(StopIteration):
+        next(idle)
