@@ -15,7 +15,9 @@ save v(xdut.tp) v(xdut.tn)
 * each carrier is read over the nanosecond after its range's window opens, at a fixed step; from
 * 4 ns (wide) and 5 ns (fine) every figure lies within a tenth of its margin of its value from 9 ns
 * at five corners (note on the settled windows)
-set time_step = 1p
+* at 2 ps the trapezoidal rule reads every carrier about 30 MHz low, and measure.py takes each back
+* to its value at 1 ps from the step of its wave file (note on the cost of the tuning and output benches)
+set time_step = 2p
 set wide_start = 4n
 set wide_stop = 5n
 set fine_start = 5n

@@ -21,8 +21,8 @@ def sine(amplitude, frequency, phase=0.0, offset=0.0):
     return lambda time: offset + amplitude * np.sin(2 * np.pi * frequency * time + phase)
 
 
-def write_waves(path, columns, rows=1001, start=1e-9):
-    time = start + STEP * np.arange(rows)
+def write_waves(path, columns, rows=1001, start=1e-9, step=STEP):
+    time = start + step * np.arange(rows)
     values = {"time": time}
     for name, wave in columns.items():
         values[name] = wave(time) if callable(wave) else np.full(rows, float(wave))
@@ -228,11 +228,16 @@ WIDE_RISING = [23.50, 23.70, 23.85, 23.97, 24.07, 24.15, 24.22, 24.28, 24.33]
 FINE_RISING = [24.05, 24.07, 24.09, 24.11, 24.13, 24.15, 24.17, 24.19, 24.24]
 
 
-def write_tuning(directory, wide, fine):
+def write_tuning(directory, wide, fine, step=STEP):
     for tag, carriers in (("wide", wide), ("fine", fine)):
         for vtune, carrier in zip(measure.VTUNE_POINTS, carriers):
             write_waves(directory / f"wave_{tag}_{measure.point_label(vtune)}.txt",
-                        {"vdiff": sine(0.6, carrier * 0.5e9, vtune)})
+                        {"vdiff": sine(0.6, carrier * 0.5e9, vtune)}, rows=int(round(1e-9 / step)) + 1, step=step)
+
+
+def trapezoidal(frequency, step):
+    # the frequency at which the trapezoidal rule at this step runs a tank of this frequency
+    return math.atan(math.pi * frequency * step) / (math.pi * step)
 
 
 @pytest.mark.parametrize("falling", [False, True])
@@ -263,6 +268,64 @@ def test_tuning_gain_ratio_peak_at_other_end(tmp_path, capsys):
     assert code == 0
     assert figures["fine_gain_mhz_per_v"] == pytest.approx(900.0, rel=0.02)
     assert figures["gain_ratio"] == pytest.approx(0.45, rel=0.03)
+
+
+@pytest.mark.parametrize("step", [1e-12, 2e-12, 1.5e-12])
+def test_tuning_reads_carriers_as_at_one_picosecond(tmp_path, capsys, step):
+    # cores at the frequencies that a tank of half the carrier gives at the step, read back as at 1 ps
+    def at_step(carriers, step):
+        return [2 * trapezoidal(0.5e9 * carrier, step) / 1e9 for carrier in carriers]
+
+    write_tuning(tmp_path, at_step(WIDE_RISING, step), at_step(FINE_RISING, step), step)
+    code, figures, error = run("tuning", tmp_path, capsys)
+    assert code == 0, error
+    expected = at_step(FINE_RISING, 1e-12)
+    for vtune, carrier in zip(measure.VTUNE_POINTS, expected):
+        assert figures[f"fine_ghz_{measure.point_label(vtune)}"] == pytest.approx(carrier, abs=50e-6)
+    assert figures["wide_low_ghz"] == pytest.approx(at_step(WIDE_RISING, 1e-12)[0], abs=50e-6)
+
+
+def test_tuning_correction_at_two_picoseconds(tmp_path, capsys):
+    # a 24.12 GHz carrier sampled at 2 ps reads 34.6 MHz higher as at 1 ps, the trapezoidal rule's
+    # (2 pi f h)^2 / 12 at the core for 2 ps less that for 1 ps
+    carriers = [24.12] * 9
+    write_tuning(tmp_path, carriers, carriers, 2e-12)
+    code, figures, error = run("tuning", tmp_path, capsys)
+    assert code == 0, error
+    assert 1e3 * (figures["wide_ghz_0p20"] - 24.12) == pytest.approx(34.6, abs=0.5)
+    assert 1e3 * (figures["fine_high_ghz"] - 24.12) == pytest.approx(34.6, abs=0.5)
+    assert measure.frequency_at_step(12.06e9, 1e-12) == pytest.approx(12.06e9, rel=1e-12)
+    assert measure.frequency_at_step(12.06e9, 2e-12) - 12.06e9 == pytest.approx(17.3e6, abs=0.3e6)
+
+
+@pytest.mark.parametrize("stretch", [1.003, 0.997])
+def test_tuning_uneven_step_fails(tmp_path, capsys, stretch):
+    # one point 0.3 % of a step off, inside what read_waves lets through
+    write_tuning(tmp_path, WIDE_RISING, FINE_RISING, 2e-12)
+    path = tmp_path / "wave_wide_0p60.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[200].split()
+    fields[0] = f"{float(fields[0]) + (stretch - 1) * 2e-12: .8e}"
+    lines[200] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run("tuning", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert "wave_wide_0p60.txt: time step is not uniform" in error
+
+
+def test_tuning_without_time_column_fails(tmp_path, capsys):
+    write_tuning(tmp_path, WIDE_RISING, FINE_RISING, 2e-12)
+    path = tmp_path / "wave_fine_0p20.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[1:]) for line in lines) + "\n")
+    code, figures, error = run("tuning", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert "wave_fine_0p20.txt: first column is 'vdiff', expected 'time'" in error
+
+
+def test_tuning_step_too_coarse_fails():
+    with pytest.raises(measure.MeasureError, match="too coarse"):
+        measure.frequency_at_step(12.06e9, 25e-12)
 
 
 def test_tuning_needs_every_point(tmp_path, capsys):

@@ -42,6 +42,10 @@ PUSHING_OFFSET_HZ = 1e6
 SUPPLY_NOISE_V = 30e-9
 # below this the pair barely sees the supply, and its ratio at the offset means nothing
 MIN_TRANSFER = 1e-3
+# the tuning carriers are read as a 1 ps step gives them, whatever step the deck ran at
+TUNING_STEP_S = 1e-12
+# the printed time column holds eleven digits, far inside this
+STEP_TOLERANCE = 1e-4
 
 
 class MeasureError(Exception):
@@ -278,6 +282,25 @@ def tuning_range(vtune, carrier_ghz):
     return low, high, max(gains)
 
 
+def uniform_step(waves, path):
+    time = column(waves, "time", path)
+    if len(time) < 2:
+        raise MeasureError(f"{path}: one time point, no step")
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    if step <= 0 or np.ptp(np.diff(time)) > STEP_TOLERANCE * step:
+        raise MeasureError(f"{path}: time step is not uniform, so the trapezoidal rule's error is not known")
+    return float(step)
+
+
+def frequency_at_step(frequency, step, wanted=TUNING_STEP_S):
+    # the trapezoidal rule turns a tank at f into one at atan(pi f h) / (pi h) at a fixed step h, so a
+    # frequency read at one step is taken back to f and on to the wanted step
+    if frequency * step >= 0.25:
+        raise MeasureError(f"{1e12 * step:.3g} ps is too coarse a step for {frequency / 1e9:.4g} GHz")
+    tank = math.tan(math.pi * frequency * step) / (math.pi * step)
+    return math.atan(math.pi * tank * wanted) / (math.pi * wanted)
+
+
 def tuning_figures(directory):
     figures = {}
     points = {}
@@ -288,7 +311,7 @@ def tuning_figures(directory):
             path = os.path.join(directory, f"wave_{tag}_{point_label(vtune)}.txt")
             waves = read_waves(path)
             f0, _ = core_frequency(waves["time"], column(waves, "vdiff", path))
-            carrier_ghz.append(2 * f0 / 1e9)
+            carrier_ghz.append(2 * frequency_at_step(f0, uniform_step(waves, path)) / 1e9)
             points[f"{tag}_ghz_{point_label(vtune)}"] = carrier_ghz[-1]
 
         low, high, gains[tag] = tuning_range(VTUNE_POINTS, carrier_ghz)
