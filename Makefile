@@ -129,9 +129,12 @@ sensitivity-curve: netlists ctrl-netlist layout extracted
 	  || { cat build/sensitivity/runs.log; exit 1; }
 	grep '^divider_sensitivity ' build/sensitivity/runs.log
 
-# the tolerance rows of margins/stork.toml at the corners and points they name: too long for ci
+# the tolerance and IREF rows of margins/stork.toml at the corners and points they name: too long for ci
 # a missed row is printed in build/margins/rows.txt, which the datasheet records, so none stops make
 MARGIN_SIM := signoff sim margins/stork.toml
+# the IREF rows run alone: the other rows' samples and tolerances are held at the bench's own values, or
+# each would add its sweep to these runs
+IREF_ROW_POINTS := --samples 0 --at lloop=40p --at tank_k=0.3 --at line_loss=1
 
 margins: netlists ctrl-netlist layout extracted
 	@mkdir -p build/margins
@@ -143,7 +146,14 @@ margins: netlists ctrl-netlist layout extracted
 	  --out build/margins/tank_k > build/margins/tank_k.log 2>&1
 	-$(MARGIN_SIM) output --corner slow_hot,slow_cold --at vtune=0.2,1.0 --at line_loss=2 \
 	  --out build/margins/line_loss > build/margins/line_loss.log 2>&1
-	grep -h '^row \(supply_1nh\|loop_output\|tank_k_output\|line_loss_output\)' build/margins/*.log > build/margins/rows.txt
+	-$(MARGIN_SIM) output --corner slow_hot $(IREF_ROW_POINTS) --at vtune=0.2,0.6,1.0 --at iref_dc=80e-6 \
+	  --out build/margins/iref_low > build/margins/iref_low.log 2>&1
+	-$(MARGIN_SIM) output --corner fast_hot,fast_cold $(IREF_ROW_POINTS) --at vtune=0.8,1.0 --at iref_dc=120e-6 \
+	  --out build/margins/iref_high > build/margins/iref_high.log 2>&1
+	grep -h '^row \(supply_1nh\|loop_output\|tank_k_output\|line_loss_output\)' build/margins/supply.log \
+	  build/margins/loop.log build/margins/tank_k.log build/margins/line_loss.log > build/margins/rows.txt
+	grep -h '^row review_iref_low' build/margins/iref_low.log >> build/margins/rows.txt
+	grep -h '^row review_iref_high' build/margins/iref_high.log >> build/margins/rows.txt
 	cat build/margins/rows.txt
 
 # the output, tuning and vswr rows with IREF away from 100 uA, for the datasheet's IREF
