@@ -19,8 +19,8 @@ save v(xdut.xcore.xwide_gp) v(xdut.xcore.xwide_gn) v(xdut.xcore.xwide_ctrl)
 save v(xdut.xcore.xfine_xpair_gp) v(xdut.xcore.xfine_xpair_gn) v(xdut.xcore.xfine_xpair_ctrl)
 
 * each range is read over the nanosecond after its window opens, at a fixed step
-* at 1.5 ps Q3's lowest VCE reads within a tenth of its margin of 1 ps, which 2 ps did not hold
-* (+1.4 mV of 8.9 mV at fast_cold, VTUNE 1.0 V; note on the settled windows)
+* 2 ps reads the peak VCE at fast_cold 35 mV low against 1.5 ps, more than a tenth of its row's
+* margin (note on the steps of the tuning and output benches)
 set time_step = 1.5p
 set wide_start = 6n
 set wide_stop = 7n

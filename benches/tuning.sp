@@ -16,7 +16,7 @@ save v(xdut.tp) v(xdut.tn)
 * 4 ns (wide) and 5 ns (fine) every figure lies within a tenth of its margin of its value from 9 ns
 * at five corners (note on the settled windows)
 * at 2 ps the trapezoidal rule reads every carrier about 30 MHz low, and measure.py takes each back
-* to its value at 1 ps from the step of its wave file (note on the cost of the tuning and output benches)
+* to its value at 1 ps from the step of its wave file (note on the steps of the tuning and output benches)
 set time_step = 2p
 set wide_start = 4n
 set wide_stop = 5n
