@@ -418,8 +418,8 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
      - The IREF range of the datasheet is measured on the design at every
        corner, with 100 uA +- 20 % as the goal.
      - Stretch rows ``review_iref_low_wide``, ``review_iref_low_fine``,
-       ``review_iref_high_vce`` and ``review_iref_high_oxide``, and ``make
-       iref-range`` at every corner.
+       ``review_iref_high_vce`` and ``review_iref_high_oxide`` in ``make
+       margins``, and ``make iref-range`` at every corner.
      - -11.17 dBm at 80 uA (wide, slow_hot, VTUNE 0.2 V, missed), 1.435 V
        and 1.593 V at 120 uA (fast_cold), run of commit 678baaf; the range
        is in the datasheet (OS1).
@@ -1124,8 +1124,8 @@ the two cells, which was not drawn yet.
        IREF range measured on this design, and ``iref_range`` stays on the
        pending list.
      - Stretch rows ``review_iref_low_wide``, ``review_iref_low_fine``,
-       ``review_iref_high_vce`` and ``review_iref_high_oxide``, and
-       ``make iref-range`` at every corner.
+       ``review_iref_high_vce`` and ``review_iref_high_oxide`` in
+       ``make margins``, and ``make iref-range`` at every corner.
      - 90 to 100 uA into VSWR 2 and 90 to 130 uA into 50 ohm (``make
        iref-range`` on the tree of commit b5e772a; the datasheet's
        operating conditions).

@@ -163,8 +163,9 @@ samples at tt, VTUNE 1.0 V, where the fine fundamental was worst:
 Without mismatch the fine fundamental lies 65 to 72 dBc below the carrier and
 reads up to 4.7 dB lower from 6 ns than from 20 ns (slow_hot, VTUNE 0.6 V),
 within a tenth of its 52 dB margin. At 2 ps every carrier reads 30 to 38 MHz
-low, as the trapezoidal rule's phase error predicts, so the tuning bench and
-the model's transistors keep 1 ps.
+low, as the trapezoidal rule's phase error predicts, so the model's
+transistors keep 1 ps. The tuning bench later moved to 2 ps with its carriers
+read as at 1 ps (note on the steps of the tuning and output benches).
 
 vco, divider and startup
 ------------------------
