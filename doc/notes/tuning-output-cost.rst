@@ -185,6 +185,44 @@ d28a1f4, gave all fourteen figures of the four rows exactly as the reference
 did, for example -11.166 dBm at 80 uA (wide, slow_hot, VTUNE 0.2 V, missed)
 and 1.4338 V at 120 uA (fast_cold, VTUNE 0.8 V).
 
+Output bench from 5 ns
+----------------------
+
+The output deck of commit 371404f with both windows opened at 5 ns in place
+of 6 ns (1.5 ps, still 1 ns long) was run at five corners on the extracted
+core, and each run of the reference's set (the nine VTUNE points at the fast
+corners, VTUNE 0.2, 0.6 and 1.0 V at the others, and the eight samples at tt)
+was compared with the reference. Two binding figures move by more than a
+tenth of their margin, so the window stays at 6 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest move
+     - Where
+     - A tenth of its margin
+   * - peak VCE
+     - -24.1 mV (1.3510 to 1.3269 V)
+     - fast_cold, VTUNE 0.9 V
+     - 14.9 mV
+   * - wide fundamental, no mismatch
+     - -5.96 dB (-61.44 to -67.40 dBc)
+     - slow_cold, VTUNE 0.6 V
+     - 4.64 dB
+   * - fine fundamental
+     - -2.83 dB
+     - tt, sample 5, VTUNE 1.0 V
+     - 5.05 dB
+   * - varactor oxide
+     - +1.0 mV
+     - fast_hot, VTUNE 1.0 V
+     - 11.4 mV
+   * - output power
+     - +0.030 dB (wide), -0.012 dB (fine)
+     - fast_cold, VTUNE 0.8 V; slow_cold, VTUNE 1.0 V
+     - 1.12 and 0.69 dB
+
 CPU time
 --------
 
