@@ -3,9 +3,10 @@ from pathlib import Path
 
 from . import describing, fixtures
 
-# the transistors' fixed step; the driven decks run at twice it, and their susceptance is read as at
-# the transistors' step, since a fixed trapezoidal step scales a line's d/dt by tan(pi f h) / (pi f h)
-TRANSISTOR_STEP = 1e-12
+# both sides are read as at a fixed 1 ps step, since a fixed trapezoidal step scales a line's d/dt by
+# tan(pi f h) / (pi f h): the driven decks' susceptance and the transistors' carrier alike
+REFERENCE_STEP = 1e-12
+TRANSISTOR_STEP = 1.5e-12
 DRIVE_STEP = 2e-12
 # the transistors' window in each range, opened once the amplitude and the varactor biases have settled
 WINDOWS = {"wide": 6e-9, "fine": 6e-9}
@@ -104,7 +105,7 @@ class Workspace:
         for column in ["vdiff", *[f"{probe}_{side}" for probe in probes for side in "pn"]]:
             describing.column(waves, column, str(path))
         return {probe: describing.admittance(waves["time"], waves["vdiff"], waves[f"{probe}_p"], waves[f"{probe}_n"],
-                                             frequency, start, DRIVE_STEP, TRANSISTOR_STEP) for probe in probes}
+                                             frequency, start, DRIVE_STEP, REFERENCE_STEP) for probe in probes}
 
     def drive_deck(self, name, caps, runs):
         # the core's blocks on the stork level without the tap, the tap's own decks apart
@@ -192,7 +193,8 @@ class Workspace:
             path = str(self.folder / f"oscillator_{range_name}_{label(vtune)}.txt")
             waves = describing.read_waves(path)
             core, _ = describing.core_frequency(waves["time"], describing.column(waves, "vdiff", path))
-            carriers[(range_name, vtune)] = 2 * core
+            step = describing.uniform_step(waves, path)
+            carriers[(range_name, vtune)] = 2 * describing.frequency_at_step(core, step, REFERENCE_STEP)
         return carriers
 
 

@@ -6,7 +6,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "post"))
 
-from measure import MeasureError, column, core_frequency, period_window, point_label, read_waves  # noqa: E402,F401
+from measure import (MeasureError, column, core_frequency, frequency_at_step, period_window, point_label,  # noqa: E402,F401
+                     read_waves, uniform_step)
 
 
 def phasor(time, values, frequency, start):

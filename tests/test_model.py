@@ -410,3 +410,44 @@ def test_tap_grid_missing_output_fails(tmp_path):
     workspace.folder = tmp_path
     with pytest.raises(describing.MeasureError, match="no such file"):
         workspace.read_tap("tap0", "a3_f0", 11e9)
+
+
+def write_core_wave(path, core_hz, step, start=6e-9, span=1e-9):
+    time = start + step * np.arange(round(span / step) + 1)
+    with open(path, "w") as handle:
+        handle.write("time vdiff\n")
+        for moment in time:
+            handle.write(f"{moment:.10e} {0.7 * math.sin(2 * math.pi * core_hz * moment):.10e}\n")
+
+
+def trapezoidal(core_hz, step):
+    return math.atan(math.pi * core_hz * step) / (math.pi * step)
+
+
+@pytest.mark.parametrize("step", [1e-12, 1.5e-12, 2e-12])
+def test_transistor_carriers_read_as_at_one_picosecond(tmp_path, step):
+    # a tank at 12 GHz run at a fixed step rings at the trapezoidal rule's frequency for that step
+    from model import decks
+    points = [("wide", 0.2), ("fine", 1.0)]
+    cores = {("wide", 0.2): 11.6e9, ("fine", 1.0): 12.1e9}
+    for (range_name, vtune), core in cores.items():
+        write_core_wave(tmp_path / f"oscillator_{range_name}_{decks.label(vtune)}.txt", trapezoidal(core, step), step)
+    workspace = type("Folder", (), {"folder": tmp_path})()
+    carriers = decks.Workspace._carriers(workspace, lambda: None, points)
+    for point, core in cores.items():
+        assert carriers[point] == pytest.approx(2 * trapezoidal(core, decks.REFERENCE_STEP), rel=2e-6)
+    # at 1.5 ps the uncorrected carrier would read about 14 MHz low
+    assert trapezoidal(12.1e9, 1.5e-12) * 2 < 2 * trapezoidal(12.1e9, 1e-12) - 10e6
+
+
+def test_transistor_wave_with_an_uneven_step_fails(tmp_path):
+    from model import decks
+    path = tmp_path / "oscillator_wide_0p20.txt"
+    write_core_wave(path, 11.6e9, 1.5e-12)
+    lines = path.read_text().splitlines()
+    moment, value = lines[400].split()
+    lines[400] = f"{float(moment) + 0.4e-12:.10e} {value}"
+    path.write_text("\n".join(lines) + "\n")
+    workspace = type("Folder", (), {"folder": tmp_path})()
+    with pytest.raises(describing.MeasureError):
+        decks.Workspace._carriers(workspace, lambda: None, [("wide", 0.2)])
