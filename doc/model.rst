@@ -249,8 +249,8 @@ where the fine window had to wait until 20 ns before.
 Step
 ----
 
-The transistors run at a fixed step of 1 ps and the driven decks (the
-fixture and the tap) at 2 ps. At a fixed step *h* the trapezoidal rule turns
+Both sides are read as at a fixed step of 1 ps. The transistors run at
+1.5 ps and the driven decks (the fixture and the tap) at 2 ps. At a fixed step *h* the trapezoidal rule turns
 the derivative of a line at *f* into
 
 .. math::
@@ -273,6 +273,13 @@ range, and by at most 0.010 % in the fine range. The largest, +0.016 % at
 slow_hot, is 0.87 of a tenth of that row's margin there (0.186 %). The
 transistors' carriers did not move. A driven deck at 2 ps took 0.58 of the
 CPU time of 1 ps (second pass at slow_cold, two decks side by side).
+
+The transistors' carrier is read as at 1 ps in the same way: the core
+frequency *f* read at 1.5 ps is taken to tan(pi f h)/(pi h) with h = 1.5 ps
+and back through atan at 1 ps. The decks of the clean-clone run of commit
+edec097 run again at 1.5 ps moved the worst errors by at most 0.012 % and the
+carriers by -3.0 to +3.7 MHz at five corners (note on the step of the model's
+transistor runs), at about 0.67 of the CPU time.
 
 Accuracy
 --------
