@@ -15,10 +15,12 @@ inoise xdut.tp xdut.tn dc 0 trrandom(2 10p 0 1.6u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* every bias is within 5 mV of its operating point from 13 ns and div32 within 0.1 % from 12.4 ns
-* at slow_cold; at 3 ps the power reads 0.13 to 0.19 dB below 2 ps, and 2 ps 0.10 to 0.16 dB below
-* 1 ps, against 7.2 dB of margin (note on the settled windows)
-set time_step = 3p
+* every bias is within 5 mV of its operating point from 13.3 ns and div32 within 0.1 % from 13.5 ns
+* at slow_cold. keep the step at exactly 4 ps: it lands on one of the noise source's 10 ps samples
+* without a cut, after which ngspice sets no more of that source's breakpoints and takes plain 4 ps
+* steps. at 3, 5 or 6 ps the breakpoints stay and split every 10 ps into five or six steps, at two to
+* two and a half times the cost (note on the startup and vco cost)
+set time_step = 4p
 set stop_time = 21n
 * inner nets of the core by their names in its extracted netlist
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.xswitch_vpark) v(xdut.xcore.vwide)
