@@ -19,7 +19,7 @@ set wr_vecnames
 * at slow_cold. keep the step at exactly 4 ps: it lands on one of the noise source's 10 ps samples
 * without a cut, after which ngspice sets no more of that source's breakpoints and takes plain 4 ps
 * steps. at 3, 5 or 6 ps the breakpoints stay and split every 10 ps into five or six steps, at two to
-* two and a half times the cost (note on the startup and vco cost)
+* two and a half times the cost (note on the cost of the startup and vco benches)
 set time_step = 4p
 set stop_time = 21n
 * inner nets of the core by their names in its extracted netlist

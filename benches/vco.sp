@@ -13,7 +13,8 @@ STORK vco bench: wide range, carrier into 50 ohm
 .control
 set num_threads=1
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.cn)
-* the carrier power from 3 ns reads within 0.16 dB of the window from 6 ns (note on the startup and vco cost)
+* the carrier power from 3 ns reads within 0.16 dB of the window from 6 ns at every corner
+* (note on the cost of the startup and vco benches)
 tran 2p 4n 3n 2p
 linearize
 let vdiff = v(xdut.tp) - v(xdut.tn)
