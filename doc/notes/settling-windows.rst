@@ -51,6 +51,12 @@ figures allow it run at a 2 ps step.
      - 1 ps
      - 2 ps, its susceptance read as at 1 ps (the model's documentation, section Step)
 
+The table gives the benches as this note left them. The tuning bench later
+moved to a corrected 2 ps, the startup bench to 4 ps, the vco bench to a
+window from 3 ns and the model's transistors to a corrected 1.5 ps (notes on
+the steps of the tuning and output benches, on the cost of the startup and
+vco benches and on the step of the model's transistor runs).
+
 Each window and step was chosen so that a longer window, or the 1 ps step,
 moves every figure of the bench by at most a tenth of its margin at every
 corner. The comparisons below come from runs on the extracted core of commit
