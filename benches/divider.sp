@@ -16,10 +16,12 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.div32) v(divout)
 
-* each range is read over four div32 periods at the lowest carrier, at a fixed step
+* each range is read from 8 ns, once the products near the carrier have settled, to 15.4 ns,
+* which holds four div32 periods at the lowest carrier (slow_hot, VTUNE 0.2 V) with 0.27 ns to
+* spare. The step stays at 1 ps because at 2 ps the products read up to 35 dB higher
 set time_step = 1p
 set window_start = 8n
-set window_stop = 15.5n
+set window_stop = 15.4n
 
 let pass = 0
 foreach tag wide fine
@@ -38,14 +40,16 @@ foreach tag wide fine
 end
 
 * divout with stork_ctrl as transistors, wide range, reset released at 1 ns. Its cells cost about
-* five times the rest of the circuit, so this pass runs at 8 ps with a looser truncation error,
-* which read the carrier 1.4 % slow at slow_hot but moves no count, and it ends after four divout
-* periods at the lowest carrier, whose first rise follows the fifth div32 edge
+* five times the rest of the circuit, so this pass runs at 10 ps, which reads the carrier 3 to 5 %
+* slow but moves no count. The truncation error is loosened until no step is cut, because cut steps
+* jitter divout's edges against the carrier by up to 0.04 of its period. The pass ends after four
+* divout periods at the lowest carrier, whose first rise follows the fifth div32 edge, and keeps the
+* fifth period of slow_cold, VTUNE 1.0 V, without which its ratio moves by a tenth of its margin
 alterparam range_high=0
 alterparam ctrl_logic=1
 reset
-option trtol=20
-tran 8p 22.5n 6n 8p
+option trtol=100
+tran 10p 22.5n 6n 10p
 linearize
 let vout = v(rfout)
 let divout = v(divout)
