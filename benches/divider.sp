@@ -17,7 +17,7 @@ set wr_vecnames
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.div32) v(divout)
 
 * each range is read from 8 ns, once the products near the carrier have settled, to 15.4 ns,
-* which holds four div32 periods at the lowest carrier (slow_hot, VTUNE 0.2 V) with 0.27 ns to
+* which holds four div32 periods at the lowest carrier (slow_hot, VTUNE 0.2 V) with 0.28 ns to
 * spare. The step stays at 1 ps because at 2 ps the products read up to 35 dB higher
 set time_step = 1p
 set window_start = 8n

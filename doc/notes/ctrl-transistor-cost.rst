@@ -95,7 +95,8 @@ the present netlist with a clean-clone run beside it (slow_hot, VTUNE 0.2 V,
      - 64.0015
      - 0.3386 GHz
 
-The pass runs at 8 ps with trtol 20. Its carrier runs 1.4 % slow from the
+The pass ran at 8 ps with trtol 20 until it moved to 10 ps with trtol 100
+(note on the divider bench's cost). Its carrier runs slow from the
 integration's phase error, which moves no count, so the datasheet takes
 DIVOUT's frequency from DIV32 in the 1 ps pass and its ratio, duty cycle and
 edges from this pass. At 1 ps over 24 ns the first-cut netlist read 63.9981 at tt
