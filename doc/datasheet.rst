@@ -771,8 +771,8 @@ netlists of its cells, except where a row says otherwise. The divider bench
 reads DIV32 in two passes at 1 ps, one a range, over one window of at least
 four DIV32 periods that opens 8 ns after the operating point, with DIV32
 driving the input stage of stork_ctrl's clock pins alone, and DIVOUT in a
-third pass at 10 ps with stork_ctrl as transistors (notes on stork_ctrl as
-transistors and on the divider bench's cost). It takes the carrier at RFOUT. Min and Max are taken over
+third pass with stork_ctrl as transistors, at 8 ps in that run and at 10 ps
+since (notes on stork_ctrl as transistors and on the divider bench's cost). It takes the carrier at RFOUT. Min and Max are taken over
 the five corners and the points that a row names, and Typ is the figure at
 tt, in the wide range at VTUNE 0.2 V where the row has ranges and points.
 
@@ -964,8 +964,8 @@ pass reads the carrier at RFOUT against DIVOUT over at least four DIVOUT
 periods, wide range, at VTUNE 0.2 and 1.0 V, with stork_ctrl as the kit's
 transistor netlists of its cells at a 10 ps step, where the carrier runs
 3.3 to 4.6 % slow but every count holds (note on the divider bench's cost).
-The figures of DIVOUT below come from the run that they name, whose pass ran
-at 8 ps with the carrier 2.2 to 2.9 % slow. The other codes are shown by ``ctrl_rtl`` in Icarus, on the
+The DIV 0 figures below come from the clean-clone run of commit 7b7df8a
+(extracted core). The other codes are shown by ``ctrl_rtl`` in Icarus, on the
 RTL and on the gate-level netlist, and by ``make ctrl-gates``, which runs
 the transistor netlist alone through its pin cells with DIV32 at 0.83 GHz
 from a kit inverter and measures one DIVOUT period of each code after a
@@ -985,8 +985,8 @@ reset (five corners, one ``signoff sim`` a corner, on the bench of commit
      - Limit
    * - Carrier over DIVOUT
      - DIV 0, wide range, VTUNE 0.2 and 1.0 V
-     - 63.997
-     - 64.000
+     - 63.996
+     - 63.999
      - 64.002
      -
      - 63.95 to 64.05
@@ -1000,22 +1000,22 @@ reset (five corners, one ``signoff sim`` a corner, on the bench of commit
      -
    * - DIVOUT duty cycle
      - DIV 0, wide range, VTUNE 0.2 and 1.0 V
-     - 49.69
-     - 49.86
-     - 50.02
+     - 49.67
+     - 49.88
+     - 50.06
      - %
      -
    * - DIVOUT rise, 10 to 90 %
      - DIV 0, one CMOS gate and 50 fF
-     - 58
-     - 83
+     - 60
+     - 84
      - 112
      - ps
      -
    * - DIVOUT fall, 90 to 10 %
      - DIV 0, one CMOS gate and 50 fF
-     - 55
-     - 73
+     - 56
+     - 74
      - 102
      - ps
      -
