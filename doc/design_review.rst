@@ -468,6 +468,12 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        commit 7a57897 on the same machine 4077 s and 459.6 CPU-minutes in
        the run before it and 3833 s and 437.1 CPU-minutes right after it,
        0.33 to 0.35 of its CPU time, with the same verdicts row for row.
+       With stork_ctrl, commit edec097 took 2524 s and 245.4 CPU-minutes
+       and commit 7b7df8a, run after it, 1716 s and 181.3, with the tuning
+       bench at a corrected 2 ps, the startup bench at 4 ps, the model's
+       transistors at a corrected 1.5 ps and the DIVOUT pass at 10 ps (note
+       on the cost of the sign-off). About 91 minutes on 2 cores, which is
+       not run, stays pending as ``ci_cost``.
    * - R30
      - medium
      - fast_hot, wide, VTUNE 0.2 V. The first stage needs 71.5 to 87.6 mV
