@@ -207,6 +207,9 @@ Tried and kept out
 Two cores
 ---------
 
-No run under ``taskset -c 0,1`` was made of 7b7df8a. With 181.3 CPU-minutes
-it would take at least 91 minutes there, above the 75 minutes that the
-sign-off aims at on 2 cores, so the cut is not finished.
+A clean clone of commit f8015ef, whose benches are those of 7b7df8a, was run
+under ``taskset -c 0,1`` alone on this machine after the run on 8 cores.
+After 85 minutes it was still in the spec phase of ``signoff run
+signoff/stork.toml`` (the divider bench had ended and the smaller benches
+were running), so on 2 cores the sign-off takes more than 85 minutes, above
+the 75 minutes that it aims at there, and the cut is not finished.
