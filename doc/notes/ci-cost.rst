@@ -209,7 +209,7 @@ Two cores
 
 A clean clone of commit f8015ef, whose benches are those of 7b7df8a, was run
 under ``taskset -c 0,1`` alone on this machine after the run on 8 cores.
-After 85 minutes it was still in the spec phase of ``signoff run
-signoff/stork.toml`` (the divider bench had ended and the smaller benches
-were running), so on 2 cores the sign-off takes more than 85 minutes, above
+The spec phase of ``signoff run signoff/stork.toml`` alone took 5196 s
+(86.6 minutes), against 1231 s on 8 cores, so on 2 cores the sign-off takes
+more than that, above
 the 75 minutes that it aims at there, and the cut is not finished.
