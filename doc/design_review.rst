@@ -472,8 +472,8 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        and commit 7b7df8a, run after it, 1716 s and 181.3, with the tuning
        bench at a corrected 2 ps, the startup bench at 4 ps, the model's
        transistors at a corrected 1.5 ps and the DIVOUT pass at 10 ps (note
-       on the cost of the sign-off). On 2 cores its spec phase alone took
-       86.6 minutes, which stays pending as ``ci_cost``.
+       on the cost of the sign-off). On 2 cores it took 105.5
+       minutes, which stays pending as ``ci_cost``.
    * - R30
      - medium
      - fast_hot, wide, VTUNE 0.2 V. The first stage needs 71.5 to 87.6 mV

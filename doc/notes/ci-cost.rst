@@ -209,7 +209,7 @@ Two cores
 
 A clean clone of commit f8015ef, whose benches are those of 7b7df8a, was run
 under ``taskset -c 0,1`` alone on this machine after the run on 8 cores.
-The spec phase of ``signoff run signoff/stork.toml`` alone took 5196 s
-(86.6 minutes), against 1231 s on 8 cores, so on 2 cores the sign-off takes
-more than that, above
+It passed in 6333 s (105.5 minutes) and 204.3 CPU-minutes, with 5196 s
+in the spec phase of ``signoff run signoff/stork.toml`` (1231 s on 8 cores)
+and 713 s in its planted faults, above
 the 75 minutes that it aims at there, and the cut is not finished.
