@@ -179,7 +179,21 @@ signoff: netlists ctrl-netlist layout extracted
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: netlists ctrl-netlist layout extracted test signoff
+# the tests and the smaller configurations run beside the longest one, into logs printed after it,
+# so that no core waits for them
+MAIN_CONFIG := signoff/stork.toml
+SIDE_CONFIGS := $(filter-out %.limits.toml $(MAIN_CONFIG),$(wildcard signoff/*.toml))
+
+check: netlists ctrl-netlist layout extracted
+	@mkdir -p build/check; status=0; pids=""; \
+	python3 -m pytest -q tests > build/check/test.log 2>&1 & pids="$$!"; \
+	for config in $(SIDE_CONFIGS); do \
+	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	echo "== signoff run $(MAIN_CONFIG)"; signoff run $(MAIN_CONFIG) || status=1; \
+	set -- $$pids; wait $$1 || status=1; shift; echo "== make test"; cat build/check/test.log; \
+	for config in $(SIDE_CONFIGS); do wait $$1 || status=1; shift; \
+	  echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 build/netlist/varactor_pair.spice: xschem/varactor_pair.sym
 
