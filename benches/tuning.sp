@@ -12,16 +12,15 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.tp) v(xdut.tn)
 
-* each carrier is read over the nanosecond after its range's window opens, at a fixed step; from
-* 4 ns (wide) and 5 ns (fine) every figure lies within a tenth of its margin of its value from 9 ns
-* at five corners (note on the settled windows)
-* at 2 ps the trapezoidal rule reads every carrier about 30 MHz low, and measure.py takes each back
-* to its value at 1 ps from the step of its wave file (note on the steps of the tuning and output benches)
-set time_step = 2p
-set wide_start = 4n
-set wide_stop = 5n
-set fine_start = 5n
-set fine_stop = 6n
+* each carrier is read over the nanosecond after its range's window opens, at a fixed step
+* at 2.5 ps the trapezoidal rule reads every carrier about 60 MHz below 1 ps, and measure.py takes
+* each back to 1 ps from the step of its wave file (note on the coarser steps of the tuning and vco
+* benches)
+set time_step = 2.5p
+set wide_start = 2.5n
+set wide_stop = 3.5n
+set fine_start = 3.5n
+set fine_stop = 4.5n
 let points = vector(9)*0.1 + 0.2
 
 let index = 0

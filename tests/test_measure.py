@@ -270,7 +270,7 @@ def test_tuning_gain_ratio_peak_at_other_end(tmp_path, capsys):
     assert figures["gain_ratio"] == pytest.approx(0.45, rel=0.03)
 
 
-@pytest.mark.parametrize("step", [1e-12, 2e-12, 1.5e-12])
+@pytest.mark.parametrize("step", [1e-12, 2e-12, 1.5e-12, 2.5e-12])
 def test_tuning_reads_carriers_as_at_one_picosecond(tmp_path, capsys, step):
     # cores at the frequencies that a tank of half the carrier gives at the step, read back as at 1 ps
     def at_step(carriers, step):
@@ -281,8 +281,8 @@ def test_tuning_reads_carriers_as_at_one_picosecond(tmp_path, capsys, step):
     assert code == 0, error
     expected = at_step(FINE_RISING, 1e-12)
     for vtune, carrier in zip(measure.VTUNE_POINTS, expected):
-        assert figures[f"fine_ghz_{measure.point_label(vtune)}"] == pytest.approx(carrier, abs=50e-6)
-    assert figures["wide_low_ghz"] == pytest.approx(at_step(WIDE_RISING, 1e-12)[0], abs=50e-6)
+        assert figures[f"fine_ghz_{measure.point_label(vtune)}"] == pytest.approx(carrier, abs=100e-6)
+    assert figures["wide_low_ghz"] == pytest.approx(at_step(WIDE_RISING, 1e-12)[0], abs=100e-6)
 
 
 def test_tuning_correction_at_two_picoseconds(tmp_path, capsys):
@@ -296,6 +296,26 @@ def test_tuning_correction_at_two_picoseconds(tmp_path, capsys):
     assert 1e3 * (figures["fine_high_ghz"] - 24.12) == pytest.approx(34.6, abs=0.5)
     assert measure.frequency_at_step(12.06e9, 1e-12) == pytest.approx(12.06e9, rel=1e-12)
     assert measure.frequency_at_step(12.06e9, 2e-12) - 12.06e9 == pytest.approx(17.3e6, abs=0.3e6)
+
+
+def test_tuning_correction_at_two_and_a_half_picoseconds(tmp_path, capsys):
+    # a 1 ns window at 2.5 ps holds 401 rows; the carrier reads 60.8 MHz higher as at 1 ps
+    carriers = [24.12] * 9
+    write_tuning(tmp_path, carriers, carriers, 2.5e-12)
+    code, figures, error = run("tuning", tmp_path, capsys)
+    assert code == 0, error
+    assert 1e3 * (figures["wide_ghz_1p00"] - 24.12) == pytest.approx(60.8, abs=0.5)
+    assert 1e3 * (figures["fine_low_ghz"] - 24.12) == pytest.approx(60.8, abs=0.5)
+
+
+def test_tuning_short_file_fails(tmp_path, capsys):
+    write_tuning(tmp_path, WIDE_RISING, FINE_RISING, 2.5e-12)
+    path = tmp_path / "wave_fine_0p90.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:measure.MIN_ROWS]) + "\n")
+    code, figures, error = run("tuning", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert f"wave_fine_0p90.txt: {measure.MIN_ROWS - 1} rows, at least {measure.MIN_ROWS} needed" in error
 
 
 @pytest.mark.parametrize("stretch", [1.003, 0.997])

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-MIN_ROWS = 500
+MIN_ROWS = 300
 MIN_PERIODS = 5
 MIN_SWING_V = 1e-3
 BIAS_LIMIT_V = 5e-3
