@@ -13,9 +13,9 @@ STORK vco bench: wide range, carrier into 50 ohm
 .control
 set num_threads=1
 save v(xdut.tp) v(xdut.tn) v(rfout) v(xdut.xcore.cn)
-* the carrier power from 3 ns reads within 0.16 dB of the window from 6 ns at every corner
-* (note on the cost of the startup and vco benches)
-tran 2p 4n 3n 2p
+* the carrier power at 3 ps from 2 ns reads within 0.2 dB of 2 ps from 3 ns at every corner of
+* both configurations (note on the coarser steps of the tuning and vco benches)
+tran 3p 3n 2n 3p
 linearize
 let vdiff = v(xdut.tp) - v(xdut.tn)
 let vout = v(rfout)

@@ -110,6 +110,16 @@ def test_vco_known_sinusoids(tmp_path, capsys):
     assert figures["swing_v"] == pytest.approx(0.35, rel=0.01)
 
 
+def test_vco_window_at_three_picoseconds(tmp_path, capsys):
+    # the bench's 1 ns window at 3 ps holds 334 rows
+    write_waves(tmp_path / "wave_wide.txt", core_waves(), rows=334, start=2e-9, step=3e-12)
+    code, figures, error = run("vco", tmp_path, capsys)
+    assert code == 0, error
+    assert figures["carrier_ghz"] == pytest.approx(24.12, rel=1e-4)
+    assert figures["carrier_dbm"] == pytest.approx(10 * math.log10(0.1**2 / 100 / 1e-3), abs=0.1)
+    assert figures["fund_dbc"] == pytest.approx(-20.0, abs=0.1)
+
+
 def test_vco_fundamental_above_carrier_is_positive(tmp_path, capsys):
     write_waves(tmp_path / "wave_wide.txt", core_waves(carrier_volts=0.01, fundamental_volts=0.1))
     code, figures, _ = run("vco", tmp_path, capsys)
