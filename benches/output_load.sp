@@ -19,10 +19,12 @@ save v(xdut.tp) v(xdut.tn) v(xdut.en) v(xdut.bufc) v(rfout)
 save v(xdut.xcore.buffer_emitter) v(xdut.vbuf) v(xdut.xbias.emitter)
 save v(xdut.xdivider.clkp) v(xdut.xdivider.clkn) v(xdut.xdivider.xtap.emitter)
 
-* window and step of the output bench, in the range that range_high selects
+* the output bench's step, in the range that range_high selects; the peak VCE from 5 ns reads
+* within a tenth of its margin of the window from 6 ns (note on the coarser steps of the tuning and
+* vco benches)
 set time_step = 1.5p
-set start = 6n
-set stop = 7n
+set start = 5n
+set stop = 6n
 let omega = 2*pi*24.1e9
 let gamma = 1/3
 
