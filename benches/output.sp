@@ -22,10 +22,10 @@ save v(xdut.xcore.xfine_xpair_gp) v(xdut.xcore.xfine_xpair_gn) v(xdut.xcore.xfin
 * 2 ps reads the peak VCE at fast_cold 35 mV low against 1.5 ps, more than a tenth of its row's
 * margin (note on the steps of the tuning and output benches)
 set time_step = 1.5p
-set wide_start = 6n
-set wide_stop = 7n
-set fine_start = 6n
-set fine_stop = 7n
+set wide_start = 5n
+set wide_stop = 6n
+set fine_start = 5n
+set fine_stop = 6n
 
 let pass = 0
 foreach tag wide fine

@@ -196,6 +196,41 @@ def test_output_worst_across_files(tmp_path, capsys, swap):
         assert figures[f"{tag}_h2_dbc"] == pytest.approx(seconds[tag], abs=0.05)
 
 
+
+@pytest.mark.parametrize("row, counted", [(0, False), (1, True), (-3, True), (-2, False), (-1, False)])
+def test_output_peak_leaves_out_extrapolated_rows(tmp_path, capsys, row, counted):
+    # a 1.6 V spike on one row of the fine file, over a 1.2 V peak elsewhere
+    wide = output_waves({"vce_q2": 1.2}, 0.5, 0.3)
+    fine = output_waves({"vce_q2": 1.1}, 0.5, 0.3)
+    write_waves(tmp_path / "wave_wide.txt", wide)
+    write_waves(tmp_path / "wave_fine.txt", fine)
+    path = tmp_path / "wave_fine.txt"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    fields = lines[row].split() if row < 0 else lines[row + 1].split()
+    fields[names.index("vce_q2")] = f"{1.6: .8e}"
+    lines[row if row < 0 else row + 1] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run("output", tmp_path, capsys)
+    assert code == 0, error
+    assert figures["vce_peak_v"] == pytest.approx(1.6 if counted else 1.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("row, counted", [(0, False), (2, True), (-2, False)])
+def test_load_peak_leaves_out_extrapolated_rows(tmp_path, capsys, row, counted):
+    write_loads(tmp_path, LOADS)
+    path = tmp_path / "load_phase_90.txt"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    index = row if row < 0 else row + 1
+    fields = lines[index].split()
+    fields[names.index("vce_q3")] = f"{1.7: .8e}"
+    lines[index] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run("output_load", tmp_path, capsys)
+    assert code == 0, error
+    assert figures["vswr_vce_peak_v"] == pytest.approx(1.7 if counted else LOADS["phase_0"][1], abs=1e-3)
+
 def test_output_negative_gate_swing_counts(tmp_path, capsys):
     wide = output_waves({"vce_q2": 1.2}, 0.5, 0.3, (0.8, 1.0))
     wide["gb_wide_n"] = sine(0.1, F0, 0.0, -1.45)

@@ -46,6 +46,8 @@ MIN_TRANSFER = 1e-3
 TUNING_STEP_S = 1e-12
 # the printed time column holds eleven digits, far inside this
 STEP_TOLERANCE = 1e-4
+# rows at the start and at the end of a linearized file that no time point of the simulator holds
+EXTRAPOLATED_ROWS = (1, 2)
 
 
 class MeasureError(Exception):
@@ -212,6 +214,17 @@ def matching_columns(waves, prefix, path, known):
     return found
 
 
+def simulated_rows(waves, path):
+    # linearize extrapolates the first row from the first two time points after the start and the
+    # last rows past the last one, so a peak read from them can overshoot the waveform
+    if len(waves["time"]) <= EXTRAPOLATED_ROWS[0] + EXTRAPOLATED_ROWS[1]:
+        raise MeasureError(f"{path}: too few rows for a peak")
+
+    def rows(name):
+        return column(waves, name, path)[EXTRAPOLATED_ROWS[0]:-EXTRAPOLATED_ROWS[1]]
+    return rows
+
+
 def output_figures(directory):
     figures = {}
     vce_peaks, core_vce_lows, core_vbc_peaks, buffer_vce_lows = [], [], [], []
@@ -237,12 +250,13 @@ def output_figures(directory):
         devices = matching_columns(waves, "vce_", path, devices)
         gate_channel = matching_columns(waves, "gc_", path, gate_channel)
         gate_bulk = matching_columns(waves, "gb_", path, gate_bulk)
-        vce_peaks += [waves[name].max() for name in devices]
-        core_vce_lows += [column(waves, name, path).min() for name in ("vce_q1", "vce_q2")]
-        core_vbc_peaks += [column(waves, name, path).max() for name in ("vbc_q1", "vbc_q2")]
-        buffer_vce_lows.append(column(waves, "vce_q3", path).min())
-        channel_peaks += [np.abs(waves[name]).max() for name in gate_channel]
-        bulk_peaks += [np.abs(waves[name]).max() for name in gate_bulk]
+        simulated = simulated_rows(waves, path)
+        vce_peaks += [simulated(name).max() for name in devices]
+        core_vce_lows += [simulated(name).min() for name in ("vce_q1", "vce_q2")]
+        core_vbc_peaks += [simulated(name).max() for name in ("vbc_q1", "vbc_q2")]
+        buffer_vce_lows.append(simulated("vce_q3").min())
+        channel_peaks += [np.abs(simulated(name)).max() for name in gate_channel]
+        bulk_peaks += [np.abs(simulated(name)).max() for name in gate_bulk]
 
     figures["h2_dbc"] = max(figures[f"{tag}_h2_dbc"] for tag in RANGES)
     figures["buffer_contact_ma"] = max(figures[f"{tag}_buffer_ma"] for tag in RANGES) / Q3_COLLECTOR_CONTACTS
@@ -263,8 +277,9 @@ def load_figures(directory):
         path = os.path.join(directory, f"load_{tag}.txt")
         wave, waves = wave_figures(path, ("vdiff",))
         devices = matching_columns(waves, "vce_", path, devices)
+        simulated = simulated_rows(waves, path)
         figures[f"{tag}_ghz"] = wave["carrier_ghz"]
-        figures[f"{tag}_vce_peak_v"] = float(max(waves[name].max() for name in devices))
+        figures[f"{tag}_vce_peak_v"] = float(max(simulated(name).max() for name in devices))
     carriers = [figures[f"{tag}_ghz"] for tag in LOAD_PHASES]
     figures["vswr_vce_peak_v"] = max(figures[f"{tag}_vce_peak_v"] for tag in LOAD_PHASES)
     figures["pulling_mhz"] = 1e3 * (max(carriers) - min(carriers))
