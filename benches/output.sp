@@ -18,10 +18,10 @@ save v(xdut.xdivider.clkp) v(xdut.xdivider.clkn) v(xdut.xdivider.xtap.emitter)
 save v(xdut.xcore.xwide_gp) v(xdut.xcore.xwide_gn) v(xdut.xcore.xwide_ctrl)
 save v(xdut.xcore.xfine_xpair_gp) v(xdut.xcore.xfine_xpair_gn) v(xdut.xcore.xfine_xpair_ctrl)
 
-* each range is read over the nanosecond after its window opens, at a fixed step
-* 2 ps reads the peak VCE at fast_cold 35 mV low against 1.5 ps, more than a tenth of its row's
-* margin (note on the steps of the tuning and output benches)
-set time_step = 1.5p
+* each range is read over the nanosecond after its window opens, at a fixed step; from 5 ns and at
+* 2 ps every binding figure lies within 0.6 of a tenth of its margin of the window from 6 ns at
+* 1.5 ps, both read without the extrapolated rows (note on the output bench's extrapolated rows)
+set time_step = 2p
 set wide_start = 5n
 set wide_stop = 6n
 set fine_start = 5n
