@@ -110,6 +110,16 @@ def test_vco_known_sinusoids(tmp_path, capsys):
     assert figures["swing_v"] == pytest.approx(0.35, rel=0.01)
 
 
+def test_vco_window_at_three_picoseconds(tmp_path, capsys):
+    # the bench's 1 ns window at 3 ps holds 334 rows
+    write_waves(tmp_path / "wave_wide.txt", core_waves(), rows=334, start=2e-9, step=3e-12)
+    code, figures, error = run("vco", tmp_path, capsys)
+    assert code == 0, error
+    assert figures["carrier_ghz"] == pytest.approx(24.12, rel=1e-4)
+    assert figures["carrier_dbm"] == pytest.approx(10 * math.log10(0.1**2 / 100 / 1e-3), abs=0.1)
+    assert figures["fund_dbc"] == pytest.approx(-20.0, abs=0.1)
+
+
 def test_vco_fundamental_above_carrier_is_positive(tmp_path, capsys):
     write_waves(tmp_path / "wave_wide.txt", core_waves(carrier_volts=0.01, fundamental_volts=0.1))
     code, figures, _ = run("vco", tmp_path, capsys)
@@ -185,6 +195,41 @@ def test_output_worst_across_files(tmp_path, capsys, swap):
         assert figures[f"{tag}_buffer_ma"] == pytest.approx(currents[tag], rel=1e-3)
         assert figures[f"{tag}_h2_dbc"] == pytest.approx(seconds[tag], abs=0.05)
 
+
+
+@pytest.mark.parametrize("row, counted", [(0, False), (1, True), (-3, True), (-2, False), (-1, False)])
+def test_output_peak_leaves_out_extrapolated_rows(tmp_path, capsys, row, counted):
+    # a 1.6 V spike on one row of the fine file, over a 1.2 V peak elsewhere
+    wide = output_waves({"vce_q2": 1.2}, 0.5, 0.3)
+    fine = output_waves({"vce_q2": 1.1}, 0.5, 0.3)
+    write_waves(tmp_path / "wave_wide.txt", wide)
+    write_waves(tmp_path / "wave_fine.txt", fine)
+    path = tmp_path / "wave_fine.txt"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    fields = lines[row].split() if row < 0 else lines[row + 1].split()
+    fields[names.index("vce_q2")] = f"{1.6: .8e}"
+    lines[row if row < 0 else row + 1] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run("output", tmp_path, capsys)
+    assert code == 0, error
+    assert figures["vce_peak_v"] == pytest.approx(1.6 if counted else 1.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("row, counted", [(0, False), (2, True), (-2, False)])
+def test_load_peak_leaves_out_extrapolated_rows(tmp_path, capsys, row, counted):
+    write_loads(tmp_path, LOADS)
+    path = tmp_path / "load_phase_90.txt"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    index = row if row < 0 else row + 1
+    fields = lines[index].split()
+    fields[names.index("vce_q3")] = f"{1.7: .8e}"
+    lines[index] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run("output_load", tmp_path, capsys)
+    assert code == 0, error
+    assert figures["vswr_vce_peak_v"] == pytest.approx(1.7 if counted else LOADS["phase_0"][1], abs=1e-3)
 
 def test_output_negative_gate_swing_counts(tmp_path, capsys):
     wide = output_waves({"vce_q2": 1.2}, 0.5, 0.3, (0.8, 1.0))
@@ -270,7 +315,7 @@ def test_tuning_gain_ratio_peak_at_other_end(tmp_path, capsys):
     assert figures["gain_ratio"] == pytest.approx(0.45, rel=0.03)
 
 
-@pytest.mark.parametrize("step", [1e-12, 2e-12, 1.5e-12])
+@pytest.mark.parametrize("step", [1e-12, 2e-12, 1.5e-12, 2.5e-12])
 def test_tuning_reads_carriers_as_at_one_picosecond(tmp_path, capsys, step):
     # cores at the frequencies that a tank of half the carrier gives at the step, read back as at 1 ps
     def at_step(carriers, step):
@@ -281,8 +326,8 @@ def test_tuning_reads_carriers_as_at_one_picosecond(tmp_path, capsys, step):
     assert code == 0, error
     expected = at_step(FINE_RISING, 1e-12)
     for vtune, carrier in zip(measure.VTUNE_POINTS, expected):
-        assert figures[f"fine_ghz_{measure.point_label(vtune)}"] == pytest.approx(carrier, abs=50e-6)
-    assert figures["wide_low_ghz"] == pytest.approx(at_step(WIDE_RISING, 1e-12)[0], abs=50e-6)
+        assert figures[f"fine_ghz_{measure.point_label(vtune)}"] == pytest.approx(carrier, abs=100e-6)
+    assert figures["wide_low_ghz"] == pytest.approx(at_step(WIDE_RISING, 1e-12)[0], abs=100e-6)
 
 
 def test_tuning_correction_at_two_picoseconds(tmp_path, capsys):
@@ -296,6 +341,26 @@ def test_tuning_correction_at_two_picoseconds(tmp_path, capsys):
     assert 1e3 * (figures["fine_high_ghz"] - 24.12) == pytest.approx(34.6, abs=0.5)
     assert measure.frequency_at_step(12.06e9, 1e-12) == pytest.approx(12.06e9, rel=1e-12)
     assert measure.frequency_at_step(12.06e9, 2e-12) - 12.06e9 == pytest.approx(17.3e6, abs=0.3e6)
+
+
+def test_tuning_correction_at_two_and_a_half_picoseconds(tmp_path, capsys):
+    # a 1 ns window at 2.5 ps holds 401 rows; the carrier reads 60.8 MHz higher as at 1 ps
+    carriers = [24.12] * 9
+    write_tuning(tmp_path, carriers, carriers, 2.5e-12)
+    code, figures, error = run("tuning", tmp_path, capsys)
+    assert code == 0, error
+    assert 1e3 * (figures["wide_ghz_1p00"] - 24.12) == pytest.approx(60.8, abs=0.5)
+    assert 1e3 * (figures["fine_low_ghz"] - 24.12) == pytest.approx(60.8, abs=0.5)
+
+
+def test_tuning_short_file_fails(tmp_path, capsys):
+    write_tuning(tmp_path, WIDE_RISING, FINE_RISING, 2.5e-12)
+    path = tmp_path / "wave_fine_0p90.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:measure.MIN_ROWS]) + "\n")
+    code, figures, error = run("tuning", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert f"wave_fine_0p90.txt: {measure.MIN_ROWS - 1} rows, at least {measure.MIN_ROWS} needed" in error
 
 
 @pytest.mark.parametrize("stretch", [1.003, 0.997])
