@@ -12,9 +12,11 @@ set num_threads=1
 save v(supply) v(supply_digital) v(iref) i(vsupply) i(vsupply_digital) v(divout)
 
 * stork_ctrl draws its current on divout's edges, so every average is taken over one whole divout
-* period from its first rise after 6 ns; the run is at 2 ps, which halves the cost of its cells
-* against 1 ps
-tran 2p 11.2n 5.9n 2p
+* period from its first rise after 6 ns. The run is at 10 ps with the truncation error loosened until
+* no step is cut, as in the divider bench's divout pass. The carrier then runs about 4 % slow, which
+* moves the prescaler current by 0.03 % against 2 ps, and the period ends at 11.06 ns
+option trtol=100
+tran 10p 11.4n 5.9n 10p
 let divout_middle = (vecmax(v(divout)) + vecmin(v(divout)))/2
 meas tran period_start when v(divout)=$&divout_middle rise=1 td=6n
 meas tran period_stop when v(divout)=$&divout_middle rise=2 td=6n
