@@ -44,12 +44,13 @@ end
 * slow but moves no count. The truncation error is loosened until no step is cut, because cut steps
 * jitter divout's edges against the carrier by up to 0.04 of its period. The pass ends after four
 * divout periods at the lowest carrier, whose first rise follows the fifth div32 edge, and keeps the
-* fifth period of slow_cold, VTUNE 1.0 V, without which its ratio moves by a tenth of its margin
+* fifth period of fast_cold, VTUNE 0.2 V, which ends at 21.72 ns and without which its ratio moves
+* by nearly a tenth of its margin
 alterparam range_high=0
 alterparam ctrl_logic=1
 reset
 option trtol=100
-tran 10p 22.5n 6n 10p
+tran 10p 21.8n 6n 10p
 linearize
 let vout = v(rfout)
 let divout = v(divout)
