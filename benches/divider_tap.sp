@@ -44,7 +44,7 @@ echo "tap_cap_ff = $&tap_cap_ff"
 echo "tap_conductance_ms = $&tap_conductance_ms"
 
 * clock swing: 3 ns, the last 1 ns measured
-tran 0.5p 3n 0 0.5p
+tran 1p 3n 0 1p
 meas tran clkp_max max v(clkp) from=2n to=3n
 meas tran clkp_min min v(clkp) from=2n to=3n
 meas tran clkn_max max v(clkn) from=2n to=3n
@@ -74,7 +74,7 @@ echo "tap_vbc_max_v = $&tap_vbc_max_v"
 * band edges, 0.3 V per side
 alter @vsinep[sin] = [ 0 0.3 10.5e9 0 0 0 ]
 alter @vsinen[sin] = [ 0 0.3 10.5e9 0 0 180 ]
-tran 0.5p 3n 0 0.5p
+tran 1p 3n 0 1p
 meas tran low_p_max max v(clkp) from=2n to=3n
 meas tran low_p_min min v(clkp) from=2n to=3n
 meas tran low_n_max max v(clkn) from=2n to=3n
@@ -84,7 +84,7 @@ echo "clk_peak_105_mv = $&clk_peak_105_mv"
 
 alter @vsinep[sin] = [ 0 0.3 13.5e9 0 0 0 ]
 alter @vsinen[sin] = [ 0 0.3 13.5e9 0 0 180 ]
-tran 0.5p 3n 0 0.5p
+tran 1p 3n 0 1p
 meas tran high_p_max max v(clkp) from=2n to=3n
 meas tran high_p_min min v(clkp) from=2n to=3n
 meas tran high_n_max max v(clkn) from=2n to=3n
@@ -95,7 +95,7 @@ echo "clk_peak_135_mv = $&clk_peak_135_mv"
 * largest tank swing, 0.5 V per side at 12.06 GHz: breakdown and saturation
 alter @vsinep[sin] = [ 0 0.5 12.06e9 0 0 0 ]
 alter @vsinen[sin] = [ 0 0.5 12.06e9 0 0 180 ]
-tran 0.5p 3n 0 0.5p
+tran 1p 3n 0 1p
 meas tran large_p_max max v(clkp) from=2n to=3n
 meas tran large_p_min min v(clkp) from=2n to=3n
 meas tran large_n_max max v(clkn) from=2n to=3n

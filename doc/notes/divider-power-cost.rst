@@ -186,6 +186,38 @@ jobs, post-processing included). The whole bench was not run before and
 after side by side, because runs beside other jobs scatter by more than
 the change.
 
+Divider tap bench
+-----------------
+The tap bench's four transients, 3 ns each with the last nanosecond read,
+now run at 1 ps in place of 0.5 ps. Its binding rows, tap_capacitance and
+tap_conductance, come from the AC analysis and read exactly as before at the
+five corners (``signoff sim signoff/stork.toml divider_tap`` against the
+reference run). The transients feed the stretch row review_tap_clock, which
+stays missed, and figures that no row reads:
+
+.. list-table:: Clock per side into the first stage, 0.5 ps / 1 ps
+   :header-rows: 1
+
+   * - Corner
+     - ``clk_peak_mv``
+   * - tt
+     - 92.00 / 91.83 mV
+   * - slow_cold
+     - 67.97 / 67.75 mV
+   * - fast_hot
+     - 113.30 / 113.15 mV
+   * - slow_hot
+     - 72.97 / 72.78 mV
+   * - fast_cold
+     - 113.66 / 113.48 mV
+
+The same hand runs at tt and slow_cold moved the clock at 10.5, 13.5 GHz and
+0.5 V of drive by at most 0.32 mV, the tap's VCE by at most 0.5 mV and its
+base-collector voltage by at most 0.5 mV. Each run took 18.0 and 18.1
+CPU-seconds against 36.7 and 37.1 at 0.5 ps (the two steps side by side), so
+the bench takes about half its CPU time, about 1.1 CPU-minutes less in a
+sign-off run.
+
 Steps that were not kept
 ------------------------
 Every change below was run by hand on the decks of the reference run named
