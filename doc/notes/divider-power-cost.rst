@@ -1,5 +1,5 @@
-Cost of the divider and power benches, second cut
-=================================================
+Cost of the divider, power and tap benches, second cut
+======================================================
 
 The power bench runs the whole prescaler and stork_ctrl as transistors, as
 the divider bench's DIVOUT pass does, and now runs the same way: at 10 ps with
@@ -212,8 +212,8 @@ stays missed, and figures that no row reads:
      - 113.66 / 113.48 mV
 
 The same hand runs at tt and slow_cold moved the clock at 10.5, 13.5 GHz and
-0.5 V of drive by at most 0.32 mV, the tap's VCE by at most 0.5 mV and its
-base-collector voltage by at most 0.5 mV. Each run took 18.0 and 18.1
+0.5 V of drive by at most 0.32 mV, the tap's VCE by at most 0.51 mV and its
+base-collector voltage by at most 0.48 mV. Each run took 18.0 and 18.1
 CPU-seconds against 36.7 and 37.1 at 0.5 ps (the two steps side by side), so
 the bench takes about half its CPU time, about 1.1 CPU-minutes less in a
 sign-off run.
