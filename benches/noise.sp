@@ -17,8 +17,10 @@ let total_v = onoise_spectrum
 let tank_v = sqrt(onoise_r.xdut.xtank.rp^2 + onoise_r.xdut.xtank.rn^2)
 wrdata noise.txt total_v tank_v
 
+* carrier and swing for the Leeson estimate; 2 ps reads the core frequency about 1 % low, which
+* moves the estimate by about 0.1 dB
 save v(xdut.tp) v(xdut.tn)
-tran 1p 7n 6n 1p
+tran 2p 5n 4n 2p
 linearize
 let vdiff = v(xdut.tp) - v(xdut.tn)
 wrdata wave_wide.txt vdiff
