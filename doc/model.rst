@@ -71,11 +71,12 @@ places them in every bench but the divided-output ones. At tt the tap adds
 2.15 fF and 0.014 mS across TP and TN (wide range, VTUNE 0.2 V, model bench
 at tt on commit db58f62). Its stages switch in every run, so the front costs
 as much as all the core's blocks together, while its term settles within
-2 ns. The tap is therefore driven in decks of its own, by the same floating
+1 ns. The tap is therefore driven in decks of its own, by the same floating
 sine, on the stork level with stork_core reduced to the drive, and the core's
 blocks run on the stork level without the tap. Each run starts from its own
-operating point and is read over the whole periods of one nanosecond, from
-4 ns for the core's blocks in either range and from 2 ns for the tap. Driven
+operating point and is read over the whole periods of half a nanosecond, from
+3.5 ns for the core's blocks in either range and from 1 ns for the tap (see
+Windows for the first pass). Driven
 at tt, fine range, VTUNE 0.4 V, 0.643 V and 11.97 GHz (hand runs), the tap
 read 2.1520 fF and 0.01470 mS in the whole fixture and 2.1708 fF and
 0.01378 mS alone. The difference, about 3e-5 of the tank's capacitance, comes
@@ -124,6 +125,20 @@ second drives it at the frequency that the first found and at its amplitude
 and 0.1 V either side, and solves again. The amplitude is where the summed
 conductance crosses zero, and the frequency is where the summed susceptance
 does, found by bisection with a fixed count of steps.
+
+The blocks' admittance depends on the frequency, mostly through the core
+pair. Between the first and the second pass of the clean-clone run of commit
+7b7df8a at tt its capacitance fell by 5.0 to 6.4 fF a gigahertz at every
+point, while its small-signal capacitance rises by 0.15 fF a gigahertz (an
+``.ac`` run at the wide range, VTUNE 0.6 V). From tables at 12.1 GHz alone
+the first pass placed the second up to 0.4 % away from its solution, so most
+points were taken again. The first pass therefore also drives its first point
+at 11.5 GHz, and it spreads every point's tables over 2 GHz either side of
+12.1 GHz along the first point's change of capacitance and conductance with
+frequency. Solved again from that run's own first passes, with the second
+pass of the wide range at VTUNE 0.2 V as the second frequency, this placed
+every point within 0.013 % of its final solution at tt. The second pass
+reads each block at one frequency, as before.
 
 The frequency search also follows from the circuit. The blocks' capacitance is
 summed at its least and at its largest over each point's tables, and the
@@ -236,10 +251,14 @@ node's bias, and each gate through 300 ohm on VDD. These are the nodes' means
 in steady state, because no direct current flows into them, and 300 ohm
 against a gate's coupling capacitor leaves the drive's swing on the gate
 within a few percent. The note on the fixture hold gives the runs. The window
-then waits only for the core pair's base bias and opens at 4 ns in both
-ranges. From 3 ns the base bias still left the core pair's conductance, and
-with it the amplitude, about 1.2 % high, which moved the fine carriers by up
-to 10 MHz at tt (note on the windows of the settled biases).
+then waits only for the core pair's base bias. It opens at 3.5 ns in both
+ranges and holds the whole periods of half a nanosecond. From 3 ns the base
+bias still left the core pair's conductance, and with it the amplitude, about
+1.2 % high, which moved the fine carriers by up to 10 MHz at tt (note on the
+windows of the settled biases). The first pass only places the second, so it
+is read from 2 to 2.5 ns, where the amplitude reads 13 to 19 mV high and the
+carrier up to 11 MHz low (the final tables of five points read again from
+2 ns, note on the cost of the model bench).
 
 The transistors' windows open at 6 ns in both ranges. Since the varactor
 biases settle within about 1 ns (note on the varactor bias settling), a

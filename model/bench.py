@@ -4,9 +4,15 @@ import sys
 import threading
 from pathlib import Path
 
+import numpy as np
+
 from . import decks, fixtures, netlist, oscillator, tank
 
 FIRST_FREQUENCY = 12.1e9
+# the first pass drives its first point at a second frequency too, and takes every point's blocks to
+# follow the frequency as that point's do, so that the second pass lands near its solution
+SLOPE_FREQUENCY = 11.5e9
+SLOPE_REACH = 2e9
 # a point whose conductance has no zero among its amplitudes gains one further out, this many times
 WIDENINGS = 3
 WIDENING = 1.4
@@ -47,10 +53,12 @@ class Model:
 
     def predict(self, points, prefix=""):
         # a coarse pass at one frequency, then one at the frequency and amplitude it gave
-        first = self._bracketed(f"{prefix}first", {point: (FIRST_FREQUENCY, self.window) for point in points})
-        guesses = {point: self._solved(point, tables) for point, tables in first.items()}
+        first = self._bracketed(f"{prefix}first", {point: (FIRST_FREQUENCY, self.window) for point in points}, decks.GUESS)
+        slope = frequency_slopes(first[points[0]], self._pass(f"{prefix}first_slope", {points[0]: (SLOPE_FREQUENCY, self.window)},
+                                                             decks.GUESS)[points[0]])
+        guesses = {point: self._solved(point, with_slopes(tables, slope)) for point, tables in first.items()}
         second = {point: (solution.frequency, around(solution.amplitude, SECOND_SPAN)) for point, solution in guesses.items()}
-        self._keep(f"{prefix}second", self._bracketed(f"{prefix}second", second))
+        self._keep(f"{prefix}second", self._bracketed(f"{prefix}second", second, decks.SETTLED))
 
     def follow(self, range_name, vtunes, batch):
         # each pass drives the next points where the last two answers point
@@ -64,7 +72,7 @@ class Model:
                 frequency = known[1].frequency + ahead * (known[1].frequency - known[0].frequency)
                 amplitude = known[1].amplitude + ahead * (known[1].amplitude - known[0].amplitude)
                 grid[(range_name, vtune)] = (frequency, around(amplitude, FOLLOW_SPAN, 2))
-            self._keep(f"{range_name}_{start:03d}", self._bracketed(f"{range_name}_{start:03d}", grid))
+            self._keep(f"{range_name}_{start:03d}", self._bracketed(f"{range_name}_{start:03d}", grid, decks.SETTLED))
 
     def _keep(self, name, tables):
         for count in range(RETAKES + 1):
@@ -89,20 +97,19 @@ class Model:
                                                   settings(*point))
         return values["xpair"]
 
-    def _pass(self, name, grid):
+    def _pass(self, name, grid, timing):
         runs = []
         for point, (frequency, amplitudes) in grid.items():
-            for index, amplitude in enumerate(amplitudes):
-                runs.append((f"{point[0]}_{decks.label(point[1])}_a{index}",
-                             {**settings(*point), "amplitude": amplitude, "frequency": frequency}))
-        probes = self.workspace.drive_deck(name, self.placed, runs)
+            tags = [f"{point[0]}_{decks.label(point[1])}_a{index}" for index in range(len(amplitudes))]
+            runs.append(({**settings(*point), "frequency": frequency}, amplitudes, tags))
+        probes = self.workspace.drive_deck(name, self.placed, runs, timing)
         self.tap.measure([(amplitudes, frequency) for frequency, amplitudes in grid.values()])
         tables = {}
         for point, (frequency, amplitudes) in grid.items():
             rows = {probe: [] for probe in probes}
             for index in range(len(amplitudes)):
                 tag = f"{point[0]}_{decks.label(point[1])}_a{index}"
-                for probe, value in self.workspace.read_drive(name, tag, frequency).items():
+                for probe, value in self.workspace.read_drive(name, tag, frequency, timing).items():
                     rows[probe].append(value)
             taps = [self.tap.admittances(amplitude, frequency) for amplitude in amplitudes]
             for probe in taps[0]:
@@ -110,8 +117,8 @@ class Model:
             tables[point] = {probe: oscillator.Table(amplitudes, [frequency], values) for probe, values in rows.items()}
         return tables
 
-    def _bracketed(self, name, grid):
-        return bracketed(lambda tag, wider: self._pass(f"{name}{tag}", wider), self._solve, grid)
+    def _bracketed(self, name, grid, timing=decks.SETTLED):
+        return bracketed(lambda tag, wider: self._pass(f"{name}{tag}", wider, timing), self._solve, grid)
 
     def _solve(self, tables):
         return oscillator.solve(self.tank, list(tables.values()))
@@ -143,6 +150,40 @@ def bracketed(measure, solve, grid, widenings=WIDENINGS):
         for point, values in measure(f"_wider{count}", wider).items():
             tables[point] = {probe: oscillator.joined(tables[point][probe], table) for probe, table in values.items()}
     return tables
+
+
+def frequency_slopes(tables, other):
+    # each probe's change of capacitance and conductance a hertz, at the amplitudes of other
+    slopes = {}
+    for probe, table in other.items():
+        low, high = float(tables[probe].frequencies[0]), float(table.frequencies[0])
+        if len(tables[probe].frequencies) != 1 or len(table.frequencies) != 1 or low == high:
+            raise oscillator.SolveError("a frequency slope needs one table at each of two frequencies")
+        changes = [np.subtract(table.capacitance_conductance(amplitude, high),
+                               tables[probe].capacitance_conductance(amplitude, low)) / (high - low)
+                   for amplitude in table.amplitudes]
+        slopes[probe] = (table.amplitudes, np.array(changes))
+    return slopes
+
+
+def with_slopes(tables, slopes):
+    # tables of one frequency spread over SLOPE_REACH either side, along the slopes
+    spread = {}
+    for probe, table in tables.items():
+        if probe not in slopes or len(table.frequencies) != 1:
+            raise oscillator.SolveError(f"no frequency slope for the {probe} term")
+        amplitudes, changes = slopes[probe]
+        centre = float(table.frequencies[0])
+        frequencies = [centre - SLOPE_REACH, centre + SLOPE_REACH]
+        values = []
+        for amplitude in table.amplitudes:
+            capacitance, conductance = table.capacitance_conductance(amplitude, centre)
+            slope_c, slope_g = (np.interp(amplitude, amplitudes, changes[:, index]) for index in range(2))
+            values.append([conductance + slope_g * (frequency - centre)
+                           + 2j * math.pi * frequency * (capacitance + slope_c * (frequency - centre))
+                           for frequency in frequencies])
+        spread[probe] = oscillator.Table(table.amplitudes, frequencies, values)
+    return spread
 
 
 def table_shift(solution, tables):

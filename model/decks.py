@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import describing, fixtures
@@ -10,27 +11,37 @@ TRANSISTOR_STEP = 1.5e-12
 DRIVE_STEP = 2e-12
 # the transistors' window in each range, opened once the amplitude and the varactor biases have settled
 WINDOWS = {"wide": 6e-9, "fine": 6e-9}
+TRANSISTOR_SPAN = 1e-9
 # the driven fixture holds its varactor nodes at their mean until the release, so its window waits
 # only for the core pair's base bias
 RELEASE = 1e-9
-FIXTURE_WINDOW = 4e-9
-# the divider tap is driven in decks of its own, without the core's blocks, and settles within 2 ns
-TAP_WINDOW = 2e-9
-SPAN = 1e-9
 # the drive saves a little before its window, so that the window's first edge is interpolated
 LEAD = 0.5e-9
 
 label = describing.point_label
 
 
+@dataclass(frozen=True)
+class Timing:
+    window: float
+    span: float
+
+
+# the passes whose answers only place the next pass read early, with the base bias still settling
+GUESS = Timing(window=2e-9, span=0.5e-9)
+SETTLED = Timing(window=3.5e-9, span=0.5e-9)
+# the divider tap is driven in decks of its own, without the core's blocks, and settles within 1 ns
+TAP = Timing(window=1e-9, span=0.5e-9)
+
+
 def balanced(runs, count):
-    # longest first onto the lightest deck; a run's cost follows the end of its window
+    # longest first onto the lightest deck; a run's cost follows its count of amplitudes
     groups = [[] for _ in range(min(count, len(runs)))]
-    loads = [0.0] * len(groups)
-    for run in sorted(runs, key=lambda run: -run[2]):
+    loads = [0] * len(groups)
+    for run in sorted(runs, key=lambda run: -len(run[1])):
         index = loads.index(min(loads))
         groups[index].append(run)
-        loads[index] += run[2] + SPAN
+        loads[index] += len(run[1])
     return groups
 
 
@@ -78,57 +89,68 @@ class Workspace:
         return lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                         "save v(xdut.tp) v(xdut.tn) " + " ".join(currents)]
 
-    def _drive_runs(self, name, lines, probes, runs, start):
-        # the runs of a pass are independent, so they are split over as many decks as run at once
+    def _drive_runs(self, name, lines, probes, runs, timing):
+        # a run is one point at one frequency, with its amplitudes and the tag of each one's wave file;
+        # the runs of a pass are independent, so they are split over as many decks as run at once.
+        # Each amplitude takes a reset of its own: a transient after the sine was changed in place
+        # starts its operating point from the last time point, which failed to converge at slow_hot.
         finishes = []
-        for index, group in enumerate(balanced([(tag, values, start) for tag, values in runs], fixtures.spare_decks())):
+        tran = f"tran {DRIVE_STEP:.4g} {timing.window + timing.span:.4g} {timing.window - LEAD:.4g} {DRIVE_STEP:.4g}"
+        for index, group in enumerate(balanced(runs, fixtures.spare_decks())):
             body = []
-            for tag, values, _ in group:
-                body += [f"alterparam {key} = {value:.6g}" for key, value in values.items()]
-                body += ["reset", f"tran {DRIVE_STEP:.4g} {start + SPAN:.4g} {start - LEAD:.4g} {DRIVE_STEP:.4g}",
-                         "linearize",
-                         "let vdiff = v(xdut.tp) - v(xdut.tn)"]
-                columns = ["vdiff"]
-                for probe in probes:
-                    for side in "pn":
-                        body.append(f"let {probe}_{side} = {fixtures.probe_current(probe, side)}")
-                        columns.append(f"{probe}_{side}")
-                body.append(f"wrdata {name}_{tag}.txt {' '.join(columns)}")
+            for values, amplitudes, tags in group:
+                for amplitude, tag in zip(amplitudes, tags, strict=True):
+                    body += [f"alterparam {key} = {value:.6g}" for key, value in values.items()]
+                    body += [f"alterparam amplitude = {amplitude:.6g}", "reset", tran, "linearize",
+                             "let vdiff = v(xdut.tp) - v(xdut.tn)"]
+                    columns = ["vdiff"]
+                    for probe in probes:
+                        for side in "pn":
+                            body.append(f"let {probe}_{side} = {fixtures.probe_current(probe, side)}")
+                            columns.append(f"{probe}_{side}")
+                    body.append(f"wrdata {name}_{tag}.txt {' '.join(columns)}")
             deck = self.folder / f"{name}_{index}.sp"
             deck.write_text("\n".join(lines + body + [".endc", ".end"]) + "\n")
             finishes.append(fixtures.start_ngspice(deck, self.folder / f"{name}_{index}.log"))
         wait_all(finishes)
 
-    def _read_runs(self, name, tag, frequency, probes, start):
+    def _read_runs(self, name, tag, frequency, probes, timing):
         path = self.folder / f"{name}_{tag}.txt"
         waves = describing.read_waves(str(path), min_rows=100)
         for column in ["vdiff", *[f"{probe}_{side}" for probe in probes for side in "pn"]]:
             describing.column(waves, column, str(path))
         return {probe: describing.admittance(waves["time"], waves["vdiff"], waves[f"{probe}_p"], waves[f"{probe}_n"],
-                                             frequency, start, DRIVE_STEP, REFERENCE_STEP) for probe in probes}
+                                             frequency, timing.window, DRIVE_STEP, REFERENCE_STEP) for probe in probes}
 
-    def drive_deck(self, name, caps, runs):
+    def drive_deck(self, name, caps, runs, timing):
         # the core's blocks on the stork level without the tap, the tap's own decks apart
         subckt, probes = fixtures.fixture_subckt(self.design, caps, RELEASE)
         self.drive_probes = probes
         lines = self._drive_lines("STORK model: the core's blocks driven across TP and TN", "ports_blocks.spice",
                                   subckt, probes)
-        self._drive_runs(name, lines, probes, runs, FIXTURE_WINDOW)
+        self._drive_runs(name, lines, probes, runs, timing)
         return probes
 
-    def read_drive(self, name, tag, frequency):
-        return self._read_runs(name, tag, frequency, self.drive_probes, FIXTURE_WINDOW)
+    def read_drive(self, name, tag, frequency, timing):
+        return self._read_runs(name, tag, frequency, self.drive_probes, timing)
 
     def tap_deck(self, name, runs):
         # the stork level's probed blocks behind the drive alone
         probes = list(fixtures.STORK_PROBES)
         lines = self._drive_lines("STORK model: the divider tap driven across TP and TN", "ports.spice",
                                   fixtures.drive_only_subckt(self.design), probes)
-        self._drive_runs(name, lines, probes, runs, TAP_WINDOW)
+        columns = {}
+        for tag, values in runs:
+            columns.setdefault(values["frequency"], []).append((values["amplitude"], tag))
+        grouped = []
+        for frequency, nodes in columns.items():
+            nodes.sort()
+            grouped.append(({"frequency": frequency}, [amplitude for amplitude, _ in nodes], [tag for _, tag in nodes]))
+        self._drive_runs(name, lines, probes, grouped, TAP)
         return probes
 
     def read_tap(self, name, tag, frequency):
-        return self._read_runs(name, tag, frequency, list(fixtures.STORK_PROBES), TAP_WINDOW)
+        return self._read_runs(name, tag, frequency, list(fixtures.STORK_PROBES), TAP)
 
     def small_signal_deck(self, name, caps, frequency, values):
         subckt, probes = fixtures.fixture_subckt(self.design, caps)
@@ -176,7 +198,7 @@ class Workspace:
             start = WINDOWS[range_name]
             for vtune in [vtune for name, vtune in points if name == range_name]:
                 lines += [f"alterparam range_high = {int(range_name == 'fine')}", f"alterparam vtune = {vtune:.6g}",
-                          "reset", f"tran {TRANSISTOR_STEP:.4g} {start + SPAN:.4g} {start:.4g} {TRANSISTOR_STEP:.4g}",
+                          "reset", f"tran {TRANSISTOR_STEP:.4g} {start + TRANSISTOR_SPAN:.4g} {start:.4g} {TRANSISTOR_STEP:.4g}",
                           "linearize",
                           "let vdiff = v(xdut.tp) - v(xdut.tn)",
                           f"wrdata oscillator_{range_name}_{label(vtune)}.txt vdiff"]

@@ -323,13 +323,99 @@ def test_missing_curve_fails(tmp_path):
 
 def test_drive_runs_balanced_over_decks():
     from model import decks
-    runs = [(f"fine{index}", {}, 20e-9) for index in range(3)] + [(f"wide{index}", {}, 6e-9) for index in range(5)]
+    runs = [({}, [0.6, 0.7, 0.8], [f"fine{index}"] * 3) for index in range(3)] + \
+           [({}, [0.6], [f"wide{index}"]) for index in range(5)]
     groups = decks.balanced(runs, 2)
-    assert sorted(tag for group in groups for tag, _, _ in group) == sorted(tag for tag, _, _ in runs)
-    loads = [sum(start + decks.SPAN for _, _, start in group) for group in groups]
-    # 3 x 21 + 5 x 7 ns = 98 ns of windows, at best 49 ns a deck
-    assert max(loads) == pytest.approx(49e-9, rel=1e-9, abs=0)
+    assert sorted(tags[0] for group in groups for _, _, tags in group) == sorted(tags[0] for _, _, tags in runs)
+    # 3 x 3 + 5 x 1 = 14 amplitudes, at best 7 a deck
+    assert max(sum(len(amplitudes) for _, amplitudes, _ in group) for group in groups) == 7
     assert len(decks.balanced(runs[:1], 4)) == 1
+
+
+def drive_deck_text(tmp_path, monkeypatch, runs, timing):
+    from model import decks
+    monkeypatch.setattr(fixtures, "spare_decks", lambda: 1)
+    monkeypatch.setattr(fixtures, "start_ngspice", lambda deck, log: lambda: None)
+    workspace = decks.Workspace.__new__(decks.Workspace)
+    workspace.folder = tmp_path
+    workspace._drive_runs("second", ["title", ".control"], ["xpair"], runs, timing)
+    return (tmp_path / "second_0.sp").read_text().splitlines()
+
+
+def test_each_amplitude_runs_from_its_own_reset(tmp_path, monkeypatch):
+    from model import decks
+    lines = drive_deck_text(tmp_path, monkeypatch, [({"vtune": 0.2, "frequency": 11.5e9}, [0.6, 0.7, 0.8],
+                                                     ["wide_0p20_a0", "wide_0p20_a1", "wide_0p20_a2"])], decks.SETTLED)
+    assert lines.count("reset") == 3
+    assert not [line for line in lines if line.startswith("alter ")]
+    for amplitude in (0.6, 0.7, 0.8):
+        start = lines.index(f"alterparam amplitude = {amplitude:g}")
+        assert lines[start - 2:start] == ["alterparam vtune = 0.2", "alterparam frequency = 1.15e+10"]
+        # each transient runs from 3 ns to 4 ns
+        assert lines[start + 1:start + 3] == ["reset", "tran 2e-12 4e-09 3e-09 2e-12"]
+    written = [line.split()[1] for line in lines if line.startswith("wrdata")]
+    assert written == ["second_wide_0p20_a0.txt", "second_wide_0p20_a1.txt", "second_wide_0p20_a2.txt"]
+
+
+def test_guess_pass_runs_shorter(tmp_path, monkeypatch):
+    from model import decks
+    lines = drive_deck_text(tmp_path, monkeypatch, [({"frequency": 12.1e9}, [0.5], ["wide_0p20_a0"])], decks.GUESS)
+    assert "tran 2e-12 2.5e-09 1.5e-09 2e-12" in lines
+
+
+def test_run_without_a_tag_for_each_amplitude_fails(tmp_path, monkeypatch):
+    from model import decks
+    with pytest.raises(ValueError):
+        drive_deck_text(tmp_path, monkeypatch, [({"frequency": 12e9}, [0.6, 0.7], ["wide_0p20_a0"])], decks.SETTLED)
+
+
+def test_tap_nodes_run_by_frequency_and_amplitude(tmp_path, monkeypatch):
+    from model import decks
+    monkeypatch.setattr(fixtures, "spare_decks", lambda: 1)
+    monkeypatch.setattr(fixtures, "start_ngspice", lambda deck, log: lambda: None)
+    workspace = decks.Workspace.__new__(decks.Workspace)
+    workspace.folder = tmp_path
+    workspace.design = fixtures.Design("", core_text=(CASES / "core_schematic.spice").read_text())
+    workspace._drive_lines = lambda *args: ["title", ".control"]
+    workspace.tap_deck("tap0", [("a4_f0", {"amplitude": 0.8, "frequency": 11e9}), ("a3_f1", {"amplitude": 0.6, "frequency": 13e9}),
+                                ("a3_f0", {"amplitude": 0.6, "frequency": 11e9})])
+    lines = (tmp_path / "tap0_0.sp").read_text().splitlines()
+    assert lines.count("reset") == 3
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == ["tap0_a3_f0.txt", "tap0_a4_f0.txt",
+                                                                                "tap0_a3_f1.txt"]
+    start = lines.index("alterparam amplitude = 0.8")
+    assert lines[start - 1] == "alterparam frequency = 1.1e+10"
+    assert lines.count("tran 2e-12 1.5e-09 5e-10 2e-12") == 3
+
+
+def write_drive_wave(path, frequency, before, after, switch, start=3e-9, stop=4e-9):
+    # vdiff is a sine of 0.7 V; the probe carries one admittance before switch and another after it
+    from model import decks
+    time = np.arange(round(start / decks.DRIVE_STEP), round(stop / decks.DRIVE_STEP) + 1) * decks.DRIVE_STEP
+    phasor = 0.7 * np.exp(2j * math.pi * frequency * time)
+    admittance = np.where(time < switch, before, after)
+    pin = (admittance * phasor / 1j).real
+    with open(path, "w") as handle:
+        handle.write("time vdiff xpair_p xpair_n\n")
+        for moment, voltage, value in zip(time, (phasor / 1j).real, pin):
+            handle.write(f"{moment:.12e} {voltage:.12e} {value:.12e} {-value:.12e}\n")
+
+
+def test_drive_is_read_from_its_window_on(tmp_path):
+    from model import decks
+    frequency = 12.2e9
+    # 380 fF with -3 mS from the window on, 420 fF with -1 mS before it
+    after = complex(-3e-3, 2 * math.pi * frequency * 380e-15)
+    write_drive_wave(tmp_path / "second_wide_0p20_a0.txt", frequency, complex(-1e-3, 2 * math.pi * frequency * 420e-15),
+                     after, decks.SETTLED.window)
+    workspace = decks.Workspace.__new__(decks.Workspace)
+    workspace.folder = tmp_path
+    workspace.drive_probes = ["xpair"]
+    value = workspace.read_drive("second", "wide_0p20_a0", frequency, decks.SETTLED)["xpair"]
+    assert value.real == pytest.approx(after.real, rel=1e-3)
+    # the drive step's factor takes 2 ps to 1 ps, 0.14 % at 12.2 GHz
+    assert value.imag == pytest.approx(after.imag * describing.step_factor(frequency, 1e-12)
+                                       / describing.step_factor(frequency, 2e-12), rel=1e-4)
 
 
 def test_every_deck_is_waited_for_before_a_failure():
@@ -451,3 +537,45 @@ def test_transistor_wave_with_an_uneven_step_fails(tmp_path):
     workspace = type("Folder", (), {"folder": tmp_path})()
     with pytest.raises(describing.MeasureError):
         decks.Workspace._carriers(workspace, lambda: None, [("wide", 0.2)])
+
+
+def sloped_block(capacitance, slope, conductance_at_zero, amplitude_slope, frequency):
+    # a block whose capacitance falls with frequency, read at one frequency
+    amplitudes = (0.4, 0.6, 0.8, 1.0)
+    values = [[conductance_at_zero + amplitude_slope * amplitude
+               + 2j * math.pi * frequency * (capacitance + slope * (frequency - 12e9))] for amplitude in amplitudes]
+    return oscillator.Table(amplitudes, (frequency,), values)
+
+
+def test_frequency_slope_of_a_block():
+    first = {"xpair": sloped_block(600e-15, -5e-15 / 1e9, -2e-3, 3e-3, 12.1e9)}
+    other = {"xpair": sloped_block(600e-15, -5e-15 / 1e9, -2e-3, 3e-3, 11.5e9)}
+    amplitudes, changes = bench.frequency_slopes(first, other)["xpair"]
+    assert list(amplitudes) == [0.4, 0.6, 0.8, 1.0]
+    assert changes[:, 0] == pytest.approx([-5e-24] * 4, rel=1e-9)
+    assert changes[:, 1] == pytest.approx([0.0] * 4, abs=1e-18)
+
+
+def test_sloped_first_pass_lands_on_the_solution():
+    # a core of 600 fF falling by 5 fF a gigahertz, on 300 pH: the first pass at 12.1 GHz alone misses
+    # the resonance, and the slope taken at another point brings it back
+    inductance = 300e-12
+    blocks = lambda frequency: {"xpair": sloped_block(600e-15, -5e-15 / 1e9, -2e-3, 3e-3, frequency)}
+    slopes = bench.frequency_slopes(blocks(12.1e9), blocks(11.5e9))
+    tank_model = lossless_tank(inductance)
+    exact = oscillator.solve(tank_model, [oscillator.Table((0.4, 0.6, 0.8, 1.0), (10e9, 14e9), [
+        [-2e-3 + 3e-3 * amplitude + 2j * math.pi * frequency * (600e-15 - 5e-15 * (frequency - 12e9) / 1e9)
+         for frequency in (10e9, 14e9)] for amplitude in (0.4, 0.6, 0.8, 1.0)])])
+    plain = oscillator.solve(tank_model, list(blocks(12.1e9).values()))
+    sloped = oscillator.solve(tank_model, list(bench.with_slopes(blocks(12.1e9), slopes).values()))
+    assert abs(plain.frequency - exact.frequency) > 1e-3 * exact.frequency
+    assert sloped.frequency == pytest.approx(exact.frequency, rel=1e-6)
+
+
+def test_slope_for_a_missing_term_fails():
+    first = {"xpair": sloped_block(600e-15, 0.0, -2e-3, 3e-3, 12.1e9)}
+    slopes = bench.frequency_slopes(first, {"xpair": sloped_block(600e-15, 0.0, -2e-3, 3e-3, 11.5e9)})
+    with pytest.raises(oscillator.SolveError, match="no frequency slope for the tap term"):
+        bench.with_slopes({**first, "tap": first["xpair"]}, slopes)
+    with pytest.raises(oscillator.SolveError, match="two frequencies"):
+        bench.frequency_slopes(first, first)
