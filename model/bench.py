@@ -56,7 +56,7 @@ class Model:
         first = self._bracketed(f"{prefix}first", {point: (FIRST_FREQUENCY, self.window) for point in points}, decks.GUESS)
         slope = frequency_slopes(first[points[0]], self._pass(f"{prefix}first_slope", {points[0]: (SLOPE_FREQUENCY, self.window)},
                                                              decks.GUESS)[points[0]])
-        guesses = {point: self._solved(point, with_slopes(tables, slope)) for point, tables in first.items()}
+        guesses = {point: self._guess(point, tables, slope) for point, tables in first.items()}
         second = {point: (solution.frequency, around(solution.amplitude, SECOND_SPAN)) for point, solution in guesses.items()}
         self._keep(f"{prefix}second", self._bracketed(f"{prefix}second", second, decks.SETTLED))
 
@@ -116,6 +116,14 @@ class Model:
                 rows[probe] = [tap[probe] for tap in taps]
             tables[point] = {probe: oscillator.Table(amplitudes, [frequency], values) for probe, values in rows.items()}
         return tables
+
+    def _guess(self, point, tables, slope):
+        # where the slope moves the zero of the conductance out of the point's amplitudes, the guess
+        # is taken at the first pass's own frequency, and the second pass's retakes place it
+        try:
+            return self._solve(with_slopes(tables, slope))
+        except oscillator.AmplitudeOutside:
+            return self._solved(point, tables)
 
     def _bracketed(self, name, grid, timing=decks.SETTLED):
         return bracketed(lambda tag, wider: self._pass(f"{name}{tag}", wider, timing), self._solve, grid)
