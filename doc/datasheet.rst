@@ -902,7 +902,7 @@ tt and slow_hot, 11 GHz at slow_cold and 13.5 to 14 GHz at the fast corners.
    the row's band, 10.5 to 13.5 GHz up to 150 mV. At slow_hot the stage did
    not divide at 16 GHz within the search's 500 mV.
 
-The tap gives 68 to 114 mV per side at that clock, less than the 150 mV that
+The tap gives 68 to 113 mV per side at that clock, less than the 150 mV that
 the architecture budgets, so the chain divides by locking the first stage
 near its own rate. Over the tank's range at every corner the divider bench
 divides by 32 in both ranges, and hand runs of the tap and the four stages
@@ -912,7 +912,8 @@ and failed at 12.8 GHz. An inductor-free tap with more clock needs more
 current than the 6 mA budget leaves, and is open on the pending list.
 
 The prescaler and stork_ctrl draw 5.89 mA from VDDD at tt (7.1 mW), which
-brings the IP's total to 26.6 mW with VDD and IREF. stork_ctrl, its pin cells
+brings the IP's total to 26.5 mW with VDD and IREF (power bench of the
+clean-clone run of commit 803bb55). stork_ctrl, its pin cells
 and DIVOUT's load take about 0.35 mA of it, the difference against commit
 54b9457, whose benches loaded DIV32 with the clock inverters of four
 flip-flops. The prescaler's stages are biased by resistor
@@ -964,7 +965,7 @@ pass reads the carrier at RFOUT against DIVOUT over at least four DIVOUT
 periods, wide range, at VTUNE 0.2 and 1.0 V, with stork_ctrl as the kit's
 transistor netlists of its cells at a 10 ps step, where the carrier runs
 3.3 to 4.6 % slow but every count holds (note on the divider bench's cost).
-The DIV 0 figures below come from the clean-clone run of commit 7b7df8a
+The DIV 0 figures below come from the clean-clone run of commit 803bb55
 (extracted core). The other codes are shown by ``ctrl_rtl`` in Icarus, on the
 RTL and on the gate-level netlist, and by ``make ctrl-gates``, which runs
 the transistor netlist alone through its pin cells with DIV32 at 0.83 GHz

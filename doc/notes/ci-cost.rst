@@ -5,211 +5,252 @@ The sign-off's CPU time is set by the whole-circuit transients. Each bench
 keeps every row, corner, mismatch sample and VTUNE point, and a step or a
 window moves only where every binding figure stays within a tenth of its
 margin of the bench before it. The table gives the CPU time of each bench in
-two clean-clone runs of ``bash .ci/run`` with an empty HOME, each alone on
-this machine of 8 cores, one after the other: commit edec097, the first to
-sign off with stork_ctrl, and commit 7b7df8a. The CPU time of each bench was
-read from the processes of its run folders every 3 s, so the sampled totals
-fall short of ``/usr/bin/time``.
+two clean-clone runs of ``bash .ci/run`` with an empty HOME and ``../shared``
+beside them, each alone on this machine of 8 cores: commit 7b7df8a, whose
+benches are those of commit d994fec, and commit 803bb55. The CPU time of each
+bench was read from the processes of its run folders every 3 s, so the
+sampled totals fall short of ``/usr/bin/time``, and a bench that did not
+change can move by up to a fifth between runs, because a deck's CPU time
+grows with the runs beside it.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - edec097 (CPU-minutes)
      - 7b7df8a (CPU-minutes)
+     - 803bb55 (CPU-minutes)
      - What changed
    * - divider
-     - 53.8
      - 43.4
-     - DIVOUT pass at 10 ps with no step cut, range windows end at 15.4 ns
+     - 37.8
+     - DIVOUT pass ends at 21.8 ns (note on the cost of the divider and
+       power benches)
    * - model
-     - 50.0
      - 42.3
-     - transistors at 1.5 ps read as at 1 ps
-   * - output
-     - 24.3
-     - 19.9
-     - the four IREF stretch rows moved to ``make margins``
+     - 23.5
+     - shorter driven and tap windows, a first pass that follows the blocks'
+       frequency slope, so that no point is taken again (note on the cost of
+       the model bench)
    * - startup
-     - 39.5
      - 16.4
-     - 4 ps, where the tank noise source's breakpoints no longer cut the step
+     - 17.9
+     -
+   * - output
+     - 19.9
+     - 14.4
+     - 2 ps, read from 5 ns, peaks without the rows that ``linearize``
+       extrapolates (note on the output bench's extrapolated rows)
    * - tuning
-     - 22.7
      - 12.2
-     - 2 ps read as at 1 ps
+     - 9.5
+     - 2.5 ps, windows from 2.5 and 3.5 ns (note on the coarser steps of the
+       tuning and vco benches)
    * - planted fault fine_cap_typo (model, tt)
-     - 8.3
      - 7.2
-     -
-   * - planted fault skipped_stage (divider, tt)
-     - 4.9
-     - 4.2
-     -
-   * - planted fault range_phase (tuning, tt)
-     - 3.8
-     - 2.0
-     -
-   * - vco of stork_core
      - 5.4
-     - 3.7
-     - read from 3 ns
-   * - vco of stork
-     - 1.7
-     - 1.1
-     - read from 3 ns
-   * - power
-     - 3.6
-     - 3.6
-     -
+     - as the model bench
+   * - planted fault skipped_stage (divider, tt)
+     - 4.2
+     - 3.8
+     - as the divider bench
+   * - planted fault range_phase (tuning, tt)
+     - 2.0
+     - 1.3
+     - as the tuning bench
    * - divider_sensitivity
-     - 3.7
      - 2.9
+     - 3.2
      -
    * - output_load
-     - 3.2
      - 2.6
-     -
+     - 2.2
+     - read from 5 to 6 ns, peaks as in the output bench
+   * - vco of stork_core
+     - 3.7
+     - 1.8
+     - 3 ps, read from 2 to 3 ns
    * - divider_tap
-     - 2.7
      - 2.3
+     - 1.4
+     - 1 ps in place of 0.5 ps
+   * - tests
+     - 0.7
+     - 1.0
+     - 325 tests in place of 305
+   * - power
+     - 3.6
+     - 0.9
+     - 10 ps with trtol 100, as the DIVOUT pass
+   * - pushing
+     - 0.8
+     - 0.8
+     -
+   * - vco of stork
+     - 1.1
+     - 0.7
+     - as above
+   * - ctrl_flow
+     - 1.1
+     - 0.7
      -
    * - noise
-     - 1.9
      - 1.6
-     -
-   * - ctrl_flow
-     - 1.0
-     - 1.1
-     -
-   * - pushing
-     - 0.9
-     - 0.8
-     -
-   * - tests
-     - 0.8
+     - 0.6
+     - carrier and swing at 2 ps from 4 to 5 ns
+   * - every other bench and fault
      - 0.7
-     -
-   * - every other bench
-     - 0.9
-     - 0.7
+     - 0.6
      -
    * - build, installation and signoff itself
-     - 3.2
      - 3.1
+     - 2.3
      -
    * - sampled total
-     - 236.3
      - 171.6
+     - 130.0
      -
    * - ``/usr/bin/time``, user plus system
-     - 245.4
      - 181.3
+     - 140.3
      -
    * - wall time
-     - 2524 s
      - 1716 s
+     - 1273 s
      -
 
-The benches that did not change moved by up to a fifth between the two runs,
-because a deck's CPU time grows with the runs beside it. The spec phase of
-``signoff run signoff/stork.toml`` took 1759 and 1231 s and its planted
-faults 526 and 262 s. The faults' phase is now set by the divider's three
-passes at tt, since the model bench splits each pass over the cores that no
-other task is using (the passes give the same figures in one deck or three).
+Commit 803bb55 takes 0.774 of the CPU time of 7b7df8a. The spec phase of
+``signoff run signoff/stork.toml`` took 997 s against 1231 s and its planted
+faults 235 s against 262 s. ``make check`` now runs the tests and
+``signoff run signoff/stork_core.toml`` beside ``signoff/stork.toml``, into
+logs that it prints after it, so that no core waits for them. In the run of
+803bb55 the tests (166 s) and stork_core (about 140 s) ended within the spec
+phase of stork, which saves their wall time but none of their CPU time.
+
+The noise bench reads its carrier and swing at 2 ps from 4 to 5 ns in place
+of 1 ps from 6 to 7 ns. Its phase noise (a stretch row) moved by 0.043 dB at
+most, at fast_hot (-99.5765 to -99.6198 dBc/Hz), against a tenth of 0.76 dB.
 
 Figures that moved
 ------------------
 
-Every binding row's figure of the run of 7b7df8a was compared with that of
-edec097 at every corner, VTUNE point and sample. The largest moves against a
-tenth of the margin to the row's limit (for the error rows, the upper limit):
+Every row's figure of the run of 803bb55 was compared with that of the run
+of 7b7df8a at every corner, VTUNE point and sample (extracted core). The
+largest moves against a tenth of the margin to the row's limit (for the
+error rows, the upper limit):
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Where
-     - edec097
      - 7b7df8a
+     - 803bb55
      - Share of a tenth
+   * - vce_peak_fast_cold
+     - fast_cold, VTUNE 0.9 V
+     - 1.3510 V
+     - 1.3182 V
+     - 2.20, a correction (below)
+   * - fundamental_wide
+     - tt, VTUNE 0.2 V, sample 5
+     - -66.02 dBc
+     - -69.06 dBc
+     - 0.60
    * - model_wide
-     - slow_cold
-     - 0.8686 %
-     - 0.8583 %
-     - 0.78
-   * - divout_ratio
-     - slow_cold, VTUNE 1.0 V
-     - 63.9975
-     - 64.0006
-     - 0.64
-   * - startup_wide
-     - slow_cold, VTUNE 0.2 V, sample 3
-     - -6.110 dBm
-     - -6.518 dBm
-     - 0.59
-   * - startup_fine
-     - slow_cold, VTUNE 0.2 V, sample 3
-     - -3.739 dBm
-     - -4.225 dBm
+     - slow_hot
+     - 0.8649 %
+     - 0.8570 %
+     - 0.58
+   * - fundamental_fine
+     - tt, VTUNE 0.6 V, sample 5
+     - -65.83 dBc
+     - -68.62 dBc
+     - 0.55
+   * - vce_peak
+     - fast_hot, VTUNE 1.0 V
+     - 1.1590 V
+     - 1.1410 V
      - 0.53
-   * - model_fine
-     - tt
-     - 0.2004 %
-     - 0.1902 %
-     - 0.51 (against the floor at 0)
    * - fine_high
      - tt
-     - 24.2733 GHz
      - 24.2802 GHz
-     - 0.47
-   * - startup_divider_fine
-     - slow_cold, VTUNE 1.0 V, sample 6
-     - 0.0022 %
-     - 0.0061 %
-     - 0.41
-   * - function
-     - slow_hot
-     - -5.437 dBm
-     - -5.302 dBm
-     - 0.29
+     - 24.2883 GHz
+     - 0.52
+   * - vce_peak_vswr_hot
+     - fast_hot, VTUNE 0.9 V
+     - 1.2658 V
+     - 1.2553 V
+     - 0.45
+   * - output_wide
+     - slow_hot, VTUNE 0.2 V
+     - -8.008 dBm
+     - -8.091 dBm
+     - 0.42
+   * - divout_ratio
+     - slow_cold, VTUNE 1.0 V
+     - 64.0006
+     - 64.0024
+     - 0.38
    * - fine_low
      - tt
-     - 23.8955 GHz
      - 23.9014 GHz
-     - 0.26
+     - 23.9095 GHz
+     - 0.36
+   * - function
+     - tt
+     - -2.310 dBm
+     - -2.474 dBm
+     - 0.21
 
-The output, power, prescaler current, VSWR, tap, first-stage and stork_ctrl
-rows read exactly as before. The stretch row margin_fine_high now reads met
-(24.2802 against 24.275 GHz) where it read missed at 1 ps, within the
-residue of the tuning bench's correction (note on the steps of the tuning
-and output benches). The notes on the divider bench's cost, on the cost of
-the startup and vco benches and on the step of the model's transistor runs
-give each bench's own comparison.
+The peak VCE at fast_cold read the first row of its wave files in the run of
+7b7df8a, a row that ``linearize`` extrapolates because ngspice keeps no time
+point before a start time. The simulated peaks there are 1.3278 and 1.3218 V
+at VTUNE 0.9 and 1.0 V, and against them the new bench moves by 0.56 of a
+tenth (note on the output bench's extrapolated rows). Every row of the
+prescaler, start-up, spurs, duty cycle, tap and stork_ctrl reads exactly as
+before, and no stretch row changed between met and missed.
 
-Tried and kept out
-------------------
+What holds the cost now
+-----------------------
 
-.. list-table::
-   :header-rows: 1
+Many figures that gate a further cut sit at their measurement's floor, where
+any change of step or window moves them by about a tenth of their margin:
 
-   * - Change
-     - Why it was not kept
-   * - output bench at 2 ps
-     - peak VCE at fast_cold moved -35.0 mV against a tenth of 14.9 mV
-   * - output windows from 5 ns
-     - peak VCE moved -24.1 mV against 14.9 mV
-   * - divider ranges at 2 ps
-     - the products near the carrier read up to 35 dB higher
-   * - startup ending before 21 ns
-     - the DIV32 ratio moves by more than a tenth or the window holds three periods
+- the divider's products at RFOUT (``spur_dbc``, -84 to -110 dBc) and the
+  carrier over DIVOUT (a tenth is 0.004), so the range passes stay at 1 ps
+  from 8 ns and the DIVOUT pass at 10 ps;
+- the start-up ratio (a tenth is 0.009 %), whose window must close at 21 ns
+  because the fine carrier settles only at about 16 ns at slow_cold;
+- the model's transistor carrier at slow_hot, wide range, VTUNE 1.0 V, whose
+  thirteenth zero crossing lies 0.56 ps inside its window end, so one period
+  fewer moves model_wide there by a tenth.
+
+The DIVOUT pass evaluates stork_ctrl's 752 PSP devices at every step, about
+140 CPU-seconds a run and a fifth of the spec phase's CPU time. Each ``alterparam`` with
+its ``reset`` parses the netlist and the kit's model files again, about 1 s
+of CPU time, and the sign-off holds several hundred of them (18 a tuning run,
+one a driven run of the model). Instances that share one transient would
+save that parsing. A transient that changes VTUNE or the drive with
+``alter`` and no ``reset`` crashed ngspice, and an altered sine started its
+next transient from the last time point, which failed to converge at
+slow_hot.
+
+Before 7b7df8a
+--------------
+
+Commit edec097, the first to sign off with stork_ctrl, took 2524 s and
+245.4 CPU-minutes alone on this machine, and commit 7b7df8a 1716 s and 181.3.
+That cut set the tuning bench to a corrected 2 ps, the startup bench to 4 ps,
+the model's transistors to a corrected 1.5 ps, the DIVOUT pass to 10 ps with
+no step cut and the range windows to end at 15.4 ns, and moved four IREF
+stretch rows to ``make margins`` (notes on the steps of the tuning and
+output benches, on the cost of the startup and vco benches, on the step of
+the model's transistor runs and on the divider bench's cost).
 
 Two cores
 ---------
 
-A clean clone of commit f8015ef, whose benches are those of 7b7df8a, was run
-under ``taskset -c 0,1`` alone on this machine after the run on 8 cores.
-It passed in 6333 s (105.5 minutes) and 204.3 CPU-minutes, with 5196 s
-in the spec phase of ``signoff run signoff/stork.toml`` (1231 s on 8 cores)
-and 713 s in its planted faults, above
-the 75 minutes that it aims at there, and the cut is not finished.
+A clean clone of commit f8015ef, whose benches are those of 7b7df8a, passed
+under ``taskset -c 0,1`` alone on this machine in 6333 s (105.5 minutes) and
+204.3 CPU-minutes, with 5196 s in the spec phase of ``signoff run
+signoff/stork.toml`` and 713 s in its planted faults.
