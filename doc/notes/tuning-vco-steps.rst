@@ -6,8 +6,8 @@ range from 2.5 to 3.5 ns and the fine range from 3.5 to 4.5 ns. ``measure.py
 tuning`` takes every carrier back to its value at 1 ps from the step of its
 wave file, as it did at 2 ps (note on the steps of the tuning and output
 benches). The vco bench runs at 3 ps to 3 ns and reads from 2 ns. The
-output_load bench reads from 5 to 6 ns at the output bench's 1.5 ps. The
-output bench is unchanged.
+output_load bench reads from 5 to 6 ns at 1.5 ps. The output bench's step
+and windows are in the note on the output bench's extrapolated rows.
 
 .. list-table::
    :header-rows: 1

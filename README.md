@@ -100,7 +100,7 @@ Two commands do the whole set-up on a fresh machine of this kind, from the proje
     make vco          # netlists, stork_ctrl's netlist and the drawn core, then the VCO at typical: carrier frequency and power
     bash .ci/run      # installs make, patch, tcllib, time, numpy and pytest, then `make check`, as CI does
 
-`make check` is the test command. It builds every netlist from the xschem sources, stork_ctrl's transistor netlist from its RTL and the drawn core from its Magic script, runs the tests of the measurement and model code (`make test`), runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` was timed on clean clones with an empty HOME and `../shared` beside them, each alone on a machine of 8 cores (`/usr/bin/time -v`, user plus system). Commit 54b9457, before stork_ctrl, took 1859 s and 180.6 CPU-minutes. Commit edec097, with stork_ctrl, took 2524 s and 245.4 CPU-minutes, and commit 7b7df8a, run just after it, 1716 s and 181.3 CPU-minutes, 0.74 of edec097 and 0.4 % above 54b9457. The cut came from the steps and windows of the tuning, startup, vco, divider and model benches, with every row, corner, mismatch sample and VTUNE point kept and every binding figure within a tenth of its margin of edec097, and from four IREF stretch rows moved to `make margins` (note on the cost of the sign-off, which gives the CPU time of every bench). The model bench splits its passes over the cores that no other task is using, which shortens the planted faults' phase on 8 cores and changes none of its figures. Under `taskset -c 0,1` a clean clone of commit f8015ef, whose benches are those of 7b7df8a, passed in 6333 s (105.5 minutes) and 204.3 CPU-minutes, 5196 s of them in the spec phase of `signoff run signoff/stork.toml`, above the 75 minutes that it aims at there (pending item `ci_cost`).
+`make check` is the test command. It builds every netlist from the xschem sources, stork_ctrl's transistor netlist from its RTL and the drawn core from its Magic script, then runs `signoff run signoff/stork.toml` whole and, beside it, the tests of the measurement and model code (`make test`) and `signoff run` of every other configuration in `signoff/`, whose logs it prints after it, and prints `signoff/pending`. The whole `.ci/run` was timed on clean clones with an empty HOME and `../shared` beside them, each alone on one machine (`/usr/bin/time -v`, user plus system). On its 8 cores commit edec097, the first with stork_ctrl, took 2524 s and 245.4 CPU-minutes, commit 7b7df8a 1716 s and 181.3 CPU-minutes, and commit 803bb55 1273 s and 140.3 CPU-minutes, 0.77 of 7b7df8a. Every row, corner, mismatch sample and VTUNE point stays, and every binding figure lies within a tenth of its margin of the run before, except the peak VCE at fast_cold, which the output bench had read from an extrapolated first row (note on the cost of the sign-off, which gives the CPU time of every bench). Under `taskset -c 0,1` a clean clone of commit f8015ef, whose benches are those of 7b7df8a, passed in 6333 s (105.5 minutes) and 204.3 CPU-minutes. TWO_CORE_RESULT
 
 `signoff` is a tool that this project needs and does not contain. It is installed on the machines of this kind, together with xschem, ngspice, Magic, KLayout, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
