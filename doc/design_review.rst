@@ -473,7 +473,12 @@ stretch rows of ``signoff/stork.toml``. They are printed on every
        bench at a corrected 2 ps, the startup bench at 4 ps, the model's
        transistors at a corrected 1.5 ps and the DIVOUT pass at 10 ps (note
        on the cost of the sign-off). On 2 cores it took 105.5
-       minutes, which stays pending as ``ci_cost``.
+       minutes. Commit 803bb55, with shorter model, output, tuning, vco,
+       power and noise runs and the output's peaks read without the rows
+       that ``linearize`` extrapolates, passed in 59.8 minutes on 2 cores,
+       and on 8 cores in 1105 s and 120.9 CPU-minutes, 0.82 of commit
+       d994fec run right before it, above the 0.75 aimed at, which stays
+       pending as ``ci_cost``.
    * - R30
      - medium
      - fast_hot, wide, VTUNE 0.2 V. The first stage needs 71.5 to 87.6 mV

@@ -6,125 +6,128 @@ keeps every row, corner, mismatch sample and VTUNE point, and a step or a
 window moves only where every binding figure stays within a tenth of its
 margin of the bench before it. The table gives the CPU time of each bench in
 two clean-clone runs of ``bash .ci/run`` with an empty HOME and ``../shared``
-beside them, each alone on this machine of 8 cores: commit 7b7df8a, whose
-benches are those of commit d994fec, and commit 803bb55. The CPU time of each
-bench was read from the processes of its run folders every 3 s, so the
-sampled totals fall short of ``/usr/bin/time``, and a bench that did not
-change can move by up to a fifth between runs, because a deck's CPU time
-grows with the runs beside it.
+beside them, each alone on this machine of 8 cores, one right after the
+other: commit d994fec, whose benches are those of the earlier run of commit
+7b7df8a, and commit 803bb55. The CPU time of each bench was read from the
+processes of its run folders every 3 s, so the sampled totals fall short of
+``/usr/bin/time``.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - 7b7df8a (CPU-minutes)
+     - d994fec (CPU-minutes)
      - 803bb55 (CPU-minutes)
      - What changed
    * - divider
-     - 43.4
-     - 37.8
+     - 36.3
+     - 35.7
      - DIVOUT pass ends at 21.8 ns (note on the cost of the divider and
        power benches)
    * - model
-     - 42.3
-     - 23.5
+     - 30.8
+     - 25.3
      - shorter driven and tap windows, a first pass that follows the blocks'
        frequency slope, so that no point is taken again (note on the cost of
        the model bench)
    * - startup
-     - 16.4
-     - 17.9
+     - 13.4
+     - 12.4
      -
    * - output
-     - 19.9
-     - 14.4
+     - 16.7
+     - 10.4
      - 2 ps, read from 5 ns, peaks without the rows that ``linearize``
        extrapolates (note on the output bench's extrapolated rows)
    * - tuning
-     - 12.2
-     - 9.5
+     - 11.6
+     - 7.3
      - 2.5 ps, windows from 2.5 and 3.5 ns (note on the coarser steps of the
        tuning and vco benches)
    * - planted fault fine_cap_typo (model, tt)
-     - 7.2
-     - 5.4
+     - 5.7
+     - 4.1
      - as the model bench
    * - planted fault skipped_stage (divider, tt)
-     - 4.2
-     - 3.8
+     - 3.3
+     - 3.6
      - as the divider bench
    * - planted fault range_phase (tuning, tt)
-     - 2.0
-     - 1.3
+     - 1.7
+     - 1.2
      - as the tuning bench
    * - divider_sensitivity
-     - 2.9
-     - 3.2
+     - 2.3
+     - 2.1
      -
    * - output_load
-     - 2.6
-     - 2.2
+     - 2.1
+     - 1.6
      - read from 5 to 6 ns, peaks as in the output bench
    * - vco of stork_core
-     - 3.7
-     - 1.8
+     - 2.1
+     - 1.5
      - 3 ps, read from 2 to 3 ns
    * - divider_tap
-     - 2.3
-     - 1.4
+     - 2.0
+     - 0.8
      - 1 ps in place of 0.5 ps
    * - tests
-     - 0.7
-     - 1.0
+     - 0.9
+     - 0.8
      - 325 tests in place of 305
    * - power
-     - 3.6
-     - 0.9
+     - 2.8
+     - 1.1
      - 10 ps with trtol 100, as the DIVOUT pass
    * - pushing
-     - 0.8
-     - 0.8
+     - 0.7
+     - 0.6
      -
    * - vco of stork
-     - 1.1
-     - 0.7
+     - 1.0
+     - 0.4
      - as above
    * - ctrl_flow
-     - 1.1
+     - 0.8
      - 0.7
      -
    * - noise
-     - 1.6
+     - 1.2
      - 0.6
      - carrier and swing at 2 ps from 4 to 5 ns
    * - every other bench and fault
-     - 0.7
-     - 0.6
+     - 0.3
+     - 0.2
      -
    * - build, installation and signoff itself
-     - 3.1
-     - 2.3
+     - 1.7
+     - 1.5
      -
    * - sampled total
-     - 171.6
-     - 130.0
+     - 137.1
+     - 111.9
      -
    * - ``/usr/bin/time``, user plus system
-     - 181.3
-     - 140.3
+     - 146.9
+     - 120.9
      -
    * - wall time
-     - 1716 s
-     - 1273 s
+     - 1399 s
+     - 1105 s
      -
 
-Commit 803bb55 takes 0.774 of the CPU time of 7b7df8a. The spec phase of
-``signoff run signoff/stork.toml`` took 997 s against 1231 s and its planted
-faults 235 s against 262 s. ``make check`` now runs the tests and
-``signoff run signoff/stork_core.toml`` beside ``signoff/stork.toml``, into
-logs that it prints after it, so that no core waits for them. In the run of
-803bb55 the tests (166 s) and stork_core (about 140 s) ended within the spec
-phase of stork, which saves their wall time but none of their CPU time.
+Commit 803bb55 takes 0.823 of the CPU time of d994fec and 0.79 of its wall
+time. The spec phase of ``signoff run signoff/stork.toml`` took 854 s against
+1004 s and its planted faults 223 s against 201 s. ``make check`` now runs
+the tests and ``signoff run signoff/stork_core.toml`` beside
+``signoff/stork.toml``, into logs that it prints after it, so that no core
+waits for them, which saves their wall time but none of their CPU time.
+
+The machine's speed moved by about a third within the session. An earlier
+run of 803bb55, 1.5 hours before, took 1273 s and 140.3 CPU-minutes, and its
+unchanged startup bench 17.9 CPU-minutes against 12.4 in the later run, so
+only runs made one right after the other are compared here.
 
 The noise bench reads its carrier and swing at 2 ps from 4 to 5 ns in place
 of 1 ps from 6 to 7 ns. Its phase noise (a stretch row) moved by 0.043 dB at
@@ -134,7 +137,9 @@ Figures that moved
 ------------------
 
 Every row's figure of the run of 803bb55 was compared with that of the run
-of 7b7df8a at every corner, VTUNE point and sample (extracted core). The
+of 7b7df8a at every corner, VTUNE point and sample (extracted core). The run
+of d994fec gave every figure of 7b7df8a exactly, and the three runs of
+803bb55 gave the same figures. The
 largest moves against a tenth of the margin to the row's limit (for the
 error rows, the upper limit):
 
@@ -250,7 +255,37 @@ the model's transistor runs and on the divider bench's cost).
 Two cores
 ---------
 
-A clean clone of commit f8015ef, whose benches are those of 7b7df8a, passed
-under ``taskset -c 0,1`` alone on this machine in 6333 s (105.5 minutes) and
-204.3 CPU-minutes, with 5196 s in the spec phase of ``signoff run
-signoff/stork.toml`` and 713 s in its planted faults.
+Under ``taskset -c 0,1`` a clean clone of commit 803bb55, run alone on this
+machine between its two runs on 8 cores, passed in 3586 s (59.8 minutes) and
+117.6 CPU-minutes, with 3239 s in the spec phase of ``signoff run
+signoff/stork.toml`` and 310 s in its planted faults. In an earlier session
+a clean clone of commit f8015ef, whose benches are those of 7b7df8a, passed
+the same way in 6333 s (105.5 minutes) and 204.3 CPU-minutes, with 5196 s in
+the spec phase and 713 s in the faults. Those two runs lie a day apart and
+the machine's speed moves within a day, so their ratio (0.58) is not a
+measure of the cut. The run of d994fec on 2 cores was not repeated beside
+that of 803bb55.
+
+.. list-table:: CPU-minutes by bench on 2 cores, commit 803bb55 (sampled)
+   :header-rows: 1
+
+   * - Bench
+     - CPU-minutes
+   * - divider
+     - 38.6
+   * - model
+     - 20.0
+   * - startup
+     - 12.7
+   * - output
+     - 9.7
+   * - tuning
+     - 6.8
+   * - planted faults fine_cap_typo, skipped_stage and range_phase
+     - 8.3
+   * - divider_sensitivity, output_load, vco of stork_core, divider_tap
+     - 6.6
+   * - every other bench, the tests, build and signoff itself
+     - 5.9
+   * - sampled total
+     - 108.6
