@@ -330,27 +330,23 @@ def test_tuning_reads_carriers_as_at_one_picosecond(tmp_path, capsys, step):
     assert figures["wide_low_ghz"] == pytest.approx(at_step(WIDE_RISING, 1e-12)[0], abs=100e-6)
 
 
-def test_tuning_correction_at_two_picoseconds(tmp_path, capsys):
-    # a 24.12 GHz carrier sampled at 2 ps reads 34.6 MHz higher as at 1 ps, the trapezoidal rule's
-    # (2 pi f h)^2 / 12 at the core for 2 ps less that for 1 ps
+@pytest.mark.parametrize(("step", "shift_mhz"), [(2e-12, 34.6), (2.5e-12, 60.8)])
+def test_tuning_correction_at_the_bench_steps(tmp_path, capsys, step, shift_mhz):
+    # a 24.12 GHz carrier sampled at h reads higher as at 1 ps by the trapezoidal rule's
+    # (2 pi f h)^2 / 12 at the core for h less that for 1 ps; a 1 ns window at 2.5 ps holds 401 rows
     carriers = [24.12] * 9
-    write_tuning(tmp_path, carriers, carriers, 2e-12)
+    write_tuning(tmp_path, carriers, carriers, step)
     code, figures, error = run("tuning", tmp_path, capsys)
     assert code == 0, error
-    assert 1e3 * (figures["wide_ghz_0p20"] - 24.12) == pytest.approx(34.6, abs=0.5)
-    assert 1e3 * (figures["fine_high_ghz"] - 24.12) == pytest.approx(34.6, abs=0.5)
+    assert 1e3 * (figures["wide_ghz_0p20"] - 24.12) == pytest.approx(shift_mhz, abs=0.5)
+    assert 1e3 * (figures["wide_ghz_1p00"] - 24.12) == pytest.approx(shift_mhz, abs=0.5)
+    assert 1e3 * (figures["fine_low_ghz"] - 24.12) == pytest.approx(shift_mhz, abs=0.5)
+    assert 1e3 * (figures["fine_high_ghz"] - 24.12) == pytest.approx(shift_mhz, abs=0.5)
+
+
+def test_frequency_at_step_of_the_core():
     assert measure.frequency_at_step(12.06e9, 1e-12) == pytest.approx(12.06e9, rel=1e-12)
     assert measure.frequency_at_step(12.06e9, 2e-12) - 12.06e9 == pytest.approx(17.3e6, abs=0.3e6)
-
-
-def test_tuning_correction_at_two_and_a_half_picoseconds(tmp_path, capsys):
-    # a 1 ns window at 2.5 ps holds 401 rows; the carrier reads 60.8 MHz higher as at 1 ps
-    carriers = [24.12] * 9
-    write_tuning(tmp_path, carriers, carriers, 2.5e-12)
-    code, figures, error = run("tuning", tmp_path, capsys)
-    assert code == 0, error
-    assert 1e3 * (figures["wide_ghz_1p00"] - 24.12) == pytest.approx(60.8, abs=0.5)
-    assert 1e3 * (figures["fine_low_ghz"] - 24.12) == pytest.approx(60.8, abs=0.5)
 
 
 def test_tuning_short_file_fails(tmp_path, capsys):

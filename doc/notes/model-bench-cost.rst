@@ -185,6 +185,21 @@ time on this machine moves by more than a tenth with the work beside it. At
 slow_cold the new bench took 0.74 to 0.84 of the old one's time, and at tt,
 on two cores, 0.99. The cut of 40 % that was aimed at was not reached.
 
+Failures in the five-corner runs
+--------------------------------
+
+The first runs of the shorter windows failed twice, and both are mended in
+the bench:
+
+- At fast_cold a first-pass run ended at 2.5 ns on a last step of a few
+  attoseconds, and ngspice stopped with ``timestep too small``. Every driven
+  run now ends half a step past its window, which the window never reads.
+- At fast_hot, and with the fine coupling capacitor's planted typo, the
+  frequency slope moved a point's conductance zero outside its first-pass
+  amplitudes, so the guess could not be solved. Such a point is now guessed
+  at the first pass's own frequency, without the slope, and the second pass
+  and its retakes place it as before.
+
 Tried and kept out
 ------------------
 
