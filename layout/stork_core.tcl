@@ -526,6 +526,12 @@ port_label VTUNE metal4 {*}$vtune_port 4
 port_label RANGE metal3 {*}$range_port 5
 port_label VDD metal7 -1.75 [expr {$top_y - 8.0}] 1.75 $top_y 8
 
+# terminals that are no instance, for the wiring bench: each tank line across its width beside its bridge
+set regions [open stork_core.regions w]
+puts $regions [format "line_tp tm2 %.3f %.3f %.3f %.3f" [expr {-$line_out}] $strip1 [expr {-$line_notch}] [expr {$strip1 + 2.0}]]
+puts $regions [format "line_tn tm2 %.3f %.3f %.3f %.3f" $line_notch [expr {$strip_top - 2.0}] $line_out $strip_top]
+close $regions
+
 select top cell
 puts "stork_core bbox [box values]"
 save stork_core
