@@ -3,7 +3,11 @@ import math
 import os
 import sys
 
-import numpy as np
+# one thread, as every run of the sign-off
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "layout", "stork_core.gds")
@@ -47,6 +51,10 @@ CUTS = [
 
 ROOM_C = 27.0
 HOT_C = 85.0
+
+# each shape is grown by this much (database units) around its ports: a port that is its whole shape
+# breaks the tesselation
+TERMINAL_MARGIN = 5
 
 # more nodes than this go to the iterative solver, which stops after a fixed count of steps
 DENSE_NODES = 3000
@@ -330,11 +338,13 @@ class Network:
         self.index = {name: number for number, name in enumerate(names)}
         self.layer_name = {number: name for name, number in self.index.items()}
         tech = pex.RExtractorTech()
+        # every cut stays an element of its own, so that its current can be read
+        tech.skip_simplify = True
         for name in list(CONDUCTORS) + list(TERMINAL_ONLY):
             conductor = pex.RExtractorTechConductor()
             conductor.layer = self.index[name]
             conductor.resistance = sheet_resistance(name, temperature)
-            conductor.algorithm = pex.RExtractorTechConductor.SquareCounting
+            conductor.algorithm = pex.RExtractorTechConductor.Tesselation
             tech.add_conductor(conductor)
         self.ratings = {}
         for cut, bottom, top, ohm, width, rating in CUTS:
@@ -362,6 +372,8 @@ class Network:
                 raise WiringError(f"terminal on {terminal.layer} at {terminal.polygons[0].bbox()} misses its net")
 
         geometry = {self.index[name]: region for name, region in shapes.items()}
+        for layer, polygons in ports.items():
+            geometry[layer] = (geometry[layer] + layout.db.Region(polygons).sized(TERMINAL_MARGIN)).merged()
         extractor = pex.RNetExtractor.new(layout.dbu)
         network = extractor.extract(tech, geometry, {}, ports)
 
@@ -454,7 +466,7 @@ class Network:
 
     def worst_cut(self, voltages, current):
         # the largest current of one cut over its rating, for the path's current
-        worst = (0.0, None, 0.0)
+        worst = (0.0, None, 0.0, 0.0)
         for first, second, resistance in self.elements:
             layers = frozenset((self.node_layer[first], self.node_layer[second]))
             if layers not in self.ratings:
@@ -462,28 +474,11 @@ class Network:
             cut, rating = self.ratings[layers]
             through = abs(voltages[first] - voltages[second]) / resistance * current
             if through / rating > worst[0]:
-                worst = (through / rating, cut, through)
+                worst = (through / rating, cut, through, rating)
         return worst
 
 
 # paths of the drawn core
-
-def varactor_path(layout, name):
-    box = layout.box(name)
-    middle = box.center().x
-    db = layout.db
-    halves = {"p": db.Box(box.left, box.bottom, middle, box.top), "n": db.Box(middle, box.bottom, box.right, box.top)}
-    parts = {}
-    for side, half in halves.items():
-        terminals = plate(layout, half, top=False) + gates(layout, half)
-        network = Network(layout, terminals)
-        parts[f"gate_{side}"] = network.drive([0], list(range(1, len(terminals))))[0]
-    source = diffusions(layout, halves["p"])
-    sink = diffusions(layout, halves["n"])
-    network = Network(layout, source + sink)
-    parts["channels"] = network.drive(list(range(len(source))), list(range(len(source), len(source) + len(sink))))[0]
-    return parts
-
 
 def two_ends(layout, first, second, current):
     network = Network(layout, first + second)
@@ -516,59 +511,80 @@ PATH_CURRENT = {
 }
 
 
+def halves(layout, name):
+    box = layout.box(name)
+    middle = box.center().x
+    db = layout.db
+    return {"p": db.Box(box.left, box.bottom, middle, box.top), "n": db.Box(middle, box.bottom, box.right, box.top)}
+
+
+def varactor_figures(layout, pair, current):
+    # gate node to gate node through the channels, the left half of the pair on tp
+    figures = {}
+    cuts = []
+    sides = halves(layout, f"x{pair}")
+    for side, half in sides.items():
+        resistance, cut = two_ends(layout, plate(layout, half, top=False), gates(layout, half), current)
+        figures[f"{pair}_gate_{side}_ohm"] = resistance
+        cuts.append((f"{pair}_gate_{side}", cut))
+    resistance, cut = two_ends(layout, diffusions(layout, sides["p"]), diffusions(layout, sides["n"]), current)
+    figures[f"{pair}_channels_ohm"] = resistance
+    cuts.append((f"{pair}_channels", cut))
+    figures[f"varactor_{pair}_ohm"] = sum(figures[f"{pair}_{part}_ohm"] for part in ("gate_p", "gate_n", "channels"))
+    return figures, cuts
+
+
+def crossing_figures(layout, regions):
+    # tp's line crosses to the junction of c1b and ctb, tn's to that of c1a and cta; each base runs
+    # from its c2 top plate to its c1 bottom plate
+    figures = {}
+    cuts = []
+    for side, c1, ct in (("tp", "xc1b", "xctb"), ("tn", "xc1a", "xcta")):
+        layer, line = region_box(layout, regions, f"line_{side}")
+        junction = plate(layout, layout.box(c1), top=True)
+        resistance, cut = two_ends(layout, area(layout, layer, line), junction, PATH_CURRENT["bridge"])
+        figures[f"bridge_{side}_ohm"] = resistance
+        cuts.append((f"bridge_{side}", cut))
+        resistance, cut = two_ends(layout, junction, plate(layout, layout.box(ct), top=False), PATH_CURRENT["ct_tab"])
+        figures[f"ct_tab_{side}_ohm"] = resistance
+        cuts.append((f"ct_tab_{side}", cut))
+    for base, c2, c1 in (("b1", "xc2a", "xc1a"), ("b2", "xc2b", "xc1b")):
+        resistance, cut = two_ends(layout, plate(layout, layout.box(c2), top=True),
+                                   plate(layout, layout.box(c1), top=False), PATH_CURRENT["base"])
+        figures[f"base_{base}_ohm"] = resistance
+        cuts.append((f"base_{base}", cut))
+    return figures, cuts
+
+
+def emitter_figures(layout, first="xq1", second="xq2"):
+    # the emitters meet on the axis, so each sees half the path from one pair's emitters to the other's
+    resistance, cut = two_ends(layout, emitters(layout, layout.box(first)), emitters(layout, layout.box(second)),
+                               PATH_CURRENT["emitter"])
+    return {"emitter_ohm": resistance / 2.0}, [("emitter", cut)]
+
+
+def worst(figures, names):
+    return max(figures[name] for name in names)
+
+
 def core_figures(layout, regions):
     figures = {}
     cuts = []
-
     for pair in ("wide", "fine"):
-        instance = f"x{pair}"
-        box = layout.box(instance)
-        middle = box.center().x
-        db = layout.db
-        halves = {"p": db.Box(box.left, box.bottom, middle, box.top), "n": db.Box(middle, box.bottom, box.right, box.top)}
-        current = PATH_CURRENT[f"varactor_{pair}"]
-        total = 0.0
-        for side, half in halves.items():
-            resistance, worst = two_ends(layout, plate(layout, half, top=False), gates(layout, half), current)
-            figures[f"{pair}_gate_{side}_ohm"] = resistance
-            cuts.append((f"{pair}_gate_{side}", worst))
-            total += resistance
-        resistance, worst = two_ends(layout, diffusions(layout, halves["p"]), diffusions(layout, halves["n"]), current)
-        figures[f"{pair}_channels_ohm"] = resistance
-        cuts.append((f"{pair}_channels", worst))
-        figures[f"varactor_{pair}_ohm"] = total + resistance
+        more, more_cuts = varactor_figures(layout, pair, PATH_CURRENT[f"varactor_{pair}"])
+        figures.update(more)
+        cuts += more_cuts
+    for more, more_cuts in (crossing_figures(layout, regions), emitter_figures(layout)):
+        figures.update(more)
+        cuts += more_cuts
 
-    # tp's line crosses to the junction of c1b and ctb, tn's to that of c1a and cta
-    for side, c1, ct, c2 in (("tp", "xc1b", "xctb", "xc2b"), ("tn", "xc1a", "xcta", "xc2a")):
-        layer, line = region_box(layout, regions, f"line_{side}")
-        junction = plate(layout, layout.box(c1), top=True)
-        resistance, worst = two_ends(layout, area(layout, layer, line), junction, PATH_CURRENT["bridge"])
-        figures[f"bridge_{side}_ohm"] = resistance
-        cuts.append((f"bridge_{side}", worst))
-        resistance, worst = two_ends(layout, junction, plate(layout, layout.box(ct), top=False), PATH_CURRENT["ct_tab"])
-        figures[f"ct_tab_{side}_ohm"] = resistance
-        cuts.append((f"ct_tab_{side}", worst))
-
-    # each base from the c2 top plate to the c1 bottom plate
-    for base, c2, c1 in (("b1", "xc2a", "xc1a"), ("b2", "xc2b", "xc1b")):
-        resistance, worst = two_ends(layout, plate(layout, layout.box(c2), top=True),
-                                     plate(layout, layout.box(c1), top=False), PATH_CURRENT["base"])
-        figures[f"base_{base}_ohm"] = resistance
-        cuts.append((f"base_{base}", worst))
-
-    # the emitters meet on the axis: each emitter sees half the emitter to emitter path
-    resistance, worst = two_ends(layout, emitters(layout, layout.box("xq1")), emitters(layout, layout.box("xq2")),
-                                 PATH_CURRENT["emitter"])
-    figures["emitter_ohm"] = resistance / 2.0
-    cuts.append(("emitter", worst))
-
-    figures["varactor_ohm"] = max(figures["varactor_wide_ohm"], figures["varactor_fine_ohm"])
-    figures["bridge_ohm"] = max(figures["bridge_tp_ohm"], figures["bridge_tn_ohm"])
-    figures["ct_tab_ohm"] = max(figures["ct_tab_tp_ohm"], figures["ct_tab_tn_ohm"])
-    figures["base_ohm"] = max(figures["base_b1_ohm"], figures["base_b2_ohm"])
-    name, (ratio, cut, through) = max(cuts, key=lambda item: item[1][0])
+    figures["varactor_ohm"] = worst(figures, ["varactor_wide_ohm", "varactor_fine_ohm"])
+    figures["bridge_ohm"] = worst(figures, ["bridge_tp_ohm", "bridge_tn_ohm"])
+    figures["ct_tab_ohm"] = worst(figures, ["ct_tab_tp_ohm", "ct_tab_tn_ohm"])
+    figures["base_ohm"] = worst(figures, ["base_b1_ohm", "base_b2_ohm"])
+    path, (ratio, cut, through, rating) = max(cuts, key=lambda item: item[1][0])
     figures["cut_ratio"] = ratio
-    return figures, (name, cut, through, ratio)
+    return figures, (path, cut, through, rating)
 
 
 def print_figures(figures):
@@ -585,12 +601,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         layout = Layout(args.gds)
-        figures, (path, cut, through, ratio) = core_figures(layout, read_regions(args.regions))
+        figures, (path, cut, through, rating) = core_figures(layout, read_regions(args.regions))
         print_figures(figures)
     except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
-    print(f"worst cut: {cut} of {path}, {through * 1e3:.3f} mA against {ratio and through / ratio * 1e3:.2f} mA")
+    print(f"worst cut: {cut} of {path}, {through * 1e3:.3f} mA against {rating * 1e3:.2f} mA")
     return 0
 
 
