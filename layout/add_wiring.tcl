@@ -1,0 +1,161 @@
+# put the measured series resistance of the rf wiring into the merged netlist of stork_core
+# each path moves the named terminals of one device onto a new node and joins that node to
+# the old net, or to the node of the path before it, through the path's resistance
+
+# figure, share of it, new node, far end, device as model, nets and size, terminals moved
+set paths {
+    {wide_gate_p 1 wide_gate_p xwide_gp {cap_cmim {TP xwide_gp} {l=27.9u w=27.9u}} 1}
+    {wide_gate_n 1 wide_gate_n xwide_gn {cap_cmim {TN xwide_gn} {l=27.9u w=27.9u}} 1}
+    {wide_channels 0.5 wide_channels_p xwide_ctrl {sg13_lv_nmos {xwide_ctrl xwide_gp xwide_ctrl VSS} {}} {0 2}}
+    {wide_channels 0.5 wide_channels_n xwide_ctrl {sg13_lv_nmos {xwide_ctrl xwide_gn xwide_ctrl VSS} {}} {0 2}}
+    {fine_gate_p 1 fine_gate_p xfine_xpair_gp {cap_cmim {TP xfine_xpair_gp} {l=13.6u w=13.6u}} 1}
+    {fine_gate_n 1 fine_gate_n xfine_xpair_gn {cap_cmim {TN xfine_xpair_gn} {l=13.6u w=13.6u}} 1}
+    {fine_channels 0.5 fine_channels_p xfine_xpair_ctrl
+        {sg13_lv_nmos {xfine_xpair_ctrl xfine_xpair_gp xfine_xpair_ctrl VSS} {}} {0 2}}
+    {fine_channels 0.5 fine_channels_n xfine_xpair_ctrl
+        {sg13_lv_nmos {xfine_xpair_ctrl xfine_xpair_gn xfine_xpair_ctrl VSS} {}} {0 2}}
+    {bridge_tp 1 bridge_tp TP {cap_cmim {TP b2} {l=15u w=15u}} 0}
+    {ct_tab_tp 1 ct_tab_tp wiring_bridge_tp {cap_cmim {TN TP} {l=9.2u w=9.2u}} 1}
+    {bridge_tn 1 bridge_tn TN {cap_cmim {TN b1} {l=15u w=15u}} 0}
+    {ct_tab_tn 1 ct_tab_tn wiring_bridge_tn {cap_cmim {TP TN} {l=9.2u w=9.2u}} 1}
+    {base_b1 1 base_b1 b1 {cap_cmim {b1 cn} {l=17u w=17u}} 0}
+    {base_b2 1 base_b2 b2 {cap_cmim {b2 cn} {l=17u w=17u}} 0}
+    {emitter 1 emitter_q1 EN {npn13g2 {TP b1 EN VSS} {}} 2}
+    {emitter 1 emitter_q2 EN {npn13g2 {TN b2 EN VSS} {}} 2}
+}
+
+proc fail {message} {
+    puts stderr "add_wiring: $message"
+    exit 1
+}
+
+proc read_figures {path} {
+    global paths
+    if {[catch {open $path r} handle]} {
+        fail "cannot open the figures $path"
+    }
+    set figures [dict create]
+    set number 0
+    foreach line [split [read $handle] "\n"] {
+        incr number
+
+        # the bench's closing line on its worst cut has no figure
+        if {[string first = $line] < 0} {
+            continue
+        }
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]
+                || ![regexp -nocase {^[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?$} $value]} {
+            fail "$path line $number: cannot read a figure in \"$line\""
+        }
+        if {[dict exists $figures $name]} {
+            fail "$path line $number: $name is given twice"
+        }
+        dict set figures $name [expr {double($value)}]
+    }
+    close $handle
+
+    foreach name [lsort -unique [lmap entry $paths {lindex $entry 0}]] {
+        if {![dict exists $figures ${name}_ohm]} {
+            fail "$path holds no ${name}_ohm"
+        }
+        if {[dict get $figures ${name}_ohm] <= 0.0} {
+            fail "$path gives ${name}_ohm as [dict get $figures ${name}_ohm], and a path needs a resistance above zero"
+        }
+    }
+    return $figures
+}
+
+proc read_instance {line} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {![string match -nocase x* [lindex $fields 0]]} {
+        return {}
+    }
+    set last [expr {[llength $fields] - 1}]
+    while {$last > 0 && [string first = [lindex $fields $last]] >= 0} {
+        incr last -1
+    }
+    return [list [lindex $fields 0] [lrange $fields 1 $last-1] [lindex $fields $last] [lrange $fields $last+1 end]]
+}
+
+proc find_device {lines device} {
+    lassign $device model nets size
+    set found {}
+    set index 0
+    foreach line $lines {
+        set instance [read_instance $line]
+        if {$instance ne {}} {
+            lassign $instance name nodes type parameters
+            set sized 1
+            foreach item $size {
+                if {[lsearch -exact -nocase $parameters $item] < 0} {
+                    set sized 0
+                }
+            }
+            if {[string equal -nocase $type $model] && $nodes eq $nets && $sized} {
+                lappend found $index
+            }
+        }
+        incr index
+    }
+    set description [string trim "$model on [join $nets] [join $size]"]
+    if {[llength $found] == 0} {
+        fail "no $description"
+    }
+    if {[llength $found] > 1} {
+        fail "[llength $found] instances of $description, and the path must go to one"
+    }
+    return [lindex $found 0]
+}
+
+proc add_wiring {source figures_path target} {
+    global paths
+    set figures [read_figures $figures_path]
+    if {[catch {open $source r} handle]} {
+        fail "cannot open the netlist $source"
+    }
+    set lines [split [string trimright [read $handle] "\n"] "\n"]
+    close $handle
+
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string match +* $line]} {
+            fail "line $number is a continuation line, which this script does not read"
+        }
+    }
+    set end [lsearch -regexp -nocase $lines {^\.ends(\s|$)}]
+    if {$end < 0} {
+        fail "$source has no .ends"
+    }
+
+    # every device is found on the extracted nets before any terminal moves
+    set indices {}
+    foreach path $paths {
+        lappend indices [find_device $lines [lindex $path 4]]
+    }
+
+    set resistors {}
+    foreach path $paths index $indices {
+        lassign $path figure share node far_end device terminals
+        lassign [read_instance [lindex $lines $index]] name nodes type parameters
+        set ohm [expr {$share * [dict get $figures ${figure}_ohm]}]
+        foreach terminal $terminals {
+            lset nodes $terminal wiring_$node
+        }
+        lset lines $index [join [list $name {*}$nodes $type {*}$parameters]]
+        lappend resistors "Rwiring_$node wiring_$node $far_end [format %.6g $ohm]"
+    }
+
+    set output [list "* stork_core, extracted by Magic for capacitance, with the measured resistance of its rf wiring"]
+    lappend output {*}[lrange $lines 0 $end-1] {*}$resistors {*}[lrange $lines $end end]
+    set handle [open $target w]
+    puts $handle [join $output "\n"]
+    close $handle
+    return [llength $resistors]
+}
+
+if {$argc != 3} {
+    puts stderr "usage: tclsh add_wiring.tcl MERGED FIGURES WIRED"
+    exit 1
+}
+puts "[lindex $argv 2]: [add_wiring {*}$argv] wiring resistors"

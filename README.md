@@ -85,6 +85,19 @@ The datasheet (`doc/datasheet.rst`) describes STORK for a chip designer, with it
 
 `layout/stork_core.tcl` draws stork_core in Magic, mirrored about a vertical axis, with CN on the axis between the buffer's two cells Q3A and Q3B, which are mirror images, each under four of the eight RE segments. TP and TN enter at the top on TopMetal2 with the centre-tap VDD line between them. BUFC and VSS, a TopMetal1 strap, leave at the bottom on the axis, and EN leaves through two mirrored pins beside them. Every DC path is drawn for its current (see the note on current densities). The HBTs and the rppd resistors are the kit's KLayout PCells (`layout/pcell.py`), read into Magic as fixed GDS. `layout/varactor_pair.tcl` and `layout/range_switch.tcl` draw the tuning cells that the core places. `make layout` writes `build/layout/stork_core.gds`, and `make layout-picture` renders the picture below from it. `make extracted` writes the netlist that signoff extracts from it (`signoff extract`) and a copy in which the fingers of each MOS device are one instance with `m` (`layout/merge_devices.tcl`). Magic puts the area of a shared diffusion on one finger and writes zero on the others, and the kit's MOS subcircuits replace a zero with larger areas of their own, so the copy shares each device's extracted areas and perimeters equally over its fingers. `signoff/stork.toml` simulates that copy through the cell's `extracted` key, because it runs about four times faster (see the note on extracted fingers). `signoff/stork_core.toml` simulates signoff's own extraction, which keeps the overstated junction areas, while `signoff/stork.toml` simulates the merged copy.
 
+The extraction holds no wiring resistance. `tclsh layout/add_wiring.tcl MERGED FIGURES WIRED` writes a copy of the merged netlist with the series resistance of each RF path put in as a plain resistor named after its path (`Rwiring_wide_gate_p` and so on), from the `name = value` lines that `python3 benches/wiring.py` prints for the drawn GDS. Each resistor is placed so that the nets which the benches probe stay on the gates, the control resistors and the ports:
+
+| Path | Resistor between |
+|---|---|
+| wide_gate_p, wide_gate_n, fine_gate_p, fine_gate_n | the bottom plate of the coupling capacitor, and the varactor's gates with the head of its bias resistor |
+| wide_channels, fine_channels | each varactor's source and drain, and the control net on the axis, with half the figure on each side |
+| bridge_tp, bridge_tn | TP (TN), and the top plate of C1B (C1A) |
+| ct_tab_tp, ct_tab_tn | the top plate of C1B (C1A), and the bottom plate of CTB (CTA) |
+| base_b1, base_b2 | the top plate of C2A (C2B), and the rest of b1 (b2) |
+| emitter | the emitter of Q1 and of Q2 each, and EN |
+
+Every figure must be given and above zero, and every device must be found exactly once by its type, size and nets, or the script stops with an error. No row of the sign-off reads the copy. A bench runs on it when it is written over `build/merged/stork_core.spice`, and the merged netlist must then be put back by hand, because `make extracted` rebuilds it only when its inputs change.
+
 ![stork_core layout](doc/stork_core_layout.png)
 
 The drawn core is 161.4 x 98.5 um, and signoff gives its area as 15,895 um2 (commit dd63bfd).
