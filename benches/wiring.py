@@ -2,6 +2,7 @@ import argparse
 import math
 import os
 import sys
+import warnings
 
 # one thread, as every run of the sign-off
 for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
@@ -49,17 +50,16 @@ CUTS = [
     ("cont_diff", "diff", "m1", 17.0, 0.16, 0.3e-3),
 ]
 
+# the cuts of an array, which lie at most this far apart (um), are lumped over tiles of this size (um)
+ARRAY_GAP_UM = 0.32
+CUT_TILE_UM = 1.0
+
 ROOM_C = 27.0
 HOT_C = 85.0
 
 # each shape is grown by this much (database units) around its ports: a port that is its whole shape
 # breaks the tesselation
 TERMINAL_MARGIN = 5
-
-# more nodes than this go to the iterative solver, which stops after a fixed count of steps
-DENSE_NODES = 3000
-CG_STEPS = 20000
-CG_TOLERANCE = 1e-10
 
 
 class WiringError(Exception):
@@ -268,56 +268,47 @@ def area(layout, layer, box):
 
 def solve(conductances, size, injected, fixed):
     # node voltages for currents injected into a resistor network, the fixed node at zero
+    from scipy.sparse import csc_matrix
+    from scipy.sparse.linalg import MatrixRankWarning, spsolve
+
     rows, columns, values = conductances
     keep = np.arange(size) != fixed
-    if size <= DENSE_NODES:
-        matrix = np.zeros((size, size))
-        np.add.at(matrix, (rows, columns), values)
-        reduced = matrix[np.ix_(keep, keep)]
-        voltages = np.zeros(size)
-        try:
-            voltages[keep] = np.linalg.solve(reduced, injected[keep])
-        except np.linalg.LinAlgError:
-            raise WiringError("the network is not connected") from None
-        return voltages
-    return conjugate_gradient(conductances, size, injected, fixed)
-
-
-def conjugate_gradient(conductances, size, injected, fixed):
-    rows, columns, values = conductances
-    diagonal = np.zeros(size)
-    np.add.at(diagonal, rows[rows == columns], values[rows == columns])
-    if np.any(diagonal <= 0):
-        raise WiringError("a node has no resistor")
-
-    def apply(vector):
-        vector = vector.copy()
-        vector[fixed] = 0.0
-        result = np.bincount(rows, weights=values * vector[columns], minlength=size)
-        result[fixed] = 0.0
-        return result
-
-    target = injected.copy()
-    target[fixed] = 0.0
-    inverse = 1.0 / diagonal
-    inverse[fixed] = 0.0
+    number = np.cumsum(keep) - 1
+    inside = keep[rows] & keep[columns]
+    matrix = csc_matrix((values[inside], (number[rows[inside]], number[columns[inside]])), shape=(size - 1, size - 1))
     voltages = np.zeros(size)
-    residual = target - apply(voltages)
-    direction = inverse * residual
-    product = residual @ direction
-    scale = np.linalg.norm(target)
-    for _ in range(CG_STEPS):
-        if np.linalg.norm(residual) <= CG_TOLERANCE * scale:
-            return voltages
-        image = apply(direction)
-        step = product / (direction @ image)
-        voltages += step * direction
-        residual -= step * image
-        preconditioned = inverse * residual
-        new_product = residual @ preconditioned
-        direction = preconditioned + (new_product / product) * direction
-        product = new_product
-    raise WiringError(f"the network solve did not converge in {CG_STEPS} steps")
+    with warnings.catch_warnings():
+        warnings.simplefilter("error", MatrixRankWarning)
+        try:
+            voltages[keep] = spsolve(matrix, injected[keep])
+        except (MatrixRankWarning, RuntimeError):
+            raise WiringError("the network is not connected") from None
+    if not np.all(np.isfinite(voltages)):
+        raise WiringError("the network is not connected")
+    return voltages
+
+
+def lump_cuts(layout, region, width, tile=CUT_TILE_UM):
+    # the cuts of one array that share a tile become one square of their summed area at their centre,
+    # which keeps their parallel resistance and cuts the nodes of a large array by the cuts a tile holds
+    db = layout.db
+    size = tile / layout.dbu
+    cut_area = (width / layout.dbu) ** 2
+    lumped = db.Region()
+    arrays = region.sized(round(ARRAY_GAP_UM / layout.dbu / 2)).merged()
+    for array in arrays.each():
+        groups = {}
+        for polygon in region.interacting(db.Region(array)).each():
+            centre = polygon.bbox().center()
+            key = (math.floor(centre.x / size), math.floor(centre.y / size))
+            groups.setdefault(key, []).append((centre.x, centre.y, polygon.area()))
+        for cuts in groups.values():
+            count = sum(area for _, _, area in cuts) / cut_area
+            x = sum(cx for cx, _, _ in cuts) / len(cuts)
+            y = sum(cy for _, cy, _ in cuts) / len(cuts)
+            half = 0.5 * math.sqrt(count * cut_area)
+            lumped.insert(db.Box(round(x - half), round(y - half), round(x + half), round(y + half)))
+    return lumped
 
 
 class Network:
@@ -355,7 +346,7 @@ class Network:
             via.resistance = ohm * width * width
             via.merge_distance = 0
             tech.add_via(via)
-            self.ratings[frozenset((bottom, top))] = (cut, rating)
+            self.ratings[frozenset((bottom, top))] = (cut, rating, ohm)
 
         # every terminal polygon is a port, clipped to the net's own shapes
         ports = {}
@@ -372,6 +363,8 @@ class Network:
                 raise WiringError(f"terminal on {terminal.layer} at {terminal.polygons[0].bbox()} misses its net")
 
         geometry = {self.index[name]: region for name, region in shapes.items()}
+        for cut, _, _, _, width, _ in CUTS:
+            geometry[self.index[cut]] = lump_cuts(layout, shapes[cut], width)
         for layer, polygons in ports.items():
             geometry[layer] = (geometry[layer] + layout.db.Region(polygons).sized(TERMINAL_MARGIN)).merged()
         extractor = pex.RNetExtractor.new(layout.dbu)
@@ -471,8 +464,10 @@ class Network:
             layers = frozenset((self.node_layer[first], self.node_layer[second]))
             if layers not in self.ratings:
                 continue
-            cut, rating = self.ratings[layers]
-            through = abs(voltages[first] - voltages[second]) / resistance * current
+            # a lumped element stands for as many cuts as its resistance says
+            cut, rating, ohm = self.ratings[layers]
+            cuts = max(1, round(ohm / resistance))
+            through = abs(voltages[first] - voltages[second]) / resistance * current / cuts
             if through / rating > worst[0]:
                 worst = (through / rating, cut, through, rating)
         return worst

@@ -207,14 +207,19 @@ def random_network(size, seed=5):
     return rows, columns, values
 
 
-def test_iterative_solver_agrees():
+def test_solver_against_dense():
     size = 400
-    conductances = random_network(size)
+    rows, columns, values = random_network(size)
     injected = np.zeros(size)
     injected[3], injected[250] = 1.0, -1.0
-    dense = wiring.solve(conductances, size, injected, fixed=250)
-    iterative = wiring.conjugate_gradient(conductances, size, injected, fixed=250)
-    assert np.allclose(dense, iterative, rtol=0, atol=1e-8 * np.abs(dense).max())
+    voltages = wiring.solve((rows, columns, values), size, injected, fixed=250)
+    matrix = np.zeros((size, size))
+    np.add.at(matrix, (rows, columns), values)
+    keep = np.arange(size) != 250
+    expected = np.zeros(size)
+    expected[keep] = np.linalg.solve(matrix[np.ix_(keep, keep)], injected[keep])
+    assert voltages[250] == 0.0
+    assert np.allclose(voltages, expected, rtol=0, atol=1e-9 * np.abs(expected).max())
 
 
 def test_disconnected_network_fails():
@@ -224,8 +229,6 @@ def test_disconnected_network_fails():
     injected[0], injected[11] = 1.0, -1.0
     with pytest.raises(wiring.WiringError):
         wiring.solve((rows, columns, values), size, injected, fixed=0)
-    with pytest.raises(wiring.WiringError):
-        wiring.conjugate_gradient((rows, columns, values), size, injected, fixed=0)
 
 
 # inputs
@@ -266,3 +269,24 @@ def test_unknown_instance_fails(tmp_path):
 def test_non_finite_figure_fails():
     with pytest.raises(wiring.WiringError):
         wiring.print_figures({"bridge_ohm": math.nan})
+
+
+def test_lumped_array_keeps_its_resistance(tmp_path, monkeypatch):
+    # a 4 x 4 array under pads fed from opposite ends, cut by cut and lumped over tiles
+    cuts = [(0.6 + 0.41 * i, 0.6 + 0.41 * j, 0.79 + 0.41 * i, 0.79 + 0.41 * j) for i in range(4) for j in range(4)]
+    path = write_gds(tmp_path / "array.gds", {"m1": [(0, 0, 2.6, 12)], "m2": [(0, -10, 2.6, 2.6)], "v1": cuts})
+    layout = wiring.Layout(str(path))
+    ends = wiring.area(layout, "m1", box(layout, 0, 11, 2.6, 12)) + wiring.area(layout, "m2", box(layout, 0, -10, 2.6, -9))
+    results = {}
+    for tile in (1e-3, 1.0):
+        monkeypatch.setattr(wiring.lump_cuts, "__defaults__", (tile,))
+        network = wiring.Network(layout, ends)
+        resistance, voltages = network.drive([0], [1])
+        elements = sum(1 for first, second, _ in network.elements
+                       if {network.node_layer[first], network.node_layer[second]} == {"m1", "m2"})
+        results[tile] = (resistance, network.worst_cut(voltages, 16e-3), elements)
+    separate, lumped = results[1e-3], results[1.0]
+    assert separate[2] == 16 and lumped[2] == 4
+    assert lumped[0] == pytest.approx(separate[0], rel=0.02, abs=0)
+    assert lumped[1][2] == pytest.approx(1e-3, rel=0.1, abs=0)
+    assert separate[1][2] == pytest.approx(1e-3, rel=0.3, abs=0)
