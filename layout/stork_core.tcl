@@ -18,7 +18,9 @@ set q3_nx 8            ;# xbuf XQ3A XQ3B
 # floor plan (um)
 set axis_gap 2.0       ;# mim to mim across the axis
 set junction_gap 5.0   ;# c2 to c1 mim, room for the b junction
-set strip_w 3.2        ;# topmetal1 cross strips, tall enough for a topvia2
+set c2_drop 2.8        ;# c2 below c1, so that the cross strips hold two bridges of two topvia2 rows
+set bridge_h 3.86      ;# two rows of topvia2 with their 0.5 enclosures
+set bridge_cols 10      ;# topvia2 columns of each bridge
 # varactor pairs, by instance of stork_core: var_w var_ng cap_w cap_l gate_l ctrl_l
 set wide_sizes {186 93 27.9 27.9 1 0.5}
 set fine_sizes {36 18 13.6 13.6 6 4.4}
@@ -187,21 +189,21 @@ foreach side {-1 1} {
 set rbuf_head [expr {$rbuf_l / 2.0 + 0.28}]
 
 # divider row over the buffer: c2 at the axis, c1 outside it; the cross strips on topmetal1
-# run above the row, and their jogs at the axis reach up to strip_top
+# fill the band above the row up to strip_top, two bridges and their spacing tall
 set row_bottom [expr {$c_top + 3.3}]
+set c2_bottom [expr {$row_bottom - $c2_drop}]
 set c2_u [expr {$axis_gap / 2.0 + $c2_w / 2.0}]
 set c1_in [expr {$axis_gap / 2.0 + $c2_w + $junction_gap}]
 set c1_u [expr {$c1_in + $c1_w / 2.0}]
 set c1_out [expr {$c1_in + $c1_w}]
-set c2_y [expr {$row_bottom + $c2_w / 2.0}]
+set c2_y [expr {$c2_bottom + $c2_w / 2.0}]
 set c1_y [expr {$row_bottom + $c1_w / 2.0}]
-set row_top [expr {$row_bottom + max($c1_w, $c2_w)}]
-set strip1 [expr {$row_top + 1.5}]
-set strip2 [expr {$strip1 + $strip_w}]
-set strip_top [expr {$strip2 + 1.7 + $strip_w}]
+set row_top [expr {max($row_bottom + $c1_w, $c2_bottom + $c2_w)}]
+set strip1 [expr {$c2_bottom + $c2_w - 0.2 + 1.65}]
+set strip_top [expr {$row_bottom + $c2_w + 9.6}]
 
 # tuning cells on top: the wide pair over the divider row, the fine pair at the top edge;
-# their topmetal1 plates begin 5.2 above the cell origin and keep 1.64 from the jogs
+# their topmetal1 plates begin 5.2 above the cell origin and keep 1.7 from the cross strips
 set wide_y0 [snap [expr {$strip_top + 1.7 - 5.2}]]
 set wide_half [lindex $wide_box 2]
 set fine_y0 [snap [expr {$wide_y0 + [lindex $wide_box 3]}]]
@@ -224,14 +226,29 @@ set edge_u [expr {$vss_u + 1.0}]
 hbt npn13g2_nx${q_nx} xq1 [expr {-$q_u - $q_half}] $q_y 0
 hbt npn13g2_nx${q_nx} xq2 [expr {$q_u - $q_half}] $q_y 0
 
-# emitters straight down into en; under bufc the rail narrows to a 1.2 um link, which
-# carries at most one emitter's current and keeps bufc off en
+# emitters: via2 over the emitter bar and above it up to the collector stack, then every metal
+# from metal3 to topmetal2 over each emitter field and along the rail; a topmetal2 strap as
+# tall as the rail crosses the axis, where the vss strap lies between it and bufc
 set bufc_half [expr {$q3_half + 0.775}]
 set bufc_out [expr {$q3_u + $bufc_half}]
-mrect metal3 [expr {$q_u - $q_e}] $en_y1 [expr {$q_u + $q_e}] [expr {$q_y + 0.6}]
-mstack [expr {$q_u - $q_e + 0.2}] [expr {$q_y - 0.6}] [expr {$q_u + $q_e - 0.2}] [expr {$q_y + 0.55}] 2 3
-mrect metal3 [expr {$bufc_out + 1.0}] $en_y1 [expr {$q_u + $q_e}] $en_y2
-rect metal3 [expr {-$q_u}] $en_y1 $q_u [expr {$en_y1 + 1.2}]
+set en_u1 [expr {$q_u - $q_e}]
+set en_u2 [expr {$q_u + $q_e}]
+set en_rail [expr {$bufc_out + 2.0}]
+set en_field [expr {$c_top - 1.3}]
+set en_top [expr {$c_top - 3.4}]
+mrect metal3 $en_u1 $en_y1 $en_u2 $en_field
+mstack [expr {$en_u1 + 0.05}] [expr {$q_y - 0.7}] [expr {$en_u2 - 0.05}] [expr {$en_field - 0.05}] 2 3
+mrect metal3 [expr {$bufc_out + 1.0}] $en_y1 $en_u2 $en_y2
+mrect metal6 [expr {$en_rail - 0.35}] $en_y1 [expr {$en_u2 + 0.35}] $en_y2
+mrect metal6 [expr {$en_u1 - 0.35}] $en_y1 [expr {$en_u2 + 0.35}] [expr {$en_top + 0.35}]
+mrect metal4 $en_rail $en_y1 $en_u2 $en_y2
+mrect metal5 $en_rail $en_y1 $en_u2 $en_y2
+foreach {u1 u2 y2} [list $en_u1 $en_u2 $en_field $en_rail [expr {$en_u1 - 0.3}] $en_y2] {
+    mstack $u1 [expr {$en_y1 + 0.05}] $u2 [expr {$y2 - 0.05}] 3 5
+    mrect via5 $u1 [expr {$en_y1 + 0.35}] $u2 [expr {min($y2, $en_top) - 0.35}]
+    mrect via6 $u1 $en_y1 $u2 [expr {min($y2, $en_top)}]
+}
+rect metal7 [expr {-$en_u2}] $en_y1 $en_u2 $en_y2
 
 # substrate ring taps and the vss rail
 mrect psc [expr {$q_u - $tap_u}] [expr {$q_y - 3.08}] [expr {$q_u + $tap_u}] [expr {$q_y - 2.68}]
@@ -301,7 +318,7 @@ mrect metal1 [expr {$q3_u - $base_u2 - 0.05}] [expr {$q3_y + 1.02}] [expr {$q3_u
 foreach {u1 u2} [list [expr {$q3_u - $base_u2}] [expr {$q3_u - $base_u1}] [expr {$q3_u + $base_u1}] [expr {$q3_u + $base_u2}]] {
     mrect metal1 [expr {$u1 - 0.05}] [expr {$q3_y + 1.02}] [expr {$u2 + 0.05}] [expr {$q3_y + 2.3}]
     mstack $u1 [expr {$q3_y + 1.2}] $u2 [expr {$q3_y + 2.25}] 1 5
-    mrect metal5 $u1 [expr {$q3_y + 1.15}] $u2 [expr {$row_bottom - 0.4}]
+    mrect metal5 $u1 [expr {$q3_y + 1.15}] $u2 [expr {$c2_bottom - 0.4}]
 }
 
 # re: four rppd over each cell, in two rows; the middle heads of each column are one net
@@ -357,14 +374,16 @@ rect metal4 [expr {-$plate_u}] [expr {$q3_y + 2.6}] $plate_u [expr {$v1_y2 + 0.3
 mrect metal4 [expr {$gap_u1 + 0.05}] [expr {$q3_y - 3.35}] [expr {$gap_u2 - 0.05}] [expr {$q3_y + 2.8}]
 set pad_u1 [expr {$q3_u - $base_u1 + 0.3}]
 set pad_u2 [expr {$q3_u + $base_u1 - 0.3}]
-mstack [expr {$pad_u1 + 0.05}] [expr {$q3_y + 2.75}] [expr {$pad_u2 - 0.05}] [expr {$row_bottom - 1.3}] 4 5
-mrect via5 [expr {$pad_u1 + 0.25}] [expr {$q3_y + 2.95}] [expr {$pad_u2 - 0.25}] [expr {$row_bottom - 2.1}]
-rect metal6 [expr {-$pad_u2 - 0.55}] [expr {$q3_y + 2.45}] [expr {$pad_u2 + 0.55}] [expr {$row_bottom - 1.7}]
+# the pads reach down past the metal4 plate, so that three rows of topvia1 still fit under c2
+mstack [expr {$pad_u1 + 0.05}] [expr {$q3_y + 2.75}] [expr {$pad_u2 - 0.05}] [expr {$c2_bottom - 1.3}] 4 5
+mrect metal5 [expr {$pad_u1 + 0.05}] [expr {$c2_bottom - 4.15}] [expr {$pad_u2 - 0.05}] [expr {$q3_y + 2.75}]
+mrect via5 [expr {$pad_u1 + 0.25}] [expr {$c2_bottom - 4.15}] [expr {$pad_u2 - 0.25}] [expr {$c2_bottom - 1.8}]
+rect metal6 [expr {-$pad_u2 - 0.55}] [expr {$c2_bottom - 4.5}] [expr {$pad_u2 + 0.55}] [expr {$c2_bottom - 1.45}]
 rect metal6 -5.0 $en_y1 5.0 [expr {$q3_y + 2.45}]
 port_label VSS metal6 -2.5 $en_y1 2.5 [expr {$en_y1 + 2.0}] 9
 
 # base feed above re: cn at its foot through a stack into the c2 bottom plate, vbuf out
-# to the right edge on metal2
+# to the right edge on metal2 and on to the left edge, so that b1 sees the strip that b2 sees
 set rbuf_u [expr {$q3_u + $re_pitch_u / 2.0}]
 set rbuf_y [expr {$e2_y2 + 0.6 + $rbuf_head}]
 rppd xrbuf $rbuf_w $rbuf_l $rbuf_u $rbuf_y
@@ -373,7 +392,7 @@ set rbuf_bot [expr {$rbuf_y - $rbuf_head}]
 rect via1 [expr {$rbuf_u - 0.3}] [expr {$rbuf_bot - 0.12}] [expr {$rbuf_u + 0.3}] [expr {$rbuf_bot + 0.12}]
 rect via1 [expr {$rbuf_u - 0.3}] [expr {$rbuf_top - 0.12}] [expr {$rbuf_u + 0.3}] [expr {$rbuf_top + 0.12}]
 stack [expr {$rbuf_u - 0.4}] [expr {$rbuf_bot - 0.2}] [expr {$rbuf_u + 0.4}] [expr {$rbuf_bot + 0.2}] 2 5
-rect metal2 [expr {$rbuf_u - 0.43}] [expr {$rbuf_top - 0.25}] $edge_u [expr {$rbuf_top + 0.25}]
+rect metal2 [expr {-$edge_u}] [expr {$rbuf_top - 0.25}] $edge_u [expr {$rbuf_top + 0.25}]
 port_label VBUF metal2 [expr {$edge_u - 1.0}] [expr {$rbuf_top - 0.25}] $edge_u [expr {$rbuf_top + 0.25}] 6
 
 # divider row, mirrored
@@ -382,14 +401,17 @@ device cap_cmim xc2b $c2_u $c2_y w $c2_w l $c2_w
 device cap_cmim xc1a [expr {-$c1_u}] $c1_y w $c1_w l $c1_w
 device cap_cmim xc1b $c1_u $c1_y w $c1_w l $c1_w
 
-# cn: the two c2 bottom plates joined across the axis
-rect metal5 -1.0 [expr {$row_bottom - 0.6}] 1.0 [expr {$row_bottom + $c2_w + 0.6}]
+# cn: the two c2 bottom plates joined across the axis; the strip stops well short of tp's
+# bridge, which crosses the axis above it and not tn's
+rect metal5 -1.0 [expr {$c2_bottom - 0.6}] 1.0 [expr {$c2_y + 2.0}]
 
-# b1 and b2: c2 top plate to c1 bottom plate across the junction gap
-set jb_u [expr {$axis_gap / 2.0 + $c2_w + 1.0}]
-mrect metal6 [expr {$jb_u - 3.0}] [expr {$c1_y - 1.5}] [expr {$jb_u + 2.0}] [expr {$c1_y + 1.5}]
-mrect metal5 $jb_u [expr {$c1_y - 1.5}] [expr {$c1_in + 0.2}] [expr {$c1_y + 1.5}]
-mrect via5 [expr {$jb_u + 0.3}] [expr {$c1_y - 1.1}] [expr {$jb_u + 1.6}] [expr {$c1_y + 1.1}]
+# b1 and b2: the c2 top plate and the c1 bottom plate reach across the junction gap, and a
+# topvia1 array joins them along the whole overlap
+set jb_tm1 [expr {$c1_in + 0.2 - 1.65}]
+set jb_m5 [expr {$axis_gap / 2.0 + $c2_w + 0.85}]
+mrect metal6 [expr {$jb_m5 - 1.5}] [expr {$c2_bottom + 0.2}] $jb_tm1 [expr {$c2_bottom + $c2_w - 0.2}]
+mrect metal5 $jb_m5 [expr {$row_bottom - 0.6}] [expr {$c1_in + 0.2}] [expr {$row_bottom + $c1_w + 0.6}]
+mrect via5 $jb_m5 [expr {$row_bottom - 0.6}] [expr {$jb_tm1 - 0.32}] [expr {$c2_bottom + $c2_w - 0.52}]
 
 # ct and the trims
 device cap_cmim xcta [expr {-$ct_u}] $ct_y w $ct_w l $ct_w
@@ -399,26 +421,39 @@ device cap_cmim xcgn $ct_u $cg_y w $cg_w l $cg_w
 mrect metal5 [expr {$ct_u + $cg_w / 2.0}] [expr {$cg_y - 1.0}] [expr {$vss_u + 1.0}] [expr {$cg_y + 1.0}]
 mstack $vss_u [expr {$cg_y - 0.8}] [expr {$vss_u + 1.0}] [expr {$cg_y + 0.8}] 1 5
 
-# the c1 top plates and ct bottom plates meet in the gap above the row, tn on the left and
-# tp on the right; each junction's strip runs along the row to a jog beside the axis, and
-# a topmetal2 bridge crosses to the line of the other side, tp's low and tn's high
-set ct_tab [expr {$ct_in + 4.0}]
-set junction_u1 [expr {$c1_in + 0.2}]
-set junction_u2 [expr {$c1_in + 5.0}]
+# the c1 top plates and ct bottom plates meet in the band above the row, tn on the left and
+# tp on the right; each junction's strip fills the band from the axis to past its ct, over
+# a metal5 tab into the ct bottom plate, and a topmetal2 bridge crosses to the line of the
+# other side, tp's low and tn's high, each landing on its own strip beside the axis
+set band_out [expr {$ct_in + $ct_w + 0.6}]
+set side_in [expr {$ct_in + $ct_w - 0.2 + 1.65}]
+set side_m5 [expr {$side_in + 2.1}]
+set side_out [expr {$side_m5 + 0.33}]
+set side_top [expr {$ct_y + $ct_w / 2.0}]
 set jog_in 0.85
-set jog_out [expr {$jog_in + 4.0}]
-set line_notch [expr {$jog_out + 2.2}]
+set land_out [expr {$jog_in + 1.96 * $bridge_cols + 0.13}]
+set line_notch [expr {$land_out + 2.0}]
 set notch_top [expr {$strip_top + 2.1}]
-mrect metal6 $junction_u1 $c1_y $junction_u2 $strip2
-mrect metal5 $ct_in [expr {$strip1 - 0.2}] $ct_tab $ct_y
-mrect metal5 [expr {$junction_u1 + 0.3}] [expr {$strip1 - 0.2}] $ct_tab $strip2
-mrect via5 [expr {$junction_u1 + 0.8}] [expr {$strip1 + 0.4}] [expr {$junction_u2 - 0.6}] [expr {$strip2 - 0.4}]
-mrect metal6 $jog_in $strip1 $junction_u2 $strip2
-mrect metal6 $jog_in $strip1 $jog_out $strip_top
-rect via6 [expr {$jog_in + 0.1}] $strip1 [expr {$jog_out - 0.04}] [expr {$strip1 + 2.0}]
-rect metal7 [expr {-$line_notch}] $strip1 [expr {$jog_out - 0.04}] [expr {$strip1 + 2.0}]
-rect via6 [expr {0.04 - $jog_out}] [expr {$strip_top - 2.0}] [expr {-$jog_in - 0.1}] $strip_top
-rect metal7 [expr {0.04 - $jog_out}] [expr {$strip_top - 2.0}] $line_notch $strip_top
+set tn_via_top [expr {$strip_top - 0.05}]
+set tn_via_bottom [expr {$tn_via_top - $bridge_h}]
+set tp_via_top [expr {$tn_via_bottom - 2.2}]
+set tp_via_bottom [expr {$tp_via_top - $bridge_h}]
+set bridge_bottom [expr {$tp_via_bottom - 0.1}]
+set bridge_low [expr {$tp_via_top + 0.1}]
+set bridge_high [expr {$tn_via_bottom - 0.1}]
+mrect metal6 $jog_in $strip1 $side_out $strip_top
+mrect metal6 [expr {$c1_in + 0.2}] $c1_y [expr {$c1_out - 0.2}] $strip1
+mrect metal6 [expr {$c1_out - 1.0}] [expr {$row_bottom + 0.2}] $band_out $strip1
+mrect metal6 $side_in $strip_top $side_out $side_top
+mrect metal5 [expr {$ct_in - 0.6}] [expr {$row_bottom + $c1_w + 0.85}] $side_m5 [expr {$ct_y + $ct_w / 2.0 + 0.6}]
+mrect via5 [expr {$ct_in - 0.5}] [expr {$strip1 + 0.35}] [expr {$side_m5 - 0.1}] [expr {$strip_top - 0.35}]
+mrect via5 [expr {$side_in + 0.32}] [expr {$strip_top + 0.35}] [expr {$side_m5 - 0.1}] [expr {$side_top - 0.32}]
+# magic's extraction couples a topvia2 area to whatever lies outside an edge that it shares with
+# its metal, so every array stands back from the edges of both metals
+rect via6 [expr {$jog_in + 0.05}] $tp_via_bottom [expr {$land_out - 0.1}] $tp_via_top
+rect metal7 [expr {-$line_notch}] $bridge_bottom $land_out $bridge_low
+rect via6 [expr {0.1 - $land_out}] $tn_via_bottom [expr {-$jog_in - 0.05}] $tn_via_top
+rect metal7 [expr {-$land_out}] $bridge_high $line_notch [expr {$strip_top + 0.05}]
 
 # tuning cells
 getcell varactor_wide child 0 0 parent 0um [snap $wide_y0]um
@@ -482,22 +517,29 @@ set range_riser [expr {$vss_u + 1.4}]
 set tune_riser [expr {$vss_u + 2.4}]
 set wide_riser [expr {$vss_u + 3.6}]
 
+# the vss feed passes under the ctb riser, so a stub of it lies under the cta riser
 lassign [switch_pad VSS] x1 y1 x2 y2
 rect metal2 [expr {$vss_u + 0.05}] $y1 $x2 $y2
 rect via1 [expr {$vss_u + 0.05}] $y1 [expr {$vss_u + 0.95}] $y2
+rect metal2 [expr {-$vss_u - 0.95}] $y1 [expr {-$vss_u - 0.05}] $y2
+rect via1 [expr {-$vss_u - 0.95}] $y1 [expr {-$vss_u - 0.05}] $y2
 
+# the vdd feed runs under ctb, so a stub of it runs under cta
 lassign [switch_pad VDD] x1 y1 x2 y2
 rect metal2 [expr {$vdd_u + 0.05}] $y1 $x2 $y2
 rect via2 [expr {$vdd_u + 0.05}] $y1 [expr {$vdd_u + 0.95}] $y2
+rect metal2 [expr {-$edge_u}] $y1 [expr {-$vdd_u - 0.05}] $y2
+rect via2 [expr {-$vdd_u - 0.95}] $y1 [expr {-$vdd_u - 0.05}] $y2
 
-# vtune and vwide on metal4 from the control straps of the pairs; each run has a mirror
-# image on the tp side, so that tp and tn see the same control line, and vwide leaves its
-# strap above the cross strips
+# vtune and vwide on metal4 from the control straps of the pairs; each run and riser has a
+# mirror image on the tp side, so that tp and tn see the same control lines, and vwide leaves
+# its strap above the cross strips
 lassign [port_box varactor_fine VC $fine_y0] px1 py1 px2 py2
 stack $px1 [expr {$py1 + 0.2}] $px2 [expr {$py2 - 0.2}] 2 4
 mrect metal4 0 $py1 [expr {$tune_riser + 0.8}] $py2
 lassign [switch_pad VTUNE] x1 y1 x2 y2
 rect metal4 $tune_riser $y1 [expr {$tune_riser + 0.8}] $py2
+rect metal4 [expr {-$tune_riser - 0.8}] $y1 [expr {-$tune_riser}] $py2
 rect metal2 $tune_riser $y1 $x2 $y2
 stack $tune_riser $y1 [expr {$tune_riser + 0.8}] $y2 2 4
 set vtune_port [list $tune_riser [expr {$py1 - 3.0}] [expr {$tune_riser + 0.8}] [expr {$py1 - 2.0}]]
@@ -509,6 +551,7 @@ stack $px1 [expr {$vwide_y1 + 0.05}] $px2 [expr {$vwide_y2 - 0.05}] 2 4
 mrect metal4 0 $vwide_y1 [expr {$wide_riser + 0.8}] $vwide_y2
 lassign [switch_pad VWIDE] x1 y1 x2 y2
 rect metal4 $wide_riser $vwide_y1 [expr {$wide_riser + 0.8}] $y2
+rect metal4 [expr {-$wide_riser - 0.8}] $vwide_y1 [expr {-$wide_riser}] $y2
 rect metal2 $wide_riser $y1 $x2 $y2
 stack $wide_riser $y1 [expr {$wide_riser + 0.8}] $y2 2 4
 
@@ -528,8 +571,8 @@ port_label VDD metal7 -1.75 [expr {$top_y - 8.0}] 1.75 $top_y 8
 
 # terminals that are no instance, for the wiring bench: each tank line across its width beside its bridge
 set regions [open stork_core.regions w]
-puts $regions [format "line_tp tm2 %.3f %.3f %.3f %.3f" [expr {-$line_out}] $strip1 [expr {-$line_notch}] [expr {$strip1 + 2.0}]]
-puts $regions [format "line_tn tm2 %.3f %.3f %.3f %.3f" $line_notch [expr {$strip_top - 2.0}] $line_out $strip_top]
+puts $regions [format "line_tp tm2 %.3f %.3f %.3f %.3f" [expr {-$line_out}] $bridge_bottom [expr {-$line_notch}] $bridge_low]
+puts $regions [format "line_tn tm2 %.3f %.3f %.3f %.3f" $line_notch $bridge_high $line_out [expr {$strip_top + 0.05}]]
 close $regions
 
 select top cell
