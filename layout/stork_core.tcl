@@ -20,7 +20,7 @@ set axis_gap 2.0       ;# mim to mim across the axis
 set junction_gap 5.0   ;# c2 to c1 mim, room for the b junction
 set c2_drop 2.8        ;# c2 below c1, so that the cross strips hold two bridges of two topvia2 rows
 set bridge_h 3.86      ;# two rows of topvia2 with their 0.5 enclosures
-set bridge_cols 10      ;# topvia2 columns of each bridge
+set bridge_cols 10     ;# topvia2 columns of each bridge
 # varactor pairs, by instance of stork_core: var_w var_ng cap_w cap_l gate_l ctrl_l
 set wide_sizes {186 93 27.9 27.9 1 0.5}
 set fine_sizes {36 18 13.6 13.6 6 4.4}
@@ -189,7 +189,7 @@ foreach side {-1 1} {
 set rbuf_head [expr {$rbuf_l / 2.0 + 0.28}]
 
 # divider row over the buffer: c2 at the axis, c1 outside it; the cross strips on topmetal1
-# fill the band above the row up to strip_top, two bridges and their spacing tall
+# fill the band from c2's top plate up to strip_top, on which the tuning cells stand
 set row_bottom [expr {$c_top + 3.3}]
 set c2_bottom [expr {$row_bottom - $c2_drop}]
 set c2_u [expr {$axis_gap / 2.0 + $c2_w / 2.0}]
@@ -198,7 +198,6 @@ set c1_u [expr {$c1_in + $c1_w / 2.0}]
 set c1_out [expr {$c1_in + $c1_w}]
 set c2_y [expr {$c2_bottom + $c2_w / 2.0}]
 set c1_y [expr {$row_bottom + $c1_w / 2.0}]
-set row_top [expr {max($row_bottom + $c1_w, $c2_bottom + $c2_w)}]
 set strip1 [expr {$c2_bottom + $c2_w - 0.2 + 1.65}]
 set strip_top [expr {$row_bottom + $c2_w + 9.6}]
 
@@ -226,28 +225,28 @@ set edge_u [expr {$vss_u + 1.0}]
 hbt npn13g2_nx${q_nx} xq1 [expr {-$q_u - $q_half}] $q_y 0
 hbt npn13g2_nx${q_nx} xq2 [expr {$q_u - $q_half}] $q_y 0
 
-# emitters: via2 over the emitter bar and above it up to the collector stack, then every metal
-# from metal3 to topmetal2 over each emitter field and along the rail; a topmetal2 strap as
-# tall as the rail crosses the axis, where the vss strap lies between it and bufc
+# emitters: via2 over the emitter bar, then every metal from metal3 to topmetal2 over each
+# emitter field and along the rail, one topvia2 array over both, all well below the collector
+# stack to keep en off tp and tn; a topmetal2 strap crosses the axis, where the vss strap lies
+# between it and bufc
 set bufc_half [expr {$q3_half + 0.775}]
 set bufc_out [expr {$q3_u + $bufc_half}]
 set en_u1 [expr {$q_u - $q_e}]
 set en_u2 [expr {$q_u + $q_e}]
 set en_rail [expr {$bufc_out + 2.0}]
-set en_field [expr {$c_top - 1.3}]
-set en_top [expr {$c_top - 3.4}]
-mrect metal3 $en_u1 $en_y1 $en_u2 $en_field
-mstack [expr {$en_u1 + 0.05}] [expr {$q_y - 0.7}] [expr {$en_u2 - 0.05}] [expr {$en_field - 0.05}] 2 3
+set en_top [expr {$q_y - 1.7}]
+mrect metal3 $en_u1 $en_y1 $en_u2 [expr {$q_y + 0.75}]
+mstack [expr {$en_u1 + 0.05}] [expr {$q_y - 0.7}] [expr {$en_u2 - 0.05}] [expr {$q_y + 0.7}] 2 3
 mrect metal3 [expr {$bufc_out + 1.0}] $en_y1 $en_u2 $en_y2
-mrect metal6 [expr {$en_rail - 0.35}] $en_y1 [expr {$en_u2 + 0.35}] $en_y2
-mrect metal6 [expr {$en_u1 - 0.35}] $en_y1 [expr {$en_u2 + 0.35}] [expr {$en_top + 0.35}]
 mrect metal4 $en_rail $en_y1 $en_u2 $en_y2
 mrect metal5 $en_rail $en_y1 $en_u2 $en_y2
-foreach {u1 u2 y2} [list $en_u1 $en_u2 $en_field $en_rail [expr {$en_u1 - 0.3}] $en_y2] {
+mrect metal6 [expr {$en_rail - 0.35}] $en_y1 [expr {$en_u2 + 0.35}] [expr {$en_top + 0.45}]
+foreach {u1 u2 y2} [list $en_u1 $en_u2 [expr {$q_y + 0.75}] $en_rail [expr {$en_u1 - 0.3}] $en_y2] {
     mstack $u1 [expr {$en_y1 + 0.05}] $u2 [expr {$y2 - 0.05}] 3 5
     mrect via5 $u1 [expr {$en_y1 + 0.35}] $u2 [expr {min($y2, $en_top) - 0.35}]
-    mrect via6 $u1 $en_y1 $u2 [expr {min($y2, $en_top)}]
 }
+mrect via6 $en_rail [expr {$en_y1 + 0.1}] $en_u2 $en_top
+mrect metal7 [expr {$en_rail - 0.1}] $en_y1 [expr {$en_u2 + 0.1}] [expr {$en_top + 0.1}]
 rect metal7 [expr {-$en_u2}] $en_y1 $en_u2 $en_y2
 
 # substrate ring taps and the vss rail
@@ -422,9 +421,9 @@ mrect metal5 [expr {$ct_u + $cg_w / 2.0}] [expr {$cg_y - 1.0}] [expr {$vss_u + 1
 mstack $vss_u [expr {$cg_y - 0.8}] [expr {$vss_u + 1.0}] [expr {$cg_y + 0.8}] 1 5
 
 # the c1 top plates and ct bottom plates meet in the band above the row, tn on the left and
-# tp on the right; each junction's strip fills the band from the axis to past its ct, over
-# a metal5 tab into the ct bottom plate, and a topmetal2 bridge crosses to the line of the
-# other side, tp's low and tn's high, each landing on its own strip beside the axis
+# tp on the right; each junction's strip fills the band from the axis to past its ct and
+# rises beside it, over a metal5 tab into the ct bottom plate, and a topmetal2 bridge crosses
+# to the line of the other side, tp's low and tn's high, each landing on its own strip
 set band_out [expr {$ct_in + $ct_w + 0.6}]
 set side_in [expr {$ct_in + $ct_w - 0.2 + 1.65}]
 set side_m5 [expr {$side_in + 2.1}]
