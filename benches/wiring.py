@@ -257,6 +257,17 @@ def emitters(layout, box):
     return terminals
 
 
+def emitter_bars(layout, box):
+    # the metal2 bar that the kit cell gives its emitters, where the drawn wiring begins
+    windows = layout.within("emitter", box)
+    if windows.is_empty():
+        raise WiringError(f"no emitter inside {box}")
+    bars = layout.within("m2", box).interacting(windows)
+    if bars.is_empty():
+        raise WiringError(f"no metal2 over the emitters inside {box}")
+    return [Terminal("m2", convex_parts(bars))]
+
+
 def area(layout, layer, box):
     region = layout.within(layer, box)
     if region.is_empty():
@@ -554,10 +565,15 @@ def crossing_figures(layout, regions):
 
 
 def emitter_figures(layout, first="xq1", second="xq2"):
-    # the emitters meet on the axis, so each sees half the path from one pair's emitters to the other's
-    resistance, cut = two_ends(layout, emitters(layout, layout.box(first)), emitters(layout, layout.box(second)),
+    # the emitters meet on the axis, so each sees half the path from one pair's emitter bar to the
+    # other's; the kit cell's own metal from each emitter to its bar is printed on its own
+    resistance, cut = two_ends(layout, emitter_bars(layout, layout.box(first)), emitter_bars(layout, layout.box(second)),
                                PATH_CURRENT["emitter"])
-    return {"emitter_ohm": resistance / 2.0}, [("emitter", cut)]
+    figures = {"emitter_ohm": resistance / 2.0}
+    cell, _ = two_ends(layout, emitters(layout, layout.box(first)), emitter_bars(layout, layout.box(first)),
+                       PATH_CURRENT["emitter"])
+    figures["emitter_cell_ohm"] = cell
+    return figures, [("emitter", cut)]
 
 
 def worst(figures, names):

@@ -2,7 +2,8 @@
 # each path moves the named terminals of one device onto a new node and joins that node to
 # the old net, or to the node of the path before it, through the path's resistance
 
-# figure, share of it, new node, far end, device as model, nets and size, terminals moved
+# figures summed, share of them, new node, far end, device as model, nets and size, terminals moved;
+# each emitter path holds the kit cell's own metal too
 set paths {
     {wide_gate_p 1 wide_gate_p xwide_gp {cap_cmim {TP xwide_gp} {l=27.9u w=27.9u}} 1}
     {wide_gate_n 1 wide_gate_n xwide_gn {cap_cmim {TN xwide_gn} {l=27.9u w=27.9u}} 1}
@@ -20,8 +21,8 @@ set paths {
     {ct_tab_tn 1 ct_tab_tn wiring_bridge_tn {cap_cmim {TP TN} {l=9.2u w=9.2u}} 1}
     {base_b1 1 base_b1 b1 {cap_cmim {b1 cn} {l=17u w=17u}} 0}
     {base_b2 1 base_b2 b2 {cap_cmim {b2 cn} {l=17u w=17u}} 0}
-    {emitter 1 emitter_q1 EN {npn13g2 {TP b1 EN VSS} {}} 2}
-    {emitter 1 emitter_q2 EN {npn13g2 {TN b2 EN VSS} {}} 2}
+    {{emitter emitter_cell} 1 emitter_q1 EN {npn13g2 {TP b1 EN VSS} {}} 2}
+    {{emitter emitter_cell} 1 emitter_q2 EN {npn13g2 {TN b2 EN VSS} {}} 2}
 }
 
 proc fail {message} {
@@ -54,7 +55,7 @@ proc read_figures {path} {
     }
     close $handle
 
-    foreach name [lsort -unique [lmap entry $paths {lindex $entry 0}]] {
+    foreach name [lsort -unique [concat {*}[lmap entry $paths {lindex $entry 0}]]] {
         if {![dict exists $figures ${name}_ohm]} {
             fail "$path holds no ${name}_ohm"
         }
@@ -138,7 +139,10 @@ proc add_wiring {source figures_path target} {
     foreach path $paths index $indices {
         lassign $path figure share node far_end device terminals
         lassign [read_instance [lindex $lines $index]] name nodes type parameters
-        set ohm [expr {$share * [dict get $figures ${figure}_ohm]}]
+        set ohm 0.0
+        foreach part $figure {
+            set ohm [expr {$ohm + $share * [dict get $figures ${part}_ohm]}]
+        }
         foreach terminal $terminals {
             lset nodes $terminal wiring_$node
         }

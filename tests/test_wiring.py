@@ -174,15 +174,20 @@ def test_plate_terminals(tmp_path):
 
 
 def test_emitter_path_is_halved(tmp_path):
-    # two one-emitter cells joined by a metal1 strip of 20 squares
-    cell = lambda x: {"emitter": [(x, 0, x + 0.07, 0.9)], "m1": [(x - 0.05, -0.05, x + 0.12, 0.95)]}
-    path = write_gds(tmp_path / "pair.gds", {"m1": [(0.12, 0.4, 20.0, 0.5)]}, [("xq1", cell(0.0)), ("xq2", cell(20.0))])
+    # two one-emitter cells, each with its metal1 and a metal2 bar over one via1, joined by a metal2
+    # strip of 200 squares
+    def cell(x):
+        return {"emitter": [(x, 0, x + 0.07, 0.9)], "m1": [(x - 0.3, -0.05, x + 0.37, 0.95)],
+                "m2": [(x - 0.3, -0.05, x + 0.37, 0.95)], "v1": [(x - 0.06, 0.355, x + 0.13, 0.545)]}
+    path = write_gds(tmp_path / "pair.gds", {"m2": [(0.37, 0.4, 20.4, 0.5)]}, [("xq1", cell(0.0)), ("xq2", cell(20.7))])
     layout = wiring.Layout(str(path))
     figures, _ = wiring.emitter_figures(layout)
-    network = wiring.Network(layout, wiring.emitters(layout, layout.box("xq1")) + wiring.emitters(layout, layout.box("xq2")))
+    network = wiring.Network(layout, wiring.emitter_bars(layout, layout.box("xq1"))
+                             + wiring.emitter_bars(layout, layout.box("xq2")))
     whole, _ = network.drive([0], [1])
     assert figures["emitter_ohm"] == pytest.approx(whole / 2.0, rel=1e-9, abs=0)
-    assert whole > 19.0 * 0.110 * HOT
+    assert figures["emitter_ohm"] == pytest.approx(100.0 * 0.088 * HOT, rel=0.05, abs=0)
+    assert figures["emitter_cell_ohm"] == pytest.approx(9.0, rel=0.1, abs=0)
 
 
 # picking the worst
