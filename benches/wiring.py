@@ -325,7 +325,7 @@ def lump_cuts(layout, region, width, tile=CUT_TILE_UM):
 class Network:
     """A resistor network of one net with its terminals merged into single nodes."""
 
-    def __init__(self, layout, terminals, temperature=HOT_C):
+    def __init__(self, layout, terminals):
         import klayout.pex as pex
 
         self.terminals = terminals
@@ -345,7 +345,7 @@ class Network:
         for name in list(CONDUCTORS) + list(TERMINAL_ONLY):
             conductor = pex.RExtractorTechConductor()
             conductor.layer = self.index[name]
-            conductor.resistance = sheet_resistance(name, temperature)
+            conductor.resistance = sheet_resistance(name, ROOM_C)
             conductor.algorithm = pex.RExtractorTechConductor.Tesselation
             tech.add_conductor(conductor)
         self.ratings = {}
@@ -442,16 +442,23 @@ class Network:
         if not self.elements:
             raise WiringError("the net has no resistor")
 
-    def conductances(self):
+    def conductances(self, temperature):
+        # the network is extracted at room temperature, and each metal's own elements follow its
+        # coefficient; cuts keep their value
         first = np.array([element[0] for element in self.elements])
         second = np.array([element[1] for element in self.elements])
-        conductance = 1.0 / np.array([element[2] for element in self.elements])
+        resistance = np.array([element[2] for element in self.elements])
+        scale = np.ones(len(self.elements))
+        for name, (_, coefficient) in CONDUCTORS.items():
+            on_layer = np.array([self.node_layer[a] == name and self.node_layer[b] == name for a, b, _ in self.elements])
+            scale[on_layer] = 1.0 + coefficient * (temperature - ROOM_C)
+        conductance = 1.0 / (resistance * scale)
         rows = np.concatenate([first, second, first, second])
         columns = np.concatenate([first, second, second, first])
         values = np.concatenate([conductance, conductance, -conductance, -conductance])
         return rows, columns, values
 
-    def drive(self, sources, sinks):
+    def drive(self, sources, sinks, temperature=HOT_C):
         # one ampere in at the sources and out at the sinks, split by weight
         for group in (sources, sinks):
             if not group:
@@ -463,7 +470,7 @@ class Network:
                 raise WiringError("terminal weights must be positive")
             for number in group:
                 injected[number] += sign * self.terminals[number].weight / total
-        voltages = solve(self.conductances(), self.size, injected, fixed=sinks[0])
+        voltages = solve(self.conductances(temperature), self.size, injected, fixed=sinks[0])
         # dissipated power for one ampere is the resistance that the distributed current sees
         resistance = float(injected @ voltages)
         return resistance, voltages
@@ -486,10 +493,22 @@ class Network:
 
 # paths of the drawn core
 
-def two_ends(layout, first, second, current):
-    network = Network(layout, first + second)
-    resistance, voltages = network.drive(list(range(len(first))), list(range(len(first), len(first) + len(second))))
-    return resistance, network.worst_cut(voltages, current)
+class Path:
+    """A path's resistance at 85 C, its coefficient over 27 to 85 C and its worst cut."""
+
+    def __init__(self, layout, first, second, current):
+        network = Network(layout, first + second)
+        sources = list(range(len(first)))
+        sinks = list(range(len(first), len(first) + len(second)))
+        self.ohm, voltages = network.drive(sources, sinks, HOT_C)
+        room, _ = network.drive(sources, sinks, ROOM_C)
+        self.coefficient = (self.ohm / room - 1.0) / (HOT_C - ROOM_C)
+        self.cut = network.worst_cut(voltages, current)
+
+    def record(self, figures, cuts, name):
+        figures[f"{name}_ohm"] = self.ohm
+        figures[f"{name}_tc_ppm"] = self.coefficient * 1e6
+        cuts.append((name, self.cut))
 
 
 def region_box(layout, regions, name):
@@ -532,12 +551,9 @@ def varactor_figures(layout, pair, current):
     cuts = []
     sides = halves(layout, f"x{pair}")
     for side, half in sides.items():
-        resistance, cut = two_ends(layout, plate(layout, half, top=False), gates(layout, half), current)
-        figures[f"{pair}_gate_{side}_ohm"] = resistance
-        cuts.append((f"{pair}_gate_{side}", cut))
-    resistance, cut = two_ends(layout, diffusions(layout, sides["p"]), diffusions(layout, sides["n"]), current)
-    figures[f"{pair}_channels_ohm"] = resistance
-    cuts.append((f"{pair}_channels", cut))
+        Path(layout, plate(layout, half, top=False), gates(layout, half), current).record(figures, cuts, f"{pair}_gate_{side}")
+    Path(layout, diffusions(layout, sides["p"]), diffusions(layout, sides["n"]), current).record(
+        figures, cuts, f"{pair}_channels")
     figures[f"varactor_{pair}_ohm"] = sum(figures[f"{pair}_{part}_ohm"] for part in ("gate_p", "gate_n", "channels"))
     return figures, cuts
 
@@ -550,30 +566,28 @@ def crossing_figures(layout, regions):
     for side, c1, ct in (("tp", "xc1b", "xctb"), ("tn", "xc1a", "xcta")):
         layer, line = region_box(layout, regions, f"line_{side}")
         junction = plate(layout, layout.box(c1), top=True)
-        resistance, cut = two_ends(layout, area(layout, layer, line), junction, PATH_CURRENT["bridge"])
-        figures[f"bridge_{side}_ohm"] = resistance
-        cuts.append((f"bridge_{side}", cut))
-        resistance, cut = two_ends(layout, junction, plate(layout, layout.box(ct), top=False), PATH_CURRENT["ct_tab"])
-        figures[f"ct_tab_{side}_ohm"] = resistance
-        cuts.append((f"ct_tab_{side}", cut))
+        Path(layout, area(layout, layer, line), junction, PATH_CURRENT["bridge"]).record(figures, cuts, f"bridge_{side}")
+        Path(layout, junction, plate(layout, layout.box(ct), top=False), PATH_CURRENT["ct_tab"]).record(
+            figures, cuts, f"ct_tab_{side}")
     for base, c2, c1 in (("b1", "xc2a", "xc1a"), ("b2", "xc2b", "xc1b")):
-        resistance, cut = two_ends(layout, plate(layout, layout.box(c2), top=True),
-                                   plate(layout, layout.box(c1), top=False), PATH_CURRENT["base"])
-        figures[f"base_{base}_ohm"] = resistance
-        cuts.append((f"base_{base}", cut))
+        Path(layout, plate(layout, layout.box(c2), top=True), plate(layout, layout.box(c1), top=False),
+             PATH_CURRENT["base"]).record(figures, cuts, f"base_{base}")
     return figures, cuts
 
 
 def emitter_figures(layout, first="xq1", second="xq2"):
     # the emitters meet on the axis, so each sees half the path from one pair's emitter bar to the
     # other's; the kit cell's own metal from each emitter to its bar is printed on its own
-    resistance, cut = two_ends(layout, emitter_bars(layout, layout.box(first)), emitter_bars(layout, layout.box(second)),
-                               PATH_CURRENT["emitter"])
-    figures = {"emitter_ohm": resistance / 2.0}
-    cell, _ = two_ends(layout, emitters(layout, layout.box(first)), emitter_bars(layout, layout.box(first)),
-                       PATH_CURRENT["emitter"])
-    figures["emitter_cell_ohm"] = cell
-    return figures, [("emitter", cut)]
+    figures = {}
+    cuts = []
+    across = Path(layout, emitter_bars(layout, layout.box(first)), emitter_bars(layout, layout.box(second)),
+                  PATH_CURRENT["emitter"])
+    across.ohm /= 2.0
+    across.record(figures, cuts, "emitter")
+    cell = Path(layout, emitters(layout, layout.box(first)), emitter_bars(layout, layout.box(first)),
+                PATH_CURRENT["emitter"])
+    cell.record(figures, [], "emitter_cell")
+    return figures, cuts
 
 
 def worst(figures, names):

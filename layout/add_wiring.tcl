@@ -56,14 +56,23 @@ proc read_figures {path} {
     close $handle
 
     foreach name [lsort -unique [concat {*}[lmap entry $paths {lindex $entry 0}]]] {
-        if {![dict exists $figures ${name}_ohm]} {
-            fail "$path holds no ${name}_ohm"
+        foreach suffix {ohm tc_ppm} {
+            if {![dict exists $figures ${name}_$suffix]} {
+                fail "$path holds no ${name}_$suffix"
+            }
         }
         if {[dict get $figures ${name}_ohm] <= 0.0} {
             fail "$path gives ${name}_ohm as [dict get $figures ${name}_ohm], and a path needs a resistance above zero"
         }
     }
     return $figures
+}
+
+# the bench gives each path at 85 C with its coefficient from 27 C, where ngspice takes a value
+proc room_value {figures name} {
+    set hot [dict get $figures ${name}_ohm]
+    set coefficient [expr {[dict get $figures ${name}_tc_ppm] * 1e-6}]
+    return [expr {$hot / (1.0 + $coefficient * 58.0)}]
 }
 
 proc read_instance {line} {
@@ -139,15 +148,18 @@ proc add_wiring {source figures_path target} {
     foreach path $paths index $indices {
         lassign $path figure share node far_end device terminals
         lassign [read_instance [lindex $lines $index]] name nodes type parameters
-        set ohm 0.0
+        set hot 0.0
+        set room 0.0
         foreach part $figure {
-            set ohm [expr {$ohm + $share * [dict get $figures ${part}_ohm]}]
+            set hot [expr {$hot + $share * [dict get $figures ${part}_ohm]}]
+            set room [expr {$room + $share * [room_value $figures $part]}]
         }
+        set coefficient [expr {($hot / $room - 1.0) / 58.0}]
         foreach terminal $terminals {
             lset nodes $terminal wiring_$node
         }
         lset lines $index [join [list $name {*}$nodes $type {*}$parameters]]
-        lappend resistors "Rwiring_$node wiring_$node $far_end [format %.6g $ohm]"
+        lappend resistors "Rwiring_$node wiring_$node $far_end [format %.9g $room] tc1=[format %.9g $coefficient]"
     }
 
     set output [list "* stork_core, extracted by Magic for capacitance, with the measured resistance of its rf wiring"]

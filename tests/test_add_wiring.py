@@ -22,7 +22,9 @@ def read_netlist(path):
         if not fields or fields[0].startswith(("*", ".")):
             continue
         if fields[0].startswith("Rwiring"):
-            resistors[fields[0]] = (fields[1], fields[2], float(fields[3]))
+            # held at 85 C, the temperature of the bench's figures
+            coefficient = float(fields[4].removeprefix("tc1="))
+            resistors[fields[0]] = (fields[1], fields[2], float(fields[3]) * (1.0 + coefficient * 58.0))
         else:
             instances[fields[0]] = fields[1:]
     return instances, resistors
@@ -91,7 +93,7 @@ def test_known_core(tmp_path):
 
     for (device, terminal), (other, other_terminal), expected in KNOWN_PATHS:
         start, end = instances[device][terminal], instances[other][other_terminal]
-        assert resistance(resistors, start, end) == pytest.approx(expected, rel=1e-9), (device, other)
+        assert resistance(resistors, start, end) == pytest.approx(expected, rel=1e-7, abs=0), (device, other)
 
     # the probed nets stay on the gates, the control resistors and the ports
     for name in ("Xmerged5", "X19", "X42", "X114", "X143", "X307", "X61", "X288", "Cw65", "Cw201"):
@@ -103,7 +105,7 @@ def test_known_core(tmp_path):
 
 @pytest.mark.parametrize("netlist, figures, reason", [
     ("core.spice", "no_emitter.txt", "holds no emitter_ohm"),
-    ("core.spice", "garbled.txt", "line 11: cannot read a figure"),
+    ("core.spice", "garbled.txt", "line 19: cannot read a figure"),
     ("core.spice", "zero.txt", "base_b2_ohm as 0.0"),
     ("core.spice", "absent.txt", "cannot open the figures"),
     ("no_cta.spice", "figures.txt", "no cap_cmim on TP TN l=9.2u w=9.2u"),
@@ -114,3 +116,17 @@ def test_refused_inputs(tmp_path, netlist, figures, reason):
     assert result.returncode != 0
     assert reason in result.stderr
     assert not target.exists()
+
+
+def test_room_value_and_coefficient(tmp_path):
+    # each resistor holds its value at 27 C and the coefficient that brings it to the bench's 85 C
+    result, target = add_wiring("core.spice", "figures.txt", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = {line.split()[0]: line.split() for line in target.read_text().splitlines() if line.startswith("Rwiring")}
+    gate = lines["Rwiring_wide_gate_p"]
+    assert float(gate[3]) == pytest.approx(12.5 / (1 + 0.002 * 58), rel=1e-7, abs=0)
+    assert float(gate[4].removeprefix("tc1=")) == pytest.approx(0.002, rel=1e-7, abs=0)
+    room = 3.0 / (1 + 0.002 * 58) + 0.25 / (1 + 0.0001 * 58)
+    emitter = lines["Rwiring_emitter_q1"]
+    assert float(emitter[3]) == pytest.approx(room, rel=1e-7, abs=0)
+    assert float(emitter[4].removeprefix("tc1=")) == pytest.approx((3.25 / room - 1) / 58, rel=1e-6, abs=0)

@@ -42,8 +42,9 @@ def strip_layout(tmp_path, length=10.0, width=1.0, layer="m2"):
 
 
 def drive(layout, first, second, temperature=wiring.HOT_C, current=1e-3):
-    network = wiring.Network(layout, first + second, temperature)
-    resistance, voltages = network.drive(list(range(len(first))), list(range(len(first), len(first) + len(second))))
+    network = wiring.Network(layout, first + second)
+    resistance, voltages = network.drive(list(range(len(first))), list(range(len(first), len(first) + len(second))),
+                                         temperature)
     return resistance, network.worst_cut(voltages, current)
 
 
@@ -295,3 +296,19 @@ def test_lumped_array_keeps_its_resistance(tmp_path, monkeypatch):
     assert lumped[0] == pytest.approx(separate[0], rel=0.02, abs=0)
     assert lumped[1][2] == pytest.approx(1e-3, rel=0.1, abs=0)
     assert separate[1][2] == pytest.approx(1e-3, rel=0.3, abs=0)
+
+
+def test_path_coefficients(tmp_path):
+    # a metal2 strip follows metal2's coefficient, a cut keeps its value
+    layout = strip_layout(tmp_path)
+    ends = wiring.area(layout, "m2", box(layout, 0, 0, 0.5, 1)), wiring.area(layout, "m2", box(layout, 9.5, 0, 10, 1))
+    strip = wiring.Path(layout, *ends, 1e-3)
+    assert strip.ohm == pytest.approx(9.0 * 0.088 * HOT, rel=2e-3, abs=0)
+    assert strip.coefficient == pytest.approx(3500e-6, rel=1e-3, abs=0)
+    via, bottom, top = via_layout(tmp_path / "..", 1)
+    cut = wiring.Path(via, bottom, top, 1e-3)
+    assert abs(cut.coefficient) < 0.1 * 3500e-6
+    figures, cuts = {}, []
+    strip.record(figures, cuts, "strip")
+    assert figures["strip_ohm"] == strip.ohm and figures["strip_tc_ppm"] == pytest.approx(3500, rel=1e-3, abs=0)
+    assert cuts == [("strip", strip.cut)]
