@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORE_CELLS := core_pair varactor_pair range_switch buffer_stage
 
-.PHONY: all netlists ctrl-netlist test vco signoff check clean layout extracted layout-picture model-curves margins sensitivity-curve iref-range ctrl-flow ctrl-picture ctrl-gates
+.PHONY: all netlists ctrl-netlist test vco signoff check clean layout extracted layout-resistance layout-picture model-curves margins sensitivity-curve iref-range ctrl-flow ctrl-picture ctrl-gates
 
 all: netlists
 
@@ -63,6 +63,11 @@ build/extracted/stork_core.spice: build/layout/stork_core.gds $(NETLISTS) build/
 build/merged/stork_core.spice: build/extracted/stork_core.spice layout/merge_devices.tcl
 	@mkdir -p build/merged
 	tclsh layout/merge_devices.tcl $< $@
+
+# the series resistance of the drawn core's rf paths and their worst cut, measured on its gds: the
+# sign-off's extraction is capacitance only
+layout-resistance: layout
+	python3 benches/wiring.py
 
 layout-picture: doc/stork_core_layout.png
 

@@ -305,7 +305,8 @@ def test_path_coefficients(tmp_path):
     strip = wiring.Path(layout, *ends, 1e-3)
     assert strip.ohm == pytest.approx(9.0 * 0.088 * HOT, rel=2e-3, abs=0)
     assert strip.coefficient == pytest.approx(3500e-6, rel=1e-3, abs=0)
-    via, bottom, top = via_layout(tmp_path / "..", 1)
+    (tmp_path / "via").mkdir()
+    via, bottom, top = via_layout(tmp_path / "via", 1)
     cut = wiring.Path(via, bottom, top, 1e-3)
     assert abs(cut.coefficient) < 0.1 * 3500e-6
     figures, cuts = {}, []
