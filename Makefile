@@ -55,19 +55,27 @@ build/layout/stork_core.gds: $(LAYOUT_TCL) layout/pcell.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/stork_core.tcl < /dev/null > stork_core.log 2>&1
 	@grep -q '^stork_core bbox' build/layout/stork_core.log || { tail -20 build/layout/stork_core.log; rm -f $@; exit 1; }
 
-# the drawn core as signoff extracts it, and the same netlist with its identical
-# fingers merged, which simulates about four times faster
+# the drawn core as signoff extracts it, for capacitance only; the same netlist with its identical
+# fingers merged, which simulates about four times faster; and that one with the series resistance
+# of the rf wiring, measured on the gds, put in, which every row of signoff/stork.toml simulates
 build/extracted/stork_core.spice: build/layout/stork_core.gds $(NETLISTS) build/netlist/stork_core.spice
 	signoff extract signoff/stork_core.toml stork_core
 
-build/merged/stork_core.spice: build/extracted/stork_core.spice layout/merge_devices.tcl
+build/merged/stork_core.plain.spice: build/extracted/stork_core.spice layout/merge_devices.tcl
 	@mkdir -p build/merged
 	tclsh layout/merge_devices.tcl $< $@
 
-# the series resistance of the drawn core's rf paths and their worst cut, measured on its gds: the
-# sign-off's extraction is capacitance only
-layout-resistance: layout
-	python3 benches/wiring.py
+build/wiring/stork_core.txt: build/layout/stork_core.gds benches/wiring.py
+	@mkdir -p build/wiring
+	python3 benches/wiring.py > $@.part
+	mv $@.part $@
+
+build/merged/stork_core.spice: build/merged/stork_core.plain.spice build/wiring/stork_core.txt layout/add_wiring.tcl
+	tclsh layout/add_wiring.tcl $< build/wiring/stork_core.txt $@
+
+# the series resistance of the drawn core's rf paths and their worst cut, measured on its gds
+layout-resistance: build/wiring/stork_core.txt
+	cat $<
 
 layout-picture: doc/stork_core_layout.png
 
