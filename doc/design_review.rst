@@ -1343,3 +1343,72 @@ the pending list under the key that it names.
      - The VSWR 2 rows over the circle in steps that a finer step moves by
        less than a tenth of the margin.
      - The output_load rows at both fast corners (``vswr_circle``).
+
+Review of commit 536fd5c
+------------------------
+
+The whole IP with its logic, signed off on a clean clone of commit 536fd5c,
+was read and run again as a design review would. These findings are not
+built yet. Each stands on the pending list under the key that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 24 24 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R40
+     - medium
+     - fast_cold, wide, VTUNE 0.8 V: output_load's 1.5 ps step reads Q3's
+       peak VCE into VSWR 2 at 1.4313 V, where 0.5 ps gives 1.4460 V.
+     - The bench at a step where halving it moves the peak by less than a
+       tenth of the margin, or two steps and the extrapolated figure.
+     - vce_peak_vswr at fast_cold against a run at half the step, in a note
+       (``output_load_step``).
+   * - R41
+     - low
+     - tt, fine, VTUNE 1.0 V: the corrected 2.5 ps step reads fine_high 7 to
+       13 MHz above a 1 ps run of the same window.
+     - The correction calibrated against 1 ps at each corner, or the fine
+       range read at 2 ps or later.
+     - The tuning bench against 1 ps at tt and fast_cold, in a note
+       (``fine_step_correction``).
+   * - R42
+     - low
+     - The spur rows run with stork_ctrl idle and read offsets at multiples
+       of the DIV32 rate only, while DIVOUT switches at the carrier over 64.
+     - The DIVOUT pass reads the products at multiples of the DIVOUT rate.
+     - A spur row at those offsets with stork_ctrl running
+       (``divout_products``).
+   * - R43
+     - medium
+     - 19 of 39 slips of the code added since commit 54b9457 pass the tests
+       that cover it (the flow's slack and DRC readers, the Icarus totals,
+       the model's passes, the DIVOUT and ctrl_gates readers).
+     - Tests with known answers for each, and ngspice tests that fail with
+       a clear message where ngspice is missing.
+     - The slips as patches in ``tests/mutations`` (``logic_bench_tests``,
+       ``ctrl_structure``).
+   * - R44
+     - low
+     - The README and the datasheet quote figures of sixteen different runs.
+     - The release documents from one run.
+     - A fresh clone, the README's commands in order, every figure naming
+       that run (``release_documents``).
+   * - R45
+     - low
+     - tt, VTUNE 0.6 V: RESET_N falling while DIV32 runs can leave one
+       DIVOUT pulse of 0.17 to 0.69 DIV32 periods within about 1 ns.
+     - DIVOUT cleared before the next DIV32 edge, or the pulse stated in
+       the datasheet's reset timing.
+     - RESET_N at several phases of DIV32, in a note (``reset_pulse``).
+   * - R46
+     - medium
+     - The wide range's tuning gain spans 10.5 (slow_hot) to 25.7
+       (fast_cold) times over VTUNE 0.2 to 1.0 V.
+     - Sub-pairs at staggered gate biases, with the quiet varactor bias.
+     - A stretch row of the largest over the least tuning gain, at most 4
+       at every corner (``tuning_gain_ratio``).
