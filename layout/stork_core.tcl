@@ -21,6 +21,7 @@ set junction_gap 5.0   ;# c2 to c1 mim, room for the b junction
 set c2_drop 2.8        ;# c2 below c1, so that the cross strips hold two bridges of two topvia2 rows
 set bridge_h 3.86      ;# two rows of topvia2 with their 0.5 enclosures
 set bridge_cols 10     ;# topvia2 columns of each bridge
+set guard_h 2.0        ;# topmetal2 width, one row of topvia2
 # varactor pairs, by instance of stork_core: var_w var_ng cap_w cap_l gate_l ctrl_l
 set wide_sizes {186 93 27.9 27.9 1 0.5}
 set fine_sizes {36 18 13.6 13.6 6 4.4}
@@ -199,7 +200,8 @@ set c1_out [expr {$c1_in + $c1_w}]
 set c2_y [expr {$c2_bottom + $c2_w / 2.0}]
 set c1_y [expr {$row_bottom + $c1_w / 2.0}]
 set strip1 [expr {$c2_bottom + $c2_w - 0.2 + 1.65}]
-set strip_top [expr {$row_bottom + $c2_w + 9.6}]
+# the band holds the lower guards, both bridges, three topmetal2 spaces and the arrays' standbacks
+set strip_top [expr {$strip1 + $guard_h + 2 * $bridge_h + 6.4}]
 
 # tuning cells on top: the wide pair over the divider row, the fine pair at the top edge;
 # their topmetal1 plates begin 5.2 above the cell origin and keep 1.7 from the cross strips
@@ -225,29 +227,40 @@ set edge_u [expr {$vss_u + 1.0}]
 hbt npn13g2_nx${q_nx} xq1 [expr {-$q_u - $q_half}] $q_y 0
 hbt npn13g2_nx${q_nx} xq2 [expr {$q_u - $q_half}] $q_y 0
 
-# emitters: via2 over the emitter bar, then every metal from metal3 to topmetal2 over each
-# emitter field and along the rail, one topvia2 array over both, all well below the collector
-# stack to keep en off tp and tn; a topmetal2 strap crosses the axis, where the vss strap lies
-# between it and bufc
+# emitters: via2 on the emitter bar, every metal from metal3 to metal5 over each emitter field,
+# in over the ring, and along the rail, topmetal1 and topmetal2 over both with one topvia2 array,
+# all below the collector metal to keep en off tp and tn; the topmetal2 strap crosses the axis at
+# the full height, where the vss strap lies between it and bufc
 set bufc_half [expr {$q3_half + 0.775}]
 set bufc_out [expr {$q3_u + $bufc_half}]
 set en_u1 [expr {$q_u - $q_e}]
 set en_u2 [expr {$q_u + $q_e}]
 set en_rail [expr {$bufc_out + 2.0}]
-set en_top [expr {$q_y - 1.7}]
-mrect metal3 $en_u1 $en_y1 $en_u2 [expr {$q_y + 0.75}]
-mstack [expr {$en_u1 + 0.05}] [expr {$q_y - 0.7}] [expr {$en_u2 - 0.05}] [expr {$q_y + 0.7}] 2 3
+set en_top [expr {$q_y - 0.45}]   ;# four rows of topvia2
+set en_in [expr {$q_u - $ring + 0.05}]
+mrect metal3 $en_in $en_y1 $en_u2 [expr {$q_y + 0.75}]
+# four rows of via2 at the small pitch are a large array (V2.b1) unless they stand in blocks of
+# three columns, 0.3 apart
+foreach {block columns} {0 3 1 3 2 3 3 3 4 3 5 2} {
+    for {set column 0} {$column < $columns} {incr column} {
+        for {set row 0} {$row < 4} {incr row} {
+            set u [expr {$q_u - 3.48 + 1.31 * $block + 0.41 * $column}]
+            set y [expr {$q_y - 0.625 + 0.41 * $row}]
+            mrect via2 [expr {$u - 0.1}] [expr {$y - 0.1}] [expr {$u + 0.1}] [expr {$y + 0.1}]
+        }
+    }
+}
 mrect metal3 [expr {$bufc_out + 1.0}] $en_y1 $en_u2 $en_y2
 mrect metal4 $en_rail $en_y1 $en_u2 $en_y2
 mrect metal5 $en_rail $en_y1 $en_u2 $en_y2
-mrect metal6 [expr {$en_rail - 0.35}] $en_y1 [expr {$en_u2 + 0.35}] [expr {$en_top + 0.45}]
-foreach {u1 u2 y2} [list $en_u1 $en_u2 [expr {$q_y + 0.75}] $en_rail [expr {$en_u1 - 0.3}] $en_y2] {
+mrect metal6 [expr {$en_rail - 0.35}] $en_y1 [expr {$en_u2 + 0.35}] [expr {$en_top + 0.05}]
+foreach {u1 u2 y2} [list $en_in $en_u2 [expr {$q_y + 0.75}] $en_rail [expr {$en_in - 0.3}] $en_y2] {
     mstack $u1 [expr {$en_y1 + 0.05}] $u2 [expr {$y2 - 0.05}] 3 5
     mrect via5 $u1 [expr {$en_y1 + 0.35}] $u2 [expr {min($y2, $en_top) - 0.35}]
 }
-mrect via6 $en_rail [expr {$en_y1 + 0.1}] $en_u2 $en_top
-mrect metal7 [expr {$en_rail - 0.1}] $en_y1 [expr {$en_u2 + 0.1}] [expr {$en_top + 0.1}]
-rect metal7 [expr {-$en_u2}] $en_y1 $en_u2 $en_y2
+mrect via6 $en_rail [expr {$en_y1 + 0.05}] $en_u2 $en_top
+mrect metal7 [expr {$en_rail - 0.1}] $en_y1 [expr {$en_u2 + 0.1}] [expr {$en_top + 0.05}]
+rect metal7 [expr {-$en_u2}] $en_y1 $en_u2 [expr {$en_top + 0.05}]
 
 # substrate ring taps and the vss rail
 mrect psc [expr {$q_u - $tap_u}] [expr {$q_y - 3.08}] [expr {$q_u + $tap_u}] [expr {$q_y - 2.68}]
@@ -377,7 +390,8 @@ set pad_u2 [expr {$q3_u + $base_u1 - 0.3}]
 mstack [expr {$pad_u1 + 0.05}] [expr {$q3_y + 2.75}] [expr {$pad_u2 - 0.05}] [expr {$c2_bottom - 1.3}] 4 5
 mrect metal5 [expr {$pad_u1 + 0.05}] [expr {$c2_bottom - 4.15}] [expr {$pad_u2 - 0.05}] [expr {$q3_y + 2.75}]
 mrect via5 [expr {$pad_u1 + 0.25}] [expr {$c2_bottom - 4.15}] [expr {$pad_u2 - 0.25}] [expr {$c2_bottom - 1.8}]
-rect metal6 [expr {-$pad_u2 - 0.55}] [expr {$c2_bottom - 4.5}] [expr {$pad_u2 + 0.55}] [expr {$c2_bottom - 1.45}]
+# the pad stops 0.1 past its vias to keep 1.64 from the corners of the en topmetal1
+rect metal6 [expr {-$pad_u2 - 0.1}] [expr {$c2_bottom - 4.5}] [expr {$pad_u2 + 0.1}] [expr {$c2_bottom - 1.45}]
 rect metal6 -5.0 $en_y1 5.0 [expr {$q3_y + 2.45}]
 port_label VSS metal6 -2.5 $en_y1 2.5 [expr {$en_y1 + 2.0}] 9
 
@@ -421,38 +435,39 @@ mrect metal5 [expr {$ct_u + $cg_w / 2.0}] [expr {$cg_y - 1.0}] [expr {$vss_u + 1
 mstack $vss_u [expr {$cg_y - 0.8}] [expr {$vss_u + 1.0}] [expr {$cg_y + 0.8}] 1 5
 
 # the c1 top plates and ct bottom plates meet in the band above the row, tn on the left and
-# tp on the right; each junction's strip fills the band from the axis to past its ct and
-# rises beside it, over a metal5 tab into the ct bottom plate, and a topmetal2 bridge crosses
-# to the line of the other side, tp's low and tn's high, each landing on its own strip
+# tp on the right; each junction's strip fills the band from the axis to the edge of its ct,
+# where a metal5 tab runs up into the ct bottom plate, and a topmetal2 bridge crosses to the
+# line of the other side, tp's low and tn's high, each landing on its own strip
 set band_out [expr {$ct_in + $ct_w + 0.6}]
-set side_in [expr {$ct_in + $ct_w - 0.2 + 1.65}]
-set side_m5 [expr {$side_in + 2.1}]
-set side_out [expr {$side_m5 + 0.33}]
-set side_top [expr {$ct_y + $ct_w / 2.0}]
 set jog_in 0.85
 set land_out [expr {$jog_in + 1.96 * $bridge_cols + 0.13}]
 set line_notch [expr {$land_out + 2.0}]
-set notch_top [expr {$strip_top + 2.1}]
-set tn_via_top [expr {$strip_top - 0.05}]
+set bridge_top [expr {$strip_top - 2.0}]
+set tn_via_top [expr {$bridge_top - 0.1}]
 set tn_via_bottom [expr {$tn_via_top - $bridge_h}]
 set tp_via_top [expr {$tn_via_bottom - 2.2}]
 set tp_via_bottom [expr {$tp_via_top - $bridge_h}]
 set bridge_bottom [expr {$tp_via_bottom - 0.1}]
 set bridge_low [expr {$tp_via_top + 0.1}]
 set bridge_high [expr {$tn_via_bottom - 0.1}]
-mrect metal6 $jog_in $strip1 $side_out $strip_top
+mrect metal6 $jog_in $strip1 [expr {$band_out + 0.35}] $strip_top
 mrect metal6 [expr {$c1_in + 0.2}] $c1_y [expr {$c1_out - 0.2}] $strip1
 mrect metal6 [expr {$c1_out - 1.0}] [expr {$row_bottom + 0.2}] $band_out $strip1
-mrect metal6 $side_in $strip_top $side_out $side_top
-mrect metal5 [expr {$ct_in - 0.6}] [expr {$row_bottom + $c1_w + 0.85}] $side_m5 [expr {$ct_y + $ct_w / 2.0 + 0.6}]
-mrect via5 [expr {$ct_in - 0.5}] [expr {$strip1 + 0.35}] [expr {$side_m5 - 0.1}] [expr {$strip_top - 0.35}]
-mrect via5 [expr {$side_in + 0.32}] [expr {$strip_top + 0.35}] [expr {$side_m5 - 0.1}] [expr {$side_top - 0.32}]
+mrect metal5 [expr {$ct_in - 0.6}] [expr {$row_bottom + $c1_w + 0.85}] $band_out [expr {$ct_y + $ct_w / 2.0 + 0.6}]
+mrect via5 [expr {$ct_in - 0.5}] [expr {$strip1 + 0.35}] [expr {$band_out - 0.1}] [expr {$strip_top - 0.35}]
 # magic's extraction couples a topvia2 area to whatever lies outside an edge that it shares with
 # its metal, so every array stands back from the edges of both metals
 rect via6 [expr {$jog_in + 0.05}] $tp_via_bottom [expr {$land_out - 0.1}] $tp_via_top
 rect metal7 [expr {-$line_notch}] $bridge_bottom $land_out $bridge_low
 rect via6 [expr {0.1 - $land_out}] $tn_via_bottom [expr {-$jog_in - 0.05}] $tn_via_top
-rect metal7 [expr {-$land_out}] $bridge_high $line_notch [expr {$strip_top + 0.05}]
+rect metal7 [expr {-$land_out}] $bridge_high $line_notch $bridge_top
+
+# topmetal2 guards below the bridges, each on its own strip, and above them, the lines' own
+# edges: c2 and the wide pair then face mirror images, and neither bridge
+set guard_top [expr {$strip1 + $guard_h}]
+mrect metal7 1.0 $strip1 $land_out $guard_top
+mrect via6 1.1 [expr {$strip1 + 0.05}] [expr {$land_out - 0.1}] [expr {$guard_top - 0.05}]
+mrect metal7 1.0 $strip_top $line_notch [expr {$strip_top + $guard_h}]
 
 # tuning cells
 getcell varactor_wide child 0 0 parent 0um [snap $wide_y0]um
@@ -476,7 +491,7 @@ set line_in $wx1
 mrect metal7 $collector_u1 [expr {$c_top - 1.4}] [expr {$c1_out + 0.6}] $strip1
 mrect metal7 $line_notch $strip1 $line_out [expr {$cg_y + $cg_w / 2.0 + 1.5}]
 mrect metal7 $line_notch $strip1 [expr {$wx2 + 0.3}] $fine_y0
-mrect metal7 $line_in $notch_top $line_notch $fine_y0
+mrect metal7 $line_in $strip_top $line_notch $fine_y0
 mrect metal7 $line_in $fine_y0 $vdd_u $top_y
 mstack [expr {$wx1 + 0.2}] [expr {$wy1 + 0.5}] [expr {$wx2 - 0.5}] [expr {$wy2 - 0.5}] 6 7
 mstack [expr {$fx1 + 0.2}] [expr {$fy1 + 0.5}] [expr {$fx2 - 0.5}] [expr {$fy2 - 0.5}] 6 7
@@ -516,12 +531,14 @@ set range_riser [expr {$vss_u + 1.4}]
 set tune_riser [expr {$vss_u + 2.4}]
 set wide_riser [expr {$vss_u + 3.6}]
 
-# the vss feed passes under the ctb riser, so a stub of it lies under the cta riser
+# the vss feed passes beside ctb, so a stub of it lies beside cta; both rise to the vss metal4
+# drawn below
 lassign [switch_pad VSS] x1 y1 x2 y2
 rect metal2 [expr {$vss_u + 0.05}] $y1 $x2 $y2
 rect via1 [expr {$vss_u + 0.05}] $y1 [expr {$vss_u + 0.95}] $y2
 rect metal2 [expr {-$vss_u - 0.95}] $y1 [expr {-$vss_u - 0.05}] $y2
 rect via1 [expr {-$vss_u - 0.95}] $y1 [expr {-$vss_u - 0.05}] $y2
+mstack [expr {$vss_u + 0.05}] $y1 [expr {$vss_u + 0.95}] $y2 2 4
 
 # the vdd feed runs under ctb, so a stub of it runs under cta
 lassign [switch_pad VDD] x1 y1 x2 y2
@@ -558,6 +575,9 @@ lassign [switch_pad RANGE] x1 y1 x2 y2
 rect metal2 $range_riser $y1 $x2 $y2
 rect via2 $range_riser $y1 [expr {$range_riser + 0.6}] $y2
 set range_port [list $range_riser [expr {$y2 - 4.0}] [expr {$range_riser + 0.6}] $y2]
+# vss on metal4 under the range pin and the edge of ctb, so that tp sees the pin no more than
+# tn, which has none beside it
+mrect metal4 [expr {$ct_in + $ct_w}] [expr {$vwide_y2 + 0.25}] [expr {$tune_riser - 0.25}] [expr {$y2 + 0.3}]
 
 # ports
 port_label TP metal7 [expr {-$vdd_u}] [expr {$top_y - 2.0}] [expr {-$line_in}] $top_y 1
@@ -571,7 +591,7 @@ port_label VDD metal7 -1.75 [expr {$top_y - 8.0}] 1.75 $top_y 8
 # terminals that are no instance, for the wiring bench: each tank line across its width beside its bridge
 set regions [open stork_core.regions w]
 puts $regions [format "line_tp tm2 %.3f %.3f %.3f %.3f" [expr {-$line_out}] $bridge_bottom [expr {-$line_notch}] $bridge_low]
-puts $regions [format "line_tn tm2 %.3f %.3f %.3f %.3f" $line_notch $bridge_high $line_out [expr {$strip_top + 0.05}]]
+puts $regions [format "line_tn tm2 %.3f %.3f %.3f %.3f" $line_notch $bridge_high $line_out $bridge_top]
 close $regions
 
 select top cell
