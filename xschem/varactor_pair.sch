@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 240 -200 0 0 {name=l5 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 280 -230 0 0 {name=l6 sig_type=std_logic lab=CTRL}
 C {devices/lab_pin.sym} 280 -170 0 0 {name=l7 sig_type=std_logic lab=CTRL}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {l 0.25 um: channel q above 10 at 12 ghz; var_w in 2 um fingers} 240 -110 0 0 0.2 0.2 {}
+T {l 0.25 um: channel q above 10 at 12 ghz; var_w in 1 um fingers, 0.5 um on the fine pair} 240 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=CN
 model=cap_cmim
 w=\{cap_w\}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @var_w=186u @var_ng=93 @cap_w=27.9u @cap_l=27.9u @gate_l=1u @ctrl_l=0.5u @symname var_w=@var_w var_ng=@var_ng cap_w=@cap_w cap_l=@cap_l gate_l=@gate_l ctrl_l=@ctrl_l"
-template="name=x1 var_w=186u var_ng=93 cap_w=27.9u cap_l=27.9u gate_l=1u ctrl_l=0.5u"
+format="@name @pinlist @var_w=186u @var_ng=186 @cap_w=27.9u @cap_l=27.9u @gate_l=1u @ctrl_l=0.5u @symname var_w=@var_w var_ng=@var_ng cap_w=@cap_w cap_l=@cap_l gate_l=@gate_l ctrl_l=@ctrl_l"
+template="name=x1 var_w=186u var_ng=186 cap_w=27.9u cap_l=27.9u gate_l=1u ctrl_l=0.5u"
 }
 V {}
 S {}
