@@ -23,8 +23,8 @@ set bridge_h 3.86      ;# two rows of topvia2 with their 0.5 enclosures
 set bridge_cols 10     ;# topvia2 columns of each bridge
 set guard_h 2.0        ;# topmetal2 width, one row of topvia2
 # varactor pairs, by instance of stork_core: var_w var_ng cap_w cap_l gate_l ctrl_l
-set wide_sizes {186 93 27.9 27.9 1 0.5}
-set fine_sizes {36 18 13.6 13.6 6 4.4}
+set wide_sizes {186 186 27.9 27.9 1 0.5}
+set fine_sizes {36 72 13.6 13.6 6 4.4}
 
 set script_dir [file dirname [file normalize [info script]]]
 
