@@ -95,9 +95,9 @@ class Workspace:
         # Each amplitude takes a reset of its own: a transient after the sine was changed in place
         # starts its operating point from the last time point, which failed to converge at slow_hot.
         finishes = []
-        # the run goes half a step past its window, since a last step of a few attoseconds onto the end
-        # failed as too small once (first pass at fast_cold)
-        stop = timing.window + timing.span + DRIVE_STEP / 2
+        # the run goes a third of a step past its window: a last step of a few attoseconds onto the end
+        # failed as too small at fast_cold, with the end on the step and half a step past it
+        stop = timing.window + timing.span + DRIVE_STEP / 3
         tran = f"tran {DRIVE_STEP:.4g} {stop:.6g} {timing.window - LEAD:.4g} {DRIVE_STEP:.4g}"
         for index, group in enumerate(balanced(runs, fixtures.spare_decks())):
             body = []
