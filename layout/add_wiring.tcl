@@ -3,24 +3,25 @@
 # the old net, or to the node of the path before it, through the path's resistance
 
 # figures summed, share of them, new node, far end, device as model, nets and size, terminals moved;
+# the nets alone tell every device apart, so no size is given
 # each emitter path holds the kit cell's own metal too
 set paths {
-    {wide_gate_p 1 wide_gate_p xwide_gp {cap_cmim {TP xwide_gp} {l=27.9u w=27.9u}} 1}
-    {wide_gate_n 1 wide_gate_n xwide_gn {cap_cmim {TN xwide_gn} {l=27.9u w=27.9u}} 1}
+    {wide_gate_p 1 wide_gate_p xwide_gp {cap_cmim {TP xwide_gp} {}} 1}
+    {wide_gate_n 1 wide_gate_n xwide_gn {cap_cmim {TN xwide_gn} {}} 1}
     {wide_channels 0.5 wide_channels_p xwide_ctrl {sg13_lv_nmos {xwide_ctrl xwide_gp xwide_ctrl VSS} {}} {0 2}}
     {wide_channels 0.5 wide_channels_n xwide_ctrl {sg13_lv_nmos {xwide_ctrl xwide_gn xwide_ctrl VSS} {}} {0 2}}
-    {fine_gate_p 1 fine_gate_p xfine_xpair_gp {cap_cmim {TP xfine_xpair_gp} {l=13.6u w=13.6u}} 1}
-    {fine_gate_n 1 fine_gate_n xfine_xpair_gn {cap_cmim {TN xfine_xpair_gn} {l=13.6u w=13.6u}} 1}
+    {fine_gate_p 1 fine_gate_p xfine_xpair_gp {cap_cmim {TP xfine_xpair_gp} {}} 1}
+    {fine_gate_n 1 fine_gate_n xfine_xpair_gn {cap_cmim {TN xfine_xpair_gn} {}} 1}
     {fine_channels 0.5 fine_channels_p xfine_xpair_ctrl
         {sg13_lv_nmos {xfine_xpair_ctrl xfine_xpair_gp xfine_xpair_ctrl VSS} {}} {0 2}}
     {fine_channels 0.5 fine_channels_n xfine_xpair_ctrl
         {sg13_lv_nmos {xfine_xpair_ctrl xfine_xpair_gn xfine_xpair_ctrl VSS} {}} {0 2}}
-    {bridge_tp 1 bridge_tp TP {cap_cmim {TP b2} {l=15u w=15u}} 0}
-    {ct_tab_tp 1 ct_tab_tp wiring_bridge_tp {cap_cmim {TN TP} {l=9.2u w=9.2u}} 1}
-    {bridge_tn 1 bridge_tn TN {cap_cmim {TN b1} {l=15u w=15u}} 0}
-    {ct_tab_tn 1 ct_tab_tn wiring_bridge_tn {cap_cmim {TP TN} {l=9.2u w=9.2u}} 1}
-    {base_b1 1 base_b1 b1 {cap_cmim {b1 cn} {l=17u w=17u}} 0}
-    {base_b2 1 base_b2 b2 {cap_cmim {b2 cn} {l=17u w=17u}} 0}
+    {bridge_tp 1 bridge_tp TP {cap_cmim {TP b2} {}} 0}
+    {ct_tab_tp 1 ct_tab_tp wiring_bridge_tp {cap_cmim {TN TP} {}} 1}
+    {bridge_tn 1 bridge_tn TN {cap_cmim {TN b1} {}} 0}
+    {ct_tab_tn 1 ct_tab_tn wiring_bridge_tn {cap_cmim {TP TN} {}} 1}
+    {base_b1 1 base_b1 b1 {cap_cmim {b1 cn} {}} 0}
+    {base_b2 1 base_b2 b2 {cap_cmim {b2 cn} {}} 0}
     {{emitter emitter_cell} 1 emitter_q1 EN {npn13g2 {TP b1 EN VSS} {}} 2}
     {{emitter emitter_cell} 1 emitter_q2 EN {npn13g2 {TN b2 EN VSS} {}} 2}
 }

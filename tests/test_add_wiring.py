@@ -108,7 +108,7 @@ def test_known_core(tmp_path):
     ("core.spice", "garbled.txt", "line 19: cannot read a figure"),
     ("core.spice", "zero.txt", "base_b2_ohm as 0.0"),
     ("core.spice", "absent.txt", "cannot open the figures"),
-    ("no_cta.spice", "figures.txt", "no cap_cmim on TP TN l=9.2u w=9.2u"),
+    ("no_cta.spice", "figures.txt", "no cap_cmim on TP TN"),
     ("two_q1.spice", "figures.txt", "2 instances of npn13g2 on TP b1 EN VSS"),
 ])
 def test_refused_inputs(tmp_path, netlist, figures, reason):
