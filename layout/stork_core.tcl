@@ -18,8 +18,8 @@ set q3_nx 8            ;# xbuf XQ3A XQ3B
 # floor plan (um)
 set axis_gap 2.0       ;# mim to mim across the axis
 set junction_gap 5.0   ;# c2 to c1 mim, room for the b junction
-set c2_drop 2.8        ;# c2 below c1, so that the cross strips hold two bridges of two topvia2 rows
-set bridge_h 3.86      ;# two rows of topvia2 with their 0.5 enclosures
+set c2_drop 2.8        ;# c2 below c1, so that the band over the row starts lower
+set bridge_h 7.78      ;# four rows of topvia2 with their 0.5 enclosures
 set bridge_cols 10     ;# topvia2 columns of each bridge
 set guard_h 2.0        ;# topmetal2 width, one row of topvia2
 # varactor pairs, by instance of stork_core: var_w var_ng cap_w cap_l gate_l ctrl_l
@@ -213,7 +213,8 @@ set top_y [expr {$fine_y0 + [lindex $fine_box 3]}]
 # ct and the trims outside the wide pair, under the tank lines
 set ct_in [expr {$wide_half + 1.5}]
 set ct_u [expr {$ct_in + $ct_w / 2.0}]
-set ct_y [expr {$wide_y0 + 5.0 + $ct_w / 2.0}]
+set ct_bottom [expr {$strip1 + 17.94}]   ;# nineteen rows of topvia1 up the tab, no slack
+set ct_y [expr {$ct_bottom + $ct_w / 2.0}]
 set cg_y [expr {$ct_y + $ct_w / 2.0 + 2.0 + $cg_w / 2.0}]
 set line_out [expr {$ct_in + $ct_w + 1.0}]
 
@@ -440,33 +441,39 @@ mstack $vss_u [expr {$cg_y - 0.8}] [expr {$vss_u + 1.0}] [expr {$cg_y + 0.8}] 1 
 # line of the other side, tp's low and tn's high, each landing on its own strip
 set band_out [expr {$ct_in + $ct_w + 0.6}]
 set jog_in 0.85
-set land_out [expr {$jog_in + 1.96 * $bridge_cols + 0.13}]
+# the arrays begin 1.1 out, where their metal keeps 2 um from the other side's guard
+set land_out [expr {1.96 * $bridge_cols + 1.14}]
 set line_notch [expr {$land_out + 2.0}]
-set bridge_top [expr {$strip_top - 2.0}]
-set tn_via_top [expr {$bridge_top - 0.1}]
-set tn_via_bottom [expr {$tn_via_top - $bridge_h}]
-set tp_via_top [expr {$tn_via_bottom - 2.2}]
-set tp_via_bottom [expr {$tp_via_top - $bridge_h}]
-set bridge_bottom [expr {$tp_via_bottom - 0.1}]
-set bridge_low [expr {$tp_via_top + 0.1}]
-set bridge_high [expr {$tn_via_bottom - 0.1}]
-mrect metal6 $jog_in $strip1 [expr {$band_out + 0.35}] $strip_top
+set guard_top [expr {$strip1 + $guard_h}]
+set bridge_bottom [expr {$guard_top + 2.0}]
+set bridge_low [expr {$bridge_bottom + $bridge_h + 0.2}]
+set bridge_high [expr {$bridge_low + 2.0}]
+set bridge_top [expr {$bridge_high + $bridge_h + 0.2}]
+# ct stands beside the top of the band rather than above it, which keeps its tab from c1 short;
+# there the strip stops 1.64 short of the ct top plate
+set tab_top [expr {$ct_bottom - 1.5}]
+mrect metal6 $jog_in $strip1 [expr {$band_out + 0.35}] $tab_top
+mrect metal6 $jog_in $tab_top [expr {$ct_in - 1.44}] $strip_top
 mrect metal6 [expr {$c1_in + 0.2}] $c1_y [expr {$c1_out - 0.2}] $strip1
 mrect metal6 [expr {$c1_out - 1.0}] [expr {$row_bottom + 0.2}] $band_out $strip1
 mrect metal5 [expr {$ct_in - 0.6}] [expr {$row_bottom + $c1_w + 0.85}] $band_out [expr {$ct_y + $ct_w / 2.0 + 0.6}]
-mrect via5 [expr {$ct_in - 0.5}] [expr {$strip1 + 0.35}] [expr {$band_out - 0.1}] [expr {$strip_top - 0.35}]
+mrect via5 [expr {$ct_in - 0.5}] [expr {$strip1 + 0.35}] [expr {$band_out - 0.1}] [expr {$tab_top - 0.35}]
+
+# tp's bridge lands on its own strip over its guard and the space above it as well, and tn's
+# bridge, where it crosses tp's strip, runs up into the edge of its own line
 # magic's extraction couples a topvia2 area to whatever lies outside an edge that it shares with
 # its metal, so every array stands back from the edges of both metals
-rect via6 [expr {$jog_in + 0.05}] $tp_via_bottom [expr {$land_out - 0.1}] $tp_via_top
 rect metal7 [expr {-$line_notch}] $bridge_bottom $land_out $bridge_low
-rect via6 [expr {0.1 - $land_out}] $tn_via_bottom [expr {-$jog_in - 0.05}] $tn_via_top
+rect metal7 1.0 $guard_top $land_out $bridge_bottom
+rect via6 1.1 [expr {$strip1 + 0.05}] [expr {$land_out - 0.1}] [expr {$bridge_low - 0.1}]
 rect metal7 [expr {-$land_out}] $bridge_high $line_notch $bridge_top
+rect metal7 1.0 $bridge_top $line_notch $strip_top
+rect via6 [expr {0.1 - $land_out}] [expr {$bridge_high + 0.1}] [expr {-$jog_in - 0.05}] [expr {$bridge_top - 0.1}]
 
 # topmetal2 guards below the bridges, each on its own strip, and above them, the lines' own
 # edges: c2 and the wide pair then face mirror images, and neither bridge
-set guard_top [expr {$strip1 + $guard_h}]
 mrect metal7 1.0 $strip1 $land_out $guard_top
-mrect via6 1.1 [expr {$strip1 + 0.05}] [expr {$land_out - 0.1}] [expr {$guard_top - 0.05}]
+rect via6 [expr {0.1 - $land_out}] [expr {$strip1 + 0.05}] -1.1 [expr {$guard_top - 0.05}]
 mrect metal7 1.0 $strip_top $line_notch [expr {$strip_top + $guard_h}]
 
 # tuning cells
