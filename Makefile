@@ -56,14 +56,18 @@ build/layout/stork_core.gds: $(LAYOUT_TCL) layout/pcell.py
 	@grep -q '^stork_core bbox' build/layout/stork_core.log || { tail -20 build/layout/stork_core.log; rm -f $@; exit 1; }
 
 # the drawn core as signoff extracts it, for capacitance only; the same netlist with its identical
-# fingers merged, which simulates about four times faster; and that one with the series resistance
-# of the rf wiring, measured on the gds, put in, which every row of signoff/stork.toml simulates
+# fingers merged, which simulates about four times faster; that one with its varactors' junctions as
+# drawn; and that one with the series resistance of the rf wiring put in, which every row of
+# signoff/stork.toml simulates; the junctions and the resistance are measured on the gds
 build/extracted/stork_core.spice: build/layout/stork_core.gds $(NETLISTS) build/netlist/stork_core.spice
 	signoff extract signoff/stork_core.toml stork_core
 
-build/merged/stork_core.plain.spice: build/extracted/stork_core.spice layout/merge_devices.tcl
+build/merged/stork_core.fingers.spice: build/extracted/stork_core.spice layout/merge_devices.tcl
 	@mkdir -p build/merged
 	tclsh layout/merge_devices.tcl $< $@
+
+build/merged/stork_core.plain.spice: build/merged/stork_core.fingers.spice build/wiring/stork_core.txt layout/set_junctions.tcl
+	tclsh layout/set_junctions.tcl $< build/wiring/stork_core.txt $@
 
 build/wiring/stork_core.txt: build/layout/stork_core.gds benches/wiring.py
 	@mkdir -p build/wiring
@@ -147,7 +151,7 @@ sensitivity-curve: netlists ctrl-netlist layout extracted
 MARGIN_SIM := signoff sim margins/stork.toml
 # the IREF rows run alone: the other rows' samples and tolerances are held at the bench's own values, or
 # each would add its sweep to these runs
-IREF_ROW_POINTS := --samples 0 --at lloop=40p --at tank_k=0.3 --at line_loss=1
+IREF_ROW_POINTS := --samples 0 --at lloop=40p --at tank_k=0.45 --at line_loss=1
 
 margins: netlists ctrl-netlist layout extracted
 	@mkdir -p build/margins
@@ -155,7 +159,7 @@ margins: netlists ctrl-netlist layout extracted
 	  --out build/margins/supply > build/margins/supply.log 2>&1
 	-$(MARGIN_SIM) output --corner slow_hot,slow_cold --at vtune=0.2,0.6,1.0 --at lloop=20p,80p \
 	  --out build/margins/loop > build/margins/loop.log 2>&1
-	-$(MARGIN_SIM) output --corner slow_hot,slow_cold --at vtune=0.2,1.0 --at tank_k=0.25,0.35 \
+	-$(MARGIN_SIM) output --corner slow_hot,slow_cold --at vtune=0.2,1.0 --at tank_k=0.4,0.5 \
 	  --out build/margins/tank_k > build/margins/tank_k.log 2>&1
 	-$(MARGIN_SIM) output --corner slow_hot,slow_cold --at vtune=0.2,1.0 --at line_loss=2 \
 	  --out build/margins/line_loss > build/margins/line_loss.log 2>&1

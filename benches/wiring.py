@@ -590,6 +590,21 @@ def emitter_figures(layout, first="xq1", second="xq2"):
     return figures, cuts
 
 
+def junction_figures(layout):
+    # the source and drain diffusion of each varactor half, whole perimeter with the gate edges, as the
+    # kit's mos subcircuit counts it; Magic adds the control node's metal1 to one finger's area,
+    # because the kit's extraction rules give the diffusion no class of its own
+    figures = {}
+    for pair in ("wide", "fine"):
+        for side, half in halves(layout, f"x{pair}").items():
+            diffusion = layout.within("activ", half) - layout.flat["poly"]
+            if diffusion.is_empty():
+                raise WiringError(f"no source or drain in the {side} half of x{pair}")
+            figures[f"{pair}_{side}_junction_um2"] = diffusion.area() * layout.dbu ** 2
+            figures[f"{pair}_{side}_junction_perimeter_um"] = diffusion.perimeter() * layout.dbu
+    return figures
+
+
 def worst(figures, names):
     return max(figures[name] for name in names)
 
@@ -604,6 +619,7 @@ def core_figures(layout, regions):
     for more, more_cuts in (crossing_figures(layout, regions), emitter_figures(layout)):
         figures.update(more)
         cuts += more_cuts
+    figures.update(junction_figures(layout))
 
     figures["varactor_ohm"] = worst(figures, ["varactor_wide_ohm", "varactor_fine_ohm"])
     figures["bridge_ohm"] = worst(figures, ["bridge_tp_ohm", "bridge_tn_ohm"])

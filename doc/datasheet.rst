@@ -1349,7 +1349,7 @@ judged with.
      - at least 15
      - differential, at 12.06 GHz
    * - coupling of the two halves
-     - 0.3 +/- 0.05
+     - 0.45 +/- 0.05
      - sets the common-mode resonance near 22 GHz
    * - centre tap
      - to VDD through the centre-tap line

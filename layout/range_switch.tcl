@@ -31,7 +31,7 @@ proc draw_range_switch {name} {
     set pass_l 0.13     ;# XMTUNEN, XMTUNEP, XMPARKN, XMPARKP
     set divider_w 2.0   ;# XRTOP, XRBOT, XRFILT
     set top_l 6.38      ;# XRTOP
-    set bottom_l 9.85   ;# XRBOT
+    set bottom_l 9.3    ;# XRBOT
     set filter_l 0.5    ;# XRFILT
     set filter_w 18     ;# XCFILT
     set filter_cap_l 18 ;# XCFILT

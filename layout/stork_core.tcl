@@ -4,7 +4,7 @@
 # device sizes (um), by schematic name
 set c1_w 15.0          ;# xpair XC1A XC1B
 set c2_w 17.0          ;# xpair XC2A XC2B
-set ct_w 8.5           ;# xpair XCTA XCTB
+set ct_w 8.2           ;# xpair XCTA XCTB
 set cg_w 3.0           ;# xpair XCGP XCGN, the common-mode trims
 set rb_w 1.0           ;# xpair XRB1 XRB2
 set rb_l 7.5

@@ -3,9 +3,10 @@
 * tank: centre-tapped loop, two coupled halves with series loss
 * ldiff is the differential inductance, q its quality factor at f0
 * 224 pH: with the feed and the tank lines of stork (63 pH differential) the tank holds 287 pH
-* k 0.3 puts the common-mode resonance near 22 GHz on the extracted core; it is a global
-* parameter so that the tolerance rows can move it
-.param tank_k=0.3
+* k 0.45 puts the common-mode resonance near 22 GHz on the extracted core, whose varactor wiring
+* holds more common-mode capacitance since its wiring resistance was cut; it is a global parameter so
+* that the tolerance rows can move it
+.param tank_k=0.45
 .subckt tank_inductor TP TN CT
 .param ldiff=224p k={tank_k} q=15 f0=12.06g
 .param lhalf={ldiff/(2*(1+k))}

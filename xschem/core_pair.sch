@@ -9,7 +9,7 @@ T {mirror of q1} 620 -240 0 0 0.2 0.2 {}
 T {c1 15 x 15 um, 338 fF: with c2 and cpi sets the base swing near 0.42 of the tank swing} 30 -560 0 0 0.2 0.2 {}
 T {c2 17 x 17 um, 434 fF: large against the buffer input, so cn keeps most of the base carrier} 30 -110 0 0 0.2 0.2 {}
 T {rb 2 kohm: 100 times the divider impedance, and a 1.4 ns bias time constant against rectified base current} 30 -360 0 0 0.2 0.2 {}
-T {ct two 8.5 x 8.5 um halves, 108 fF each way: fixed tank capacitance that loads the differential mode only} 480 -680 0 0 0.2 0.2 {}
+T {ct two 8.2 x 8.2 um halves, 101 fF each way: fixed tank capacitance that loads the differential mode only} 480 -680 0 0 0.2 0.2 {}
 T {cg 3 x 3 um, 14 fF to ground: trims the common-mode resonance with the decoupling and feed in place} 480 -640 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -760 0 0 {name=p1 lab=TP}
 C {devices/iopin.sym} 40 -740 0 0 {name=p2 lab=TN}
@@ -97,8 +97,8 @@ C {devices/lab_pin.sym} 1050 -330 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 1050 -270 0 1 {name=l20 lab=B2}
 C {sg13g2_pr/cap_cmim.sym} 560 -560 0 0 {name=CTA
 model=cap_cmim
-w=8.5e-6
-l=8.5e-6
+w=8.2e-6
+l=8.2e-6
 m=1
 spiceprefix=X
 }
@@ -106,8 +106,8 @@ C {devices/lab_pin.sym} 560 -590 0 0 {name=l21 lab=TP}
 C {devices/lab_pin.sym} 560 -530 0 0 {name=l22 lab=TN}
 C {sg13g2_pr/cap_cmim.sym} 640 -560 0 0 {name=CTB
 model=cap_cmim
-w=8.5e-6
-l=8.5e-6
+w=8.2e-6
+l=8.2e-6
 m=1
 spiceprefix=X
 }

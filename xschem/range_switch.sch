@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 0 -70 0 0 {name=l30 sig_type=std_logic lab=VDIV}
 T {0.86 kohm: about 0.55 ma, so the parked control node settles with about 1 ns} -40 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=RBOT
 w=2e-6
-l=9.85e-6
+l=9.3e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -127,7 +127,7 @@ m=1
 }
 C {devices/lab_pin.sym} 200 -130 0 0 {name=l31 sig_type=std_logic lab=VDIV}
 C {devices/lab_pin.sym} 200 -70 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {1.28 kohm sets vpark near 0.73 v: fine range centred on 24.125 ghz at typical, extracted} 160 -30 0 0 0.2 0.2 {}
+T {1.21 kohm sets vpark near 0.71 v: fine range centred on 24.125 ghz at typical, extracted} 160 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=RFILT
 w=2e-6
 l=0.5e-6
