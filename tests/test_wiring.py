@@ -313,3 +313,19 @@ def test_path_coefficients(tmp_path):
     strip.record(figures, cuts, "strip")
     assert figures["strip_ohm"] == strip.ohm and figures["strip_tc_ppm"] == pytest.approx(3500, rel=1e-3, abs=0)
     assert cuts == [("strip", strip.cut)]
+
+
+def test_junctions_of_each_half(tmp_path):
+    # one finger each side of the axis in both pairs, the right one twice as tall
+    def pair(scale, y):
+        return {"activ": [(-3.0, y, -1.0, y + scale), (1.0, y, 3.0, y + 2.0 * scale)],
+                "poly": [(-2.125, y - 0.3, -1.875, y + 2.0 * scale + 0.3), (1.875, y - 0.3, 2.125, y + 2.0 * scale + 0.3)]}
+    path = write_gds(tmp_path / "pairs.gds", {}, [("xwide", pair(1.0, 0.0)), ("xfine", pair(2.0, 10.0))])
+    layout = wiring.Layout(str(path))
+    figures = wiring.junction_figures(layout)
+    assert figures["wide_p_junction_um2"] == pytest.approx(2 * 0.875 * 1.0, rel=1e-6, abs=0)
+    assert figures["wide_n_junction_um2"] == pytest.approx(2 * 0.875 * 2.0, rel=1e-6, abs=0)
+    assert figures["fine_p_junction_um2"] == pytest.approx(2 * 0.875 * 2.0, rel=1e-6, abs=0)
+    assert figures["fine_n_junction_um2"] == pytest.approx(2 * 0.875 * 4.0, rel=1e-6, abs=0)
+    assert figures["wide_p_junction_perimeter_um"] == pytest.approx(2 * 2 * (0.875 + 1.0), rel=1e-6, abs=0)
+    assert figures["fine_n_junction_perimeter_um"] == pytest.approx(2 * 2 * (0.875 + 4.0), rel=1e-6, abs=0)
