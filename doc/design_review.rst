@@ -1412,3 +1412,79 @@ built yet. Each stands on the pending list under the key that it names.
      - Sub-pairs at staggered gate biases, with the quiet varactor bias.
      - A stretch row of the largest over the least tuning gain, at most 4
        at every corner (``tuning_gain_ratio``).
+
+Review of the drawn core's wiring resistance
+--------------------------------------------
+
+The sign-off extracts the drawn core for capacitance alone, so no row saw the
+series resistance of its wiring. Each RF path is now drawn for a fraction of
+an ohm, the ``wiring`` bench measures it on the GDS (``make
+layout-resistance``) and every row of ``signoff/stork.toml`` simulates the
+extracted core with the measured resistance put in (notes on the wiring bench
+and on the wiring's cost). The figures are the bench's at 85 C on the layout
+of commit 536fd5c and on the redrawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 22 24 20 24
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Latest figure
+   * - R47
+     - high
+     - tt, VTUNE 0.6 V: each varactor gate node reaches its coupling
+       capacitor through one stack of four cuts a level, a 0.5 um Metal2
+       strap and 0.29 um row bars, and the output falls to -32.6 dBm wide.
+     - Fingers of 1 um (wide) and 0.5 um (fine) fed from one end in paired
+       rows, gate bands stacked to a Metal4 and Metal5 plate with Via4
+       strips in the bottom plate's margin outside the MIM, the control node
+       on Metal2 bands.
+     - Rows ``wiring_varactor`` and ``wiring_cuts``; the output bench with
+       the wiring in, at five corners.
+     - 26.92 to 0.600 ohm (wide) and 30.57 to 0.884 ohm (fine) from gate node
+       to gate node through the channels.
+   * - R48
+     - high
+     - tt and slow_hot: each TP and TN bridge holds two TopVia2 and a 3.2 um
+       TopMetal1 strip in series with C1 and CT.
+     - Bridges 7.78 um tall with four rows of TopVia2, TopMetal1 strips that
+       fill a taller band, CT fed from below through a wide Metal5 tab and
+       TopVia1 rows.
+     - Rows ``wiring_bridge`` and ``wiring_ct_tab``.
+     - Bridges 0.787 to 0.109 ohm, CT tabs 0.574 to 0.056 ohm.
+   * - R49
+     - medium
+     - slow_hot, VTUNE 0.2 V: each base crosses from C2 to C1 through two
+       TopVia1.
+     - A TopVia1 column along the whole C2 to C1 overlap.
+     - Row ``wiring_base``.
+     - 1.227 to 0.077 ohm.
+   * - R50
+     - medium
+     - slow_hot: EN reaches the axis through a 1.2 um Metal3 link, 1.16 ohm
+       from each emitter bar to the axis.
+     - Every metal from Metal3 to TopMetal2 over each emitter field and the
+       rail, and a TopMetal2 strap as tall as the rail across the axis.
+       The kit cell's own metal from each emitter to its bar (0.282 ohm) is
+       held in the simulated core with the strap.
+     - Row ``wiring_emitter``.
+     - 1.156 to 0.303 ohm from each emitter bar to the axis.
+   * - R51
+     - low
+     - tt, no mismatch: a VBUF strip under C1B, the range switch's VDD feed
+       under one CT and TP's low bridge over the end of the CN strip raise
+       the fundamental from -69.2 to -65.4 dBc. The first redraw of the
+       bridges made it worse (-53.8 dBc), because TP's bridge spanned both C2
+       top plates and TN's did not.
+     - Mirrored stubs of VBUF, VDD, VSS, VTUNE and VWIDE, CN pulled back from
+       the bridges, and TopMetal2 guards below and above both bridges, so
+       that every mirror pair of couplings of TP and TN and of B1 and B2 is
+       within 2 %.
+     - The output bench's fundamental with no mismatch at tt, VTUNE 0.6 V,
+       in the note on the wiring's cost.
+     - -73.1 dBc wide, -73.6 dBc fine, no mismatch, without the wiring
+       resistance.

@@ -387,19 +387,58 @@ def launch(command, cwd, log):
             RUNNING.remove(process)
 
 
+STEP_FAILURE = re.compile(r"timestep too small", re.I)
+TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+)(\S+)(.*)$", re.I)
+# a failed step moves each run's end by this share of its step on the retry
+RETRY_STOP_SHARE = 0.137
+
+
+def retry_deck(text):
+    # the same deck without klu and with every transient ending a little later: with the wiring
+    # resistance in the core, klu lost the operating point of one run at fast_hot, and a last step
+    # of a few attoseconds onto a run's end fails at any corner now and then
+    lines = []
+    for line in text.splitlines():
+        if line.strip().lower() == ".options klu":
+            continue
+        match = TRAN.match(line)
+        if match:
+            step, stop = float(match.group(2)), float(match.group(4))
+            line = f"{match.group(1)}{match.group(2)}{match.group(3)}{stop + RETRY_STOP_SHARE * step:.6g}{match.group(5)}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def failure(code, log_path):
+    # the first bad line of a failed run, or None, and whether a step failed
+    bad = [line for line in log_path.read_text().splitlines() if BAD_LINE.search(line)]
+    if code != 0 or bad:
+        return (bad or ["exit " + str(code)])[0].strip(), any(STEP_FAILURE.search(line) for line in bad)
+    return None, False
+
+
 def start_ngspice(deck_path, log_path):
+    # a deck whose step failed runs once more as retry_deck gives it, and fails if that fails too
+    retry_path = deck_path.with_name(deck_path.stem + "_retry" + deck_path.suffix)
+    retry_log = log_path.with_name(log_path.stem + "_retry" + log_path.suffix)
+
     def run():
         with open(log_path, "w") as log:
-            return launch(["ngspice", "-b", deck_path.name], deck_path.parent, log)
+            code = launch(["ngspice", "-b", deck_path.name], deck_path.parent, log)
+        problem, stepped = failure(code, log_path)
+        if problem is None or not stepped:
+            return deck_path, problem
+        retry_path.write_text(retry_deck(deck_path.read_text()))
+        with open(retry_log, "w") as log:
+            code = launch(["ngspice", "-b", retry_path.name], deck_path.parent, log)
+        return retry_path, failure(code, retry_log)[0]
 
     started = RUNNER.submit(run)
 
     def finish():
-        code = started.result()
-        text = log_path.read_text()
-        bad = [line for line in text.splitlines() if BAD_LINE.search(line)]
-        if code != 0 or bad:
-            raise FixtureError(f"ngspice failed on {deck_path.name}: {(bad or ['exit ' + str(code)])[0].strip()}")
+        path, problem = started.result()
+        if problem is not None:
+            raise FixtureError(f"ngspice failed on {path.name}: {problem}")
 
     return finish
 

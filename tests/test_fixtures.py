@@ -254,3 +254,76 @@ def test_each_deck_beyond_the_first_waits_for_an_idle_core(monkeypatch, tmp_path
         assert fixtures.launch(["true"], tmp_path, log) == 0
     with pytest.raises(StopIteration):
         next(idle)
+
+
+# a deck whose step fails runs once more without klu and with its transients a little longer
+
+DECK = """STORK model: a deck
+.options klu
+.control
+tran 2e-12 2.50067e-09 1.5e-09 2e-12
+wrdata first_wide_0p20_a0.txt vdiff
+tran 1.5e-12 7e-09 6e-09 1.5e-12
+.endc
+.end
+"""
+
+
+def test_retry_deck_drops_klu_and_moves_each_end():
+    lines = fixtures.retry_deck(DECK).splitlines()
+    assert ".options klu" not in lines
+    assert lines[2] == "tran 2e-12 " + f"{2.50067e-09 + fixtures.RETRY_STOP_SHARE * 2e-12:.6g}" + " 1.5e-09 2e-12"
+    assert lines[4] == "tran 1.5e-12 " + f"{7e-09 + fixtures.RETRY_STOP_SHARE * 1.5e-12:.6g}" + " 6e-09 1.5e-12"
+    assert float(lines[2].split()[2]) > 2.50067e-09 and float(lines[2].split()[2]) < 2.50067e-09 + 1e-12
+    assert lines[3] == "wrdata first_wide_0p20_a0.txt vdiff"
+    assert lines[0] == "STORK model: a deck" and lines[-1] == ".end"
+
+
+def fake_runs(monkeypatch, logs):
+    # each run writes the next log text and gives the next exit code
+    runs = []
+
+    def launch(command, cwd, log):
+        text, code = logs[len(runs)]
+        runs.append((command[-1], (Path(cwd) / command[-1]).read_text()))
+        log.write(text)
+        return code
+
+    monkeypatch.setattr(fixtures, "launch", launch)
+    return runs
+
+
+def test_step_failure_is_retried(tmp_path, monkeypatch):
+    deck = tmp_path / "first_0.sp"
+    deck.write_text(DECK)
+    runs = fake_runs(monkeypatch, [("doAnalyses: TRAN:  Timestep too small; time = 2.50067e-09\n", 1), ("ok\n", 0)])
+    fixtures.start_ngspice(deck, tmp_path / "first_0.log")()
+    assert [name for name, _ in runs] == ["first_0.sp", "first_0_retry.sp"]
+    assert ".options klu" not in runs[1][1]
+    assert (tmp_path / "first_0_retry.log").read_text() == "ok\n"
+
+
+def test_second_step_failure_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "oscillator_wide.sp"
+    deck.write_text(DECK)
+    fake_runs(monkeypatch, [("Error: Transient op failed, timestep too small\n", 1),
+                            ("Error: Transient op failed, timestep too small\n", 1)])
+    with pytest.raises(fixtures.FixtureError, match="oscillator_wide_retry.sp: Error: Transient op failed"):
+        fixtures.start_ngspice(deck, tmp_path / "oscillator_wide.log")()
+
+
+def test_other_failure_is_not_retried(tmp_path, monkeypatch):
+    deck = tmp_path / "tail.sp"
+    deck.write_text(DECK)
+    runs = fake_runs(monkeypatch, [("Error: unable to find definition of model xyz\n", 1), ("ok\n", 0)])
+    with pytest.raises(fixtures.FixtureError, match="tail.sp: Error: unable to find definition"):
+        fixtures.start_ngspice(deck, tmp_path / "tail.log")()
+    assert len(runs) == 1
+
+
+def test_clean_run_is_not_retried(tmp_path, monkeypatch):
+    deck = tmp_path / "tap0_0.sp"
+    deck.write_text(DECK)
+    runs = fake_runs(monkeypatch, [("ok\n", 0)])
+    fixtures.start_ngspice(deck, tmp_path / "tap0_0.log")()
+    assert len(runs) == 1 and not (tmp_path / "tap0_0_retry.sp").exists()

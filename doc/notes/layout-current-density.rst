@@ -82,11 +82,12 @@ at 1.2 mA/um (section Rppd).
        two lower rows of a cell
    * - Tail, Q1 and Q2 emitters to the EN pins
      - 3.75 mA (30 x IREF at 125 uA), drawn for 4 mA
-     - Metal3 7.4 um from each emitter, rail 4 um, 1.2 um link under BUFC,
-       two pins of 4 um
-     - Via2 51 for each emitter
-     - Via2 20 mA, Metal3 14.8 mA, rail 8 mA, link 2.4 mA against one
-       emitter's 1.9 mA
+     - Metal3 to TopMetal2 over each emitter field and along the 4 um rail,
+       a TopMetal2 strap as tall as the rail across the axis, two pins of
+       4 um (redrawn for its series resistance, note on the wiring's cost)
+     - Via2 68 for each emitter, four rows of TopVia2 over each field
+     - Via2 27 mA, Metal3 14.8 mA, rail 8 mA on Metal3 alone, strap 64 mA
+       against one emitter's 1.9 mA
    * - VDD pin to the range switch divider
      - 0.29 mA (1.26 V across 18.3 squares of rppd at 234 ohm)
      - TopMetal2 pin 3.5 um; Metal3 rails and lines 1 um; Metal2 pad 0.5 um;
