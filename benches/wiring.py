@@ -525,12 +525,13 @@ CT_TAB_BUDGET_OHM = 0.10
 BASE_BUDGET_OHM = 0.15
 EMITTER_BUDGET_OHM = 0.40
 
-# rms current of each path at its worst corner (A), for the cuts: the output bench at fast_cold,
-# both ranges, VTUNE 0.2, 0.6 and 1.0 V, on the capacitance-only core of commit 536fd5c with 1 mohm in
-# each path, rounded up; fast_hot reads 2 to 4 % lower
+# rms current of each path at its worst corner (A), for the cuts: the output bench at fast_cold, both
+# ranges, VTUNE 0.2, 0.6 and 1.0 V, read in the resistors of the wired core, rounded up (the bridges
+# and the CT tabs keep the 11.5 and 6.4 mA of the layout of commit 536fd5c); fast_hot reads 2 to 4 %
+# lower
 PATH_CURRENT = {
     "varactor_wide": 8.0e-3,
-    "varactor_fine": 1.9e-3,
+    "varactor_fine": 2.1e-3,
     "bridge": 11.5e-3,
     "ct_tab": 6.4e-3,
     "base": 4.6e-3,

@@ -1203,16 +1203,46 @@ the VPARK divider sit off the axis on the right, because they carry DC only.
 The tank inductor, the load inductor, the tail mirror, the buffer bias, the
 output capacitor and the decoupling lie outside the drawn core.
 
+Every RF path is drawn for a fraction of an ohm. The sign-off extracts the
+core for capacitance only, so the series resistance of each path is measured
+on the GDS (``make layout-resistance``) and put into the netlist that every
+row simulates, at its 27 C value with its temperature coefficient:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Path, at 85 C
+     - Resistance
+     - Budget
+   * - each varactor pair, gate node to gate node through its channels
+     - 0.600 ohm wide, 0.884 ohm fine
+     - 1.0 ohm
+   * - each tank line's bridge to the top plate of its C1
+     - 0.109 ohm
+     - 0.25 ohm
+   * - each C1 top plate to its CT
+     - 0.056 ohm
+     - 0.10 ohm
+   * - each base, C2 to C1
+     - 0.077 ohm
+     - 0.15 ohm
+   * - each emitter bar to the axis (and 0.282 ohm in the kit's HBT cell)
+     - 0.303 ohm
+     - 0.40 ohm
+
+At slow_hot, wide, VTUNE 0.2 V this resistance lowers the output by 1.25 dB,
+and at tt, VTUNE 0.6 V by 0.88 dB, against the capacitance-only netlist.
+
 .. figure:: stork_core_layout.png
    :alt: layout of stork_core
 
-   stork_core from ``make layout`` and ``make layout-picture`` at commit
-   45a9eeb, with the buffer as two cells of eight emitters over eight rppd.
+   stork_core from ``make layout`` and ``make layout-picture``, redrawn for
+   the series resistance of its RF paths.
 
-The drawn core measures 161.37 by 96.0 um, or 15,492 um2, as signoff gives
-its area in the run of ``signoff run signoff/stork_core.toml`` on commit
-58f78a5. The blocks outside the core are not drawn yet and
-are not in that area. The sixteen
+The drawn core measures 161.37 by 117.27 um, or 19,203 um2, as signoff gives
+its area in ``signoff run signoff/stork_core.toml``. The blocks outside the
+core are not drawn yet and are not in that area. The sixteen
 41 by 41 um cap_cmim units of the decoupling and damping alone take about
 27,000 um2, and the tank and load inductors come on top.
 
@@ -1358,15 +1388,17 @@ judged with.
 The drawn lines from the core to the inductor add 63 pH differentially, and
 their series loss at the carrier is estimated from their width, length and
 the skin depth of TopMetal2 (89 mohm per line, 46 mohm per feed and 93 mohm
-on the centre-tap line, in ``spice/stork.spice``). The output at k = 0.25 and
-k = 0.35 and with twice the line loss is given by the stretch rows
+on the centre-tap line, in ``spice/stork.spice``). The output at k = 0.4 and
+k = 0.5 and with twice the line loss is given by the stretch rows
 ``tank_k_output_wide``, ``tank_k_output_fine``, ``line_loss_output_wide``
 and ``line_loss_output_fine`` at slow_hot and slow_cold, which ``make
 margins`` runs outside CI. In the CI run of commit 0dfea92, before the
-prescaler, the coupling at k - 0.05 and k + 0.05 left at least -7.81 dBm in
+prescaler and with k = 0.3, the coupling at k - 0.05 and k + 0.05 left at least -7.81 dBm in
 the wide range and -5.13 dBm in the fine range, and twice the line loss
 -10.80 dBm (wide, slow_hot, VTUNE 0.2 V, missed) and -7.76 dBm (fine).
-``make margins`` has not been run on the design with the prescaler.
+``make margins`` has not been run on the design with the prescaler, nor at
+k = 0.45, which the redrawn varactors' common-mode capacitance needs (note on
+the varactor junctions).
 
 The inductance sets the carrier as the square root of the 287 pH that the
 tank holds with its lines. At tt the fine range spans 23.952 to 24.317 GHz

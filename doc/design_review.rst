@@ -1486,5 +1486,5 @@ of commit 536fd5c and on the redrawn core.
        within 2 %.
      - The output bench's fundamental with no mismatch at tt, VTUNE 0.6 V,
        in the note on the wiring's cost.
-     - -73.1 dBc wide, -73.6 dBc fine, no mismatch, without the wiring
-       resistance.
+     - -74.6 dBc wide, -75.3 dBc fine with the wiring resistance, -73.8 and
+       -74.2 dBc without, no mismatch, tt, VTUNE 0.6 V.

@@ -87,7 +87,7 @@ def test_line_resistance_sits_outside_the_line_load():
 def test_tank_of_the_project():
     reading = project_tank()
     assert reading.ldiff == pytest.approx(224e-12, rel=1e-9, abs=0)
-    assert reading.coupling == pytest.approx(0.3, rel=1e-9, abs=0)
+    assert reading.coupling == pytest.approx(0.45, rel=1e-9, abs=0)
     # 224 pH, twice the 14 pH feed, and twice the 23.5 pH line less its mutual part
     assert reading.total_inductance == pytest.approx(224e-12 + 28e-12 + 47e-12 * 0.75, rel=1e-9, abs=0)
     assert reading.line_resistance == pytest.approx(0.0892, rel=1e-9, abs=0)
@@ -352,7 +352,7 @@ def test_each_amplitude_runs_from_its_own_reset(tmp_path, monkeypatch):
         start = lines.index(f"alterparam amplitude = {amplitude:g}")
         assert lines[start - 2:start] == ["alterparam vtune = 0.2", "alterparam frequency = 1.15e+10"]
         # each transient runs from 3 ns to 4 ns
-        assert lines[start + 1:start + 3] == ["reset", "tran 2e-12 4.001e-09 3e-09 2e-12"]
+        assert lines[start + 1:start + 3] == ["reset", "tran 2e-12 4.00067e-09 3e-09 2e-12"]
     written = [line.split()[1] for line in lines if line.startswith("wrdata")]
     assert written == ["second_wide_0p20_a0.txt", "second_wide_0p20_a1.txt", "second_wide_0p20_a2.txt"]
 
@@ -360,7 +360,7 @@ def test_each_amplitude_runs_from_its_own_reset(tmp_path, monkeypatch):
 def test_guess_pass_runs_shorter(tmp_path, monkeypatch):
     from model import decks
     lines = drive_deck_text(tmp_path, monkeypatch, [({"frequency": 12.1e9}, [0.5], ["wide_0p20_a0"])], decks.GUESS)
-    assert "tran 2e-12 2.501e-09 1.5e-09 2e-12" in lines
+    assert "tran 2e-12 2.50067e-09 1.5e-09 2e-12" in lines
 
 
 def test_run_without_a_tag_for_each_amplitude_fails(tmp_path, monkeypatch):
@@ -385,7 +385,7 @@ def test_tap_nodes_run_by_frequency_and_amplitude(tmp_path, monkeypatch):
                                                                                 "tap0_a3_f1.txt"]
     start = lines.index("alterparam amplitude = 0.8")
     assert lines[start - 1] == "alterparam frequency = 1.1e+10"
-    assert lines.count("tran 2e-12 1.501e-09 5e-10 2e-12") == 3
+    assert lines.count("tran 2e-12 1.50067e-09 5e-10 2e-12") == 3
 
 
 def write_drive_wave(path, frequency, before, after, switch, start=3e-9, stop=4e-9):

@@ -82,7 +82,7 @@ def test_tank_element_value_is_what_counts():
     # a half inductance typed on the element itself, not through lhalf
     changed = INDUCTORS.replace("lp TP np {lhalf}", "lp TP np 100p").replace("ln nn TN {lhalf}", "ln nn TN 100p")
     assert changed != INDUCTORS
-    assert tank.read(changed, STORK).ldiff == pytest.approx(2 * 100e-12 * 1.3, rel=1e-9, abs=0)
+    assert tank.read(changed, STORK).ldiff == pytest.approx(2 * 100e-12 * 1.45, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("old, new, reason", [

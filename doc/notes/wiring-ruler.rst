@@ -25,11 +25,23 @@ Fix
 ``benches/wiring.py`` reads the GDS that ``make layout`` writes and extracts
 each net with KLayout's resistance extractor (the ``klayout.pex`` module of
 KLayout 0.30, tesselated conductors, every cut an element of its own), with
-the kit's sheet and cut resistances and the metals at 85 C. The net of each
-path comes from KLayout's own connectivity of the flattened layout, its
-terminals from the instances that Magic names in the GDS. On the same layout
-it gives 12.26 ohm for that path, poly heads and gate contacts included, and
-0.79 ohm for the TP bridge to C1, 1.23 ohm for the base crossing and 1.44 ohm
-from each emitter to the axis, against 0.80, 1.24 and 1.55 ohm found by hand
-from the drawn geometry in the design review. ``tests/test_wiring.py`` holds
-it to strips, cut rows and current shares of known resistance.
+the kit's sheet and cut resistances. The net of each path comes from
+KLayout's own connectivity of the flattened layout, its terminals from the
+instances that Magic names in the GDS. A terminal is one node: a MIM top or
+bottom plate, a line's cross-section, the kit cell's emitter bar, or one
+channel or one source and drain of a varactor, whose current shares the path
+splits by weight. The network is extracted once at 27 C and solved at 85 C
+and 27 C, each metal's elements scaled by its own coefficient, with SciPy's
+sparse solver. The cuts of each array are lumped over 1 um tiles, which keeps
+their parallel resistance and cuts the nodes of the varactor nets from about
+13,000 to a few thousand (13 s for the core where each cut kept its own node
+took 62 s and 2.4 GB).
+
+On the layout of commit 536fd5c it gives 12.30 ohm for the path above (poly
+heads and gate contacts included), 0.79 ohm for the TP bridge to C1 and
+1.23 ohm for each base crossing, against 0.80 and 1.24 ohm found by hand in
+the design review. ``tests/test_wiring.py`` holds it to strips, rows and
+arrays of cuts, current shares and emitter halving of known resistance. The
+tesselation follows the outline of each shape, so a change of outline that
+leaves the path alone can move a figure by about 0.01 ohm, which is why the
+budgets keep a margin.

@@ -83,24 +83,23 @@ The datasheet (`doc/datasheet.rst`) describes STORK for a chip designer, with it
 
 ## Layout
 
-`layout/stork_core.tcl` draws stork_core in Magic, mirrored about a vertical axis, with CN on the axis between the buffer's two cells Q3A and Q3B, which are mirror images, each under four of the eight RE segments. TP and TN enter at the top on TopMetal2 with the centre-tap VDD line between them. BUFC and VSS, a TopMetal1 strap, leave at the bottom on the axis, and EN leaves through two mirrored pins beside them. Every DC path is drawn for its current (see the note on current densities). The HBTs and the rppd resistors are the kit's KLayout PCells (`layout/pcell.py`), read into Magic as fixed GDS. `layout/varactor_pair.tcl` and `layout/range_switch.tcl` draw the tuning cells that the core places. `make layout` writes `build/layout/stork_core.gds`, and `make layout-picture` renders the picture below from it. `make extracted` writes the netlist that signoff extracts from it (`signoff extract`) and a copy in which the fingers of each MOS device are one instance with `m` (`layout/merge_devices.tcl`). Magic puts the area of a shared diffusion on one finger and writes zero on the others, and the kit's MOS subcircuits replace a zero with larger areas of their own, so the copy shares each device's extracted areas and perimeters equally over its fingers. `signoff/stork.toml` simulates that copy through the cell's `extracted` key, because it runs about four times faster (see the note on extracted fingers). `signoff/stork_core.toml` simulates signoff's own extraction, which keeps the overstated junction areas, while `signoff/stork.toml` simulates the merged copy.
+`layout/stork_core.tcl` draws stork_core in Magic, mirrored about a vertical axis, with CN on the axis between the buffer's two cells Q3A and Q3B, which are mirror images, each under four of the eight RE segments. TP and TN enter at the top on TopMetal2 with the centre-tap VDD line between them. BUFC and VSS, a TopMetal1 strap, leave at the bottom on the axis, and EN leaves through two mirrored pins beside them. Every DC path is drawn for its current (see the note on current densities). The HBTs and the rppd resistors are the kit's KLayout PCells (`layout/pcell.py`), read into Magic as fixed GDS. `layout/varactor_pair.tcl` and `layout/range_switch.tcl` draw the tuning cells that the core places. `make layout` writes `build/layout/stork_core.gds`, and `make layout-picture` renders the picture below from it. `make extracted` writes the netlist that signoff extracts from it (`signoff extract`) and a copy in which the fingers of each MOS device are one instance with `m` (`layout/merge_devices.tcl`). Magic puts the area of a shared diffusion on one finger and writes zero on the others, and the kit's MOS subcircuits replace a zero with larger areas of their own, so the copy shares each device's extracted areas and perimeters equally over its fingers. `signoff/stork.toml` simulates the merged copy, with the junctions and wiring resistance below put in, through the cell's `extracted` key, because it runs about four times faster (see the note on extracted fingers). `signoff/stork_core.toml` simulates signoff's own extraction, which keeps the overstated junction areas and holds no wiring resistance.
 
-The extraction holds no wiring resistance. `tclsh layout/add_wiring.tcl MERGED FIGURES WIRED` writes a copy of the merged netlist with the series resistance of each RF path put in as a plain resistor named after its path (`Rwiring_wide_gate_p` and so on), from the `name = value` lines that `python3 benches/wiring.py` prints for the drawn GDS. Each resistor is placed so that the nets which the benches probe stay on the gates, the control resistors and the ports:
+The sign-off's extraction is capacitance only, so the series resistance of the RF wiring is measured on the GDS and put into the simulated netlist. `make layout-resistance` runs the wiring bench (`benches/wiring.py`), which extracts each net of the drawn core with KLayout's resistance extractor and prints the resistance of each RF path at 85 C, its coefficient from 27 C and the worst current of one cut against its DC rating (note on the wiring bench). The `wiring` rows of `signoff/stork.toml` hold each path to the budget of the architecture's section Layout:
 
-| Path | Resistor between |
-|---|---|
-| wide_gate_p, wide_gate_n, fine_gate_p, fine_gate_n | the bottom plate of the coupling capacitor, and the varactor's gates with the head of its bias resistor |
-| wide_channels, fine_channels | each varactor's source and drain, and the control net on the axis, with half the figure on each side |
-| bridge_tp, bridge_tn | TP (TN), and the top plate of C1B (C1A) |
-| ct_tab_tp, ct_tab_tn | the top plate of C1B (C1A), and the bottom plate of CTB (CTA) |
-| base_b1, base_b2 | the top plate of C2A (C2B), and the rest of b1 (b2) |
-| emitter | the emitter of Q1 and of Q2 each, and EN |
+| Path | Resistance | Budget | Resistor in the simulated core, between |
+|---|---|---|---|
+| each varactor pair, gate node to gate node through the channels | 0.600 ohm wide, 0.884 ohm fine | 1.0 ohm | the bottom plate of each coupling capacitor and the gates, and each half's source and drain and the control net on the axis |
+| each TP and TN bridge to the top plate of its C1 | 0.109 ohm | 0.25 ohm | TP (TN) and the top plate of C1B (C1A) |
+| each C1 top plate to the CT beside it | 0.056 ohm | 0.10 ohm | the top plate of C1B (C1A) and the bottom plate of CTB (CTA) |
+| each base, C2 top plate to C1 bottom plate | 0.077 ohm | 0.15 ohm | the top plate of C2A (C2B) and the rest of b1 (b2) |
+| each emitter bar to the axis | 0.303 ohm, and 0.282 ohm in the kit's HBT cell | 0.40 ohm | each emitter and EN |
 
-Every figure must be given and above zero, and every device must be found exactly once by its type, size and nets, or the script stops with an error. No row of the sign-off reads the copy. A bench runs on it when it is written over `build/merged/stork_core.spice`, and the merged netlist must then be put back by hand, because `make extracted` rebuilds it only when its inputs change.
+`make extracted` writes signoff's extraction, a copy with the fingers of each MOS device merged (`layout/merge_devices.tcl`), that copy with each varactor's source and drain junction as drawn (`layout/set_junctions.tcl`, because Magic adds the control node's Metal1 to one finger's junction; note on the varactor junctions), and that one with the resistor of each path, at its 27 C value with its temperature coefficient (`layout/add_wiring.tcl`). `signoff/stork.toml` simulates the last, `build/merged/stork_core.spice`; `-D core=build/merged/stork_core.plain.spice` runs a bench without the wiring resistance. At slow_hot, wide, VTUNE 0.2 V the resistance costs 1.25 dB of output, and each group of paths more than a tenth of the row's margin (note on the wiring's cost).
 
 ![stork_core layout](doc/stork_core_layout.png)
 
-The drawn core is 161.4 x 98.5 um, and signoff gives its area as 15,895 um2 (commit dd63bfd).
+The drawn core is 161.4 x 117.3 um, and signoff gives its area as 19,203 um2 (`signoff run signoff/stork_core.toml --only drc,lvs` on the tree of this layout). The redraw for the wiring resistance made it 19 um taller, for the taller band of the bridges, and 2 um wider, for the varactor pairs.
 
 stork_ctrl is placed and routed by the kit's stock OpenROAD flow (`rtl/flow/`) in a die of 140 x 140 um, which the kit's power ring needs, with its cells in the middle of the 100 x 100 um core and fill around them. `make ctrl-flow` and `make ctrl-picture` on the tree of commit 6e5464d made the picture below.
 
