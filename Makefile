@@ -44,7 +44,7 @@ build/ctrl/stork_ctrl.spice: build/ctrl/stork_ctrl.v rtl/spice_netlist.tcl $(STD
 
 # the drawn core: magic draws it, with the kit's hbt and rppd pcells from klayout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_TCL := $(wildcard layout/*.tcl)
+LAYOUT_TCL := layout/stork_core.tcl layout/varactor_pair.tcl layout/range_switch.tcl
 
 layout: build/layout/stork_core.gds
 
@@ -66,7 +66,7 @@ build/merged/stork_core.fingers.spice: build/extracted/stork_core.spice layout/m
 	@mkdir -p build/merged
 	tclsh layout/merge_devices.tcl $< $@
 
-build/merged/stork_core.plain.spice: build/merged/stork_core.fingers.spice build/wiring/stork_core.txt layout/set_junctions.tcl
+build/merged/stork_core.plain.spice: build/merged/stork_core.fingers.spice build/wiring/stork_core.txt layout/set_junctions.tcl layout/figures.tcl
 	tclsh layout/set_junctions.tcl $< build/wiring/stork_core.txt $@
 
 build/wiring/stork_core.txt: build/layout/stork_core.gds benches/wiring.py
@@ -74,7 +74,7 @@ build/wiring/stork_core.txt: build/layout/stork_core.gds benches/wiring.py
 	python3 benches/wiring.py > $@.part
 	mv $@.part $@
 
-build/merged/stork_core.spice: build/merged/stork_core.plain.spice build/wiring/stork_core.txt layout/add_wiring.tcl
+build/merged/stork_core.spice: build/merged/stork_core.plain.spice build/wiring/stork_core.txt layout/add_wiring.tcl layout/figures.tcl
 	tclsh layout/add_wiring.tcl $< build/wiring/stork_core.txt $@
 
 # the series resistance of the drawn core's rf paths and their worst cut, measured on its gds

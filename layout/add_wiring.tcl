@@ -26,45 +26,15 @@ set paths {
     {{emitter emitter_cell} 1 emitter_q2 EN {npn13g2 {TN b2 EN VSS} {}} 2}
 }
 
-proc fail {message} {
-    puts stderr "add_wiring: $message"
-    exit 1
-}
+set tool add_wiring
+source [file join [file dirname [info script]] figures.tcl]
 
-proc read_figures {path} {
+proc path_figures {path} {
     global paths
-    if {[catch {open $path r} handle]} {
-        fail "cannot open the figures $path"
-    }
-    set figures [dict create]
-    set number 0
-    foreach line [split [read $handle] "\n"] {
-        incr number
-
-        # the bench's closing line on its worst cut has no figure
-        if {[string first = $line] < 0} {
-            continue
-        }
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]
-                || ![regexp -nocase {^[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?$} $value]} {
-            fail "$path line $number: cannot read a figure in \"$line\""
-        }
-        if {[dict exists $figures $name]} {
-            fail "$path line $number: $name is given twice"
-        }
-        dict set figures $name [expr {double($value)}]
-    }
-    close $handle
-
+    set figures [read_figures $path]
     foreach name [lsort -unique [concat {*}[lmap entry $paths {lindex $entry 0}]]] {
-        foreach suffix {ohm tc_ppm} {
-            if {![dict exists $figures ${name}_$suffix]} {
-                fail "$path holds no ${name}_$suffix"
-            }
-        }
-        if {[dict get $figures ${name}_ohm] <= 0.0} {
-            fail "$path gives ${name}_ohm as [dict get $figures ${name}_ohm], and a path needs a resistance above zero"
-        }
+        require_figure $figures $path ${name}_ohm
+        require_figure $figures $path ${name}_tc_ppm 0
     }
     return $figures
 }
@@ -120,7 +90,7 @@ proc find_device {lines device} {
 
 proc add_wiring {source figures_path target} {
     global paths
-    set figures [read_figures $figures_path]
+    set figures [path_figures $figures_path]
     if {[catch {open $source r} handle]} {
         fail "cannot open the netlist $source"
     }

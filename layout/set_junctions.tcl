@@ -12,40 +12,15 @@ set varactors {
     {fine_n xfine_xpair_gn xfine_xpair_ctrl}
 }
 
-proc fail {message} {
-    puts stderr "set_junctions: $message"
-    exit 1
-}
+set tool set_junctions
+source [file join [file dirname [info script]] figures.tcl]
 
-proc read_figures {path} {
+proc junction_figures {path} {
     global varactors
-    if {[catch {open $path r} handle]} {
-        fail "cannot open the figures $path"
-    }
-    set figures [dict create]
-    set number 0
-    foreach line [split [read $handle] "\n"] {
-        incr number
-        if {[string first = $line] < 0} {
-            continue
-        }
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]
-                || ![regexp -nocase {^[-+]?[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?$} $value]} {
-            fail "$path line $number: cannot read a figure in \"$line\""
-        }
-        dict set figures $name [expr {double($value)}]
-    }
-    close $handle
-
+    set figures [read_figures $path]
     foreach varactor $varactors {
         foreach suffix {junction_um2 junction_perimeter_um} {
-            set name [lindex $varactor 0]_$suffix
-            if {![dict exists $figures $name]} {
-                fail "$path holds no $name"
-            }
-            if {[dict get $figures $name] <= 0.0} {
-                fail "$path gives $name as [dict get $figures $name], and a junction needs a size above zero"
-            }
+            require_figure $figures $path [lindex $varactor 0]_$suffix
         }
     }
     return $figures
@@ -63,7 +38,7 @@ proc set_parameter {fields name value} {
 
 proc set_junctions {source figures_path target} {
     global varactors
-    set figures [read_figures $figures_path]
+    set figures [junction_figures $figures_path]
     if {[catch {open $source r} handle]} {
         fail "cannot open the netlist $source"
     }
