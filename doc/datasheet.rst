@@ -75,8 +75,7 @@ Ports
        reads low
    * - IREF
      - current input
-     - 90 to 100 uA into the pin (90 to 130 uA into 50 ohm), 100 uA
-       nominal
+     - 100 uA into the pin
      - reference of the tail mirror
    * - RFOUT
      - RF output
@@ -126,10 +125,11 @@ Operating conditions
      - 1.0 V
      - driven through 1 kohm
    * - IREF into the pin
-     - 90 uA
      - 100 uA
      - 100 uA
-     - measured, see below; 130 uA into 50 ohm
+     - 100 uA
+     - every row is held at 100 uA; at 90 uA the output row fails at
+       slow_hot, see below
    * - RFOUT load
      -
      - 50 ohm
@@ -142,13 +142,15 @@ The five corners are tt (typical process, 1.2 V, 27 C), slow_cold (ss,
 worst-case corners) and fast_cold (ff, 1.26 V, -20 C, best-case corners).
 Every row of the specification is judged at 100 uA.
 
-The IREF range was measured on this design by ``make iref-range`` on the
-tree of commit b5e772a, whose circuit is that of the clean-clone run of
-commit 678baaf (extracted core, no mismatch): the output bench at every
-corner at VTUNE 0.2, 0.6, 0.9 and 1.0 V, the tuning bench at every corner,
-and the output_load bench at both fast corners at VTUNE 0.8 and 0.9 V, each at
-IREF 80, 85, 90, 110, 120 and 130 uA (output_load from 110 uA). A row holds
-at an IREF when it holds at every point run there.
+The table below was measured by ``make iref-range`` on the tree of commit
+b5e772a, before the core was redrawn for its wiring resistance. Its circuit
+is that of the clean-clone run of commit 678baaf (extracted core without the
+wiring resistance, no mismatch), and the table was not run again on the
+present design. It covers the output bench at every corner at VTUNE 0.2,
+0.6, 0.9 and 1.0 V, the tuning bench at every corner, and the output_load
+bench at both fast corners at VTUNE 0.8 and 0.9 V, each at IREF 80, 85, 90,
+110, 120 and 130 uA (output_load from 110 uA). A row holds at an IREF when
+it holds at every point run there.
 
 .. list-table::
    :header-rows: 1
@@ -179,12 +181,14 @@ at an IREF when it holds at every point run there.
      - to 130 uA (1.457 V, 1.621 V)
      - to 100 uA (1.433 V; 1.517 V at 110 uA, VTUNE 0.9 V)
 
-The tuning rows hold from 80 to 130 uA at every corner (the wide range at
-fast_hot falls to 6.66 % at 130 uA). IREF may therefore lie between 90 and
-100 uA at every corner with RFOUT into any VSWR 2 load, and between 90 and
-130 uA into 50 ohm. Between the points run, the slow_hot output reaches
--10 dBm near 87 uA and the fast_cold VCE into VSWR 2 reaches 1.5 V near
-108 uA. The goal of 100 uA +- 20 % is not met (design review OS1). The
+On that design the tuning rows held from 80 to 130 uA at every corner (the
+wide range at fast_hot fell to 6.66 % at 130 uA). On the present design the
+wide-range output at slow_hot, VTUNE 0.2 V, fails the -10 dBm row at 90 uA,
+so IREF must be 100 uA: -10.69 dBm at 90 uA and -9.18 dBm at 100 uA, with
+-7.36 and -6.06 dBm in the fine range (``signoff sim signoff/stork.toml
+output --corner slow_hot --samples 0 --at vtune=0.2 --at
+iref_dc=90u,100u`` on the tree of commit 412f5d7, extracted core with its
+wiring resistance). The goal of 100 uA +- 20 % is not met (design review OS1). The
 fundamental rows, the start-up rows and the mismatch samples were not run
 away from 100 uA, and neither was the VSWR 2 circle below 100 uA.
 
@@ -1469,9 +1473,9 @@ IREF is a current into the pin from the chip's bias generator, 100 uA
 nominal. The tail mirror multiplies it by 30 into the core pair, and its
 error against 30 IREF is at most 3.48 % for 90 to 110 uA at a VDS of 0.18 V
 (stretch row ``review_tail_error``, worst at slow_hot, signoff run of commit
-e311587). On the present design every row holds from 90 to 100 uA with
-RFOUT into VSWR 2 and from 90 to 130 uA into 50 ohm, as measured under the
-operating conditions. The tail current settles within
+e311587). On the present design the wide-range output at slow_hot, VTUNE 0.2 V, fails
+the -10 dBm row at 90 uA, so IREF must be 100 uA (see Operating conditions).
+The tail current settles within
 14.9 ns after a 1 ns power-on ramp (stretch row
 ``review_tail_settle``). At tt the pin sat near 0.47 V at 100 uA, 0.45 V at
 85 uA and 0.51 V at 125 uA on that design (power bench, other corners not read), and the

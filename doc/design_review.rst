@@ -1137,9 +1137,9 @@ the two cells, which was not drawn yet.
      - Stretch rows ``review_iref_low_wide``, ``review_iref_low_fine``,
        ``review_iref_high_vce`` and ``review_iref_high_oxide`` in
        ``make margins``, and ``make iref-range`` at every corner.
-     - 90 to 100 uA into VSWR 2 and 90 to 130 uA into 50 ohm (``make
-       iref-range`` on the tree of commit b5e772a; the datasheet's
-       operating conditions).
+     - -10.69 dBm at 90 uA (wide, slow_hot, VTUNE 0.2 V, missed), so IREF
+       must be 100 uA (``signoff sim`` of the output bench on the tree of
+       commit 412f5d7; the datasheet's operating conditions).
    * - OS2
      - low
      - RFOUT open at fast_cold: Q3 peaks at 1.567 to 1.691 V (wide, VTUNE

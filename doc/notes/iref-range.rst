@@ -75,5 +75,30 @@ The runs used the tree of commit 8d59b5e, which adds ``iref_dc`` and changes
 nothing else.
 
 These runs used the design before the output stage was split into two cells.
-The range of the present design, from ``make iref-range``, is in the
-datasheet, section Operating conditions.
+
+After the core's redraw for its wiring resistance
+-------------------------------------------------
+``make iref-range`` on the tree of commit b5e772a, with the output stage in
+two cells and the core extracted for capacitance alone, held every row from
+90 to 100 uA with RFOUT into VSWR 2 and from 90 to 130 uA into 50 ohm. Its
+table, in the datasheet, was not run again after the core was redrawn and
+its measured wiring resistance put into every simulated row. That resistance
+costs about 1.25 dB of wide-range output at slow_hot (note on the wiring's
+cost), and it takes the 90 uA point below the row. The output bench at
+slow_hot, VTUNE 0.2 V, no mismatch, on the tree of commit 412f5d7
+(``signoff sim signoff/stork.toml output --corner slow_hot --samples 0 --at
+vtune=0.2 --at iref_dc=90u,100u``):
+
+=========  ===================  ===================
+IREF       Wide range           Fine range
+=========  ===================  ===================
+90 uA      -10.69 dBm (missed)  -7.36 dBm
+100 uA     -9.18 dBm            -6.06 dBm
+=========  ===================  ===================
+
+The specification sets no IREF tolerance (100 uA +- 20 % is a goal of the
+STORK architecture, section Operating point and budgets) and every row holds
+at 100 uA, so no row is missed. The README, the datasheet and ``iref_range`` on the pending
+list now ask for 100 uA into the pin and say that 90 uA fails the output row
+at slow_hot. The other corners, the VCE rows and the tuning rows were not run
+away from 100 uA on this design.

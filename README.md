@@ -32,7 +32,7 @@ STORK is a 24 GHz push-push LC VCO for a body-worn contactless vital-sign radar 
 | VSS | ground | 0 V | ground and substrate |
 | VTUNE | analog input | 0.2 to 1.0 V | tuning voltage, gate load only |
 | RANGE | static input | VSS or VDD | low selects the wide range, high the fine range; an open pin reads low |
-| IREF | current input | 100 uA into the pin (90 to 100 uA measured with RFOUT into VSWR 2, 90 to 130 uA into 50 ohm, see the datasheet) | reference of the tail mirror |
+| IREF | current input | 100 uA into the pin; at 90 uA the wide-range output at slow_hot fails the -10 dBm row (see the datasheet, section IREF) | reference of the tail mirror |
 | RFOUT | RF output | 24.0 to 24.25 GHz | carrier into 50 ohm, AC-coupled; any load within VSWR 2, never open while VDD is up |
 | DIVOUT | CMOS output on VDDD | VSS to VDDD | the carrier over 64, 128, 256 or 512, into one CMOS gate and 50 fF; low in reset |
 | DIV[1:0] | static inputs on VDDD | VSS or VDDD | ratio select, 0 for the carrier over 64 to 3 for 512; an open pin reads low |
