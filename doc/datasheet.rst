@@ -182,15 +182,16 @@ it holds at every point run there.
      - to 100 uA (1.433 V; 1.517 V at 110 uA, VTUNE 0.9 V)
 
 On that design the tuning rows held from 80 to 130 uA at every corner (the
-wide range at fast_hot fell to 6.66 % at 130 uA). On the present design the
-wide-range output at slow_hot, VTUNE 0.2 V, fails the -10 dBm row at 90 uA,
-so IREF must be 100 uA: -10.69 dBm at 90 uA and -9.18 dBm at 100 uA, with
--7.36 and -6.06 dBm in the fine range (``signoff sim signoff/stork.toml
-output --corner slow_hot --samples 0 --at vtune=0.2 --at
-iref_dc=90u,100u`` on the tree of commit 412f5d7, extracted core with its
-wiring resistance). The goal of 100 uA +- 20 % is not met (design review OS1). The
-fundamental rows, the start-up rows and the mismatch samples were not run
-away from 100 uA, and neither was the VSWR 2 circle below 100 uA.
+wide range at fast_hot fell to 6.66 % at 130 uA). The fundamental rows, the
+start-up rows and the mismatch samples were not run away from 100 uA, and
+neither was the VSWR 2 circle below 100 uA.
+
+On the present design the wide-range output at slow_hot, VTUNE 0.2 V, fails
+the -10 dBm row at 90 uA, so IREF must be 100 uA: -10.69 dBm at 90 uA against
+-9.18 dBm at 100 uA (output bench on the extracted core with its wiring
+resistance, tree of commit 412f5d7; the note on the IREF range gives the
+run). No other corner or bench was run away from 100 uA on this design. The
+goal of 100 uA +- 20 % is not met (design review OS1).
 
 Electrical characteristics
 --------------------------
@@ -1473,11 +1474,10 @@ IREF is a current into the pin from the chip's bias generator, 100 uA
 nominal. The tail mirror multiplies it by 30 into the core pair, and its
 error against 30 IREF is at most 3.48 % for 90 to 110 uA at a VDS of 0.18 V
 (stretch row ``review_tail_error``, worst at slow_hot, signoff run of commit
-e311587). On the present design the wide-range output at slow_hot, VTUNE 0.2 V, fails
-the -10 dBm row at 90 uA, so IREF must be 100 uA (see Operating conditions).
-The tail current settles within
-14.9 ns after a 1 ns power-on ramp (stretch row
-``review_tail_settle``). At tt the pin sat near 0.47 V at 100 uA, 0.45 V at
+e311587). On the present design the wide-range output at slow_hot, VTUNE
+0.2 V, fails the -10 dBm row at 90 uA, so IREF must be 100 uA (see Operating
+conditions). The tail current settles within 14.9 ns after a 1 ns power-on
+ramp (stretch row ``review_tail_settle``). At tt the pin sat near 0.47 V at 100 uA, 0.45 V at
 85 uA and 0.51 V at 125 uA on that design (power bench, other corners not read), and the
 generator must hold its current down to that voltage. The benches feed IREF
 from an ideal current source with 1 Mohm in parallel.

@@ -1138,8 +1138,9 @@ the two cells, which was not drawn yet.
        ``review_iref_high_vce`` and ``review_iref_high_oxide`` in
        ``make margins``, and ``make iref-range`` at every corner.
      - -10.69 dBm at 90 uA (wide, slow_hot, VTUNE 0.2 V, missed), so IREF
-       must be 100 uA (``signoff sim`` of the output bench on the tree of
-       commit 412f5d7; the datasheet's operating conditions).
+       must be 100 uA (``signoff sim`` of the output bench on the extracted
+       core with its wiring resistance, tree of commit 412f5d7; note on the
+       IREF range).
    * - OS2
      - low
      - RFOUT open at fast_cold: Q3 peaks at 1.567 to 1.691 V (wide, VTUNE

@@ -85,7 +85,8 @@ table, in the datasheet, was not run again after the core was redrawn and
 its measured wiring resistance put into every simulated row. That resistance
 costs about 1.25 dB of wide-range output at slow_hot (note on the wiring's
 cost), and it takes the 90 uA point below the row. The output bench at
-slow_hot, VTUNE 0.2 V, no mismatch, on the tree of commit 412f5d7
+slow_hot, VTUNE 0.2 V, no mismatch, on the extracted core with its wiring
+resistance and every other block as a schematic, tree of commit 412f5d7
 (``signoff sim signoff/stork.toml output --corner slow_hot --samples 0 --at
 vtune=0.2 --at iref_dc=90u,100u``):
 
@@ -98,7 +99,7 @@ IREF       Wide range           Fine range
 
 The specification sets no IREF tolerance (100 uA +- 20 % is a goal of the
 STORK architecture, section Operating point and budgets) and every row holds
-at 100 uA, so no row is missed. The README, the datasheet and ``iref_range`` on the pending
-list now ask for 100 uA into the pin and say that 90 uA fails the output row
-at slow_hot. The other corners, the VCE rows and the tuning rows were not run
-away from 100 uA on this design.
+at 100 uA, so no row is missed. The README, the datasheet and ``iref_range``
+on the pending list now ask for 100 uA into the pin and say that 90 uA fails
+the output row at slow_hot. The other corners and the other benches were
+not run away from 100 uA on this design.
