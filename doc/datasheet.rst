@@ -1230,7 +1230,7 @@ row simulates, at its 27 C value with its temperature coefficient:
      - 0.056 ohm
      - 0.10 ohm
    * - each base, C2 to C1
-     - 0.077 ohm
+     - 0.093 ohm
      - 0.15 ohm
    * - each emitter bar to the axis (and 0.282 ohm in the kit's HBT cell)
      - 0.303 ohm

@@ -1463,7 +1463,7 @@ of commit 536fd5c and on the redrawn core.
        TopVia1.
      - A TopVia1 column along the whole C2 to C1 overlap.
      - Row ``wiring_base``.
-     - 1.227 to 0.077 ohm.
+     - 1.227 to 0.093 ohm.
    * - R50
      - medium
      - slow_hot: EN reaches the axis through a 1.2 um Metal3 link, 1.16 ohm

@@ -330,7 +330,8 @@ set base_u2 [expr {$base_u1 + 1.1}]
 mrect metal1 [expr {$q3_u - $base_u2 - 0.05}] [expr {$q3_y + 1.02}] [expr {$q3_u + $base_u2 + 0.05}] [expr {$q3_y + 1.5}]
 foreach {u1 u2} [list [expr {$q3_u - $base_u2}] [expr {$q3_u - $base_u1}] [expr {$q3_u + $base_u1}] [expr {$q3_u + $base_u2}]] {
     mrect metal1 [expr {$u1 - 0.05}] [expr {$q3_y + 1.02}] [expr {$u2 + 0.05}] [expr {$q3_y + 2.3}]
-    mstack $u1 [expr {$q3_y + 1.2}] $u2 [expr {$q3_y + 2.25}] 1 5
+    # the stack's metal2 stops 0.24 below the lower emitter bar (M2.e)
+    mstack $u1 [expr {$q3_y + 1.2}] $u2 [expr {$q3_y + 2.235}] 1 5
     mrect metal5 $u1 [expr {$q3_y + 1.15}] $u2 [expr {$c2_bottom - 0.4}]
 }
 
@@ -363,7 +364,9 @@ foreach {y1 y2} [list $e0_y1 $e0_y2 $v1_y1 $v1_y2 $e2_y1 $e2_y2] {
     }
     rect metal2 [expr {-$re_half}] [expr {$y1 - 0.05}] $re_half [expr {$y2 + 0.05}]
 }
-mrect metal1 [expr {$q3_u - $q3_e + 0.2}] [expr {$q3_y + 1.7}] [expr {$q3_u + $q3_e - 0.2}] $e0_y2
+# the lower emitter bar's reach down over the cell keeps 0.22 above the base strap, which
+# is wider than 0.3 (M1.e)
+mrect metal1 [expr {$q3_u - $q3_e + 0.2}] [expr {$q3_y + 1.72}] [expr {$q3_u + $q3_e - 0.2}] $e0_y2
 mrect via1 [expr {$q3_u - $q3_e + 0.25}] [expr {$q3_y + 1.75}] [expr {$q3_u + $q3_e - 0.25}] [expr {$e0_y2 - 0.05}]
 
 # emitters: metal2 from each emitter bar straight into the lower emitter bar, and a metal3
@@ -420,10 +423,11 @@ device cap_cmim xc1b $c1_u $c1_y w $c1_w l $c1_w
 rect metal5 -1.0 [expr {$c2_bottom - 0.6}] 1.0 [expr {$c2_y + 2.0}]
 
 # b1 and b2: the c2 top plate and the c1 bottom plate reach across the junction gap, and a
-# topvia1 array joins them along the whole overlap
+# topvia1 array joins them along the whole overlap; the c1 plate's metal5 keeps 0.6 from the
+# c2 bottom plate, which overhangs its mim by 0.6 and is wider than 10 um (M5.f)
 set jb_tm1 [expr {$c1_in + 0.2 - 1.65}]
-set jb_m5 [expr {$axis_gap / 2.0 + $c2_w + 0.85}]
-mrect metal6 [expr {$jb_m5 - 1.5}] [expr {$c2_bottom + 0.2}] $jb_tm1 [expr {$c2_bottom + $c2_w - 0.2}]
+set jb_m5 [expr {$axis_gap / 2.0 + $c2_w + 0.6 + 0.6}]
+mrect metal6 [expr {$axis_gap / 2.0 + $c2_w - 0.65}] [expr {$c2_bottom + 0.2}] $jb_tm1 [expr {$c2_bottom + $c2_w - 0.2}]
 mrect metal5 $jb_m5 [expr {$row_bottom - 0.6}] [expr {$c1_in + 0.2}] [expr {$row_bottom + $c1_w + 0.6}]
 mrect via5 $jb_m5 [expr {$row_bottom - 0.6}] [expr {$jb_tm1 - 0.32}] [expr {$c2_bottom + $c2_w - 0.52}]
 

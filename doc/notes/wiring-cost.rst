@@ -18,7 +18,8 @@ Fix
 ---
 Every RF path is drawn for a fraction of an ohm (design review, R47 to R51),
 and the ``wiring`` bench measures it on the GDS at 85 C (note on the wiring
-bench). Paths, before (layout of commit 536fd5c) and after:
+bench). Paths, before (layout of commit 536fd5c) and after (layout of commit
+919c8f7):
 
 =========================================  ===========  ===========  ======
 Path                                       Before (ohm)  After (ohm)  Budget

@@ -92,14 +92,14 @@ The sign-off's extraction is capacitance only, so the series resistance of the R
 | each varactor pair, gate node to gate node through the channels | 0.600 ohm wide, 0.884 ohm fine | 1.0 ohm | the bottom plate of each coupling capacitor and the gates, and each half's source and drain and the control net on the axis |
 | each TP and TN bridge to the top plate of its C1 | 0.109 ohm | 0.25 ohm | TP (TN) and the top plate of C1B (C1A) |
 | each C1 top plate to the CT beside it | 0.056 ohm | 0.10 ohm | the top plate of C1B (C1A) and the bottom plate of CTB (CTA) |
-| each base, C2 top plate to C1 bottom plate | 0.077 ohm | 0.15 ohm | the top plate of C2A (C2B) and the rest of b1 (b2) |
+| each base, C2 top plate to C1 bottom plate | 0.093 ohm | 0.15 ohm | the top plate of C2A (C2B) and the rest of b1 (b2) |
 | each emitter bar to the axis | 0.303 ohm, and 0.282 ohm in the kit's HBT cell | 0.40 ohm | each emitter and EN |
 
 `make extracted` writes signoff's extraction, a copy with the fingers of each MOS device merged (`layout/merge_devices.tcl`), that copy with each varactor's source and drain junction as drawn (`layout/set_junctions.tcl`, because Magic adds the control node's Metal1 to one finger's junction; note on the varactor junctions), and that one with the resistor of each path, at its 27 C value with its temperature coefficient (`layout/add_wiring.tcl`). `signoff/stork.toml` simulates the last, `build/merged/stork_core.spice`; `-D core=build/merged/stork_core.plain.spice` runs a bench without the wiring resistance. At slow_hot, wide, VTUNE 0.2 V the resistance costs 1.25 dB of output, and each group of paths more than a tenth of the row's margin (note on the wiring's cost).
 
 ![stork_core layout](doc/stork_core_layout.png)
 
-The drawn core is 161.4 x 117.3 um, and signoff gives its area as 19,203 um2 (`signoff run signoff/stork_core.toml --only drc,lvs` on the tree of this layout). The redraw for the wiring resistance made it 19 um taller, for the taller band of the bridges, and 2 um wider, for the varactor pairs.
+The drawn core is 161.4 x 117.3 um, and signoff gives its area as 19,203 um2 (`signoff run signoff/stork_core.toml --only drc,lvs` on the tree of this layout). The redraw for the wiring resistance made it 19 um taller, for the taller band of the bridges, and 2 um wider, for the varactor pairs. The kit's deck as signoff runs it does not report the space beside a wide line (M1.e, M2.e, M5.f) at three places of the core, which a probe run here by hand did find; those spaces now meet the rules (note on spaces beside wide lines).
 
 stork_ctrl is placed and routed by the kit's stock OpenROAD flow (`rtl/flow/`) in a die of 140 x 140 um, which the kit's power ring needs, with its cells in the middle of the 100 x 100 um core and fill around them. `make ctrl-flow` and `make ctrl-picture` on the tree of commit 6e5464d made the picture below.
 
