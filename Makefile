@@ -119,7 +119,8 @@ doc/stork_ctrl_layout.png: $(CTRL_GDS) layout/picture.py
 clean:
 	rm -rf build
 
-test:
+# one test holds the benches' start to the device names of the simulated core
+test: extracted
 	python3 -m pytest -q tests
 
 vco: netlists ctrl-netlist layout extracted

@@ -1,13 +1,7 @@
 STORK tank common-mode impedance and centre-tap decoupling at the operating point
 .param vtune=0.6
 .include benches/ports.spice
-
-* newton starts near the operating point of the tail, the buffer and the seven hbts' temperature
-* rise (in kelvin), because from the default start it reaches nan at the hot corners and falls back
-* to gmin stepping; the buffer's two cells go by the names that the extraction gives them
-.nodeset v(xdut.en)=0.35 v(xdut.xcore.cn)=0.93 v(xdut.vbuf)=0.97
-.nodeset v(xdut.xcore.xpair_xq1.t)=5 v(xdut.xcore.xpair_xq2.t)=5 v(xdut.xcore.x307.t)=10 v(xdut.xcore.x308.t)=10
-.nodeset v(xdut.xbias.xqb.t)=7 v(xdut.xdivider.xtap.xqn.t)=6 v(xdut.xdivider.xtap.xqp.t)=6
+.include benches/vco_start.spice
 
 * equal currents into both tank nodes: the common mode alone
 itp 0 xdut.tp dc 0 ac 1

@@ -1,6 +1,7 @@
 STORK tuning bench: carrier frequency against VTUNE in both ranges
 .param vtune=0.6
 .include benches/ports.spice
+.include benches/vco_start.spice
 .options klu
 
 * start near the limit cycle: 56 mV across the tank loss sets about the peak inductor current

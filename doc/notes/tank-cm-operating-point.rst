@@ -60,9 +60,13 @@ cm_resonance_ghz reads 22.45, 22.35, 22.55, 22.60 and 22.45 GHz at the five
 corners in both runs. The worst cm_band_ohm, the figure of the stretch row
 review_cm_impedance, is now 42.751 ohm at slow_cold.
 
-With the buffer redrawn as two cells the nodeset's node for Q3 no longer
-existed, because the extraction names the two parallel cells by number (X307
-and X308). The bench now starts each cell at 10 K, half of the single
-cell's 21 K, by the names that the extraction gives them, and every corner
-still converges in Newton's first attempt (tank_cm bench on the drawn core of
-commit a935a70, every corner).
+The start is now ``benches/vco_start.spice``, which the output and tuning
+benches share: EN 0.40 V, CN 0.85 V, VBUF 0.90 V, and rises of 4.5 K in Q1
+and Q2, 8 K in each of the buffer's two cells (by the names that the
+extraction gives them, X601 and X602, which ``tests/test_vco_start.py`` holds
+to the simulated core), 8 K in the buffer bias transistor and 4.5 K in each
+tap transistor, between the operating points of the five corners. Every
+corner converges in Newton's first attempt, with no singular matrix, gmin
+stepping, source stepping or transient fallback in the log, and the worst
+cm_band_ohm is 38.095 ohm at slow_cold (``signoff sim signoff/stork.toml tank_cm --corner CORNER --samples 0`` on the
+layout of the note on spaces beside wide lines, each corner).
