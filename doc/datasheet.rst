@@ -187,9 +187,9 @@ start-up rows and the mismatch samples were not run away from 100 uA, and
 neither was the VSWR 2 circle below 100 uA.
 
 On the present design the wide-range output at slow_hot, VTUNE 0.2 V, fails
-the -10 dBm row at 90 uA, so IREF must be 100 uA: -10.69 dBm at 90 uA against
--9.18 dBm at 100 uA (output bench on the extracted core with its wiring
-resistance, tree of commit 412f5d7; the note on the IREF range gives the
+the -10 dBm row at 90 uA, so IREF must be 100 uA: -10.66 dBm at 90 uA against
+-9.16 dBm at 100 uA (output bench on the extracted core with its wiring
+resistance, tree of commit d137002; the note on the IREF range gives the
 run). No other corner or bench was run away from 100 uA on this design. The
 goal of 100 uA +- 20 % is not met (design review OS1).
 

@@ -1137,9 +1137,9 @@ the two cells, which was not drawn yet.
      - Stretch rows ``review_iref_low_wide``, ``review_iref_low_fine``,
        ``review_iref_high_vce`` and ``review_iref_high_oxide`` in
        ``make margins``, and ``make iref-range`` at every corner.
-     - -10.69 dBm at 90 uA (wide, slow_hot, VTUNE 0.2 V, missed), so IREF
+     - -10.66 dBm at 90 uA (wide, slow_hot, VTUNE 0.2 V, missed), so IREF
        must be 100 uA (``signoff sim`` of the output bench on the extracted
-       core with its wiring resistance, tree of commit 412f5d7; note on the
+       core with its wiring resistance, tree of commit d137002; note on the
        IREF range).
    * - OS2
      - low

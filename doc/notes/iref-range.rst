@@ -86,15 +86,15 @@ its measured wiring resistance put into every simulated row. That resistance
 costs about 1.25 dB of wide-range output at slow_hot (note on the wiring's
 cost), and it takes the 90 uA point below the row. The output bench at
 slow_hot, VTUNE 0.2 V, no mismatch, on the extracted core with its wiring
-resistance and every other block as a schematic, tree of commit 412f5d7
+resistance and every other block as a schematic, tree of commit d137002
 (``signoff sim signoff/stork.toml output --corner slow_hot --samples 0 --at
 vtune=0.2 --at iref_dc=90u,100u``):
 
 =========  ===================  ===================
 IREF       Wide range           Fine range
 =========  ===================  ===================
-90 uA      -10.69 dBm (missed)  -7.36 dBm
-100 uA     -9.18 dBm            -6.06 dBm
+90 uA      -10.66 dBm (missed)  -7.34 dBm
+100 uA     -9.16 dBm            -6.05 dBm
 =========  ===================  ===================
 
 The specification sets no IREF tolerance (100 uA +- 20 % is a goal of the

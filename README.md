@@ -40,42 +40,42 @@ STORK is a 24 GHz push-push LC VCO for a body-worn contactless vital-sign radar 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash .ci/run` on a clean clone, commit 919c8f7), with the drawn stork_core extracted by Magic (capacitance only, its fingers merged, its varactors' junctions as drawn and the measured resistance of its RF wiring put in; see the section Layout), stork_ctrl as the kit's transistor netlists of its synthesised cells and every other block as a schematic. Every bench feeds VDD and VDDD each through 0.1 ohm in series with 0.5 nH. The tank line, feed, centre-tap and EN loop inductance and the line, feed and centre-tap loss that extraction cannot see are estimates in `spice/stork.spice`. Limit is the specification's. Typical is the figure at tt and VTUNE 0.6 V, or at the point that the row names, and for a figure taken over the whole VTUNE span (a tuning range, a gain ratio or the model's error) it is that figure at tt. Worst is the worst value over the five corners of the lock, tt, slow_cold (ss, 1.14 V, -20 C), fast_hot (ff, 1.26 V, 85 C), slow_hot (ss, 1.14 V, 85 C) and fast_cold (ff, 1.26 V, -20 C), and over the VTUNE points and mismatch samples that the row has. Where gives the corner and VTUNE point of the worst value, or tt for a row that is judged at tt alone. Every row runs with the prescaler's tap and first stage on the tank, the first stage loaded by the second stage's clock inputs as series RC (note on the prescaler front's load), and the divider, vco, power and startup benches with the whole prescaler. stork_ctrl runs as transistors in the power bench and in the divider bench's third pass, which reads DIVOUT, and the other whole-prescaler runs load DIV32 with the input stage of its clock pins alone (note on stork_ctrl as transistors). The buffer is two cells of eight emitters with a replica bias of one sixteenth, a 30 ohm load feed and a 300 pH load (design review, section Output stage with two cells and a replica bias, and the note on the load inductor's retune). The core was redrawn for the series resistance of its RF paths, and the tank re-centred on it with CT, VPARK and the tank coupling (k = 0.45; notes on the wiring's cost and on the varactor junctions).
+Every figure below comes from one run of `signoff run signoff/stork.toml` (`bash .ci/run` on a clean clone, commit d137002), with the drawn stork_core extracted by Magic (capacitance only, its fingers merged, its varactors' junctions as drawn and the measured resistance of its RF wiring put in; see the section Layout), stork_ctrl as the kit's transistor netlists of its synthesised cells and every other block as a schematic. Every bench feeds VDD and VDDD each through 0.1 ohm in series with 0.5 nH. The tank line, feed, centre-tap and EN loop inductance and the line, feed and centre-tap loss that extraction cannot see are estimates in `spice/stork.spice`. Limit is the specification's. Typical is the figure at tt and VTUNE 0.6 V, or at the point that the row names, and for a figure taken over the whole VTUNE span (a tuning range, a gain ratio or the model's error) it is that figure at tt. Worst is the worst value over the five corners of the lock, tt, slow_cold (ss, 1.14 V, -20 C), fast_hot (ff, 1.26 V, 85 C), slow_hot (ss, 1.14 V, 85 C) and fast_cold (ff, 1.26 V, -20 C), and over the VTUNE points and mismatch samples that the row has. Where gives the corner and VTUNE point of the worst value, or tt for a row that is judged at tt alone. Every row runs with the prescaler's tap and first stage on the tank, the first stage loaded by the second stage's clock inputs as series RC (note on the prescaler front's load), and the divider, vco, power and startup benches with the whole prescaler. stork_ctrl runs as transistors in the power bench and in the divider bench's third pass, which reads DIVOUT, and the other whole-prescaler runs load DIV32 with the input stage of its clock pins alone (note on stork_ctrl as transistors). The buffer is two cells of eight emitters with a replica bias of one sixteenth, a 30 ohm load feed and a 300 pH load (design review, section Output stage with two cells and a replica bias, and the note on the load inductor's retune). The core was redrawn for the series resistance of its RF paths, and the tank re-centred on it with CT, VPARK and the tank coupling (k = 0.45; notes on the wiring's cost and on the varactor junctions).
 
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
-| carrier, wide range, VTUNE 0.6 V | at least -10 dBm | -3.0 dBm at 23.54 GHz | -6.1 dBm | slow_hot |
+| carrier, wide range, VTUNE 0.6 V | at least -10 dBm | -3.0 dBm at 23.54 GHz | -6.0 dBm | slow_hot |
 | wide tuning range | at least 6 % | 8.6 % | 7.0 % | fast_hot |
-| wide range at typical | 24.00 to 24.25 GHz covered | 23.205 to 25.284 GHz | | tt |
+| wide range at typical | 24.00 to 24.25 GHz covered | 23.207 to 25.287 GHz | | tt |
 | fine tuning range | at least 250 MHz | 335 MHz | 271 MHz | fast_hot |
 | fine over wide peak tuning gain | at most 0.25 | 0.160 | 0.163 | slow_cold |
-| fine range at typical | contains 24.125 GHz | 23.956 to 24.290 GHz | | tt |
+| fine range at typical | contains 24.125 GHz | 23.959 to 24.294 GHz | | tt |
 | output, wide range, VTUNE 0.2, 0.6, 1.0 V | at least -10 dBm | -3.0 dBm | -9.2 dBm | slow_hot, VTUNE 0.2 V |
-| output, fine range, VTUNE 0.2, 0.6, 1.0 V | at least -10 dBm | -2.0 dBm | -6.1 dBm | slow_hot, VTUNE 0.2 V |
-| peak VCE of every HBT, VTUNE 0.2 to 1.0 V in 0.1 V steps | below 1.5 V at fast_hot | | 1.146 V | fast_hot, VTUNE 0.9 V |
+| output, fine range, VTUNE 0.2, 0.6, 1.0 V | at least -10 dBm | -2.0 dBm | -6.0 dBm | slow_hot, VTUNE 0.2 V |
+| peak VCE of every HBT, VTUNE 0.2 to 1.0 V in 0.1 V steps | below 1.5 V at fast_hot | | 1.147 V | fast_hot, VTUNE 0.9 V |
 | fundamental at the output, wide range, 8 samples at VTUNE 0.2, 0.6, 1.0 V | at most -15 dBc | | -37.8 dBc | tt, VTUNE 1.0 V |
 | fundamental at the output, fine range, 8 samples at VTUNE 0.2, 0.6, 1.0 V | at most -15 dBc | | -40.4 dBc | tt, VTUNE 1.0 V |
-| start-up, wide range, 8 samples, VTUNE 0.2 and 1.0 V | at least -13 dBm | | -7.9 dBm | slow_cold, VTUNE 0.2 V |
+| start-up, wide range, 8 samples, VTUNE 0.2 and 1.0 V | at least -13 dBm | | -7.8 dBm | slow_cold, VTUNE 0.2 V |
 | start-up, fine range, 8 samples, VTUNE 0.2 and 1.0 V | at least -13 dBm | | -5.0 dBm | slow_cold, VTUNE 0.2 V |
 | total power, VDD, VDDD and IREF, stork_ctrl running | at most 30 mW | 26.6 mW | | tt |
 | phase noise at 1 MHz (stretch, Leeson estimate from .noise) | at most -92 dBc/Hz | -99.0 dBc/Hz | -98.3 dBc/Hz | slow_hot |
 | model against the extracted transistors, wide range, VTUNE 0.2 to 1.0 V | within 1 % | 0.52 % | 0.77 % | slow_cold |
-| model against the extracted transistors, fine range, VTUNE 0.2 to 1.0 V | within 1 % | 0.10 % | 0.28 % | fast_hot |
+| model against the extracted transistors, fine range, VTUNE 0.2 to 1.0 V | within 1 % | 0.11 % | 0.29 % | fast_hot |
 | carrier at RFOUT over DIV32, both ranges, VTUNE 0.2 and 1.0 V | 31.98 to 32.02 | 32.000 | 31.999 | slow_cold |
-| carrier at RFOUT over DIVOUT, DIV 0, wide range, VTUNE 0.2 and 1.0 V | 63.95 to 64.05 | 64.000 | 63.996 | slow_cold, VTUNE 1.0 V |
+| carrier at RFOUT over DIVOUT, DIV 0, wide range, VTUNE 0.2 and 1.0 V | 63.95 to 64.05 | 64.000 | 63.995 | fast_hot, VTUNE 0.2 V |
 | stork_ctrl against its behavioural model in Icarus, RTL and gate-level netlist | 0 failures | 0 | | |
 | stork_ctrl's outputs unknown after reset, in Icarus | 0 | 0 | | |
 | DRC violations of the routed stork_ctrl | 0 | 0 | | |
 | worst setup slack of stork_ctrl, 1.1 ns, 5 % derate | at least 0 ns | | +0.072 ns | slow Liberty corner |
 | worst hold slack of stork_ctrl, 5 % derate | at least 0 ns | | +0.112 ns | fast Liberty corner |
 
-The project adds binding rows of its own, from the same run: every HBT's peak VCE at most 1.5 V at fast_cold over the nine VTUNE points (1.316 V, VTUNE 0.8 V), with RFOUT into VSWR 2 at four phases (100, 40 + 30j, 25 and 40 - 30j ohm) at both fast corners (1.433 V, fast_cold, VTUNE 0.8 V; 1.240 V at fast_hot, VTUNE 0.9 V), Q3's collector current at most 0.3 mA for each of its 80 collector contacts at both fast corners (0.205 mA, fast_hot), the varactors' peak gate-to-channel and gate-to-bulk voltage at most 1.65 V, the thin-oxide rating, at both fast corners (1.518 V, fast_cold, VTUNE 1.0 V), and the drawn core's wiring within the budgets of the section Layout (the worst cut of its RF paths at 0.11 of its rating). For the prescaler they hold DIV32's duty cycle within 40 to 60 % (49.72 to 50.37 %) and that of cml_to_cmos driven alone, loaded by the input stage of stork_ctrl's 19 clock pins, within 5 % of 50 % (at most 1.0 %, slow_cold, at 0.35 and 0.81 GHz, without mismatch; design review B3), the largest divider product at RFOUT within 2 GHz of the carrier at most -30 dBc (-92.3 dBc, tt, VTUNE 0.2 V), the ratio's error 13 to 21 ns after power-on within 0.1 % for every start-up sample at slow_cold (at most 0.0123 %), the current from VDDD at most 6 mA at tt with stork_ctrl running (5.89 mA, 0.35 mA above commit 54b9457, whose benches loaded DIV32 with the clock inverters of four flip-flops in place of stork_ctrl), the tap's load at most 10 fF and 0.1 mS per side (4.75 fF and 0.033 mS), and the first stage dividing with at most 150 mV per side over 10.5 to 13.5 GHz (127.8 mV, fast_hot, 10.5 GHz). stork_ctrl's own rows come from its command benches: ctrl_rtl runs the self-checking bench and the reset test in Icarus on the RTL and on the gate-level netlist of its synthesis, and ctrl_flow runs the kit's stock OpenROAD flow, which places 51 cells (19 flip-flops, 1300.9 um2 of cells) and routes them with no violation. The output spans 9.8 dB over the five corners, both ranges and the VTUNE points of the output rows (-9.18 dBm at slow_hot, wide, VTUNE 0.2 V, to +0.64 dBm at fast_cold, wide, VTUNE 1.0 V), which is above the 6 dB that the architecture aims at and stands on the pending list with its attempts. The buffer carries 7.60 to 16.45 mA at its DC point with its collector fed as in the VCO, 15.98 to 16.06 times the replica's current (`buffer_dc`, the buffer and its bias as schematics). After power-on at slow_cold the carrier settles within 2 MHz of its final value 10.1 to 14.6 ns after the supply ramp starts in the wide range and 15.8 to 17.0 ns in the fine range, and DIV32 within 0.1 % of the carrier over 32 from 10.0 to 13.3 ns (startup bench; the datasheet's wake-up table).
+The project adds binding rows of its own, from the same run: every HBT's peak VCE at most 1.5 V at fast_cold over the nine VTUNE points (1.318 V, VTUNE 0.8 V), with RFOUT into VSWR 2 at four phases (100, 40 + 30j, 25 and 40 - 30j ohm) at both fast corners (1.434 V, fast_cold, VTUNE 0.8 V; 1.241 V at fast_hot, VTUNE 0.9 V), Q3's collector current at most 0.3 mA for each of its 80 collector contacts at both fast corners (0.205 mA, fast_hot), the varactors' peak gate-to-channel and gate-to-bulk voltage at most 1.65 V, the thin-oxide rating, at both fast corners (1.518 V, fast_cold, VTUNE 1.0 V), and the drawn core's wiring within the budgets of the section Layout (the worst cut of its RF paths at 0.11 of its rating). For the prescaler they hold DIV32's duty cycle within 40 to 60 % (49.72 to 50.37 %) and that of cml_to_cmos driven alone, loaded by the input stage of stork_ctrl's 19 clock pins, within 5 % of 50 % (at most 1.0 %, slow_cold, at 0.35 and 0.81 GHz, without mismatch; design review B3), the largest divider product at RFOUT within 2 GHz of the carrier at most -30 dBc (-88.3 dBc, slow_hot, VTUNE 1.0 V), the ratio's error 13 to 21 ns after power-on within 0.1 % for every start-up sample at slow_cold (at most 0.0107 %), the current from VDDD at most 6 mA at tt with stork_ctrl running (5.89 mA, 0.35 mA above commit 54b9457, whose benches loaded DIV32 with the clock inverters of four flip-flops in place of stork_ctrl), the tap's load at most 10 fF and 0.1 mS per side (4.75 fF and 0.033 mS), and the first stage dividing with at most 150 mV per side over 10.5 to 13.5 GHz (127.8 mV, fast_hot, 10.5 GHz). stork_ctrl's own rows come from its command benches: ctrl_rtl runs the self-checking bench and the reset test in Icarus on the RTL and on the gate-level netlist of its synthesis, and ctrl_flow runs the kit's stock OpenROAD flow, which places 51 cells (19 flip-flops, 1300.9 um2 of cells) and routes them with no violation. The output spans 9.8 dB over the five corners, both ranges and the VTUNE points of the output rows (-9.16 dBm at slow_hot, wide, VTUNE 0.2 V, to +0.65 dBm at fast_cold, wide, VTUNE 1.0 V), which is above the 6 dB that the architecture aims at and stands on the pending list with its attempts. The buffer carries 7.60 to 16.45 mA at its DC point with its collector fed as in the VCO, 15.98 to 16.06 times the replica's current (`buffer_dc`, the buffer and its bias as schematics). After power-on at slow_cold the carrier settles within 2 MHz of its final value 10.1 to 14.6 ns after the supply ramp starts in the wide range and 15.8 to 17.0 ns in the fine range, and DIV32 within 0.1 % of the carrier over 32 from 10.0 to 13.3 ns (startup bench; the datasheet's wake-up table).
 
 The mismatch samples draw one variation for each merged group of fingers, which overstates the length and width mismatch of the varactors and the range switch (see the note on extracted fingers).
 
-The drawn core alone (`signoff run signoff/stork_core.toml`, same run, with signoff's own extraction, without the wiring resistance, and the whole prescaler in the vco bench) gives -3.6 dBm at 23.64 GHz at tt, -3.5 dBm at 23.47 GHz at slow_cold, -4.0 dBm at 24.13 GHz at fast_hot, -5.8 dBm at 23.27 GHz at slow_hot and -2.1 dBm at 24.14 GHz at fast_cold for the same carrier row (frequencies as the vco bench's 3 ps step reads them, about 0.4 % low), with zero DRC errors and an LVS match, and ends in SIGNOFF PASS.
+The drawn core alone (`signoff run signoff/stork_core.toml`, same run, with signoff's own extraction, without the wiring resistance, and the whole prescaler in the vco bench) gives -3.5 dBm at 23.65 GHz at tt, -3.5 dBm at 23.47 GHz at slow_cold, -4.0 dBm at 24.14 GHz at fast_hot, -5.8 dBm at 23.27 GHz at slow_hot and -2.1 dBm at 24.15 GHz at fast_cold for the same carrier row (frequencies as the vco bench's 3 ps step reads them, about 0.4 % low), with zero DRC errors and an LVS match, and ends in SIGNOFF PASS.
 
-Stretch rows that are printed as missed, each with its worst figure from the same run: the varactor oxide against the 1.5 V budget in the section Operating point and budgets of the STORK architecture (1.518 V, fast_cold, VTUNE 1.0 V), the common-mode impedance of the tank over 22.5 to 25.9 GHz (38.1 ohm against a 60 ohm budget, slow_cold), the carrier at CN (25.1 mV against 65 mV, slow_cold, VTUNE 0.2 V, a budget that assumed the earlier buffer's gain of 2.6), the saturation of the core pair at the fast corners (lowest VCE 0.203 V against 0.3 V at fast_hot, highest forward base-collector voltage 0.657 V against 0.5 V at fast_cold, both at VTUNE 1.0 V) and of Q3 (lowest VCE 0.256 V against 0.3 V, fast_cold, VTUNE 1.0 V; note on the buffer's saturation), the clock that the divider tap gives the first stage (68 mV per side against the architecture's 150 mV, slow_cold; design review P1, and `tap_clock` on the pending list), Q3's peak VCE with RFOUT open (1.675 V, fast_cold, VTUNE 0.8 V, against 1.5 V; design review OS2), the load pulling over the four VSWR 2 phases (66.2 MHz peak to peak at tt against 25 MHz), the replica ratio's spread under mismatch (sigma 5.9 % of the mean over eight samples at tt against 3.3 %; design review OS3), the supply pushing (-3076 MHz/V wide and -1682 MHz/V fine at tt against 590 MHz/V) and the phase noise that 30 nV/rtHz on VDD adds through it (-83.7 and -88.9 dBc/Hz against -98 dBc/Hz; design review R28), and the output margin target in the wide range (-9.18 dBm at slow_hot, VTUNE 0.2 V, against -8.5 dBm, which the wiring resistance costs; note on the wiring's cost). The saturation budget of the core pair is still missed after three recorded attempts (see the note on core saturation). Met among the new ones: the tank's common-mode resonance (22.1 GHz at slow_cold against at least 21.7 GHz, with k = 0.45), the return loss at RFOUT (11.7 dB at tt, small signal), the replica ratio at five corners (15.98 to 16.06 against 16 +- 10 %), and the second harmonic near 48 GHz at RFOUT (at most -24.1 dBc, fast_hot). The other margin targets at all five corners (fine-range output at least -8.5 dBm, every VCE at most 1.44 V) and 150 MHz of fine range either side of 24.125 GHz at tt (23.956 and 24.290 GHz) are met. The IREF stretch rows run in `make margins`. In the run of commit 678baaf the wide-range output at 80 uA missed (-11.17 dBm at slow_hot, VTUNE 0.2 V; design review OS1), and the fine-range output at 80 uA (at least -7.86 dBm, slow_hot) and the peak VCE and varactor oxide at 120 uA (1.435 V and 1.593 V, fast_cold) were met. The tolerance rows of the tank, the EN loop and 1 nH of supply wiring now run in `make margins`, and their last figures, from the run of commit 0dfea92 before the prescaler, are in the datasheet.
+Stretch rows that are printed as missed, each with its worst figure from the same run: the varactor oxide against the 1.5 V budget in the section Operating point and budgets of the STORK architecture (1.518 V, fast_cold, VTUNE 1.0 V), the common-mode impedance of the tank over 22.5 to 25.9 GHz (38.1 ohm against a 60 ohm budget, slow_cold), the carrier at CN (25.2 mV against 65 mV, slow_cold, VTUNE 0.2 V, a budget that assumed the earlier buffer's gain of 2.6), the saturation of the core pair at the fast corners (lowest VCE 0.203 V against 0.3 V at fast_hot, highest forward base-collector voltage 0.657 V against 0.5 V at fast_cold, both at VTUNE 1.0 V) and of Q3 (lowest VCE 0.255 V against 0.3 V, fast_cold, VTUNE 1.0 V; note on the buffer's saturation), the clock that the divider tap gives the first stage (68 mV per side against the architecture's 150 mV, slow_cold; design review P1, and `tap_clock` on the pending list), Q3's peak VCE with RFOUT open (1.675 V, fast_cold, VTUNE 0.8 V, against 1.5 V; design review OS2), the load pulling over the four VSWR 2 phases (66.4 MHz peak to peak at tt against 25 MHz), the replica ratio's spread under mismatch (sigma 5.9 % of the mean over eight samples at tt against 3.3 %; design review OS3), the supply pushing (-3077 MHz/V wide and -1683 MHz/V fine at tt against 590 MHz/V) and the phase noise that 30 nV/rtHz on VDD adds through it (-83.7 and -88.9 dBc/Hz against -98 dBc/Hz; design review R28), and the output margin target in the wide range (-9.16 dBm at slow_hot, VTUNE 0.2 V, against -8.5 dBm, which the wiring resistance costs; note on the wiring's cost). The saturation budget of the core pair is still missed after three recorded attempts (see the note on core saturation). Met among the new ones: the tank's common-mode resonance (22.1 GHz at slow_cold against at least 21.7 GHz, with k = 0.45), the return loss at RFOUT (11.7 dB at tt, small signal), the replica ratio at five corners (15.98 to 16.06 against 16 +- 10 %), and the second harmonic near 48 GHz at RFOUT (at most -24.1 dBc, fast_hot). The other margin targets at all five corners (fine-range output at least -8.5 dBm, every VCE at most 1.44 V) and 150 MHz of fine range either side of 24.125 GHz at tt (23.959 and 24.294 GHz) are met. The IREF stretch rows run in `make margins`. In the run of commit 678baaf the wide-range output at 80 uA missed (-11.17 dBm at slow_hot, VTUNE 0.2 V; design review OS1), and the fine-range output at 80 uA (at least -7.86 dBm, slow_hot) and the peak VCE and varactor oxide at 120 uA (1.435 V and 1.593 V, fast_cold) were met. The tolerance rows of the tank, the EN loop and 1 nH of supply wiring now run in `make margins`, and their last figures, from the run of commit 0dfea92 before the prescaler, are in the datasheet.
 
 The datasheet (`doc/datasheet.rst`) describes STORK for a chip designer, with its electrical characteristics over the corners, tuning curves, output power against VTUNE and application notes. The frequency model (`model/`, described in `doc/model.rst`) predicts the carrier from block simulations alone: the tank of `spice/inductors.spice` and `spice/stork.spice`, the leaf cells of stork_core driven by a floating sine across TP and TN, and the capacitance of the extracted core. The `model` bench compares it with the extracted transistors at five VTUNE points per range at every corner. The largest term it leaves out is the difference between the drawn varactors, 93 devices of one finger, and the schematic's one device of 93 fingers, which makes it read low at VTUNE 0.2 V and high at 1.0 V in the wide range (hand runs of the drawn core at the model's drive on commit 1e23b8e, in the model's documentation).
 
@@ -112,7 +112,7 @@ Two commands do the whole set-up on a fresh machine of this kind, from the proje
     make vco          # netlists, stork_ctrl's netlist and the drawn core, then the VCO at typical: carrier frequency and power
     bash .ci/run      # installs make, patch, tcllib, time, numpy and pytest, then `make check`, as CI does
 
-`make check` is the test command. It builds every netlist from the xschem sources, stork_ctrl's transistor netlist from its RTL and the drawn core from its Magic script, then runs `signoff run signoff/stork.toml` whole and, beside it, the tests of the measurement and model code (`make test`, which builds the drawn core first, because one test holds the VCO benches' start, `benches/vco_start.spice`, to the device names of the simulated core) and `signoff run` of every other configuration in `signoff/`, whose logs it prints after it, and prints `signoff/pending`. The whole `.ci/run` was timed on clean clones with an empty HOME and `../shared` beside them, each alone on one machine (`/usr/bin/time -v`, user plus system). In one session on its 8 cores, one right after the other, commit d994fec took 1399 s and 146.9 CPU-minutes and commit 803bb55 1105 s and 120.9 CPU-minutes, 0.82 of d994fec, above the 0.75 aimed at (pending item `ci_cost`). The machine's speed moves by up to a third within a day, so only such pairs are compared: in an earlier session commit edec097, the first with stork_ctrl, took 2524 s and 245.4 CPU-minutes and commit 7b7df8a, with the benches of d994fec, 1716 s and 181.3. Every row, corner, mismatch sample and VTUNE point stays, and every binding figure lies within a tenth of its margin of the run before, except the peak VCE at fast_cold, which the output bench had read from an extrapolated first row (note on the cost of the sign-off, which gives the CPU time of every bench). Under `taskset -c 0,1` commit 803bb55 passed in 3586 s (59.8 minutes) and 117.6 CPU-minutes, within the 75 minutes aimed at there. In an earlier session a clean clone of commit f8015ef, whose benches are those of 7b7df8a, passed the same way in 6333 s (105.5 minutes) and 204.3 CPU-minutes.
+`make check` is the test command. It builds every netlist from the xschem sources, stork_ctrl's transistor netlist from its RTL and the drawn core from its Magic script, then runs `signoff run signoff/stork.toml` whole and, beside it, the tests of the measurement and model code (`make test`, which builds the drawn core first, because one test holds the VCO benches' start, `benches/vco_start.spice`, to the device names of the simulated core) and `signoff run` of every other configuration in `signoff/`, whose logs it prints after it, and prints `signoff/pending`. The whole `.ci/run` was timed on clean clones with an empty HOME and `../shared` beside them, each alone on one machine (`/usr/bin/time -v`, user plus system). In one session on its 8 cores, one right after the other, commit d994fec took 1399 s and 146.9 CPU-minutes and commit 803bb55 1105 s and 120.9 CPU-minutes, 0.82 of d994fec, above the 0.75 aimed at (pending item `ci_cost`). The machine's speed moves by up to a third within a day, so only such pairs are compared: in an earlier session commit edec097, the first with stork_ctrl, took 2524 s and 245.4 CPU-minutes and commit 7b7df8a, with the benches of d994fec, 1716 s and 181.3. Every row, corner, mismatch sample and VTUNE point stays, and every binding figure lies within a tenth of its margin of the run before, except the peak VCE at fast_cold, which the output bench had read from an extrapolated first row (note on the cost of the sign-off, which gives the CPU time of every bench). In a later session, on the same 8 cores, commit fc49611 took 1216 s and 136.1 CPU-minutes and commit d137002, with the spaces beside wide lines and the VCO benches' start, 1226 s and 136.3 CPU-minutes, 1.00 of it (that day's machine ran these benches at about half the speed of the session of 803bb55). Under `taskset -c 0,1` commit 803bb55 passed in 3586 s (59.8 minutes) and 117.6 CPU-minutes, within the 75 minutes aimed at there. In an earlier session a clean clone of commit f8015ef, whose benches are those of 7b7df8a, passed the same way in 6333 s (105.5 minutes) and 204.3 CPU-minutes.
 
 `signoff` is a tool that this project needs and does not contain. It is installed on the machines of this kind, together with xschem, ngspice, Magic, KLayout, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
