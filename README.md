@@ -112,7 +112,7 @@ Two commands do the whole set-up on a fresh machine of this kind, from the proje
     make vco          # netlists, stork_ctrl's netlist and the drawn core, then the VCO at typical: carrier frequency and power
     bash .ci/run      # installs make, patch, tcllib, time, numpy and pytest, then `make check`, as CI does
 
-`make check` is the test command. It builds every netlist from the xschem sources, stork_ctrl's transistor netlist from its RTL and the drawn core from its Magic script, then runs `signoff run signoff/stork.toml` whole and, beside it, the tests of the measurement and model code (`make test`, which builds the drawn core first, because one test holds the VCO benches' start, `benches/vco_start.spice`, to the device names of the simulated core) and `signoff run` of every other configuration in `signoff/`, whose logs it prints after it, and prints `signoff/pending`. The whole `.ci/run` was timed on clean clones with an empty HOME and `../shared` beside them, each alone on one machine (`/usr/bin/time -v`, user plus system). In one session on its 8 cores, one right after the other, commit d994fec took 1399 s and 146.9 CPU-minutes and commit 803bb55 1105 s and 120.9 CPU-minutes, 0.82 of d994fec, above the 0.75 aimed at (pending item `ci_cost`). The machine's speed moves by up to a third within a day, so only such pairs are compared: in an earlier session commit edec097, the first with stork_ctrl, took 2524 s and 245.4 CPU-minutes and commit 7b7df8a, with the benches of d994fec, 1716 s and 181.3. Every row, corner, mismatch sample and VTUNE point stays, and every binding figure lies within a tenth of its margin of the run before, except the peak VCE at fast_cold, which the output bench had read from an extrapolated first row (note on the cost of the sign-off, which gives the CPU time of every bench). In a later session, on the same 8 cores, commit fc49611 took 1216 s and 136.1 CPU-minutes and commit d137002, with the spaces beside wide lines and the VCO benches' start, 1226 s and 136.3 CPU-minutes, 1.00 of it (that day's machine ran these benches at about half the speed of the session of 803bb55). Under `taskset -c 0,1` commit 803bb55 passed in 3586 s (59.8 minutes) and 117.6 CPU-minutes, within the 75 minutes aimed at there. In an earlier session a clean clone of commit f8015ef, whose benches are those of 7b7df8a, passed the same way in 6333 s (105.5 minutes) and 204.3 CPU-minutes.
+`make check` is the test command. It builds every netlist from the xschem sources, stork_ctrl's transistor netlist from its RTL and the drawn core from its Magic script, then runs `signoff run signoff/stork.toml` whole and, beside it, the tests of the measurement and model code (`make test`, which builds the drawn core first, because one test holds the VCO benches' start, `benches/vco_start.spice`, to the device names of the simulated core) and `signoff run` of every other configuration in `signoff/`, whose logs it prints after it, and prints `signoff/pending`. The whole `.ci/run` was timed on clean clones with an empty HOME and `../shared` beside them, each alone on one machine (`/usr/bin/time -v`, user plus system). In one session on its 8 cores, one right after the other, commit d994fec took 1399 s and 146.9 CPU-minutes and commit 803bb55 1105 s and 120.9 CPU-minutes, 0.82 of d994fec, above the 0.75 aimed at (pending item `ci_cost`). The machine's speed moves by up to a third within a day, so only such pairs are compared: in an earlier session commit edec097, the first with stork_ctrl, took 2524 s and 245.4 CPU-minutes and commit 7b7df8a, with the benches of d994fec, 1716 s and 181.3. Every row, corner, mismatch sample and VTUNE point stays, and every binding figure lies within a tenth of its margin of the run before, except the peak VCE at fast_cold, which the output bench had read from an extrapolated first row (note on the cost of the sign-off, which gives the CPU time of every bench). In a later session, on the same 8 cores, commit fc49611 took 1216 s and 136.1 CPU-minutes and commit d137002, with the spaces beside wide lines and the VCO benches' start, 1226 s and 136.3 CPU-minutes, 1.00 of it. Under `taskset -c 0,1` commit 803bb55 passed in 3586 s (59.8 minutes) and 117.6 CPU-minutes, within the 75 minutes aimed at there. In an earlier session a clean clone of commit f8015ef, whose benches are those of 7b7df8a, passed the same way in 6333 s (105.5 minutes) and 204.3 CPU-minutes.
 
 `signoff` is a tool that this project needs and does not contain. It is installed on the machines of this kind, together with xschem, ngspice, Magic, KLayout, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
