@@ -1211,7 +1211,9 @@ output capacitor and the decoupling lie outside the drawn core.
 Every RF path is drawn for a fraction of an ohm. The sign-off extracts the
 core for capacitance only, so the series resistance of each path is measured
 on the GDS (``make layout-resistance``) and put into the netlist that every
-row simulates, at its 27 C value with its temperature coefficient:
+row simulates, at its 27 C value with its temperature coefficient (figures of
+the drawn layout from the wiring bench in the clean-clone run of commit
+d137002):
 
 .. list-table::
    :header-rows: 1

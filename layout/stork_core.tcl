@@ -427,6 +427,7 @@ rect metal5 -1.0 [expr {$c2_bottom - 0.6}] 1.0 [expr {$c2_y + 2.0}]
 # c2 bottom plate, which overhangs its mim by 0.6 and is wider than 10 um (M5.f)
 set jb_tm1 [expr {$c1_in + 0.2 - 1.65}]
 set jb_m5 [expr {$axis_gap / 2.0 + $c2_w + 0.6 + 0.6}]
+# the topmetal1 reach starts 0.45 inside the end of c2's own topmetal1 plate
 mrect metal6 [expr {$axis_gap / 2.0 + $c2_w - 0.65}] [expr {$c2_bottom + 0.2}] $jb_tm1 [expr {$c2_bottom + $c2_w - 0.2}]
 mrect metal5 $jb_m5 [expr {$row_bottom - 0.6}] [expr {$c1_in + 0.2}] [expr {$row_bottom + $c1_w + 0.6}]
 mrect via5 $jb_m5 [expr {$row_bottom - 0.6}] [expr {$jb_tm1 - 0.32}] [expr {$c2_bottom + $c2_w - 0.52}]

@@ -34,7 +34,8 @@ Metal2, and the Metal5 of each C1 bottom plate starts 0.6 um from the C2
 bottom plate. The TopMetal1 of the C2 top plate keeps its reach, so the
 TopVia1 array of each base crossing is 2.03 um wide in place of 2.38 um, and
 the wiring bench gives each base 0.093 ohm in place of 0.077 ohm (budget
-0.15 ohm).
+0.15 ohm; ``make layout-resistance`` on the trees of commits b3a0805 and
+fc49611).
 
 A KLayout probe run here by hand (not in the project), which measures every
 space of Metal1 to Metal5 beside the parts of each layer wider than the

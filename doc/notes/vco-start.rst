@@ -21,7 +21,8 @@ Fix
 ``benches/vco_start.spice`` starts Newton near the operating point: EN, CN,
 VBUF and the temperature rise of each of the seven HBTs, between the values
 of the five corners. The output, tuning and tank_cm benches include it. With
-a copy of the output deck run for 20 ps at VTUNE 0.2 V (by hand), the start
+a copy of the output deck run for 20 ps at VTUNE 0.2 V (by hand, tree of
+commit b3a0805), the start
 converged in Newton's first attempt at all five corners with all seven
 rises given, and fell back to gmin stepping at slow_hot without the
 buffer's two cells, or with them alone. Their names are the extraction's

@@ -85,7 +85,7 @@ The datasheet (`doc/datasheet.rst`) describes STORK for a chip designer, with it
 
 `layout/stork_core.tcl` draws stork_core in Magic, mirrored about a vertical axis, with CN on the axis between the buffer's two cells Q3A and Q3B, which are mirror images, each under four of the eight RE segments. TP and TN enter at the top on TopMetal2 with the centre-tap VDD line between them. BUFC and VSS, a TopMetal1 strap, leave at the bottom on the axis, and EN leaves through two mirrored pins beside them. Every DC path is drawn for its current (see the note on current densities). The HBTs and the rppd resistors are the kit's KLayout PCells (`layout/pcell.py`), read into Magic as fixed GDS. `layout/varactor_pair.tcl` and `layout/range_switch.tcl` draw the tuning cells that the core places. `make layout` writes `build/layout/stork_core.gds`, and `make layout-picture` renders the picture below from it. `make extracted` writes the netlist that signoff extracts from it (`signoff extract`) and a copy in which the fingers of each MOS device are one instance with `m` (`layout/merge_devices.tcl`). Magic puts the area of a shared diffusion on one finger and writes zero on the others, and the kit's MOS subcircuits replace a zero with larger areas of their own, so the copy shares each device's extracted areas and perimeters equally over its fingers. `signoff/stork.toml` simulates the merged copy, with the junctions and wiring resistance below put in, through the cell's `extracted` key, because it runs about four times faster (see the note on extracted fingers). `signoff/stork_core.toml` simulates signoff's own extraction, which keeps the overstated junction areas and holds no wiring resistance.
 
-The sign-off's extraction is capacitance only, so the series resistance of the RF wiring is measured on the GDS and put into the simulated netlist. `make layout-resistance` runs the wiring bench (`benches/wiring.py`), which extracts each net of the drawn core with KLayout's resistance extractor and prints the resistance of each RF path at 85 C, its coefficient from 27 C and the worst current of one cut against its DC rating (note on the wiring bench). The `wiring` rows of `signoff/stork.toml` hold each path to the budget of the architecture's section Layout:
+The sign-off's extraction is capacitance only, so the series resistance of the RF wiring is measured on the GDS and put into the simulated netlist. `make layout-resistance` runs the wiring bench (`benches/wiring.py`), which extracts each net of the drawn core with KLayout's resistance extractor and prints the resistance of each RF path at 85 C, its coefficient from 27 C and the worst current of one cut against its DC rating (note on the wiring bench). The `wiring` rows of `signoff/stork.toml` hold each path to the budget of the architecture's section Layout (figures of the drawn layout from the wiring bench in the clean-clone run of commit d137002):
 
 | Path | Resistance | Budget | Resistor in the simulated core, between |
 |---|---|---|---|
